@@ -1,26 +1,29 @@
 // Top of the kosphase logic: TDC decode, integral filter, lock detector and registers, all on REF's falling edge.
-module kosphase_ctrl (
-    input  logic        reference,
-    input  logic        reset_n,
-    input  logic [7:0]  coarse,
-    input  logic [31:0] fine,
-    input  logic        early,
-    input  logic        fb_slow,
-    input  logic [7:0]  address,
-    input  logic [15:0] write_data,
-    input  logic        write_enable,
-    output logic [15:0] read_data,
-    output logic [63:1] therm,
-    output logic [5:0]  bin,
-    output logic [3:0]  band,
-    output logic [2:0]  sel,
-    output logic [2:0]  icp,
-    output logic [3:0]  n,
-    output logic        cp_en,
-    output logic        run,
-    output logic        lock
+module kosphase_ctrl #(
+    parameter int FINE_STAGES = 24
+) (
+    input  logic                    reference,
+    input  logic                    reset_n,
+    input  logic [7:0]              coarse,
+    input  logic [FINE_STAGES-1:0]  fine,
+    input  logic                    early,
+    input  logic                    fb_slow,
+    input  logic [7:0]              address,
+    input  logic [15:0]             write_data,
+    input  logic                    write_enable,
+    output logic [15:0]             read_data,
+    output logic [63:1]             therm,
+    output logic [5:0]              bin,
+    output logic [3:0]              band,
+    output logic [2:0]              sel,
+    output logic [2:0]              icp,
+    output logic [3:0]              n,
+    output logic                    cp_en,
+    output logic                    run,
+    output logic                    lock
 );
 
+    localparam int COUNT_BITS = $clog2(FINE_STAGES + 1);
     localparam logic [1:0] STATE_IDLE = 2'd0;
     localparam logic [1:0] STATE_TRACK = 2'd2;
 
@@ -37,8 +40,9 @@ module kosphase_ctrl (
     logic               n_refused;
     logic               state_refused;
     logic               coarse_invalid;
+    logic               set_refused;
     logic [2:0]         index;
-    logic [5:0]         fine_count;
+    logic [COUNT_BITS-1:0] fine_count;
     logic [9:0]         reading;
     logic signed [10:0] error;
     logic               invalid;
@@ -64,7 +68,7 @@ module kosphase_ctrl (
 
     assign mode = enable ? state : STATE_IDLE;
 
-    regs registers (
+    regs #(.FINE_STAGES(FINE_STAGES)) registers (
         .reference(reference),
         .reset_n(reset_n),
         .address(address),
@@ -86,6 +90,7 @@ module kosphase_ctrl (
         .n_refused(n_refused),
         .state_refused(state_refused),
         .coarse_invalid(coarse_invalid),
+        .set_refused(set_refused),
         .invalid(invalid),
         .lock(lock),
         .run(run),
@@ -95,7 +100,7 @@ module kosphase_ctrl (
         .error(error)
     );
 
-    tdc_decode decoder (
+    tdc_decode #(.FINE_STAGES(FINE_STAGES)) decoder (
         .reference(reference),
         .reset_n(reset_n),
         .coarse(coarse),

@@ -1,27 +1,27 @@
 // Decodes the two-step TDC into a wrapped phase error and keeps the fine line's phase selection.
 module tdc_decode #(
-    parameter int WINDOW_LOW = 4,
-    parameter int WINDOW_HIGH = 27
+    parameter int FINE_STAGES = 24,
+    localparam int COUNT_BITS = $clog2(FINE_STAGES + 1)
 ) (
-    input  logic               reference,
-    input  logic               reset_n,
-    input  logic [7:0]         coarse,
-    input  logic [31:0]        fine,
-    input  logic [7:0][9:0]    lut,
-    input  logic [9:0]         period,
-    input  logic [9:0]         target,
-    output logic [2:0]         sel,
-    output logic [2:0]         index,
-    output logic [5:0]         fine_count,
-    output logic [9:0]         reading,
-    output logic signed [10:0] error,
-    output logic               invalid
+    input  logic                   reference,
+    input  logic                   reset_n,
+    input  logic [7:0]             coarse,
+    input  logic [FINE_STAGES-1:0] fine,
+    input  logic [7:0][9:0]        lut,
+    input  logic [9:0]             period,
+    input  logic [9:0]             target,
+    output logic [2:0]             sel,
+    output logic [2:0]             index,
+    output logic [COUNT_BITS-1:0]  fine_count,
+    output logic [9:0]             reading,
+    output logic signed [10:0]     error,
+    output logic                   invalid
 );
 
     // capture
-    logic [7:0]  coarse_captured;
-    logic [31:0] fine_captured;
-    logic [2:0]  sel_used;
+    logic [7:0]             coarse_captured;
+    logic [FINE_STAGES-1:0] fine_captured;
+    logic [2:0]             sel_used;
 
     always_ff @(negedge reference or negedge reset_n) begin
         if (!reset_n) begin
@@ -36,20 +36,22 @@ module tdc_decode #(
     end
 
     // decode
-    logic [5:0]         count;
-    logic [2:0]         candidate;
-    logic [3:0]         edges;
-    logic               valid;
-    logic [10:0]        sum;
-    logic [9:0]         reading_next;
-    logic signed [11:0] difference;
-    logic signed [12:0] doubled;
-    logic signed [11:0] wrapped;
+    logic [COUNT_BITS-1:0] count;
+    logic [2:0]            candidate;
+    logic [3:0]            edges;
+    logic                  valid;
+    logic [2:0]            ahead;
+    logic                  follow;
+    logic [10:0]           sum;
+    logic [9:0]            reading_next;
+    logic signed [11:0]    difference;
+    logic signed [12:0]    doubled;
+    logic signed [11:0]    wrapped;
 
     always_comb begin
         count = '0;
-        for (int bit_index = 0; bit_index < 32; bit_index++)
-            count = count + 6'(fine_captured[bit_index]);
+        for (int bit_index = 0; bit_index < FINE_STAGES; bit_index++)
+            count = count + COUNT_BITS'(fine_captured[bit_index]);
 
         candidate = '0;
         edges = '0;
@@ -59,6 +61,10 @@ module tdc_decode #(
                 edges = edges + 4'd1;
             end
         valid = edges == 4'd1;
+
+        // sel holds while k is one or two phases past it; both fit the line (period check in regs)
+        ahead = candidate - sel;
+        follow = ahead != 3'd1 && ahead != 3'd2;
 
         sum = 11'(lut[sel_used]) + 11'(count);
         reading_next = (sum >= 11'(period)) ? 10'(sum - 11'(period)) : 10'(sum);
@@ -74,6 +80,7 @@ module tdc_decode #(
     end
 
     // outputs and selection
+    // sel changes on REF's falling edge, half a REF cycle before the next sample.
     always_ff @(negedge reference or negedge reset_n) begin
         if (!reset_n) begin
             sel <= '0;
@@ -89,7 +96,7 @@ module tdc_decode #(
             invalid <= !valid;
             if (valid) begin
                 index <= candidate;
-                if (count < 6'(WINDOW_LOW) || count > 6'(WINDOW_HIGH))
+                if (follow)
                     sel <= candidate - 3'd1;
             end
         end

@@ -49,6 +49,14 @@ def test_sel_hysteresis():
     result("tdc_decode_bench", "hysteresis")
 
 
+def test_sel_follows_forward_excursion():
+    result("tdc_decode_bench", "follow_forward")
+
+
+def test_sel_follows_backward_excursion():
+    result("tdc_decode_bench", "follow_backward")
+
+
 def test_code_sign():
     result("integral_filter_bench", "sign")
 
@@ -79,3 +87,11 @@ def test_code_sign_through_top():
 
 def test_lock():
     result("kosphase_ctrl_bench", "lock")
+
+
+def test_coarse_flag_only_while_running():
+    result("kosphase_ctrl_bench", "coarse_flag")
+
+
+def test_set_checked_on_commit():
+    result("kosphase_ctrl_bench", "commit")

@@ -3,7 +3,7 @@
 // Bit orders
 // The ranges ascend, so node j of the d_cosim input list is input bit j and node j of the output list is
 // output bit j. Each port is at most 32 bits wide, the widest that ngspice's Icarus shim carries.
-// inputs   0 reference, 1 early, 2 fb_slow, 3..10 coarse[0..7], 11..42 fine[0..31]
+// inputs   0 reference, 1 early, 2 fb_slow, 3..10 coarse[0..7], 11..34 fine[0..23]
 // outputs  0..62 therm[1..63], 63..68 bin[0..5], 69..72 band[0..3], 73..75 sel[0..2], 76..78 icp[0..2],
 //          79..82 n[0..3], 83 cp_en, 84 run, 85 lock, 86 loaded (all presets written)
 // presets.hex: one register write a line, address and data as one hex word, e.g. 04_0800 writes 0x0800 to 0x04.
@@ -12,13 +12,13 @@
 
 module kosphase_cosim (
     input  logic [0:31]  inputs_low,
-    input  logic [32:42] inputs_high,
+    input  logic [32:34] inputs_high,
     output logic [0:31]  outputs_low,
     output logic [32:63] outputs_middle,
     output logic [64:86] outputs_high
 );
 
-    logic [0:42] inputs;
+    logic [0:34] inputs;
     logic [0:86] outputs;
     logic        reference;
     logic        reset_n;
@@ -27,7 +27,7 @@ module kosphase_cosim (
     logic        write_enable;
     logic [15:0] read_data;
     logic [7:0]  coarse;
-    logic [31:0] fine;
+    logic [23:0] fine;
     logic [63:1] therm;
     logic [5:0]  bin;
     logic [3:0]  band;
@@ -47,7 +47,7 @@ module kosphase_cosim (
     assign reference = inputs[0];
     for (genvar position = 0; position < 8; position++)
         assign coarse[position] = inputs[3 + position];
-    for (genvar position = 0; position < 32; position++)
+    for (genvar position = 0; position < 24; position++)
         assign fine[position] = inputs[11 + position];
 
     for (genvar position = 1; position < 64; position++)

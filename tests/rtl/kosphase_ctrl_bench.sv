@@ -1,4 +1,5 @@
-// Bench for kosphase_ctrl: register presets, refused values, the loop's sign through the top, run and lock.
+// Bench for kosphase_ctrl: register presets, refused values, the loop's sign through the top, run, lock,
+// the coarse-invalid flag and the checked commit of period, target and table.
 `timescale 1ns / 1ps
 
 module kosphase_ctrl_bench;
@@ -6,7 +7,7 @@ module kosphase_ctrl_bench;
     logic        reference = 1'b0;
     logic        reset_n = 1'b0;
     logic [7:0]  coarse = 8'b1100_0011;
-    logic [31:0] fine = 32'h0000_03ff;
+    logic [23:0] fine = 24'h00_03ff;
     logic        early = 1'b0;
     logic        fb_slow = 1'b0;
     logic [7:0]  address = '0;
@@ -60,6 +61,54 @@ module kosphase_ctrl_bench;
 
     logic [15:0] value;
 
+    task automatic restart();
+        @(posedge reference);
+        reset_n = 1'b0;
+        repeat (2) @(posedge reference);
+        reset_n = 1'b1;
+    endtask
+
+    task automatic write_set(input int size, input int goal, input logic [0:7][15:0] table_entries);
+        for (int entry = 0; entry < 8; entry++)
+            write(8'h10 + 8'(entry), 16'(table_entries[entry]));
+        write(8'h05, 16'(size));
+        write(8'h06, 16'(goal));
+    endtask
+
+    // The live set must equal the one given.
+    task automatic check_set(input string name, input int size, input int goal, input logic [0:7][15:0] table_entries);
+        logic [15:0] found;
+        read(8'h05, found);
+        check(name, found == 16'(size), $sformatf("period %0d, expected %0d", found, size));
+        read(8'h06, found);
+        check(name, found == 16'(goal), $sformatf("target %0d, expected %0d", found, goal));
+        for (int entry = 0; entry < 8; entry++) begin
+            read(8'h10 + 8'(entry), found);
+            check(name, found == table_entries[entry],
+                  $sformatf("LUT[%0d] %0d, expected %0d", entry, found, table_entries[entry]));
+        end
+    endtask
+
+    // A commit must be refused for exactly the reasons given (0x09: period, range, order, target).
+    task automatic commit_refused(input string name, input logic [3:0] reasons);
+        logic [15:0] found;
+        write(8'h09, 16'd1);
+        read(8'h07, found);
+        check(name, found[6], $sformatf("status %h, refused flag clear", found));
+        read(8'h09, found);
+        check(name, found == 16'(reasons), $sformatf("reasons %b, expected %b", found[3:0], reasons));
+        write(8'h07, 16'd0);
+        read(8'h07, found);
+        check(name, !found[6], $sformatf("status %h after clearing", found));
+    endtask
+
+    logic [0:7][15:0] reset_table = {16'd0, 16'd5, 16'd10, 16'd15, 16'd20, 16'd25, 16'd30, 16'd35};
+    logic [0:7][15:0] ff_table = {16'd0, 16'd7, 16'd14, 16'd20, 16'd27, 16'd34, 16'd41, 16'd48};
+    logic [0:7][15:0] short_table = {16'd0, 16'd3, 16'd6, 16'd9, 16'd12, 16'd15, 16'd18, 16'd21};
+    logic [0:7][15:0] long_table = {16'd0, 16'd12, 16'd24, 16'd36, 16'd48, 16'd60, 16'd72, 16'd84};
+    logic [0:7][15:0] flat_table = {16'd0, 16'd7, 16'd14, 16'd14, 16'd27, 16'd34, 16'd41, 16'd48};
+    logic [0:7][15:0] over_table = {16'd0, 16'd7, 16'd14, 16'd20, 16'd27, 16'd34, 16'd41, 16'd54};
+
     initial begin
         repeat (2) @(posedge reference);
         reset_n = 1'b1;
@@ -103,6 +152,7 @@ module kosphase_ctrl_bench;
         for (int entry = 0; entry < 8; entry++)
             write(8'h10 + 8'(entry), 16'(5 * entry));
         write(8'h06, 16'd7);
+        write(8'h09, 16'd1);
         write(8'h04, 16'd2000);
         write(8'h02, 16'd2);
         write(8'h00, 16'h044b);
@@ -126,7 +176,7 @@ module kosphase_ctrl_bench;
         repeat (40) @(posedge reference);
         check("positive lowers", code < previous - 5, $sformatf("code %0d from %0d", code, previous));
         previous = code;
-        fine = 32'h0000_000f;
+        fine = 24'h00_000f;
         repeat (3) @(posedge reference);
         read(8'h08, value);
         check("negative readback", value == 16'hfffd, $sformatf("error %0d", $signed(value)));
@@ -150,8 +200,9 @@ module kosphase_ctrl_bench;
 
         // lock after 32 cycles within two steps
         failures = 0;
-        fine = 32'h0000_01ff;
+        fine = 24'h00_01ff;
         write(8'h06, 16'd7);
+        write(8'h09, 16'd1);
         write(8'h02, 16'd2);
         held = 0;
         while (!lock && held < 100) begin
@@ -159,10 +210,94 @@ module kosphase_ctrl_bench;
             held++;
         end
         check("lock", lock && held >= 32 && held <= 36, $sformatf("lock %b after %0d", lock, held));
-        fine = 32'h0000_03ff;
+        fine = 24'h00_03ff;
         repeat (3) @(posedge reference);
         check("unlock", !lock, $sformatf("lock %b", lock));
         $display("RESULT lock %s %0d", failures == 0 ? "PASS" : "FAIL", failures);
+
+        // coarse-invalid flag: only while the ring runs, after its start
+        failures = 0;
+        coarse = 8'b0000_0000;
+        fine = '0;
+        restart();
+        repeat (20) @(posedge reference);
+        read(8'h07, value);
+        check("stopped after reset", !value[2] && !value[4], $sformatf("status %h", value));
+        write(8'h00, 16'h0001);
+        repeat (4) @(posedge reference);
+        coarse = 8'b1100_0011;
+        repeat (20) @(posedge reference);
+        read(8'h07, value);
+        check("ring starting", !value[2] && value[4], $sformatf("status %h", value));
+        coarse = 8'b0011_0011;
+        @(posedge reference);
+        coarse = 8'b1100_0011;
+        repeat (4) @(posedge reference);
+        read(8'h07, value);
+        check("running", value[2], $sformatf("status %h", value));
+        write(8'h00, 16'h0000);
+        write(8'h07, 16'd0);
+        coarse = 8'b0000_0000;
+        repeat (20) @(posedge reference);
+        read(8'h07, value);
+        check("stopped", !value[2] && !value[4], $sformatf("status %h", value));
+        $display("RESULT coarse_flag %s %0d", failures == 0 ? "PASS" : "FAIL", failures);
+
+        // period, target and table held aside and taken as a set on a commit
+        failures = 0;
+        coarse = 8'b1100_0011;
+        restart();
+        write_set(54, 20, ff_table);
+        check_set("held until commit", 40, 0, reset_table);
+        write(8'h09, 16'd1);
+        read(8'h07, value);
+        check("ff accepted", !value[6], $sformatf("status %h", value));
+        check_set("ff accepted", 54, 20, ff_table);
+        write(8'h05, 16'd40);
+        write(8'h06, 16'd1000);
+        commit_refused("period 40 target 1000", 4'b0101);
+        check_set("period 40 target 1000", 54, 20, ff_table);
+        write_set(54, 54, ff_table);
+        commit_refused("target at period", 4'b0001);
+        write_set(54, 16'h8005, ff_table);
+        commit_refused("target high bit", 4'b0001);
+        write_set(54, 20, flat_table);
+        commit_refused("table flat", 4'b0010);
+        write_set(54, 20, over_table);
+        commit_refused("table at period", 4'b0100);
+        write_set(24, 20, short_table);
+        commit_refused("period short", 4'b1000);
+        write_set(97, 20, long_table);
+        commit_refused("period long", 4'b1000);
+        check_set("after refusals", 54, 20, ff_table);
+        write(8'h09, 16'd0);
+        write_set(25, 24, short_table);
+        write(8'h09, 16'd0);
+        check_set("no commit bit", 54, 20, ff_table);
+        write(8'h09, 16'd1);
+        check_set("shortest period", 25, 24, short_table);
+        write_set(96, 95, long_table);
+        write(8'h09, 16'd1);
+        check_set("longest period", 96, 95, long_table);
+        read(8'h07, value);
+        check("edges accepted", !value[6], $sformatf("status %h", value));
+        // a refused set stays held, so mending one value is enough
+        write_set(54, 20, flat_table);
+        commit_refused("flat again", 4'b0010);
+        write(8'h13, 16'd20);
+        write(8'h09, 16'd1);
+        check_set("mended", 54, 20, ff_table);
+        // a refused set leaves the loop on the set in use: tracking at lock holds the code
+        write(8'h04, 16'd2048);
+        write(8'h02, 16'd2);
+        write(8'h00, 16'h0441);
+        fine = 24'((25'd1 << 20) - 25'd1);
+        write(8'h05, 16'd40);
+        write(8'h06, 16'd1000);
+        write(8'h09, 16'd1);
+        repeat (60) @(posedge reference);
+        check("code held", code >= 2046 && code <= 2050, $sformatf("code %0d", code));
+        $display("RESULT commit %s %0d", failures == 0 ? "PASS" : "FAIL", failures);
         $finish;
     end
 

@@ -1,4 +1,4 @@
-// Bench for tdc_decode: error wrap at plus and minus half a period, fine count, and sel hysteresis.
+// Bench for tdc_decode: error wrap at plus and minus half a period, fine count, sel hysteresis and sel following the ring.
 `timescale 1ns / 1ps
 
 module tdc_decode_bench;
@@ -6,13 +6,13 @@ module tdc_decode_bench;
     logic               reference = 1'b0;
     logic               reset_n = 1'b0;
     logic [7:0]         coarse = 8'b1100_0011;
-    logic [31:0]        fine = '0;
+    logic [23:0]        fine = '0;
     logic [7:0][9:0]    lut;
     logic [9:0]         period = 10'd40;
     logic [9:0]         target = '0;
     logic [2:0]         sel;
     logic [2:0]         index;
-    logic [5:0]         fine_count;
+    logic [4:0]         fine_count;
     logic [9:0]         reading;
     logic signed [10:0] error;
     logic               invalid;
@@ -32,7 +32,7 @@ module tdc_decode_bench;
     task automatic apply(input logic [7:0] pattern, input int count, input int cycles);
         @(posedge reference);
         coarse = pattern;
-        fine = 32'((33'd1 << count) - 33'd1);
+        fine = 24'((25'd1 << count) - 25'd1);
         repeat (cycles) @(posedge reference);
     endtask
 
@@ -45,6 +45,41 @@ module tdc_decode_bench;
         check("wrap", reading == 10'(expected_reading) && error == 11'(expected_error) && sel == 3'd0,
               $sformatf("P=%0d lut=%0d count=%0d target=%0d: reading %0d error %0d sel %0d, expected %0d %0d",
                         size, entry, count, goal, reading, error, sel, expected_reading, expected_error));
+    endtask
+
+
+    // A ring whose phase j rises at PC4's ff table (P = 54); the line starts d' = 3 steps after the
+    // selected phase rises, is cleared while that phase is low, and holds 24 stages. Every reading must
+    // be the ring's phase less d', so sel never leaves the line's range.
+    localparam int RING_PERIOD = 54;
+    localparam int INSERTION = 3;
+    int ring_table [8] = '{0, 7, 14, 20, 27, 34, 41, 48};
+
+    task automatic excursion(input int direction);
+        int phase;
+        int since;
+        int count;
+        int expected [2];
+        period = 10'(RING_PERIOD);
+        target = '0;
+        for (int entry = 0; entry < 8; entry++)
+            lut[entry] = 10'(ring_table[entry]);
+        phase = 30;
+        for (int cycle = 0; cycle < 2 * RING_PERIOD + 10; cycle++) begin
+            @(posedge reference);
+            if (cycle > 8)
+                check("follow", reading == 10'(expected[cycle % 2]),
+                      $sformatf("cycle %0d: reading %0d, expected %0d (sel %0d index %0d)",
+                                cycle, reading, expected[cycle % 2], sel, index));
+            for (int position = 0; position < 8; position++)
+                coarse[position] = ((phase - ring_table[position] + RING_PERIOD) % RING_PERIOD) < RING_PERIOD / 2;
+            since = (phase - ring_table[sel] + RING_PERIOD) % RING_PERIOD;
+            count = since >= RING_PERIOD / 2 ? 0 : since - INSERTION;
+            count = count < 0 ? 0 : (count > 24 ? 24 : count);
+            fine = 24'((25'd1 << count) - 25'd1);
+            expected[cycle % 2] = (phase - INSERTION + RING_PERIOD) % RING_PERIOD;
+            phase = (phase + direction + RING_PERIOD) % RING_PERIOD;
+        end
     endtask
 
     initial begin
@@ -79,29 +114,37 @@ module tdc_decode_bench;
             lut[entry] = 10'(5 * entry);
         // bubble costs one step
         @(posedge reference);
-        fine = 32'b0000_0000_0000_0000_0000_0000_0101_1111;
+        fine = 24'b0000_0000_0000_0000_0101_1111;
         repeat (3) @(posedge reference);
-        check("bubble", fine_count == 6'd6, $sformatf("count %0d", fine_count));
-        // inside the window sel holds
+        check("bubble", fine_count == 5'd6, $sformatf("count %0d", fine_count));
+        // sel holds while k is one or two phases past it, whatever the count
+        apply(8'b1100_0011, 10, 4);
+        check("hold one ahead", sel == 3'd0 && index == 3'd1, $sformatf("sel %0d index %0d", sel, index));
+        apply(8'b1000_0111, 3, 4);
+        check("hold two ahead", sel == 3'd0 && index == 3'd2, $sformatf("sel %0d index %0d", sel, index));
+        apply(8'b1000_0111, 24, 4);
+        check("hold at full line", sel == 3'd0, $sformatf("sel %0d", sel));
+        apply(8'b1000_0111, 0, 4);
+        check("hold at empty line", sel == 3'd0, $sformatf("sel %0d", sel));
+        // three ahead moves sel to k - 1
         apply(8'b0000_1111, 10, 4);
-        check("hold inside", sel == 3'd0 && index == 3'd3, $sformatf("sel %0d index %0d", sel, index));
-        apply(8'b0000_1111, 27, 4);
-        check("hold at high edge", sel == 3'd0, $sformatf("sel %0d", sel));
-        apply(8'b0000_1111, 4, 4);
-        check("hold at low edge", sel == 3'd0, $sformatf("sel %0d", sel));
-        // leaving the window moves sel to k - 1
-        apply(8'b0000_1111, 28, 4);
-        check("move above", sel == 3'd2, $sformatf("sel %0d", sel));
-        apply(8'b0011_1100, 10, 4);
-        check("hold after move", sel == 3'd2 && index == 3'd5, $sformatf("sel %0d index %0d", sel, index));
-        apply(8'b0011_1100, 3, 4);
-        check("move below", sel == 3'd4, $sformatf("sel %0d", sel));
+        check("move three ahead", sel == 3'd2 && index == 3'd3, $sformatf("sel %0d index %0d", sel, index));
+        apply(8'b0001_1110, 10, 4);
+        check("hold after move", sel == 3'd2 && index == 3'd4, $sformatf("sel %0d index %0d", sel, index));
         // reading uses the sel of its own sample
-        apply(8'b0011_1100, 10, 4);
-        check("reading", reading == 10'd30, $sformatf("reading %0d", reading));
-        // sel wraps below phase 0
-        apply(8'b1110_0001, 30, 4);
+        check("reading", reading == 10'd20, $sformatf("reading %0d", reading));
+        // k on sel or behind it moves sel back
+        apply(8'b1000_0111, 10, 4);
+        check("move on sel", sel == 3'd1 && index == 3'd2, $sformatf("sel %0d index %0d", sel, index));
+        apply(8'b0000_1111, 10, 4);
+        check("hold two ahead again", sel == 3'd1 && index == 3'd3, $sformatf("sel %0d index %0d", sel, index));
+        apply(8'b1110_0001, 10, 4);
         check("move to phase 7", sel == 3'd7 && index == 3'd0, $sformatf("sel %0d index %0d", sel, index));
+        // four ahead, the selected phase already low
+        apply(8'b0111_1000, 10, 4);
+        check("move four ahead", sel == 3'd5 && index == 3'd6, $sformatf("sel %0d index %0d", sel, index));
+        apply(8'b1110_0001, 10, 4);
+        check("move from five", sel == 3'd7 && index == 3'd0, $sformatf("sel %0d index %0d", sel, index));
         // invalid patterns hold k and sel and are flagged
         apply(8'b0000_0000, 0, 4);
         check("invalid none", invalid && sel == 3'd7 && index == 3'd0, $sformatf("invalid %b sel %0d", invalid, sel));
@@ -112,6 +155,14 @@ module tdc_decode_bench;
         apply(8'b0011_1000, 0, 4);
         check("valid three", !invalid && sel == 3'd4 && index == 3'd5, $sformatf("invalid %b sel %0d", invalid, sel));
         $display("RESULT hysteresis %s %0d", failures == 0 ? "PASS" : "FAIL", failures);
+
+        // forward and backward excursions over two periods, one fine step a cycle each way
+        failures = 0;
+        excursion(1);
+        $display("RESULT follow_forward %s %0d", failures == 0 ? "PASS" : "FAIL", failures);
+        failures = 0;
+        excursion(-1);
+        $display("RESULT follow_backward %s %0d", failures == 0 ? "PASS" : "FAIL", failures);
         $finish;
     end
 

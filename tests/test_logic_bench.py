@@ -1,0 +1,88 @@
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import logic  # noqa: E402
+
+GOOD = "unknown_bits stopped 0\ndone stopped\n"
+
+
+def planted(folder, file, line):
+    """A copy of the logic with one line taken out of one file."""
+    rtl = Path(folder) / "rtl"
+    shutil.copytree(logic.RTL, rtl, ignore=shutil.ignore_patterns("bench"))
+    text = (rtl / file).read_text()
+    assert text.count(line) == 1, line
+    (rtl / file).write_text(text.replace(line, ""))
+    return rtl
+
+
+def test_logic_resets_every_output(tmp_path):
+    assert logic.unknown_outputs(tmp_path) == (0, [])
+
+
+def test_planted_unknown_one_bit(tmp_path):
+    # cp_en left out of reset: unknown after release in both cases until REF's next falling edge
+    rtl = planted(tmp_path, "kosphase_ctrl.sv", "            cp_en <= 1'b0;\n")
+    total, found = logic.unknown_outputs(tmp_path, rtl)
+    assert total == 2
+    assert found == ["stopped cp_en", "running cp_en"]
+
+
+def test_planted_unknown_register(tmp_path):
+    # band left out of reset: its four outputs and the four bits that read it back, in both cases
+    rtl = planted(tmp_path, "regs.sv", "            band <= 4'd8;\n")
+    total, found = logic.unknown_outputs(tmp_path, rtl)
+    assert total == 16
+    assert sum(name.startswith("running ") for name in found) == 8
+    assert "stopped read_data[3]" in found and "running band[0]" in found
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "unknown_bits stopped 0\n",
+    "done stopped\n",
+    "unknown_bits stopped x\ndone stopped\n",
+    "unknown_bits stopped -1\ndone stopped\n",
+    "unknown_bits stopped 103\ndone stopped\n",
+    "unknown_bits running 0\ndone stopped\n",
+    "unknown_bits stopped 0\nunknown_bits stopped 0\ndone stopped\n",
+    "unknown_bits stopped 1\ndone stopped\n",
+    "unknown stopped lock\nunknown_bits stopped 0\ndone stopped\n",
+    "unknown_bits stopped 0 \ndone stopped\n",
+])
+def test_garbled_output_fails(text):
+    with pytest.raises(logic.BenchError):
+        logic.unknown_bits(text, "stopped")
+
+
+def test_clean_output_parses():
+    assert logic.unknown_bits(GOOD, "stopped") == (0, [])
+    assert logic.unknown_bits("unknown stopped lock\nunknown_bits stopped 1\ndone stopped\n", "stopped") == (1, ["lock"])
+
+
+def test_broken_build_fails(tmp_path):
+    rtl = planted(tmp_path, "regs.sv", "endmodule\n")
+    with pytest.raises(logic.BenchError):
+        logic.build(tmp_path, rtl)
+    assert logic.main(rtl) == 1
+
+
+def test_failed_run_fails(tmp_path):
+    program = logic.build(tmp_path)
+    with pytest.raises(logic.BenchError):
+        logic.simulate(program, "sideways")
+    with pytest.raises(logic.BenchError):
+        logic.simulate(tmp_path / "missing.vvp", "stopped")
+
+
+def test_command_prints_figure():
+    ran = subprocess.run([sys.executable, str(logic.ROOT / "benches/logic.py")], capture_output=True, text=True,
+                         cwd=logic.ROOT)
+    assert ran.returncode == 0, ran.stderr
+    assert ran.stdout.splitlines()[-1] == "unknown_outputs = 0"
+    assert "failures" not in ran.stdout and "cases" not in ran.stdout
