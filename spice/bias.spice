@@ -1,10 +1,10 @@
 .subckt bias vdd vss pd ib_band ib_dac ib_cp
 * BETA MULTIPLIER
 * The core current goes as 1/(mu R^2) and rises about 1.5x from -40 to 125 C with res_high_po.
-Xcore_mirror core_n core_p vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 m=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 1:1 mirror, long for output resistance
-Xcore_diode core_p core_p vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 m=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ matches core_mirror
+Xcore_mirror core_n core_p vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 m=2 mult=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 1:1 mirror, long for output resistance
+Xcore_diode core_p core_p vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 m=2 mult=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ matches core_mirror
 Xcore_narrow core_n core_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ unit device
-Xcore_wide core_p core_n degeneration vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ four units, K = 4
+Xcore_wide core_p core_n degeneration vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=4 mult=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ four units, K = 4
 Xcore_resistor degeneration vss vss sky130_fd_pr__res_high_po_0p35 l=8 $ about 10 uA at 27 C
 Cwire_core_p core_p vss 2f $ 20 um of met1
 Cwire_core_n core_n vss 2f $ 20 um of met1
@@ -13,33 +13,33 @@ Cwire_degeneration degeneration vss 1f $ 10 um of met1
 * THRESHOLD BRANCH
 * A copy of the core current feeds a diode with V_gs/R beside it, so the diode carries
 * I_core - V_gs/R. Mirrors of it subtract a share of I_core - V_gs/R from further copies of I_core.
-Xthreshold_copy threshold core_p vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 m=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ copy of the core current
-Xthreshold_diode threshold threshold vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=16 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 16 units, near weak inversion for a steep V_gs
+Xthreshold_copy threshold core_p vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 m=2 mult=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ copy of the core current
+Xthreshold_diode threshold threshold vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=16 mult=16 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 16 units, near weak inversion for a steep V_gs
 Xthreshold_resistor threshold vss vss sky130_fd_pr__res_high_po_0p35 l=100 $ V_gs/R, about 6 uA at 27 C
 Cwire_threshold threshold vss 3f $ 30 um of met1
 
 * FALLING REFERENCE, FOR THE BANDS
 * The whole of I_core - V_gs/R is subtracted, which leaves V_gs/R. It falls about 18% from -40 to
 * 125 C and cancels most of the ring's own rise at a fixed tail current.
-Xfalling_copy falling core_p vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 m=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ copy of the core current
-Xfalling_subtract falling threshold vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=16 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 16 of 16 units
-Xfalling_diode falling falling vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ about 5.3 uA, output reference
+Xfalling_copy falling core_p vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 m=2 mult=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ copy of the core current
+Xfalling_subtract falling threshold vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=16 mult=16 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 16 of 16 units
+Xfalling_diode falling falling vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=4 mult=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ about 5.3 uA, output reference
 Cwire_falling falling vss 3f $ 30 um of met1
 
 * RISING REFERENCE, FOR THE DAC AND CHARGE PUMP
 * 12 of 16 units leave I_core/4 + 3/4 V_gs/R, which rises about 5% from -40 to 125 C, so the DAC's
 * full scale grows at the hot slow corner, where the ring needs the most codes, and shrinks at the
 * cold fast corner, where each code moves the ring the most.
-Xrising_copy rising core_p vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 m=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ copy of the core current
-Xrising_subtract rising threshold vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=12 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 12 of 16 units
-Xrising_diode rising rising vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ about 6.3 uA, output reference
+Xrising_copy rising core_p vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 m=2 mult=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ copy of the core current
+Xrising_subtract rising threshold vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=12 mult=12 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 12 of 16 units
+Xrising_diode rising rising vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=4 mult=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ about 6.3 uA, output reference
 Cwire_rising rising vss 3f $ 30 um of met1
 
 * OUTPUTS
 * Each output sinks about 20 uA at 27 C tt from the diode PMOS in the block it biases.
-Xout_band ib_band falling vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=15 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 15/4 of falling, long for output resistance
-Xout_dac ib_dac rising vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=13 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 13/4 of rising
-Xout_cp ib_cp rising vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=13 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 13/4 of rising
+Xout_band ib_band falling vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=15 mult=15 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 15/4 of falling, long for output resistance
+Xout_dac ib_dac rising vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=13 mult=13 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 13/4 of rising
+Xout_cp ib_cp rising vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=13 mult=13 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 13/4 of rising
 
 * START-UP
 * start is pulled high while core_n sits below threshold, and the kick then draws current out of

@@ -9,6 +9,11 @@ STEP = int(sys.argv[2]) if len(sys.argv) > 2 else 11
 DAC_DIODE = int(sys.argv[3]) if len(sys.argv) > 3 else 80
 
 
+def fingers(m):
+    # The kit scales mismatch by mult alone; m multiplies the current but not the area it sees.
+    return "m=%d mult=%d" % (m, m)
+
+
 def junction(w):
     return "as=%g ad=%g ps=%g pd=%g" % (round(w * 0.29, 4), round(w * 0.29, 4), round(2 * (w + 0.29), 4), round(2 * (w + 0.29), 4))
 
@@ -23,13 +28,13 @@ def band_bank():
     lines = [".subckt band_bank vdd vss tail band0 band1 band2 band3 ib",
              "* MIRROR",
              "* One unit is w=4 l=1, 5 uA at 27 C tt; the bias block sinks about 20 uA from the diode.",
-             "Xdiode ib ib vdd vdd sky130_fd_pr__pfet_01v8 %s m=%d %s $ %d units, mirror reference" % (unit, BAND_DIODE, junction(4), BAND_DIODE),
+             "Xdiode ib ib vdd vdd sky130_fd_pr__pfet_01v8 %s %s %s $ %d units, mirror reference" % (unit, fingers(BAND_DIODE), junction(4), BAND_DIODE),
              "Cwire_ib ib vss 20f $ 200 um of met2 gate line",
              "",
              "* BASE",
              "* Always on. Its switch is held on so that its drain sees the same drop as the band cells.",
-             "Xbase_source base ib vdd vdd sky130_fd_pr__pfet_01v8 %s m=%d %s $ %d units, band 0 current" % (unit, BASE, junction(4), BASE),
-             "Xbase_switch tail vss base vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 m=%d %s $ same drop per unit as the band switches" % (max(1, round(BASE / STEP)), junction(8)),
+             "Xbase_source base ib vdd vdd sky130_fd_pr__pfet_01v8 %s %s %s $ %d units, band 0 current" % (unit, fingers(BASE), junction(4), BASE),
+             "Xbase_switch tail vss base vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 %s %s $ same drop per unit as the band switches" % (fingers(max(1, round(BASE / STEP))), junction(8)),
              "Cwire_base base vss 5f $ 50 um of met2",
              ""]
     lines.append("* BANDS")
@@ -37,8 +42,8 @@ def band_bank():
     for bit in range(4):
         units = STEP * (1 << bit)
         lines += inverter("band%d" % bit, "band%d" % bit, "band%d_b" % bit)
-        lines.append("Xband%d_source cell%d ib vdd vdd sky130_fd_pr__pfet_01v8 %s m=%d %s $ %d units" % (bit, bit, unit, units, junction(4), units))
-        lines.append("Xband%d_switch tail band%d_b cell%d vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 m=%d %s $ one finger per band step" % (bit, bit, bit, 1 << bit, junction(8)))
+        lines.append("Xband%d_source cell%d ib vdd vdd sky130_fd_pr__pfet_01v8 %s %s %s $ %d units" % (bit, bit, unit, fingers(units), junction(4), units))
+        lines.append("Xband%d_switch tail band%d_b cell%d vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 %s %s $ one finger per band step" % (bit, bit, bit, fingers(1 << bit), junction(8)))
         lines.append("Cwire_cell%d cell%d vss 2f $ 20 um of met2" % (bit, bit))
         lines.append("Cwire_band%d_b band%d_b vss 1f $ 10 um of met1" % (bit, bit))
         lines.append("")
@@ -56,14 +61,14 @@ def dac():
              "* An off cell steers its current to vss through a PMOS, which holds its drain near |Vtp|. A cell",
              "* whose source fell into triode when off kicked the shared gate line by 40 mV at each code change,",
              "* and the line recovers only with the diode's gm, in about a microsecond.",
-             "Xdiode ib ib vdd vdd sky130_fd_pr__pfet_01v8 %s m=%d %s $ %d units, mirror reference" % (unit, DAC_DIODE, junction(1), DAC_DIODE),
+             "Xdiode ib ib vdd vdd sky130_fd_pr__pfet_01v8 %s %s %s $ %d units, mirror reference" % (unit, fingers(DAC_DIODE), junction(1), DAC_DIODE),
              "Cwire_ib ib vss 50f $ 500 um of met2 gate line over the array",
              ""]
     lines.append("* BINARY LSB CELLS")
     for bit in range(6):
         units = 1 << bit
         lines += inverter("bin%d" % bit, "bin%d" % bit, "bin%d_b" % bit)
-        lines.append("Xbin%d_source binary%d ib vdd vdd sky130_fd_pr__pfet_01v8 %s m=%d %s $ %d LSB" % (bit, bit, unit, units, junction(1), units))
+        lines.append("Xbin%d_source binary%d ib vdd vdd sky130_fd_pr__pfet_01v8 %s %s %s $ %d LSB" % (bit, bit, unit, fingers(units), junction(1), units))
         width = max(0.42, 2.0 * units / 64)
         note = "same drop per LSB as the unary switch" if width > 0.42 else "minimum, drop under the unary cell's"
         lines.append("Xbin%d_switch tail bin%d_b binary%d vdd sky130_fd_pr__pfet_01v8 w=%g l=0.15 %s $ %s" % (bit, bit, bit, width, junction(width), note))
@@ -74,7 +79,7 @@ def dac():
     lines.append("* UNARY MSB CELLS")
     for k in range(1, 64):
         lines += inverter("therm%d" % k, "therm%d" % k, "therm%d_b" % k)
-        lines.append("Xtherm%d_source unary%d ib vdd vdd sky130_fd_pr__pfet_01v8 %s m=64 %s $ 64 LSB" % (k, k, unit, junction(1)))
+        lines.append("Xtherm%d_source unary%d ib vdd vdd sky130_fd_pr__pfet_01v8 %s %s %s $ 64 LSB" % (k, k, unit, fingers(64), junction(1)))
         lines.append("Xtherm%d_switch tail therm%d_b unary%d vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 %s $ about 20 mV drop" % (k, k, k, junction(2)))
         lines.append("Xtherm%d_dump vss therm%d unary%d vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 %s $ same as the switch" % (k, k, k, junction(2)))
         lines.append("Cwire_unary%d unary%d vss 1f $ 10 um of met1" % (k, k))
