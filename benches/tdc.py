@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import re
 import sys
 from pathlib import Path
 
@@ -17,8 +18,9 @@ GUESS_OFFSET = -120e-12   # first guess of the coarse timing against ref; misses
 SPAN = 1.5                # sweep, in phase spacings
 CELLS = ["sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__clkbuf_8", "sky130_fd_sc_hd__buf_1",
          "sky130_fd_sc_hd__inv_1"]
-OUTPUTS = ["coarse%d" % k for k in range(8)] + ["fine%d" % i for i in range(32)]
-TAPS = ["v(xtdc.plus%d)" % i for i in range(32)] + ["v(xtdc.minus%d)" % i for i in range(32)]
+STAGES = 24
+OUTPUTS = ["coarse%d" % k for k in range(8)] + ["fine%d" % i for i in range(STAGES)]
+TAPS = ["v(xtdc.plus%d)" % i for i in range(STAGES)] + ["v(xtdc.minus%d)" % i for i in range(STAGES)]
 FEWEST_STAGES = 4         # a step measured over fewer stages is refused
 
 
@@ -195,7 +197,7 @@ def samples(corner, schedule, table):
     phase_edges = [rising_edges(time, table["v(ph%d)" % k], vdd / 2) for k in range(8)]
     levels = {name: table["v(%s)" % name] > vdd / 2 for name in OUTPUTS}
     moves = {name: crossings(time, table["v(%s)" % name], vdd / 2) for name in OUTPUTS}
-    taps = [table["v(xtdc.plus%d)" % i] - table["v(xtdc.minus%d)" % i] for i in range(32)]
+    taps = [table["v(xtdc.plus%d)" % i] - table["v(xtdc.minus%d)" % i] for i in range(STAGES)]
 
     rows = []
     for slot, reference in enumerate(references):
@@ -217,11 +219,11 @@ def samples(corner, schedule, table):
         near = [edges[(edges > reference - 2 * schedule.period) & (edges < reference + schedule.period)]
                 for edges in phase_edges]
         step, stages = stage_delay(time, taps, edge)
-        fine = [values["fine%d" % i] for i in range(32)]
+        fine = [values["fine%d" % i] for i in range(STAGES)]
         rows.append(dict(index=schedule.indices[slot], delay=schedule.delays[slot], reference=reference,
                          selection=selection, edges=near,
                          coarse=decode_coarse([values["coarse%d" % k] for k in range(8)]),
-                         count=sum(fine), bubbles=sum(1 for i in range(1, 32) if fine[i] and not fine[i - 1]),
+                         count=sum(fine), bubbles=sum(1 for i in range(1, STAGES) if fine[i] and not fine[i - 1]),
                          elapsed=reference - edge, held=held, settle=settle, step=step, stages=stages))
     return rows
 
@@ -230,7 +232,8 @@ def line_reset_errors(corner, table):
     """Every edge entering the line must find its last tap at rest."""
     time = table["time"]
     entering = rising_edges(time, table["v(xtdc.minus0)"] - table["v(xtdc.plus0)"], 0)
-    last_tap = numpy.interp(entering, time, table["v(xtdc.plus31)"] - table["v(xtdc.minus31)"])
+    last = STAGES - 1
+    last_tap = numpy.interp(entering, time, table["v(xtdc.plus%d)" % last] - table["v(xtdc.minus%d)" % last])
     return int(numpy.sum(last_tap > -0.5 * corner.vdd)), len(entering)
 
 
@@ -314,7 +317,7 @@ def fine_step(rows):
 
 def fit(rows, step):
     """The line's insertion: the elapsed time that the fine count, in steps, leaves over on average."""
-    usable = [row for row in rows if 0 < row["count"] < 32 and row["coarse"] is not None]
+    usable = [row for row in rows if 0 < row["count"] < STAGES and row["coarse"] is not None]
     if len(usable) < 4:
         raise spice.SimulationError("only %d readings inside the line" % len(usable))
     elapsed = numpy.array([row["elapsed"] for row in usable])
@@ -322,6 +325,43 @@ def fit(rows, step):
     if numpy.corrcoef(elapsed, count)[0, 1] <= 0:
         raise spice.SimulationError("fine count does not grow with time")
     return float(numpy.mean(elapsed - count * step))
+
+
+def line_reach(line_offset, step):
+    """The latest time after the selected phase's coarse boundary that the line reads before it is full.
+
+    The boundary is where ref, as the coarse samplers see it, meets the selected phase's edge; in tracking
+    ref falls one to three spacings after it. line_offset is measure's figure: the line's insertion, which
+    fit places half a step past the moment the count leaves zero, less the coarse offset.
+    """
+    if not step > 0:
+        raise spice.SimulationError("fine step %r is not positive" % step)
+    return line_offset - step / 2 + STAGES * step
+
+
+def netlist_stages(text):
+    """The number of fine outputs on the tdc subcircuit's port list; they must run fine0 upward without a gap."""
+    lines = text.splitlines()
+    heads = [index for index, line in enumerate(lines) if re.match(r"\s*\.subckt\s+tdc\s", line, re.IGNORECASE)]
+    if len(heads) != 1:
+        raise spice.SimulationError("%d tdc subcircuits in the netlist" % len(heads))
+    ports = lines[heads[0]].split()[2:]
+    for line in lines[heads[0] + 1:]:
+        if not line.startswith("+"):
+            break
+        ports += line[1:].split()
+    fine = [name.lower() for name in ports if re.fullmatch(r"fine\d+", name, re.IGNORECASE)]
+    if not fine or fine != ["fine%d" % i for i in range(len(fine))]:
+        raise spice.SimulationError("the tdc's fine ports are not fine0 upward in order: %s" % " ".join(fine))
+    return len(fine)
+
+
+def check_netlist(corner):
+    """Refuse a TDC netlist whose line length is not the bench's."""
+    given = corner.netlist if "tdc" in spice.subcircuits(corner.netlist) else spice.BLOCKS / "tdc.spice"
+    stages = netlist_stages(Path(given).read_text())
+    if stages != STAGES:
+        raise spice.SimulationError("%s has %d fine outputs; the bench reads %d" % (given, stages, STAGES))
 
 
 def monotonic_errors(rows, step):
@@ -342,6 +382,7 @@ def monotonic_errors(rows, step):
 
 
 def measure(corner, frequency, label, figures, table_lines):
+    check_netlist(corner)
     rows, table, schedule, first = sweep(corner, frequency, "tdc_%s" % label)
     references = [row["reference"] for row in first]
     step = fine_step(rows)
@@ -355,14 +396,17 @@ def measure(corner, frequency, label, figures, table_lines):
             -1 if row["coarse"] is None else row["coarse"], row["selection"], row["elapsed"] * 1e12,
             row["count"], (row["reading"] - origin) * 1e12, (row["reading"] - row["reference"]) * 1e12,
             row["held"], row["settle"] * 1e12, row["step"] * 1e12, row["stages"]))
-    inside = [row for row in rows if 0 < row["count"] < 32]
+    inside = [row for row in rows if 0 < row["count"] < STAGES]
     suffix = "" if frequency == 800e6 else "_600"
     figures["fine_step%s_ps" % suffix] = step * 1e12
-    figures["line_span%s_ps" % suffix] = 32 * step * 1e12
+    figures["line_span%s_ps" % suffix] = STAGES * step * 1e12
     figures["insertion%s_ps" % suffix] = insertion * 1e12
     figures["coarse_errors%s" % suffix] = coarse_wrong + sum(1 for row in rows if row["coarse"] is None)
     figures["coarse_offset%s_ps" % suffix] = offset * 1e12
     figures["line_offset%s_ps" % suffix] = (insertion - offset) * 1e12
+    reach = line_reach(insertion - offset, step)
+    figures["line_reach%s_ps" % suffix] = reach * 1e12
+    figures["line_reach%s_spacings" % suffix] = reach * frequency * 8
     figures["selector%s_ps" % suffix] = selector_delay(table, first) * 1e12
     figures["monotonic_errors%s" % suffix] = monotonic_errors(rows, step)
     figures["bubble_errors%s" % suffix] = sum(row["bubbles"] for row in rows)

@@ -3,7 +3,7 @@
 import sys
 
 S = dict(
-    line_n=1.5, line_p=2.25, line_l=0.15, clear_n=1.0, clear_p=1.0, ungated=12,
+    stages=24, line_n=1.5, line_p=2.25, line_l=0.15, clear_n=1.0, clear_p=1.0, ungated=12,
     switch_lvt=0, line_lvt=0, first_scale=1.0,
     switch_n=1.5, switch_p=2.25,
     phase_inverters=1, phase_n=2.0, phase_p=4.0, clear_first_n=0.42, clear_first_p=0.84, clear_second_n=1.5, clear_second_p=3.0, clear_driver_n=1.5, clear_driver_p=3.0,
@@ -16,6 +16,8 @@ S.update(phase_inverters=0, switch_n=1.5, switch_p=2.25, switch_lvt=1, first_sca
 for arg in sys.argv[2:]:
     key, value = arg.split("=")
     S[key] = float(value)
+STAGES = int(S["stages"])
+SAMPLERS = STAGES + 4
 
 lines = []
 count = [0]
@@ -28,7 +30,8 @@ def mos(name, d, g, s, kind, w, l=0.15, m=1, why="", lvt=False):
         model = "sky130_fd_pr__nfet_01v8_lvt"
     area = round(w * 0.29, 4)
     perimeter = round(2 * (w + 0.29), 4)
-    mult = " m=%d" % m if m > 1 else ""
+    # the kit's mismatch reads mult, not m
+    mult = " m=%d mult=%d" % (m, m) if m > 1 else ""
     count[0] += m
     lines.append("X%s %s %s %s %s %s w=%g l=%g%s as=%g ad=%g ps=%g pd=%g $ %s" % (
         name, d, g, s, body, model, w, l, mult, area, area, perimeter, perimeter, why))
@@ -44,12 +47,17 @@ def transmission(name, a, b, on, off, why):
     mos(name + "_p", a, off, b, "p", S["switch_p"], why=why)
 
 
+def gate_load(name, net, wn, wp, why):
+    mos(name + "_n", "vss", net, "vss", "n", wn, why=why, lvt=bool(S["line_lvt"]))
+    mos(name + "_p", "vdd", net, "vdd", "p", wp, why=why)
+
+
 def wire(net, femto, what):
     lines.append("Cwire_%s %s vss %gf $ %s" % (net, net, femto, what))
 
 
 ports = ["vdd", "vss", "ref"] + ["ph%d" % k for k in range(8)] + ["sel%d" % k for k in range(3)] + ["window"]
-ports += ["coarse%d" % k for k in range(8)] + ["fine%d" % k for k in range(32)]
+ports += ["coarse%d" % k for k in range(8)] + ["fine%d" % k for k in range(STAGES)]
 lines.append(".subckt tdc " + " ".join(ports))
 
 lines.append("* SELECT DECODER")
@@ -108,8 +116,9 @@ inverter("clear_dummy", "clear_dummy", other, S["clear_first_n"], S["clear_first
          why="dummy, equal load on both rails")
 inverter("clear_b", "clear_b", "clear_first", S["clear_second_n"], S["clear_second_p"], why="drives the pull-ups")
 inverter("clear", "clear", "clear_b", S["clear_driver_n"], S["clear_driver_p"], why="drives the pull-downs")
-wire("clear", 15, "150 um of met1 along the line")
-wire("clear_b", 15, "150 um of met1 along the line")
+along = round(150 * STAGES / 32)
+wire("clear", along / 10, "%d um of met1 along the line" % along)
+wire("clear_b", along / 10, "%d um of met1 along the line" % along)
 
 
 def stage(i, rail, inp, out, high_at_rest):
@@ -129,19 +138,22 @@ def stage(i, rail, inp, out, high_at_rest):
 
 
 lines.append("* FINE LINE")
-for i in range(32):
+for i in range(STAGES):
     for rail, at_rest in (("plus", int(inverted)), ("minus", 1 - int(inverted))):
         inp = "%s_in" % rail if i == 0 else "%s%d" % (rail, i - 1)
         at_rest = (at_rest + i) % 2
         stage(i, rail, inp, "%s%d" % (rail, i), high_at_rest=not at_rest)
 lines.append("* LINE END LOADS")
 for rail in ("plus", "minus"):
-    inverter("%s_end" % rail, "%s_end" % rail, "%s31" % rail, S["line_n"], S["line_p"], why="load like a next stage")
+    gate_load("%s_end" % rail, "%s%d" % (rail, STAGES - 1), S["line_n"], S["line_p"],
+              why="gates of a next stage, with no output to switch")
 
 lines.append("* SAMPLER CLOCK")
 inverter("clock_first", "clock_b", "ref", S["clock_first_n"], S["clock_first_p"], why="small load on ref")
-inverter("clock", "clock", "clock_b", S["clock_n"], S["clock_p"], m=int(S["clock_m"]), why="drives 36 samplers")
-wire("clock", 30, "300 um of met2 along the samplers")
+inverter("clock", "clock", "clock_b", S["clock_n"], S["clock_p"], m=int(S["clock_m"]),
+         why="drives %d samplers" % SAMPLERS)
+along = round(300 * SAMPLERS / 36)
+wire("clock", along / 10, "%d um of met2 along the samplers" % along)
 
 
 def sampler(name, plus, minus, out, out_b):
@@ -168,7 +180,7 @@ for k in range(4):
     sampler("coarse_sampler%d" % k, high, low, "coarse%d" % k, "coarse%d" % (k + 4))
 
 lines.append("* FINE SAMPLERS")
-for i in range(32):
+for i in range(STAGES):
     # the plus rail rises at odd taps and falls at even taps
     rising, falling = ("plus%d" % i, "minus%d" % i) if (i + inverted) % 2 else ("minus%d" % i, "plus%d" % i)
     sampler("fine_sampler%d" % i, rising, falling, "fine%d" % i, "fine%d_b" % i)

@@ -3,7 +3,7 @@
 + therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8 therm9 therm10 therm11 therm12 therm13 therm14 therm15 therm16 therm17 therm18 therm19 therm20 therm21 therm22 therm23 therm24 therm25 therm26 therm27 therm28 therm29 therm30 therm31 therm32 therm33 therm34 therm35 therm36 therm37 therm38 therm39 therm40 therm41 therm42 therm43 therm44 therm45 therm46 therm47 therm48 therm49 therm50 therm51 therm52 therm53 therm54 therm55 therm56 therm57 therm58 therm59 therm60 therm61 therm62 therm63
 + bin0 bin1 bin2 bin3 bin4 bin5
 + early fb_slow coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 coarse6 coarse7
-+ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10 fine11 fine12 fine13 fine14 fine15 fine16 fine17 fine18 fine19 fine20 fine21 fine22 fine23 fine24 fine25 fine26 fine27 fine28 fine29 fine30 fine31
++ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10 fine11 fine12 fine13 fine14 fine15 fine16 fine17 fine18 fine19 fine20 fine21 fine22 fine23
 + lane0_0 lane0_1 lane0_2 lane0_3 lane0_4 lane0_5 lane0_6 lane0_7 lane1_0 lane1_1 lane1_2 lane1_3 lane1_4 lane1_5 lane1_6 lane1_7 lane2_0 lane2_1 lane2_2 lane2_3 lane2_4 lane2_5 lane2_6 lane2_7 lane3_0 lane3_1 lane3_2 lane3_3 lane3_4 lane3_5 lane3_6 lane3_7
 
 * BIAS AND REFERENCE
@@ -123,5 +123,5 @@ xload3_7 lane3_7 vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ 50 fF lane load
 * FEEDBACK
 xdivider vdd vss tap0 n0 n1 n2 n3 run fb fb_slow window divider
 Cwire_fb fb vss 10f $ 100 um of met2 to the PFD
-xtdc vdd vss ref tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 sel0 sel1 sel2 window coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 coarse6 coarse7 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10 fine11 fine12 fine13 fine14 fine15 fine16 fine17 fine18 fine19 fine20 fine21 fine22 fine23 fine24 fine25 fine26 fine27 fine28 fine29 fine30 fine31 tdc
+xtdc vdd vss ref tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 sel0 sel1 sel2 window coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 coarse6 coarse7 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10 fine11 fine12 fine13 fine14 fine15 fine16 fine17 fine18 fine19 fine20 fine21 fine22 fine23 tdc
 .ends kosphase

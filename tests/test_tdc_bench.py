@@ -1,10 +1,13 @@
+import re
+import subprocess
 import sys
 from pathlib import Path
 
 import numpy
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
 import spice  # noqa: E402
 import tdc  # noqa: E402
 
@@ -12,7 +15,7 @@ PERIOD = 1.25e-9
 SPACING = PERIOD / 8
 
 
-def line(delays, entry=1.0e-9, leave=1.6e-9, taps=32, swing=1.7, width=4e-12, repeat=None):
+def line(delays, entry=1.0e-9, leave=1.6e-9, taps=tdc.STAGES, swing=1.7, width=4e-12, repeat=None):
     """Differential taps of a line whose edge enters at entry and whose phase falls at leave.
 
     Stage i inverts, so tap i rests at +swing for even i and -swing for odd i; the rising edge flips each tap
@@ -69,7 +72,7 @@ def test_stage_delay_refuses_a_still_line():
     with pytest.raises(spice.SimulationError):
         tdc.stage_delay(time, taps, 2.0e-9)
     with pytest.raises(spice.SimulationError):
-        tdc.stage_delay(time, [numpy.full_like(time, 1.7)] * 32, 0.0)
+        tdc.stage_delay(time, [numpy.full_like(time, 1.7)] * tdc.STAGES, 0.0)
 
 
 def test_stage_delay_refuses_too_few_stages():
@@ -121,6 +124,17 @@ def test_fit_insertion_of_an_ideal_line():
     rows = sweep_rows()
     # a count that drops the remainder sits half a step behind on average
     assert tdc.fit(rows, 38e-12) == pytest.approx(-130e-12 + 19e-12, abs=3e-12)
+
+
+def test_fit_leaves_out_a_full_line():
+    step, insertion = 23e-12, -60e-12
+    rows = []
+    for index in range(40):
+        elapsed = 100e-12 + index * 13e-12
+        count = min(int(numpy.floor((elapsed - insertion) / step)), tdc.STAGES)
+        rows.append(dict(index=index, elapsed=elapsed, count=count, coarse=1, step=step))
+    assert sum(row["count"] == tdc.STAGES for row in rows) > 5
+    assert tdc.fit(rows, step) == pytest.approx(insertion + step / 2, abs=3e-12)
 
 
 def test_fit_refuses_a_falling_count_and_too_few_readings():
@@ -190,3 +204,59 @@ def test_coarse_fit_finds_a_late_sampling_moment():
     assert offset == pytest.approx(-240e-12, abs=8e-12)
     rows[5]["coarse"] = (rows[5]["coarse"] + 4) % 8
     assert tdc.coarse_fit(rows, PERIOD)[1] == 1
+
+
+def test_line_reach_of_a_known_line():
+    # the count leaves zero 34 ps after the coarse boundary, so the line fills STAGES steps later
+    step = 29.5e-12
+    assert tdc.line_reach(34e-12 + step / 2, step) == pytest.approx(34e-12 + tdc.STAGES * step, abs=0.1e-12)
+    assert tdc.line_reach(-20e-12 + 11.5e-12, 23e-12) == pytest.approx(-20e-12 + tdc.STAGES * 23e-12, abs=0.1e-12)
+    with pytest.raises(spice.SimulationError):
+        tdc.line_reach(10e-12, 0.0)
+    with pytest.raises(spice.SimulationError):
+        tdc.line_reach(10e-12, float("nan"))
+
+
+def ports_text(fine, coarse=8, continued=False):
+    names = ["vdd", "vss", "ref"] + ["ph%d" % k for k in range(8)] + ["sel0", "sel1", "sel2", "window"]
+    names += ["coarse%d" % k for k in range(coarse)]
+    if continued:
+        return ".subckt tdc " + " ".join(names) + "\n+ " + " ".join(fine) + "\nXa a b c d e\n.ends tdc\n"
+    return "* tdc\n.subckt tdc " + " ".join(names + fine) + "\nXa a b c d e\n.ends tdc\n"
+
+
+def test_netlist_stages_counts_fine_ports():
+    assert tdc.netlist_stages(ports_text(["fine%d" % i for i in range(24)])) == 24
+    assert tdc.netlist_stages(ports_text(["fine%d" % i for i in range(32)], continued=True)) == 32
+
+
+def test_netlist_stages_refuses_gaps_swaps_and_missing_subcircuits():
+    with pytest.raises(spice.SimulationError):
+        tdc.netlist_stages(ports_text(["fine0", "fine1", "fine3"]))
+    with pytest.raises(spice.SimulationError):
+        tdc.netlist_stages(ports_text(["fine1", "fine0", "fine2"]))
+    with pytest.raises(spice.SimulationError):
+        tdc.netlist_stages(ports_text([]))
+    with pytest.raises(spice.SimulationError):
+        tdc.netlist_stages(ports_text(["fine0"]).replace("subckt tdc", "subckt tdc_other"))
+    with pytest.raises(spice.SimulationError):
+        tdc.netlist_stages(ports_text(["fine0"]) * 2)
+
+
+def test_netlist_is_the_generators_output_with_the_benchs_stages(tmp_path):
+    written = tmp_path / "tdc.spice"
+    subprocess.run([sys.executable, str(ROOT / "spice/generate_tdc.py"), str(written)], check=True,
+                   capture_output=True)
+    text = (ROOT / "spice/tdc.spice").read_text()
+    assert written.read_text() == text
+    assert "Written by spice/generate_tdc.py" in text
+    assert tdc.netlist_stages(text) == tdc.STAGES
+
+
+def test_every_multi_finger_device_carries_mult():
+    devices = [line for line in (ROOT / "spice/tdc.spice").read_text().splitlines() if line.startswith("X")]
+    fingered = [line for line in devices if re.search(r"\sm=(\d+)", line)]
+    assert fingered
+    for line in fingered:
+        assert re.search(r"\smult=(\d+)", line), line
+        assert re.search(r"\sm=(\d+)", line).group(1) == re.search(r"\smult=(\d+)", line).group(1), line
