@@ -16,6 +16,7 @@ S.update(phase_inverters=0, switch_n=1.5, switch_p=2.25, switch_lvt=1, first_sca
 for arg in sys.argv[2:]:
     key, value = arg.split("=")
     S[key] = float(value)
+# 24 stages read 557 ps past the selected phase's coarse boundary at ff, 800 MHz (TDC bench), over 450 ps
 STAGES = int(S["stages"])
 SAMPLERS = STAGES + 4
 
