@@ -8,8 +8,11 @@ REFERENCE = 50e6
 REFERENCE_PERIOD = 1 / REFERENCE
 RATIO = 16
 UNIT_INTERVAL = 1 / (RATIO * REFERENCE)
-# the wrapper writes presets on its own clock for the first 25 ns, so REF starts after that
-FIRST_REFERENCE_EDGE = 30e-9
+# period bounds in fine steps that the registers accept (register notes)
+PERIOD_LOW = 25
+PERIOD_HIGH = 96
+STATE_IDLE = 0
+STATE_TRACK = 2
 
 THERM = ["therm%d" % cell for cell in range(1, 64)]
 BIN = ["bin%d" % bit for bit in range(6)]
@@ -18,7 +21,7 @@ SEL = ["sel%d" % bit for bit in range(3)]
 ICP = ["icp%d" % bit for bit in range(3)]
 DIVIDE = ["n%d" % bit for bit in range(4)]
 COARSE = ["coarse%d" % bit for bit in range(8)]
-FINE = ["fine%d" % bit for bit in range(32)]
+FINE = ["fine%d" % bit for bit in range(24)]
 LANES = ["lane%d_%d" % (lane, phase) for lane in range(4) for phase in range(8)]
 
 LOGIC_INPUTS = ["ref", "early", "fb_slow"] + COARSE + FINE
@@ -42,13 +45,48 @@ def used_standard_cells(texts):
     return sorted(names)
 
 
-def presets(band, code, table, period, target, icp, shift, state=2):
-    """Register writes, in order, as (address, data): everything before the control word that enables."""
-    writes = [(0x01, RATIO), (0x03, band), (0x05, period), (0x06, target)]
+def presets(band, code, table, period, target, icp, shift, state=STATE_TRACK):
+    """Register writes, in order, as (address, data). State and control come first, so run and cp_en rise
+    on the third write's edge, a few ps into the run; period, target and table are taken as a set by the
+    commit write; the DAC code comes last and loads the integral path over whatever the clocks before it did."""
+    problems = []
+    if not PERIOD_LOW <= period <= PERIOD_HIGH:
+        problems.append("period %d outside %d..%d" % (period, PERIOD_LOW, PERIOD_HIGH))
+    if not 0 <= target < period:
+        problems.append("target %d outside 0..%d" % (target, period - 1))
+    if any(later <= earlier for earlier, later in zip(table, table[1:])) or max(table) >= period:
+        problems.append("table %s not increasing below the period" % list(table))
+    if problems:
+        raise ValueError("presets the registers would refuse: " + ", ".join(problems))
+    writes = [(0x02, state), (0x00, 1 | icp << 1 | shift << 4 | 4 << 8), (0x01, RATIO), (0x03, band), (0x05, period),
+              (0x06, target)]
     writes += [(0x10 + entry, value) for entry, value in enumerate(table)]
-    writes += [(0x04, code), (0x02, state)]
-    writes.append((0x00, 1 | icp << 1 | shift << 4 | 4 << 8))
+    writes += [(0x09, 1), (0x04, code)]
     return writes
+
+
+def start_levels(writes):
+    """Logic output levels (0 or 1) once the presets are written, for the lines that a deck starts with .ic.
+    sel is left out: it follows the TDC's first reading."""
+    registers = dict(writes)
+    code = registers[0x04]
+    control = registers[0x00]
+    enable = control & 1
+    levels = {"therm%d" % cell: int(cell <= code >> 6) for cell in range(1, 64)}
+    levels.update({"bin%d" % bit: (code >> bit) & 1 for bit in range(6)})
+    levels.update({"band%d" % bit: (registers[0x03] >> bit) & 1 for bit in range(4)})
+    levels.update({"icp%d" % bit: (control >> (1 + bit)) & 1 for bit in range(3)})
+    levels.update({"n%d" % bit: ((registers[0x01] - 1) >> bit) & 1 for bit in range(4)})
+    levels["run"] = enable
+    levels["cp_en"] = int(enable and registers[0x02] != STATE_IDLE)
+    return levels
+
+
+def start_conditions(writes, vdd):
+    """.ic lines that hold the logic's lines at their preset levels through ngspice's operating point."""
+    levels = start_levels(writes)
+    pairs = ["v(%s)=%g" % (name, vdd * level) for name, level in levels.items()]
+    return [".ic " + " ".join(pairs[start:start + 8]) for start in range(0, len(pairs), 8)]
 
 
 def write_presets(folder, writes):
@@ -64,9 +102,14 @@ def build_logic(folder):
 
 
 def logic_lines():
-    """d_cosim with bridges. The logic's outputs drive the blocks through 1 kohm, a kit gate's drive."""
+    """d_cosim with bridges. The logic's outputs drive the blocks through 1 kohm, a kit gate's drive.
+
+    d_cosim's output delay is 1 ps, not its default 1 ns: its outputs are zero at the operating point, and
+    the lines must reach their presets within picoseconds, before the pump's parking devices move its
+    gate lines. The logic's outputs then change at REF's falling edge, a clock-to-output earlier than kit
+    flip-flops would give, which is far inside the 10 ns before the next comparison."""
     lines = ["* LOGIC",
-             '.model logic d_cosim simulation="ivlng" sim_args=["kosphase_cosim.vvp"]',
+             '.model logic d_cosim simulation="ivlng" sim_args=["kosphase_cosim.vvp"] delay=1p',
              ".model to_digital adc_bridge in_low=0.9 in_high=0.9 rise_delay=20p fall_delay=20p",
              ".model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1e-15 t_rise=80p t_fall=80p"]
     digital_in = ["d_%s" % name for name in LOGIC_INPUTS]

@@ -14,6 +14,11 @@ REFERENCE_CYCLES = 12
 START_ERROR = 40e-12
 DEAD_BAND = 5e-12
 PRERUN_STOP = 48e-9
+# the ring is released 1 ns in, once the logic's lines hold their presets
+RING_START = 1e-9
+TARGET_CYCLES = 4
+# integral shift of the target run: its integral path moves the code by less than a step in the run
+TARGET_SHIFT = 15
 SPUR_CYCLES = 8
 BLOCKS = ["bias", "band_bank", "dac", "cp", "pfd", "arbiter", "ring", "phase_buffer", "lane_buffer", "divider", "tdc",
           "ref_buffer"]
@@ -30,60 +35,74 @@ def pump_current(up_switch, down_switch):
     return numpy.asarray(up_switch, dtype=float) - numpy.asarray(down_switch, dtype=float)
 
 
-def whole_deck(corner, folder, first_edge, stop):
-    """The ring is held stopped for loop.SETTLE, while the bias lines settle at the preset codes."""
+def whole_deck(corner, folder, writes, first_edge, stop, extra_vectors=()):
+    """Every block on transistors. The logic's lines start at their presets, so the bias lines of the pump,
+    DAC and band bank are settled from the operating point on, and the ring is released at RING_START."""
     texts = [(spice.BLOCKS / (block + ".spice")).read_text() for block in BLOCKS]
     models = [spice.standard_cells(folder, closed_loop.used_standard_cells(texts))]
     vectors = ["v(ref)", "v(xtop.fb)", "v(xtop.tap0)", "v(lane0_0)", "v(xtop.tail)", "i(vsupply)", UP_SWITCH, DOWN_SWITCH]
     vectors += ["v(%s)" % name for name in closed_loop.THERM + closed_loop.BIN]
+    vectors += list(extra_vectors)
     control = ["option klu", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
                "save %s" % " ".join(vectors),
-               "tran 5p %g 0 25p" % stop,
+               "tran 5p %g 0 %g" % (stop, loop.STEP_CAP),
                "wrdata cycles.txt %s" % " ".join(vectors)]
     # the ring starts from a kick on one stage. The PFD starts cleared, its flip-flops held in reset at
-    # the operating point: a power-up UP or DN would drive the pump through the whole settling time.
-    # Device bypass is off, as in the settling run.
-    extra = closed_loop.reference_source(first_edge) + [".ic v(xtop.ring0)=0 v(xtop.ring4)=1",
-                                                        ".ic v(xtop.xpfd.reset_b)=0", ".options bypass=0"]
+    # the operating point, because a power-up UP or DN would drive the pump before the first comparison.
+    extra = closed_loop.reference_source(first_edge) + closed_loop.start_conditions(writes, corner.vdd)
+    extra += [".ic v(xtop.ring0)=0 v(xtop.ring4)=1", ".ic v(xtop.xpfd.reset_b)=0",
+              ".options bypass=%d" % loop.BYPASS]
     return closed_loop.deck("kosphase cycles run", corner, spice.block_includes(corner, BLOCKS), models, extra, control,
-                            ring_start=loop.SETTLE)
+                            ring_start=RING_START)
+
+
+def run_whole(corner, name, writes, first_edge, stop, extra_vectors=()):
+    folder = corner.folder / name
+    folder.mkdir(parents=True, exist_ok=True)
+    closed_loop.build_logic(folder)
+    closed_loop.write_presets(folder, writes)
+    spice.run(folder, name, whole_deck(corner, folder, writes, first_edge, stop, extra_vectors))
+    return spice.read_table(folder / "cycles.txt")
 
 
 def main():
     corner = spice.Corner()
     figures = {}
     start = loop.cpu_seconds()
-    setup = loop.presets_at_corner(corner)
-    writes = closed_loop.presets(setup["band"], setup["code"], setup["lut"], setup["period"], setup["target"],
-                                 setup["icp"], setup["shift"])
+    setup = loop.block_presets(corner)
 
     # The divider starts when the ring does, so its first FB edge does not depend on REF. A run
-    # without REF finds that edge; the main run then places REF's first edge START_ERROR ahead of the
-    # zero-charge point, so FB starts that much late.
-    folder = corner.folder / "prerun"
-    folder.mkdir(parents=True, exist_ok=True)
-    closed_loop.build_logic(folder)
-    closed_loop.write_presets(folder, writes)
-    spice.run(folder, "prerun", whole_deck(corner, folder, 1.0, loop.SETTLE + PRERUN_STOP))
-    table = spice.read_table(folder / "cycles.txt")
+    # without REF finds that edge.
+    def writes_for(target, shift):
+        return closed_loop.presets(setup["band"], setup["code"], setup["lut"], setup["period"], target, setup["icp"],
+                                   shift)
+
+    table = run_whole(corner, "prerun", writes_for(0, TARGET_SHIFT), 1.0, RING_START + PRERUN_STOP)
     feedback = measure.crossings(table["time"], table["v(xtop.fb)"], corner.vdd / 2)
     if feedback.size < 1:
-        raise spice.SimulationError("no FB edge within %g s of the start" % PRERUN_STOP)
-    first_edge = feedback[0] - setup["zero_charge"] - setup["reference_delay"] - START_ERROR
+        raise spice.SimulationError("no FB edge within %g s of the ring's start" % PRERUN_STOP)
+    zero_edge = feedback[0] - setup["zero_charge"] - setup["reference_delay"]
 
-    folder = corner.folder / "main"
-    folder.mkdir(parents=True, exist_ok=True)
-    closed_loop.build_logic(folder)
-    closed_loop.write_presets(folder, writes)
+    # target: the wrapped mean of this transistor loop's own readings with REF at the zero-charge point and
+    # the integral path all but still
+    sampled = ["v(%s)" % name for name in closed_loop.SEL + closed_loop.FINE]
+    table = run_whole(corner, "target", writes_for(0, TARGET_SHIFT), zero_edge,
+                      zero_edge + TARGET_CYCLES * closed_loop.REFERENCE_PERIOD - 2e-9, sampled)
+    _, values = loop.readings(table, corner.vdd, setup["lut"], setup["period"])
+    if values.size < 3:
+        raise spice.SimulationError("the target run gave %d readings" % values.size)
+    setup["target"] = int(round(loop.wrapped_mean(values[1:], setup["period"]))) % setup["period"]
+
+    # main run: REF's first edge START_ERROR ahead of the zero-charge point, so FB starts that much late
+    first_edge = zero_edge - START_ERROR
+    writes = writes_for(setup["target"], setup["shift"])
     stop = first_edge + REFERENCE_CYCLES * closed_loop.REFERENCE_PERIOD + 2e-9
     before = loop.cpu_seconds()
-    spice.run(folder, "cycles", whole_deck(corner, folder, first_edge, stop))
+    table = run_whole(corner, "main", writes, first_edge, stop)
     cycles_cpu = loop.cpu_seconds() - before
-    table = spice.read_table(folder / "cycles.txt")
     time = table["time"]
     reference = measure.crossings(time, table["v(ref)"], corner.vdd / 2)
     feedback = measure.crossings(time, table["v(xtop.fb)"], corner.vdd / 2)
-    taps = measure.crossings(time, table["v(xtop.tap0)"], corner.vdd / 2)
     lane = measure.crossings(time, table["v(lane0_0)"], corner.vdd / 2)
 
     # error against the zero-charge point: positive is FB late, the ring slow
@@ -95,7 +114,7 @@ def main():
     codes = loop.code_of(table, corner.vdd)
     cycle_codes = numpy.array([codes[numpy.searchsorted(time, edge)] for edge in reference[:-1]])
     count = len(charges)
-    figures["count_error"] = measure.count_error(taps, feedback, closed_loop.RATIO)
+    figures["count_error"] = measure.count_error(lane, feedback, closed_loop.RATIO)
     figures["wrong_sign"] = measure.wrong_sign(errors[:count], charges, cycle_codes, dead=DEAD_BAND)
 
     window = (reference[-SPUR_CYCLES - 1], reference[-1])
@@ -106,6 +125,7 @@ def main():
     figures["end_error_ps"] = errors[-1] * 1e12
     figures["code_start"] = cycle_codes[0]
     figures["code_end"] = cycle_codes[-1]
+    figures["target_steps"] = setup["target"]
     figures["cycles_cpu_s"] = cycles_cpu
     figures["bench_cpu_s"] = loop.cpu_seconds() - start
     numpy.savetxt(corner.folder / "cycles_errors.txt", numpy.column_stack([reference[:count], errors[:count], charges]),

@@ -1,8 +1,10 @@
 #!/usr/bin/env python3
 """Settling run: behavioural ring and divider fitted at this corner, every other block on transistors, the logic in d_cosim."""
 
+import copy
 import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy
 
@@ -23,13 +25,15 @@ ZERO = CROSSOVER / 4
 PUMP_UNIT = 50e-6
 STEP_UI = 0.3
 OPERATING_CURRENT = 1.5e-3
-# the logic's outputs are zero at ngspice's operating point and reach their presets at about 19 ns; the
-# ring stands still for SETTLE while the bias lines of the pump, DAC and band bank settle at their codes
-SETTLE = 300e-9
-# times below run from SETTLE; the ring phase is held until after the second REF edge
+# the ring phase is held until after the second REF edge
 FIRST_EDGE = 21e-9
 RELEASE = 43e-9
-STOP = 1e-6
+STOP = 1.4e-6
+# worst error over the last LAST_CYCLES is the lock row; its two halves show whether it still falls
+LAST_CYCLES = 20
+# step cap and device bypass from the A/B runs against a tenth of the tolerance (design notes)
+STEP_CAP = 25e-12
+BYPASS = 0
 BLOCKS = ["bias", "band_bank", "dac", "cp", "pfd", "arbiter", "phase_buffer", "lane_buffer", "tdc", "ref_buffer"]
 
 
@@ -145,24 +149,26 @@ def fine_step(corner):
 
 # SETTLING RUN
 
-def settling_deck(corner, folder, setup, theta_start, stop, hold_phase):
+def settling_deck(corner, folder, setup, writes, theta_start, stop, hold_phase, step_cap=STEP_CAP, bypass=BYPASS,
+                  tolerance=""):
+    """The settling run's deck. The logic's lines start at their preset levels, so the bias lines of the
+    pump, DAC and band bank are at their settled voltages from the operating point on."""
     fit = setup["fit"]
     texts = [(spice.BLOCKS / (block + ".spice")).read_text() for block in BLOCKS]
     models = [spice.standard_cells(folder, closed_loop.used_standard_cells(texts))]
-    release = SETTLE + (stop + 1 if hold_phase else RELEASE)
-    models.append(behavioural.ring_subcircuit(fit, closed_loop.RATIO, theta_start, release, SETTLE))
+    release = stop + 1 if hold_phase else RELEASE
+    models.append(behavioural.ring_subcircuit(fit, closed_loop.RATIO, theta_start, release))
     models.append(behavioural.divider_subcircuit(closed_loop.RATIO, setup["feedback_delay"], fit.transition,
-                                                 SETTLE + FIRST_EDGE - 1e-9, SETTLE))
+                                                 FIRST_EDGE - 1e-9))
     vectors = ["v(ref)", "v(xtop.fb)", "v(xtop.tail)", "v(ring_phase)", "v(xtop.up)", "v(xtop.dn)", "i(vsupply)"]
     vectors += ["v(%s)" % name for name in closed_loop.THERM + closed_loop.BIN + closed_loop.SEL
                 + closed_loop.COARSE + closed_loop.FINE]
     control = ["option klu", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
                "save %s" % " ".join(vectors),
-               "tran 5p %g 0 25p" % (SETTLE + stop),
+               "tran 5p %g 0 %g" % (stop, step_cap),
                "wrdata settle.txt %s" % " ".join(vectors)]
-    # device bypass off: with it on, the error after eight cycles was 72 ps away from a run at a tenth of the
-    # tolerance, against 18 ps with it off
-    extra = closed_loop.reference_source(SETTLE + FIRST_EDGE) + [".options bypass=0"]
+    extra = closed_loop.reference_source(FIRST_EDGE) + closed_loop.start_conditions(writes, corner.vdd)
+    extra.append(".options bypass=%d %s" % (bypass, tolerance))
     blocks = spice.block_includes(corner, BLOCKS, replaced=("ring", "divider"))
     return closed_loop.deck("kosphase settling run", corner, blocks, models, extra, control)
 
@@ -195,10 +201,43 @@ def wrapped_mean(values, period):
     return (first + numpy.mean(differences)) % period
 
 
-def presets_at_corner(corner):
-    """Block benches at this corner, the fits and the presets derived from them, and the measured target."""
-    band, code, dac_gain = operating_point(corner)
-    fit, node_to_tap = fit_ring(corner, OPERATING_CURRENT)
+def settling_halves(errors, last):
+    """Worst |error| over the first and the second half of the last `last` errors. A settled run has the
+    second no larger than the first."""
+    errors = numpy.asarray(errors, dtype=float)
+    if last < 2 or last % 2:
+        raise ValueError("last must be an even number of at least 2")
+    if errors.ndim != 1 or errors.size < last or not numpy.all(numpy.isfinite(errors)):
+        raise ValueError("need %d finite errors, got %s" % (last, errors.shape))
+    window = numpy.abs(errors[-last:])
+    return float(numpy.max(window[:last // 2])), float(numpy.max(window[last // 2:]))
+
+
+def in_folder(corner, name):
+    """A copy of the corner that works in a folder of its own, so that block benches can run side by side."""
+    own = copy.copy(corner)
+    own.folder = corner.folder / name
+    own.folder.mkdir(parents=True, exist_ok=True)
+    return own
+
+
+def side_by_side(jobs):
+    """Run independent block benches at once, one ngspice thread each; the first failure is raised."""
+    with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+        futures = {name: pool.submit(job) for name, job in jobs.items()}
+        return {name: future.result() for name, future in futures.items()}
+
+
+def block_presets(corner):
+    """Block benches at this corner and the presets derived from them, before any target is measured."""
+    found = side_by_side({
+        "operating_point": lambda: operating_point(in_folder(corner, "presets_tuning")),
+        "ring": lambda: fit_ring(in_folder(corner, "presets_ring"), OPERATING_CURRENT),
+        "step": lambda: fine_step(in_folder(corner, "presets_tdc")),
+        "divider": lambda: divider_bench.clock_to_feedback(in_folder(corner, "presets_divider")),
+        "reference": lambda: reference_bench.delay(in_folder(corner, "presets_reference"))})
+    band, code, dac_gain = found["operating_point"]
+    fit, node_to_tap = found["ring"]
     current_error, frequency_error = fit.worst_fit_error()
     if max(current_error, frequency_error) > 0.01:
         raise spice.SimulationError("the ring fit misses by %.1f%% in current, %.1f%% in frequency"
@@ -208,12 +247,15 @@ def presets_at_corner(corner):
     ring_gain = float(numpy.interp(TARGET, fit.frequency, slope))
     tail_volts = float(numpy.interp(TARGET, fit.frequency, fit.tail_volts))
     current = float(numpy.interp(TARGET, fit.frequency, fit.current))
+    found.update(side_by_side({
+        "fitted_code": lambda: fitted_code(in_folder(corner, "presets_code"), band, code, dac_gain, current, tail_volts),
+        "zero_charge": lambda: pfd_bench.zero_charge(in_folder(corner, "presets_pfd"), tail_volts)}))
     setup = {"band": band, "code": code, "dac_gain": dac_gain, "fit": fit, "ring_gain": ring_gain,
-             "fitted_code": fitted_code(corner, band, code, dac_gain, current, tail_volts),
-             "feedback_delay": node_to_tap + divider_bench.clock_to_feedback(corner),
-             "reference_delay": reference_bench.delay(corner),
-             "zero_charge": pfd_bench.zero_charge(corner, tail_volts),
-             "step": fine_step(corner)}
+             "fitted_code": found["fitted_code"],
+             "feedback_delay": node_to_tap + found["divider"],
+             "reference_delay": found["reference"],
+             "zero_charge": found["zero_charge"],
+             "step": found["step"]}
 
     # charge pump for the crossover, integral gain for the zero, table from the fine step
     pump = 2 * numpy.pi * closed_loop.RATIO * CROSSOVER / ring_gain
@@ -225,15 +267,20 @@ def presets_at_corner(corner):
     setup["lut"] = [int(round(k * setup["period"] / 8)) for k in range(8)]
     setup["theta_lock"] = behavioural.lock_theta(closed_loop.RATIO, FIRST_EDGE + setup["reference_delay"],
                                                  setup["feedback_delay"], setup["zero_charge"])
+    return setup
 
-    # target: the wrapped mean of readings with the ring held at the zero-charge point
+
+def presets_at_corner(corner):
+    """Block presets, then the target: the wrapped mean of readings with the ring held at the zero-charge point."""
+    setup = block_presets(corner)
     folder = corner.folder / "target"
     folder.mkdir(parents=True, exist_ok=True)
     closed_loop.build_logic(folder)
-    closed_loop.write_presets(folder, closed_loop.presets(band, code, setup["lut"], setup["period"], 0, setup["icp"],
-                                                          15, state=0))
+    writes = closed_loop.presets(setup["band"], setup["code"], setup["lut"], setup["period"], 0, setup["icp"], 15,
+                                 state=closed_loop.STATE_IDLE)
+    closed_loop.write_presets(folder, writes)
     stop = FIRST_EDGE + 3 * closed_loop.REFERENCE_PERIOD + 5e-9
-    spice.run(folder, "target", settling_deck(corner, folder, setup, setup["theta_lock"], stop, True))
+    spice.run(folder, "target", settling_deck(corner, folder, setup, writes, setup["theta_lock"], stop, True))
     _, values = readings(spice.read_table(folder / "settle.txt"), corner.vdd, setup["lut"], setup["period"])
     setup["target"] = int(round(wrapped_mean(values[1:], setup["period"]))) % setup["period"]
     return setup
@@ -248,10 +295,11 @@ def main():
     folder = corner.folder / "settle"
     folder.mkdir(parents=True, exist_ok=True)
     closed_loop.build_logic(folder)
-    closed_loop.write_presets(folder, closed_loop.presets(setup["band"], setup["fitted_code"], setup["lut"],
-                                                          setup["period"], setup["target"], setup["icp"], setup["shift"]))
+    writes = closed_loop.presets(setup["band"], setup["fitted_code"], setup["lut"], setup["period"], setup["target"],
+                                 setup["icp"], setup["shift"])
+    closed_loop.write_presets(folder, writes)
     before = cpu_seconds()
-    spice.run(folder, "settle", settling_deck(corner, folder, setup, setup["theta_lock"] + STEP_UI, STOP, False))
+    spice.run(folder, "settle", settling_deck(corner, folder, setup, writes, setup["theta_lock"] + STEP_UI, STOP, False))
     settle_cpu = cpu_seconds() - before
     table = spice.read_table(folder / "settle.txt")
     time = table["time"]
@@ -260,9 +308,13 @@ def main():
     codes = code_of(table, corner.vdd)
     errors = measure.lock_errors(reference_edges, feedback_edges)
 
-    figures["lock_error_ui"] = measure.lock_error_ui(reference_edges, feedback_edges, closed_loop.UNIT_INTERVAL, 20)
+    figures["lock_error_ui"] = measure.lock_error_ui(reference_edges, feedback_edges, closed_loop.UNIT_INTERVAL,
+                                                     LAST_CYCLES)
     figures["lock_error_signed_ui"] = measure.signed_lock_error_ui(reference_edges, feedback_edges,
-                                                                   closed_loop.UNIT_INTERVAL, 20)
+                                                                   closed_loop.UNIT_INTERVAL, LAST_CYCLES)
+    earlier, later = settling_halves(errors, LAST_CYCLES)
+    figures["earlier_half_ui"] = earlier / closed_loop.UNIT_INTERVAL
+    figures["later_half_ui"] = later / closed_loop.UNIT_INTERVAL
     figures["start_error_ui"] = errors[2] / closed_loop.UNIT_INTERVAL
     figures["zero_charge_ps"] = setup["zero_charge"] * 1e12
     figures["band"] = setup["band"]

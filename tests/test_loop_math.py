@@ -80,3 +80,70 @@ def test_code_of_fails_on_a_missing_line():
     table = {"v(therm%d)" % cell: numpy.zeros(2) for cell in range(1, 64)}
     with pytest.raises(KeyError):
         loop.code_of(table, 1.8)
+
+
+# PRESETS
+
+TABLE_FF = [0, 7, 14, 20, 27, 34, 41, 48]
+
+
+def test_presets_write_state_and_control_first_and_the_code_last():
+    writes = closed_loop.presets(5, 2000, TABLE_FF, 54, 20, 3, 6)
+    addresses = [address for address, _ in writes]
+    assert addresses[:2] == [0x02, 0x00]
+    assert addresses[-2:] == [0x09, 0x04]
+    assert dict(writes)[0x04] == 2000
+    assert dict(writes)[0x00] == 1 | 3 << 1 | 6 << 4 | 4 << 8
+    assert [dict(writes)[0x10 + entry] for entry in range(8)] == TABLE_FF
+
+
+@pytest.mark.parametrize("period, target, table", [
+    (54, 54, TABLE_FF),
+    (40, 1000, [5 * entry for entry in range(8)]),
+    (54, 20, [0, 7, 14, 14, 27, 34, 41, 48]),
+    (54, 20, [0, 7, 14, 20, 27, 34, 41, 54]),
+    (24, 20, [0, 2, 4, 6, 8, 10, 12, 14]),
+    (97, 20, TABLE_FF),
+])
+def test_presets_refuse_a_set_that_the_registers_would_refuse(period, target, table):
+    with pytest.raises(ValueError):
+        closed_loop.presets(5, 2000, table, period, target, 3, 6)
+
+
+def test_start_levels_follow_the_code_band_and_state():
+    levels = closed_loop.start_levels(closed_loop.presets(5, 2000, TABLE_FF, 54, 20, 3, 6))
+    assert sum(levels["therm%d" % cell] for cell in range(1, 64)) == 2000 >> 6
+    assert sum(levels["bin%d" % bit] << bit for bit in range(6)) == 2000 & 63
+    assert sum(levels["band%d" % bit] << bit for bit in range(4)) == 5
+    assert sum(levels["icp%d" % bit] << bit for bit in range(3)) == 3
+    assert sum(levels["n%d" % bit] << bit for bit in range(4)) == closed_loop.RATIO - 1
+    assert levels["run"] == 1 and levels["cp_en"] == 1
+    idle = closed_loop.start_levels(closed_loop.presets(5, 2000, TABLE_FF, 54, 20, 3, 6, state=closed_loop.STATE_IDLE))
+    assert idle["run"] == 1 and idle["cp_en"] == 0
+
+
+def test_start_conditions_give_every_line_its_level():
+    writes = closed_loop.presets(5, 2000, TABLE_FF, 54, 20, 3, 6)
+    text = " ".join(closed_loop.start_conditions(writes, 1.71))
+    assert "v(therm31)=1.71" in text and "v(therm32)=0 " in text + " "
+    assert "v(cp_en)=1.71" in text and "v(band1)=0" in text
+    assert text.count("v(") == len(closed_loop.start_levels(writes))
+
+
+# SETTLING HALVES
+
+def test_settling_halves_take_each_half_of_the_window():
+    errors = [100.0] * 5 + [-30.0, 10.0, 5.0, 2.0, -8.0, 1.0, -1.0]
+    assert loop.settling_halves(errors, 6) == (10.0, 8.0)
+
+
+def test_settling_halves_show_a_rising_error_in_either_order():
+    rising = [1.0, -2.0, 3.0, -4.0, 5.0, -6.0]
+    assert loop.settling_halves(rising, 6) == (3.0, 6.0)
+    assert loop.settling_halves(rising[::-1], 6) == (6.0, 3.0)
+
+
+@pytest.mark.parametrize("errors, last", [([1.0] * 5, 6), ([1.0] * 8, 5), ([1.0, float("nan")] * 4, 6), ([[1.0] * 6], 6)])
+def test_settling_halves_fail_on_short_odd_or_garbled_input(errors, last):
+    with pytest.raises(ValueError):
+        loop.settling_halves(errors, last)

@@ -25,7 +25,6 @@ MISSES = {
     "lane_buffer.spice": "lane_buffer.spice: multi-finger devices carry m without mult",
     "phase_buffer.spice": "phase_buffer.spice: multi-finger devices carry m without mult",
     "ring.spice": "ring.spice: multi-finger devices carry m without mult",
-    "tdc.spice": "tdc.spice (written by generate_tdc.py): multi-finger devices carry m without mult",
 }
 
 DECK = """* one PMOS diode, threshold spread over seeds

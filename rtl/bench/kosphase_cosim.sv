@@ -93,13 +93,17 @@ module kosphase_cosim (
     );
 
     // reset and presets
-    // Presets are written on a 1 GHz clock of the wrapper's own before REF's first edge, so a bench
-    // starts in its preset state within about 25 ns. REF must stay low until loaded rises.
+    // Reset and every preset write happen at time zero, in delta cycles: d_cosim's outputs are zero at
+    // ngspice's operating point, and Icarus cannot step back when ngspice rejects a step, so any timed
+    // write after zero could meet a time reversal. Each write waits for its clock edges through
+    // nonblocking assignments, so the registers it sets are in place before the next write reads them.
+    // A deck starts the lines that the outputs drive at their preset levels with .ic. Benches write state
+    // and control first and the DAC code last, so the code loads over the tracking steps that the clocks
+    // in between ran on inputs at rest. REF must stay low until loaded rises.
     assign clock = loaded ? reference : preset_clock;
 
     initial begin
         preset_clock = 1'b0;
-        reset_n = 1'b0;
         write_enable = 1'b0;
         address = '0;
         write_data = '0;
@@ -109,20 +113,22 @@ module kosphase_cosim (
         while (count < 256 && !$isunknown(presets[count]))
             count = count + 1;
         $display("kosphase_cosim: %0d preset writes", count);
-        #1000 reset_n = 1'b1;
+        reset_n <= 1'b0;
+        @(negedge reset_n);
+        reset_n <= 1'b1;
+        @(posedge reset_n);
         for (int entry = 0; entry < count; entry++) begin
-            {address, write_data} = presets[entry];
-            write_enable = 1'b1;
-            #250 preset_clock = 1'b1;
-            #500 preset_clock = 1'b0;
-            #250;
+            {address, write_data} <= presets[entry];
+            write_enable <= 1'b1;
+            preset_clock <= 1'b1;
+            @(posedge preset_clock);
+            preset_clock <= 1'b0;
+            @(negedge preset_clock);
         end
-        write_enable = 1'b0;
-        address = '0;
-        write_data = '0;
-        #500 preset_clock = 1'b1;
-        #500 preset_clock = 1'b0;
-        #500 loaded = 1'b1;
+        write_enable <= 1'b0;
+        address <= '0;
+        write_data <= '0;
+        loaded <= 1'b1;
     end
 
 endmodule
