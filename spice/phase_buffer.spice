@@ -1,15 +1,21 @@
 .subckt phase_buffer vdd vss in in_b out
-* PSEUDO-DIFFERENTIAL PAIR, MIRROR LOAD
-Xn_in mirror in vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ lvt, ring swing only reaches V_tail
-Xn_in_b sharp in_b vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ lvt, equal load on in_b
-Xp_diode mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ mirror diode
-Xp_mirror sharp mirror vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ mirror out, sets rising edge
+* PAIR
+* The pair decides at the crossing of in and in_b. Its offset over the differential slew (about 15 mV/ps)
+* is the timing error, so the stages after it are sized for matching as well as speed.
+Xp_tail common vss vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.35 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ tail, on at any ring level; sets the slew of sharp
+Xp_in mirror in common vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ lvt for headroom under a 1.2 V ring swing, 1.4 um2 for offset
+Xp_in_b sharp in_b common vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ lvt for headroom under a 1.2 V ring swing, 1.4 um2 for offset
+* The mirror sinks 5/4 of the diode's current, so equal inputs (a stopped ring) hold sharp, and out, low.
+Xn_diode mirror mirror vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 m=4 mult=4 as=0.435 ad=0.435 ps=3.58 pd=3.58 $ 3 um2 for matching
+Xn_mirror sharp mirror vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 m=5 mult=5 as=0.435 ad=0.435 ps=3.58 pd=3.58 $ 5/4 of the diode, defined level when stopped
+Xn_rest sharp vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ weak sink, holds sharp low when both inputs are off
 * OUTPUT
-Xn_first middle sharp vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ small load on the pair
-Xp_first middle sharp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ small load on the pair
-Xn_out out middle vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ drives five lane buffers
-Xp_out out middle vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ drives five lane buffers
-Cwire_mirror mirror vss 0.5f $ 5 um of met1
-Cwire_sharp sharp vss 0.5f $ 5 um of met1
+Xn_first middle sharp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 2x min length: a min-length input's offset set the timing
+Xp_first middle sharp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ threshold near 1 V, above sharp for equal inputs
+Xn_out out middle vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=2 mult=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ drives five lane buffers and wire
+Xp_out out middle vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=2 mult=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ drives five lane buffers and wire
+Cwire_common common vss 0.5f $ 5 um of met1
+Cwire_mirror mirror vss 1f $ 10 um of met1 across the mirror
+Cwire_sharp sharp vss 1f $ 10 um of met1 across the mirror
 Cwire_middle middle vss 0.5f $ 5 um of met1
 .ends phase_buffer
