@@ -14,6 +14,7 @@ LANES = 4
 TARGET = 800e6
 TOP_CODE = 4095
 BAND = 8
+BAND_STEP = 4
 PROBE_CODES = (1024, 3072)
 PROBE_STOP = 4.5e-9
 PROBE_FIRST = 2
@@ -41,6 +42,26 @@ def code_sources():
     for bit in range(6):
         lines.append("Vbin%d bin%d vss dc {vdd*(floor(code_int/%d) - 2*floor(code_int/%d))}"
                      % (bit, bit, 1 << bit, 2 << bit))
+    return lines
+
+
+def probe_lines(probes, level):
+    """Control lines: the ring's frequency at each probe code, and in chosen the code for TARGET."""
+    lines = []
+    for index, code in enumerate(probes):
+        lines += ["alterparam code = %d" % code,
+                  "reset",
+                  "tran 5p %g 0 %g" % (PROBE_STOP, PROBE_MAX_STEP),
+                  "meas tran span%d trig v(lane0_0) val=%g rise=%d targ v(lane0_0) val=%g rise=%d"
+                  % (index, level, PROBE_FIRST, level, PROBE_FIRST + PROBE_CYCLES),
+                  "let rate = %d / span%d" % (PROBE_CYCLES, index),
+                  "set f%d = \"$&rate\"" % index,
+                  "destroy all"]
+    c0, c1 = probes
+    lines += ["let target = %g" % TARGET,
+              "let f0 = $f0",
+              "let f1 = $f1",
+              "let chosen = %d + %d * (target - f0) / (f1 - f0)" % (c0, c1 - c0)]
     return lines
 
 
@@ -79,24 +100,26 @@ def deck(corner, vectors, band=BAND, probes=PROBE_CODES):
                          % (lane, k, lane, k))
     lines.append(".ic v(ring0)=0 v(ring4)=0.8")
     lines += [".control", "option klu", "set wr_singlescale", "set wr_vecnames", "option numdgt=9"]
-    # probes: frequency of lane 0 phase 0 over PROBE_CYCLES periods at each code
-    for index, code in enumerate(probes):
-        lines += ["alterparam code = %d" % code,
-                  "reset",
-                  "tran 5p %g 0 %g" % (PROBE_STOP, PROBE_MAX_STEP),
-                  "meas tran span%d trig v(lane0_0) val=%g rise=%d targ v(lane0_0) val=%g rise=%d"
-                  % (index, level, PROBE_FIRST, level, PROBE_FIRST + PROBE_CYCLES),
-                  "let rate = %d / span%d" % (PROBE_CYCLES, index),
-                  "set f%d = \"$&rate\"" % index,
-                  "destroy all"]
-    # code for the target by linear interpolation between the two probes
-    c0, c1 = probes
-    lines += ["let target = %g" % TARGET,
-              "let f0 = $f0",
-              "let f1 = $f1",
-              "let chosen = %d + %d * (target - f0) / (f1 - f0)" % (c0, c1 - c0),
+    # probes: frequency of lane 0 phase 0 over PROBE_CYCLES periods at two codes, then the code for the
+    # target by linear interpolation; when that code is off the DAC's range, the same again BAND_STEP bands
+    # lower or higher (the band bank's own mismatch moves a sample's frequency by a few percent)
+    lines += ["let band_now = %d" % band]
+    lines += probe_lines(probes, level)
+    lines += ["let band_next = band_now",
+              "if chosen < 0",
+              "let band_next = band_now - %d" % BAND_STEP,
+              "end",
+              "if chosen > %d" % TOP_CODE,
+              "let band_next = band_now + %d" % BAND_STEP,
+              "end",
+              "if band_next <> band_now",
+              "let band_now = band_next",
+              "alterparam band = $&band_now"]
+    lines += probe_lines(probes, level)
+    lines += ["end",
               "echo f0 = $f0 > probes.txt",
               "echo f1 = $f1 >> probes.txt",
+              "echo band = $&band_now >> probes.txt",
               "echo chosen = $&chosen >> probes.txt",
               "alterparam code = $&chosen",
               "reset",
@@ -186,6 +209,7 @@ def main():
         "error_pct": max(errors),
         "lane0_error_pct": errors[0],
         "frequency_mhz": rate / 1e6,
+        "band": probes["band"],
         "code": min(max(round(probes["chosen"]), 0), TOP_CODE),
         "cpu_s": after.children_user + after.children_system - before.children_user - before.children_system,
     })
