@@ -26,7 +26,7 @@ ring           tail vss en ph0..ph7                                             
 phase_buffer   vdd vss in in_b out                                                          differential ring pair to full swing
 lane_buffer    vdd vss in out                                                               one lane or tap load, non-inverting
 divider        vdd vss clk n0..n3 run fb fb_slow window                                     n = N - 1, ``clk`` is tap phase 0
-tdc            vdd vss ref ph0..ph7 sel0..sel2 window coarse0..coarse7 fine0..fine31        ``ph`` are the tap outputs
+tdc            vdd vss ref ph0..ph7 sel0..sel2 window coarse0..coarse7 fine0..fine23        ``ph`` are the tap outputs
 ref_buffer     vdd vss ref_in ref                                                           50 ohm source, 200 ps edges
 =============  ==========================================================================  ==========================================
 
