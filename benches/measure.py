@@ -65,6 +65,24 @@ def crossings(time, value, level, edge="rise"):
     return time[steps] + share * (time[steps + 1] - time[steps])
 
 
+def swing_crossings(time, value, edge="rise", start=None, least_swing=0.2):
+    """Crossings at the middle of a waveform's own swing, for a node that does not swing rail to rail.
+
+    The swing is taken between the 2nd and 98th percentiles of the samples from start on (all when start
+    is None), and the crossings are returned from start on. A swing under least_swing raises.
+    """
+    time = _time(time)
+    value = _vector(value, "value", 2)
+    _same_length(time, value, ("time", "value"))
+    keep = numpy.ones(time.size, dtype=bool) if start is None else time >= start
+    if numpy.count_nonzero(keep) < 2:
+        raise ValueError("fewer than two samples after start")
+    low, high = numpy.percentile(value[keep], [2, 98])
+    if high - low < least_swing:
+        raise ValueError("swing %.3g is under %.3g" % (high - low, least_swing))
+    return crossings(time[keep], value[keep], 0.5 * (low + high), edge)
+
+
 def frequency(edges):
     """Mean frequency of a train of rising edges: edge count less one over the time they span."""
     edges = _edges(edges, "edges", 2)
@@ -123,41 +141,77 @@ def count_error(clock_edges, fb_edges, ratio):
     return int(numpy.max(numpy.abs(counts - ratio)))
 
 
-def wrong_sign(errors, charges, codes=None, dead=10e-12):
+def wrong_sign(errors, charges, codes=None, dead=10e-12, window=4):
     """Count reference cycles whose correction moves against the phase error.
 
     errors[k]: phase error t_fb - t_ref at reference edge k (positive: FB late, the ring is slow).
     charges[k]: net charge pushed into the ring's tail in the cycle after edge k (positive speeds the ring).
-    codes[k]: DAC code in force during cycle k (a higher code speeds the ring); optional.
+    codes[k]: DAC code on the lines at reference edge k (a higher code speeds the ring); optional.
 
     Charge: cycle k is wrong when errors[k] and charges[k] have opposite signs. Cycles with
     |errors[k]| <= dead are not judged, since there the pump's reset pulse and mismatch set the charge.
 
-    Code: each code change, from codes[k] to codes[k+1], is judged on the mean error of the cycles since
-    the previous change (cycles j+1..k after a change between j and j+1, or 0..k for the first). It is
-    wrong when the code moves against that mean. The same dead band applies: a change after a mean error
-    within +-dead is not judged, as the TDC cannot resolve it and a sigma-delta dithers there freely.
+    Code: the moves of the mean code from one window of `window` cycles to the next, counted by
+    code_wrong_moves, since the lines carry a sigma-delta's dither and not the accumulator.
     """
     errors = _vector(errors, "errors")
     charges = _vector(charges, "charges")
     _same_length(errors, charges, ("errors", "charges"))
-    if not (numpy.isfinite(dead) and dead >= 0):
-        raise ValueError("dead band must be finite and not negative")
+    _check_dead(dead)
     judged = numpy.abs(errors) > dead
     wrong = int(numpy.count_nonzero(judged & (errors * charges < 0)))
     if codes is None:
         return wrong
+    return wrong + code_wrong_moves(errors, codes, window, dead)
+
+
+def _check_dead(dead):
+    if not (numpy.isfinite(dead) and dead >= 0):
+        raise ValueError("dead band must be finite and not negative")
+
+
+def code_wrong_moves(errors, codes, window=4, dead=10e-12, tolerance=None):
+    """Count moves of the mean DAC code, window to window, against the phase error that drove them.
+
+    errors[k]: phase error at reference edge k (positive: FB late, so the code should rise).
+    codes[k]: code on the DAC lines at reference edge k; codes[k + 1] - codes[k] follows errors[k].
+
+    The lines carry the integral filter's first-order sigma-delta, which dithers a two-bit fraction,
+    so an accumulator rising by 1/16 code a cycle reads 1000, 1001, 1000, 1001 and single moves say
+    nothing. The codes are cut into whole windows of `window` cycles from the first; a trailing part
+    window is left out. The move D from window j to window j + 1 is the mean of codes[i + window] -
+    codes[i] over the first window, so it is driven by errors[j window .. (j + 2) window - 2] with
+    weights 1, 2 .. window .. 2, 1, and is judged on that weighted mean error. It is wrong when it goes
+    against that error by more than the tolerance; a weighted mean error within +-dead is not judged.
+
+    The default tolerance is what the code path adds to a correct accumulator's mean move: the
+    modulator's state (0 to 3 quarters) at the three window edges, 6 / (4 window), and the truncated
+    six fraction bits, under 1/4 code. A move beyond it cannot come from a correct accumulator.
+    """
+    errors = _vector(errors, "errors")
     codes = _vector(codes, "codes")
     _same_length(errors, codes, ("errors", "codes"))
-    start = 0
-    for cycle in range(codes.size - 1):
-        step = codes[cycle + 1] - codes[cycle]
-        if step == 0:
-            continue
-        mean = numpy.mean(errors[start:cycle + 1])
-        if abs(mean) > dead and step * mean < 0:
+    _check_dead(dead)
+    if window != int(window) or window < 1:
+        raise ValueError("window must be a whole number of cycles, at least 1")
+    window = int(window)
+    if tolerance is None:
+        tolerance = 1.5 / window + 0.25
+    if not (numpy.isfinite(tolerance) and tolerance >= 0):
+        raise ValueError("tolerance must be finite and not negative")
+    if numpy.any(codes != numpy.round(codes)):
+        raise ValueError("codes must be whole numbers")
+    windows = codes.size // window
+    if windows < 2:
+        raise ValueError("%d codes make fewer than two windows of %d" % (codes.size, window))
+    means = codes[:windows * window].reshape(windows, window).mean(axis=1)
+    weights = numpy.concatenate((numpy.arange(1, window + 1), numpy.arange(window - 1, 0, -1))).astype(float)
+    wrong = 0
+    for index in range(windows - 1):
+        driving = errors[index * window:(index + 2) * window - 1]
+        mean = numpy.dot(weights, driving) / numpy.sum(weights)
+        if abs(mean) > dead and (means[index + 1] - means[index]) * numpy.sign(mean) < -tolerance:
             wrong += 1
-        start = cycle + 1
     return wrong
 
 

@@ -210,6 +210,73 @@ class TestCountError:
             measure.count_error(clock, fb, 16)
 
 
+def divided(ring_edges, tap_delay, lane_delay, clock_to_feedback, ratio=16, dropped=()):
+    """Tap and lane edges of one ring phase, and FB from a divider that counts the tap edges.
+
+    The indices in dropped are ring edges that the tap buffer loses; the lane keeps them.
+    """
+    taps = numpy.delete(ring_edges, list(dropped)) + tap_delay
+    lanes = ring_edges + lane_delay
+    return taps, lanes, taps[ratio // 2::ratio] + clock_to_feedback
+
+
+class TestCountAtLanes:
+    ring = 3e-9 + CLOCK_PERIOD * numpy.arange(16 * 8)
+
+    @pytest.mark.parametrize("lane_delay", [40e-12, 250e-12, 900e-12])
+    def test_lane_count_right(self, lane_delay):
+        taps, lanes, fb = divided(self.ring, 210e-12, lane_delay, 420e-12)
+        assert measure.count_error(taps, fb, 16) == 0
+        assert measure.count_error(lanes, fb, 16) == 0
+
+    @pytest.mark.parametrize("dropped", [[30], [100]])
+    def test_edge_dropped_by_the_tap_buffer_shows_at_the_lane(self, dropped):
+        taps, lanes, fb = divided(self.ring, 210e-12, 250e-12, 420e-12, dropped=dropped)
+        assert measure.count_error(taps, fb, 16) == 0
+        assert measure.count_error(lanes, fb, 16) == 1
+
+    def test_ring_node(self):
+        time = uneven_time(60e-9, 4e-12)
+        node = 0.55 + 0.5 * numpy.tanh(3 * numpy.sin(2 * numpy.pi * (time - 3e-9) / CLOCK_PERIOD))
+        edges = measure.swing_crossings(time, node)
+        numpy.testing.assert_allclose(numpy.diff(edges), CLOCK_PERIOD, rtol=1e-4)
+        assert numpy.min(numpy.abs(edges - 3e-9)) < 0.5e-12
+        taps, _, fb = divided(self.ring[self.ring < 60e-9], 210e-12, 0, 420e-12)
+        assert measure.count_error(edges, fb, 16) == 0
+        assert measure.count_error(numpy.delete(edges, 20), fb, 16) == 1
+
+
+class TestSwingCrossings:
+    def test_level_is_the_middle_of_the_swing(self):
+        time = uneven_time(40e-9, 2e-12)
+        node = 0.2 + 0.8 * (numpy.sin(2 * numpy.pi * 100e6 * time) > 0) * numpy.ones_like(time)
+        node = numpy.convolve(node, numpy.ones(25) / 25, mode="same")
+        edges = measure.swing_crossings(time, node, start=5e-9)
+        assert edges[0] == pytest.approx(10e-9, abs=5e-12)
+        falling = measure.swing_crossings(time, node, "fall", start=5e-9)
+        assert falling[0] == pytest.approx(5e-9, abs=5e-12) or falling[0] == pytest.approx(15e-9, abs=5e-12)
+
+    def test_start_leaves_out_the_stopped_ring(self):
+        time = uneven_time(40e-9, 2e-12)
+        running = time >= 20e-9
+        node = numpy.where(running, 0.6 + 0.5 * numpy.sin(2 * numpy.pi * 800e6 * (time - 20e-9)), 0.0)
+        edges = measure.swing_crossings(time, node, start=20.5e-9)
+        assert edges[0] > 20.5e-9
+        assert 1 / numpy.mean(numpy.diff(edges)) == pytest.approx(800e6, rel=1e-4)
+        assert numpy.diff(edges).max() < 1.26e-9
+
+    @pytest.mark.parametrize("value, start", [
+        (lambda time: 0.05 * numpy.sin(2e9 * time), None),
+        (lambda time: numpy.where(time > 5e-9, numpy.nan, numpy.sin(2e9 * time)), None),
+        (lambda time: numpy.sin(2e9 * time), 50e-9),
+        (lambda time: numpy.sin(2e9 * time)[:-1], None),
+    ])
+    def test_bad_input_raises(self, value, start):
+        time = uneven_time(10e-9, 5e-12)
+        with pytest.raises(ValueError):
+            measure.swing_crossings(time, value(time), start=start)
+
+
 class TestWrongSign:
     def test_charge_follows_error(self):
         errors = numpy.array([30e-12, -25e-12, 40e-12, -60e-12])
@@ -229,23 +296,14 @@ class TestWrongSign:
         assert measure.wrong_sign(errors, charges, dead=5e-12) == 0
         assert measure.wrong_sign(errors, charges, dead=2e-12) == 2
 
-    def test_code_change_judged_on_mean_since_last_change(self):
-        errors = numpy.array([50e-12, -10e-12, -10e-12, -30e-12, -30e-12])
-        charges = numpy.sign(errors) * 1e-15
-        assert measure.wrong_sign(errors, charges, codes=[5, 5, 5, 6, 5], dead=5e-12) == 0
-        assert measure.wrong_sign(errors, charges, codes=[5, 5, 5, 4, 4], dead=5e-12) == 1
-        assert measure.wrong_sign(errors, charges, codes=[5, 5, 5, 4, 5], dead=5e-12) == 2
-        assert measure.wrong_sign(errors, charges, codes=[5, 5, 5, 6, 7], dead=5e-12) == 1
-        assert measure.wrong_sign(errors, charges, codes=[5, 5, 5, 4, 3], dead=5e-12) == 1
-        assert measure.wrong_sign(errors, charges, codes=[6, 5, 5, 5, 5], dead=5e-12) == 1
-        assert measure.wrong_sign(errors, charges, codes=[4, 5, 5, 5, 5], dead=5e-12) == 0
-
-    def test_code_dither_inside_dead_band_not_judged(self):
-        errors = numpy.array([2e-12, -1e-12, 1e-12, -2e-12])
-        assert measure.wrong_sign(errors, -errors * 1e-3, codes=[7, 8, 7, 8], dead=5e-12) == 0
-        assert measure.wrong_sign(errors, -errors * 1e-3, codes=[8, 7, 8, 7], dead=5e-12) == 0
-        assert measure.wrong_sign(errors, -errors * 1e-3, codes=[7, 8, 7, 8], dead=0.5e-12) == 4
-        assert measure.wrong_sign(errors, -errors * 1e-3, codes=[8, 7, 8, 7], dead=0.5e-12) == 4 + 3
+    def test_codes_add_their_window_moves(self):
+        errors = numpy.full(8, 30e-12)
+        charges = numpy.full(8, 1e-15)
+        rising = [5, 5, 5, 5, 7, 7, 7, 7]
+        assert measure.wrong_sign(errors, charges, rising, dead=5e-12) == 0
+        assert measure.wrong_sign(errors, charges, rising[::-1], dead=5e-12) == 1
+        charges[2] = -1e-15
+        assert measure.wrong_sign(errors, charges, rising[::-1], dead=5e-12) == 2
 
     @pytest.mark.parametrize("errors, charges, codes", [
         ([], [], None),
@@ -253,10 +311,104 @@ class TestWrongSign:
         ([1e-12, numpy.nan], [1e-15, 1e-15], None),
         ([1e-12, 2e-12], [1e-15, 1e-15], [1, 2, 3]),
         ([1e-12, 2e-12], [1e-15, 1e-15], [1, numpy.nan]),
+        ([1e-12] * 8, [1e-15] * 8, [1] * 7),
+        ([1e-12] * 8, [1e-15] * 8, [1] * 7 + [numpy.nan]),
+        ([1e-12] * 7, [1e-15] * 7, [1] * 7),
     ])
     def test_bad_input_raises(self, errors, charges, codes):
         with pytest.raises(ValueError):
             measure.wrong_sign(errors, charges, codes)
+
+
+def dithered_codes(accumulators, state=0):
+    """Codes on the DAC lines from accumulator values (in codes), as the integral filter's sigma-delta gives them.
+
+    The accumulator is 12.8 bits; a first-order modulator adds its top two fraction bits each cycle and
+    carries into the code.
+    """
+    codes = []
+    for value in accumulators:
+        word = int(numpy.floor(value * 256))
+        total = state + (word >> 6 & 3)
+        state = total & 3
+        codes.append((word >> 8) + (total >> 2))
+    return numpy.array(codes, dtype=float)
+
+
+class TestCodeWrongMoves:
+    def test_dithered_rising_code_is_not_wrong(self):
+        codes = dithered_codes(1000 + numpy.arange(12) / 16)
+        # the lines step down as well as up: single moves would be judged wrong
+        assert numpy.any(numpy.diff(codes) < 0)
+        assert measure.code_wrong_moves(numpy.full(12, 30e-12), codes, dead=5e-12) == 0
+        assert measure.code_wrong_moves(numpy.full(12, -30e-12), dithered_codes(1000 - numpy.arange(12) / 16),
+                                        dead=5e-12) == 0
+
+    @pytest.mark.parametrize("state", [0, 1, 2, 3])
+    def test_dithered_code_from_any_modulator_state(self, state):
+        for start in numpy.arange(0, 1, 1 / 64):
+            codes = dithered_codes(1000 + start + numpy.arange(12) / 16, state)
+            assert measure.code_wrong_moves(numpy.full(12, 30e-12), codes, dead=5e-12) == 0
+
+    @pytest.mark.parametrize("rate", [1.0, 0.25])
+    def test_code_moving_against_the_error_is_counted(self, rate):
+        codes = dithered_codes(1928 - rate * numpy.arange(12))
+        assert measure.code_wrong_moves(numpy.linspace(172e-12, 44e-12, 12), codes, dead=5e-12) == 2
+        codes = dithered_codes(1928 + rate * numpy.arange(12))
+        assert measure.code_wrong_moves(numpy.full(12, -60e-12), codes, dead=5e-12) == 2
+
+    def test_wrong_move_first_or_last(self):
+        errors = numpy.full(12, 40e-12)
+        first = numpy.concatenate((1000 - 2.0 * numpy.arange(4), 994 + numpy.arange(8) / 8))
+        last = numpy.concatenate((1000 + numpy.arange(8) / 8, 1000.875 - 2.0 * numpy.arange(1, 5)))
+        assert measure.code_wrong_moves(errors, dithered_codes(first), dead=5e-12) == 1
+        assert measure.code_wrong_moves(errors, dithered_codes(last), dead=5e-12) == 1
+
+    def test_move_judged_on_the_errors_that_drove_it(self):
+        # the first window's errors are late, but the later ones weigh more: the weighted mean is early
+        errors = numpy.array([10e-12] * 4 + [-40e-12] * 4)
+        falling = dithered_codes(1000 - numpy.arange(8) / 4)
+        assert measure.code_wrong_moves(errors, falling, dead=5e-12) == 0
+        assert measure.code_wrong_moves(errors, dithered_codes(1000 + numpy.arange(8) / 4), dead=5e-12) == 1
+
+    def test_dead_band_not_judged(self):
+        errors = numpy.array([3e-12, -2e-12, 4e-12, 1e-12] * 3)
+        codes = dithered_codes(1000 - numpy.arange(12))
+        assert measure.code_wrong_moves(errors, codes, dead=5e-12) == 0
+        assert measure.code_wrong_moves(errors, codes, dead=1e-12) == 2
+
+    def test_tolerance(self):
+        codes = [5, 5, 5, 5, 4, 5, 5, 5]
+        assert measure.code_wrong_moves(numpy.full(8, 30e-12), codes, dead=5e-12) == 0
+        assert measure.code_wrong_moves(numpy.full(8, 30e-12), codes, dead=5e-12, tolerance=0.2) == 1
+        assert measure.code_wrong_moves(numpy.full(8, 30e-12), codes, window=1, dead=5e-12) == 0
+        assert measure.code_wrong_moves(numpy.full(8, 30e-12), codes, window=1, dead=5e-12, tolerance=0.5) == 1
+
+    def test_correct_integrator_never_counts(self):
+        generator = numpy.random.default_rng(5)
+        for trial in range(300):
+            errors = generator.normal(0, 60e-12, 12) + generator.choice([-1, 1]) * generator.uniform(0, 80e-12)
+            steps = numpy.floor(numpy.abs(errors) * 1e12 * generator.uniform(0.1, 4)) / 256 * numpy.sign(errors)
+            accumulator = 1500 + generator.uniform(0, 1) + numpy.concatenate(([0], numpy.cumsum(steps[:-1])))
+            codes = dithered_codes(accumulator, int(generator.integers(4)))
+            window = int(generator.choice([2, 3, 4, 6]))
+            assert measure.code_wrong_moves(errors, codes, window=window, dead=0) == 0
+
+    @pytest.mark.parametrize("errors, codes, window", [
+        ([1e-11] * 8, [1] * 7, 4),
+        ([1e-11] * 7, [1] * 7, 4),
+        ([1e-11] * 8, [1] * 7 + [numpy.nan], 4),
+        ([1e-11] * 7 + [numpy.nan], [1] * 8, 4),
+        ([1e-11] * 8, [1] * 7 + [1.5], 4),
+        ([1e-11] * 8, [1] * 8, 0),
+        ([1e-11] * 8, [1] * 8, 2.5),
+        ([], [], 4),
+    ])
+    def test_bad_input_raises(self, errors, codes, window):
+        with pytest.raises(ValueError):
+            measure.code_wrong_moves(errors, codes, window)
+        with pytest.raises(ValueError):
+            measure.code_wrong_moves([1e-11] * 8, [1] * 8, dead=-1e-12)
 
 
 def pulse_train(widths, amplitude, rise=10e-12, offset=1e-9):
