@@ -89,23 +89,39 @@ def judge(table, ratio, corner):
     run = edges(table, "run", corner)
     if run.size != 1 or fb.size < 3:
         raise spice.SimulationError("N = %d: %d run edges, %d fb edges" % (ratio, run.size, fb.size))
+    if clock.size < 2 or fb[0] <= clock[0]:
+        raise spice.SimulationError("N = %d: an fb edge comes before the first clk edge" % ratio)
     launch = clock[numpy.searchsorted(clock, fb) - 1]
     slow = numpy.sort(numpy.concatenate((edges(table, "slow", corner), edges(table, "slow", corner, "fall"))))
     if slow.size < 2:
         raise spice.SimulationError("N = %d: %d fb_slow edges" % (ratio, slow.size))
-    # the TDC window around each fb edge, in clk periods
-    opened = edges(table, "window", corner)
-    closed = edges(table, "window", corner, "fall")
-    period = float(numpy.median(numpy.diff(clock)))
-    lead = [edge - opened[opened < edge][-1] for edge in fb if numpy.any(opened < edge) and numpy.any(closed > edge)]
-    lag = [closed[closed > edge][0] - edge for edge in fb if numpy.any(opened < edge) and numpy.any(closed > edge)]
+    lead, lag = window_margins(edges(table, "window", corner), edges(table, "window", corner, "fall"), fb)
     if not lead:
         raise spice.SimulationError("N = %d: no fb edge inside a whole window" % ratio)
+    period = float(numpy.median(numpy.diff(clock)))
     return {"count": measure.count_error(clock, fb, ratio),
             "lead": min(lead) / period, "lag": min(lag) / period,
             "delay": fb - launch, "fb": fb,
             "start": int(numpy.count_nonzero((clock > run[0]) & (clock <= launch[0]))),
             "slow": int(numpy.max(numpy.abs(numpy.diff(numpy.searchsorted(fb, slow)) - 2)))}
+
+
+def window_margins(opened, closed, fb):
+    """Time from the window's opening to each fb edge, and from the edge to its closing.
+
+    Only fb edges with window edges recorded on both sides are judged; the window must be high at each.
+    """
+    lead, lag = [], []
+    for edge in fb:
+        before_open, before_close = opened[opened < edge], closed[closed < edge]
+        after_close = closed[closed > edge]
+        if not before_open.size or not after_close.size:
+            continue
+        if before_close.size and before_close[-1] > before_open[-1]:
+            raise spice.SimulationError("the window is low at the fb edge at %g s" % edge)
+        lead.append(edge - before_open[-1])
+        lag.append(after_close[0] - edge)
+    return lead, lag
 
 
 def counts_right(table, ratio, corner):

@@ -5,6 +5,7 @@ import sys
 
 import numpy
 
+import measure
 import spice
 
 BANDS = 16
@@ -72,13 +73,6 @@ def deck(corner, points):
     return "\n".join(lines) + "\n"
 
 
-def crossings(time, wave, level):
-    above = wave > level
-    index = numpy.nonzero(above[:-1] != above[1:])[0]
-    times = time[index] + (level - wave[index]) * (time[index + 1] - time[index]) / (wave[index + 1] - wave[index])
-    return times, above[index + 1]
-
-
 def frequency(table, vdd):
     """Mean frequency over the rising and the falling edges of all eight lane phases after settling.
 
@@ -88,16 +82,29 @@ def frequency(table, vdd):
     time = table["time"]
     estimates = []
     for k in range(8):
-        times, rising = crossings(time, table["v(lane%d_0)" % k], vdd / 2)
-        for direction in (True, False):
-            edges = times[(rising == direction) & (times >= SETTLE)]
+        for edge in ("rise", "fall"):
+            edges = measure.crossings(time, table["v(lane%d_0)" % k], vdd / 2, edge)
+            edges = edges[edges >= SETTLE]
             if len(edges) < 3:
                 raise spice.SimulationError("lane %d has only %d edges after %g s" % (k, len(edges), SETTLE))
             periods = numpy.diff(edges)
             if numpy.ptp(periods) > 0.02 * periods.mean():
                 raise spice.SimulationError("lane %d period not steady: %s" % (k, periods))
-            estimates.append((len(edges) - 1) / (edges[-1] - edges[0]))
+            estimates.append(measure.frequency(edges))
     return float(numpy.mean(estimates))
+
+
+def band_figures(table):
+    """Band rows from a table {(band, code): frequency}, every band's lowest and highest point included."""
+    rows = numpy.array([(band, code, frequency) for (band, code), frequency in sorted(table.items())], dtype=float)
+    if rows.ndim != 2 or rows.shape[0] < 2:
+        raise ValueError("the tuning table has %d points" % len(table))
+    columns = (rows[:, 0], rows[:, 1], rows[:, 2])
+    return {"f_low_mhz": measure.f_low(*columns) / 1e6,
+            "f_high_mhz": measure.f_high(*columns) / 1e6,
+            "overlap_min_pct": measure.overlap_min_pct(*columns),
+            "f_top_mhz": measure.f_high(*columns) / 1e6,
+            "band_step_max_pct": measure.band_step_max_pct(*columns)}
 
 
 def simulate(corner, name, points):
@@ -152,11 +159,6 @@ def main():
     dnl = [step / gain - 1 for step in carry_steps]
     code_800 = (TARGET - offset) / gain
 
-    overlap = [(high[b] - low[b + 1]) / (0.5 * (high[b] + low[b + 1])) for b in range(BANDS - 1)]
-    steps = [(low[b + 1] - low[b]) / low[b] for b in range(BANDS - 1)]
-    steps += [(high[b + 1] - high[b]) / high[b] for b in range(BANDS - 1)]
-    reference = drift_found[TEMPERATURES.index(27.0)]
-
     with open(corner.folder / "tuning_table.txt", "w") as output:
         output.write("band code frequency_hz\n")
         for (b, c), f in sorted(table.items()):
@@ -169,22 +171,17 @@ def main():
         for carry, step, error in zip(carries, carry_steps, dnl):
             output.write("carry_%d_step_hz %.1f dnl_lsb %.2f\n" % (carry, step, error))
 
-    spice.print_figures({
-        "f_low_mhz": low[0] / 1e6,
-        "f_high_mhz": high[-1] / 1e6,
-        "overlap_min_pct": 100 * min(overlap),
-        "drift_pct": 100 * numpy.ptp(drift_found) / reference,
-        "dac_step_khz": largest_step / 1e3,
-        "dac_span_pct": 100 * (high[band] - low[band]) / slope_found[1],
-        "f_top_mhz": high[-1] / 1e6,
-        "band_step_max_pct": 100 * max(steps),
-        "gain_hz_per_code": gain,
-    })
+    figures = band_figures(table)
+    figures["drift_pct"] = measure.drift_pct(*drift_found)
+    figures["dac_step_khz"] = largest_step / 1e3
+    figures["dac_span_pct"] = 100 * (high[band] - low[band]) / slope_found[1]
+    figures["gain_hz_per_code"] = gain
+    spice.print_figures(figures)
 
 
 if __name__ == "__main__":
     try:
         main()
-    except spice.SimulationError as error:
+    except (spice.SimulationError, ValueError) as error:
         print(error, file=sys.stderr)
         sys.exit(1)
