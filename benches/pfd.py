@@ -1,9 +1,5 @@
 #!/usr/bin/env python3
-"""PFD bench: reset pulse, charge pump currents, net charge against REF-FB offset, arbiter zero.
-
-The pump is biased by the bias block and drives the ring's own tail, fed by the band bank and the DAC
-at the codes that hold the tail at the voltage asked for.
-"""
+"""PFD bench: reset pulse, charge pump currents, net charge against REF-FB offset, arbiter zero."""
 
 import sys
 
