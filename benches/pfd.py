@@ -203,7 +203,7 @@ def tail_codes(corner, tail_volts, current=None):
 def loop_deck(corner, offsets_ps, band, code, name, icp=CODE):
     """REF and FB through 50 ohm into kit buffers, one REF cycle an offset; FB later for a positive offset.
 
-    Returns the REF edges, the table and the folder's waveforms; the pump's current into the tail is
+    Returns the REF edges and the table; the pump's current into the tail is
     UP's drain current less DN's.
     """
     folder = corner.folder / name
