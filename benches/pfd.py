@@ -279,8 +279,8 @@ def decisions(time, early, starts, vdd):
     return [bool(level > vdd / 2) for level in numpy.interp(moments, time, early)]
 
 
-def charge_sweep(corner, band, code, name, offsets_ps=OFFSETS_PS):
-    starts, table = loop_deck(corner, offsets_ps, band, code, name)
+def charge_sweep(corner, band, code, name, offsets_ps=OFFSETS_PS, icp=CODE):
+    starts, table = loop_deck(corner, offsets_ps, band, code, name, icp)
     charges = charges_at(table["time"], pump_into_tail(table), starts)
     early = decisions(table["time"], table["v(early)"], starts, corner.vdd)
     tail = mean_tail(table, starts)
@@ -381,15 +381,16 @@ def pump_currents(corner):
     return up, down, codes
 
 
-def zero_charge(corner, tail_volts, band=None, code=None):
+def zero_charge(corner, tail_volts, band=None, code=None, icp=CODE):
     """REF to FB offset, in seconds, at which the pump's net charge into the ring's tail is zero.
 
-    The tail is fed by the band bank and DAC at band and code, found for tail_volts when not given.
+    The tail is fed by the band bank and DAC at band and code, found for tail_volts when not given;
+    icp is the pump's I_cp code.
     """
     if band is None or code is None:
         band, code, _ = tail_codes(corner, tail_volts)
     offsets = numpy.array(SIDE_OFFSETS_PS, dtype=float)
-    _, _, charges, _, tail = charge_sweep(corner, band, code, "pfd_zero", SIDE_OFFSETS_PS)
+    _, _, charges, _, tail = charge_sweep(corner, band, code, "pfd_zero", SIDE_OFFSETS_PS, icp)
     return zero_crossing(offsets, charges, "tail %.3f V" % tail) * 1e-12
 
 
