@@ -184,6 +184,11 @@ def readings(table, vdd, lut, period):
     time = table["time"]
     edges = measure.crossings(time, table["v(ref)"], vdd / 2)
     edges = edges[edges + 5e-9 < time[-1]]
+    if edges.size == 0:
+        raise spice.SimulationError("no REF edge has a TDC reading")
+    for name in closed_loop.SEL + closed_loop.FINE:
+        if not numpy.all(numpy.isfinite(table["v(%s)" % name])):
+            raise ValueError("v(%s) holds NaN or infinity" % name)
     values = []
     for edge in edges:
         sample = numpy.searchsorted(time, edge + 5e-9)
@@ -247,20 +252,23 @@ def block_presets(corner):
     ring_gain = float(numpy.interp(TARGET, fit.frequency, slope))
     tail_volts = float(numpy.interp(TARGET, fit.frequency, fit.tail_volts))
     current = float(numpy.interp(TARGET, fit.frequency, fit.current))
+    # charge pump for the crossover, at whose code the zero-charge point is measured
+    pump = 2 * numpy.pi * closed_loop.RATIO * CROSSOVER / ring_gain
+    icp = int(min(max(round(pump / PUMP_UNIT) - 1, 0), 7))
     found.update(side_by_side({
         "fitted_code": lambda: fitted_code(in_folder(corner, "presets_code"), band, code, dac_gain, current, tail_volts),
-        "zero_charge": lambda: pfd_bench.zero_charge(in_folder(corner, "presets_pfd"), tail_volts)}))
+        "zero_charge": lambda: pfd_bench.zero_charge(in_folder(corner, "presets_pfd"), tail_volts, band=band, code=code,
+                                                  icp=icp)}))
     setup = {"band": band, "code": code, "dac_gain": dac_gain, "fit": fit, "ring_gain": ring_gain,
              "fitted_code": found["fitted_code"],
              "feedback_delay": node_to_tap + found["divider"],
              "reference_delay": found["reference"],
              "zero_charge": found["zero_charge"],
-             "step": found["step"]}
+             "step": found["step"],
+             "icp": icp}
 
-    # charge pump for the crossover, integral gain for the zero, table from the fine step
-    pump = 2 * numpy.pi * closed_loop.RATIO * CROSSOVER / ring_gain
-    setup["icp"] = int(min(max(round(pump / PUMP_UNIT) - 1, 0), 7))
-    pump = (setup["icp"] + 1) * PUMP_UNIT
+    # integral gain for the zero, table from the fine step
+    pump = (icp + 1) * PUMP_UNIT
     per_step = 2 * numpy.pi * ZERO * ring_gain * pump * setup["step"]
     setup["shift"] = int(min(max(round(numpy.log2(abs(dac_gain) / per_step)), 0), 15))
     setup["period"] = int(round(closed_loop.UNIT_INTERVAL / setup["step"]))

@@ -57,9 +57,9 @@ def tdc_table(selected, ones, time_step=10e-12, stop=70e-9):
 
 class TestReadings:
     def test_known_readings_with_a_wrap(self):
-        edges, values = loop.readings(tdc_table([3, 7, 0], [4, 8, 31]), VDD, LUT, 40)
+        edges, values = loop.readings(tdc_table([3, 7, 0], [4, 8, 23]), VDD, LUT, 40)
         numpy.testing.assert_allclose(edges, REF_RISES, atol=1e-12)
-        assert values.tolist() == [19, 3, 31]
+        assert values.tolist() == [19, 3, 23]
 
     def test_sel_taken_before_the_edge(self):
         # sel moves 1 ns after each edge; the value after it would give other readings
@@ -67,35 +67,33 @@ class TestReadings:
         assert values.tolist() == [5, 10, 20]
 
     def test_fine_ones_counted_one_each(self):
-        _, values = loop.readings(tdc_table([0, 0, 0], [1, 16, 32]), VDD, LUT, 64)
-        assert values.tolist() == [1, 16, 32]
+        _, values = loop.readings(tdc_table([0, 0, 0], [1, 12, 24]), VDD, LUT, 64)
+        assert values.tolist() == [1, 12, 24]
 
     def test_edge_too_near_the_end_is_left_out(self):
-        edges, values = loop.readings(tdc_table([3, 7, 0], [4, 8, 31], stop=54e-9), VDD, LUT, 40)
+        edges, values = loop.readings(tdc_table([3, 7, 0], [4, 8, 23], stop=54e-9), VDD, LUT, 40)
         assert edges.size == 2 and values.tolist() == [19, 3]
 
     def test_missing_line_raises(self):
-        table = tdc_table([3, 7, 0], [4, 8, 31])
+        table = tdc_table([3, 7, 0], [4, 8, 23])
         del table["v(fine7)"]
         with pytest.raises(KeyError):
             loop.readings(table, VDD, LUT, 40)
 
     def test_garbled_reference_raises(self):
-        table = tdc_table([3, 7, 0], [4, 8, 31])
+        table = tdc_table([3, 7, 0], [4, 8, 23])
         table["v(ref)"][100] = numpy.nan
         with pytest.raises(ValueError):
             loop.readings(table, VDD, LUT, 40)
 
-    @pytest.mark.xfail(strict=True, reason="loop.readings reads a NaN fine line as a zero")
     def test_garbled_fine_line_raises(self):
-        table = tdc_table([3, 7, 0], [4, 8, 31])
+        table = tdc_table([3, 7, 0], [4, 8, 23])
         table["v(fine3)"][:] = numpy.nan
         with pytest.raises(ValueError):
             loop.readings(table, VDD, LUT, 40)
 
-    @pytest.mark.xfail(strict=True, reason="loop.readings returns no readings, without an error, when REF has no edge")
     def test_no_reference_edge_raises(self):
-        table = tdc_table([3, 7, 0], [4, 8, 31])
+        table = tdc_table([3, 7, 0], [4, 8, 23])
         table["v(ref)"][:] = 0.0
         with pytest.raises((ValueError, spice.SimulationError)):
             loop.readings(table, VDD, LUT, 40)
