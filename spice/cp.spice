@@ -2,15 +2,15 @@
 * Current-steering charge pump: each switch pair steers its current into tail or into replica,
 * and a follower holds replica at the tail voltage so the switch nodes never jump.
 * bias: the bias block sinks 20 uA out of the diode
-Xbias_diode ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=1 m=2 mult=2 as=4.35 ad=4.35 ps=30.58 pd=30.58 $ mirror reference, 10 uA a finger
+Xbias_diode ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=1 m=4 mult=4 as=2.175 ad=2.175 ps=15.58 pd=15.58 $ mirror reference, 5 uA a finger, the finger of every source
 * enable: en low opens the gate lines and parks them off
 Xenable_inverter_n enable_b en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ static logic
 Xenable_inverter_p enable_b en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ static logic
 Xenable_pass_n ib en source_gate vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ gate line pass, no dc current
 Xenable_pass_p ib enable_b source_gate vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ gate line pass, no dc current
 Xenable_park_p source_gate en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ parks sources off
-Xsink_copy sink_gate source_gate vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=1 m=2 mult=2 as=4.35 ad=4.35 ps=30.58 pd=30.58 $ 20 uA into the sink diode
-Xsink_diode sink_gate sink_gate vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 m=2 mult=2 as=1.45 ad=1.45 ps=10.58 pd=10.58 $ sink reference, 10 uA a finger
+Xsink_copy sink_gate source_gate vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=1 m=4 mult=4 as=2.175 ad=2.175 ps=15.58 pd=15.58 $ 20 uA into the sink diode
+Xsink_diode sink_gate sink_gate vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=1 m=4 mult=4 as=0.725 ad=0.725 ps=5.58 pd=5.58 $ sink reference, 5 uA a finger, the finger of every sink
 Xsink_park sink_gate enable_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ parks sinks off
 * code bit inverters
 Xcode0_inverter_n code0_b icp0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ static logic
@@ -39,15 +39,16 @@ Xsink1_park sink_gate1 code1_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.2
 Xsink2_pass_n sink_gate icp2 sink_gate2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ gate line pass
 Xsink2_pass_p sink_gate code2_b sink_gate2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ gate line pass
 Xsink2_park sink_gate2 code2_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ parks bit off
-* current sources, 50 uA a unit: one always on, then 1, 2 and 4 units
-Xsource_unit source source_gate vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=1 m=5 mult=5 as=4.35 ad=4.35 ps=30.58 pd=30.58 $ one unit, long L for output resistance
-Xsource_bit0 source source_gate0 vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=1 m=5 mult=5 as=4.35 ad=4.35 ps=30.58 pd=30.58 $ one unit
-Xsource_bit1 source source_gate1 vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=1 m=10 mult=10 as=4.35 ad=4.35 ps=30.58 pd=30.58 $ two units
-Xsource_bit2 source source_gate2 vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=1 m=20 mult=20 as=4.35 ad=4.35 ps=30.58 pd=30.58 $ four units
-Xsink_unit sink sink_gate vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 m=5 mult=5 as=1.45 ad=1.45 ps=10.58 pd=10.58 $ one unit, long L for output resistance
-Xsink_bit0 sink sink_gate0 vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 m=5 mult=5 as=1.45 ad=1.45 ps=10.58 pd=10.58 $ one unit
-Xsink_bit1 sink sink_gate1 vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 m=10 mult=10 as=1.45 ad=1.45 ps=10.58 pd=10.58 $ two units
-Xsink_bit2 sink sink_gate2 vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 m=20 mult=20 as=1.45 ad=1.45 ps=10.58 pd=10.58 $ four units
+* current sources, 75 uA a unit (15 fingers) so that 1.7 MHz at N = 16 needs code 6 or less at ss:
+* one always on, then 1, 2 and 4 units
+Xsource_unit source source_gate vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=1 m=15 mult=15 as=2.175 ad=2.175 ps=15.58 pd=15.58 $ one unit, long L for output resistance
+Xsource_bit0 source source_gate0 vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=1 m=15 mult=15 as=2.175 ad=2.175 ps=15.58 pd=15.58 $ one unit
+Xsource_bit1 source source_gate1 vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=1 m=30 mult=30 as=2.175 ad=2.175 ps=15.58 pd=15.58 $ two units
+Xsource_bit2 source source_gate2 vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=1 m=60 mult=60 as=2.175 ad=2.175 ps=15.58 pd=15.58 $ four units
+Xsink_unit sink sink_gate vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=1 m=15 mult=15 as=0.725 ad=0.725 ps=5.58 pd=5.58 $ one unit, long L for output resistance
+Xsink_bit0 sink sink_gate0 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=1 m=15 mult=15 as=0.725 ad=0.725 ps=5.58 pd=5.58 $ one unit
+Xsink_bit1 sink sink_gate1 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=1 m=30 mult=30 as=0.725 ad=0.725 ps=5.58 pd=5.58 $ two units
+Xsink_bit2 sink sink_gate2 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=1 m=60 mult=60 as=0.725 ad=0.725 ps=5.58 pd=5.58 $ four units
 * switch drivers: each switch pair makes before it breaks. The tail switch closes on the first edge
 * of its input and opens after the delayed copy, the dump switch the other way round, and the four
 * gates are one gate deep from the four PFD outputs so UP and DN switch at the same moment.
@@ -88,26 +89,26 @@ Xdn_dump_p2 dn_dump dn_late vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 a
 Xdn_dump_n1 dn_dump dn dn_dump_stack vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ twin of dn_on_n1
 Xdn_dump_n2 dn_dump_stack dn_late vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ twin
 * steering switches
-Xup_switch tail up_on_b source vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ minimum L, 400 uA at a small drop
-Xup_dump replica up_dump_b source vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ twin of up_switch
-Xdown_switch tail dn_on sink vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ half of up_switch, NMOS is stronger
-Xdown_dump replica dn_dump sink vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ twin of down_switch
+Xup_switch tail up_on_b source vdd sky130_fd_pr__pfet_01v8 w=18 l=0.15 as=5.22 ad=5.22 ps=36.58 pd=36.58 $ minimum L, 600 uA at a small drop
+Xup_dump replica up_dump_b source vdd sky130_fd_pr__pfet_01v8 w=18 l=0.15 as=5.22 ad=5.22 ps=36.58 pd=36.58 $ twin of up_switch
+Xdown_switch tail dn_on sink vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 as=2.61 ad=2.61 ps=18.58 pd=18.58 $ half of up_switch, NMOS is stronger
+Xdown_dump replica dn_dump sink vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 as=2.61 ad=2.61 ps=18.58 pd=18.58 $ twin of down_switch
 * follower: replica tracks tail (five-transistor amplifier in unity feedback)
-Xfollower_tail follower_source sink_gate vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 m=10 mult=10 as=1.45 ad=1.45 ps=10.58 pd=10.58 $ 100 uA: gm keeps the dump mismatch offset small
-Xfollower_plus follower_mirror tail follower_source vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 as=4.64 ad=4.64 ps=32.58 pd=32.58 $ low threshold, input down to 0.7 V
-Xfollower_minus replica replica follower_source vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 as=4.64 ad=4.64 ps=32.58 pd=32.58 $ twin of follower_plus
-Xfollower_load follower_mirror follower_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ short L: low threshold keeps the input range to 1.3 V
-Xfollower_output replica follower_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ twin of follower_load
-Xreplica_cap replica vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF holds replica during a pulse
+Xfollower_tail follower_source sink_gate vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=1 m=30 mult=30 as=0.725 ad=0.725 ps=5.58 pd=5.58 $ 150 uA, two units: gm keeps the dump mismatch offset small
+Xfollower_plus follower_mirror tail follower_source vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 as=6.96 ad=6.96 ps=48.58 pd=48.58 $ low threshold, input down to 0.7 V; W follows the tail current
+Xfollower_minus replica replica follower_source vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 as=6.96 ad=6.96 ps=48.58 pd=48.58 $ twin of follower_plus
+Xfollower_load follower_mirror follower_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=0.15 as=2.61 ad=2.61 ps=18.58 pd=18.58 $ short L: low threshold keeps the input range to 1.3 V; W follows the tail current
+Xfollower_output replica follower_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=0.15 as=2.61 ad=2.61 ps=18.58 pd=18.58 $ twin of follower_load
+Xreplica_cap replica vss sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ 1.5 pF holds replica during a pulse at 600 uA
 Xsource_gate_cap source_gate vdd sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF, quiet source gates
 Xsink_gate_cap sink_gate vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF, quiet sink gates
-Cwire_source source vss 3f $ 30 um of met1
-Cwire_sink sink vss 3f $ 30 um of met1
+Cwire_source source vss 4.5f $ 45 um of met1, along the larger array
+Cwire_sink sink vss 4.5f $ 45 um of met1, along the larger array
 Cwire_replica replica vss 4f $ 40 um of met2
 Cwire_up_on_b up_on_b vss 1f $ 10 um of met1
 Cwire_up_dump_b up_dump_b vss 1f $ 10 um of met1
 Cwire_dn_on dn_on vss 1f $ 10 um of met1
 Cwire_dn_dump dn_dump vss 1f $ 10 um of met1
-Cwire_source_gate source_gate vss 6f $ 60 um of met1
-Cwire_sink_gate sink_gate vss 6f $ 60 um of met1
+Cwire_source_gate source_gate vss 9f $ 90 um of met1
+Cwire_sink_gate sink_gate vss 9f $ 90 um of met1
 .ends cp
