@@ -22,7 +22,7 @@ import tuning as tuning_bench
 TARGET = closed_loop.RATIO * closed_loop.REFERENCE
 CROSSOVER = 1.7e6
 ZERO = CROSSOVER / 4
-PUMP_UNIT = 50e-6
+PUMP_UNIT = 74.3e-6
 STEP_UI = 0.3
 OPERATING_CURRENT = 1.5e-3
 # the ring phase is held until after the second REF edge
