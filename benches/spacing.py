@@ -84,7 +84,7 @@ def deck(corner, vectors, band=BAND, probes=PROBE_CODES):
              "Xbias vdd vss vss ib_band ib_dac ib_cp bias",
              "Xband vdd vss tail band0 band1 band2 band3 ib_band band_bank",
              "Xdac vdd vss tail %s %s ib_dac dac" % (therm, binary),
-             "Xpump_bias ib_cp ib_cp vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=1 m=2 mult=2 as=4.35 ad=4.35 ps=30.58 pd=30.58 $ charge pump's reference diode",
+             "Xpump_bias ib_cp ib_cp vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=1 m=4 mult=4 as=2.175 ad=2.175 ps=15.58 pd=15.58 $ charge pump's reference diode",
              "Cwire_tail tail vss 20f $ 200 um of met3 bus from the current banks",
              "Xring tail vss vdd ring0 ring1 ring2 ring3 ring4 ring5 ring6 ring7 ring"]
     lines += code_sources()
