@@ -22,7 +22,6 @@ PFET_MISMATCH = 5.856e-3  # sw_mm_vth0 of pfet_01v8 in the kit's global paramete
 
 # Files whose devices still carry m without mult; each is changed with its own block.
 MISSES = {
-    "ring.spice": "ring.spice: multi-finger devices carry m without mult",
 }
 
 DECK = """* one PMOS diode, threshold spread over seeds
