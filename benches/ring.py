@@ -106,6 +106,8 @@ def ring_frequency(table):
     time = table["time"]
     keep = time >= SETTLE
     wave = table["v(ph0)"][keep]
+    if not (numpy.all(numpy.isfinite(wave)) and numpy.all(numpy.isfinite(table["v(tail)"][keep]))):
+        raise ValueError("v(ph0) or v(tail) holds NaN or infinity")
     if numpy.ptp(wave) < 0.2:
         return None
     edges = rising_edges(time[keep], wave, (wave.max() + wave.min()) / 2)

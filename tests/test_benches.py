@@ -339,8 +339,6 @@ class TestRingFrequency:
         with pytest.raises(KeyError):
             ring.ring_frequency(table)
 
-    @pytest.mark.xfail(strict=True, reason="ring.ring_frequency reads a NaN node as a stopped ring (None), "
-                                           "which the ring bench skips")
     def test_garbled_node_raises(self):
         table = ring_table(800e6)
         table["v(ph0)"][9000] = numpy.nan
