@@ -104,12 +104,12 @@ def build_logic(folder):
 def logic_lines():
     """d_cosim with bridges. The logic's outputs drive the blocks through 1 kohm, a kit gate's drive.
 
-    d_cosim's output delay is 1 ps, not its default 1 ns: its outputs are zero at the operating point, and
-    the lines must reach their presets within picoseconds, before the pump's parking devices move its
-    gate lines. The logic's outputs then change at REF's falling edge, a clock-to-output earlier than kit
-    flip-flops would give, which is far inside the 10 ns before the next comparison."""
+    d_cosim's output delay is 100 ps, not its default 1 ns: its outputs are zero at the operating point,
+    and with 1 ns the pump's parking devices moved its gate lines far enough that the loop ran the wrong
+    way for several cycles. With 1 ps, Icarus met time reversals when ngspice rejected a step just after
+    an output event. 100 ps gave neither (design notes)."""
     lines = ["* LOGIC",
-             '.model logic d_cosim simulation="ivlng" sim_args=["kosphase_cosim.vvp"] delay=1p',
+             '.model logic d_cosim simulation="ivlng" sim_args=["kosphase_cosim.vvp"] delay=100p',
              ".model to_digital adc_bridge in_low=0.9 in_high=0.9 rise_delay=20p fall_delay=20p",
              ".model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1e-15 t_rise=80p t_fall=80p"]
     digital_in = ["d_%s" % name for name in LOGIC_INPUTS]

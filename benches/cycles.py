@@ -51,7 +51,7 @@ def whole_deck(corner, folder, writes, first_edge, stop, extra_vectors=()):
     # the operating point, because a power-up UP or DN would drive the pump before the first comparison.
     extra = closed_loop.reference_source(first_edge) + closed_loop.start_conditions(writes, corner.vdd)
     extra += [".ic v(xtop.ring0)=0 v(xtop.ring4)=1", ".ic v(xtop.xpfd.reset_b)=0",
-              ".options bypass=%d" % loop.BYPASS]
+              ".options bypass=%d %s" % (loop.BYPASS, loop.TOLERANCE)]
     return closed_loop.deck("kosphase cycles run", corner, spice.block_includes(corner, BLOCKS), models, extra, control,
                             ring_start=RING_START)
 

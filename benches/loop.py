@@ -28,12 +28,13 @@ OPERATING_CURRENT = 1.5e-3
 # the ring phase is held until after the second REF edge
 FIRST_EDGE = 21e-9
 RELEASE = 43e-9
-STOP = 1.4e-6
+STOP = 1.2e-6
 # worst error over the last LAST_CYCLES is the lock row; its two halves show whether it still falls
 LAST_CYCLES = 20
-# step cap and device bypass from the A/B runs against a tenth of the tolerance (design notes)
+# step cap, device bypass and charge tolerance from the A/B runs against a tenth of the tolerance (design notes)
 STEP_CAP = 25e-12
 BYPASS = 0
+TOLERANCE = "chgtol=1e-13"
 BLOCKS = ["bias", "band_bank", "dac", "cp", "pfd", "arbiter", "phase_buffer", "lane_buffer", "tdc", "ref_buffer"]
 
 
@@ -150,7 +151,7 @@ def fine_step(corner):
 # SETTLING RUN
 
 def settling_deck(corner, folder, setup, writes, theta_start, stop, hold_phase, step_cap=STEP_CAP, bypass=BYPASS,
-                  tolerance=""):
+                  tolerance=TOLERANCE):
     """The settling run's deck. The logic's lines start at their preset levels, so the bias lines of the
     pump, DAC and band bank are at their settled voltages from the operating point on."""
     fit = setup["fit"]
