@@ -75,8 +75,9 @@ def fit_ring(corner, operating_current):
 
     # tail step of 10% at the operating point
     step = 0.1 * operating_current
-    source = "Itail 0 tail pwl(0 %g 8n %g 8.05n %g)" % (operating_current, operating_current, operating_current + step)
-    spice.run(folder, "step", ring_bench.deck(corner, [operating_current], False, source=source, stop=16e-9))
+    source = ["Itail 0 tail pwl(0 %g 8n %g 8.05n %g)" % (operating_current, operating_current, operating_current + step)]
+    spice.run(folder, "step", ring_bench.deck(corner, [operating_current], False, source=source, stop=16e-9,
+                                              altered=None))
     table = spice.read_table(folder / "point0.txt")
     time, volts = table["time"], table["v(tail)"]
     cycle = 1 / numpy.interp(operating_current, current, frequency)

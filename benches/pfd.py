@@ -97,9 +97,9 @@ def ring_point(corner, tail_volts):
     """Mean current the loaded ring draws at this tail voltage, over whole ring periods after settling,
     and its frequency."""
     folder = corner.folder / "pfd_ring"
-    source = "Vtail tail 0 %.6f" % tail_volts
+    source = ["Vtail tail 0 %.6f" % tail_volts]
     spice.run(folder, "ring", ring_bench.deck(corner, [0.0], False, extra_vectors=" i(Vtail)", source=source,
-                                              stop=RING_TAIL_STOP))
+                                              stop=RING_TAIL_STOP, altered=None))
     table = spice.read_table(folder / "point0.txt")
     point = ring_bench.ring_frequency(table)
     if point is None:

@@ -83,7 +83,8 @@ def deck(corner, currents, record_all, extra_vectors="", source=None, stop=STOP,
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7"]
     lines += control or []
     for index, current in enumerate([] if control else currents):
-        lines.append("alter %s dc = %g" % (altered, current))
+        if altered:
+            lines.append("alter %s dc = %g" % (altered, current))
         lines += ["tran 2p %g 0 %g" % (stop, MAX_STEP),
                   "wrdata point%d.txt %s" % (index, vectors),
                   "destroy all"]
