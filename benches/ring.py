@@ -57,6 +57,8 @@ def enable_source(start):
 
 def deck(corner, currents, record_all, extra_vectors="", source=None, stop=STOP, start=BENCH_START, enable=None,
          altered="Itail", control=None):
+    if isinstance(source, str):
+        raise TypeError("the tail source is a list of deck lines, not one string")
     lines = ["* ring with eight phase buffers, 32 lane loads and 8 tap loads",
              ".include %s" % corner.header,
              spice.block_includes(corner, ["ring", "phase_buffer", "lane_buffer"]),

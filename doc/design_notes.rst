@@ -1,9 +1,9 @@
 Design notes
 ============
 
-Each design failure met while building the first closed loop, with its cause and its fix. Figures are from
-the schematic (transistors with junction areas and estimated wire loads) at the corner named, from the
-bench named.
+Each design failure met while building the loop, with its cause and its fix. Figures are from the
+schematic (transistors with junction areas and estimated wire loads) at the corner named, from the bench
+named. Where a figure comes from a scratch deck outside the benches, it says so.
 
 Ring and buffers
 ----------------
@@ -21,8 +21,48 @@ Ring and buffers
 * A 3 to 10 um clamp could not stop the ring at ss with 3 mA of tail current. The clamp is a 16 um
   low-threshold device, and equal dummies load the other seven nodes.
 
+* A phase buffer that timed each edge from one ring node's rise through a 0.84/0.15 um input and a
+  minimum-length mirror gave a 3-sigma spacing error of 3.43% of the period at tt (spacing bench, 12
+  samples, worst of 32 lane spacings; lane 0 alone 0.86 to 2.49%, mean 1.63%, as the review found). The
+  lane buffer's 0.5/0.15 um input alone moved one phase by up to 15 ps between lanes. The phase buffer now
+  decides at the crossing of its two ring nodes (a PMOS low-threshold pair of 4/0.35 um with an always-on
+  tail, an NMOS mirror of 1.5/0.5 um), and the lane buffer's input is 3/0.3 and 4/0.15 um.
+* The first crossing-decision buffer still gave 1.2% on one sample, because a 0.84/0.15 um inverter (about
+  25 mV sigma) read the mirror's output at 4 mV/ps. That inverter went to 2/0.3 um and the tail grew: 0.45%
+  on that sample. A larger mirror and inverter slowed the mirror's output from 10 to 7 mV/ps and made the
+  spacing worse; doubling the tail gained only 5 to 10%.
+* With a 1:1 mirror and the tail in triode, equal inputs (a stopped ring) read high below 0.8 V and low above
+  it. A 5:4 mirror and an inverter threshold near 1 V give a low output at every input level (FL15).
+* Spacing, first attempt with the new buffers (spacing bench, 30 samples a corner): 3-sigma 1.08, 1.34 and
+  0.97% at tt, ss and ff, against 0.8%. Switching off the ring's mismatch leaves 0.54% at the phase nodes and
+  0.56 to 0.67% at the lanes (scratch runs), so the buffers still give about 3 ps a path and the lane
+  buffers 1.4 ps. The row stays unmet.
+* The new phase buffer's input took the top band at ss from 1081.7 to 990.7 MHz and the DAC span at ss from
+  42.8 to 36.9% (tuning bench, ss, before the ring's feet below).
+* The stopped ring drew 1.5 mA (FL15). One shared foot switch closed again through the stop device, since
+  ph0's pull-downs joined the foot to ph0 and the stop device joined ph0 to vss: 1160 uA stopped (ring
+  bench, tt). Taking ph0's pull-downs straight to vss broke the symmetry, 0.161% spacing at 800 MHz from a
+  5 mV foot drop. Each stage now has its own foot switch (5/0.15 um, 20 fingers): 0.010, 0.179 and 0.003
+  uA stopped at tt, ss and ff, spacing 0.0114% at tt as before. The foot bounces about 12 mV an edge and
+  weakens the latch, so the ring runs 1.7% faster at a given current and the 800 MHz current fell 2.2% at
+  tt. The top band at ss rose to 1094.5 MHz (tuning bench, before the new phase buffer) and 1095.7 MHz at
+  -40 C 1.71 V (scratch deck).
+* FL16, the ring 20 to 25% slow in the ff cycles run: from eight start states (operating point, the cycles
+  bench's kick, a reversed kick, a kick on another stage, all low, all high, a third-harmonic seed) at the
+  600 and 800 MHz currents, the period settles within 5.1 ns of ``en`` and within 0.031% of the steady ring
+  at every corner (ring bench start-up cases), for the old ring too. There is no second mode. With the pump
+  at code 7 and DN held on, as in that run before its PFD was held in reset, the ring ran 1.736 ns at a
+  1.062 V tail (scratch deck, ff), which covers the periods seen; the reported 1.115 V tail was not
+  reproduced, so the cause is likely but not proven.
+
 Bias, band bank and DAC
 -----------------------
+
+* Devices written with ``m=N`` alone drew sqrt(N) too much offset in a mismatch run, because the kit scales
+  mismatch by 1/sqrt(l w mult) and ``mult`` defaults to 1 (FL2). Every multi-finger device now carries
+  ``mult=N`` beside ``m=N``, the generators too. One PMOS of four fingers draws half the single finger's
+  spread over 32 seeds (3.44 against 6.88 mV); nominal figures are unchanged to the printed digit (tuning and
+  PFD benches, tt).
 
 * The start-up kick between the two gate lines held the beta multiplier in a false 0.35 uA state at ss
   and -40 C, where a long PMOS has a threshold near 1.15 V. The kick now pulls the PMOS gate line to
@@ -80,9 +120,29 @@ TDC
 * Open: at ss the samplers settle slowly. Two of the 800 MHz samples and five of the six 600 MHz samples
   still move 1.05 to 1.44 ns after REF, and the first sample after a sel change steps from 5 to 1 over
   1.4 ns (TDC bench). The stages are not starved from the ring current yet (DR13).
+* The line and its samplers went from 32 to 24 stages (902 devices to 734). Steps are 29.4, 39.1 and
+  23.0 ps at tt, ss and ff, and the line reads 738, 1020 and 557 ps past the selected phase's coarse
+  boundary at 800 MHz (568 ps at 600 MHz, ff), so it covers the 450 ps that the plan asks at the fastest
+  corner. A TDC-alone deck of 100 ns with the loop's window took 190 s of CPU against 219 s before, with
+  the same number of time points (7989 against 8001), and 9 s with the TDC left out: the ring's edges set
+  the time points, and the samplers (420 devices) and decoder (88) are most of what remains.
 
 Charge pump, PFD and arbiter
 ----------------------------
+
+* With a 50 uA unit, code 7 gave a crossover of 1.39 MHz at ss for N = 16 (FL4). The unit is now about
+  74 uA (fingers of 5 uA from the same 20 uA reference, at the same current per um), with the switches,
+  follower and replica capacitor scaled by 1.5. Code 7 gives 590 to 596 uA at the three corners and code 6
+  reaches 1.8 MHz at ss; UP/DN mismatch and headroom are as before (PFD bench, three corners). The larger
+  gate area makes the pump slower to wake: 99% of its current 333 ns (tt) and 460 ns (ss) after ``cp_en``.
+  The loop benches no longer wait for it, because their lines start at the preset levels.
+* The PFD bench held the tail with an ideal source and biased the pump from an ideal 20 uA (FL8). It now
+  biases the pump from the bias block and holds the tail with the ring, its buffers and loads, the band bank
+  and the DAC. The zero-charge point at the 800 MHz tail moved only from 22.1 to 21.9 ps (tt), and it is 7.4
+  ps at band 0 code 0 and 53.7 ps at the top band's full code. The arbiter's zero stays at 7.0 ps, 14.9 ps
+  early of the pump's zero at the lock point, where the old bench read -1.8 ps at a 1.0 V tail.
+* The PFD bench's stop time lay 454 steps of 20 ps after the last source edge, and ngspice failed a rounding
+  error short of it ("timestep too small" with a 2.5e-23 s step). The stop is now 7 ps off that grid.
 
 * A follower load at L = 1 could not mirror, because the PMOS threshold near 1.0 V at that length left
   ``replica`` 135 mV low. The follower loads went to the minimum length.
@@ -115,7 +175,22 @@ Logic
 * The d_cosim shim for Icarus carries at most 32 bits a port, so wider ports read as zeros. The wrapper
   splits its inputs and outputs into 32-bit ports.
 * Presets written one a reference cycle took 340 ns to load, longer than a short run allows. The wrapper
-  now writes them on its own 1 GHz clock before REF's first edge, in about 20 ns.
+  then wrote them on its own 1 GHz clock before REF's first edge, in about 20 ns.
+* Writes on the wrapper's own clock at 3 ps a write, to have the presets within 0.1 ns, met "time reversal
+  in Icarus Shim VPI" when ngspice rejected a step at the start: Icarus cannot step back. The wrapper now
+  resets and writes every preset at time zero in delta cycles, each write waiting for its clock edges
+  through nonblocking assignments (checked in Icarus: period, target, table, code, band and state all in
+  place at 1 ps).
+* FL11: the old decoder failed 10 checks of the forward-excursion case, because a sel that moved forward
+  only above a count of 27 never moved (the line is cleared while the selected phase is low). sel now
+  follows the coarse index.
+* FL12 and FL13: the coarse-invalid flag was set after reset and while the ring was stopped (3 checks), and
+  the unchecked set period 40 with target 1000 was taken and drove the code to 4095 (45 checks). The flag
+  now counts only after the ring has run for 8 REF cycles, and period, target and table are held aside and
+  taken or refused as a set on a commit write.
+* The reset test first held reset low from time zero by a declaration, so the flip-flops with an
+  asynchronous reset saw no edge, and with REF stopped all 102 outputs read unknown. The test top lowers
+  reset after time zero.
 
 Measurement
 -----------
@@ -126,6 +201,18 @@ Measurement
   -59). Each grid point is now the waveform's mean over its bin.
 * A spur fit on the fundamental alone read a -40 dBc spur as -53 dBc when a second harmonic was present.
   The fit takes every harmonic below half the output frequency.
+* The correction row read single DAC code moves off the sigma-delta-dithered lines, so a correct integrator
+  rising by 1/16 code a cycle counted wrong moves (FL5). It now judges the mean code over windows of four
+  cycles against the errors that drove it, with a tolerance for the modulator's state and the dropped
+  fraction bits; over 300 random correct integrators a zero tolerance counted 33 false wrong moves and the
+  chosen one none.
+* The divider judge read the lead from an older window opening when an FB edge fell outside its window. It
+  now raises.
+* The tuning bench computed its band rows inline and took band 0 at code 0 as the lowest point (FL7). It
+  calls the tested functions; overlap_min_pct now divides by the upper band's lowest frequency, which moves
+  the tt figure from 32.3 to 38.5%.
+* The count row counted the tap buffer that also clocks the divider, so a dropped edge there left the count
+  right (FL9). The cycles bench counts at lane 0, phase 0.
 
 Closed loop
 -----------
@@ -212,3 +299,48 @@ transistors one at a time, was not done; the failures below were found in the wh
   port of the top. ``ref`` is now a port of ``kosphase``.
 * With the DAC code not yet loaded at power-up, the behavioural ring's clamped load let the tail fall to
   -0.67 V. The load now goes on as a 100 ohm slope outside its fitted range.
+
+Cost of the closed-loop runs
+----------------------------
+
+Both closed-loop runs now start from their presets with no standing ring (FL14, PC3).
+
+* The logic's outputs are zero at ngspice's operating point, so a pump enabled from there parked its gate
+  lines and took 240 ns or more to wake. The wrapper now writes every preset at time zero, the decks hold
+  the logic's lines at the preset levels through the operating point with ``.ic``, and d_cosim's output
+  delay is 100 ps. With its default 1 ns the lines sat at zero for a nanosecond after the operating point,
+  the pump's parking devices moved its gate lines, and the loop ran the wrong way, from -343 to -660 ps over
+  three cycles (settling deck, tt, 120 ns). With 1 ps, Icarus met time reversals when ngspice rejected a
+  step just after an output event (3 to 28 in each 205 ns deck); with 100 ps there were none, and the
+  errors followed the 1 ps deck's to 1 ps.
+* The preset block benches of a loop bench run side by side, one ngspice thread and one folder each. At tt
+  they took 819 s of CPU in 372 s of wall time, with other runs on the machine.
+* A profile of the settling deck (tt, 40 ns, ngspice's ``rusage``) gave 75% of the time in device
+  evaluation, 8698 equations, 4638 time points of which 1256 were rejected, and about four iterations a
+  point. The step cap was not what set the step.
+* A/B runs, settling deck at tt from a 0.3 UI error, 205 ns (eight cycles after release), six to eleven
+  runs on the machine at once. The reference has a tenth of the default relative tolerance.
+
+  ===============================================  ======  ===========  ==============================
+  Variant                                          CPU s   Time points  Error after eight cycles (ps)
+  ===============================================  ======  ===========  ==============================
+  reference: reltol 1e-4, step cap 25 ps            3331     41906       -61.3
+  default tolerances, step cap 25 ps                1216     17567        -4.9
+  step cap 50 ps                                    1218     17564        -4.9
+  trtol 14                                          1506     17567        -4.9
+  reltol 2e-3                                       1322     13399        -7.4
+  bypass on, step cap 25 ps                         1051     17532      +128.5
+  bypass on, step cap 50 ps                         1051     17586       +19.1
+  bypass on, reltol 1e-4                            2471     41883       loop lost (+5792 at the end)
+  chgtol 1e-13, step cap 25 ps                       648      8440        -9.5
+  chgtol 1e-12, step cap 25 ps                       556      8410        -8.7
+  chgtol 1e-13, step cap 50 ps (taken)               542      6493       -16.4
+  ===============================================  ======  ===========  ==============================
+
+  Bypass moves the result by 24 to 133 ps and loses the loop with a tight tolerance, so it stays off. The
+  charge tolerance halves the time points; with it the step cap sets the step, and 50 ps (40 steps a ring
+  cycle) costs 16% less than 25 ps and moves the error toward the reference. Every variant at the default
+  relative tolerance ends 45 to 66 ps from the reference: the tail's voltage is solved to about 1 mV,
+  which the ring's gain turns into a phase drift a cycle. The benches keep the default relative tolerance
+  for CPU time, and the difference is listed (``tolerance-reference``).
+* The settling run is 1.1 us from a 0.3 UI error (the last whole run's ss error fell to 21 ps by 1 us).

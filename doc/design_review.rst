@@ -181,3 +181,153 @@ them. Each is kept here with its rule, and each part it needs stands in ``signof
        that gain and N. Every bench then uses that code.
      - Not built yet: the gain measurement in the sequencer (pending key ``icp-from-gain``). The
        benches now pick the code from the ring gain measured at their corner.
+
+Review of the first loop
+------------------------
+
+The first loop on transistors was read as a design review: its netlists, benches, logic and the figures
+of its runs. Each row gives the fix taken and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - FL1
+     - The phase buffer times each edge from one ring node through a small input and a PMOS mirror, about
+       21 ps 3 sigma a spacing (1.7% of T) against 0.8%.
+     - serious
+     - The phase buffer decides at the crossing of its two ring nodes (PMOS pair with an always-on tail,
+       NMOS mirror near 1.5/0.5 um); larger lane-buffer inputs.
+     - Row spacing (spacing bench, 30 samples a corner): 3-sigma 1.08, 1.34 and 0.97% at tt, ss and ff
+       on the first attempt, against 3.43% at tt with the old buffer. Unmet, listed.
+   * - FL2
+     - ``m=N`` without ``mult=N`` gives a device sqrt(N) too much mismatch.
+     - serious
+     - ``mult=N`` beside ``m=N`` on every multi-finger device, the generators too.
+     - ``tests/test_mismatch_netlisting.py``: every device line of ``spice/``, and one PMOS whose spread
+       halves from one finger to four (ngspice, 32 seeds).
+   * - FL3
+     - Band 0 at code 0 runs at 626 MHz at ff 125 C 1.71 V, so 600 MHz is out of reach there, with no
+       band below for the drift at N = 12.
+     - serious
+     - Extend the range downward.
+     - Not built yet (pending ``range-downward``); the crossings run is not built either.
+   * - FL4
+     - The pump's crossover at code 7 is 1.39 MHz at ss for N = 16.
+     - moderate
+     - Pump unit about 74 uA from the same reference; code 6 gives 1.8 MHz at ss.
+     - PFD bench code currents at three corners (590 to 596 uA at code 7); the loop bench prints the
+       I_cp code. The model bench's f_c figures are not built yet.
+   * - FL5
+     - The correction row counts the sigma-delta's dither as wrong code moves.
+     - serious
+     - Judge the mean code over windows of four cycles.
+     - Measurement tests with a dithered rising code and with real wrong moves; row correction.
+   * - FL6
+     - lock_tt was met on a tail still falling through its window.
+     - serious
+     - The run lasts 1.1 us from a 0.3 UI error, and the loop bench prints the worst error of each half of
+       the last 20 cycles (``earlier_half_ui``, ``later_half_ui``).
+     - Rows lock_tt and lock; ``tests/test_loop_math.py`` for the halves.
+   * - FL7
+     - The band rows come from inline code that takes band 0 at code 0 as the lowest point.
+     - moderate
+     - The tuning bench calls the tested functions.
+     - Band rows; ``tests/test_benches.py``.
+   * - FL8
+     - The PFD bench's zero-charge point, the loop benches' error reference, comes from an ideal tail and
+       an ideal bias current.
+     - serious
+     - Pump biased by the bias block, tail held by the ring with its loads, band bank and DAC.
+     - PFD bench: 21.9 ps at the 800 MHz tail at tt (22.1 ps from the old bench). Rows lock, correction.
+   * - FL9
+     - The count row counts the tap buffer that also clocks the divider.
+     - moderate
+     - Count at lane 0, phase 0.
+     - Row count (cycles bench).
+   * - FL10
+     - The behavioural ring, fb and window drive transistor inputs with no source impedance.
+     - moderate
+     - A fitted source impedance and edge.
+     - Not built yet (pending ``stand-in-impedance``).
+   * - FL11
+     - sel never moves forward, so a forward excursion reads backward.
+     - serious
+     - sel follows the coarse index.
+     - ``tests/test_rtl.py`` cases ``follow_forward`` and ``follow_backward`` (Icarus).
+   * - FL12
+     - The coarse-invalid flag is set after reset and while the ring is stopped.
+     - moderate
+     - Count it only once the ring has run for 8 REF cycles.
+     - ``tests/test_rtl.py`` case ``coarse_flag``; logic bench reset test.
+   * - FL13
+     - Period, target and table are stored unchecked.
+     - serious
+     - Refuse and flag a set that breaks a rule (see PC4).
+     - ``tests/test_rtl.py`` case ``commit``; ``tests/test_loop_math.py`` for the benches' own check.
+   * - FL14
+     - The first CI took about 100 minutes and a second one failed on the loop benches' time limits.
+     - serious
+     - Preset start with no stand-still (logic writes its presets at time zero, the deck holds the logic's
+       lines at the preset levels through the operating point), bypass, step cap and tolerances from A/B
+       runs, preset block benches side by side, a 24-stage TDC.
+     - CPU figures printed by both loop benches; the A/B runs in the design notes. The whole CI still
+       takes over 60 minutes (pending ``ci-time``).
+   * - FL15
+     - The stopped ring draws 1.52 mA, and the stopped buffers hold floating levels.
+     - moderate
+     - A foot switch in each ring stage; a phase buffer whose output is low with equal inputs.
+     - Ring bench ``standby_current_ua`` (0.010, 0.179 and 0.003 uA). The recovery after standby in the
+       top deck is not run yet (pending ``ring-standby-relock``).
+   * - FL16
+     - The ring ran 20 to 25% slow in the ff cycles run.
+     - serious
+     - No second mode was found: from eight start states at 600 and 800 MHz the period settles within
+       0.031% of the steady ring at every corner. A pump held on by the PFD's power-up DN reproduces
+       the slow periods, so the cause is taken to be that start state, which the cycles bench clears.
+     - Ring bench start-up cases (``start_period_error_pct``); row count at ff.
+
+Review of the changes after the first loop
+------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - PC1
+     - Leaving standby 20 C away, bang-bang walks 95 to 153 codes, up to 15 us.
+     - serious
+     - Read the frequency error from the TDC's phase drift and jump the DAC code before bang-bang.
+     - Not built yet (pending ``logic-sequencer`` and row relock).
+   * - PC2
+     - The top band was judged only at ss 125 C.
+     - serious
+     - Judge it at ss -40 C 1.71 V too, at least 1.1 GHz on the schematic.
+     - Not in a bench yet (pending ``top-band-cold``): 1095.7 MHz in a scratch deck before the larger
+       phase-buffer input.
+   * - PC3
+     - The settling run's CPU rate makes a run long enough to settle cost about 90 minutes at ff.
+     - serious
+     - As FL14.
+     - As FL14.
+   * - PC4
+     - Range checks write by write refuse a valid preset set.
+     - serious
+     - Period, target and table held aside and checked together on a commit write.
+     - ``tests/test_rtl.py`` case ``commit`` with the ff set (P = 54, table 0 7 14 20 27 34 41 48).
+   * - PC5
+     - K_I at a fixed frequency rises 1.22 to 1.27 times over temperature, so the crossover and DAC step
+       drift.
+     - moderate
+     - Part of the pump and DAC references from the falling reference.
+     - Not built yet (pending ``flat-references``).

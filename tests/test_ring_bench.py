@@ -124,3 +124,21 @@ def test_start_deck_raises_en_through_50_ohm_with_a_100_ps_edge_after_the_kick(t
     standby = ring.deck(corner, [1e-3], False, source=ring.tail_supply(1e-3), start={}, enable="low",
                         altered="Ireference", control=["op"])
     assert "Venable en 0 0" in standby and ".ic" not in standby and "tran" not in standby
+
+
+def test_deck_with_a_given_source_alters_nothing_when_told_none(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n")
+    corner = SimpleNamespace(header=header, netlist=spice.BLOCKS / "ring.spice")
+    text = ring.deck(corner, [1.5e-3], False, source=["Itail 0 tail pwl(0 1.5m 8n 1.5m 8.05n 1.65m)"], altered=None)
+    assert "\nItail 0 tail pwl(0 1.5m 8n 1.5m 8.05n 1.65m)\n" in text
+    assert "alter" not in text
+    assert not any(len(line.strip()) == 1 for line in text.splitlines())
+
+
+def test_deck_refuses_a_source_given_as_one_string(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n")
+    corner = SimpleNamespace(header=header, netlist=spice.BLOCKS / "ring.spice")
+    with pytest.raises(TypeError):
+        ring.deck(corner, [1.5e-3], False, source="Vtail tail 0 1.1", altered=None)

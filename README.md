@@ -56,33 +56,36 @@ the schematic: transistors with junction areas and estimated wire loads. Nothing
 | flow_route | at most 0 |   |  | not measured | logic flow |
 <!-- results stop -->
 
-The table comes from the last whole run made here: `.ci/run` in a clean clone, which ended `SIGNOFF OPEN`
-after about 100 minutes on eight cores. In it the settling run at ff reached 1.26 of its 1.3 us before the
-loop bench's 100 minutes ran out, so the lock row has no ff figure; at ss it gave 0.065 UI. Rows not met,
-and parts not built, are listed with their reasons in `signoff/pending`, which CI prints.
-`doc/tuning_tt.png` and `doc/lock_tt.png` are drawn by `doc/plots.py` from the same run (tuning bench and
-settling run at tt, schematic).
+The table comes from the last whole run made here (RUN_SUMMARY). Rows not met, and parts not built, are
+listed with their reasons in `signoff/pending`, which CI prints. `doc/tuning_tt.png` and `doc/lock_tt.png`
+are drawn by `doc/plots.py` from the same run (tuning bench and settling run at tt, schematic).
 
 How each closed-loop figure is made:
 
 - The **settling run** (loop bench) has a behavioural ring and divider, fitted by the same script to the
   transistor ring and divider benches at that corner. These two are the only stand-ins. Every other block
   is on transistors and the logic runs in Icarus through ngspice's d_cosim. It starts in tracking from
-  preset codes with a 0.3 UI phase error and runs 1 us.
+  preset codes with a 0.3 UI phase error and runs 1.1 us. The lock rows take the worst error of the last
+  20 reference cycles; the bench also prints the worst of each half of those cycles, so a tail still
+  falling shows.
 - The **cycles run** has every block on transistors with all 32 lane loads, the logic in d_cosim, and runs
-  12 reference cycles started in lock.
-- In both runs the ring stands still for the first 300 ns, while the bias lines of the pump, DAC and band
-  bank settle at the preset codes: the logic's outputs are zero at ngspice's operating point, and a pump
-  enabled from that state takes about 240 ns to reach its current (design notes).
+  12 reference cycles started in lock. Its TDC target is the wrapped mean of its own transistor loop's
+  readings with REF placed at the pump's zero-charge point, and it counts ring cycles at lane 0.
+- Both runs start from their presets with no standing ring: the logic writes its presets at time zero,
+  and the deck holds the logic's lines at the preset levels through ngspice's operating point, so the bias
+  lines of the pump, DAC and band bank start settled.
 - Presets (band, DAC code, table, target, I_cp code, integral gain) come from block benches run by the same
-  script at the same corner. Benches share no results and keep no cache.
+  script at the same corner, side by side. Benches share no results and keep no cache.
+- Both runs use a 50 ps step cap and a charge tolerance of 1e-13 C with device bypass off, chosen by A/B
+  runs against a deck at a tenth of the relative tolerance. That deck ends eight cycles 56 ps away from
+  the default one, a difference that the closed-loop figures carry (design notes, listed as open).
 
 ## Commands
 
     make test     # what CI runs: unit tests, the whole signoff run, then the pending list
     make loop     # tuning, loop and cycles benches at tt, then doc/tuning_tt.png and doc/lock_tt.png
 
-`make test` takes about 100 minutes on eight cores. One bench at one corner:
+`make test` takes CI_MINUTES minutes on eight cores. One bench at one corner:
 `signoff sim signoff/kosphase.toml loop --corner tt`.
 
 ## Tools
