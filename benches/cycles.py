@@ -14,8 +14,6 @@ REFERENCE_CYCLES = 12
 START_ERROR = 40e-12
 DEAD_BAND = 5e-12
 PRERUN_STOP = 48e-9
-# the ring is released 1 ns in, once the logic's lines hold their presets
-RING_START = 1e-9
 TARGET_CYCLES = 4
 # integral shift of the target run: its integral path moves the code by less than a step in the run
 TARGET_SHIFT = 15
@@ -37,7 +35,8 @@ def pump_current(up_switch, down_switch):
 
 def whole_deck(corner, folder, writes, first_edge, stop, extra_vectors=()):
     """Every block on transistors. The logic's lines start at their presets, so the bias lines of the pump,
-    DAC and band bank are settled from the operating point on, and the ring is released at RING_START."""
+    DAC and band bank are settled from the operating point on. ring_en is high from the start and the ring
+    leaves its operating point within about a nanosecond by itself."""
     texts = [(spice.BLOCKS / (block + ".spice")).read_text() for block in BLOCKS]
     models = [spice.standard_cells(folder, closed_loop.used_standard_cells(texts))]
     vectors = ["v(ref)", "v(xtop.fb)", "v(xtop.tap0)", "v(lane0_0)", "v(xtop.tail)", "i(vsupply)", UP_SWITCH, DOWN_SWITCH]
@@ -47,13 +46,13 @@ def whole_deck(corner, folder, writes, first_edge, stop, extra_vectors=()):
                "save %s" % " ".join(vectors),
                "tran 5p %g 0 %g" % (stop, loop.STEP_CAP),
                "wrdata cycles.txt %s" % " ".join(vectors)]
-    # the ring starts from a kick on one stage. The PFD starts cleared, its flip-flops held in reset at
-    # the operating point, because a power-up UP or DN would drive the pump before the first comparison.
+    # No kick on the ring and no ring_en step: at ff the operating point did not converge with a kick
+    # held on two ring nodes, nor with the stage feet open (design notes). The PFD starts cleared, its
+    # flip-flops held in reset at the operating point, because a power-up UP or DN would drive the pump
+    # before the first comparison.
     extra = closed_loop.reference_source(first_edge) + closed_loop.start_conditions(writes, corner.vdd)
-    extra += [".ic v(xtop.ring0)=0 v(xtop.ring4)=1", ".ic v(xtop.xpfd.reset_b)=0",
-              ".options bypass=%d %s" % (loop.BYPASS, loop.TOLERANCE)]
-    return closed_loop.deck("kosphase cycles run", corner, spice.block_includes(corner, BLOCKS), models, extra, control,
-                            ring_start=RING_START)
+    extra += [".ic v(xtop.xpfd.reset_b)=0", ".options bypass=%d %s" % (loop.BYPASS, loop.TOLERANCE)]
+    return closed_loop.deck("kosphase cycles run", corner, spice.block_includes(corner, BLOCKS), models, extra, control)
 
 
 def run_whole(corner, name, writes, first_edge, stop, extra_vectors=()):
@@ -77,10 +76,10 @@ def main():
         return closed_loop.presets(setup["band"], setup["code"], setup["lut"], setup["period"], target, setup["icp"],
                                    shift)
 
-    table = run_whole(corner, "prerun", writes_for(0, TARGET_SHIFT), 1.0, RING_START + PRERUN_STOP)
+    table = run_whole(corner, "prerun", writes_for(0, TARGET_SHIFT), 1.0, PRERUN_STOP)
     feedback = measure.crossings(table["time"], table["v(xtop.fb)"], corner.vdd / 2)
     if feedback.size < 1:
-        raise spice.SimulationError("no FB edge within %g s of the ring's start" % PRERUN_STOP)
+        raise spice.SimulationError("no FB edge within %g s of the start" % PRERUN_STOP)
     zero_edge = feedback[0] - setup["zero_charge"] - setup["reference_delay"]
 
     # target: the wrapped mean of this transistor loop's own readings with REF at the zero-charge point and

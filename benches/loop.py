@@ -28,7 +28,7 @@ OPERATING_CURRENT = 1.5e-3
 # the ring phase is held until after the second REF edge
 FIRST_EDGE = 21e-9
 RELEASE = 43e-9
-STOP = 1.1e-6
+STOP = 1.0e-6
 # worst error over the last LAST_CYCLES is the lock row; its two halves show whether it still falls
 LAST_CYCLES = 20
 # step cap, device bypass and charge tolerance from the A/B runs against a tenth of the tolerance (design notes)
