@@ -344,3 +344,16 @@ Both closed-loop runs now start from their presets with no standing ring (FL14, 
   which the ring's gain turns into a phase drift a cycle. The benches keep the default relative tolerance
   for CPU time, and the difference is listed (``tolerance-reference``).
 * The settling run is 1.1 us from a 0.3 UI error (the last whole run's ss error fell to 21 ps by 1 us).
+* The cycles run first released ``ring_en`` 1 ns into the run, with the ring's feet open at the operating
+  point. The tail then sat at the supply (1.71 V at ss), the ring started with 0.74 ns periods, and the
+  tail took over 100 ns to come down, so FB was 4.3 ns early at the second comparison and the loop never
+  recovered in the 12 cycles (whole run, ss: wrong_sign 7, the spur figure meaningless). The same start
+  with a kick held on two ring nodes kept the operating point from converging at ff (gmin and source
+  stepping failed, also with the old ring), and so did open feet without the kick. The cycles run now
+  has ``ring_en`` high from the operating point and no kick: the ring leaves its operating point by
+  itself within 1.2 to 1.9 ns at tt, ss and ff (short decks). Leaving standby in the product meets the
+  same tail at the supply, which is listed (``ring-standby-relock``).
+* Whole run of this change before that fix (``.ci/run``, clean clone): the settling run cost 3.5 to 4.8 s
+  of CPU a simulated ns at tt and ss and about 8 at ff with the whole CI on the machine, against 2.6 in the
+  A/B deck, which still had the old phase buffer, ring and pump. The tt run of 1.1 us would not have
+  finished inside the bench's 95 minutes, so the settling run is now 1 us.
