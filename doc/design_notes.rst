@@ -343,7 +343,7 @@ Both closed-loop runs now start from their presets with no standing ring (FL14, 
   relative tolerance ends 45 to 66 ps from the reference: the tail's voltage is solved to about 1 mV,
   which the ring's gain turns into a phase drift a cycle. The benches keep the default relative tolerance
   for CPU time, and the difference is listed (``tolerance-reference``).
-* The settling run is 1.1 us from a 0.3 UI error (the last whole run's ss error fell to 21 ps by 1 us).
+* The settling run is 1 us from a 0.3 UI error; the run before this one gave 0.043 UI at tt and 0.065 at ss after 1 us.
 * The cycles run first released ``ring_en`` 1 ns into the run, with the ring's feet open at the operating
   point. The tail then sat at the supply (1.71 V at ss), the ring started with 0.74 ns periods, and the
   tail took over 100 ns to come down, so FB was 4.3 ns early at the second comparison and the loop never

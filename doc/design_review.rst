@@ -231,7 +231,7 @@ of its runs. Each row gives the fix taken and the test or run that covers it.
    * - FL6
      - lock_tt was met on a tail still falling through its window.
      - serious
-     - The run lasts 1.1 us from a 0.3 UI error, and the loop bench prints the worst error of each half of
+     - The run lasts 1 us from a 0.3 UI error, and the loop bench prints the worst error of each half of
        the last 20 cycles (``earlier_half_ui``, ``later_half_ui``).
      - Rows lock_tt and lock; ``tests/test_loop_math.py`` for the halves.
    * - FL7

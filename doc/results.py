@@ -11,7 +11,7 @@ STOP = "<!-- results stop -->"
 # which run makes each row's figure, and what it simulates
 SOURCES = {
     "tuning": "tuning bench, schematic",
-    "loop": "settling run: 1.1 us from a 0.3 UI error, behavioural ring and divider, every other block schematic",
+    "loop": "settling run: 1 us from a 0.3 UI error, behavioural ring and divider, every other block schematic",
     "cycles": "cycles run: 12 REF cycles started in lock, every block schematic, target from its own transistor run",
     "spacing": "spacing bench: ring and all buffers with lane loads, schematic, 30 mismatch samples",
     "model": "phase-domain model",

@@ -56,16 +56,24 @@ the schematic: transistors with junction areas and estimated wire loads. Nothing
 | flow_route | at most 0 |   |  | not measured | logic flow |
 <!-- results stop -->
 
-The table comes from the last whole run made here (RUN_SUMMARY). Rows not met, and parts not built, are
-listed with their reasons in `signoff/pending`, which CI prints. `doc/tuning_tt.png` and `doc/lock_tt.png`
-are drawn by `doc/plots.py` from the same run (tuning bench and settling run at tt, schematic).
+The table comes from the last whole run made here: `.ci/run` in a clean clone of commit 15251de, which
+ended `SIGNOFF FAIL` after about 110 minutes on eight cores. In that run the settling runs at tt and ss
+had not finished when the loop bench's 95 minutes ran out, so lock_tt, lock and model_agreement have no
+figure; the cycles runs still started the ring from open stage feet with the tail at the supply, and the
+one at ff did not get past its operating point. Those runs were stopped by hand at ff. The cycles bench
+was then changed (ring_en high from the start, no kick) and run alone at tt
+(`signoff sim signoff/kosphase.toml cycles --corner tt`, schematic): count_error 0, wrong_sign 1,
+ref_spur -21.3 dBc, power 19.3 mW, FB 385 ps early after 12 cycles, 3219 s of CPU. Its ff run was still
+going when this was written. The settling run is now 1 us. Rows not met, and parts not built, are listed
+with their reasons in `signoff/pending`, which CI prints. `doc/tuning_tt.png` and `doc/lock_tt.png` were
+drawn by `doc/plots.py` from the run before this one and are not redrawn.
 
 How each closed-loop figure is made:
 
 - The **settling run** (loop bench) has a behavioural ring and divider, fitted by the same script to the
   transistor ring and divider benches at that corner. These two are the only stand-ins. Every other block
   is on transistors and the logic runs in Icarus through ngspice's d_cosim. It starts in tracking from
-  preset codes with a 0.3 UI phase error and runs 1.1 us. The lock rows take the worst error of the last
+  preset codes with a 0.3 UI phase error and runs 1 us. The lock rows take the worst error of the last
   20 reference cycles; the bench also prints the worst of each half of those cycles, so a tail still
   falling shows.
 - The **cycles run** has every block on transistors with all 32 lane loads, the logic in d_cosim, and runs
@@ -85,7 +93,8 @@ How each closed-loop figure is made:
     make test     # what CI runs: unit tests, the whole signoff run, then the pending list
     make loop     # tuning, loop and cycles benches at tt, then doc/tuning_tt.png and doc/lock_tt.png
 
-`make test` takes CI_MINUTES minutes on eight cores. One bench at one corner:
+`make test` took about 110 minutes on eight cores in the last whole run, over the 60 that CI aims at
+(listed as `ci-time`). One bench at one corner:
 `signoff sim signoff/kosphase.toml loop --corner tt`.
 
 ## Tools
