@@ -30,18 +30,18 @@ the schematic: transistors with junction areas and estimated wire loads. Nothing
 <!-- results start -->
 | Row | Limit | Worst | Where | Status | Run |
 |---|---|---|---|---|---|
-| band_low | at most 600 | 564.38 MHz | ff | met on the schematic | tuning bench, schematic |
-| band_high | at least 800 | 1081.7 MHz | ss | met on the schematic | tuning bench, schematic |
-| band_overlap | at least 1 | 31.802 % | ss | met on the schematic | tuning bench, schematic |
-| spacing | at most 0.8 |  % |  | not measured | ring mismatch bench |
-| lock_tt | at most 0.05 | 0.0431 UI | tt | met on the schematic | settling run, schematic blocks with behavioural ring and divider |
-| lock | at most 0.05 |  UI |  | not measured | settling run, schematic blocks with behavioural ring and divider |
-| count_tt | at most 0 | 0  | tt | met on the schematic | cycles run, schematic |
-| count | at most 0 | 0  | tt | met on the schematic | cycles run, schematic |
-| correction | at most 0 | 3  | tt | missed on the schematic | cycles run, schematic |
-| ref_spur | at most -32 | -29.114 dBc | ss | missed on the schematic | cycles run, schematic |
-| power | at most 40 | 14.391 mW | tt | met on the schematic | cycles run, schematic |
-| model_agreement | at most 20 |  % |  | not measured | settling run, schematic blocks with behavioural ring and divider |
+| band_low | at most 600 | 498.15 MHz | ff | met on the schematic | tuning bench, schematic |
+| band_high | at least 800 | 1003.4 MHz | ss | met on the schematic | tuning bench, schematic |
+| band_overlap | at least 1 | 39.569 % | ss | met on the schematic | tuning bench, schematic |
+| spacing | at most 0.8 | 1.3837 % | ss, 3sigma of 30 samples | missed on the schematic | spacing bench: ring and all buffers with lane loads, schematic, 30 mismatch samples |
+| lock_tt | at most 0.05 |  UI |  | not measured | settling run: 1 us from a 0.3 UI error, behavioural ring and divider, every other block schematic |
+| lock | at most 0.05 |  UI |  | not measured | settling run: 1 us from a 0.3 UI error, behavioural ring and divider, every other block schematic |
+| count_tt | at most 0 | 0  | tt | met on the schematic | cycles run: 12 REF cycles started in lock, every block schematic, target from its own transistor run |
+| count | at most 0 |   |  | not measured | cycles run: 12 REF cycles started in lock, every block schematic, target from its own transistor run |
+| correction | at most 0 |   |  | not measured | cycles run: 12 REF cycles started in lock, every block schematic, target from its own transistor run |
+| ref_spur | at most -32 |  dBc |  | not measured | cycles run: 12 REF cycles started in lock, every block schematic, target from its own transistor run |
+| power | at most 40 | 19.387 mW | tt | met on the schematic | cycles run: 12 REF cycles started in lock, every block schematic, target from its own transistor run |
+| model_agreement | at most 20 |  % |  | not measured | settling run: 1 us from a 0.3 UI error, behavioural ring and divider, every other block schematic |
 | jitter | at most 15 |  ps |  | not measured | phase-domain model |
 | jitter_stretch | at most 12 |  ps |  | not measured (stretch) | phase-domain model |
 | ramp_phase | at most 0.05 |  UI |  | not measured | phase-domain model |
@@ -50,23 +50,25 @@ the schematic: transistors with junction areas and estimated wire loads. Nothing
 | bandwidth | at least 1.6, at most 2.4 |  MHz |  | not measured (stretch) | phase-domain model |
 | logic_bench | at most 0 |   |  | not measured | logic bench |
 | logic_cases | at least 6 |   |  | not measured | logic bench |
-| logic_reset | at most 0 |   |  | not measured | logic bench |
+| logic_reset | at most 0 | 0  | tt | met | logic bench |
 | flow_setup | at least 0 |  ns |  | not measured | logic flow |
 | flow_hold | at least 0 |  ns |  | not measured | logic flow |
 | flow_route | at most 0 |   |  | not measured | logic flow |
 <!-- results stop -->
 
 The table comes from the last whole run made here: `.ci/run` in a clean clone of commit 15251de, which
-ended `SIGNOFF FAIL` after about 110 minutes on eight cores. In that run the settling runs at tt and ss
-had not finished when the loop bench's 95 minutes ran out, so lock_tt, lock and model_agreement have no
-figure; the cycles runs still started the ring from open stage feet with the tail at the supply, and the
-one at ff did not get past its operating point. Those runs were stopped by hand at ff. The cycles bench
-was then changed (ring_en high from the start, no kick) and run alone at tt
-(`signoff sim signoff/kosphase.toml cycles --corner tt`, schematic): count_error 0, wrong_sign 1,
-ref_spur -21.3 dBc, power 19.3 mW, FB 385 ps early after 12 cycles, 3219 s of CPU. Its ff run was still
-going when this was written. The settling run is now 1 us. Rows not met, and parts not built, are listed
-with their reasons in `signoff/pending`, which CI prints. `doc/tuning_tt.png` and `doc/lock_tt.png` were
-drawn by `doc/plots.py` from the run before this one and are not redrawn.
+ended `SIGNOFF FAIL` after 107 minutes on eight cores. That run's settling run was 1.1 us, not the 1 us
+that the table's run column names. At ss it finished: lock_error_ui 0.060 (earlier half 0.060, later
+half 0.035, so still falling), after an overshoot from -346 to +123 ps and a slow tail toward +37 ps, in
+4432 s of CPU. At tt and ff it had not finished when the loop bench's 95 minutes ran out, so lock_tt has
+no figure. The cycles runs still started the ring from open stage feet with the tail at the supply: count
+0 and 19.4 mW at tt, but FB 6.5 ns away after 12 cycles, and at ff the operating point did not converge
+(stopped by hand). The cycles bench was then changed (ring_en high from the start, no kick) and run alone
+at tt (`signoff sim signoff/kosphase.toml cycles --corner tt`, schematic): count_error 0, wrong_sign 1,
+ref_spur -21.3 dBc, power 19.3 mW, FB 385 ps early after 12 cycles, 3219 s of CPU. A whole run of the
+present commit has not been made. Rows not met, and parts not built, are listed with their reasons in
+`signoff/pending`, which CI prints. `doc/tuning_tt.png` and `doc/lock_tt.png` were drawn by
+`doc/plots.py` from the run before this one and are not redrawn.
 
 How each closed-loop figure is made:
 
