@@ -357,3 +357,10 @@ Both closed-loop runs now start from their presets with no standing ring (FL14, 
   of CPU a simulated ns at tt and ss and about 8 at ff with the whole CI on the machine, against 2.6 in the
   A/B deck, which still had the old phase buffer, ring and pump. The tt run of 1.1 us would not have
   finished inside the bench's 95 minutes, so the settling run is now 1 us.
+* Settling run at ss in that whole run (1.1 us, pump code 6, integral shift 2, the zero near f_c / 4):
+  from -346 ps the error crossed zero at 200 ns, overshot to +123 ps at 400 ns and fell with a time
+  constant of about 300 ns toward +37 ps, so the worst of the last 20 cycles was 0.060 UI (0.078 over a 1
+  us window). The overshoot of 35% of the step, and a static offset of about 37 ps, keep the lock rows
+  from being met inside a run that CI can afford; at tt the run had not finished. Not yet found: why the
+  overshoot is twice what a zero at f_c / 4 gives, and whether the REF skew between the PFD and the TDC
+  or the one-cycle delay of the integral path sets it. The model is the tool for this, and is not built.
