@@ -65,8 +65,9 @@ no figure. The cycles runs still started the ring from open stage feet with the 
 0 and 19.4 mW at tt, but FB 6.5 ns away after 12 cycles, and at ff the operating point did not converge
 (stopped by hand). The cycles bench was then changed (ring_en high from the start, no kick) and run alone
 at tt (`signoff sim signoff/kosphase.toml cycles --corner tt`, schematic): count_error 0, wrong_sign 1,
-ref_spur -21.3 dBc, power 19.3 mW, FB 385 ps early after 12 cycles, 3219 s of CPU. A whole run of the
-present commit has not been made. Rows not met, and parts not built, are listed with their reasons in
+ref_spur -21.3 dBc, power 19.3 mW, FB 385 ps early after 12 cycles, 3219 s of CPU; and at ff (the same
+command with `--corner ff`): count_error 0, wrong_sign 1, ref_spur -25.7 dBc, 21.9 mW, 4112 s of CPU. A
+whole run of the present commit has not been made. Rows not met, and parts not built, are listed with their reasons in
 `signoff/pending`, which CI prints. `doc/tuning_tt.png` and `doc/lock_tt.png` were drawn by
 `doc/plots.py` from the run before this one and are not redrawn.
 
