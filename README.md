@@ -60,8 +60,8 @@ The table comes from the last whole run made here: `.ci/run` in a clean clone of
 ended `SIGNOFF FAIL` after 107 minutes on eight cores. That run's settling run was 1.1 us, not the 1 us
 that the table's run column names. At ss it finished: lock_error_ui 0.060 (earlier half 0.060, later
 half 0.035, so still falling), after an overshoot from -346 to +123 ps and a slow tail toward +37 ps, in
-4432 s of CPU. At tt and ff it had not finished when the loop bench's 95 minutes ran out, so lock_tt has
-no figure. The cycles runs still started the ring from open stage feet with the tail at the supply: count
+4432 s of CPU. At tt it had reached about 0.95 us when the loop bench's 95 minutes ran out, so lock_tt
+has no figure; at ff it ran about 8 s of CPU a simulated ns and was stopped by hand at 70 ns. The cycles runs still started the ring from open stage feet with the tail at the supply: count
 0 and 19.4 mW at tt, but FB 6.5 ns away after 12 cycles, and at ff the operating point did not converge
 (stopped by hand). The cycles bench was then changed (ring_en high from the start, no kick) and run alone
 at tt (`signoff sim signoff/kosphase.toml cycles --corner tt`, schematic): count_error 0, wrong_sign 1,
