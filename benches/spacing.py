@@ -8,6 +8,7 @@ import numpy
 
 import measure
 import spice
+import tuning
 
 PHASES = 8
 LANES = 4
@@ -71,8 +72,6 @@ def deck(corner, vectors, band=BAND, probes=PROBE_CODES):
     Everything happens in one ngspice session so that one mismatch draw serves the probes and the
     measurement; the code is set by alterparam and reset, which keep the draw.
     """
-    therm = " ".join("therm%d" % k for k in range(1, 64))
-    binary = " ".join("bin%d" % bit for bit in range(6))
     level = corner.vdd / 2
     lines = ["* ring, phase, lane and tap buffers with their loads, fed by bias, band bank and DAC",
              ".include %s" % corner.header,
@@ -80,12 +79,7 @@ def deck(corner, vectors, band=BAND, probes=PROBE_CODES):
              ".param band = %d" % band,
              ".param code = %d" % probes[0],
              "vdd vdd 0 {vdd}",
-             "vss vss 0 0",
-             "Xbias vdd vss vss ib_band ib_dac ib_cp bias",
-             "Xband vdd vss tail band0 band1 band2 band3 ib_band band_bank",
-             "Xdac vdd vss tail %s %s ib_dac dac" % (therm, binary),
-             "Xpump_bias ib_cp ib_cp vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=1 m=4 mult=4 as=2.175 ad=2.175 ps=15.58 pd=15.58 $ charge pump's reference diode",
-             "Cwire_tail tail vss 20f $ 200 um of met3 bus from the current banks",
+             "vss vss 0 0"] + tuning.tail_feed() + [
              "Xring tail vss vdd ring0 ring1 ring2 ring3 ring4 ring5 ring6 ring7 ring"]
     lines += code_sources()
     for k in range(PHASES):

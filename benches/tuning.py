@@ -29,21 +29,26 @@ def bits(band, code):
     return levels
 
 
+def tail_feed():
+    """Bias, band bank and DAC into the tail, with the pump's reference diode as the bias block's load."""
+    therm = " ".join("therm%d" % k for k in range(1, 64))
+    binary = " ".join("bin%d" % bit for bit in range(6))
+    return ["Xbias vdd vss vss ib_band ib_dac ib_cp bias",
+            "Xband vdd vss tail band0 band1 band2 band3 ib_band band_bank",
+            "Xdac vdd vss tail %s %s ib_dac dac" % (therm, binary),
+            "Xpump_bias ib_cp ib_cp vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=1 m=4 mult=4 as=2.175 ad=2.175 "
+            "ps=15.58 pd=15.58 $ charge pump's reference diode",
+            "Cwire_tail tail vss 20f $ 200 um of met3 bus from the current banks"]
+
+
 def deck(corner, points):
     """One deck that runs every (band, code, temperature, stop, step) point in turn and writes pointN.txt."""
     names = list(bits(0, 0))
-    therm = " ".join("therm%d" % k for k in range(1, 64))
-    binary = " ".join("bin%d" % bit for bit in range(6))
     lines = ["* ring fed by bias, band bank and DAC, with its full buffer load",
              ".include %s" % corner.header,
              spice.block_includes(corner, ["ring", "bias", "band_bank", "dac", "phase_buffer", "lane_buffer"]),
              "vdd vdd 0 {vdd}",
-             "vss vss 0 0",
-             "Xbias vdd vss vss ib_band ib_dac ib_cp bias",
-             "Xband vdd vss tail band0 band1 band2 band3 ib_band band_bank",
-             "Xdac vdd vss tail %s %s ib_dac dac" % (therm, binary),
-             "Xpump_bias ib_cp ib_cp vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=1 m=4 mult=4 as=2.175 ad=2.175 ps=15.58 pd=15.58 $ charge pump's reference diode",
-             "Cwire_tail tail vss 20f $ 200 um of met3 bus from the current banks",
+             "vss vss 0 0"] + tail_feed() + [
              "Xring tail vss vdd ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ring"]
     # static control levels: each input sits on its own source at vss or vdd, moved between points
     lines += ["V%s %s vss dc 0" % (name, name) for name in names]
