@@ -14,6 +14,7 @@ REFERENCE_CYCLES = 12
 START_ERROR = 40e-12
 DEAD_BAND = 5e-12
 PRERUN_STOP = 48e-9
+START_WINDOW = (5e-9, 18e-9)
 TARGET_CYCLES = 4
 # integral shift of the target run: its integral path moves the code by less than a step in the run
 TARGET_SHIFT = 15
@@ -33,10 +34,11 @@ def pump_current(up_switch, down_switch):
     return numpy.asarray(up_switch, dtype=float) - numpy.asarray(down_switch, dtype=float)
 
 
-def whole_deck(corner, folder, writes, first_edge, stop, extra_vectors=()):
+def whole_deck(corner, folder, writes, first_edge, stop, tail_volts, extra_vectors=()):
     """Every block on transistors. The logic's lines start at their presets, so the bias lines of the pump,
-    DAC and band bank are settled from the operating point on. ring_en is high from the start and the ring
-    leaves its operating point within about a nanosecond by itself."""
+    DAC and band bank are settled from the operating point on, and the tail starts at the ring bench's
+    tail voltage for 800 MHz. ring_en is high from the start and the ring leaves its operating point
+    within about a nanosecond by itself."""
     texts = [(spice.BLOCKS / (block + ".spice")).read_text() for block in BLOCKS]
     models = [spice.standard_cells(folder, closed_loop.used_standard_cells(texts))]
     vectors = ["v(ref)", "v(xtop.fb)", "v(xtop.tap0)", "v(lane0_0)", "v(xtop.tail)", "i(vsupply)", UP_SWITCH, DOWN_SWITCH]
@@ -52,15 +54,17 @@ def whole_deck(corner, folder, writes, first_edge, stop, extra_vectors=()):
     # before the first comparison.
     extra = closed_loop.reference_source(first_edge) + closed_loop.start_conditions(writes, corner.vdd)
     extra += [".ic v(xtop.xpfd.reset_b)=0", ".options bypass=%d %s" % (loop.BYPASS, loop.TOLERANCE)]
+    # the standing ring at the operating point draws less than the running one, so its tail would start high
+    extra.append(".ic v(xtop.tail)=%.6f" % tail_volts)
     return closed_loop.deck("kosphase cycles run", corner, spice.block_includes(corner, BLOCKS), models, extra, control)
 
 
-def run_whole(corner, name, writes, first_edge, stop, extra_vectors=()):
+def run_whole(corner, name, writes, first_edge, stop, tail_volts, extra_vectors=()):
     folder = corner.folder / name
     folder.mkdir(parents=True, exist_ok=True)
     closed_loop.build_logic(folder)
     closed_loop.write_presets(folder, writes)
-    spice.run(folder, name, whole_deck(corner, folder, writes, first_edge, stop, extra_vectors))
+    spice.run(folder, name, whole_deck(corner, folder, writes, first_edge, stop, tail_volts, extra_vectors))
     return spice.read_table(folder / "cycles.txt")
 
 
@@ -76,7 +80,14 @@ def main():
         return closed_loop.presets(setup["band"], setup["code"], setup["lut"], setup["period"], target, setup["icp"],
                                    shift)
 
-    table = run_whole(corner, "prerun", writes_for(0, TARGET_SHIFT), 1.0, PRERUN_STOP)
+    tail_volts = float(numpy.interp(loop.TARGET, setup["fit"].frequency, setup["fit"].tail_volts))
+    table = run_whole(corner, "prerun", writes_for(0, TARGET_SHIFT), 1.0, PRERUN_STOP, tail_volts)
+    # the ring's own frequency before the first FB edge, where the pump starts to act
+    taps = measure.crossings(table["time"], table["v(xtop.tap0)"], corner.vdd / 2)
+    taps = taps[(taps >= START_WINDOW[0]) & (taps <= START_WINDOW[1])]
+    if taps.size < 3:
+        raise spice.SimulationError("tap0 has %d edges from %g to %g s" % ((taps.size,) + START_WINDOW))
+    figures["start_frequency_mhz"] = (taps.size - 1) / (taps[-1] - taps[0]) / 1e6
     feedback = measure.crossings(table["time"], table["v(xtop.fb)"], corner.vdd / 2)
     if feedback.size < 1:
         raise spice.SimulationError("no FB edge within %g s of the start" % PRERUN_STOP)
@@ -86,7 +97,7 @@ def main():
     # the integral path all but still
     sampled = ["v(%s)" % name for name in closed_loop.SEL + closed_loop.FINE]
     table = run_whole(corner, "target", writes_for(0, TARGET_SHIFT), zero_edge,
-                      zero_edge + TARGET_CYCLES * closed_loop.REFERENCE_PERIOD - 2e-9, sampled)
+                      zero_edge + TARGET_CYCLES * closed_loop.REFERENCE_PERIOD - 2e-9, tail_volts, sampled)
     _, values = loop.readings(table, corner.vdd, setup["lut"], setup["period"])
     if values.size < 3:
         raise spice.SimulationError("the target run gave %d readings" % values.size)
@@ -97,7 +108,7 @@ def main():
     writes = writes_for(setup["target"], setup["shift"])
     stop = first_edge + REFERENCE_CYCLES * closed_loop.REFERENCE_PERIOD + 2e-9
     before = loop.cpu_seconds()
-    table = run_whole(corner, "main", writes, first_edge, stop)
+    table = run_whole(corner, "main", writes, first_edge, stop, tail_volts)
     cycles_cpu = loop.cpu_seconds() - before
     time = table["time"]
     reference = measure.crossings(time, table["v(ref)"], corner.vdd / 2)
@@ -125,6 +136,7 @@ def main():
     figures["code_start"] = cycle_codes[0]
     figures["code_end"] = cycle_codes[-1]
     figures["target_steps"] = setup["target"]
+    figures["tail_start_v"] = tail_volts
     figures["cycles_cpu_s"] = cycles_cpu
     figures["bench_cpu_s"] = loop.cpu_seconds() - start
     numpy.savetxt(corner.folder / "cycles_errors.txt", numpy.column_stack([reference[:count], errors[:count], charges]),
