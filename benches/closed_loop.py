@@ -13,6 +13,7 @@ PERIOD_LOW = 25
 PERIOD_HIGH = 96
 STATE_IDLE = 0
 STATE_TRACK = 2
+TRUNCATION_TOLERANCE = 7
 
 THERM = ["therm%d" % cell for cell in range(1, 64)]
 BIN = ["bin%d" % bit for bit in range(6)]
@@ -162,5 +163,7 @@ def deck(title, corner, blocks, models, extra, control, ring_start=None):
     lines += top_lines(ring_start)
     lines += logic_lines()
     lines += extra
-    lines += [".control"] + control + [".endc", ".end"]
+    # ngspice lowers trtol from 7 to 1 for the whole circuit once any XSPICE device is present, which
+    # tripled the time points of these decks; xtrtol restores the default (A/B runs in the design notes)
+    lines += [".control", "set xtrtol=%d" % TRUNCATION_TOLERANCE] + control + [".endc", ".end"]
     return "\n".join(lines) + "\n"
