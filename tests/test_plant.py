@@ -1,0 +1,160 @@
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from model import plant  # noqa: E402
+
+CODES = {"band": 8, "icp": 4, "cp_en": 0, "sel": 0, "n": 16, "run": 1}
+
+
+def code_for(parameters, frequency, band=8):
+    return int(round((frequency - parameters["band_hz"][band]) / parameters["dac_hz_per_code"]))
+
+
+def started(parameters, error_s, **changes):
+    model = plant.Plant(parameters)
+    outputs = dict(CODES, dac=code_for(parameters, 800e6))
+    outputs.update(changes)
+    model.start(outputs, error_s)
+    return model, outputs
+
+
+def test_typical_has_every_key():
+    parameters = plant.typical()
+    assert set(plant.KEYS) <= set(parameters)
+    assert len(parameters["band_hz"]) == 16 and len(parameters["spacing_s"]) == 8
+    for kind in ("ss", "ff"):
+        assert set(plant.KEYS) <= set(plant.spread(kind))
+
+
+def test_missing_key_refused():
+    parameters = plant.typical()
+    del parameters["fine_step_s"]
+    with pytest.raises(KeyError):
+        plant.Plant(parameters)
+    with pytest.raises(ValueError):
+        plant.Plant(dict(plant.typical(), band_hz=[600e6] * 15))
+
+
+def test_garbled_codes_refused():
+    model, outputs = started(plant.typical(), 0.0)
+    with pytest.raises(ValueError):
+        model.step(dict(outputs, dac=4096))
+    with pytest.raises(ValueError):
+        model.step(dict(outputs, n=11))
+    with pytest.raises(ValueError):
+        model.step(dict(outputs, band=16))
+
+
+def test_frequency_offset_drifts_by_known_amount():
+    parameters = plant.typical()
+    model, outputs = started(parameters, 0.0)
+    outputs["dac"] += 10
+    model.step(outputs)
+    frequency = model.frequency(outputs["band"], outputs["dac"])
+    first = model.step(outputs)["phase_error_s"]
+    second = model.step(outputs)["phase_error_s"]
+    expected = -(frequency / parameters["reference_hz"] - 16) / frequency
+    assert second - first == pytest.approx(expected, rel=1e-6)
+    assert expected < 0
+
+
+def test_dac_and_thermometer_agree():
+    assert plant.Plant.dac_code({"therm": (1 << 31) - 1, "bin": 5}) == 31 * 64 + 5
+    assert plant.Plant.dac_code({"dac": 77}) == 77
+
+
+def test_temperature_moves_frequency():
+    parameters = plant.typical()
+    model = plant.Plant(parameters, temperature=27.0)
+    cold = model.frequency(8, 2000)
+    model.set_temperature(127.0)
+    assert model.frequency(8, 2000) / cold == pytest.approx(1 + 100 * parameters["temperature_per_c"])
+
+
+def test_tdc_reads_known_phase():
+    parameters = dict(plant.typical(), line_offset_s=-100e-12, fine_step_s=25e-12)
+    model = plant.Plant(parameters)
+    period = 1.25e-9
+    # 3.5 spacings after phase 0 rose: k = 3, sel = 2 leaves 1.5 spacings plus 100 ps of insertion
+    coarse, count = model.tdc(3.5 / 8, period, 2)
+    assert coarse == 0b0000_1111
+    assert count == math.floor((1.5 * period / 8 + 100e-12) / 25e-12)
+    coarse, count = model.tdc(7.25 / 8, period, 6)
+    assert coarse == 0b1111_0000
+    assert count == math.floor((1.25 * period / 8 + 100e-12) / 25e-12)
+
+
+def test_tdc_follows_uneven_spacing():
+    spacing = [156.25e-12] * 8
+    spacing[2] += 10e-12
+    spacing[3] -= 10e-12
+    parameters = dict(plant.typical(), spacing_s=spacing, line_offset_s=0.0, fine_step_s=10e-12)
+    model = plant.Plant(parameters)
+    period = sum(spacing)
+    rise_three = sum(spacing[:3])
+    assert model.tdc((rise_three - 2e-12) / period, period, 2)[0] == 0b1000_0111
+    assert model.tdc((rise_three + 2e-12) / period, period, 2)[0] == 0b0000_1111
+    assert model.tdc((rise_three + 2e-12) / period, period, 2)[1] == math.floor((spacing[2] + 2e-12) / 10e-12)
+
+
+def test_proportional_correction_sign_and_size():
+    parameters = plant.typical()
+    for error in (100e-12, -100e-12):
+        model, outputs = started(parameters, error, cp_en=1)
+        frequency = model.frequency(outputs["band"], outputs["dac"])
+        drift = -(frequency / parameters["reference_hz"] - 16) / frequency
+        first = model.step(outputs)["phase_error_s"]
+        second = model.step(outputs)["phase_error_s"]
+        gain = parameters["ring_hz_per_amp"] * 5 * parameters["pump_unit_amp"]
+        expected = first + drift - gain * (first - parameters["zero_charge_s"]) / frequency
+        assert second == pytest.approx(expected, abs=0.02e-12)
+        assert abs(second - parameters["zero_charge_s"]) < abs(first - parameters["zero_charge_s"])
+
+
+def test_pump_off_gives_no_correction():
+    parameters = plant.typical()
+    model, outputs = started(parameters, 100e-12)
+    first = model.step(outputs)["phase_error_s"]
+    second = model.step(outputs)["phase_error_s"]
+    assert abs(second - first) < 2e-12
+
+
+def test_arbiter_and_far_flag():
+    parameters = plant.typical()
+    late = started(parameters, 100e-12)[0].samples
+    assert late["early"] == 1 and late["far"] == 0
+    early = started(parameters, -100e-12)[0].samples
+    assert early["early"] == 0 and early["far"] == 0
+    for error in (0.7e-9, -0.7e-9):
+        assert started(parameters, error)[0].samples["far"] == 1
+    assert started(parameters, 0.5e-9)[0].samples["far"] == 0
+    # near the arbiter's zero, which sits below the pump's
+    zero = parameters["zero_charge_s"] + parameters["arbiter_offset_s"]
+    assert started(parameters, zero + 2e-12)[0].samples["early"] == 1
+    assert started(parameters, zero - 2e-12)[0].samples["early"] == 0
+
+
+def test_fb_slow_counts_quarter_feedback():
+    parameters = plant.typical()
+    model, outputs = started(parameters, 0.0)
+    outputs["dac"] = code_for(parameters, 720e6)
+    rises, previous = 0, model.samples["fb_slow"]
+    for _ in range(1024):
+        level = model.step(outputs)["fb_slow"]
+        rises += level and not previous
+        previous = level
+    frequency = model.frequency(outputs["band"], outputs["dac"])
+    assert rises == pytest.approx(frequency / 16 / 4 * 1024 / 50e6, abs=1.5)
+
+
+def test_standby_stops_and_restarts():
+    parameters = plant.typical()
+    model, outputs = started(parameters, 0.0)
+    stopped = model.step(dict(outputs, standby=1))
+    assert stopped["coarse"] == 0 and stopped["fine"] == 0 and stopped["early"] == 0
+    again = model.step(outputs)
+    assert again["coarse"] != 0 and again["running"]
