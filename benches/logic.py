@@ -15,11 +15,11 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl"
-SOURCES = ["tdc_decode.sv", "integral_filter.sv", "lock_detect.sv", "regs.sv", "kosphase_ctrl.sv"]
+SOURCES = ["divide.sv", "band_search.sv", "lut_cal.sv", "sequencer.sv", "tdc_decode.sv", "integral_filter.sv", "lock_detect.sv", "regs.sv", "kosphase_ctrl.sv"]
 TOP = "kosphase_ctrl_reset"
 TEST_TOP = ROOT / "tests/rtl" / ("%s.sv" % TOP)
 CASES = ["stopped", "running"]
-OUTPUT_BITS = 102
+OUTPUT_BITS = 103
 COUNT = re.compile(r"^unknown_bits (\S+) (\S+)$", re.MULTILINE)
 
 

@@ -3,10 +3,10 @@ module integral_filter (
     input  logic               reference,
     input  logic               reset_n,
     input  logic [1:0]         mode,
-    input  logic signed [10:0] error,
+    input  logic signed [14:0] error,
     input  logic               early,
     input  logic [3:0]         integral_shift,
-    input  logic [3:0]         bang_shift,
+    input  logic [11:0]        bang_step,
     input  logic               load,
     input  logic [11:0]        load_code,
     output logic [19:0]        accumulator,
@@ -28,9 +28,9 @@ module integral_filter (
 
     always_comb begin
         scaled = 22'(error);
-        scaled = scaled <<< 8;
+        scaled = scaled <<< 4;
         scaled = scaled >>> integral_shift;
-        step = 22'sd256 >>> bang_shift;
+        step = $signed({10'd0, bang_step});
         case (mode)
             MODE_TRACK: change = -scaled;
             MODE_BANG: change = early ? step : -step;

@@ -1,4 +1,4 @@
-// Decodes the two-step TDC into a wrapped phase error and keeps the fine line's phase selection.
+// Decodes the two-step TDC into a wrapped phase error, in fine steps with four fraction bits, and keeps the fine line's phase selection.
 module tdc_decode #(
     parameter int FINE_STAGES = 24,
     localparam int COUNT_BITS = $clog2(FINE_STAGES + 1)
@@ -7,14 +7,15 @@ module tdc_decode #(
     input  logic                   reset_n,
     input  logic [7:0]             coarse,
     input  logic [FINE_STAGES-1:0] fine,
-    input  logic [7:0][9:0]        lut,
-    input  logic [9:0]             period,
-    input  logic [9:0]             target,
+    input  logic [7:0][13:0]       lut,
+    input  logic [13:0]            period,
+    input  logic [13:0]            target,
     output logic [2:0]             sel,
     output logic [2:0]             index,
     output logic [COUNT_BITS-1:0]  fine_count,
-    output logic [9:0]             reading,
-    output logic signed [10:0]     error,
+    output logic [2:0]             sel_sampled,
+    output logic [13:0]            reading,
+    output logic signed [14:0]     error,
     output logic                   invalid
 );
 
@@ -42,11 +43,11 @@ module tdc_decode #(
     logic                  valid;
     logic [2:0]            ahead;
     logic                  follow;
-    logic [10:0]           sum;
-    logic [9:0]            reading_next;
-    logic signed [11:0]    difference;
-    logic signed [12:0]    doubled;
-    logic signed [11:0]    wrapped;
+    logic [14:0]           sum;
+    logic [13:0]           reading_next;
+    logic signed [15:0]    difference;
+    logic signed [16:0]    doubled;
+    logic signed [15:0]    wrapped;
 
     always_comb begin
         count = '0;
@@ -66,11 +67,11 @@ module tdc_decode #(
         ahead = candidate - sel;
         follow = ahead != 3'd1 && ahead != 3'd2;
 
-        sum = 11'(lut[sel_used]) + 11'(count);
-        reading_next = (sum >= 11'(period)) ? 10'(sum - 11'(period)) : 10'(sum);
+        sum = 15'(lut[sel_used]) + (15'(count) << 4);
+        reading_next = (sum >= 15'(period)) ? 14'(sum - 15'(period)) : 14'(sum);
 
         difference = $signed({2'b00, reading_next}) - $signed({2'b00, target});
-        doubled = 13'(difference) <<< 1;
+        doubled = 17'(difference) <<< 1;
         if (doubled >= $signed({3'b000, period}))
             wrapped = difference - $signed({2'b00, period});
         else if (doubled < -$signed({3'b000, period}))
@@ -89,10 +90,12 @@ module tdc_decode #(
             reading <= '0;
             error <= '0;
             invalid <= 1'b0;
+            sel_sampled <= '0;
         end else begin
             fine_count <= count;
+            sel_sampled <= sel_used;
             reading <= reading_next;
-            error <= 11'(wrapped);
+            error <= 15'(wrapped);
             invalid <= !valid;
             if (valid) begin
                 index <= candidate;

@@ -48,7 +48,7 @@ def test_planted_unknown_register(tmp_path):
     "done stopped\n",
     "unknown_bits stopped x\ndone stopped\n",
     "unknown_bits stopped -1\ndone stopped\n",
-    "unknown_bits stopped 103\ndone stopped\n",
+    "unknown_bits stopped 104\ndone stopped\n",
     "unknown_bits running 0\ndone stopped\n",
     "unknown_bits stopped 0\nunknown_bits stopped 0\ndone stopped\n",
     "unknown_bits stopped 1\ndone stopped\n",

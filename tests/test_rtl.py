@@ -13,7 +13,7 @@ BENCHES = Path(__file__).resolve().parent / "rtl"
 SOURCES = {
     "tdc_decode_bench": ["tdc_decode.sv"],
     "integral_filter_bench": ["integral_filter.sv"],
-    "kosphase_ctrl_bench": ["tdc_decode.sv", "integral_filter.sv", "lock_detect.sv", "regs.sv", "kosphase_ctrl.sv"],
+    "kosphase_ctrl_bench": ["divide.sv", "band_search.sv", "lut_cal.sv", "sequencer.sv", "tdc_decode.sv", "integral_filter.sv", "lock_detect.sv", "regs.sv", "kosphase_ctrl.sv"],
 }
 RESULT = re.compile(r"^RESULT (\w+) (PASS|FAIL)", re.MULTILINE)
 

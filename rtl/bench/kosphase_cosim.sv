@@ -6,6 +6,7 @@
 // inputs   0 reference, 1 early, 2 fb_slow, 3..10 coarse[0..7], 11..34 fine[0..23]
 // outputs  0..62 therm[1..63], 63..68 bin[0..5], 69..72 band[0..3], 73..75 sel[0..2], 76..78 icp[0..2],
 //          79..82 n[0..3], 83 cp_en, 84 run, 85 lock, 86 loaded (all presets written)
+// The PFD's far flag is not bridged and is tied low; standby is not bridged.
 // presets.hex: one register write a line, address and data as one hex word, e.g. 04_0800 writes 0x0800 to 0x04.
 
 `timescale 1ps / 1ps
@@ -76,6 +77,7 @@ module kosphase_cosim (
         .coarse(coarse),
         .fine(fine),
         .early(inputs[1]),
+        .far(1'b0),
         .fb_slow(inputs[2]),
         .address(address),
         .write_data(write_data),
@@ -89,6 +91,7 @@ module kosphase_cosim (
         .n(n),
         .cp_en(cp_en),
         .run(run),
+        .standby(),
         .lock(lock)
     );
 

@@ -22,7 +22,9 @@ module integral_filter_bench;
 
     always #10 reference = ~reference;
 
-    integral_filter filter (.*);
+    // the filter takes the error with four fraction bits and the bang step in 1/256 code
+    integral_filter filter (.reference, .reset_n, .mode, .error(15'(error) <<< 4), .early, .integral_shift,
+                            .bang_step(12'(256 >> bang_shift)), .load, .load_code, .accumulator, .code, .therm, .bin);
 
     task automatic check(input string name, input logic condition, input string detail);
         if (!condition) begin

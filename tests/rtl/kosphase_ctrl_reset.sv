@@ -3,13 +3,14 @@
 
 module kosphase_ctrl_reset;
 
-    localparam int WIDTH = 102;
+    localparam int WIDTH = 103;
 
     logic        reference = 1'b0;
     logic        reset_n;
     logic [7:0]  coarse = 8'b0000_0000;
     logic [23:0] fine = '0;
     logic        early = 1'b0;
+    logic        far = 1'b0;
     logic        fb_slow = 1'b0;
     logic [7:0]  address = '0;
     logic [15:0] write_data = '0;
@@ -23,6 +24,7 @@ module kosphase_ctrl_reset;
     logic [3:0]  n;
     logic        cp_en;
     logic        run;
+    logic        standby;
     logic        lock;
 
     logic [WIDTH-1:0] outputs;
@@ -35,22 +37,23 @@ module kosphase_ctrl_reset;
 
     // Bit b of outputs, by name, for the log.
     function automatic string name_of(input int b);
-        if (b >= 86) return $sformatf("read_data[%0d]", b - 86);
-        if (b >= 23) return $sformatf("therm[%0d]", b - 22);
-        if (b >= 17) return $sformatf("bin[%0d]", b - 17);
-        if (b >= 13) return $sformatf("band[%0d]", b - 13);
-        if (b >= 10) return $sformatf("sel[%0d]", b - 10);
-        if (b >= 7) return $sformatf("icp[%0d]", b - 7);
-        if (b >= 3) return $sformatf("n[%0d]", b - 3);
-        if (b == 2) return "cp_en";
-        if (b == 1) return "run";
+        if (b >= 87) return $sformatf("read_data[%0d]", b - 87);
+        if (b >= 24) return $sformatf("therm[%0d]", b - 23);
+        if (b >= 18) return $sformatf("bin[%0d]", b - 18);
+        if (b >= 14) return $sformatf("band[%0d]", b - 14);
+        if (b >= 11) return $sformatf("sel[%0d]", b - 11);
+        if (b >= 8) return $sformatf("icp[%0d]", b - 8);
+        if (b >= 4) return $sformatf("n[%0d]", b - 4);
+        if (b == 3) return "cp_en";
+        if (b == 2) return "run";
+        if (b == 1) return "standby";
         return "lock";
     endfunction
 
     // Icarus 13 can call a wide concatenation of port-connected bits unknown while every bit is 0 or 1,
     // so the bits are copied into one variable and tested one by one.
     task automatic look();
-        outputs = {read_data, therm, bin, band, sel, icp, n, cp_en, run, lock};
+        outputs = {read_data, therm, bin, band, sel, icp, n, cp_en, run, standby, lock};
         for (int b = 0; b < WIDTH; b++)
             if ($isunknown(outputs[b]))
                 unknown[b] = 1'b1;
@@ -81,6 +84,7 @@ module kosphase_ctrl_reset;
                 coarse = {coarse[6:0], ~coarse[7]};
                 fine = 24'((25'd1 << (cycle % 25)) - 25'd1);
                 early = cycle[0];
+                far = cycle[1];
                 fb_slow = cycle[2];
                 #1 look();
                 @(negedge reference);

@@ -20,7 +20,20 @@ module tdc_decode_bench;
 
     always #10 reference = ~reference;
 
-    tdc_decode decoder (.*);
+    // the decoder works in fine steps with four fraction bits; this bench gives and reads whole steps
+    logic [7:0][13:0]   lut_fixed;
+    logic [13:0]        reading_fixed;
+    logic signed [14:0] error_fixed;
+    logic [2:0]         sel_sampled;
+
+    for (genvar entry = 0; entry < 8; entry++)
+        assign lut_fixed[entry] = {lut[entry], 4'd0};
+    assign reading = 10'(reading_fixed >> 4);
+    assign error = 11'(error_fixed >>> 4);
+
+    tdc_decode decoder (.reference, .reset_n, .coarse, .fine, .lut(lut_fixed), .period({period, 4'd0}),
+                        .target({target, 4'd0}), .sel, .index, .fine_count, .sel_sampled,
+                        .reading(reading_fixed), .error(error_fixed), .invalid);
 
     task automatic check(input string name, input logic condition, input string detail);
         if (!condition) begin
