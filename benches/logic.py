@@ -1,11 +1,15 @@
 #!/usr/bin/env python3
-"""Logic bench: the Icarus reset test of kosphase_ctrl, once with REF stopped and once with REF running.
+"""Logic bench: the Icarus reset test of kosphase_ctrl, then the self-checking cases around the plant.
 
-Each case starts from the simulator's unknown state, asserts reset, releases it and reads every output
-bit, every register address among them, at each check point after the release. It prints
-unknown_outputs, the output bits found unknown after reset, summed over both cases.
+The reset test starts from the simulator's unknown state, once with REF stopped and once with REF running,
+asserts reset, releases it and reads every output bit, every register address among them, at each check
+point after the release. It prints unknown_outputs, the output bits found unknown after reset, summed over
+both. The cases (benches/logic_cases, cocotb in Icarus) close the loop around model/plant.py one REF cycle
+at a time; the bench prints failures, the failed checks summed over every case, and cases, the cases run.
+A case that fails is listed by name with its misses; the bench fails only when it cannot run.
 """
 
+import json
 import os
 import re
 import subprocess
@@ -19,6 +23,7 @@ SOURCES = ["divide.sv", "band_search.sv", "lut_cal.sv", "sequencer.sv", "tdc_dec
 TOP = "kosphase_ctrl_reset"
 TEST_TOP = ROOT / "tests/rtl" / ("%s.sv" % TOP)
 CASES = ["stopped", "running"]
+RUNNER = ROOT / "benches/logic_cases/run.py"
 OUTPUT_BITS = 103
 COUNT = re.compile(r"^unknown_bits (\S+) (\S+)$", re.MULTILINE)
 
@@ -72,20 +77,69 @@ def unknown_outputs(folder, rtl=RTL):
     return total, found
 
 
+def case_results(path):
+    """Per-case results as the cocotb module wrote them; a missing, garbled or empty file raises."""
+    try:
+        results = json.loads(Path(path).read_text())
+    except (OSError, ValueError) as error:
+        raise BenchError("the cases wrote no readable results: %s" % error)
+    if not isinstance(results, list) or not results:
+        raise BenchError("the cases wrote no results")
+    for result in results:
+        if (not isinstance(result, dict) or not isinstance(result.get("name"), str)
+                or not isinstance(result.get("checks"), int) or not isinstance(result.get("failures"), int)
+                or not isinstance(result.get("misses"), list) or result["failures"] != len(result["misses"])
+                or not 0 <= result["failures"] <= result["checks"]):
+            raise BenchError("garbled case result %r" % (result,))
+    names = [result["name"] for result in results]
+    if len(set(names)) != len(names):
+        raise BenchError("a case was reported twice")
+    return results
+
+
+def run_cases(folder, rtl=RTL, wanted=""):
+    """Build and run the cocotb cases; return their results. The simulator's log goes to cases.log."""
+    folder = Path(folder)
+    result = folder / "cases.json"
+    if result.exists():
+        result.unlink()
+    with open(folder / "cases.log", "w") as log:
+        ran = subprocess.run([sys.executable, str(RUNNER), str(folder / "cocotb"), str(result), wanted, str(rtl)],
+                             stdout=log, stderr=subprocess.STDOUT, cwd=folder)
+    if ran.returncode != 0:
+        raise BenchError("the cases did not run (%d); see %s" % (ran.returncode, folder / "cases.log"))
+    return case_results(result)
+
+
+def report(total, found, results):
+    lines = ["unknown after reset: %s" % name for name in found]
+    for result in results:
+        if result["failures"]:
+            lines.append("case %s: %d of %d checks failed: %s" % (result["name"], result["failures"],
+                                                                  result["checks"], "; ".join(result["misses"])))
+    lines.append("unknown_outputs = %d" % total)
+    lines.append("failures = %d" % sum(result["failures"] for result in results))
+    lines.append("cases = %d" % len(results))
+    return lines
+
+
+def measure(folder, rtl):
+    total, found = unknown_outputs(folder, rtl)
+    return report(total, found, run_cases(folder, rtl))
+
+
 def main(rtl=RTL):
     try:
         folder = os.environ.get("SIGNOFF_DIR")
         if folder:
-            total, found = unknown_outputs(folder, rtl)
+            lines = measure(folder, rtl)
         else:
             with tempfile.TemporaryDirectory() as scratch:
-                total, found = unknown_outputs(scratch, rtl)
+                lines = measure(scratch, rtl)
     except BenchError as error:
         print(error, file=sys.stderr)
         return 1
-    for name in found:
-        print("unknown after reset: %s" % name)
-    print("unknown_outputs = %d" % total)
+    print("\n".join(lines))
     return 0
 
 

@@ -157,7 +157,8 @@ class Plant:
         return (on if on > 0 else on * (1 + p["pump_mismatch"])) - p["zero_charge_s"]
 
     def restart_divider(self):
-        self.threshold = self.phase + self.n + self.parameters["divider_latency"]
+        # the divider counts phase 0's edges, so every threshold is a whole ring cycle
+        self.threshold = math.floor(self.phase) + self.n + self.parameters["divider_latency"]
         self.pending = []
         self.pfd = None
 
@@ -172,8 +173,8 @@ class Plant:
         self.time = 0.0
         period = 1 / p["reference_hz"]
         crossing = period + error_s - p["feedback_delay_s"]
-        self.phase = 0.0
-        self.threshold = crossing * frequency
+        self.threshold = float(self.n)
+        self.phase = self.threshold - crossing * frequency
         self.step(dict(outputs, cp_en=0))
 
     # STEP

@@ -38,6 +38,7 @@ module kosphase_ctrl #(
     logic               state_write;
     logic [1:0]         state_value;
     logic               flags_clear;
+    logic               gain_write;
     logic [3:0]         state;
     logic [1:0]         sequencer_mode;
     logic [1:0]         mode;
@@ -149,6 +150,7 @@ module kosphase_ctrl #(
         .coarse_invalid(coarse_invalid),
         .set_refused(set_refused),
         .flags_clear(flags_clear),
+        .gain_write(gain_write),
         .invalid(invalid),
         .lock(lock),
         .run(run),
@@ -181,6 +183,8 @@ module kosphase_ctrl #(
         .state_write(state_write),
         .state_value(state_value),
         .flags_clear(flags_clear),
+        .gain_write(gain_write),
+        .gain_preset(write_data[9:0]),
         .early(early_captured),
         .far(far_captured),
         .error(error),
@@ -295,6 +299,7 @@ module kosphase_ctrl #(
         .active(mode == MODE_TRACK),
         .error(error),
         .far(far_captured),
+        .valid(!invalid),
         .period(period),
         .lock(lock),
         .lost(lost)

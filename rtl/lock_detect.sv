@@ -1,10 +1,11 @@
-// Lock detector: lock holds while the phase error stays within two fine steps for 32 cycles with no far flag, and a loss is reported after 4 cycles past 0.4 of the period.
+// Lock detector: lock holds while the phase error stays within two fine steps for 32 cycles with no far flag, and a loss is reported after 4 valid readings past 0.4 of the period.
 module lock_detect (
     input  logic               reference,
     input  logic               reset_n,
     input  logic               active,
     input  logic signed [14:0] error,
     input  logic               far,
+    input  logic               valid,
     input  logic [13:0]        period,
     output logic               lock,
     output logic               lost
@@ -37,11 +38,11 @@ module lock_detect (
                     count <= count + 6'd1;
                 lock <= count >= 6'd31;
             end
-            if (!active || !beyond)
+            if (!active || !beyond || !valid)
                 outside <= '0;
             else if (outside != 3'd4)
                 outside <= outside + 3'd1;
-            lost <= active && beyond && outside == 3'd3;
+            lost <= active && beyond && valid && outside == 3'd3;
         end
     end
 

@@ -1,4 +1,4 @@
-// Table calibration with the pump off: sets a slow drift of the ring against REF, then derives each spacing from the share of REF cycles at each coarse index over whole revolutions, scaled by the period that the drift per cycle gives.
+// Table calibration with the pump off: sets a slow forward drift of the ring against REF, then takes each spacing as the period times the share of REF cycles at its coarse index over whole revolutions.
 module lut_cal #(
     parameter int FINE_STAGES = 24,
     parameter int PERIOD_LOW = 25,
@@ -28,8 +28,8 @@ module lut_cal #(
     output logic [13:0]           period_value
 );
 
-    typedef enum logic [2:0] {
-        IDLE, SETTLING, OBSERVING, WAITING, MEASURING, DIVIDING, FINISHING
+    typedef enum logic [3:0] {
+        IDLE, SETTLING, OBSERVING, WAITING, MEASURING, AVERAGING, PERIODING, DIVIDING, FINISHING
     } phase_t;
 
     localparam int REASON_SEEK = 0;     // no drift of 8 to 16 cycles a phase found
@@ -38,19 +38,33 @@ module lut_cal #(
     localparam int REASON_TIMEOUT = 3;  // revolutions not complete within the limit
 
     phase_t             phase;
-    logic signed [9:0]  offset;
-    logic               flipped;
+    logic signed [11:0] offset;
+    logic [11:0]        base;  // the code at the start, restored at the end
+    logic signed [9:0]  seek_step;
+    logic signed [9:0]  next_step;
+    logic               downward;
+    logic               too_fast;
+    logic               turned;
+    logic               bracketed;  // once the drift has been seen on both sides, the step only halves
     logic [4:0]         tries;
     logic [7:0]         cycles;
     logic [2:0]         changes;
     logic [2:0]         last_index;
     logic               last_valid;
-    logic [COUNT_BITS-1:0] last_count;
-    logic [2:0]         last_sel;
     logic [7:0][12:0]   histogram;
     logic [12:0]        total;
-    logic signed [18:0] drift;
-    logic [12:0]        pairs;
+    logic [7:0][17:0]   count_sum;   // fine counts at each index from its third sample on
+    logic [7:0][12:0]   count_samples;
+    logic [7:0][17:0]   window_sum;  // the same, third to sixth samples only
+    logic [7:0][12:0]   window_samples;
+    logic               clipped;     // a sample two phases behind ran off the line
+    logic [7:0][1:0]    ahead_class; // sel one or two phases behind the index
+    logic               mixed;
+    logic signed [17:0] mean_sum;
+    logic [2:0]         ahead;
+    logic [2:0]         seen;
+    logic [2:0]         seen_now;
+    logic [12:0]        first_cycles;  // cycles at the indices one phase ahead of their sel
     logic [3:0]         wraps;
     logic [3:0]         entry;
     logic [12:0]        cumulative;
@@ -61,9 +75,12 @@ module lut_cal #(
     logic               divide_done;
     logic [15:0]        quotient;
     logic               wrapped;
-    logic               counts_inside;
+    logic               counted;
+    logic               windowed;
+    logic [7:0][17:0]   mean_sum_of;
+    logic [7:0][12:0]   mean_samples_of;
+    logic               periodic_started;
     logic [12:0]        code_sum;
-    logic [18:0]        drift_size;
 
     divide #(.NUMERATOR_BITS(40), .DENOMINATOR_BITS(28), .QUOTIENT_BITS(16)) divider (
         .reference(reference), .reset_n(reset_n), .start(divide_start), .numerator(numerator),
@@ -71,27 +88,49 @@ module lut_cal #(
 
     assign busy = phase != IDLE;
     assign wrapped = valid && last_valid && ((last_index == 3'd7 && index == 3'd0) || (last_index == 3'd0 && index == 3'd7));
-    assign counts_inside = valid && last_valid && sel_sampled == last_sel && fine_count != '0
-                           && int'(fine_count) < FINE_STAGES && last_count != '0 && int'(last_count) < FINE_STAGES;
-    assign code_sum = 13'($signed({1'b0, base_code}) + 13'(offset));
-    assign drift_size = drift < 0 ? 19'(-drift) : 19'(drift);
+    // The means leave out the first two samples at each index, because sel follows two samples late and
+    // those may read against the old sel; both classes lose them alike. With sel two phases behind, late
+    // samples can run off the line (600 MHz); then the means take the third to sixth samples only, the
+    // same positions in both classes, and each difference is one whole spacing.
+    assign ahead = index - sel_sampled;
+    assign seen_now = (valid && last_valid && index == last_index) ? (seen == 3'd7 ? 3'd7 : seen + 3'd1) : 3'd0;
+    assign counted = valid && seen_now >= 3'd2 && (ahead == 3'd1 || ahead == 3'd2)
+                     && fine_count != '0 && int'(fine_count) < FINE_STAGES;
+    assign windowed = counted && seen_now <= 3'd5;
+    assign mean_sum_of = clipped ? window_sum : count_sum;
+    assign mean_samples_of = clipped ? window_samples : count_samples;
+    assign code_sum = 13'($signed({1'b0, base}) + 13'(offset));
+    assign too_fast = changes == 3'd4 && cycles < 8'd32;
+    assign turned = tries != '0 && downward != too_fast;
+    assign next_step = (turned || bracketed) ? (seek_step == 10'sd1 ? 10'sd1 : seek_step >>> 1)
+                       : ((tries != '0 && seek_step < 10'sd256) ? seek_step <<< 1 : seek_step);
 
     always_ff @(negedge reference or negedge reset_n) begin
         if (!reset_n) begin
             phase <= IDLE;
-            offset <= 10'sd4;
-            flipped <= 1'b0;
+            base <= '0;
+            offset <= 12'sd4;
+            seek_step <= 10'sd4;
+            bracketed <= 1'b0;
+            downward <= 1'b0;
             tries <= '0;
             cycles <= '0;
             changes <= '0;
             last_index <= '0;
+            seen <= '0;
             last_valid <= 1'b0;
-            last_count <= '0;
-            last_sel <= '0;
             histogram <= '0;
             total <= '0;
-            drift <= '0;
-            pairs <= '0;
+            count_sum <= '0;
+            count_samples <= '0;
+            window_sum <= '0;
+            window_samples <= '0;
+            clipped <= 1'b0;
+            ahead_class <= '0;
+            mixed <= 1'b0;
+            mean_sum <= '0;
+            first_cycles <= '0;
+            periodic_started <= 1'b0;
             wraps <= '0;
             entry <= '0;
             cumulative <= '0;
@@ -110,27 +149,31 @@ module lut_cal #(
             done <= 1'b0;
             divide_start <= 1'b0;
             last_valid <= valid;
+            if (valid)
+                seen <= seen_now;
             if (valid) begin
                 last_index <= index;
-                last_count <= fine_count;
-                last_sel <= sel_sampled;
             end
 
             case (phase)
                 IDLE:
                     if (start) begin
                         phase <= SETTLING;
-                        offset <= 10'sd4;
-                        flipped <= 1'b0;
+                        offset <= 12'sd4;
+                        seek_step <= 10'sd4;
+                        bracketed <= 1'b0;
+                        downward <= 1'b0;
                         tries <= '0;
                         cycles <= '0;
                         failed <= 1'b0;
                         reasons <= '0;
                         code_load <= 1'b1;
                         code_value <= 12'(base_code + 12'd4);
+                        base <= base_code;
                     end
 
-                // seek a drift of one phase every 8 to 16 REF cycles, either way
+                // seek a forward drift of one phase every 8 to 16 REF cycles, stepping the code either way:
+                // the step doubles until the drift has been seen on both sides, then halves
                 SETTLING: begin
                     cycles <= cycles + 1'b1;
                     if (cycles == 8'(SETTLE)) begin
@@ -142,7 +185,7 @@ module lut_cal #(
 
                 OBSERVING: begin
                     cycles <= cycles + 1'b1;
-                    if (valid && last_valid && index != last_index)
+                    if (valid && last_valid && index == last_index + 3'd1)
                         changes <= changes + 1'b1;
                     if (changes == 3'd4 || cycles == 8'(OBSERVE_LIMIT)) begin
                         tries <= tries + 1'b1;
@@ -154,27 +197,14 @@ module lut_cal #(
                             failed <= 1'b1;
                             reasons[REASON_SEEK] <= 1'b1;
                         end else begin
+                            // too fast: step down; slow, stalled or backward: step up
                             phase <= SETTLING;
                             code_load <= 1'b1;
-                            if (changes == 3'd4 && cycles < 8'd32) begin
-                                if (offset > 10'sd1 || offset < -10'sd1) begin
-                                    offset <= offset >>> 1;
-                                    code_value <= 12'(code_sum - 13'(offset) + 13'(offset >>> 1));
-                                end else
-                                    phase <= WAITING;
-                            end else if (offset < 10'sd128 && offset > -10'sd128) begin
-                                offset <= offset <<< 1;
-                                code_value <= 12'(code_sum + 13'(offset));
-                            end else if (!flipped) begin
-                                flipped <= 1'b1;
-                                offset <= -10'sd4;
-                                code_value <= 12'(base_code - 12'd4);
-                            end else begin
-                                phase <= FINISHING;
-                                code_load <= 1'b0;
-                                failed <= 1'b1;
-                                reasons[REASON_SEEK] <= 1'b1;
-                            end
+                            downward <= too_fast;
+                            bracketed <= bracketed || turned;
+                            seek_step <= next_step;
+                            offset <= too_fast ? offset - 12'(next_step) : offset + 12'(next_step);
+                            code_value <= 12'(too_fast ? code_sum - 13'(next_step) : code_sum + 13'(next_step));
                         end
                     end
                 end
@@ -184,8 +214,15 @@ module lut_cal #(
                     cycles <= cycles + 1'b1;
                     histogram <= '0;
                     total <= '0;
-                    drift <= '0;
-                    pairs <= '0;
+                    count_sum <= '0;
+                    count_samples <= '0;
+                    window_sum <= '0;
+                    window_samples <= '0;
+                    clipped <= 1'b0;
+                    ahead_class <= '0;
+                    mixed <= 1'b0;
+                    mean_sum <= '0;
+                    first_cycles <= '0;
                     wraps <= '0;
                     if (wrapped) begin
                         phase <= MEASURING;
@@ -200,11 +237,13 @@ module lut_cal #(
 
                 MEASURING: begin
                     if (wrapped && wraps == 4'(REVOLUTIONS - 1)) begin
-                        phase <= DIVIDING;
+                        phase <= AVERAGING;
                         entry <= '0;
                         divide_start <= 1'b1;
-                        numerator <= 40'(drift_size) * 40'(total) * 40'd16;
-                        denominator <= 28'(pairs) * 28'(REVOLUTIONS);
+                        numerator <= 40'(mean_sum_of[0]) << 4;
+                        denominator <= 28'(mean_samples_of[0]);
+                        if (mixed || mean_samples_of[0] == '0)
+                            reasons[REASON_PERIOD] <= 1'b1;
                     end else begin
                         if (wrapped)
                             wraps <= wraps + 1'b1;
@@ -216,9 +255,18 @@ module lut_cal #(
                                 reasons[REASON_LINE] <= 1'b1;
                             end
                         end
-                        if (counts_inside) begin
-                            drift <= drift + 19'($signed({1'b0, fine_count})) - 19'($signed({1'b0, last_count}));
-                            pairs <= pairs + 1'b1;
+                        if (valid && seen_now >= 3'd2 && ahead == 3'd2 && int'(fine_count) == FINE_STAGES)
+                            clipped <= 1'b1;
+                        if (windowed) begin
+                            window_sum[index] <= window_sum[index] + 18'(fine_count);
+                            window_samples[index] <= window_samples[index] + 1'b1;
+                        end
+                        if (counted) begin
+                            count_sum[index] <= count_sum[index] + 18'(fine_count);
+                            count_samples[index] <= count_samples[index] + 1'b1;
+                            ahead_class[index] <= ahead[1:0];
+                            if (ahead_class[index] != 2'd0 && ahead_class[index] != ahead[1:0])
+                                mixed <= 1'b1;
                         end
                         if (total == 13'(MEASURE_LIMIT)) begin
                             phase <= FINISHING;
@@ -228,38 +276,70 @@ module lut_cal #(
                     end
                 end
 
-                // period, then each entry as the period times the share of cycles below it
+                // Mean count at each index: each mean two phases behind less the one behind it is the
+                // spacing of the first index of the pair, and those spacings over their share of the
+                // cycles give the period.
+                AVERAGING:
+                    if (divide_done) begin
+                        mean_sum <= ahead_class[entry[2:0]] == 2'd2 ? mean_sum + 18'(quotient)
+                                                                    : mean_sum - 18'(quotient);
+                        if (ahead_class[entry[2:0]] == 2'd1)
+                            first_cycles <= first_cycles + histogram[entry[2:0]];
+                        if (entry == 4'd7) begin
+                            phase <= PERIODING;
+                            entry <= '0;
+                        end else begin
+                            entry <= entry + 1'b1;
+                            divide_start <= 1'b1;
+                            numerator <= 40'(mean_sum_of[entry[2:0] + 3'd1]) << 4;
+                            denominator <= 28'(mean_samples_of[entry[2:0] + 3'd1]);
+                            if (mean_samples_of[entry[2:0] + 3'd1] == '0)
+                                reasons[REASON_PERIOD] <= 1'b1;
+                        end
+                    end
+
+                PERIODING:
+                    if (!periodic_started) begin
+                        periodic_started <= 1'b1;
+                        divide_start <= 1'b1;
+                        // whole indices: the differences sum to half the period
+                        numerator <= 40'(mean_sum < 0 ? 18'd0 : 18'(mean_sum)) * (clipped ? 40'(total) : 40'd2);
+                        denominator <= clipped ? 28'(first_cycles) : 28'd1;
+                    end else if (divide_done) begin
+                        periodic_started <= 1'b0;
+                        period_value <= 14'(quotient);
+                        table_value[0] <= '0;
+                        if (reasons[REASON_PERIOD] || mean_sum <= 0 || quotient < 16'(PERIOD_LOW * 16)
+                            || quotient > 16'(PERIOD_HIGH * 16)) begin
+                            phase <= FINISHING;
+                            failed <= 1'b1;
+                            reasons[REASON_PERIOD] <= 1'b1;
+                        end else begin
+                            phase <= DIVIDING;
+                            entry <= 4'd1;
+                            cumulative <= histogram[0];
+                            divide_start <= 1'b1;
+                            numerator <= 40'(quotient) * 40'(histogram[0]);
+                            denominator <= 28'(total);
+                        end
+                    end
+
+                // each entry as the period times the share of cycles below it
                 DIVIDING:
                     if (divide_done) begin
-                        if (entry == 4'd0) begin
-                            period_value <= 14'(quotient);
-                            table_value[0] <= '0;
-                            if (quotient < 16'(PERIOD_LOW * 16) || quotient > 16'(PERIOD_HIGH * 16)) begin
-                                phase <= FINISHING;
-                                failed <= 1'b1;
-                                reasons[REASON_PERIOD] <= 1'b1;
-                            end else begin
-                                entry <= 4'd1;
-                                cumulative <= histogram[0];
-                                divide_start <= 1'b1;
-                                numerator <= 40'(quotient) * 40'(histogram[0]);
-                                denominator <= 28'(total);
-                            end
-                        end else begin
-                            table_value[entry[2:0]] <= 14'(quotient);
-                            if (14'(quotient) <= table_value[entry[2:0] - 3'd1]) begin
-                                failed <= 1'b1;
-                                reasons[REASON_PERIOD] <= 1'b1;
-                            end
-                            if (entry == 4'd7)
-                                phase <= FINISHING;
-                            else begin
-                                entry <= entry + 1'b1;
-                                cumulative <= cumulative + histogram[entry[2:0]];
-                                divide_start <= 1'b1;
-                                numerator <= 40'(period_value) * 40'(cumulative + histogram[entry[2:0]]);
-                                denominator <= 28'(total);
-                            end
+                        table_value[entry[2:0]] <= 14'(quotient);
+                        if (14'(quotient) <= table_value[entry[2:0] - 3'd1]) begin
+                            failed <= 1'b1;
+                            reasons[REASON_PERIOD] <= 1'b1;
+                        end
+                        if (entry == 4'd7)
+                            phase <= FINISHING;
+                        else begin
+                            entry <= entry + 1'b1;
+                            cumulative <= cumulative + histogram[entry[2:0]];
+                            divide_start <= 1'b1;
+                            numerator <= 40'(period_value) * 40'(cumulative + histogram[entry[2:0]]);
+                            denominator <= 28'(total);
                         end
                     end
 
@@ -267,7 +347,7 @@ module lut_cal #(
                     phase <= IDLE;
                     done <= 1'b1;
                     code_load <= 1'b1;
-                    code_value <= base_code;
+                    code_value <= base;
                 end
 
                 default: phase <= IDLE;

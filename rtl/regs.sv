@@ -32,6 +32,7 @@ module regs #(
     output logic               coarse_invalid,
     output logic               set_refused,
     output logic               flags_clear,
+    output logic               gain_write,
     input  logic               invalid,
     input  logic               lock,
     input  logic               run,
@@ -104,6 +105,7 @@ module regs #(
     assign start = write_enable && address == ADDRESS_CONTROL && !write_data[15] && write_data[13];
     assign calibrate = write_enable && address == ADDRESS_CONTROL && !write_data[15] && write_data[14];
     assign flags_clear = write_enable && (address == ADDRESS_STATUS || address == ADDRESS_FLAGS);
+    assign gain_write = write_enable && address == ADDRESS_GAIN;
     assign entry_selected = address[2:0];
     assign ratio = write_data[4:0];
     assign committing = write_enable && address == ADDRESS_COMMIT && write_data[0];

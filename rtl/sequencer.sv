@@ -8,7 +8,8 @@ module sequencer #(
     parameter int RECENTRE_CODES = 256,
     parameter int GAIN_CONSTANT = 378,
     parameter int GAIN_LOW = 8,
-    parameter int REVERSALS = 16
+    parameter int REVERSALS = 16,
+    parameter int TRACK_REVERSALS = 2
 ) (
     input  logic               reference,
     input  logic               reset_n,
@@ -19,6 +20,8 @@ module sequencer #(
     input  logic               state_write,
     input  logic [1:0]         state_value,
     input  logic               flags_clear,
+    input  logic               gain_write,
+    input  logic [9:0]         gain_preset,
     input  logic               early,
     input  logic               far,
     input  logic signed [14:0] error,
@@ -84,6 +87,7 @@ module sequencer #(
     localparam logic [1:0] NEXT_RECENTRE = 2'd0;
     localparam logic [1:0] NEXT_CAPTURE = 2'd1;
     localparam logic [1:0] NEXT_TRACK = 2'd2;
+    localparam logic [1:0] NEXT_NONE = 2'd3;  // a preset to bang-bang stays there
 
     localparam logic [11:0] STEP_WIDE = 12'd2048;  // 8 codes a cycle
     localparam logic [11:0] STEP_FAR = 12'd512;    // 2 codes a cycle while the far flag is up
@@ -102,6 +106,7 @@ module sequencer #(
     logic               cold;
     logic               last_early;
     logic [4:0]         reversals;
+    logic [4:0]         reversals_any;  // with the far flag low, at any step
     logic [11:0]        step_minimum;
     logic               gain_second;
     logic [10:0]        first_count;
@@ -183,6 +188,7 @@ module sequencer #(
         next <= purpose;
         bang_step <= first_step;
         reversals <= '0;
+        reversals_any <= '0;
         cycles <= '0;
     endtask
 
@@ -206,6 +212,7 @@ module sequencer #(
             bang_step <= 12'd16;
             last_early <= 1'b0;
             reversals <= '0;
+            reversals_any <= '0;
             gain_second <= 1'b0;
             first_count <= '0;
             gain_count <= '0;
@@ -262,12 +269,16 @@ module sequencer #(
                 timeout_flag <= 1'b0;
             end
 
+            if (gain_write)
+                gain_count <= gain_preset;
+
             if (state_write) begin
                 // presets: idle, bang-bang or tracking, with the codes taken as valid
                 state <= {2'b00, state_value};
-                next <= NEXT_TRACK;
+                next <= NEXT_NONE;
                 bang_step <= step_minimum;
                 reversals <= '0;
+                reversals_any <= '0;
                 cycles <= '0;
                 votes <= '0;
                 if (state_value != 2'd0)
@@ -347,12 +358,17 @@ module sequencer #(
                         if (far && bang_step < STEP_FAR)
                             bang_step <= STEP_FAR;
                         else if (early != last_early) begin
+                            if (!far && reversals_any != 5'd31)
+                                reversals_any <= reversals_any + 1'b1;
                             if (bang_step > step_minimum && !far)
                                 bang_step <= bang_step >> 1;
                             else if (bang_step <= step_minimum && reversals != 5'd31)
                                 reversals <= reversals + 1'b1;
                         end
-                        if (reversals >= 5'(REVERSALS) && !far) begin
+                        if (next == NEXT_NONE)
+                            cycles <= '0;
+                        else if (!far && (next == NEXT_TRACK ? reversals_any >= 5'(TRACK_REVERSALS)
+                                                             : reversals >= 5'(REVERSALS))) begin
                             cycles <= '0;
                             case (next)
                                 NEXT_RECENTRE: state <= RECENTRE;

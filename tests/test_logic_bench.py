@@ -1,5 +1,5 @@
+import json
 import shutil
-import subprocess
 import sys
 from pathlib import Path
 
@@ -80,9 +80,49 @@ def test_failed_run_fails(tmp_path):
         logic.simulate(tmp_path / "missing.vvp", "stopped")
 
 
-def test_command_prints_figure():
-    ran = subprocess.run([sys.executable, str(logic.ROOT / "benches/logic.py")], capture_output=True, text=True,
-                         cwd=logic.ROOT)
-    assert ran.returncode == 0, ran.stderr
-    assert ran.stdout.splitlines()[-1] == "unknown_outputs = 0"
-    assert "failures" not in ran.stdout and "cases" not in ran.stdout
+def result(name="reset", checks=3, misses=()):
+    return {"name": name, "checks": checks, "failures": len(misses), "misses": list(misses), "cpu_s": 0.1}
+
+
+def test_cases_run_and_report(tmp_path):
+    results = logic.run_cases(tmp_path, wanted="register_refusals,reset")
+    assert [entry["name"] for entry in results] == ["register_refusals", "reset"]
+    assert all(entry["checks"] > 0 for entry in results)
+    lines = logic.report(0, [], results)
+    assert lines[-3:] == ["unknown_outputs = 0", "failures = %d" % sum(entry["failures"] for entry in results),
+                          "cases = 2"]
+
+
+def test_report_lists_failed_cases():
+    lines = logic.report(1, ["stopped lock"], [result(), result("wrap", 4, ["target 3", "no lock"])])
+    assert lines == ["unknown after reset: stopped lock", "case wrap: 2 of 4 checks failed: target 3; no lock",
+                     "unknown_outputs = 1", "failures = 2", "cases = 2"]
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "[]",
+    "{}",
+    "[1]",
+    json.dumps([{"name": "reset", "checks": 3, "failures": 1, "misses": []}]),
+    json.dumps([{"name": "reset", "checks": 1, "failures": 2, "misses": ["a", "b"]}]),
+    json.dumps([{"name": "reset", "checks": 3, "misses": []}]),
+    json.dumps([{"name": "reset", "checks": "3", "failures": 0, "misses": []}]),
+    json.dumps([result(), result()]),
+])
+def test_garbled_case_results_fail(tmp_path, text):
+    path = tmp_path / "cases.json"
+    path.write_text(text)
+    with pytest.raises(logic.BenchError):
+        logic.case_results(path)
+
+
+def test_missing_case_results_fail(tmp_path):
+    with pytest.raises(logic.BenchError):
+        logic.case_results(tmp_path / "none.json")
+
+
+def test_cases_that_cannot_build_fail(tmp_path):
+    rtl = planted(tmp_path, "regs.sv", "endmodule\n")
+    with pytest.raises(logic.BenchError):
+        logic.run_cases(tmp_path, rtl, wanted="reset")

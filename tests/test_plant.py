@@ -158,3 +158,13 @@ def test_standby_stops_and_restarts():
     assert stopped["coarse"] == 0 and stopped["fine"] == 0 and stopped["early"] == 0
     again = model.step(outputs)
     assert again["coarse"] != 0 and again["running"]
+
+
+def test_divider_counts_whole_ring_cycles():
+    # FB sits on a phase-0 edge, so the ring phase at REF is f (feedback delay - error), modulo one cycle
+    parameters = plant.typical()
+    for error in (0.0, 40e-12, -300e-12):
+        model, outputs = started(parameters, error)
+        frequency = model.frequency(outputs["band"], outputs["dac"])
+        expected = (frequency * (parameters["feedback_delay_s"] - error)) % 1.0
+        assert model.samples["ring_phase"] == pytest.approx(expected, abs=1e-6)
