@@ -3,7 +3,7 @@ module lut_cal #(
     parameter int FINE_STAGES = 24,
     parameter int PERIOD_LOW = 25,
     parameter int PERIOD_HIGH = 4 * FINE_STAGES,
-    parameter int REVOLUTIONS = 8,
+    parameter int REVOLUTIONS = 16,
     parameter int SETTLE = 4,
     parameter int OBSERVE_LIMIT = 128,
     parameter int TRY_LIMIT = 24,
@@ -90,13 +90,13 @@ module lut_cal #(
     assign wrapped = valid && last_valid && ((last_index == 3'd7 && index == 3'd0) || (last_index == 3'd0 && index == 3'd7));
     // The means leave out the first two samples at each index, because sel follows two samples late and
     // those may read against the old sel; both classes lose them alike. With sel two phases behind, late
-    // samples can run off the line (600 MHz); then the means take the third to sixth samples only, the
+    // samples can run off the line (600 MHz); then the means take the third and fourth samples only, the
     // same positions in both classes, and each difference is one whole spacing.
     assign ahead = index - sel_sampled;
     assign seen_now = (valid && last_valid && index == last_index) ? (seen == 3'd7 ? 3'd7 : seen + 3'd1) : 3'd0;
     assign counted = valid && seen_now >= 3'd2 && (ahead == 3'd1 || ahead == 3'd2)
                      && fine_count != '0 && int'(fine_count) < FINE_STAGES;
-    assign windowed = counted && seen_now <= 3'd5;
+    assign windowed = counted && seen_now <= 3'd3;
     assign mean_sum_of = clipped ? window_sum : count_sum;
     assign mean_samples_of = clipped ? window_samples : count_samples;
     assign code_sum = 13'($signed({1'b0, base}) + 13'(offset));
