@@ -9,34 +9,53 @@ not listed read as zero and are ignored on writes.
 Address   Field               Bits     Reset      Meaning
 ========  ==================  =======  =========  ==================================================================
 0x00      enable              0        0          Runs the loop: releases the divider (``run``) on the next REF edge,
-                                                  enables the charge pump outside idle, lets the integral path move.
-0x00      icp                 3:1      4          Charge-pump current code, to ``icp0..icp2``.
+                                                  lets the sequencer advance and the integral path move.
+0x00      icp                 3:1      4          Charge-pump current code, to ``icp0..icp2``. The GAIN state
+                                                  overwrites it with the code it chose.
 0x00      integral shift      7:4      6          Tracking gain: the accumulator falls by error x 256 >> shift
-                                                  (1/256 code units) each REF cycle.
-0x00      bang-bang shift     11:8     4          Bang-bang step: 256 >> shift (1/256 code units) each REF cycle.
+                                                  (1/256 code units, error in whole fine steps) each REF cycle.
+0x00      bang-bang shift     11:8     4          Smallest bang-bang step: 256 >> shift (1/256 code units).
+0x00      standby             12       0          Stops the ring, pump and divider (``standby`` high, ``run`` and
+                                                  ``cp_en`` low) and keeps every code. Clearing it relocks.
+0x00      start               13       \-         Write 1: cold start (bias wait, band search, gain, acquisition,
+                                                  re-centering, calibration, capture, tracking). Reads 0.
+0x00      calibrate           14       \-         Write 1 in tracking: table calibration, acquisition and target
+                                                  capture, then tracking. Reads 0.
+0x00      (reserved)          15       0          A write with bit 15 set is refused whole and sets 0x0A bit 2.
 0x01      N                   4:0      16         Divide ratio, 12..16; ``n0..n3`` carry N - 1. Any other value,
                                                   or any bit above 4 set, is refused and sets status bit 0.
-0x02      state (mode)        1:0      0          Sequencer state: 0 idle (integral path holds), 1 bang-bang on
-                                                  ``early``, 2 tracking on the TDC error. 3 is refused and sets
-                                                  status bit 1. Writing it is the state preset.
-0x03      band                3:0      8          Band preset, to ``band0..band3``.
+0x02      state               3:0      0          Write (preset): 0 idle, 1 bang-bang on ``early``, 2 tracking on
+                                                  the TDC error; 3 or more is refused and sets status bit 1. A
+                                                  preset of 1 or 2 sets codes-valid; a preset of bang-bang stays
+                                                  in bang-bang. Read: the sequencer's state (table below).
+0x03      band                3:0      8          Band preset, to ``band0..band3``; also set by band search and
+                                                  re-centering. A write with bits above 3 is refused (0x0A bit 0).
 0x04      DAC code            11:0     2048       Write: loads the accumulator's integer part and clears its
-                                                  fraction. Read: the code now driving the DAC.
-0x05      period              15:0     40         Ring period P in fine steps (sum of the eight spacings). Held
-                                                  until a commit (0x09); reads the period in use.
-0x06      target              15:0     0          Reading at lock, in fine steps, below P. Held until a commit;
-                                                  reads the target in use.
+                                                  fraction; bits above 11 refuse the write (0x0A bit 1). Read: the
+                                                  code now driving the DAC.
+0x05      period              15:0     40         Ring period P in whole fine steps. Held until a commit (0x09);
+                                                  reads the whole steps of the period in use.
+0x06      target              15:0     0          Reading at lock, whole fine steps, below P. Held until a commit;
+                                                  reads the whole steps of the target in use.
 0x07      status (read)       0        0          N refused (sticky).
 0x07      status (read)       1        0          State refused (sticky).
 0x07      status (read)       2        0          Coarse code invalid, no single 1-to-0 step (sticky). Counted
                                                   only while ``run`` is high and has been for 8 REF cycles.
-0x07      status (read)       3        0          Lock: error within 2 fine steps for 32 cycles in tracking.
+0x07      status (read)       3        0          Lock: error within 2 fine steps for 32 cycles in tracking, with
+                                                  the PFD's far flag low.
 0x07      status (read)       4        0          ``run``.
 0x07      status (read)       5        0          ``fb_slow`` after its two-flop synchroniser.
 0x07      status (read)       6        0          Set refused: a commit found the held set out of range (sticky).
+0x07      status (read)       7        0          Loss of lock (sticky), as 0x0A bit 3.
 0x07      status (read)       10:8     0          ``sel`` now on the fine line's selector.
-0x07      status (write)      any      \-         Any write clears the four sticky flags and the reasons at 0x09.
-0x08      error (read)        15:0     0          Last wrapped phase error, signed, fine steps.
+0x07      status (read)       11       0          Calibration failed (sticky), as 0x0A bit 4.
+0x07      status (read)       12       0          Band search failed (sticky), as 0x0A bit 5.
+0x07      status (read)       13       0          Codes valid.
+0x07      status (read)       14       0          PFD far flag, as captured.
+0x07      status (read)       15       0          In standby.
+0x07      status (write)      any      \-         Any write clears every sticky flag here and at 0x0A, and the
+                                                  reasons at 0x09.
+0x08      error (read)        15:0     0          Last wrapped phase error, signed, whole fine steps (floor).
 0x09      commit (write)      0        \-         1 checks the held period, target and table together and takes
                                                   them as a set, or refuses them as a set and sets status bit 6.
                                                   A write with bit 0 clear does nothing.
@@ -44,13 +63,42 @@ Address   Field               Bits     Reset      Meaning
                                                   above P, bit 1 table not strictly increasing, bit 2 a table
                                                   entry at or above P, bit 3 P outside 25..96. Cleared with the
                                                   status flags.
-0x10-17   LUT[0..7]           15:0     5 x k      Table: LUT[k] is the sum of the spacings below phase k, in fine
-                                                  steps, so LUT[0] = 0 (not checked). Held until a commit; reads
-                                                  the table in use.
+0x0A      flags (read)        2:0      0          Band, DAC code and control writes refused (sticky).
+0x0A      flags (read)        3        0          Loss of lock in tracking (sticky).
+0x0A      flags (read)        4        0          Table calibration failed (sticky).
+0x0A      flags (read)        5        0          Band search failed: the chosen band's count is more than a
+                                                  quarter from the goal (sticky).
+0x0A      flags (read)        6        0          Gain measurement failed: the two counts differ by under 8
+                                                  (sticky).
+0x0A      flags (read)        7        0          A wait ran out: acquisition, capture or the relock drift
+                                                  reading (sticky).
+0x0A      flags (read)        8        0          Codes valid: set by calibration with capture, or by a preset of
+                                                  state 1 or 2; cleared by a cold start or a calibration request.
+0x0A      flags (read)        9        0          PFD far flag, as captured.
+0x0A      flags (read)        10       0          In standby.
+0x0A      flags (read)        11       0          In the failed state.
+0x0A      flags (read)        15:12    0          Why the last calibration failed: bit 12 no drift of 8 to 16
+                                                  cycles a phase found, bit 13 a spacing reached the end of the
+                                                  line, bit 14 period out of range or a phase never seen, bit 15
+                                                  revolutions not complete in time.
+0x0A      flags (write)       any      \-         Clears the sticky flags, as a write to 0x07 does.
+0x0B      gain count          9:0      0          fb_slow count at code 3072 less that at 1024, over 1024 REF
+                                                  cycles each (GAIN state). Write: preset, for a relock from
+                                                  presets.
+0x0D      period, fine        13:0     640        P with four fraction bits (1/16 step). Held until a commit.
+0x0E      target, fine        13:0     0          Target with four fraction bits. Held until a commit.
+0x10-17   LUT[0..7]           15:0     5 x k      Table in whole fine steps: LUT[k] is the sum of the spacings below
+                                                  phase k, so LUT[0] = 0 (not checked). Held until a commit; reads
+                                                  the whole steps of the table in use.
+0x18-1F   LUT[0..7], fine     13:0     80 x k     The same entries with four fraction bits.
 ========  ==================  =======  =========  ==================================================================
 
-The error is (LUT[sel] + fine count - target) wrapped into [-P/2, P/2); a positive error means the
-ring's phase is ahead, so tracking lowers the DAC code. The fine line has 24 stages (``FINE_STAGES`` of
+Period, target and table are kept with four fraction bits. A write to 0x05, 0x06 or 0x10 to 0x17 gives
+whole steps (the fraction bits cleared); a write to 0x0D, 0x0E or 0x18 to 0x1F gives all of them.
+Calibration and target capture write the set in use directly, with its fraction bits.
+
+The error is (LUT[sel] + fine count - target) wrapped into [-P/2, P/2), with four fraction bits; a
+positive error means the ring's phase is ahead, so tracking lowers the DAC code. The fine line has 24 stages (``FINE_STAGES`` of
 ``tdc_decode``, ``regs`` and ``kosphase_ctrl``), so the fine count runs 0 to 24.
 
 sel follows the coarse index k: it holds while (k - sel) mod 8 is 1 or 2, and otherwise becomes k - 1.
@@ -85,23 +133,79 @@ entries 41 and 48 at or above P), and the set in use stays.
 Preset order
 ------------
 
-A bench that starts in a preset state writes, in this order:
+The closed-loop benches start in tracking from presets, written in this order:
 
 ========  ==========================================================
 Address   Write
 ========  ==========================================================
+0x02      state 2 (tracking), which also sets codes-valid
+0x00      control: enable, I_cp code, integral and bang-bang shifts
 0x01      N
 0x03      band
 0x05      period P
 0x06      target
 0x10-17   LUT[0] to LUT[7]
 0x09      1: commit period, target and table
-0x04      DAC code
-0x02      state
-0x00      control, with enable last
+0x04      DAC code, last
 ========  ==========================================================
 
 The writes to 0x05, 0x06 and 0x10 to 0x17 may come in any order among themselves; the commit must follow
-all of them and come before the state and control writes, so tracking never runs on half a set. A bench
-cannot see status bit 6 through the co-simulation's outputs, so it checks its own set against the rules
-above before it writes, and fails if the set breaks one.
+all of them. The DAC code comes last, so it loads over whatever the tracking steps between the writes did
+on inputs at rest. A bench cannot see status bit 6 through the co-simulation's outputs, so it checks its
+own set against the rules above before it writes, and fails if the set breaks one. Loss of lock counts
+only valid coarse codes, so the preset writes on inputs at rest cannot end tracking.
+
+Sequencer states
+----------------
+
+=====  ===========  ===========================================================================================
+State  Name         What it does, and how it ends
+=====  ===========  ===========================================================================================
+0      idle         Holds every code; pump off. A start write goes to bias.
+4      bias         Waits 50 REF cycles (1 us) for the bias, then band search.
+5      search       DAC at mid code (2048), pump off. fb_slow is counted over 1024 REF cycles for each of four
+                    band bits, a band whose count is at or below 256 (FB at REF) keeping its bit, then once more
+                    at the band chosen. Fails (flag, state 13) when that count is more than a quarter off 256.
+6      gain         Pump off. fb_slow counts at codes 1024 and 3072 give the ring's gain over N; the I_cp code
+                    is the nearest to 378 / (count difference) units (code + 1), for a 1.7 MHz crossover at
+                    the design ratio of pump unit to DAC unit. Fails when the counts differ by under 8.
+1      bang-bang    Pump on; the DAC code steps on ``early``. The step starts at 8 codes (2 codes after a loss
+                    or a relock), halves at each reversal of ``early`` down to the register's step, and stays at
+                    2 codes or more while the far flag is up. It ends after 16 reversals at the smallest step
+                    (2 reversals at any step before tracking) with the far flag low. After 8191 cycles it flags
+                    a timeout and goes to band search if the code is at an end, else to state 13.
+7      re-centre    While the code is more than 256 codes from mid, steps the band toward it, sets mid code and
+                    acquires again. Ends when the code is within 256 codes, at an end band, or when the direction
+                    reverses; then it keeps the band whose code was nearer mid.
+8      calibrate    Pump off. Table calibration (below), then the code it started from, then bang-bang.
+9      capture      Bang-bang goes on; the target is the first reading plus the mean of 64 wrapped differences
+                    from it, modulo P. Sets codes-valid. Flags a timeout after 255 cycles without 65 readings.
+2      tracking     Pump on; the integral path follows the TDC error. The arbiter moves the target by 1/16 step
+                    for every 64 net votes. A loss (error beyond 0.4 P for 4 valid readings, the far flag, or,
+                    when entered from acquisition, a 256-cycle fb_slow count outside 62..66) sets the loss flag
+                    and goes to bang-bang, or to band search when the code is within 8 of an end.
+10     standby      ``standby`` high, ``run`` and ``cp_en`` low, codes kept. Leaving it: wake if codes are valid,
+                    else idle.
+11     wake         Divider released; 5 cycles for the ring to start, then drift.
+12     drift        Pump off. The wrapped drift of 16 readings gives the ring's frequency error; the code jumps
+                    by it over the DAC gain from the gain count, then bang-bang from 2 codes a cycle. Without a
+                    gain count there is no jump.
+13     failed       Pump off, codes held; left only by a start or a state preset.
+=====  ===========  ===========================================================================================
+
+Table calibration
+-----------------
+
+With the pump off, calibration sets the DAC a few codes above the code it started from, so that the coarse
+index advances one phase every 8 to 16 REF cycles. It steps the code down when the index moves faster and up
+when it moves slower, stalls or runs backward, doubling the step until the drift has been seen on both
+sides and halving it after that, for at most 24 tries. It then counts REF cycles at each coarse index over
+16 whole revolutions and takes the mean fine count at each index, leaving out the first two samples after
+each index change. sel holds on a pair of indices, one and two phases ahead of it, so the mean two phases
+ahead less the mean one phase ahead is half of the two spacings that the pair covers (with the line's
+insertion delay and floor bias cancelled), and the four pairs sum to P / 2. When a sample two phases ahead
+runs off the line (at 600 MHz), both means take only the third and fourth samples of each index visit, the
+difference is then the pair's first spacing, and P is those spacings over their share of the cycles. Each
+LUT[k] is P times the share of cycles at the indices below k, with four fraction bits. Calibration fails,
+and says why at 0x0A, when no drift is found, when a spacing reaches the end of the line, when P is outside
+25 to 96 steps or an index is never seen, or when the revolutions take over 4000 cycles.

@@ -393,6 +393,7 @@ def standby_case(name, shift):
         check((loop.outputs["band"], loop.outputs["dac"]) == held, "codes moved in standby")
         await loop.write(CONTROL, control_word(icp=icp, standby=0))
         taken = await loop.until(lambda: loop.outputs["lock"], 1000)
+        dut._log.info("relock after %s REF cycles", None if taken is None else taken + 1)
         check(taken is not None and taken + 1 <= 150,
               "relock after %s cycles, the specification's 3 us is 150" % (None if taken is None else taken + 1))
         flags = await loop.flags()
