@@ -9,7 +9,7 @@ KEYS = ("reference_hz", "band_hz", "dac_hz_per_code", "ring_hz_per_amp", "pump_u
         "fine_step_s", "spacing_s", "line_offset_s", "feedback_delay_s", "reference_delay_s", "temperature_per_c")
 
 DEFAULTS = {"arbiter_offset_s": 0.0, "fine_step_per_c": 0.0, "fine_stages": FINE_STAGES, "pump_mismatch": 0.0,
-            "divider_latency": 3, "band_dac_per_c": None}
+            "divider_latency": 3}
 
 
 def typical():
@@ -59,12 +59,18 @@ class Plant:
     reference_delay_s, REF at the TDC less REF at the PFD; temperature_per_c, fractional ring frequency change
     per degree at fixed codes. Optional: arbiter_offset_s (the arbiter's zero less the pump's zero),
     fine_step_per_c (fractional), fine_stages, pump_mismatch (DN current over UP current less 1),
-    divider_latency (ring cycles past N from run to the first FB threshold), band_dac_per_c (kept None).
+    divider_latency (ring cycles past N from run to the first FB threshold).
 
-    The phase error is FB's time less REF's at the PFD, positive when FB is late. Each comparison's pump pulse
-    acts as a phase kick when it ends; a pulse held over lost REF edges acts when it ends too. early is the arbiter's output, high when UP rose first
-    (REF before FB). far is high when UP and DN rise more than half a ring period apart. fb_slow is FB / 4.
-    A stopped ring reads zero on every coarse and fine sampler.
+    step() takes what the logic drives for the coming cycle: band, dac (or therm and bin), icp, cp_en, sel,
+    n (12..16), run, and optionally standby and ring_enable. It returns what the logic samples at the next
+    REF edge: coarse (8 bits), fine (24-bit thermometer), early, far and fb_slow, with fine_count,
+    phase_error_s, phase_error_ui (of the 1.25 ns output period), ring_hz and ring_phase as diagnostics.
+
+    The phase error is FB's time less REF's at the PFD, positive when FB is late. Each comparison's pump
+    pulse acts as a phase kick when it ends, also a pulse held over lost REF edges. early is the arbiter's
+    output, high when UP rose first (REF before FB). far is high when UP and DN rise more than half a ring
+    period apart. fb_slow is FB / 4. The divider counts phase 0's edges. A stopped ring reads zero on every
+    coarse and fine sampler.
     """
 
     def __init__(self, parameters, temperature=27.0):

@@ -167,6 +167,7 @@ async def recentre_alternating(dut, check):
     changes = sum(1 for first, second in zip(bands, bands[1:]) if first != second)
     check(loop.outputs["band"] in (8, 9), "locked in band %d" % loop.outputs["band"])
     check(changes <= 2, "%d band changes after the search" % changes)
+    check({8, 9} <= set(bands), "re-centering did not visit both bands: %s" % sorted(set(bands)))
 
 
 def end_band_case(name, band, code):
