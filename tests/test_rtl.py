@@ -13,6 +13,7 @@ BENCHES = Path(__file__).resolve().parent / "rtl"
 SOURCES = {
     "tdc_decode_bench": ["tdc_decode.sv"],
     "integral_filter_bench": ["integral_filter.sv"],
+    "divide_bench": ["divide.sv"],
     "kosphase_ctrl_bench": ["divide.sv", "band_search.sv", "lut_cal.sv", "sequencer.sv", "tdc_decode.sv", "integral_filter.sv", "lock_detect.sv", "regs.sv", "kosphase_ctrl.sv"],
 }
 RESULT = re.compile(r"^RESULT (\w+) (PASS|FAIL)", re.MULTILINE)
@@ -71,6 +72,10 @@ def test_thermometer_decode():
 
 def test_saturation():
     result("integral_filter_bench", "saturation")
+
+
+def test_divide():
+    result("divide_bench", "divide")
 
 
 def test_ratio_refused():
