@@ -226,6 +226,23 @@ uneven_case("calibration_uneven_offset_positive", 60e-12)
 uneven_case("calibration_uneven_offset_negative", -115e-12)
 
 
+@case("calibration_pump_offset_cancels_first_step")
+async def pump_offset(dut, check):
+    # a target 29/16 step low holds FB about 54 ps late, so the pump carries about 4 codes of net current
+    # that leaves with it when calibration turns it off, and the first step of 4 codes gives no drift
+    parameters = plant.typical()
+    loop = Loop(dut, parameters)
+    await loop.reset()
+    await loop.presets(target_shift=-29)
+    taken = await calibrate_from_tracking(loop, check)
+    flags = await loop.flags()
+    check(taken is not None and loop.outputs["lock"] and not bad_flags(flags),
+          "no lock after calibration (state %d, flags %04x)" % (loop.state(), flags))
+    await table_checks(loop, check, 800e6)
+    worst, held = await settled_error(loop)
+    check(worst < LOCK_ROW, "worst error %.1f ps after lock" % (worst * 1e12))
+
+
 def impossible_case(name, fine_step_s):
     @case(name)
     async def run(dut, check):
