@@ -291,20 +291,28 @@ async def wrap_point(dut, check):
 def period_off_case(name, sign):
     @case(name)
     async def run(dut, check):
+        # The ring is off frequency by what the pump alone holds with FB a whole ring period away, so the
+        # TDC reads its target and only the far flag shows the error.
         parameters = plant.typical()
         loop = Loop(dut, parameters)
         loop.keep = True
         await loop.reset()
         band, code = await loop.presets()
         ring_period = 1 / 800e6
-        loop.plant.start(dict(loop.outputs, band=band, dac=code), parameters["zero_charge_s"] + sign * ring_period)
+        gain = parameters["ring_hz_per_amp"] * (loop.outputs["icp"] + 1) * parameters["pump_unit_amp"]
+        offset = int(round(-sign * gain * ring_period * parameters["reference_hz"] / parameters["dac_hz_per_code"]))
+        await loop.write(DAC, code + offset)
+        loop.plant.start(dict(loop.outputs, band=band, dac=code + offset),
+                         parameters["zero_charge_s"] + sign * ring_period)
         loop.samples = loop.plant.samples
+        start = len(loop.history)
         taken = await loop.until(lambda: loop.outputs["lock"] and abs(loop.samples["phase_error_s"]) < LOCK_ROW, 2000)
-        check(taken is not None, "no lock at FB on REF within 2000 cycles (error %.0f ps)"
-              % (loop.samples["phase_error_s"] * 1e12))
-        false = [row for row in loop.history if row[1] and abs(row[3]) > ring_period / 2]
+        check(taken is not None, "no lock at FB on REF within 2000 cycles (error %.0f ps, code %d from %d)"
+              % (loop.samples["phase_error_s"] * 1e12, loop.outputs["dac"], code + offset))
+        false = [row for row in loop.history[start:] if row[1] and abs(row[3]) > ring_period / 2]
         check(not false, "lock asserted %d cycles with FB over half a period away" % len(false))
-        check(any(row[4] for row in loop.history), "far flag never raised")
+        check(any(row[4] for row in loop.history[start:]), "far flag never raised")
+        check(abs(loop.outputs["dac"] - code) <= 8, "code %d, lock code %d" % (loop.outputs["dac"], code))
         worst, held = await settled_error(loop)
         check(worst < LOCK_ROW, "worst error %.1f ps after lock" % (worst * 1e12))
 
