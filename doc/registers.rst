@@ -102,6 +102,7 @@ positive error means the ring's phase is ahead, so tracking lowers the DAC code.
 ``tdc_decode``, ``regs`` and ``kosphase_ctrl``), so the fine count runs 0 to 24.
 
 sel follows the coarse index k: it holds while (k - sel) mod 8 is 1 or 2, and otherwise becomes k - 1.
+During table calibration it is the even phase below k instead.
 It changes on REF's falling edge, half a REF cycle before the next sample, and a reading uses the sel of
 its own sample. An invalid coarse code leaves k and sel as they were.
 
@@ -198,14 +199,19 @@ Table calibration
 
 With the pump off, calibration sets the DAC a few codes above the code it started from, so that the coarse
 index advances one phase every 8 to 16 REF cycles. It steps the code down when the index moves faster and up
-when it moves slower, stalls or runs backward, doubling the step until the drift has been seen on both
-sides and halving it after that, for at most 24 tries. It then counts REF cycles at each coarse index over
-16 whole revolutions and takes the mean fine count at each index, leaving out the first two samples after
-each index change. sel holds on a pair of indices, one and two phases ahead of it, so the mean two phases
-ahead less the mean one phase ahead is half of the two spacings that the pair covers (with the line's
-insertion delay and floor bias cancelled), and the four pairs sum to P / 2. When a sample two phases ahead
-runs off the line (at 600 MHz), both means take only the third and fourth samples of each index visit, the
-difference is then the pair's first spacing, and P is those spacings over their share of the cycles. Each
-LUT[k] is P times the share of cycles at the indices below k, with four fraction bits. Calibration fails,
-and says why at 0x0A, when no drift is found, when a spacing reaches the end of the line, when P is outside
-25 to 96 steps or an index is never seen, or when the revolutions take over 4000 cycles.
+when it moves slower, stalls or runs backward (counting net phases, so that noise at a boundary cancels),
+doubling the step until the drift has been seen on both sides and halving it after that, for at most 24
+tries. It then counts REF cycles at each coarse index over 16 whole revolutions, each ended where the index
+steps from 7 to 0 after having reached 4. Through calibration sel sits on the even phase below the index,
+so odd indices read one phase past sel and even indices two, whatever noise does at a boundary.
+
+The mean fine count at each index leaves out the first two samples after each index change, since sel
+follows two samples late; each index takes the class (one or two phases past sel) of most of its samples.
+The mean two phases past less the mean one phase past, for each pair of indices that share a sel, is half
+the two spacings that the pair covers, with the line's insertion delay and floor bias cancelled, and the
+four pairs sum to P / 2. When a sample two phases past sel runs off the line (at 600 MHz), both means take
+only the third and fourth samples of each index visit; each difference is then the pair's first spacing,
+and P is those spacings over their share of the cycles. Each LUT[k] is P times the share of cycles at the
+indices below k, with four fraction bits. Calibration fails, and says why at 0x0A, when no drift is found,
+when a spacing reaches the end of the line, when P is outside 25 to 96 steps, an index is never seen or the
+classes do not alternate, or when the revolutions take over 4000 cycles.

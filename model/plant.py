@@ -9,7 +9,7 @@ KEYS = ("reference_hz", "band_hz", "dac_hz_per_code", "ring_hz_per_amp", "pump_u
         "fine_step_s", "spacing_s", "line_offset_s", "feedback_delay_s", "reference_delay_s", "temperature_per_c")
 
 DEFAULTS = {"arbiter_offset_s": 0.0, "fine_step_per_c": 0.0, "fine_stages": FINE_STAGES, "pump_mismatch": 0.0,
-            "divider_latency": 3}
+            "divider_latency": 3, "tdc_noise_s": 0.0, "seed": 1}
 
 
 def typical():
@@ -59,7 +59,8 @@ class Plant:
     reference_delay_s, REF at the TDC less REF at the PFD; temperature_per_c, fractional ring frequency change
     per degree at fixed codes. Optional: arbiter_offset_s (the arbiter's zero less the pump's zero),
     fine_step_per_c (fractional), fine_stages, pump_mismatch (DN current over UP current less 1),
-    divider_latency (ring cycles past N from run to the first FB threshold).
+    divider_latency (ring cycles past N from run to the first FB threshold), tdc_noise_s (rms of a white
+    timing noise on the TDC's samples, drawn from a generator seeded with seed).
 
     step() takes what the logic drives for the coming cycle: band, dac (or therm and bin), icp, cp_en, sel,
     n (12..16), run, and optionally standby and ring_enable. It returns what the logic samples at the next
@@ -94,6 +95,7 @@ class Plant:
         self.running = False
         self.divider = False
         self.last_error = 0.0
+        self.random = numpy.random.default_rng(int(self.parameters["seed"]))
         self.samples = self.stopped()
 
     def set_temperature(self, temperature):
@@ -258,6 +260,8 @@ class Plant:
 
         # TDC at REF, before this edge's pump pulse
         sampled = phase_at_ref + frequency * p["reference_delay_s"]
+        if p["tdc_noise_s"] > 0:
+            sampled += frequency * self.random.normal(0.0, p["tdc_noise_s"])
         coarse, count = self.tdc(sampled, ring_period, outputs.get("sel", 0))
 
         self.phase = phase_at_ref

@@ -268,6 +268,7 @@ module kosphase_ctrl #(
         .lut(lut),
         .period(period),
         .target(target),
+        .paired(calibration_busy),
         .sel(sel),
         .index(index),
         .fine_count(fine_count),

@@ -48,18 +48,20 @@ module lut_cal #(
     logic               bracketed;  // once the drift has been seen on both sides, the step only halves
     logic [4:0]         tries;
     logic [7:0]         cycles;
-    logic [2:0]         changes;
+    logic signed [3:0]  changes;  // net phases advanced, so noise at a boundary cancels
     logic [2:0]         last_index;
     logic               last_valid;
     logic [7:0][12:0]   histogram;
     logic [12:0]        total;
-    logic [7:0][17:0]   count_sum;   // fine counts at each index from its third sample on
-    logic [7:0][12:0]   count_samples;
-    logic [7:0][17:0]   window_sum;  // the same, third to sixth samples only
-    logic [7:0][12:0]   window_samples;
+    // sums and samples at [{two phases ahead, index}]
+    logic [15:0][17:0]  count_sum;   // fine counts from the third sample at each index on
+    logic [15:0][12:0]  count_samples;
+    logic [15:0][17:0]  window_sum;  // the same, third and fourth samples only
+    logic [15:0][12:0]  window_samples;
     logic               clipped;     // a sample two phases behind ran off the line
-    logic [7:0][1:0]    ahead_class; // sel one or two phases behind the index
-    logic               mixed;
+    logic [7:0][1:0]    ahead_class; // sel one or two phases behind the index, by the samples' majority
+    logic [3:0]         slot;
+    logic               alternating; // indices one and two phases ahead take turns
     logic signed [17:0] mean_sum;
     logic [2:0]         ahead;
     logic [2:0]         seen;
@@ -75,6 +77,7 @@ module lut_cal #(
     logic               divide_done;
     logic [15:0]        quotient;
     logic               wrapped;
+    logic               armed;
     logic               counted;
     logic               windowed;
     logic [7:0][17:0]   mean_sum_of;
@@ -87,7 +90,9 @@ module lut_cal #(
         .denominator(denominator), .busy(divide_busy), .done(divide_done), .quotient(quotient));
 
     assign busy = phase != IDLE;
-    assign wrapped = valid && last_valid && ((last_index == 3'd7 && index == 3'd0) || (last_index == 3'd0 && index == 3'd7));
+    // a revolution ends where the index steps from 7 to 0, counted once the index has reached 4 since the
+    // last one, so noise at that boundary cannot count it twice
+    assign wrapped = valid && last_valid && last_index == 3'd7 && index == 3'd0 && armed;
     // The means leave out the first two samples at each index, because sel follows two samples late and
     // those may read against the old sel; both classes lose them alike. With sel two phases behind, late
     // samples can run off the line (600 MHz); then the means take the third and fourth samples only, the
@@ -97,10 +102,28 @@ module lut_cal #(
     assign counted = valid && seen_now >= 3'd2 && (ahead == 3'd1 || ahead == 3'd2)
                      && fine_count != '0 && int'(fine_count) < FINE_STAGES;
     assign windowed = counted && seen_now <= 3'd3;
-    assign mean_sum_of = clipped ? window_sum : count_sum;
-    assign mean_samples_of = clipped ? window_samples : count_samples;
+
+    // each index takes the class of most of its samples; noise at a boundary can move sel for a visit
+    always_comb begin
+        int place;
+        alternating = 1'b1;
+        for (int entry = 0; entry < 8; entry++) begin
+            if (clipped)
+                ahead_class[entry] = window_samples[8 + entry] > window_samples[entry] ? 2'd2 : 2'd1;
+            else
+                ahead_class[entry] = count_samples[8 + entry] > count_samples[entry] ? 2'd2 : 2'd1;
+            place = ahead_class[entry] == 2'd2 ? 8 + entry : entry;
+            mean_sum_of[entry] = clipped ? window_sum[place] : count_sum[place];
+            mean_samples_of[entry] = clipped ? window_samples[place] : count_samples[place];
+        end
+        for (int entry = 0; entry < 8; entry++)
+            if (ahead_class[entry] == ahead_class[(entry + 1) % 8])
+                alternating = 1'b0;
+    end
+
+    assign slot = {ahead == 3'd2, index};
     assign code_sum = 13'($signed({1'b0, base}) + 13'(offset));
-    assign too_fast = changes == 3'd4 && cycles < 8'd32;
+    assign too_fast = changes == 4'sd4 && cycles < 8'd32;
     assign turned = tries != '0 && downward != too_fast;
     assign next_step = (turned || bracketed) ? (seek_step == 10'sd1 ? 10'sd1 : seek_step >>> 1)
                        : ((tries != '0 && seek_step < 10'sd256) ? seek_step <<< 1 : seek_step);
@@ -117,6 +140,7 @@ module lut_cal #(
             cycles <= '0;
             changes <= '0;
             last_index <= '0;
+            armed <= 1'b0;
             seen <= '0;
             last_valid <= 1'b0;
             histogram <= '0;
@@ -126,8 +150,6 @@ module lut_cal #(
             window_sum <= '0;
             window_samples <= '0;
             clipped <= 1'b0;
-            ahead_class <= '0;
-            mixed <= 1'b0;
             mean_sum <= '0;
             first_cycles <= '0;
             periodic_started <= 1'b0;
@@ -149,6 +171,10 @@ module lut_cal #(
             done <= 1'b0;
             divide_start <= 1'b0;
             last_valid <= valid;
+            if (valid && index == 3'd4)
+                armed <= 1'b1;
+            else if (wrapped)
+                armed <= 1'b0;
             if (valid)
                 seen <= seen_now;
             if (valid) begin
@@ -186,11 +212,13 @@ module lut_cal #(
                 OBSERVING: begin
                     cycles <= cycles + 1'b1;
                     if (valid && last_valid && index == last_index + 3'd1)
-                        changes <= changes + 1'b1;
-                    if (changes == 3'd4 || cycles == 8'(OBSERVE_LIMIT)) begin
+                        changes <= changes + 4'sd1;
+                    else if (valid && last_valid && index == last_index - 3'd1 && changes != -4'sd8)
+                        changes <= changes - 4'sd1;
+                    if (changes == 4'sd4 || cycles == 8'(OBSERVE_LIMIT)) begin
                         tries <= tries + 1'b1;
                         cycles <= '0;
-                        if (changes == 3'd4 && cycles >= 8'd32 && cycles <= 8'd64) begin
+                        if (changes == 4'sd4 && cycles >= 8'd32 && cycles <= 8'd64) begin
                             phase <= WAITING;
                         end else if (tries == 5'(TRY_LIMIT)) begin
                             phase <= FINISHING;
@@ -219,9 +247,7 @@ module lut_cal #(
                     window_sum <= '0;
                     window_samples <= '0;
                     clipped <= 1'b0;
-                    ahead_class <= '0;
-                    mixed <= 1'b0;
-                    mean_sum <= '0;
+                            mean_sum <= '0;
                     first_cycles <= '0;
                     wraps <= '0;
                     if (wrapped) begin
@@ -242,7 +268,7 @@ module lut_cal #(
                         divide_start <= 1'b1;
                         numerator <= 40'(mean_sum_of[0]) << 4;
                         denominator <= 28'(mean_samples_of[0]);
-                        if (mixed || mean_samples_of[0] == '0)
+                        if (!alternating || mean_samples_of[0] == '0)
                             reasons[REASON_PERIOD] <= 1'b1;
                     end else begin
                         if (wrapped)
@@ -258,15 +284,12 @@ module lut_cal #(
                         if (valid && seen_now >= 3'd2 && ahead == 3'd2 && int'(fine_count) == FINE_STAGES)
                             clipped <= 1'b1;
                         if (windowed) begin
-                            window_sum[index] <= window_sum[index] + 18'(fine_count);
-                            window_samples[index] <= window_samples[index] + 1'b1;
+                            window_sum[slot] <= window_sum[slot] + 18'(fine_count);
+                            window_samples[slot] <= window_samples[slot] + 1'b1;
                         end
                         if (counted) begin
-                            count_sum[index] <= count_sum[index] + 18'(fine_count);
-                            count_samples[index] <= count_samples[index] + 1'b1;
-                            ahead_class[index] <= ahead[1:0];
-                            if (ahead_class[index] != 2'd0 && ahead_class[index] != ahead[1:0])
-                                mixed <= 1'b1;
+                            count_sum[slot] <= count_sum[slot] + 18'(fine_count);
+                            count_samples[slot] <= count_samples[slot] + 1'b1;
                         end
                         if (total == 13'(MEASURE_LIMIT)) begin
                             phase <= FINISHING;

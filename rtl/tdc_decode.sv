@@ -10,6 +10,7 @@ module tdc_decode #(
     input  logic [7:0][13:0]       lut,
     input  logic [13:0]            period,
     input  logic [13:0]            target,
+    input  logic                   paired,
     output logic [2:0]             sel,
     output logic [2:0]             index,
     output logic [COUNT_BITS-1:0]  fine_count,
@@ -99,7 +100,11 @@ module tdc_decode #(
             invalid <= !valid;
             if (valid) begin
                 index <= candidate;
-                if (follow)
+                // during calibration sel sits on the even phase below k, so each index keeps its
+                // distance from sel whatever noise does at a boundary
+                if (paired)
+                    sel <= (candidate - 3'd1) & 3'b110;
+                else if (follow)
                     sel <= candidate - 3'd1;
             end
         end

@@ -2,6 +2,7 @@ import math
 import sys
 from pathlib import Path
 
+import numpy
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
@@ -168,3 +169,20 @@ def test_divider_counts_whole_ring_cycles():
         frequency = model.frequency(outputs["band"], outputs["dac"])
         expected = (frequency * (parameters["feedback_delay_s"] - error)) % 1.0
         assert model.samples["ring_phase"] == pytest.approx(expected, abs=1e-6)
+
+
+def test_tdc_noise_has_its_rms_and_seed():
+    parameters = dict(plant.typical(), tdc_noise_s=5e-12, seed=3)
+    spreads = []
+    for _ in range(2):
+        model, outputs = started(parameters, 0.0)
+        phases = [model.step(outputs)["ring_phase"] for _ in range(2000)]
+        spreads.append(phases)
+    assert spreads[0] == spreads[1]
+    frequency = model.frequency(outputs["band"], outputs["dac"])
+    drift = numpy.diff(numpy.unwrap(numpy.array(spreads[0]) * 2 * math.pi)) / (2 * math.pi)
+    # white noise on each sample: successive differences carry twice its variance
+    rms = numpy.std(drift) / math.sqrt(2) / frequency
+    assert rms == pytest.approx(5e-12, rel=0.1)
+    quiet, outputs = started(plant.typical(), 0.0)
+    assert numpy.std(numpy.diff([quiet.step(outputs)["ring_phase"] for _ in range(50)])) < 1e-9

@@ -4,8 +4,9 @@ import os
 import time
 
 import cocotb
+import numpy
 
-from harness import (BANG, CALIBRATE, CALIBRATION_FAILED, CODES_VALID, COMMIT, CONTROL, CONTROL_REFUSED, DAC,
+from harness import (BANG, CALIBRATE, CAPTURE, CALIBRATION_FAILED, CODES_VALID, COMMIT, CONTROL, CONTROL_REFUSED, DAC,
                      DAC_REFUSED, BAND, BAND_REFUSED, ERROR, FAILED, FLAGS, GAIN_COUNT, GAIN_FAILED, IDLE, LOST,
                      PERIOD, PERIOD_FINE, RATIO, SEARCH, SEARCH_FAILED, STATE, STATUS, TABLE, TABLE_FINE, TARGET,
                      TARGET_FINE, TIMEOUT, TRACK, Loop, control_word, gain_count, ideal_pump_code, lock_codes,
@@ -268,23 +269,58 @@ impossible_case("calibration_impossible_long_step", 100e-12)
 impossible_case("calibration_impossible_short_line", 8e-12)
 
 
+def wrap_edge(parameters, frequency):
+    """Ring time after phase 0 at which the TDC's reading steps from just under P to just over 0."""
+    model = plant.Plant(parameters)
+    step = model.fine_step()
+    period = 1 / frequency
+    rises = model.edges(period)
+    table, size = table_of(parameters, frequency)
+    previous = None
+    for since in numpy.arange(0.0, period, 0.1e-12):
+        index = int(numpy.searchsorted(rises, since, side="right")) - 1
+        sel = (index - 1) % 8
+        count = math.floor(((since - rises[sel]) % period - parameters["line_offset_s"]) / step)
+        reading = (round(table[sel]) + 16 * count) % round(size)
+        if previous is not None and reading < previous - size / 2:
+            return since
+        previous = reading
+    raise ValueError("no wrap of the reading found")
+
+
 @case("lock_point_one_step_from_wrap")
 async def wrap_point(dut, check):
-    parameters = plant.typical()
-    period = 1 / 800e6
-    parameters["feedback_delay_s"] = parameters["zero_charge_s"] + parameters["line_offset_s"] % period
-    loop = Loop(dut, parameters)
-    await loop.reset()
-    await loop.presets(target_shift=200)
-    true = lock_target(parameters, 800e6)
-    size = table_of(parameters, 800e6)[1]
-    taken = await calibrate_from_tracking(loop, check)
-    check(taken is not None and loop.outputs["lock"],
-          "no lock after capture (state %d, flags %04x)" % (loop.state(), await loop.flags()))
-    target = await loop.read(TARGET_FINE)
-    check(abs(wrapped(target - true, size)) <= 16, "target %d, true %.1f of %.1f" % (target, true, size))
-    worst, held = await settled_error(loop)
-    check(worst < LOCK_ROW, "worst error %.1f ps after lock" % (worst * 1e12))
+    # FB at the arbiter's zero, where capture holds it, puts the ring where the reading wraps. During
+    # capture 16 ps of TDC noise makes the readings fall on both sides, one step under P and just over 0.
+    # Three lock points 6 ps apart, since the calibrated table moves the wrap by a fraction of a step.
+    for shift in (-6e-12, 0.0, 6e-12):
+        parameters = plant.typical()
+        edge = wrap_edge(parameters, 800e6) + shift
+        parameters["feedback_delay_s"] = parameters["zero_charge_s"] + parameters["arbiter_offset_s"] + edge
+        loop = Loop(dut, parameters)
+        await loop.reset()
+        await loop.presets(target_shift=200)
+        step = loop.plant.fine_step()
+        size = table_of(parameters, 800e6)[1]
+        expected = (16 * (edge - parameters["line_offset_s"]) / step - 8) % size
+        await loop.cycle(100)
+        await loop.write(CONTROL, control_word(icp=loop.outputs["icp"], calibrate=1))
+        await loop.cycle()
+        check(loop.state() == CALIBRATE, "calibration not started (state %d)" % loop.state())
+        taken = None
+        for cycle in range(12000):
+            loop.plant.parameters["tdc_noise_s"] = 16e-12 if loop.state() == CAPTURE else 0.0
+            if loop.outputs["lock"] or loop.state() == FAILED:
+                taken = cycle
+                break
+            await loop.cycle()
+        check(taken is not None and loop.outputs["lock"],
+              "no lock after capture (state %d, flags %04x)" % (loop.state(), await loop.flags()))
+        target = await loop.read(TARGET_FINE)
+        check(abs(wrapped(target - expected, size)) <= 16,
+              "target %d, expected %.1f of %.1f (lock %+.0f ps from the wrap)" % (target, expected, size, shift * 1e12))
+        worst, held = await settled_error(loop)
+        check(worst < LOCK_ROW, "worst error %.1f ps after lock" % (worst * 1e12))
 
 
 # PFD FAR FLAG

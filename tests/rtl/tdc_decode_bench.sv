@@ -32,7 +32,7 @@ module tdc_decode_bench;
     assign error = 11'(error_fixed >>> 4);
 
     tdc_decode decoder (.reference, .reset_n, .coarse, .fine, .lut(lut_fixed), .period({period, 4'd0}),
-                        .target({target, 4'd0}), .sel, .index, .fine_count, .sel_sampled,
+                        .target({target, 4'd0}), .paired(1'b0), .sel, .index, .fine_count, .sel_sampled,
                         .reading(reading_fixed), .error(error_fixed), .invalid);
 
     task automatic check(input string name, input logic condition, input string detail);
