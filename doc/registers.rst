@@ -181,8 +181,8 @@ State  Name         What it does, and how it ends
 8      calibrate    Pump off. Table calibration (below), then the code it started from, then bang-bang.
 9      capture      Bang-bang goes on; the target is the first reading plus the mean of 64 wrapped differences
                     from it, modulo P. Sets codes-valid. Flags a timeout after 255 cycles without 65 readings.
-2      tracking     Pump on; the integral path follows the TDC error. The arbiter moves the target by 1/16 step
-                    for every 64 net votes. A loss (error beyond 0.4 P for 4 valid readings, the far flag, or,
+2      tracking     Pump on; the integral path follows the TDC error. The arbiter moves a captured target by
+                    1/16 step for every 64 net votes; a preset target stays as written. A loss (error beyond 0.4 P for 4 valid readings, the far flag, or,
                     when entered from acquisition, a 256-cycle fb_slow count outside 62..66) sets the loss flag
                     and goes to bang-bang, or to band search when the code is within 8 of an end.
 10     standby      ``standby`` high, ``run`` and ``cp_en`` low, codes kept. Leaving it: wake if codes are valid,

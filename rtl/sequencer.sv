@@ -121,6 +121,7 @@ module sequencer #(
     logic [13:0]        last_reading;
     logic signed [21:0] sum;
     logic signed [6:0]  votes;
+    logic               captured;
     logic               frequency_bad;
     logic               divide_start;
     logic [39:0]        numerator;
@@ -226,6 +227,7 @@ module sequencer #(
             last_reading <= '0;
             sum <= '0;
             votes <= '0;
+            captured <= 1'b0;
             frequency_bad <= 1'b0;
             waiting_divide <= 1'b0;
             divide_start <= 1'b0;
@@ -276,6 +278,7 @@ module sequencer #(
                 // presets: idle, bang-bang or tracking, with the codes taken as valid
                 state <= {2'b00, state_value};
                 next <= NEXT_NONE;
+                captured <= 1'b0;
                 bang_step <= step_minimum;
                 reversals <= '0;
                 reversals_any <= '0;
@@ -457,6 +460,7 @@ module sequencer #(
                             target_load <= 1'b1;
                             target_value <= mean_reading;
                             codes_valid <= 1'b1;
+                            captured <= 1'b1;
                             state <= TRACK;
                             votes <= '0;
                             frequency_bad <= 1'b0;
@@ -469,8 +473,11 @@ module sequencer #(
                     end
 
                     TRACK: begin
-                        // the arbiter moves the target by 1/16 step for each 64 net votes
-                        if (early && votes == 7'sd63) begin
+                        // the arbiter moves a captured target by 1/16 step for each 64 net votes; a preset
+                        // target stays as written
+                        if (!captured)
+                            votes <= '0;
+                        else if (early && votes == 7'sd63) begin
                             votes <= '0;
                             target_load <= 1'b1;
                             target_value <= target_step(1'b1);
