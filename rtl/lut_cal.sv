@@ -61,6 +61,11 @@ module lut_cal #(
     logic               clipped;     // a sample two phases behind ran off the line
     logic [7:0][1:0]    ahead_class; // sel one or two phases behind the index, by the samples' majority
     logic [3:0]         slot;
+    logic [13:0]        factor;
+    logic [12:0]        multiplier;
+    logic [26:0]        product;
+    logic [12:0]        first_histogram;
+    logic [12:0]        entry_histogram;
     logic               alternating; // indices one and two phases ahead take turns
     logic signed [17:0] mean_sum;
     logic [2:0]         ahead;
@@ -122,6 +127,23 @@ module lut_cal #(
     end
 
     assign slot = {ahead == 3'd2, index};
+
+    // one multiplier for the period and every entry
+    always_comb begin
+        if (phase == PERIODING && !periodic_started) begin
+            factor = mean_sum < 0 ? '0 : (mean_sum > 18'sd16383 ? 14'd16383 : 14'(mean_sum));
+            multiplier = clipped ? total : 13'd2;
+        end else if (phase == PERIODING) begin
+            factor = 14'(quotient);
+            multiplier = first_histogram;
+        end else begin
+            factor = period_value;
+            multiplier = cumulative + entry_histogram;
+        end
+    end
+    assign first_histogram = histogram[0];
+    assign entry_histogram = histogram[entry[2:0]];
+    assign product = factor * multiplier;
     assign code_sum = 13'($signed({1'b0, base}) + 13'(offset));
     assign too_fast = changes == 4'sd4 && cycles < 8'd32;
     assign turned = tries != '0 && downward != too_fast;
@@ -326,7 +348,7 @@ module lut_cal #(
                         periodic_started <= 1'b1;
                         divide_start <= 1'b1;
                         // whole indices: the differences sum to half the period
-                        numerator <= 40'(mean_sum < 0 ? 18'd0 : 18'(mean_sum)) * (clipped ? 40'(total) : 40'd2);
+                        numerator <= 40'(product);
                         denominator <= clipped ? 28'(first_cycles) : 28'd1;
                     end else if (divide_done) begin
                         periodic_started <= 1'b0;
@@ -342,7 +364,7 @@ module lut_cal #(
                             entry <= 4'd1;
                             cumulative <= histogram[0];
                             divide_start <= 1'b1;
-                            numerator <= 40'(quotient) * 40'(histogram[0]);
+                            numerator <= 40'(product);
                             denominator <= 28'(total);
                         end
                     end
@@ -361,7 +383,7 @@ module lut_cal #(
                             entry <= entry + 1'b1;
                             cumulative <= cumulative + histogram[entry[2:0]];
                             divide_start <= 1'b1;
-                            numerator <= 40'(period_value) * 40'(cumulative + histogram[entry[2:0]]);
+                            numerator <= 40'(product);
                             denominator <= 28'(total);
                         end
                     end
