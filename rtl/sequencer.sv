@@ -122,7 +122,6 @@ module sequencer #(
     logic signed [21:0] sum;
     logic signed [6:0]  votes;
     logic               captured;
-    logic               frequency_bad;
     logic               divide_start;
     logic [39:0]        numerator;
     logic [27:0]        denominator;
@@ -228,7 +227,6 @@ module sequencer #(
             sum <= '0;
             votes <= '0;
             captured <= 1'b0;
-            frequency_bad <= 1'b0;
             waiting_divide <= 1'b0;
             divide_start <= 1'b0;
             numerator <= '0;
@@ -383,7 +381,6 @@ module sequencer #(
                                 default: begin
                                     state <= TRACK;
                                     votes <= '0;
-                                    frequency_bad <= 1'b0;
                                     count_start <= 1'b1;
                                     count_long <= 1'b0;
                                 end
@@ -463,7 +460,6 @@ module sequencer #(
                             captured <= 1'b1;
                             state <= TRACK;
                             votes <= '0;
-                            frequency_bad <= 1'b0;
                             count_start <= 1'b1;
                             count_long <= 1'b0;
                         end else if (cycles == 13'(CAPTURE_LIMIT)) begin
