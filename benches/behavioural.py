@@ -37,12 +37,13 @@ def polynomial(coefficients, variable):
     return text
 
 
-def ring_subcircuit(fit, ratio, theta_start, release, start=0.0):
+def ring_subcircuit(fit, ratio, theta_start, release, start=0.0, walk=0.0):
     """The ring's ports with a behavioural core; ring_phase is global so that the divider can count it.
 
     The ring stands still until start, so that the bias lines settle at their codes while nothing
     switches, and its phase deviation is held at theta_start until release, so that a bench can clear
-    the PFD's power-up state before the loop acts on the ring.
+    the PFD's power-up state before the loop acts on the ring. Until release the deviation may instead
+    walk at a fixed rate (ring cycles a second), so that a bench reads the TDC over a span of phases.
     """
     nominal = ratio * REFERENCE
     volts = "max(min(v(tail,vss),%.4f),%.4f)" % (fit.tail_volts[-1], fit.tail_volts[0])
@@ -55,8 +56,8 @@ def ring_subcircuit(fit, ratio, theta_start, release, start=0.0):
              "Bload tail vss I = %s + %s" % (polynomial(fit.current_fit, volts), beyond),
              "Cload tail vss %.4e" % fit.tail_capacitance,
              "* phase deviation from the nominal ramp, in ring cycles",
-             "Bphase 0 ring_phase I = 1e-9*(%s - %.6e)*(time > %.6e ? 1 : 0)"
-             % (polynomial(fit.frequency_fit, volts), nominal, release),
+             "Bphase 0 ring_phase I = 1e-9*((%s - %.6e)*(time > %.6e ? 1 : 0) + %.6e*(time > %.6e ? 0 : 1))"
+             % (polynomial(fit.frequency_fit, volts), nominal, release, walk, release),
              "Cphase ring_phase 0 1e-9",
              "* phases, swing of the tail voltage"]
     for k in range(8):

@@ -12,6 +12,10 @@ UNIT_INTERVAL = 1 / (RATIO * REFERENCE)
 PERIOD_LOW = 25
 PERIOD_HIGH = 96
 STATE_IDLE = 0
+# registers of period, target and table with four fraction bits
+PERIOD_FINE = 0x0D
+TARGET_FINE = 0x0E
+TABLE_FINE = 0x18
 STATE_TRACK = 2
 TRUNCATION_TOLERANCE = 7
 
@@ -48,20 +52,24 @@ def used_standard_cells(texts):
 
 def presets(band, code, table, period, target, icp, shift, state=STATE_TRACK):
     """Register writes, in order, as (address, data). State and control come first, so run and cp_en rise
-    on the third write's edge, a few ps into the run; period, target and table are taken as a set by the
-    commit write; the DAC code comes last and loads the integral path over whatever the clocks before it did."""
+    on the third write's edge, a few ps into the run; period, target and table go to the registers that
+    keep four fraction bits (1/16 step) and are taken as a set by the commit write; the DAC code comes last
+    and loads the integral path over whatever the clocks before it did. Period, target and table are in
+    fine steps and may have fractions."""
+    sixteenths = lambda value: int(round(16 * value))
+    period, target, table = sixteenths(period), sixteenths(target), [sixteenths(entry) for entry in table]
     problems = []
-    if not PERIOD_LOW <= period <= PERIOD_HIGH:
-        problems.append("period %d outside %d..%d" % (period, PERIOD_LOW, PERIOD_HIGH))
+    if not 16 * PERIOD_LOW <= period <= 16 * PERIOD_HIGH:
+        problems.append("period %g outside %d..%d" % (period / 16, PERIOD_LOW, PERIOD_HIGH))
     if not 0 <= target < period:
-        problems.append("target %d outside 0..%d" % (target, period - 1))
+        problems.append("target %g outside 0..%g" % (target / 16, period / 16))
     if any(later <= earlier for earlier, later in zip(table, table[1:])) or max(table) >= period:
-        problems.append("table %s not increasing below the period" % list(table))
+        problems.append("table %s not increasing below the period" % [entry / 16 for entry in table])
     if problems:
         raise ValueError("presets the registers would refuse: " + ", ".join(problems))
-    writes = [(0x02, state), (0x00, 1 | icp << 1 | shift << 4 | 4 << 8), (0x01, RATIO), (0x03, band), (0x05, period),
-              (0x06, target)]
-    writes += [(0x10 + entry, value) for entry, value in enumerate(table)]
+    writes = [(0x02, state), (0x00, 1 | icp << 1 | shift << 4 | 4 << 8), (0x01, RATIO), (0x03, band),
+              (PERIOD_FINE, period), (TARGET_FINE, target)]
+    writes += [(TABLE_FINE + entry, value) for entry, value in enumerate(table)]
     writes += [(0x09, 1), (0x04, code)]
     return writes
 

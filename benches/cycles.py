@@ -101,7 +101,7 @@ def main():
     _, values = loop.readings(table, corner.vdd, setup["lut"], setup["period"])
     if values.size < 3:
         raise spice.SimulationError("the target run gave %d readings" % values.size)
-    setup["target"] = int(round(loop.wrapped_mean(values[1:], setup["period"]))) % setup["period"]
+    setup["target"] = loop.wrapped_mean(values[1:], setup["period"])
 
     # main run: REF's first edge START_ERROR ahead of the zero-charge point, so FB starts that much late
     first_edge = zero_edge - START_ERROR

@@ -28,7 +28,12 @@ OPERATING_CURRENT = 1.5e-3
 # the ring phase is held until after the second REF edge
 FIRST_EDGE = 21e-9
 RELEASE = 43e-9
-STOP = 1.0e-6
+# a microsecond of response after the release, the model comparison's window
+STOP = RELEASE + 1.0e-6 + 10e-9
+# the target run reads TARGET_EDGES REF edges, the first TARGET_SKIPPED left out while sel settles
+TARGET_EDGES = 11
+TARGET_SKIPPED = 2
+TARGET_SPAN = 3.0
 # worst error over the last LAST_CYCLES is the lock row; its two halves show whether it still falls
 LAST_CYCLES = 20
 # step cap, device bypass and charge tolerance from the A/B runs against a tenth of the tolerance (design notes)
@@ -151,15 +156,16 @@ def fine_step(corner):
 
 # SETTLING RUN
 
-def settling_deck(corner, folder, setup, writes, theta_start, stop, hold_phase, step_cap=STEP_CAP, bypass=BYPASS,
+def settling_deck(corner, folder, setup, writes, theta_start, stop, walk=None, step_cap=STEP_CAP, bypass=BYPASS,
                   tolerance=TOLERANCE):
     """The settling run's deck. The logic's lines start at their preset levels, so the bias lines of the
     pump, DAC and band bank are at their settled voltages from the operating point on."""
     fit = setup["fit"]
     texts = [(spice.BLOCKS / (block + ".spice")).read_text() for block in BLOCKS]
     models = [spice.standard_cells(folder, closed_loop.used_standard_cells(texts))]
-    release = stop + 1 if hold_phase else RELEASE
-    models.append(behavioural.ring_subcircuit(fit, closed_loop.RATIO, theta_start, release))
+    # with a walk the ring's phase is never released and moves at that rate through the run
+    release = RELEASE if walk is None else stop + 1
+    models.append(behavioural.ring_subcircuit(fit, closed_loop.RATIO, theta_start, release, walk=walk or 0.0))
     models.append(behavioural.divider_subcircuit(closed_loop.RATIO, setup["feedback_delay"], fit.transition,
                                                  FIRST_EDGE - 1e-9))
     vectors = ["v(ref)", "v(xtop.fb)", "v(xtop.tail)", "v(ring_phase)", "v(xtop.up)", "v(xtop.dn)", "i(vsupply)"]
@@ -273,15 +279,16 @@ def block_presets(corner):
     pump = (icp + 1) * PUMP_UNIT
     per_step = 2 * numpy.pi * ZERO * ring_gain * pump * setup["step"]
     setup["shift"] = int(min(max(round(numpy.log2(abs(dac_gain) / per_step)), 0), 15))
-    setup["period"] = int(round(closed_loop.UNIT_INTERVAL / setup["step"]))
-    setup["lut"] = [int(round(k * setup["period"] / 8)) for k in range(8)]
+    setup["period"] = closed_loop.UNIT_INTERVAL / setup["step"]
+    setup["lut"] = [k * setup["period"] / 8 for k in range(8)]
     setup["theta_lock"] = behavioural.lock_theta(closed_loop.RATIO, FIRST_EDGE + setup["reference_delay"],
                                                  setup["feedback_delay"], setup["zero_charge"])
     return setup
 
 
 def presets_at_corner(corner):
-    """Block presets, then the target: the wrapped mean of readings with the ring held at the zero-charge point."""
+    """Block presets, then the target: the reading at the zero-charge point, from a run whose held ring
+    phase walks across TARGET_SPAN fine steps around it."""
     setup = block_presets(corner)
     folder = corner.folder / "target"
     folder.mkdir(parents=True, exist_ok=True)
@@ -289,11 +296,39 @@ def presets_at_corner(corner):
     writes = closed_loop.presets(setup["band"], setup["code"], setup["lut"], setup["period"], 0, setup["icp"], 15,
                                  state=closed_loop.STATE_IDLE)
     closed_loop.write_presets(folder, writes)
-    stop = FIRST_EDGE + 3 * closed_loop.REFERENCE_PERIOD + 5e-9
-    spice.run(folder, "target", settling_deck(corner, folder, setup, writes, setup["theta_lock"], stop, True))
-    _, values = readings(spice.read_table(folder / "settle.txt"), corner.vdd, setup["lut"], setup["period"])
-    setup["target"] = int(round(wrapped_mean(values[1:], setup["period"]))) % setup["period"]
+    edges = FIRST_EDGE + closed_loop.REFERENCE_PERIOD * numpy.arange(TARGET_EDGES)
+    span = TARGET_SPAN * setup["step"] * closed_loop.RATIO * closed_loop.REFERENCE
+    walk = span / (edges[-1] - edges[TARGET_SKIPPED])
+    middle = 0.5 * (edges[-1] + edges[TARGET_SKIPPED])
+    stop = edges[-1] + 6e-9
+    spice.run(folder, "target", settling_deck(corner, folder, setup, writes, setup["theta_lock"] - walk * middle, stop,
+                                              walk=walk))
+    table = spice.read_table(folder / "settle.txt")
+    reference, values = readings(table, corner.vdd, setup["lut"], setup["period"])
+    errors = measure.lock_errors(reference, measure.crossings(table["time"], table["v(xtop.fb)"], corner.vdd / 2))
+    if errors.size != values.size:
+        raise spice.SimulationError("the target run paired %d of %d REF edges with FB" % (errors.size, values.size))
+    setup["target"] = target_at(errors[TARGET_SKIPPED:], values[TARGET_SKIPPED:], setup["zero_charge"],
+                                setup["period"], setup["step"])
     return setup
+
+
+def target_at(errors, values, zero_charge, period, step):
+    """The reading at the zero-charge point, from readings taken over a span of REF-to-FB errors.
+
+    A later FB reads fewer steps, one a fine step. The readings are unwrapped around the first, a line is
+    fitted to them against the error, and its value at zero_charge is wrapped into the period. A slope
+    far from minus one reading a step says the run did not read what it should.
+    """
+    errors = numpy.asarray(errors, dtype=float)
+    values = numpy.asarray(values, dtype=float)
+    if errors.size < 4 or errors.size != values.size or not numpy.all(numpy.isfinite(errors + values)):
+        raise ValueError("need at least 4 paired finite errors and readings, got %d and %d" % (errors.size, values.size))
+    unwrapped = values[0] + (values - values[0] + period / 2) % period - period / 2
+    slope, intercept = numpy.polyfit(errors, unwrapped, 1)
+    if not -1.5 < slope * step < -0.6:
+        raise ValueError("readings change %.2f steps a step of error, not about -1" % (slope * step))
+    return float((intercept + slope * zero_charge) % period)
 
 
 def main():
@@ -309,7 +344,7 @@ def main():
                                  setup["icp"], setup["shift"])
     closed_loop.write_presets(folder, writes)
     before = cpu_seconds()
-    spice.run(folder, "settle", settling_deck(corner, folder, setup, writes, setup["theta_lock"] + STEP_UI, STOP, False))
+    spice.run(folder, "settle", settling_deck(corner, folder, setup, writes, setup["theta_lock"] + STEP_UI, STOP))
     settle_cpu = cpu_seconds() - before
     table = spice.read_table(folder / "settle.txt")
     time = table["time"]

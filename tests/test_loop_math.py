@@ -94,7 +94,18 @@ def test_presets_write_state_and_control_first_and_the_code_last():
     assert addresses[-2:] == [0x09, 0x04]
     assert dict(writes)[0x04] == 2000
     assert dict(writes)[0x00] == 1 | 3 << 1 | 6 << 4 | 4 << 8
-    assert [dict(writes)[0x10 + entry] for entry in range(8)] == TABLE_FF
+    assert [dict(writes)[closed_loop.TABLE_FINE + entry] for entry in range(8)] == [16 * entry for entry in TABLE_FF]
+    assert dict(writes)[closed_loop.PERIOD_FINE] == 54 * 16
+    assert dict(writes)[closed_loop.TARGET_FINE] == 20 * 16
+
+
+def test_presets_keep_fractions_in_sixteenths():
+    period = 1250 / 29.35
+    table = [entry * period / 8 for entry in range(8)]
+    writes = dict(closed_loop.presets(5, 2000, table, period, 10.3, 3, 6))
+    assert writes[closed_loop.PERIOD_FINE] == 681
+    assert writes[closed_loop.TARGET_FINE] == 165
+    assert [writes[closed_loop.TABLE_FINE + entry] for entry in range(8)] == [0, 85, 170, 256, 341, 426, 511, 596]
 
 
 @pytest.mark.parametrize("period, target, table", [
@@ -104,6 +115,8 @@ def test_presets_write_state_and_control_first_and_the_code_last():
     (54, 20, [0, 7, 14, 20, 27, 34, 41, 54]),
     (24, 20, [0, 2, 4, 6, 8, 10, 12, 14]),
     (97, 20, TABLE_FF),
+    (24.9, 20, [0, 2, 4, 6, 8, 10, 12, 14]),
+    (54, 53.99, TABLE_FF),
 ])
 def test_presets_refuse_a_set_that_the_registers_would_refuse(period, target, table):
     with pytest.raises(ValueError):
@@ -147,3 +160,55 @@ def test_settling_halves_show_a_rising_error_in_either_order():
 def test_settling_halves_fail_on_short_odd_or_garbled_input(errors, last):
     with pytest.raises(ValueError):
         loop.settling_halves(errors, last)
+
+
+# TARGET FROM A PHASE WALK
+
+STEP = 29.35e-12
+PERIOD = 1250e-12 / STEP
+
+
+def staircase(zero_reading, errors):
+    """Readings of an ideal TDC: one fewer a step of later FB, floored, wrapped into the period."""
+    return numpy.floor(zero_reading - numpy.asarray(errors) / STEP) % PERIOD
+
+
+def test_target_at_finds_a_fractional_reading_at_the_zero_charge_point():
+    errors = numpy.linspace(-50e-12, 40e-12, 9)
+    target = loop.target_at(errors, staircase(10.4, errors), 0.0, PERIOD, STEP)
+    assert target == pytest.approx(10.4 - 0.5, abs=0.2)
+
+
+def test_target_at_moves_the_right_way_with_the_zero_charge_point():
+    errors = numpy.linspace(-50e-12, 40e-12, 9)
+    values = staircase(10.4, errors)
+    later = loop.target_at(errors, values, 2 * STEP, PERIOD, STEP)
+    assert later == pytest.approx(loop.target_at(errors, values, 0.0, PERIOD, STEP) - 2, abs=0.2)
+
+
+def test_target_at_reads_across_the_wrap():
+    errors = numpy.linspace(-50e-12, 40e-12, 9)
+    target = loop.target_at(errors, staircase(0.6, errors), 0.0, PERIOD, STEP)
+    assert min(target, PERIOD - target) < 0.5
+
+
+def test_target_at_refuses_readings_that_rise_with_the_error():
+    errors = numpy.linspace(-50e-12, 40e-12, 9)
+    with pytest.raises(ValueError):
+        loop.target_at(errors, staircase(10.4, -errors), 0.0, PERIOD, STEP)
+
+
+def test_target_at_refuses_a_slope_twice_too_large():
+    errors = numpy.linspace(-50e-12, 40e-12, 9)
+    with pytest.raises(ValueError):
+        loop.target_at(errors, numpy.floor(10.4 - 2 * errors / STEP) % PERIOD, 0.0, PERIOD, STEP)
+
+
+@pytest.mark.parametrize("errors, values", [
+    (numpy.linspace(-50e-12, 40e-12, 3), numpy.array([11.0, 10.0, 9.0])),
+    (numpy.linspace(-50e-12, 40e-12, 6), numpy.array([11.0, 10.0, 9.0, numpy.nan, 8.0, 7.0])),
+    (numpy.linspace(-50e-12, 40e-12, 6), numpy.array([11.0, 10.0, 9.0, 8.0, 7.0])),
+])
+def test_target_at_refuses_missing_or_garbled_readings(errors, values):
+    with pytest.raises(ValueError):
+        loop.target_at(errors, values, 0.0, PERIOD, STEP)
