@@ -21,7 +21,9 @@ import tuning as tuning_bench
 
 TARGET = closed_loop.RATIO * closed_loop.REFERENCE
 CROSSOVER = 1.7e6
-ZERO = CROSSOVER / 4
+# an eighth of the crossover: with the logic's 2.5 REF cycles from reading to DAC, f_c / 4 leaves 71 degrees
+# and a 0.3 UI step overshoots by 20%, f_c / 8 leaves 78 degrees and 11% (model, tt)
+ZERO = CROSSOVER / 8
 PUMP_UNIT = 74.3e-6
 STEP_UI = 0.3
 OPERATING_CURRENT = 1.5e-3
