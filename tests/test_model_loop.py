@@ -1,0 +1,208 @@
+import importlib.util
+import math
+from dataclasses import replace
+from pathlib import Path
+
+import numpy
+import pytest
+
+# benches/model.py shadows the name model for the benches' imports, so the model's files are loaded by path
+SPEC = importlib.util.spec_from_file_location("phase_loop", Path(__file__).resolve().parent.parent / "model" / "loop.py")
+loop = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(loop)
+
+
+def typical(**changes):
+    values = dict(ring_hz_per_amp=2.5e11, pump_amp=594e-6, tail_capacitance_f=2e-12, tail_resistance_ohm=600,
+                  dac_hz_per_code=100e3, fine_step_s=29e-12, integral_shift=3)
+    values.update(changes)
+    return loop.LoopParameters(**values)
+
+
+def proportional_only(gain_per_cycle, tau_s=1e-13):
+    """A loop whose error falls by gain_per_cycle of itself every REF cycle, the integral path negligible."""
+    ring = 2.5e11
+    return typical(ring_hz_per_amp=ring, pump_amp=gain_per_cycle * 800e6 / ring, tail_resistance_ohm=tau_s / 2e-12,
+                   dac_hz_per_code=1e-3, integral_shift=15)
+
+
+# PROPORTIONAL PATH, KNOWN ANSWERS
+
+def test_proportional_loop_falls_geometrically():
+    errors = loop.step_errors(proportional_only(0.25), 6, 100e-12)
+    assert errors == pytest.approx(100e-12 * 0.75 ** numpy.arange(6), rel=1e-4)
+
+
+def test_positive_step_falls_toward_zero_from_above():
+    response = loop.step_response(typical(), numpy.arange(4) * 20e-9, 0.3)
+    assert response[0] == pytest.approx(0.3)
+    assert 0 < response[1] < response[0]
+
+
+def test_proportional_crossover_is_ki_icp_over_two_pi_n():
+    parameters = proportional_only(0.1)
+    expected = parameters.ring_hz_per_amp * parameters.pump_amp / (2 * math.pi * parameters.ratio)
+    assert loop.crossover_hz(parameters) == pytest.approx(expected, rel=0.03)
+
+
+def test_proportional_margin_loses_half_a_cycle_of_phase():
+    parameters = proportional_only(0.1)
+    crossover = loop.crossover_hz(parameters)
+    assert loop.phase_margin_deg(parameters) == pytest.approx(90 - 180 * crossover / 50e6, abs=1.0)
+
+
+def test_first_order_loop_bandwidth_is_its_crossover():
+    parameters = proportional_only(0.05)
+    assert loop.bandwidth_hz(parameters) == pytest.approx(loop.crossover_hz(parameters), rel=0.05)
+
+
+# THE SAMPLED OPEN LOOP AGAINST THE CYCLE STEPPING
+
+def impulse_response(parameters, count, radius=1.05, points=8192):
+    """Inverse z-transform of the open loop on a circle outside its poles."""
+    angles = 2 * numpy.pi * numpy.arange(points) / points
+    z = radius * numpy.exp(1j * angles)
+    values = loop.proportional_z(parameters, z) + loop.integral_z(parameters, z)
+    n = numpy.arange(count)
+    return numpy.real(numpy.exp(1j * numpy.outer(n, angles)) @ values) / points * radius ** n
+
+
+@pytest.mark.parametrize("delay_cycles", [0.5, 1.0, 2.5])
+def test_open_loop_transform_matches_cycle_stepping(delay_cycles):
+    parameters = typical(integral_delay_s=delay_cycles * 20e-9)
+    response = impulse_response(parameters, 40)
+    errors = numpy.zeros(40)
+    for n in range(40):
+        errors[n] = 1.0 - sum(response[n - k] * errors[k] for k in range(n))
+    assert loop.step_errors(parameters, 40, 1.0) == pytest.approx(errors, abs=1e-6)
+
+
+def test_integral_path_removes_a_static_error_only_with_the_integrator():
+    errors = loop.step_errors(typical(), 400, 100e-12)
+    assert abs(errors[-1]) < 1e-13
+    assert numpy.min(errors) < 0
+
+
+def test_logic_delay_costs_margin():
+    early = loop.phase_margin_deg(typical(integral_delay_s=10e-9))
+    late = loop.phase_margin_deg(typical(integral_delay_s=50e-9))
+    assert late < early
+
+
+def test_tail_pole_lengthens_the_proportional_correction():
+    quick = loop.step_errors(proportional_only(0.25, tau_s=1e-13), 2, 100e-12)
+    slow = loop.step_errors(proportional_only(0.25, tau_s=20e-9), 2, 100e-12)
+    assert slow[1] == pytest.approx(100e-12 * (1 - 0.25 * (1 - math.exp(-1))), rel=1e-4)
+    assert quick[1] < slow[1]
+
+
+def test_held_phase_loses_the_charge_passed_while_held():
+    parameters = proportional_only(0.25, tau_s=2e-9)
+    held = loop.step_errors(parameters, 2, 100e-12, held_s=2e-9)
+    assert held[1] == pytest.approx(100e-12 * (1 - 0.25 * math.exp(-1)), rel=1e-4)
+
+
+def test_quantised_readings_leave_a_small_error_in_place():
+    parameters = proportional_only(0.25)
+    assert loop.step_errors(parameters, 3, 10e-12, quantised=True)[0] == pytest.approx(10e-12)
+
+
+# GAINS AS CHOSEN
+
+def test_pump_code_for_the_crossover():
+    assert loop.pump_code(5e11, 16) == 4
+    assert loop.pump_code(2.5e11, 16) == 7
+    assert loop.pump_code(5e11, 12) == 2
+
+
+def test_shift_puts_the_zero_at_a_quarter_of_the_crossover():
+    parameters, code = loop.chosen(2.5e11, 2e-12, 600, 100e3, 29e-12)
+    zero = parameters.dac_hz_per_code / (2 * math.pi * parameters.fine_step_s * 2 ** parameters.integral_shift
+                                         * parameters.ring_hz_per_amp * parameters.pump_amp)
+    assert code == 7
+    assert 1.7e6 / 4 / math.sqrt(2) <= zero <= 1.7e6 / 4 * math.sqrt(2)
+
+
+# STEP RESPONSE INPUTS
+
+def test_step_response_refuses_times_off_the_ref_edges():
+    with pytest.raises(ValueError):
+        loop.step_response(typical(), [0, 10e-9], 0.3)
+
+
+def test_step_response_refuses_times_before_the_step():
+    with pytest.raises(ValueError):
+        loop.step_response(typical(), [-20e-9, 0], 0.3)
+
+
+def test_step_response_refuses_garbled_input():
+    with pytest.raises(ValueError):
+        loop.step_response(typical(), [0, float("nan")], 0.3)
+    with pytest.raises(ValueError):
+        loop.step_response(typical(), [], 0.3)
+    with pytest.raises(ValueError):
+        loop.step_response(typical(), [0, 20e-9], float("inf"))
+
+
+@pytest.mark.parametrize("name, value", [("ring_hz_per_amp", -1.0), ("tail_capacitance_f", float("nan")),
+                                         ("integral_shift", 2.5), ("ratio", 11)])
+def test_parameters_refuse_garbled_values(name, value):
+    with pytest.raises(ValueError):
+        typical(**{name: value})
+
+
+# MISMATCH
+
+def decay(count=50, start=-0.3, ratio=0.8, offset=0.02):
+    return start * ratio ** numpy.arange(count) + offset
+
+
+def test_mismatch_of_equal_responses_is_zero():
+    assert loop.mismatch_pct(decay(), decay()) == pytest.approx(0, abs=1e-9)
+
+
+def test_mismatch_ignores_each_static_offset():
+    assert loop.mismatch_pct(decay(offset=0.05), decay(offset=-0.01)) == pytest.approx(0, abs=1e-9)
+
+
+def test_mismatch_catches_a_factor_of_two_in_either_order():
+    run = decay()
+    assert loop.mismatch_pct(2 * run, run) == pytest.approx(100, rel=1e-6)
+    assert loop.mismatch_pct(run, 2 * run) == pytest.approx(50, rel=1e-6)
+
+
+def test_mismatch_known_answer_for_a_wrong_sign():
+    run = numpy.tile([1.0, -1.0], 20)
+    assert loop.mismatch_pct(-run, run) == pytest.approx(200, rel=1e-6)
+    assert loop.mismatch_pct(0.5 * run + 3.0, run) == pytest.approx(50, rel=1e-6)
+
+
+def test_mismatch_takes_the_final_mean_over_the_last_cycles():
+    run = numpy.concatenate([numpy.full(20, 1.0), numpy.zeros(10)])
+    model = numpy.concatenate([numpy.full(20, 1.0), numpy.full(10, 0.5)])
+    assert loop.mismatch_pct(model, run) == pytest.approx(100 * math.sqrt(20 * 0.25 / 30) / math.sqrt(20 / 30 * 1 - 0),
+                                                           rel=1e-3)
+
+
+@pytest.mark.parametrize("model, run", [
+    (decay(), decay()[:-1]),
+    (decay()[:5], decay()[:5]),
+    (numpy.where(numpy.arange(50) == 7, numpy.nan, decay()), decay()),
+    (decay(), numpy.full(50, 0.1)),
+    (["a"] * 50, decay()),
+    (decay().reshape(5, 10), decay().reshape(5, 10)),
+])
+def test_mismatch_refuses_garbled_input(model, run):
+    with pytest.raises(ValueError):
+        loop.mismatch_pct(model, run)
+
+
+def test_compare_with_run_finds_its_own_response():
+    parameters = typical()
+    edges = 1e-9 + 20e-9 * numpy.arange(80)
+    errors = numpy.concatenate([[0.0, 0.0], loop.step_errors(parameters, 78, -375e-12)]) + 5e-12
+    mismatch, model, run = loop.compare_with_run(parameters, edges, errors, edges[2])
+    assert mismatch < 0.1
+    halved, _, _ = loop.compare_with_run(replace(parameters, pump_amp=parameters.pump_amp / 2), edges, errors, edges[2])
+    assert halved > 20
+    assert run.size == 50
