@@ -1,0 +1,512 @@
+#!/usr/bin/env python3
+"""Model bench: block simulations at this corner, the phase-domain model fitted to them, its loop figures
+and an estimate of jitter by source from device noise and simulated sensitivities."""
+
+import copy
+import importlib.util
+import math
+import re
+import resource
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy
+
+import loop as loop_bench
+import ring as ring_bench
+import spice
+import tuning as tuning_bench
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def load(name):
+    """A file of model/ by path: this script's own name hides the package from the benches' imports."""
+    spec = importlib.util.spec_from_file_location("phase_model_" + name, ROOT / "model" / (name + ".py"))
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+phase_loop = load("loop")
+noise = load("noise")
+step_response = phase_loop.step_response
+mismatch_pct = phase_loop.mismatch_pct
+
+REFERENCE = 50e6
+RATIOS = (12, 16)
+BAND = (10e3, 25e6)
+WORKERS = 2
+# ring currents for the sweep: 600 and 800 MHz lie inside at every corner (ring bench)
+SWEEP_CURRENTS = numpy.geomspace(0.7e-3, 3.0e-3, 9)
+# IMPULSE SENSITIVITY: small charges on ph0 at spread phases, then on the tail
+NODE_KICKS = 24
+NODE_KICK_CYCLES = 3
+NODE_CHARGE = 2e-15
+TAIL_KICKS = 4
+TAIL_KICK_CYCLES = 6
+TAIL_CHARGE = 20e-15
+KICK_WIDTH = 10e-12
+WARM_CYCLES = 8
+STEPS_PER_CYCLE = 200
+BIAS_POINTS = 16
+NOISE_FREQUENCIES = "dec 4 1k 1g"
+# the PFD's reset pulse turns both pump halves on for this long each REF cycle (architecture: 150..250 ps)
+RESET_PULSE = 200e-12
+# integrator bits below the DAC code: two go through the sigma-delta at the reference rate
+SIGMA_DELTA_ORDER = 1
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def in_folder(corner, name):
+    own = copy.copy(corner)
+    own.folder = corner.folder / name
+    own.folder.mkdir(parents=True, exist_ok=True)
+    return own
+
+
+# RAW FILES
+
+def read_raw(path):
+    """An ngspice ascii raw file: one dict of real arrays for each plot, in order."""
+    lines = Path(path).read_text().splitlines()
+    plots = []
+    index = 0
+    while index < len(lines):
+        if not lines[index].startswith("Title:"):
+            index += 1
+            continue
+        names, points, complex_values = [], 0, False
+        while not lines[index].startswith("Variables:"):
+            if lines[index].startswith("No. Points:"):
+                points = int(lines[index].split(":")[1])
+            if lines[index].startswith("Flags:") and "complex" in lines[index]:
+                complex_values = True
+            index += 1
+        index += 1
+        while not lines[index].startswith("Values:"):
+            names.append(lines[index].split()[1])
+            index += 1
+        index += 1
+        words = []
+        while len(words) < points * (len(names) + 1) and index < len(lines):
+            words += lines[index].split()
+            index += 1
+        if complex_values:
+            raise spice.SimulationError("complex plot in %s" % path)
+        values = numpy.array(words, dtype=float).reshape(points, len(names) + 1)[:, 1:]
+        plots.append({name: values[:, column] for column, name in enumerate(names)})
+    if not plots:
+        raise spice.SimulationError("no plot in %s" % path)
+    return plots
+
+
+def contributions(plot, groups):
+    """One-sided current noise densities (A^2/Hz, the output sensed at 1 V/A) of each device, summed over
+    the groups of instance prefixes (xbias. for every device inside xbias). A device's own parts
+    (.1overf, .id, ...) are left out, since its total is listed beside them."""
+    names = set(name for name in plot if name.startswith("onoise.") and name != "onoise_spectrum")
+    sums = {group: numpy.zeros_like(plot["frequency"]) for group in groups}
+    matched = {group: 0 for group in groups}
+    for name in names:
+        if name.rsplit(".", 1)[0] in names:
+            continue
+        path = re.sub(r"^onoise\.(?:[a-z]\.)?", "", name)
+        for group, prefixes in groups.items():
+            if any(path.startswith(prefix) for prefix in prefixes):
+                sums[group] += plot[name] ** 2
+                matched[group] += 1
+    empty = [group for group, count in matched.items() if not count]
+    if empty:
+        raise spice.SimulationError("no noise source in %s" % ", ".join(empty))
+    return sums
+
+
+# RING: FIT, IMPULSE SENSITIVITY AND BIAS WAVEFORMS
+
+def ring_sweep(corner):
+    """Frequency and tail voltage of the loaded ring against its tail current."""
+    folder = corner.folder / "sweep"
+    spice.run(folder, "sweep", ring_bench.deck(corner, SWEEP_CURRENTS, False))
+    rows = []
+    for index, current in enumerate(SWEEP_CURRENTS):
+        point = ring_bench.ring_frequency(spice.read_table(folder / ("point%d.txt" % index)))
+        if point is not None:
+            rows.append((current,) + tuple(point))
+    if len(rows) < 4:
+        raise spice.SimulationError("the ring oscillated at only %d of %d currents" % (len(rows), len(SWEEP_CURRENTS)))
+    return tuple(numpy.array(column) for column in zip(*rows))
+
+
+def operating_point(currents, frequencies, tail_volts, target):
+    """Current, tail voltage, K_I = df/di and R = dv/di at the target frequency, from quadratics through the
+    four sweep points nearest it."""
+    currents, frequencies, tail_volts = (numpy.asarray(values, dtype=float) for values in (currents, frequencies,
+                                                                                            tail_volts))
+    if currents.size < 4 or numpy.any(numpy.diff(frequencies) <= 0) or numpy.any(numpy.diff(currents) <= 0):
+        raise ValueError("need four or more points of rising current and frequency")
+    if not frequencies[0] < target < frequencies[-1]:
+        raise ValueError("%.1f MHz is outside the sweep's %.1f..%.1f MHz"
+                         % (target / 1e6, frequencies[0] / 1e6, frequencies[-1] / 1e6))
+    guess = float(numpy.exp(numpy.interp(target, frequencies, numpy.log(currents))))
+    nearest = numpy.sort(numpy.argsort(numpy.abs(numpy.log(currents / guess)))[:4])
+    frequency_fit = numpy.polyfit(currents[nearest], frequencies[nearest], 2)
+    volts_fit = numpy.polyfit(currents[nearest], tail_volts[nearest], 2)
+    roots = numpy.roots(frequency_fit - numpy.array([0, 0, target]))
+    real = [root.real for root in roots if abs(root.imag) < 1e-12 and currents[nearest][0] * 0.8 < root.real
+            < currents[nearest][-1] * 1.2]
+    if len(real) != 1:
+        raise ValueError("no single current gives %.1f MHz" % (target / 1e6))
+    current = real[0]
+    return {"current": current, "tail_volts": float(numpy.polyval(volts_fit, current)),
+            "ring_hz_per_amp": float(numpy.polyval(numpy.polyder(frequency_fit), current)),
+            "tail_resistance": float(numpy.polyval(numpy.polyder(volts_fit), current)),
+            "frequency": target}
+
+
+def tail_capacitance(corner, current, resistance, period):
+    """The tail's capacitance from the settling of its voltage after a 10% step of the tail current: the
+    area between the final value and the response is the time constant times the step."""
+    step = 0.1 * current
+    source = ["Itail 0 tail pwl(0 %g 8n %g 8.05n %g)" % (current, current, current + step)]
+    spice.run(corner.folder, "step", ring_bench.deck(corner, [current], False, source=source, stop=16e-9,
+                                                    altered=None))
+    table = spice.read_table(corner.folder / "point0.txt")
+    time, volts = table["time"], table["v(tail)"]
+    before = numpy.mean(volts[(time > 8e-9 - 3 * period) & (time < 8e-9)])
+    after = numpy.mean(volts[time > 16e-9 - 3 * period])
+    window = time > 8.05e-9
+    tau = numpy.trapezoid(after - volts[window], time[window]) / (after - before)
+    return max(float(tau), 1e-12) / resistance
+
+
+def kick_times(period):
+    start = WARM_CYCLES * period
+    nodes = [start + (j * (NODE_KICK_CYCLES + 1 / NODE_KICKS) + 0.5) * period for j in range(NODE_KICKS)]
+    start = nodes[-1] + (NODE_KICK_CYCLES + 2) * period
+    tails = [start + (j * (TAIL_KICK_CYCLES + 1 / TAIL_KICKS) + 0.5) * period for j in range(TAIL_KICKS)]
+    return nodes, tails, tails[-1] + TAIL_KICK_CYCLES * period
+
+
+def pulses(times, charge):
+    half = KICK_WIDTH / 2
+    peak = charge / half
+    points = ["0 0"]
+    for when in times:
+        points += ["%.6e 0" % (when - half), "%.6e %.6e" % (when, peak), "%.6e 0" % (when + half)]
+    return "pwl(%s)" % " ".join(points)
+
+
+def ring_kicks(corner, ring):
+    """One transient of the loaded ring at its operating current with charge kicks on ph0 and the tail."""
+    period = 1 / ring["frequency"]
+    nodes, tails, stop = kick_times(period)
+    source = ["Itail 0 tail dc %.6e" % ring["current"],
+              "Ikick_node 0 ph0 %s" % pulses(nodes, NODE_CHARGE),
+              "Ikick_tail 0 tail %s" % pulses(tails, TAIL_CHARGE)]
+    vectors = " ".join(["v(ph%d)" % k for k in range(8)] + ["v(tail)", "v(xring.foot0)"])
+    step = period / STEPS_PER_CYCLE
+    control = ["save %s" % vectors,
+               "tran %.4e %.6e 0 %.4e" % (step, stop, step),
+               "wrdata kicks.txt %s" % vectors]
+    spice.run(corner.folder, "kicks", ring_bench.deck(corner, [ring["current"]], False, source=source, stop=stop,
+                                                       control=control))
+    table = spice.read_table(corner.folder / "kicks.txt")
+    return sensitivity(table, nodes, tails, period)
+
+
+def sensitivity(table, nodes, tails, period):
+    """Impulse sensitivity of ph0 (s/C against phase), the tail's mean sensitivity, each node's delay behind
+    ph0 as a share of the cycle, and bias waveforms of stage 0 over one quiet cycle."""
+    time = table["time"]
+    wave = table["v(ph0)"]
+    late = time > WARM_CYCLES * period / 2
+    middle = (numpy.max(wave[late]) + numpy.min(wave[late])) / 2
+    edges = ring_bench.rising_edges(time, wave, middle)
+    edges = edges[edges > WARM_CYCLES * period / 2]
+    split = nodes[-1] + (NODE_KICK_CYCLES + 1) * period
+    node_shifts, node_phases, measured, node_residual = noise.kick_shifts(edges[edges < split], nodes, period)
+    tail_shifts, tail_phases, _, tail_residual = noise.kick_shifts(edges[edges > split], tails, period,
+                                                                   settle_cycles=3)
+
+    # a quiet cycle: the last one before the first kick
+    quiet = edges[edges < nodes[0] - 0.5 * period][-2:]
+    if quiet.size < 2:
+        raise spice.SimulationError("no quiet cycle before the kicks")
+    phase = numpy.arange(BIAS_POINTS) / BIAS_POINTS
+    moments = quiet[0] + phase * (quiet[1] - quiet[0])
+    bias = {name: numpy.interp(moments, time, table[name]) for name in table if name != "time"}
+    delays = {}
+    for k in range(8):
+        node = table["v(ph%d)" % k]
+        rises = ring_bench.rising_edges(time, node, (numpy.max(node[late]) + numpy.min(node[late])) / 2)
+        after = rises[rises >= quiet[0]][0]
+        delays["ph%d" % k] = ((after - quiet[0]) / measured) % 1.0
+    return {"node_phases": node_phases, "node_sensitivity": node_shifts / NODE_CHARGE,
+            "tail_sensitivity": float(numpy.mean(tail_shifts)) / TAIL_CHARGE, "tail_spread": float(numpy.ptp(tail_shifts)) / TAIL_CHARGE,
+            "period": measured, "residual": max(node_residual, tail_residual), "delays": delays,
+            "bias_phase": phase, "bias": bias}
+
+
+# RING DEVICE NOISE AT THE CYCLE'S BIAS POINTS
+
+def netlist_devices(path, names):
+    """The model and sizes of the named devices in the ring's subcircuit, as written."""
+    found = {}
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if words and words[0].lower() in [name.lower() for name in names]:
+            found[words[0].lower()] = (words[5], " ".join(word for word in words[6:] if not word.startswith("$")))
+    missing = [name for name in names if name.lower() not in found]
+    if missing:
+        raise spice.SimulationError("the ring netlist has no %s" % ", ".join(missing))
+    return found
+
+
+# stage 0's x half: each device's drain, gate, source, bulk as ring nodes (tail and foot0 included)
+STAGE_DEVICES = {"xn_x0": ("ph5", "ph0", "xring.foot0", "0"),
+                 "xp_x0": ("ph5", "ph0", "tail", "tail"),
+                 "xn_latch_a0": ("ph5", "ph1", "xring.foot0", "0")}
+
+
+def ring_device_noise(corner, kicks):
+    """Drain current noise of stage 0's x-half devices at each bias point of the quiet cycle, from .noise."""
+    netlist = corner.netlist if "ring" in spice.subcircuits(corner.netlist) else spice.BLOCKS / "ring.spice"
+    devices = netlist_devices(netlist, list(STAGE_DEVICES))
+    lines = ["* ring stage devices at the bias points of one cycle", ".include %s" % corner.header,
+             "Vinput input 0 dc 0 ac 1", "Rinput input 0 1k", "Rsense sense 0 1"]
+    bias = kicks["bias"]
+    for point in range(BIAS_POINTS):
+        for name, nodes in STAGE_DEVICES.items():
+            model, sizes = devices[name]
+            label = "%s_%d" % (name[1:], point)
+            volts = [0.0 if node == "0" else float(bias["v(%s)" % node][point]) for node in nodes]
+            terminals = []
+            for role, value in zip("dgsb", volts):
+                lines.append("V%s_%s %s_%s 0 dc %.6f" % (role, label, role, label, value))
+                terminals.append("%s_%s" % (role, label))
+            lines.append("Vmeter_%s %s_%s drain_%s 0" % (label, "d", label, label))
+            lines.append("Fcopy_%s 0 sense Vmeter_%s 1" % (label, label))
+            lines.append("X%s drain_%s %s %s %s %s %s" % (label, label, terminals[1], terminals[2], terminals[3],
+                                                          model, sizes))
+    lines += [".control", "option sparse", "set filetype=ascii",
+              "noise v(sense) Vinput %s 1" % NOISE_FREQUENCIES, "setplot noise1", "write noise.raw", ".endc", ".end"]
+    spice.run(corner.folder, "stage_noise", "\n".join(lines) + "\n")
+    plot = read_raw(corner.folder / "noise.raw")[0]
+    frequency = plot["frequency"]
+    result = {}
+    for name in STAGE_DEVICES:
+        white, flicker = [], []
+        for point in range(BIAS_POINTS):
+            label = "%s_%d" % (name[1:], point)
+            total = contributions(plot, {"all": ["x%s." % label]})["all"]
+            white_part, flicker_part = noise.fit_white_flicker(frequency, total)
+            white.append(white_part)
+            flicker.append(flicker_part)
+        result[name] = (numpy.array(white), numpy.array(flicker))
+    return result
+
+
+def ring_growth(kicks, device_noise):
+    """Growth coefficients (white, flicker) of the free-running ring's excess time, all 24 stage devices.
+
+    Every stage and half sees stage 0's x half shifted in phase, so one half's sum is taken eight times.
+    Charge from a PMOS leaves the tail as it enters its drain node. The foot's sensitivity is taken as
+    zero: the foot switches hold it near ground."""
+    phase = kicks["bias_phase"]
+    drain = noise.periodic_interpolate(kicks["node_phases"], kicks["node_sensitivity"], phase - kicks["delays"]["ph5"])
+    white, flicker = 0.0, 0.0
+    for name, (white_density, flicker_density) in device_noise.items():
+        sensitivity = drain - (kicks["tail_sensitivity"] if STAGE_DEVICES[name][2] == "tail" else 0.0)
+        part_white, part_flicker = noise.cyclostationary(sensitivity, white_density, flicker_density)
+        white += 8 * part_white
+        flicker += 8 * part_flicker
+    return white, flicker
+
+
+# TAIL FEED AND PUMP
+
+def feed_lines(band, code, tail_volts):
+    """Bias, band bank and DAC at a band and code into a tail held at tail_volts, its current sensed at 1 V/A."""
+    therm = " ".join("therm%d" % cell for cell in range(1, 64))
+    binary = " ".join("bin%d" % bit for bit in range(6))
+    lines = ["vdd vdd 0 {vdd}", "vss vss 0 0", "Vtail tail_held 0 %.6f" % tail_volts, "Vmeter tail_held tail 0",
+             "Hsense sense 0 Vmeter 1", "Vinput input 0 dc 0 ac 1", "Rinput input 0 1k",
+             "Xbias vdd vss vss ib_band ib_dac ib_cp bias",
+             "Xband vdd vss tail band0 band1 band2 band3 ib_band band_bank",
+             "Xdac vdd vss tail %s %s ib_dac dac" % (therm, binary)]
+    lines += ["V%s %s 0 %s" % (name, name, "{vdd}" if level else "0")
+              for name, level in tuning_bench.bits(band, code).items()]
+    return lines
+
+
+def pump_line(up, down, icp):
+    """The pump with UP and DN static, its code lines tied, into the held tail."""
+    level = {True: "vdd", False: "vss"}
+    return ["Xpump vdd vss tail %s %s %s %s ib_cp vdd %s %s %s cp" % (
+        level[up], level[not up], level[down], level[not down],
+        level[bool(icp & 1)], level[bool(icp & 2)], level[bool(icp & 4)])]
+
+
+def tail_current(corner, folder, band, code, tail_volts, pump=None):
+    lines = ["* tail feed at a held tail voltage", ".include %s" % corner.header,
+             spice.block_includes(corner, ["bias", "band_bank", "dac", "cp"])]
+    lines += feed_lines(band, code, tail_volts) + pump_line(*(pump or (False, False, 0)))
+    lines += [".control", "op", "echo \"current = $&i(Vmeter)\" > current.txt", ".endc", ".end"]
+    spice.run(folder, "current", "\n".join(lines) + "\n")
+    return spice.read_figures(folder / "current.txt")["current"]
+
+
+def feed(corner, tail_volts, current, icp):
+    """Band and code that give the ring's current at its tail voltage, the DAC's LSB there, the pump's two
+    currents, and the noise current of bias, band bank, DAC and pump into the tail, from .op and .noise."""
+    bands = [band for band in range(16)]
+    found = [tail_current(corner, corner.folder / ("band%d" % band), band, 2048, tail_volts) for band in bands]
+    near = int(numpy.argmin([abs(value - current) for value in found]))
+    low = tail_current(corner, corner.folder / "code_low", near, 1024, tail_volts)
+    high = tail_current(corner, corner.folder / "code_high", near, 3072, tail_volts)
+    lsb = (high - low) / 2048
+    code = int(round(2048 + (current - found[near]) / lsb))
+    if not 0 <= code <= 4095:
+        raise spice.SimulationError("no code in band %d gives %.1f uA at %.3f V" % (near, current * 1e6, tail_volts))
+    up = tail_current(corner, corner.folder / "pump_up", near, code, tail_volts, (True, False, icp))
+    down = tail_current(corner, corner.folder / "pump_down", near, code, tail_volts, (False, True, icp))
+    held = tail_current(corner, corner.folder / "pump_off", near, code, tail_volts, (False, False, icp))
+
+    groups = {"bias": ["xbias."], "band_bank": ["xband."], "dac": ["xdac."], "pump": ["xpump."]}
+    densities = {}
+    for name, pump in (("off", (False, False, icp)), ("both", (True, True, icp))):
+        lines = ["* tail feed noise, pump %s" % name, ".include %s" % corner.header,
+                 spice.block_includes(corner, ["bias", "band_bank", "dac", "cp"])]
+        lines += feed_lines(near, code, tail_volts) + pump_line(*pump)
+        lines += [".control", "option sparse", "set filetype=ascii",
+                  "noise v(sense) Vinput %s 1" % NOISE_FREQUENCIES, "setplot noise1", "write noise_%s.raw" % name,
+                  ".endc", ".end"]
+        spice.run(corner.folder, "noise_%s" % name, "\n".join(lines) + "\n")
+        plot = read_raw(corner.folder / ("noise_%s.raw" % name))[0]
+        densities[name] = (plot["frequency"], contributions(plot, groups))
+    return {"band": near, "code": code, "lsb": lsb, "pump_up": abs(up - held), "pump_down": abs(held - down),
+            "densities": densities}
+
+
+# THE LOOP AND ITS NOISE
+
+def parameters_for(ring, lsb, fine_step, ratio):
+    return phase_loop.chosen(ring["ring_hz_per_amp"], ring["tail_capacitance"], ring["tail_resistance"],
+                             ring["ring_hz_per_amp"] * lsb, fine_step, ratio=ratio)
+
+
+def jitter_by_source(parameters, ring_growth_pair, supply, fine_step, frequencies):
+    """One-sided densities of the output's excess time (s^2/Hz) from each source, all estimates."""
+    transfer_ring = numpy.abs(phase_loop.ring_transfer(parameters, frequencies)) ** 2
+    transfer_tail = numpy.abs(phase_loop.tail_transfer(parameters, frequencies)) ** 2
+    transfer_tdc = numpy.abs(phase_loop.tdc_transfer(parameters, frequencies)) ** 2
+    source_frequency, off = supply["densities"]["off"]
+    _, both = supply["densities"]["both"]
+
+    def tail_density(values):
+        return numpy.exp(numpy.interp(numpy.log(frequencies), numpy.log(source_frequency), numpy.log(values + 1e-60)))
+
+    duty = RESET_PULSE * REFERENCE
+    densities = {
+        "ring": noise.free_running(frequencies, *ring_growth_pair) * transfer_ring,
+        "pump": tail_density(both["pump"]) * duty * transfer_tail,
+        "dac": tail_density(off["dac"]) * transfer_tail,
+        "band_bank": tail_density(off["band_bank"]) * transfer_tail,
+        "bias": tail_density(off["bias"]) * transfer_tail,
+        "sigma_delta": (noise.sigma_delta_density(frequencies, supply["lsb"], REFERENCE, SIGMA_DELTA_ORDER)
+                        * noise.hold(frequencies, REFERENCE) * transfer_tail),
+        "tdc": noise.quantisation_density(fine_step, REFERENCE) * transfer_tdc,
+    }
+    return densities
+
+
+def side_by_side(jobs):
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        futures = {name: pool.submit(job) for name, job in jobs.items()}
+        return {name: future.result() for name, future in futures.items()}
+
+
+def ring_chain(corner, ratio, sweep):
+    own = in_folder(corner, "ring%d" % ratio)
+    ring = operating_point(*sweep, ratio * REFERENCE)
+    ring["tail_capacitance"] = tail_capacitance(own, ring["current"], ring["tail_resistance"], 1 / ring["frequency"])
+    ring["kicks"] = ring_kicks(own, ring)
+    ring["devices"] = ring_device_noise(own, ring["kicks"])
+    ring["growth"] = ring_growth(ring["kicks"], ring["devices"])
+    return ring
+
+
+def main():
+    corner = spice.Corner()
+    start = cpu_seconds()
+    figures = {}
+    found = side_by_side({
+        "sweep": lambda: ring_sweep(in_folder(corner, "ring")),
+        "step": lambda: loop_bench.fine_step(in_folder(corner, "tdc"))})
+    step = found["step"]
+    found.update(side_by_side({"ring%d" % ratio: (lambda ratio=ratio: ring_chain(corner, ratio, found["sweep"]))
+                               for ratio in RATIOS}))
+    rings = {ratio: found["ring%d" % ratio] for ratio in RATIOS}
+    codes = {ratio: phase_loop.pump_code(rings[ratio]["ring_hz_per_amp"], ratio) for ratio in RATIOS}
+    supplies = side_by_side({ratio: (lambda ratio=ratio: feed(in_folder(corner, "feed%d" % ratio),
+                                                                rings[ratio]["tail_volts"], rings[ratio]["current"],
+                                                                codes[ratio])) for ratio in RATIOS})
+
+    frequencies = numpy.geomspace(BAND[0], BAND[1], 400)
+    jitters = []
+    curves = {}
+    for ratio in RATIOS:
+        ring, supply = rings[ratio], supplies[ratio]
+        parameters, code = parameters_for(ring, supply["lsb"], step, ratio)
+        densities = jitter_by_source(parameters, ring["growth"], supply, step, frequencies)
+        total = sum(densities.values())
+        jitter = noise.integrated_jitter(frequencies, total, *BAND)
+        jitters.append(("n%d" % ratio, jitter))
+        curves[ratio] = densities
+        suffix = "_n%d" % ratio
+        figures["crossover%s_mhz" % suffix] = phase_loop.crossover_hz(parameters) / 1e6
+        figures["phase_margin%s_deg" % suffix] = phase_loop.phase_margin_deg(parameters)
+        figures["bandwidth%s_mhz" % suffix] = phase_loop.bandwidth_hz(parameters) / 1e6
+        figures["jitter%s_ps" % suffix] = jitter * 1e12
+        for name, density in densities.items():
+            figures["jitter%s_%s_ps" % (suffix, name)] = noise.integrated_jitter(frequencies, density, *BAND) * 1e12
+        figures["icp_code%s" % suffix] = code
+        figures["integral_shift%s" % suffix] = parameters.integral_shift
+        figures["ring_gain%s_mhz_per_ma" % suffix] = ring["ring_hz_per_amp"] / 1e9
+        figures["dac_step%s_khz" % suffix] = parameters.dac_hz_per_code / 1e3
+        figures["tail_tau%s_ps" % suffix] = parameters.tau_s * 1e12
+        figures["pump_up%s_ua" % suffix] = supply["pump_up"] * 1e6
+        figures["pump_down%s_ua" % suffix] = supply["pump_down"] * 1e6
+        figures["band%s" % suffix] = supply["band"]
+        figures["code%s" % suffix] = supply["code"]
+        kicks = ring["kicks"]
+        figures["tail_kick_ratio%s" % suffix] = (-kicks["tail_sensitivity"] * ratio * REFERENCE
+                                                 / ring["ring_hz_per_amp"])
+        figures["kick_fit_residual%s_ps" % suffix] = kicks["residual"] * 1e12
+        if ratio == 16:
+            figures["crossover_mhz"] = figures["crossover%s_mhz" % suffix]
+            figures["phase_margin_deg"] = figures["phase_margin%s_deg" % suffix]
+            figures["bandwidth_mhz"] = figures["bandwidth%s_mhz" % suffix]
+    figures["jitter_ps"] = noise.worst(jitters)[1] * 1e12
+    figures["fine_step_ps"] = step * 1e12
+    figures["model_cpu_s"] = cpu_seconds() - start
+    numpy.savez(corner.folder / "phase_noise.npz", frequencies=frequencies, corner=corner.name,
+                **{"n%d_%s" % (ratio, name): density for ratio, densities in curves.items()
+                   for name, density in densities.items()})
+    print("jitter figures are estimates from device noise (.noise) and simulated sensitivities (charge kicks, "
+          "block fits) at corner %s, not from a noisy transient" % corner.name)
+    spice.print_figures(figures)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, ValueError) as error:
+        print(error, file=sys.stderr)
+        sys.exit(1)
