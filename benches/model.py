@@ -45,7 +45,7 @@ NODE_KICKS = 24
 NODE_KICK_CYCLES = 3
 NODE_CHARGE = 2e-15
 TAIL_KICKS = 4
-TAIL_KICK_CYCLES = 6
+TAIL_KICK_CYCLES = 10
 TAIL_CHARGE = 20e-15
 KICK_WIDTH = 10e-12
 WARM_CYCLES = 8
@@ -188,7 +188,7 @@ def tail_capacitance(corner, current, resistance, period):
 def kick_times(period):
     start = WARM_CYCLES * period
     nodes = [start + (j * (NODE_KICK_CYCLES + 1 / NODE_KICKS) + 0.5) * period for j in range(NODE_KICKS)]
-    start = nodes[-1] + (NODE_KICK_CYCLES + 2) * period
+    start = nodes[-1] + (NODE_KICK_CYCLES + 3) * period
     tails = [start + (j * (TAIL_KICK_CYCLES + 1 / TAIL_KICKS) + 0.5) * period for j in range(TAIL_KICKS)]
     return nodes, tails, tails[-1] + TAIL_KICK_CYCLES * period
 
@@ -232,7 +232,7 @@ def sensitivity(table, nodes, tails, period):
     split = nodes[-1] + (NODE_KICK_CYCLES + 1) * period
     node_shifts, node_phases, measured, node_residual = noise.kick_shifts(edges[edges < split], nodes, period)
     tail_shifts, tail_phases, _, tail_residual = noise.kick_shifts(edges[edges > split], tails, period,
-                                                                   settle_cycles=3)
+                                                                   settle_cycles=6)
 
     # a quiet cycle: the last one before the first kick
     quiet = edges[edges < nodes[0] - 0.5 * period][-2:]
@@ -331,66 +331,80 @@ def ring_growth(kicks, device_noise):
 
 # TAIL FEED AND PUMP
 
-def feed_lines(band, code, tail_volts):
-    """Bias, band bank and DAC at a band and code into a tail held at tail_volts, its current sensed at 1 V/A."""
+PUMP_LINES = ["up", "up_b", "dn", "dn_b", "icp0", "icp1", "icp2"]
+
+
+def levels(band, code, up=False, down=False, icp=0):
+    """Logic levels (0 or 1) of the band, DAC and pump lines."""
+    found = dict(tuning_bench.bits(band, code))
+    found.update({"up": int(up), "up_b": int(not up), "dn": int(down), "dn_b": int(not down)})
+    found.update({"icp%d" % bit: (icp >> bit) & 1 for bit in range(3)})
+    return found
+
+
+def feed_deck(corner, tail_volts, settings, title):
+    """Bias, band bank, DAC and pump into a tail held at tail_volts, its current sensed at 1 V/A, with the
+    logic lines on sources that each setting's control lines alter."""
     therm = " ".join("therm%d" % cell for cell in range(1, 64))
     binary = " ".join("bin%d" % bit for bit in range(6))
-    lines = ["vdd vdd 0 {vdd}", "vss vss 0 0", "Vtail tail_held 0 %.6f" % tail_volts, "Vmeter tail_held tail 0",
+    first = levels(0, 0)
+    lines = ["* " + title, ".include %s" % corner.header,
+             spice.block_includes(corner, ["bias", "band_bank", "dac", "cp"]),
+             "vdd vdd 0 {vdd}", "vss vss 0 0", "Vtail tail_held 0 %.6f" % tail_volts, "Vmeter tail_held tail 0",
              "Hsense sense 0 Vmeter 1", "Vinput input 0 dc 0 ac 1", "Rinput input 0 1k",
              "Xbias vdd vss vss ib_band ib_dac ib_cp bias",
              "Xband vdd vss tail band0 band1 band2 band3 ib_band band_bank",
-             "Xdac vdd vss tail %s %s ib_dac dac" % (therm, binary)]
-    lines += ["V%s %s 0 %s" % (name, name, "{vdd}" if level else "0")
-              for name, level in tuning_bench.bits(band, code).items()]
-    return lines
+             "Xdac vdd vss tail %s %s ib_dac dac" % (therm, binary),
+             "Xpump vdd vss tail up up_b dn dn_b ib_cp vdd icp0 icp1 icp2 cp"]
+    lines += ["V%s %s 0 dc 0" % (name, name) for name in first]
+    lines += [".control", "option sparse", "set filetype=ascii"]
+    for index, (setting, analysis) in enumerate(settings):
+        lines += ["alter V%s dc = %g" % (name, corner.vdd * level) for name, level in setting.items()]
+        if analysis == "op":
+            lines += ["op", "echo \"current%d = $&i(Vmeter)\" >> currents.txt" % index]
+        else:
+            lines += ["noise v(sense) Vinput %s 1" % NOISE_FREQUENCIES, "setplot noise1",
+                      "write noise%d.raw" % index, "setplot const", "destroy all"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
 
 
-def pump_line(up, down, icp):
-    """The pump with UP and DN static, its code lines tied, into the held tail."""
-    level = {True: "vdd", False: "vss"}
-    return ["Xpump vdd vss tail %s %s %s %s ib_cp vdd %s %s %s cp" % (
-        level[up], level[not up], level[down], level[not down],
-        level[bool(icp & 1)], level[bool(icp & 2)], level[bool(icp & 4)])]
-
-
-def tail_current(corner, folder, band, code, tail_volts, pump=None):
-    lines = ["* tail feed at a held tail voltage", ".include %s" % corner.header,
-             spice.block_includes(corner, ["bias", "band_bank", "dac", "cp"])]
-    lines += feed_lines(band, code, tail_volts) + pump_line(*(pump or (False, False, 0)))
-    lines += [".control", "op", "echo \"current = $&i(Vmeter)\" > current.txt", ".endc", ".end"]
-    spice.run(folder, "current", "\n".join(lines) + "\n")
-    return spice.read_figures(folder / "current.txt")["current"]
+def tail_currents(corner, folder, tail_volts, settings):
+    """Current (A) that the feed delivers into the held tail at each setting, from .op."""
+    (folder / "currents.txt").unlink(missing_ok=True)
+    spice.run(folder, "currents", feed_deck(corner, tail_volts, [(setting, "op") for setting in settings],
+                                            "tail feed currents"))
+    figures = spice.read_figures(folder / "currents.txt")
+    if len(figures) != len(settings):
+        raise spice.SimulationError("%d of %d tail currents written" % (len(figures), len(settings)))
+    # the feed sources current into the tail, so out of the held source through Vmeter's negative end
+    return [-figures["current%d" % index] for index in range(len(settings))]
 
 
 def feed(corner, tail_volts, current, icp):
     """Band and code that give the ring's current at its tail voltage, the DAC's LSB there, the pump's two
     currents, and the noise current of bias, band bank, DAC and pump into the tail, from .op and .noise."""
-    bands = [band for band in range(16)]
-    found = [tail_current(corner, corner.folder / ("band%d" % band), band, 2048, tail_volts) for band in bands]
-    near = int(numpy.argmin([abs(value - current) for value in found]))
-    low = tail_current(corner, corner.folder / "code_low", near, 1024, tail_volts)
-    high = tail_current(corner, corner.folder / "code_high", near, 3072, tail_volts)
+    folder = corner.folder
+    found = tail_currents(corner, folder / "bands", tail_volts, [levels(band, 2048) for band in range(16)])
+    near = int(numpy.argmin(numpy.abs(numpy.array(found) - current)))
+    low, high = tail_currents(corner, folder / "codes", tail_volts, [levels(near, 1024), levels(near, 3072)])
     lsb = (high - low) / 2048
     code = int(round(2048 + (current - found[near]) / lsb))
     if not 0 <= code <= 4095:
         raise spice.SimulationError("no code in band %d gives %.1f uA at %.3f V" % (near, current * 1e6, tail_volts))
-    up = tail_current(corner, corner.folder / "pump_up", near, code, tail_volts, (True, False, icp))
-    down = tail_current(corner, corner.folder / "pump_down", near, code, tail_volts, (False, True, icp))
-    held = tail_current(corner, corner.folder / "pump_off", near, code, tail_volts, (False, False, icp))
+    held, up, down = tail_currents(corner, folder / "pump", tail_volts,
+                                   [levels(near, code, False, False, icp), levels(near, code, True, False, icp),
+                                    levels(near, code, False, True, icp)])
 
     groups = {"bias": ["xbias."], "band_bank": ["xband."], "dac": ["xdac."], "pump": ["xpump."]}
+    states = {"off": levels(near, code, False, False, icp), "both": levels(near, code, True, True, icp)}
+    spice.run(folder / "noise", "noise", feed_deck(corner, tail_volts, [(state, "noise") for state in states.values()],
+                                                   "tail feed noise, pump off and both halves on"))
     densities = {}
-    for name, pump in (("off", (False, False, icp)), ("both", (True, True, icp))):
-        lines = ["* tail feed noise, pump %s" % name, ".include %s" % corner.header,
-                 spice.block_includes(corner, ["bias", "band_bank", "dac", "cp"])]
-        lines += feed_lines(near, code, tail_volts) + pump_line(*pump)
-        lines += [".control", "option sparse", "set filetype=ascii",
-                  "noise v(sense) Vinput %s 1" % NOISE_FREQUENCIES, "setplot noise1", "write noise_%s.raw" % name,
-                  ".endc", ".end"]
-        spice.run(corner.folder, "noise_%s" % name, "\n".join(lines) + "\n")
-        plot = read_raw(corner.folder / ("noise_%s.raw" % name))[0]
+    for index, name in enumerate(states):
+        plot = read_raw(folder / "noise" / ("noise%d.raw" % index))[0]
         densities[name] = (plot["frequency"], contributions(plot, groups))
-    return {"band": near, "code": code, "lsb": lsb, "pump_up": abs(up - held), "pump_down": abs(held - down),
+    return {"band": near, "code": code, "lsb": lsb, "pump_up": up - held, "pump_down": held - down,
             "densities": densities}
 
 
