@@ -9,6 +9,7 @@ import re
 import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import replace
 from pathlib import Path
 
 import numpy
@@ -410,9 +411,12 @@ def feed(corner, tail_volts, current, icp):
 
 # THE LOOP AND ITS NOISE
 
-def parameters_for(ring, lsb, fine_step, ratio):
-    return phase_loop.chosen(ring["ring_hz_per_amp"], ring["tail_capacitance"], ring["tail_resistance"],
-                             ring["ring_hz_per_amp"] * lsb, fine_step, ratio=ratio)
+def parameters_for(ring, supply, fine_step, ratio):
+    """The loop with the pump code and shift chosen as the settling run chooses them, from the nominal pump
+    unit, and then the pump current that the transistor pump gives at that code."""
+    parameters, code = phase_loop.chosen(ring["ring_hz_per_amp"], ring["tail_capacitance"], ring["tail_resistance"],
+                                         ring["ring_hz_per_amp"] * supply["lsb"], fine_step, ratio=ratio)
+    return replace(parameters, pump_amp=(supply["pump_up"] + supply["pump_down"]) / 2), code
 
 
 def jitter_by_source(parameters, ring_growth_pair, supply, fine_step, frequencies):
@@ -477,7 +481,7 @@ def main():
     curves = {}
     for ratio in RATIOS:
         ring, supply = rings[ratio], supplies[ratio]
-        parameters, code = parameters_for(ring, supply["lsb"], step, ratio)
+        parameters, code = parameters_for(ring, supply, step, ratio)
         densities = jitter_by_source(parameters, ring["growth"], supply, step, frequencies)
         total = sum(densities.values())
         jitter = noise.integrated_jitter(frequencies, total, *BAND)

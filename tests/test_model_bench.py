@@ -169,3 +169,15 @@ def test_pmos_charge_leaves_the_tail_as_it_enters_its_node():
     assert white == pytest.approx(8 * 49.0)
     nmos, _ = bench.ring_growth(flat_kicks(2.0, -5.0), device_noise({"xn_x0": 1.0}))
     assert nmos == pytest.approx(8 * 4.0)
+
+
+# LOOP PARAMETERS FROM THE BLOCKS
+
+def test_loop_takes_the_measured_pump_at_the_nominal_code():
+    ring = {"ring_hz_per_amp": 3.8e11, "tail_capacitance": 4e-13, "tail_resistance": 150.0}
+    supply = {"lsb": 2.5e-7, "pump_up": 440e-6, "pump_down": 460e-6}
+    parameters, code = bench.parameters_for(ring, supply, 29e-12, 16)
+    assert code == 5
+    assert parameters.pump_amp == pytest.approx(450e-6)
+    assert parameters.dac_hz_per_code == pytest.approx(3.8e11 * 2.5e-7)
+    assert parameters.ratio == 16
