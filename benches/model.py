@@ -419,6 +419,20 @@ def parameters_for(ring, supply, fine_step, ratio):
     return replace(parameters, pump_amp=(supply["pump_up"] + supply["pump_down"]) / 2), code
 
 
+def setup_parameters(setup, ratio=16, pump_unit=phase_loop.PUMP_UNIT_AMP):
+    """The model's loop from a settling run's setup (benches/loop.py block_presets): the ring fit's gain, tail
+    resistance and capacitance at 800 MHz, the tuning bench's DAC gain, the TDC's step, the pump code and
+    the shift."""
+    fit = setup["fit"]
+    target = ratio * REFERENCE
+    volts = float(numpy.interp(target, fit.frequency, fit.tail_volts))
+    resistance = 1 / float(numpy.polyval(numpy.polyder(fit.current_fit), volts))
+    return phase_loop.LoopParameters(ring_hz_per_amp=setup["ring_gain"], pump_amp=(setup["icp"] + 1) * pump_unit,
+                                     tail_capacitance_f=fit.tail_capacitance, tail_resistance_ohm=resistance,
+                                     dac_hz_per_code=setup["dac_gain"], fine_step_s=setup["step"],
+                                     integral_shift=setup["shift"], ratio=ratio)
+
+
 def jitter_by_source(parameters, ring_growth_pair, supply, fine_step, frequencies):
     """One-sided densities of the output's excess time (s^2/Hz) from each source, all estimates."""
     transfer_ring = numpy.abs(phase_loop.ring_transfer(parameters, frequencies)) ** 2

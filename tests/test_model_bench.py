@@ -181,3 +181,17 @@ def test_loop_takes_the_measured_pump_at_the_nominal_code():
     assert parameters.pump_amp == pytest.approx(450e-6)
     assert parameters.dac_hz_per_code == pytest.approx(3.8e11 * 2.5e-7)
     assert parameters.ratio == 16
+
+
+def test_settling_run_setup_gives_the_model_its_loop():
+    import behavioural
+    volts = numpy.linspace(1.0, 1.3, 7)
+    current = 1e-3 + 5e-3 * (volts - 1.0)
+    frequency = 5e8 + 2e9 * (volts - 1.0)
+    fit = behavioural.RingFit(volts, current, frequency, 4e-13, 30e-12)
+    setup = {"fit": fit, "ring_gain": 4e11, "dac_gain": 1e5, "step": 29e-12, "shift": 3, "icp": 5}
+    parameters = bench.setup_parameters(setup)
+    assert parameters.tail_resistance_ohm == pytest.approx(200.0, rel=1e-6)
+    assert parameters.pump_amp == pytest.approx(6 * 74.3e-6)
+    assert parameters.tau_s == pytest.approx(200 * 4e-13, rel=1e-6)
+    assert parameters.integral_shift == 3
