@@ -183,6 +183,9 @@ def tail_capacitance(corner, current, resistance, period):
     after = numpy.mean(volts[time > 16e-9 - 3 * period])
     window = time > 8.05e-9
     tau = numpy.trapezoid(after - volts[window], time[window]) / (after - before)
+    # The ring's ripple on the tail (tens of mV a cycle) hides a pole faster than about a ring cycle, and the
+    # area can then come out at or below zero. The loop does not see a tail pole under a cycle (tests), so
+    # such a tail is taken at 1 ps and printed as tail_tau.
     return max(float(tau), 1e-12) / resistance
 
 

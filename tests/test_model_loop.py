@@ -206,3 +206,12 @@ def test_compare_with_run_finds_its_own_response():
     halved, _, _ = loop.compare_with_run(replace(parameters, pump_amp=parameters.pump_amp / 2), edges, errors, edges[2])
     assert halved > 20
     assert run.size == 50
+
+
+def test_a_tail_pole_under_a_ring_cycle_does_not_move_the_loop():
+    fast = typical(tail_capacitance_f=1e-12 / 600)
+    slow = typical(tail_capacitance_f=200e-12 / 600)
+    assert loop.crossover_hz(slow) == pytest.approx(loop.crossover_hz(fast), rel=2e-3)
+    assert loop.phase_margin_deg(slow) == pytest.approx(loop.phase_margin_deg(fast), abs=0.2)
+    assert loop.bandwidth_hz(slow) == pytest.approx(loop.bandwidth_hz(fast), rel=2e-3)
+    assert loop.step_errors(slow, 50, 1.0) == pytest.approx(loop.step_errors(fast, 50, 1.0), abs=3e-3)
