@@ -278,42 +278,47 @@ STAGE_DEVICES = {"xn_x0": ("ph5", "ph0", "xring.foot0", "0"),
                  "xn_latch_a0": ("ph5", "ph1", "xring.foot0", "0")}
 
 
-def ring_device_noise(corner, kicks):
-    """Drain current noise of stage 0's x-half devices at each bias point of the quiet cycle, from .noise."""
-    netlist = corner.netlist if "ring" in spice.subcircuits(corner.netlist) else spice.BLOCKS / "ring.spice"
-    devices = netlist_devices(netlist, list(STAGE_DEVICES))
-    lines = ["* ring stage devices at the bias points of one cycle", ".include %s" % corner.header,
+def device_noise(corner, name, devices, roles, bias, points):
+    """Drain current noise (white W and flicker A of W + A/f, one-sided) of each device at each bias point,
+    from one .noise run with every device on its own terminal sources."""
+    lines = ["* %s devices at their bias points" % name, ".include %s" % corner.header,
              "Vinput input 0 dc 0 ac 1", "Rinput input 0 1k", "Rsense sense 0 1"]
-    bias = kicks["bias"]
-    for point in range(BIAS_POINTS):
-        for name, nodes in STAGE_DEVICES.items():
-            model, sizes = devices[name]
-            label = "%s_%d" % (name[1:], point)
-            volts = [0.0 if node == "0" else float(bias["v(%s)" % node][point]) for node in nodes]
+    for point in range(points):
+        for device, nodes in roles.items():
+            model, sizes = devices[device]
+            label = "%s_%d" % (device[1:], point)
             terminals = []
-            for role, value in zip("dgsb", volts):
+            for role, node in zip("dgsb", nodes):
+                value = 0.0 if node == "0" else float(bias["v(%s)" % node][point])
                 lines.append("V%s_%s %s_%s 0 dc %.6f" % (role, label, role, label, value))
                 terminals.append("%s_%s" % (role, label))
-            lines.append("Vmeter_%s %s_%s drain_%s 0" % (label, "d", label, label))
+            lines.append("Vmeter_%s d_%s drain_%s 0" % (label, label, label))
             lines.append("Fcopy_%s 0 sense Vmeter_%s 1" % (label, label))
             lines.append("X%s drain_%s %s %s %s %s %s" % (label, label, terminals[1], terminals[2], terminals[3],
                                                           model, sizes))
     lines += [".control", "option sparse", "set filetype=ascii",
               "noise v(sense) Vinput %s 1" % NOISE_FREQUENCIES, "setplot noise1", "write noise.raw", ".endc", ".end"]
-    spice.run(corner.folder, "stage_noise", "\n".join(lines) + "\n")
+    spice.run(corner.folder, name, "\n".join(lines) + "\n")
     plot = read_raw(corner.folder / "noise.raw")[0]
-    frequency = plot["frequency"]
     result = {}
-    for name in STAGE_DEVICES:
+    for device in roles:
         white, flicker = [], []
-        for point in range(BIAS_POINTS):
-            label = "%s_%d" % (name[1:], point)
-            total = contributions(plot, {"all": ["x%s." % label]})["all"]
-            white_part, flicker_part = noise.fit_white_flicker(frequency, total)
+        for point in range(points):
+            total = contributions(plot, {"all": ["x%s_%d." % (device[1:], point)]})["all"]
+            white_part, flicker_part = noise.fit_white_flicker(plot["frequency"], total)
             white.append(white_part)
             flicker.append(flicker_part)
-        result[name] = (numpy.array(white), numpy.array(flicker))
+        result[device] = (numpy.array(white), numpy.array(flicker))
     return result
+
+
+def ring_device_noise(corner, kicks):
+    """Drain current noise of stage 0's x-half devices at each bias point of the quiet cycle, from .noise."""
+    netlist = corner.netlist if "ring" in spice.subcircuits(corner.netlist) else spice.BLOCKS / "ring.spice"
+    devices = netlist_devices(netlist, list(STAGE_DEVICES))
+    bias = dict(kicks["bias"])
+    bias["v(tail)"] = kicks["bias"]["v(tail)"]
+    return device_noise(corner, "stage_noise", devices, STAGE_DEVICES, bias, BIAS_POINTS)
 
 
 def ring_growth(kicks, device_noise):
@@ -331,6 +336,98 @@ def ring_growth(kicks, device_noise):
         white += 8 * part_white
         flicker += 8 * part_flicker
     return white, flicker
+
+
+# REFERENCE BUFFER: KICKS ON ITS EDGES AND DEVICE NOISE ALONG ONE EDGE
+
+REFERENCE_PERIOD = 5e-9
+REFERENCE_EDGE = 200e-12
+REFERENCE_OFFSETS = numpy.linspace(-150e-12, 250e-12, 17)
+REFERENCE_CHARGE = 1e-15
+REFERENCE_CELLS = ["sky130_fd_sc_hd__dfrtp_1", "sky130_fd_sc_hd__clkbuf_4"]
+# each device's drain, gate, source, bulk; squared is the buffer's inner node
+REFERENCE_DEVICES = {"xmpin": ("squared", "ref_in", "vdd", "vdd"), "xmnin": ("squared", "ref_in", "0", "0"),
+                     "xmpout": ("ref", "squared", "vdd", "vdd"), "xmnout": ("ref", "squared", "0", "0")}
+REFERENCE_NODES = ["squared", "ref"]
+
+
+def probed(text, name, node):
+    """The named subcircuit with one inner node brought out as an extra port, so a bench can kick it."""
+    match = re.search(r"^\.subckt\s+%s\s+([^\n]*)\n(.*?)^\.ends" % re.escape(name), text,
+                      re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not match:
+        raise spice.SimulationError("no subcircuit %s" % name)
+    if not re.search(r"\s%s\s" % re.escape(node), match.group(2)):
+        raise spice.SimulationError("%s has no node %s" % (name, node))
+    return ".subckt %s_probed %s %s\n%s.ends\n" % (name, match.group(1).strip(), node, match.group(2))
+
+
+def reference_kicks(corner):
+    """Rising edges of the reference buffer from a 50 ohm source with 200 ps edges, loaded as in the
+    reference bench; every second edge carries a charge kick on squared or ref at one offset from the
+    source's mid-swing, and the others are the baseline."""
+    netlist = corner.netlist if "ref_buffer" in spice.subcircuits(corner.netlist) else spice.BLOCKS / "ref_buffer.spice"
+    text = Path(netlist).read_text()
+    cases = [(node, offset) for node in REFERENCE_NODES for offset in REFERENCE_OFFSETS]
+    first = 2e-9
+    middles = [first + (2 * index + 1) * REFERENCE_PERIOD for index in range(len(cases) + 1)]
+    sources = {node: ["0 0"] for node in REFERENCE_NODES}
+    half = KICK_WIDTH / 2
+    for index, (node, offset) in enumerate(cases):
+        when = middles[index] + REFERENCE_PERIOD + offset
+        sources[node] += ["%.6e 0" % (when - half), "%.6e %.6e" % (when, REFERENCE_CHARGE / half), "%.6e 0" % (when + half)]
+    stop = first + (2 * len(cases) + 3) * REFERENCE_PERIOD
+    lines = ["* reference buffer with charge kicks", ".include %s" % corner.header, probed(text, "ref_buffer", "squared"),
+             spice.standard_cells(corner.folder, REFERENCE_CELLS),
+             "vdd vdd 0 {vdd}",
+             "Vsource source 0 pulse(0 {vdd} %.6e %.6e %.6e %.6e %.6e)"
+             % (first - REFERENCE_EDGE / 2, REFERENCE_EDGE, REFERENCE_EDGE, REFERENCE_PERIOD / 2 - REFERENCE_EDGE,
+                REFERENCE_PERIOD),
+             "Rsource source ref_in 50", "Cwire_in ref_in 0 20f",
+             "xbuffer vdd 0 ref_in ref squared ref_buffer_probed",
+             "xpfd ref vdd vdd 0 0 vdd vdd pfdq sky130_fd_sc_hd__dfrtp_1",
+             "xlogic ref 0 0 vdd vdd logic_clock sky130_fd_sc_hd__clkbuf_4",
+             "Cwire_ref ref 0 50f", "Ctdc ref 0 50f"]
+    lines += ["Ikick_%s 0 %s pwl(%s)" % (node, node, " ".join(points)) for node, points in sources.items()]
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
+              "save v(ref_in) v(squared) v(ref)", "tran 1p %.6e 0 2p" % stop,
+              "wrdata reference.txt v(ref_in) v(squared) v(ref)", ".endc", ".end"]
+    spice.run(corner.folder, "reference_kicks", "\n".join(lines) + "\n")
+    table = spice.read_table(corner.folder / "reference.txt")
+    time = table["time"]
+    rises = ring_bench.rising_edges(time, table["v(ref)"], corner.vdd / 2)
+    starts = first + REFERENCE_PERIOD * numpy.arange(2 * len(cases) + 3)
+    delays = []
+    for start in starts:
+        after = rises[(rises > start - 1e-9) & (rises < start + REFERENCE_PERIOD / 2)]
+        if after.size != 1:
+            raise spice.SimulationError("reference edge at %.3g s: %d output edges" % (start, after.size))
+        delays.append(after[0] - start)
+    delays = numpy.array(delays)
+    baseline = delays[1::2]
+    if numpy.ptp(baseline[1:]) > 0.05e-12:
+        raise spice.SimulationError("the unkicked edges differ by %.3f ps" % (numpy.ptp(baseline[1:]) * 1e12))
+    shifts = delays[2:2 * len(cases) + 2:2] - numpy.mean(baseline[1:])
+    sensitivity = {node: shifts[index * REFERENCE_OFFSETS.size:(index + 1) * REFERENCE_OFFSETS.size] / REFERENCE_CHARGE
+                   for index, node in enumerate(REFERENCE_NODES)}
+    moments = starts[1] + REFERENCE_OFFSETS
+    bias = {name: numpy.interp(moments, time, table[name]) for name in ("v(ref_in)", "v(squared)", "v(ref)")}
+    bias["v(vdd)"] = numpy.full(REFERENCE_OFFSETS.size, corner.vdd)
+    devices = netlist_devices(netlist, list(REFERENCE_DEVICES))
+    found = device_noise(corner, "reference_noise", devices, REFERENCE_DEVICES, bias, REFERENCE_OFFSETS.size)
+    return edge_noise(sensitivity, found, REFERENCE_OFFSETS)
+
+
+def edge_noise(sensitivity, device_noise, offsets):
+    """Variance of one edge's time from white noise (s^2) and its flicker coefficient (s^2, density G^2/f),
+    from each device's noise on its drain node over the edge's window."""
+    step = float(numpy.mean(numpy.diff(offsets)))
+    variance, flicker = 0.0, 0.0
+    for device, (white, flicker_density) in device_noise.items():
+        weight = sensitivity[REFERENCE_DEVICES[device][0]]
+        variance += float(numpy.sum(weight ** 2 * white / 2) * step)
+        flicker += float(numpy.sum(weight * numpy.sqrt(flicker_density)) * step) ** 2
+    return variance, flicker
 
 
 # TAIL FEED AND PUMP
@@ -436,8 +533,9 @@ def setup_parameters(setup, ratio=16, pump_unit=phase_loop.PUMP_UNIT_AMP):
                                      integral_shift=setup["shift"], ratio=ratio)
 
 
-def jitter_by_source(parameters, ring_growth_pair, supply, fine_step, frequencies):
+def jitter_by_source(parameters, ring_growth_pair, supply, fine_step, reference, frequencies):
     """One-sided densities of the output's excess time (s^2/Hz) from each source, all estimates."""
+    transfer_reference = numpy.abs(phase_loop.jitter_transfer(parameters, frequencies)) ** 2
     transfer_ring = numpy.abs(phase_loop.ring_transfer(parameters, frequencies)) ** 2
     transfer_tail = numpy.abs(phase_loop.tail_transfer(parameters, frequencies)) ** 2
     transfer_tdc = numpy.abs(phase_loop.tdc_transfer(parameters, frequencies)) ** 2
@@ -457,6 +555,7 @@ def jitter_by_source(parameters, ring_growth_pair, supply, fine_step, frequencie
         "sigma_delta": (noise.sigma_delta_density(frequencies, supply["lsb"], REFERENCE, SIGMA_DELTA_ORDER)
                         * noise.hold(frequencies, REFERENCE) * transfer_tail),
         "tdc": noise.quantisation_density(fine_step, REFERENCE) * transfer_tdc,
+        "reference_buffer": (2 * reference[0] / REFERENCE + reference[1] / frequencies) * transfer_reference,
     }
     return densities
 
@@ -483,7 +582,8 @@ def main():
     figures = {}
     found = side_by_side({
         "sweep": lambda: ring_sweep(in_folder(corner, "ring")),
-        "step": lambda: loop_bench.fine_step(in_folder(corner, "tdc"))})
+        "step": lambda: loop_bench.fine_step(in_folder(corner, "tdc")),
+        "reference": lambda: reference_kicks(in_folder(corner, "reference"))})
     step = found["step"]
     found.update(side_by_side({"ring%d" % ratio: (lambda ratio=ratio: ring_chain(corner, ratio, found["sweep"]))
                                for ratio in RATIOS}))
@@ -499,7 +599,7 @@ def main():
     for ratio in RATIOS:
         ring, supply = rings[ratio], supplies[ratio]
         parameters, code = parameters_for(ring, supply, step, ratio)
-        densities = jitter_by_source(parameters, ring["growth"], supply, step, frequencies)
+        densities = jitter_by_source(parameters, ring["growth"], supply, step, found["reference"], frequencies)
         total = sum(densities.values())
         jitter = noise.integrated_jitter(frequencies, total, *BAND)
         jitters.append(("n%d" % ratio, jitter))
@@ -530,6 +630,7 @@ def main():
             figures["bandwidth_mhz"] = figures["bandwidth%s_mhz" % suffix]
     figures["jitter_ps"] = noise.worst(jitters)[1] * 1e12
     figures["fine_step_ps"] = step * 1e12
+    figures["reference_edge_fs"] = math.sqrt(found["reference"][0]) * 1e15
     figures["model_cpu_s"] = cpu_seconds() - start
     numpy.savez(corner.folder / "phase_noise.npz", frequencies=frequencies, corner=corner.name,
                 **{"n%d_%s" % (ratio, name): density for ratio, densities in curves.items()

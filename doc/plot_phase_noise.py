@@ -14,7 +14,7 @@ SPEC = importlib.util.spec_from_file_location("phase_noise", HERE.parent / "mode
 noise = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(noise)
 
-SOURCES = ["ring", "pump", "dac", "band_bank", "bias", "sigma_delta", "tdc"]
+SOURCES = ["ring", "pump", "dac", "band_bank", "bias", "sigma_delta", "tdc", "reference_buffer"]
 
 
 def draw(run, output, ratio=16):

@@ -195,3 +195,32 @@ def test_settling_run_setup_gives_the_model_its_loop():
     assert parameters.pump_amp == pytest.approx(6 * 74.3e-6)
     assert parameters.tau_s == pytest.approx(200 * 4e-13, rel=1e-6)
     assert parameters.integral_shift == 3
+
+
+# REFERENCE BUFFER
+
+def test_probed_subcircuit_brings_out_its_inner_node():
+    text = (spice.BLOCKS / "ref_buffer.spice").read_text()
+    probe = bench.probed(text, "ref_buffer", "squared")
+    assert probe.splitlines()[0] == ".subckt ref_buffer_probed vdd vss ref_in ref squared"
+    assert probe.count("XMpin") == 1 and probe.rstrip().endswith(".ends")
+
+
+def test_probed_refuses_a_missing_node_or_subcircuit():
+    text = (spice.BLOCKS / "ref_buffer.spice").read_text()
+    with pytest.raises(spice.SimulationError):
+        bench.probed(text, "ref_buffer", "nowhere")
+    with pytest.raises(spice.SimulationError):
+        bench.probed(text, "nokit_buffer", "squared")
+
+
+def test_edge_noise_known_answer():
+    offsets = numpy.arange(4) * 10e-12
+    sensitivity = {"squared": numpy.array([0.0, 2.0, 2.0, 0.0]), "ref": numpy.zeros(4)}
+    found = {name: (numpy.zeros(4), numpy.zeros(4)) for name in bench.REFERENCE_DEVICES}
+    found["xmnin"] = (numpy.full(4, 6.0), numpy.full(4, 9.0))
+    variance, flicker = bench.edge_noise(sensitivity, found, offsets)
+    assert variance == pytest.approx(2 * 4 * 6.0 / 2 * 10e-12)
+    assert flicker == pytest.approx((2 * 2 * 3.0 * 10e-12) ** 2)
+    found["xmpout"] = (numpy.full(4, 6.0), numpy.zeros(4))
+    assert bench.edge_noise(sensitivity, found, offsets)[0] == pytest.approx(variance)
