@@ -1,7 +1,4 @@
 #!/usr/bin/env python3
-"""Model bench: block simulations at this corner, the phase-domain model fitted to them, its loop figures
-and an estimate of jitter by source from device noise and simulated sensitivities."""
-
 import copy
 import importlib.util
 import math
@@ -577,6 +574,8 @@ def ring_chain(corner, ratio, sweep):
 
 
 def main():
+    """Block simulations at this corner, the phase-domain model fitted to them, its loop figures and an
+    estimate of jitter by source from device noise and simulated sensitivities."""
     corner = spice.Corner()
     start = cpu_seconds()
     figures = {}

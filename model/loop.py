@@ -1,19 +1,3 @@
-"""The loop in the phase domain, one REF cycle at a time.
-
-The state is the time error e = t_fb - t_ref (positive: FB late) at each REF edge. The ring runs at
-N f_ref plus K_I times the excess current that its tail passes to it, so the error falls by
-K_I / f_out times the integral of that current over each cycle.
-
-- Proportional path: at each edge the pump puts a charge I_cp e on the tail. The tail holds it on its own
-  capacitance C and passes it to the ring through the ring's incremental resistance R, so the ring's
-  excess current is the charge over tau = R C, decaying with tau.
-- Integral path: the TDC reads e in fine steps; the integrator adds e / (step 2^shift) codes, and the DAC
-  moves its current by that many LSBs a fixed delay after the edge (2.5 REF cycles in the logic: capture on
-  the falling edge, the registered error one cycle later, the code one cycle after that). The DAC's
-  current reaches the ring through the same tail pole. The sigma-delta keeps the code's mean, so the path
-  is linear here; its quantisation is a noise source.
-"""
-
 import math
 from dataclasses import dataclass, replace
 
@@ -28,6 +12,22 @@ LOGIC_DELAY_CYCLES = 2.5
 
 @dataclass(frozen=True)
 class LoopParameters:
+    """The loop in the phase domain, one REF cycle at a time.
+
+    The state is the time error e = t_fb - t_ref (positive: FB late) at each REF edge. The ring runs at
+    N f_ref plus K_I times the excess current that its tail passes to it, so the error falls by
+    K_I / f_out times the integral of that current over each cycle.
+
+    - Proportional path: at each edge the pump puts a charge I_cp e on the tail. The tail holds it on its own
+      capacitance C and passes it to the ring through the ring's incremental resistance R, so the ring's
+      excess current is the charge over tau = R C, decaying with tau.
+    - Integral path: the TDC reads e in fine steps; the integrator adds e / (step 2^shift) codes, and the DAC
+      moves its current by that many LSBs a fixed delay after the edge (2.5 REF cycles in the logic: capture on
+      the falling edge, the registered error one cycle later, the code one cycle after that). The DAC's
+      current reaches the ring through the same tail pole. The sigma-delta keeps the code's mean, so the path
+      is linear here; its quantisation is a noise source.
+    """
+
     ring_hz_per_amp: float          # K_I at the operating point
     pump_amp: float                 # I_cp, both directions
     tail_capacitance_f: float

@@ -1,13 +1,3 @@
-"""Phase noise of the loop from device noise and simulated sensitivities. Every figure here is an estimate.
-
-Time noise is kept as the excess time tau(t) of the output edges (s). A charge q on a ring node at phase x
-of the cycle moves every later edge by h(x) q (the impulse sensitivity, s/C). A noise current of one-sided
-density S(x, f) = W(x) + A(x)/f on that node, with its bias following the cycle, gives a free-running
-ring whose tau grows at one-sided density
-    mean_x(h^2 W) + mean_x(h sqrt(A))^2 / f
-so S_tau(f) is that over (2 pi f)^2. The loop then shapes each source by its own transfer.
-"""
-
 import math
 
 import numpy
@@ -65,9 +55,17 @@ def periodic_interpolate(phases, values, at):
 def cyclostationary(sensitivity, white, flicker):
     """Growth densities of tau from one noise current over the cycle, on a common phase grid.
 
+    Every figure from these functions is an estimate from device noise and simulated sensitivities. Time
+    noise is kept as the excess time tau(t) of the output edges (s). A charge q on a ring node at phase x of
+    the cycle moves every later edge by h(x) q (the impulse sensitivity, s/C). A noise current of one-sided
+    density S(x, f) = W(x) + A(x)/f on that node, with its bias following the cycle, gives a free-running
+    ring whose tau grows at one-sided density
+        mean_x(h^2 W) + mean_x(h sqrt(A))^2 / f
+    so S_tau(f) is that over (2 pi f)^2. The loop then shapes each source by its own transfer.
+
     sensitivity: h(x) in s/C; white: W(x) in A^2/Hz; flicker: A(x) in A^2 (so the density is A/f).
-    Returns (white coefficient in s^2/s, flicker coefficient in s^2), so that the growth density of tau
-    is white + flicker / f.
+    Returns the white coefficient (1/Hz) and the flicker coefficient (dimensionless), so that the growth
+    density of tau is white + flicker / f.
     """
     sensitivity, white, flicker = (numpy.asarray(values, dtype=float) for values in (sensitivity, white, flicker))
     if not (sensitivity.shape == white.shape == flicker.shape) or sensitivity.ndim != 1 or sensitivity.size < 4:
