@@ -249,7 +249,8 @@ def sensitivity(table, nodes, tails, period):
         after = rises[rises >= quiet[0]][0]
         delays["ph%d" % k] = ((after - quiet[0]) / measured) % 1.0
     return {"node_phases": node_phases, "node_sensitivity": node_shifts / NODE_CHARGE,
-            "tail_sensitivity": float(numpy.mean(tail_shifts)) / TAIL_CHARGE, "tail_spread": float(numpy.ptp(tail_shifts)) / TAIL_CHARGE,
+            "tail_sensitivity": float(numpy.mean(tail_shifts)) / TAIL_CHARGE,
+            "tail_spread": float(numpy.ptp(tail_shifts)) / TAIL_CHARGE,
             "period": measured, "residual": max(node_residual, tail_residual), "delays": delays,
             "bias_phase": phase, "bias": bias}
 
@@ -372,9 +373,11 @@ def reference_kicks(corner):
     half = KICK_WIDTH / 2
     for index, (node, offset) in enumerate(cases):
         when = middles[index] + REFERENCE_PERIOD + offset
-        sources[node] += ["%.6e 0" % (when - half), "%.6e %.6e" % (when, REFERENCE_CHARGE / half), "%.6e 0" % (when + half)]
+        sources[node] += ["%.6e 0" % (when - half), "%.6e %.6e" % (when, REFERENCE_CHARGE / half),
+                          "%.6e 0" % (when + half)]
     stop = first + (2 * len(cases) + 3) * REFERENCE_PERIOD
-    lines = ["* reference buffer with charge kicks", ".include %s" % corner.header, probed(text, "ref_buffer", "squared"),
+    lines = ["* reference buffer with charge kicks", ".include %s" % corner.header,
+             probed(text, "ref_buffer", "squared"),
              spice.standard_cells(corner.folder, REFERENCE_CELLS),
              "vdd vdd 0 {vdd}",
              "Vsource source 0 pulse(0 {vdd} %.6e %.6e %.6e %.6e %.6e)"

@@ -7,7 +7,8 @@ import numpy
 import pytest
 
 # benches/model.py shadows the name model for the benches' imports, so the model's files are loaded by path
-SPEC = importlib.util.spec_from_file_location("phase_loop", Path(__file__).resolve().parent.parent / "model" / "loop.py")
+MODEL = Path(__file__).resolve().parent.parent / "model"
+SPEC = importlib.util.spec_from_file_location("phase_loop", MODEL / "loop.py")
 loop = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(loop)
 

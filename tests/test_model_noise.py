@@ -5,7 +5,8 @@ from pathlib import Path
 import numpy
 import pytest
 
-SPEC = importlib.util.spec_from_file_location("phase_noise", Path(__file__).resolve().parent.parent / "model" / "noise.py")
+MODEL = Path(__file__).resolve().parent.parent / "model"
+SPEC = importlib.util.spec_from_file_location("phase_noise", MODEL / "noise.py")
 noise = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(noise)
 
