@@ -7,6 +7,7 @@ PUMP_UNIT_AMP = 74.3e-6
 PUMP_CODES = 8
 SHIFTS = 16
 CROSSOVER_HZ = 1.7e6
+ZERO_FRACTION = 8
 LOGIC_DELAY_CYCLES = 2.5
 
 
@@ -92,10 +93,10 @@ def integral_shift(ring_hz_per_amp, pump_amp, dac_hz_per_code, fine_step_s, zero
 
 def chosen(ring_hz_per_amp, tail_capacitance_f, tail_resistance_ohm, dac_hz_per_code, fine_step_s, ratio=16,
            crossover_hz=CROSSOVER_HZ, unit_amp=PUMP_UNIT_AMP, **others):
-    """Parameters with the pump code and shift chosen as the settling run chooses them (zero at f_c / 4)."""
+    """Parameters with the pump code and shift chosen as the settling run chooses them (zero at f_c / 8)."""
     code = pump_code(ring_hz_per_amp, ratio, crossover_hz, unit_amp)
     pump = (code + 1) * unit_amp
-    shift = integral_shift(ring_hz_per_amp, pump, dac_hz_per_code, fine_step_s, crossover_hz / 4)
+    shift = integral_shift(ring_hz_per_amp, pump, dac_hz_per_code, fine_step_s, crossover_hz / ZERO_FRACTION)
     return LoopParameters(ring_hz_per_amp=ring_hz_per_amp, pump_amp=pump, tail_capacitance_f=tail_capacitance_f,
                           tail_resistance_ohm=tail_resistance_ohm, dac_hz_per_code=dac_hz_per_code,
                           fine_step_s=fine_step_s, integral_shift=shift, ratio=ratio, **others), code

@@ -6,7 +6,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
-import model as bench  # noqa: E402
+import phase_model as bench  # noqa: E402
 import spice  # noqa: E402
 
 RAW = """Title: * noise

@@ -1,14 +1,13 @@
-import importlib.util
 import math
+import sys
 from pathlib import Path
 
 import numpy
 import pytest
 
-MODEL = Path(__file__).resolve().parent.parent / "model"
-SPEC = importlib.util.spec_from_file_location("phase_noise", MODEL / "noise.py")
-noise = importlib.util.module_from_spec(SPEC)
-SPEC.loader.exec_module(noise)
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from model import noise  # noqa: E402
 
 PERIOD = 1.25e-9
 

@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import copy
-import importlib.util
 import math
 import re
 import resource
@@ -17,18 +16,10 @@ import spice
 import tuning as tuning_bench
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
 
-
-def load(name):
-    """A file of model/ by path: this script's own name hides the package from the benches' imports."""
-    spec = importlib.util.spec_from_file_location("phase_model_" + name, ROOT / "model" / (name + ".py"))
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-phase_loop = load("loop")
-noise = load("noise")
+from model import loop as phase_loop  # noqa: E402
+from model import noise  # noqa: E402
 step_response = phase_loop.step_response
 mismatch_pct = phase_loop.mismatch_pct
 
