@@ -13,6 +13,7 @@ import closed_loop
 import divider as divider_bench
 import measure
 import pfd as pfd_bench
+import phase_model
 import reference as reference_bench
 import ring as ring_bench
 import spice
@@ -228,6 +229,15 @@ def settling_halves(errors, last):
     return float(numpy.max(window[:last // 2])), float(numpy.max(window[last // 2:]))
 
 
+def step_mismatch_pct(setup, edges, errors):
+    """The model's response to the same step against the settling run's, over a microsecond from the first
+    REF edge; the ring's phase is held until its release, as in the run."""
+    parameters = phase_model.setup_parameters(setup, ratio=closed_loop.RATIO, pump_unit=PUMP_UNIT)
+    mismatch, _, _ = phase_model.phase_loop.compare_with_run(parameters, edges, errors, step_edge_s=FIRST_EDGE,
+                                                              window_s=1e-6, held_s=RELEASE - FIRST_EDGE)
+    return mismatch
+
+
 def in_folder(corner, name):
     """A copy of the corner that works in a folder of its own, so that block benches can run side by side."""
     own = copy.copy(corner)
@@ -353,7 +363,7 @@ def main():
     reference_edges = measure.crossings(time, table["v(ref)"], corner.vdd / 2)
     feedback_edges = measure.crossings(time, table["v(xtop.fb)"], corner.vdd / 2)
     codes = code_of(table, corner.vdd)
-    errors = measure.lock_errors(reference_edges, feedback_edges)
+    paired, errors = measure.paired_errors(reference_edges, feedback_edges)
 
     figures["lock_error_ui"] = measure.lock_error_ui(reference_edges, feedback_edges, closed_loop.UNIT_INTERVAL,
                                                      LAST_CYCLES)
@@ -377,9 +387,10 @@ def main():
     figures["target_steps"] = setup["target"]
     figures["tail_capacitance_ff"] = setup["fit"].tail_capacitance * 1e15
     figures["feedback_delay_ps"] = setup["feedback_delay"] * 1e12
+    figures["step_mismatch_pct"] = step_mismatch_pct(setup, paired, errors)
     figures["settle_cpu_s"] = settle_cpu
     figures["bench_cpu_s"] = cpu_seconds() - start
-    numpy.savetxt(corner.folder / "lock_transient.txt", numpy.column_stack([reference_edges[:len(errors)], errors]),
+    numpy.savetxt(corner.folder / "lock_transient.txt", numpy.column_stack([paired, errors]),
                   header="reference_edge_s error_s")
     spice.print_figures(figures)
 

@@ -96,6 +96,11 @@ def lock_errors(ref_edges, fb_edges):
     feedback period (the median spacing) of the end edge; further out, an unrecorded feedback edge could
     be the nearer one, so the edge is left unpaired rather than matched a whole period away.
     """
+    return paired_errors(ref_edges, fb_edges)[1]
+
+
+def paired_errors(ref_edges, fb_edges):
+    """The reference edges that lock_errors pairs, and their errors."""
     ref = _edges(ref_edges, "reference edges", 1)
     fb = _edges(fb_edges, "feedback edges", 2)
     half_period = 0.5 * numpy.median(numpy.diff(fb))
@@ -103,7 +108,7 @@ def lock_errors(ref_edges, fb_edges):
     after = numpy.clip(numpy.searchsorted(fb, ref), 1, fb.size - 1)
     late = fb[after] - ref
     early = fb[after - 1] - ref
-    return numpy.where(numpy.abs(late) < numpy.abs(early), late, early)
+    return ref, numpy.where(numpy.abs(late) < numpy.abs(early), late, early)
 
 
 def _last_errors(ref_edges, fb_edges, last):

@@ -344,6 +344,33 @@ Both closed-loop runs now start from their presets with no standing ring (FL14, 
   which the ring's gain turns into a phase drift a cycle. The benches keep the default relative tolerance
   for CPU time, and the difference is listed (``tolerance-reference``).
 * The settling run is 1 us from a 0.3 UI error; the run before this one gave 0.043 UI at tt and 0.065 at ss after 1 us.
+* Most of the cost above was ngspice's own: as soon as a deck holds any XSPICE device, ngspice lowers the
+  truncation tolerance trtol from 7 to 1 for the whole circuit ("Reducing trtol to 1 for xspice 'A'
+  devices" in every log), and ``.options trtol`` does not undo it; ``set xtrtol=7`` does. In the held-phase
+  deck at tt (86 ns), the same circuit without d_cosim and its bridges took 1780 time points with 3
+  rejected, where one adc_bridge on a static node, or one analog gain block, took 5537 with 1636 rejected
+  and 2.4 times the CPU. Both closed-loop decks now set xtrtol=7, ngspice's default for every deck
+  without XSPICE. A/B runs on the settling deck at tt (205 ns, eight cycles after release), four to six
+  other runs on the machine:
+
+  ===============================================  ======  ===========  ==============================
+  Variant                                          CPU s   Time points  Error at edges 4, 6 and 10 (ps)
+  ===============================================  ======  ===========  ==============================
+  reference: reltol 1e-4, trtol 1, step cap 25 ps   2551     70271       -226.3, -129.9, -37.0
+  reltol 1e-4, xtrtol 7, step cap 25 ps              901     15871       -227.6, -130.4, -37.0
+  reltol 1e-4, xtrtol 7, step cap 50 ps              896     16090       -227.7, -130.5, -37.2
+  as before: trtol 1, step cap 50 ps                 805     13298       -218.9, -127.9, -31.2
+  xtrtol 7, step cap 25 ps                           603      8396       -218.7, -128.6, -30.0
+  xtrtol 7, step cap 50 ps (taken)                   406      4281       -223.6, -133.1, -36.7
+  ===============================================  ======  ===========  ==============================
+
+  Every run has chgtol=1e-13 and bypass off except the reference, which has the default chgtol. The taken
+  variant stays within 3.2 ps of the reference at every edge and ends 0.3 ps from it, at half the CPU of
+  the run before and a sixth of the reference's. The 56 ps between the default and the tenth tolerance
+  seen before is gone in this deck: the run before differed from this reference by 6 to 7 ps.
+* The settling run at tt with xtrtol=7 (1 us, the circuits of the run before) took 1135 s of CPU for its
+  settling run and 1783 s for the whole bench, against about 4000 s for the settling run before.
+
 * The cycles run first released ``ring_en`` 1 ns into the run, with the ring's feet open at the operating
   point. The tail then sat at the supply (1.71 V at ss), the ring started with 0.74 ns periods, and the
   tail took over 100 ns to come down, so FB was 4.3 ns early at the second comparison and the loop never

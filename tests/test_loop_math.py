@@ -212,3 +212,32 @@ def test_target_at_refuses_a_slope_twice_too_large():
 def test_target_at_refuses_missing_or_garbled_readings(errors, values):
     with pytest.raises(ValueError):
         loop.target_at(errors, values, 0.0, PERIOD, STEP)
+
+
+# MODEL AGREEMENT
+
+def ring_setup():
+    volts = numpy.linspace(1.05, 1.2, 7)
+    current = 1.5e-3 + 8e-3 * (volts - 1.13)
+    frequency = 8e8 + 380e9 * (current - 1.5e-3)
+    fit = behavioural.RingFit(volts, current, frequency, 420e-15, 60e-12)
+    return {"fit": fit, "ring_gain": 380e9, "icp": 5, "dac_gain": 95e3, "step": 29.35e-12, "shift": 4}
+
+
+def test_step_mismatch_of_the_model_against_itself_is_nil_and_against_a_slower_loop_is_large():
+    setup = ring_setup()
+    parameters = loop.phase_model.setup_parameters(setup, ratio=16, pump_unit=loop.PUMP_UNIT)
+    edges = loop.FIRST_EDGE + 20e-9 * numpy.arange(53)
+    own = loop.phase_model.phase_loop.step_response(parameters, edges - edges[0], 0.3, loop.RELEASE - loop.FIRST_EDGE)
+    unit = parameters.unit_interval_s
+    assert loop.step_mismatch_pct(setup, edges, own * unit) < 1
+    slower = dict(setup, icp=2)
+    weaker = loop.phase_model.setup_parameters(slower, ratio=16, pump_unit=loop.PUMP_UNIT)
+    other = loop.phase_model.phase_loop.step_response(weaker, edges - edges[0], 0.3, loop.RELEASE - loop.FIRST_EDGE)
+    assert loop.step_mismatch_pct(setup, edges, other * unit) > 20
+    assert loop.step_mismatch_pct(slower, edges, own * unit) > 20
+
+
+def test_step_mismatch_refuses_errors_without_their_edges():
+    with pytest.raises(ValueError):
+        loop.step_mismatch_pct(ring_setup(), numpy.arange(10) * 20e-9, numpy.zeros(9))
