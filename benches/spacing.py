@@ -178,6 +178,24 @@ def ring_frequency(table, vdd, settle):
     return float(numpy.mean(rates))
 
 
+def crossing_edges(table, name, other, settle):
+    """Times where v(name) rises through v(other), after settling."""
+    difference = table["v(%s)" % name] - table["v(%s)" % other]
+    edges = measure.crossings(table["time"], difference, 0.0, "rise")
+    return edges[edges >= settle]
+
+
+def ring_error(table, settle=SETTLE):
+    """error_pct at the ring's own crossings, ring k rising through ring k + 4: the ring's share alone."""
+    return error_pct([crossing_edges(table, "ring%d" % k, "ring%d" % ((k + PHASES // 2) % PHASES), settle)
+                      for k in range(PHASES)])
+
+
+def phase_error(table, vdd, settle=SETTLE):
+    """error_pct at the phase buffers' outputs, before the lane buffers."""
+    return error_pct([rising_edges(table, "phase%d" % k, vdd / 2, settle) for k in range(PHASES)])
+
+
 def lane_errors(table, vdd, settle=SETTLE):
     """error_pct of each lane, from the rising edges of its eight phases at half the supply."""
     return [error_pct([rising_edges(table, "lane%d_%d" % (lane, k), vdd / 2, settle) for k in range(PHASES)])
@@ -190,7 +208,8 @@ def main():
         raise spice.SimulationError("no mismatch seed: the spacing bench runs one mismatch sample a run")
     before = os.times()
     folder = corner.folder / "sample"
-    spice.run(folder, "spacing", deck(corner, lane_names()))
+    inner = ["phase%d" % k for k in range(PHASES)] + ["ring%d" % k for k in range(PHASES)]
+    spice.run(folder, "spacing", deck(corner, lane_names() + inner))
     after = os.times()
     probes = spice.read_figures(folder / "probes.txt")
     table = spice.read_table(folder / "measured.txt")
@@ -202,6 +221,8 @@ def main():
     spice.print_figures({
         "error_pct": max(errors),
         "lane0_error_pct": errors[0],
+        "phase_error_pct": phase_error(table, corner.vdd),
+        "ring_error_pct": ring_error(table),
         "frequency_mhz": rate / 1e6,
         "band": probes["band"],
         "code": min(max(round(probes["chosen"]), 0), TOP_CODE),

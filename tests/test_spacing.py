@@ -96,3 +96,45 @@ class TestLanes:
         time = numpy.linspace(0, 12e-9, 1001)
         with pytest.raises(KeyError):
             spacing.lane_errors({"time": time}, 1.8)
+
+
+class TestInnerNodes:
+    def ring_table(self, delays, cycles=9):
+        """Ring nodes swinging 0 to 1.2 V, node k at k/8 of a period plus its own delay."""
+        time = numpy.linspace(0, cycles * PERIOD, cycles * 4000 + 1)
+        table = {"time": time}
+        for k in range(8):
+            phase = 2 * numpy.pi * (time - k * PERIOD / 8 - delays[k]) / PERIOD
+            table["v(ring%d)" % k] = 0.6 - 0.6 * numpy.cos(phase)
+        return table
+
+    def test_even_ring(self):
+        assert spacing.ring_error(self.ring_table(numpy.zeros(8)), settle=2 * PERIOD) == pytest.approx(0, abs=0.002)
+
+    @pytest.mark.parametrize("node", [3, 7])
+    def test_late_node_moves_two_crossings_by_half(self, node):
+        # a node 4 ps late moves the crossings of phase k and k + 4 by 2 ps each
+        delays = numpy.zeros(8)
+        delays[node] = 4e-12
+        error = spacing.ring_error(self.ring_table(delays), settle=2 * PERIOD)
+        assert error == pytest.approx(100 * 2e-12 / PERIOD, rel=0.02)
+
+    def test_crossing_not_single_node(self):
+        delays = numpy.zeros(8)
+        delays[2] = 6e-12
+        delays[6] = -6e-12
+        assert spacing.ring_error(self.ring_table(delays), settle=2 * PERIOD) == pytest.approx(0, abs=0.002)
+
+    def test_phase_nodes_at_half_supply(self):
+        time = numpy.linspace(0, 9 * PERIOD, 36001)
+        table = {"time": time}
+        for k in range(8):
+            late = 5e-12 if k == 5 else 0.0
+            table["v(phase%d)" % k] = 0.9 - 0.9 * numpy.cos(2 * numpy.pi * (time - k * PERIOD / 8 - late) / PERIOD)
+        assert spacing.phase_error(table, 1.8, settle=2 * PERIOD) == pytest.approx(100 * 5e-12 / PERIOD, rel=0.02)
+
+    def test_missing_ring_node_fails(self):
+        table = self.ring_table(numpy.zeros(8))
+        del table["v(ring6)"]
+        with pytest.raises(KeyError):
+            spacing.ring_error(table, settle=2 * PERIOD)
