@@ -13,7 +13,7 @@ Xn_rest sharp vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.1218 ad=0.1218
 * OUTPUT
 Xn_first middle sharp vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ times the rising edge: 2x min length and 1.2 um2 for offset
 Xp_first middle sharp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ threshold near 0.8 V, above sharp for equal inputs
-Xn_out out middle vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=2 mult=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ drives five lane buffers and wire
+Xn_out out middle vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=4 mult=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ falling edge as fast as the rising one, duty near 50%
 Xp_out out middle vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=4 mult=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ times the rising edge into five lane buffers and wire
 * IDLE
 * Both inputs low (the stopped ring holds ph0 and ph4 low) turn the tail off, so sharp and out stay low.
