@@ -32,13 +32,111 @@ Ring and buffers
   on that sample. A larger mirror and inverter slowed the mirror's output from 10 to 7 mV/ps and made the
   spacing worse; doubling the tail gained only 5 to 10%.
 * With a 1:1 mirror and the tail in triode, equal inputs (a stopped ring) read high below 0.8 V and low above
-  it. A 5:4 mirror and an inverter threshold near 1 V give a low output at every input level (FL15).
+  it. A 5:4 mirror and an inverter threshold near 1 V gave a low output down to about 0.04 V of equal input
+  at ss (FL15); below that, see the second attempt.
 * Spacing, first attempt with the new buffers (spacing bench, 30 samples a corner): 3-sigma 1.08, 1.34 and
   0.97% at tt, ss and ff, against 0.8%. Switching off the ring's mismatch leaves 0.54% at the phase nodes and
   0.56 to 0.67% at the lanes (scratch runs), so the buffers still give about 3 ps a path and the lane
   buffers 1.4 ps. The row stays unmet.
 * The new phase buffer's input took the top band at ss from 1081.7 to 990.7 MHz and the DAC span at ss from
   42.8 to 36.9% (tuning bench, ss, before the ring's feet below).
+* Spacing, second attempt. We found where the error came from with scratch sensitivity runs of the spacing
+  deck (tt, no mismatch): a 20 mV source in series with one gate at a time, the edge shift at the lanes,
+  times the kit's sigma for that device, sw_mm/sqrt(l w mult). One sigma a path, in ps:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Device
+       - First attempt
+       - ps
+       - Second attempt
+       - ps
+     * - pair, ``in_b`` side (low-threshold PMOS)
+       - 4/0.35 um, 9.2 mV, 0.142 ps/mV
+       - 1.31
+       - 8/0.35 um, 6.5 mV, 0.093 ps/mV
+       - 0.60
+     * - pair, ``in`` side
+       - 0.100 ps/mV
+       - 0.92
+       - 0.099 ps/mV
+       - 0.64
+     * - mirror diode and output (1.5/0.5 um, 4 and 5 fingers)
+       - 0.33 and 0.38 ps/mV
+       - 0.88, 0.90
+       - 0.21 and 0.26 ps/mV
+       - 0.56, 0.61
+     * - first inverter NMOS
+       - 2/0.3 um, 6.2 mV
+       - 0.94
+       - 4/0.3 um, 4.0 mV
+       - 0.57
+     * - output PMOS
+       - 4/0.15 um, 2 fingers
+       - 0.52
+       - 4 fingers
+       - 0.27
+     * - tail, 12/0.35 um
+       - 0.070 ps/mV
+       - 0.20
+       - 0.100 ps/mV
+       - 0.29
+     * - phase buffer, all devices
+       -
+       - 2.3
+       -
+       - 1.45
+     * - lane buffer: input NMOS, output PMOS
+       - 3/0.3 um; 2/0.15 um, 2 fingers
+       - 0.45, 0.76
+       - 6/0.3 um; 4 fingers
+       - 0.22, 0.33
+     * - lane buffer, all devices
+       -
+       - 0.88
+       -
+       - 0.41
+
+  Terms under about 0.03 ps/mV are at the runs' numerical noise (six repeats of one lane device spread by
+  up to 0.03 ps/mV); the new ``idle`` NMOS on ``in`` read 0.018 ps/mV on 21.7 mV, 0.39 ps of the 1.45. Only one device a stage times the rising lane edge that the row measures; the other
+  device of each inverter moved it by under 0.05 ps/mV. The low-threshold PMOS pair was the largest term,
+  since the kit gives that device 10.89 mV um against 5.86 for the standard PMOS.
+* On two seeds the ring's own crossings (ring k rising through ring k + 4) gave 0.24 and 0.13% where the
+  lanes gave 0.80 and 0.46% (scratch mismatch runs of the bench's deck), so the buffers set the row. The
+  spacing bench now prints both: ``ring_error_pct`` and ``phase_error_pct``.
+* A longer mirror (1.5/1 um) or a larger one (3/1 um) slowed its output and raised the pair's term to
+  0.21 and 0.27 ps/mV, 2.6 and 3.3 ps a path. Doubling the tail gained about 3%. Doubling the pair to
+  8/0.35 um brought it to 0.07 to 0.10 ps/mV, near the inverse of the ring's 15 mV/ps differential slew
+  at the crossing (0.067 ps/mV), and the mirror to 0.21 to 0.26 ps/mV.
+* With ``en`` low the ring holds ring0 and ring4 both at 0 V (scratch operating point of the spacing deck at
+  tt, ss and ff, -40, 27 and 125 C), so phase buffers 0 and 4 see two equal low inputs. Both pair devices
+  are then deep in triode, the mirror's diode sits near 1 V and ``sharp`` settles just under it. The first
+  attempt's buffer already read high there at ss -40 C and ss 27 C (phases 0 and 4, their lanes and taps
+  at the supply); with the 8 um pair every corner read high. A 7:4 or 2:1 mirror held ``sharp`` under
+  0.85 V but raised the path to 1.9 and 2.0 ps, and a weaker tail to 3 to 6 ps.
+* The tail's gate now comes from an ``idle`` node instead of ``vss``: a 0.42/8 um PMOS pulls it up by about
+  1 uA and two low-threshold 0.42/0.15 um NMOS on ``in`` and ``in_b`` pull it down. While the ring runs one
+  input is always above the crossing level, so the tail is fully on; a crossing is far too short to lift
+  ``idle``. With both inputs low the tail is off and the weak sink holds ``sharp`` and ``out`` low. The
+  output is low for every equal input level from 0 V to the supply at tt, ss and ff, at -40, 27 and
+  125 C (scratch DC sweep of one phase buffer loaded by five lane buffers), and on the stopped spacing
+  deck every phase, lane and tap output is low at the same nine points. That deck then draws 1.08 mA
+  against 2.09 mA before at tt, since buffers 0 and 4 no longer pass their tail current.
+* The larger rising-edge devices left the lane duty cycle at 57% (43% with the first attempt). Falling
+  output devices of four fingers in both buffers bring it to 51% at the lanes and 49.3% at the phase
+  nodes (scratch nominal run, tt).
+* Second attempt as landed. Phase buffer: low-threshold PMOS pair 8/0.35 um, tail 12/0.35 um switched by
+  ``idle``, NMOS mirror 1.5/0.5 um at 5:4, first inverter NMOS 4/0.3 um, output PMOS 4/0.15 um and NMOS
+  2/0.15 um of four fingers each. Lane buffer: input NMOS 6/0.3 um, output PMOS 2/0.15 um and NMOS
+  1/0.15 um of four fingers each. Spacing bench, 30 samples a corner: 3-sigma 0.50, 0.61 and 0.51%
+  at tt, ss and ff (worst samples 0.43, 0.54 and 0.48%); the ring's crossings alone give 0.05 to
+  0.22% at tt, 0.04 to 0.18% at ss and 0.03 to 0.26% at ff. The row is met on the schematic at every
+  corner.
+* Its cost: the pair's doubled gate load takes the top band at ss from 1003.4 to 913.3 MHz and the DAC
+  span at ss to 34.0%, overlap 41.3% (tuning bench, ss), and the 800 MHz code in band 8 at tt from about
+  1440 to 2470 (scratch). The spacing deck (ring, bias, banks and every buffer, without TDC, divider and
+  logic) draws 21.4 mW against 17.2 mW at tt (scratch nominal runs).
 * The stopped ring drew 1.5 mA (FL15). One shared foot switch closed again through the stop device, since
   ph0's pull-downs joined the foot to ph0 and the stop device joined ph0 to vss: 1160 uA stopped (ring
   bench, tt). Taking ph0's pull-downs straight to vss broke the symmetry, 0.161% spacing at 800 MHz from a
