@@ -115,10 +115,11 @@ Ring and buffers
   attempt's buffer already read high there at ss -40 C and ss 27 C (phases 0 and 4, their lanes and taps
   at the supply); with the 8 um pair every corner read high. A 7:4 or 2:1 mirror held ``sharp`` under
   0.85 V but raised the path to 1.9 and 2.0 ps, and a weaker tail to 3 to 6 ps.
-* The tail's gate now comes from an ``idle`` node instead of ``vss``: a 0.42/8 um PMOS pulls it up by about
-  1 uA and two low-threshold 0.42/0.15 um NMOS on ``in`` and ``in_b`` pull it down. While the ring runs one
-  input is always above the crossing level, so the tail is fully on; a crossing is far too short to lift
-  ``idle``. With both inputs low the tail is off and the weak sink holds ``sharp`` and ``out`` low. The
+* The tail's gate now comes from an ``idle`` node instead of ``vss``: a 0.42/8 um PMOS pulls it up with 1
+  to 2 uA and two low-threshold 0.42/0.15 um NMOS on ``in`` and ``in_b`` pull it down. While the ring runs
+  one input is always above the crossing level, so the tail is fully on; a crossing is far too short to
+  lift ``idle``, which stays within -0.07 and +0.05 V at tt and ss (scratch nominal runs). The first
+  inverter's threshold is 0.82 to 0.86 V at tt, ss and ff. With both inputs low the tail is off and the weak sink holds ``sharp`` and ``out`` low. The
   output is low for every equal input level from 0 V to the supply at tt, ss and ff, at -40, 27 and
   125 C (scratch DC sweep of one phase buffer loaded by five lane buffers), and on the stopped spacing
   deck every phase, lane and tap output is low at the same nine points. That deck then draws 1.08 mA
