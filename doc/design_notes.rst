@@ -137,7 +137,11 @@ Ring and buffers
 * Its cost: the pair's doubled gate load takes the top band at ss from 1003.4 to 913.3 MHz and the DAC
   span at ss to 34.0%, overlap 41.3% (tuning bench, ss), and the 800 MHz code in band 8 at tt from about
   1440 to 2470 (scratch). The spacing deck (ring, bias, banks and every buffer, without TDC, divider and
-  logic) draws 21.4 mW against 17.2 mW at tt (scratch nominal runs).
+  logic) draws 21.4 mW against 17.2 mW at tt (scratch nominal runs). The ring bench at tt needs 1.96 mA
+  at a 1.17 V tail for 800 MHz.
+* A 6/0.35 um pair would give back part of that: 3-sigma 0.55 and 0.66% at tt and ss (scratch runs of the
+  bench's deck with the bench's seeds, which reproduce its samples to the printed digit) and an 800 MHz
+  code of 1980 in band 8 at tt. We kept 8 um for the spacing margin; the extracted ring will decide.
 * The stopped ring drew 1.5 mA (FL15). One shared foot switch closed again through the stop device, since
   ph0's pull-downs joined the foot to ph0 and the stop device joined ph0 to vss: 1160 uA stopped (ring
   bench, tt). Taking ph0's pull-downs straight to vss broke the symmetry, 0.161% spacing at 800 MHz from a
