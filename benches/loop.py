@@ -27,7 +27,8 @@ CROSSOVER = 1.7e6
 ZERO = CROSSOVER / 8
 PUMP_UNIT = 74.3e-6
 STEP_UI = 0.3
-OPERATING_CURRENT = 1.5e-3
+# the ring draws 1.88 to 2.13 mA at 800 MHz over the corners (ring bench); its fit spans 0.8 to 1.25 of this
+OPERATING_CURRENT = 2.0e-3
 # the ring phase is held until after the second REF edge
 FIRST_EDGE = 21e-9
 RELEASE = 43e-9
