@@ -34,6 +34,22 @@ def pump_current(up_switch, down_switch):
     return numpy.asarray(up_switch, dtype=float) - numpy.asarray(down_switch, dtype=float)
 
 
+def start_frequency(table, vdd):
+    """The ring's frequency at tap0 over START_WINDOW of a prerun."""
+    taps = measure.crossings(table["time"], table["v(xtop.tap0)"], vdd / 2)
+    taps = taps[(taps >= START_WINDOW[0]) & (taps <= START_WINDOW[1])]
+    if taps.size < 3:
+        raise spice.SimulationError("tap0 has %d edges from %g to %g s" % ((taps.size,) + START_WINDOW))
+    return (taps.size - 1) / (taps[-1] - taps[0])
+
+
+def corrected_code(code, frequency, target, gain):
+    """DAC code that moves the ring from frequency to target at gain Hz a code, within the DAC's range."""
+    if not (numpy.isfinite(frequency) and frequency > 0 and numpy.isfinite(gain) and gain > 0):
+        raise ValueError("frequency %r and DAC gain %r must be positive" % (frequency, gain))
+    return int(min(max(round(code + (target - frequency) / gain), 0), 4095))
+
+
 def whole_deck(corner, folder, writes, first_edge, stop, tail_volts, extra_vectors=()):
     """Every block on transistors. The logic's lines start at their presets, so the bias lines of the pump,
     DAC and band bank are settled from the operating point on, and the tail starts at the ring bench's
@@ -76,18 +92,20 @@ def main():
 
     # The divider starts when the ring does, so its first FB edge does not depend on REF. A run
     # without REF finds that edge.
-    def writes_for(target, shift):
-        return closed_loop.presets(setup["band"], setup["code"], setup["lut"], setup["period"], target, setup["icp"],
-                                   shift)
+    def writes_for(target, shift, code):
+        return closed_loop.presets(setup["band"], code, setup["lut"], setup["period"], target, setup["icp"], shift)
 
     tail_volts = float(numpy.interp(loop.TARGET, setup["fit"].frequency, setup["fit"].tail_volts))
-    table = run_whole(corner, "prerun", writes_for(0, TARGET_SHIFT), 1.0, PRERUN_STOP, tail_volts)
-    # the ring's own frequency before the first FB edge, where the pump starts to act
-    taps = measure.crossings(table["time"], table["v(xtop.tap0)"], corner.vdd / 2)
-    taps = taps[(taps >= START_WINDOW[0]) & (taps <= START_WINDOW[1])]
-    if taps.size < 3:
-        raise spice.SimulationError("tap0 has %d edges from %g to %g s" % ((taps.size,) + START_WINDOW))
-    figures["start_frequency_mhz"] = (taps.size - 1) / (taps[-1] - taps[0]) / 1e6
+    # The ring's own frequency before the first FB edge, where the pump starts to act, sets the DAC code
+    # of the runs after it, since the tuning bench's code need not give 800 MHz in the whole deck. A
+    # second prerun at that code gives the first FB edge and the frequency that the main run starts at.
+    table = run_whole(corner, "prerun", writes_for(0, TARGET_SHIFT, setup["code"]), 1.0, PRERUN_STOP, tail_volts)
+    first = start_frequency(table, corner.vdd)
+    code = corrected_code(setup["code"], first, loop.TARGET, setup["dac_gain"])
+    table = run_whole(corner, "prerun_corrected", writes_for(0, TARGET_SHIFT, code), 1.0, PRERUN_STOP, tail_volts)
+    figures["tuning_code_frequency_mhz"] = first / 1e6
+    figures["code_correction"] = code - setup["code"]
+    figures["start_frequency_mhz"] = start_frequency(table, corner.vdd) / 1e6
     feedback = measure.crossings(table["time"], table["v(xtop.fb)"], corner.vdd / 2)
     if feedback.size < 1:
         raise spice.SimulationError("no FB edge within %g s of the start" % PRERUN_STOP)
@@ -96,7 +114,7 @@ def main():
     # target: the wrapped mean of this transistor loop's own readings with REF at the zero-charge point and
     # the integral path all but still
     sampled = ["v(%s)" % name for name in closed_loop.SEL + closed_loop.FINE]
-    table = run_whole(corner, "target", writes_for(0, TARGET_SHIFT), zero_edge,
+    table = run_whole(corner, "target", writes_for(0, TARGET_SHIFT, code), zero_edge,
                       zero_edge + TARGET_CYCLES * closed_loop.REFERENCE_PERIOD - 2e-9, tail_volts, sampled)
     _, values = loop.readings(table, corner.vdd, setup["lut"], setup["period"])
     if values.size < 3:
@@ -105,7 +123,7 @@ def main():
 
     # main run: REF's first edge START_ERROR ahead of the zero-charge point, so FB starts that much late
     first_edge = zero_edge - START_ERROR
-    writes = writes_for(setup["target"], setup["shift"])
+    writes = writes_for(setup["target"], setup["shift"], code)
     stop = first_edge + REFERENCE_CYCLES * closed_loop.REFERENCE_PERIOD + 2e-9
     before = loop.cpu_seconds()
     table = run_whole(corner, "main", writes, first_edge, stop, tail_volts)

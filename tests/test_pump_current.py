@@ -3,11 +3,13 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
 import cycles  # noqa: E402
+import spice  # noqa: E402
 
 DECK = """* drain current signs
 .lib {pdk}/sky130A/libs.tech/combined/sky130.lib.spice tt
@@ -52,3 +54,36 @@ def test_ngspice_gives_drain_currents_in_their_normal_direction(tmp_path):
     assert up > 10e-6 and values["i(vtail_up)"] == pytest.approx(up, rel=1e-3)
     # an NMOS sinking current into its drain through vtail_down
     assert down > 10e-6 and values["i(vtail_down)"] == pytest.approx(down, rel=1e-3)
+
+
+# START CODE
+
+def test_corrected_code_moves_a_fast_ring_down_by_the_frequency_error_over_the_gain():
+    assert cycles.corrected_code(2144, 822.66e6, 800e6, 112.5e3) == 2144 - 201
+    assert cycles.corrected_code(1846, 790e6, 800e6, 100e3) == 1946
+
+
+def test_corrected_code_stays_inside_the_dac():
+    assert cycles.corrected_code(100, 900e6, 800e6, 100e3) == 0
+    assert cycles.corrected_code(4000, 700e6, 800e6, 100e3) == 4095
+
+
+@pytest.mark.parametrize("frequency, gain", [(0.0, 1e5), (8e8, 0.0), (float("nan"), 1e5), (8e8, -1e5)])
+def test_corrected_code_refuses_a_garbled_frequency_or_gain(frequency, gain):
+    with pytest.raises(ValueError):
+        cycles.corrected_code(2000, frequency, 8e8, gain)
+
+
+def tap_table(frequency, stop=20e-9):
+    time = numpy.arange(0, stop, 5e-12)
+    return {"time": time, "v(xtop.tap0)": 0.9 + 0.9 * numpy.sin(2 * numpy.pi * frequency * time)}
+
+
+def test_start_frequency_reads_the_ring_at_tap0():
+    assert cycles.start_frequency(tap_table(822.66e6), 1.8) == pytest.approx(822.66e6, rel=1e-3)
+    assert cycles.start_frequency(tap_table(400e6), 1.8) == pytest.approx(400e6, rel=1e-3)
+
+
+def test_start_frequency_fails_without_edges_in_its_window():
+    with pytest.raises(spice.SimulationError):
+        cycles.start_frequency(tap_table(800e6, stop=5.5e-9), 1.8)
