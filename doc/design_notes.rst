@@ -295,6 +295,32 @@ Logic
   asynchronous reset saw no edge, and with REF stopped all 102 outputs read unknown. The test top lowers
   reset after time zero.
 
+* The sequencer's table calibration first took the drift per cycle from fine-count differences within
+  each sel run. In the noiseless model this read P 2 to 3% off, because each run's two ends carry the
+  whole floor error and successive revolutions repeat nearly the same sub-step positions. It now averages
+  the fine count at each index: the mean two phases past sel less the mean one phase past, for each pair
+  sharing a sel, sums to P/2. Every cold start and calibration case of the logic bench is within 0.5 step.
+* sel follows two samples behind the coarse index (captured on one falling edge, decoded on the next), so
+  the first two samples after each index change are left out of both means. Leaving out only one gave P
+  0.4 step low.
+* At 600 MHz, samples two phases behind sel run off the 24-stage line (tt: up to 739 ps of 705 ps), which
+  put P 8% low. The means take only the third and fourth samples of each index visit, and P comes from
+  those spacings over their share of the cycles. At ff and 600 MHz even that is short: the logic bench's
+  cold start at ff, N = 12 fails calibration (listed, ``tdc-range-600-ff``).
+* The seek compounded the DAC code because its base was the live code. The base is now latched. A step
+  that kept doubling oscillated around the target drift when a pump offset was present, so it now only
+  halves once the drift has been seen on both sides.
+* With 8 ps of TDC noise, calibration failed on flicker at index boundaries. During calibration sel now
+  sits on the even phase below the index, each index takes its class by majority, the seek counts net
+  phases, and a revolution ends only after the index has reached 4.
+* Preset writes on inputs at rest could end tracking through the loss count. Loss now counts only valid
+  coarse codes, and only a captured target moves with the arbiter.
+* Leaving bang-bang into tracking after 16 reversals at the smallest step made the 20 C relock take 188
+  REF cycles. Tracking is now entered after 2 reversals with the far flag low: 128 and 133 cycles
+  (logic bench, plant at tt).
+* With the presets of the closed-loop benches, the co-simulation wrapper's 87 output bits match the
+  logic before the sequencer bit for bit for 216 REF cycles of driven inputs.
+
 Measurement
 -----------
 
@@ -316,6 +342,30 @@ Measurement
   the tt figure from 32.3 to 38.5%.
 * The count row counted the tap buffer that also clocks the divider, so a dropped edge there left the count
   right (FL9). The cycles bench counts at lane 0, phase 0.
+
+Phase-domain model
+------------------
+
+* The model steps the loop one REF cycle at a time and gives the same sampled open loop in closed form.
+  The pump's charge reaches the ring through the tail's own pole. The integral path moves the DAC 2.5 REF
+  cycles after the TDC samples, because the logic captures on the falling edge, registers the error a
+  cycle later and moves the code a cycle after that.
+* With the pump current measured at the chosen code and the zero at f_c / 4, the crossover at N = 16 was
+  1.50 to 1.84 MHz, the margin 65.6 to 70.9 degrees and the bandwidth 2.06 to 2.50 MHz over tt, ss and ff
+  (model bench, schematic blocks). At ff the pump gives 15% above its nominal unit, so the bandwidth
+  stretch row is missed there.
+* At the ss settling run's settings (pump code 6, shift 2) the model crosses zero 200 ns after a -346 ps
+  step and overshoots by 80 ps at 360 ns. That run's larger apparent overshoot sat on its own +37 ps
+  static offset.
+* Charge on the tail moves the transistor ring 5 to 22% less than the DC gain K_I predicts (charge kicks,
+  model bench).
+* The jitter estimate combines the ring's impulse sensitivity from charge kicks, ``.noise`` of the stage
+  devices at 16 bias points of the cycle, ``.noise`` of bias, band bank, DAC and pump into the held tail,
+  TDC and sigma-delta quantisation, and the reference buffer's edge noise, each shaped by its own loop
+  transfer. The free-running ring gives about -106 dBc/Hz at 1 MHz at tt, 800 MHz. The estimate is 62 ps
+  at tt, 66 at ss and 55 at ff (N = 12 worst), against 15 ps: the bias block's falling-reference devices,
+  copied about 85 times by the band bank's unfiltered mirror, give 43 to 65 ps alone. Without the bias
+  and mirror-diode noise it is 2.6 to 3.5 ps.
 
 Closed loop
 -----------

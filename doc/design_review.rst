@@ -34,9 +34,9 @@ Plan review
      - serious
      - Calibrate and track with ``sel`` on phase k - 1 so that the insertion delay cancels. A replica of
        the selector sits ahead of the coarse samplers.
-     - TDC bench prints ``insertion_ps`` at each corner: -115, -138 and -108 ps at tt, ss and ff
-       (schematic, referred to the REF pin), and the selector delay 128 ps at ss and 43 ps at ff, under one
-       spacing at ss. The logic bench cases with a line offset of each sign are not built yet.
+     - Logic bench cases calibration_uneven_offset_positive and _negative (line insertion +60 and -115
+       ps, spacings uneven by 10 ps either way): table within 0.5 fine step, spacing difference read
+       within 8 ps (model).
    * - DR3
      - A flip-flop bang-bang detector balances tens of ps away from the PFD's zero, so the static error
        reaches 85 to 91 ps at ss and the spur nears -31 dBc.
@@ -52,7 +52,8 @@ Plan review
      - serious
      - Table calibration steps the DAC either way until the coarse index advances one phase every 8 to
        16 reference cycles, and searches again if it stalls.
-     - Not built yet: table calibration and its logic bench case.
+     - Logic bench case calibration_pump_offset_cancels_first_step, and the wrap case, whose preset
+       target holds the pump 12.5 steps off (model).
    * - DR5
      - A 10-bit DAC cannot give both a 250 kHz step and a 30% span over the corners.
      - serious
@@ -89,20 +90,22 @@ Plan review
        exit walks into calibration, and loss of lock fires during calibration.
      - serious
      - Preset register for the sequencer state; a codes-valid bit; loss of lock only in tracking.
-     - Loop bench starts in tracking from presets. Row relock and the logic bench's standby case are not
-       built yet.
+     - Logic bench cases standby_warmer_by_20_c and standby_colder_by_20_c; every preset case starts in
+       tracking.
    * - DR10
      - Band search ends on one side of the target, so the locked DAC can sit a band step from mid and
        run out during a temperature ramp.
      - serious
      - Count over 1024 reference cycles, then re-centre by band steps.
-     - Not built yet: band search and its logic bench cases.
+     - Logic bench cases band_edge_target_above and band_edge_target_below, start_near_band_0 and
+       start_near_band_15.
    * - DR11
      - Averaging readings that wrap puts the target 315 ps off when the lock point is one step from
        the wrap.
      - serious
      - Average wrapped differences from the first reading, then add it back modulo the period.
-     - The loop bench takes its target this way. The logic bench case is not built yet.
+     - Logic bench case lock_point_one_step_from_wrap: three lock points around the wrap, with TDC noise
+       during capture.
    * - DR12
      - The TDC and arbiter launch on REF's rising edge and the logic would capture on the same edge
        after its clock tree: a hold race.
@@ -151,8 +154,10 @@ them. Each is kept here with its rule, and each part it needs stands in ``signof
      - serious
      - Lock detection also watches the PFD. When UP and DN rise more than half a ring period apart, lock
        and tracking are blocked and the sequencer returns to bang-bang acquisition.
-     - Not built yet: the lock detector's PFD input and its logic bench case (pending key
-       ``lock-whole-period``).
+     - Logic bench cases lock_one_period_late and lock_one_period_early: the code starts off by what the
+       pump alone holds a ring period away, and no lock is asserted with FB more than half a period off
+       (model). The far flag's circuit at the PFD is not built; the closed-loop decks tie it low
+       (pending ``pfd-far-flag``).
    * - DR17
      - At ss a spacing is about 3.1 fine steps, and taking it as the largest minus the smallest integer
        fine code reads 2, 3 or 4 steps (-56 to +44 ps) against a true unevenness of about 10 ps. When
@@ -162,7 +167,8 @@ them. Each is kept here with its rule, and each part it needs stands in ``signof
      - Table calibration derives each spacing with fractional bits from the share of reference cycles
        spent at each coarse index over many revolutions, scaled by an averaged period. The logic bench
        checks the table against known uneven spacings.
-     - Not built yet: table calibration and its logic bench case (pending key ``table-resolution``).
+     - Table from index shares and class means with 4 fraction bits; the cold-start and calibration
+       cases check each entry within 0.5 step (model).
    * - DR18
      - With re-centering at half a band step and a chip whose band step is 330 codes against a
        nominal 320, acquisition settles at mid + 165 and mid - 165 in turn, so cold start steps the band
@@ -170,8 +176,8 @@ them. Each is kept here with its rule, and each part it needs stands in ``signof
      - serious
      - Threshold of half a band step plus a margin for mismatch and wander. Re-centering ends when its
        direction reverses or an end band is reached, keeping the better band.
-     - Not built yet: band search and re-centering with their logic bench cases (pending key
-       ``recentre-ends``).
+     - Logic bench case recentre_between_two_bands (band step 600 codes, at most 2 band changes),
+       start_near_band_0 and start_near_band_15.
    * - DR19
      - The I_cp code is picked from N and a ring gain that the chip never measures. The DAC limits allow
        a gain spread of 1.9, so one code per N gives a crossover of 1.2 to 2.35 MHz, and the bandwidth,
@@ -179,8 +185,8 @@ them. Each is kept here with its rule, and each part it needs stands in ``signof
      - serious
      - At cold start the sequencer counts the frequency at two DAC codes and sets the I_cp code from
        that gain and N. Every bench then uses that code.
-     - Not built yet: the gain measurement in the sequencer (pending key ``icp-from-gain``). The
-       benches now pick the code from the ring gain measured at their corner.
+     - Logic bench cases icp_gain_halved and icp_gain_doubled; every cold start checks the I_cp code
+       within one of ideal.
 
 Review of the first loop
 ------------------------
@@ -203,8 +209,9 @@ of its runs. Each row gives the fix taken and the test or run that covers it.
      - serious
      - The phase buffer decides at the crossing of its two ring nodes (PMOS pair with an always-on tail,
        NMOS mirror near 1.5/0.5 um); larger lane-buffer inputs.
-     - Row spacing (spacing bench, 30 samples a corner): 3-sigma 1.08, 1.34 and 0.97% at tt, ss and ff
-       on the first attempt, against 3.43% at tt with the old buffer. Unmet, listed.
+     - Row spacing (spacing bench, 30 samples a corner): 3-sigma 0.50, 0.61 and 0.51% at tt, ss and ff
+       on the second attempt (8/0.35 um pair, enlarged rising-edge devices), 1.08, 1.34 and 0.97% on the
+       first, 3.43% at tt with the old buffer (signoff sim, schematic).
    * - FL2
      - ``m=N`` without ``mult=N`` gives a device sqrt(N) too much mismatch.
      - serious
@@ -222,7 +229,8 @@ of its runs. Each row gives the fix taken and the test or run that covers it.
      - moderate
      - Pump unit about 74 uA from the same reference; code 6 gives 1.8 MHz at ss.
      - PFD bench code currents at three corners (590 to 596 uA at code 7); the loop bench prints the
-       I_cp code. The model bench's f_c figures are not built yet.
+       I_cp code; the model bench gives a crossover of 1.50 to 1.84 MHz at N = 16 over tt, ss and ff
+       with the pump current measured at the chosen code.
    * - FL5
      - The correction row counts the sigma-delta's dither as wrong code moves.
      - serious
@@ -259,17 +267,19 @@ of its runs. Each row gives the fix taken and the test or run that covers it.
      - sel never moves forward, so a forward excursion reads backward.
      - serious
      - sel follows the coarse index.
-     - ``tests/test_rtl.py`` cases ``follow_forward`` and ``follow_backward`` (Icarus).
+     - ``tests/test_rtl.py`` cases ``follow_forward`` and ``follow_backward`` (Icarus); logic bench case
+       forward_excursion (0.35 UI lead read with the right sign, no loss of lock, model).
    * - FL12
      - The coarse-invalid flag is set after reset and while the ring is stopped.
      - moderate
      - Count it only once the ring has run for 8 REF cycles.
-     - ``tests/test_rtl.py`` case ``coarse_flag``; logic bench reset test.
+     - ``tests/test_rtl.py`` case ``coarse_flag``; logic bench reset test and standby cases.
    * - FL13
      - Period, target and table are stored unchecked.
      - serious
      - Refuse and flag a set that breaks a rule (see PC4).
-     - ``tests/test_rtl.py`` case ``commit``; ``tests/test_loop_math.py`` for the benches' own check.
+     - ``tests/test_rtl.py`` case ``commit``; logic bench case ``register_refusals``; ``tests/test_loop_math.py`` for
+       the benches' own check.
    * - FL14
      - The first CI took about 100 minutes and a second one failed on the loop benches' time limits.
      - serious
@@ -282,8 +292,11 @@ of its runs. Each row gives the fix taken and the test or run that covers it.
      - The stopped ring draws 1.52 mA, and the stopped buffers hold floating levels.
      - moderate
      - A foot switch in each ring stage; a phase buffer whose output is low with equal inputs.
-     - Ring bench ``standby_current_ua`` (0.010, 0.179 and 0.003 uA). The recovery after standby in the
-       top deck is not run yet (pending ``ring-standby-relock``).
+     - Ring bench ``standby_current_ua`` (0.010, 0.179 and 0.003 uA). The first crossing buffer read high on
+       the stopped ring at ss -40 C and 27 C (ring0 = ring4 = 0 V); its tail is now off when both inputs
+       are low, and a scratch DC sweep and the stopped spacing deck at tt, ss, ff and -40, 27, 125 C
+       give every phase, lane and tap low. The recovery after standby in the top deck is not run yet
+       (pending ``ring-standby-relock``).
    * - FL16
      - The ring ran 20 to 25% slow in the ff cycles run.
      - serious
@@ -308,7 +321,9 @@ Review of the changes after the first loop
      - Leaving standby 20 C away, bang-bang walks 95 to 153 codes, up to 15 us.
      - serious
      - Read the frequency error from the TDC's phase drift and jump the DAC code before bang-bang.
-     - Not built yet (pending ``logic-sequencer`` and row relock).
+     - Logic bench cases standby_warmer_by_20_c and standby_colder_by_20_c relock in 128 and 133 REF
+       cycles, 2.56 and 2.66 us (plant at tt, cocotb). The row relock is not yet run at each corner
+       (pending).
    * - PC2
      - The top band was judged only at ss 125 C.
      - serious
