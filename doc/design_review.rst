@@ -59,8 +59,10 @@ Plan review
      - serious
      - 12-bit DAC, 6 unary and 6 binary bits, step at most 150 kHz at the highest-gain corner, span at
        least 40% at the lowest.
-     - Tuning bench prints ``dac_step_khz`` (113, 89 and 145 kHz at tt, ss and ff) and ``dac_span_pct``
-       (53, 43 and 63%), schematic. Rows ramp_phase and ramp_lock are not built yet (model).
+     - Tuning bench prints ``dac_step_khz`` and ``dac_span_pct`` (schematic). With the second spacing attempt's
+       larger phase-buffer input the span is 42.3, 34.0 and 48.1% at tt, ss and ff, under the plan's 40%
+       at ss (pending ``dac-span``). Rows ramp_phase and ramp_lock, which judge whether the span holds the
+       ring through the temperature range, are not run yet (model).
    * - DR6
      - A beta multiplier's current rises 2.2 times from -40 to 125 C, so the ring at fixed codes
        drifts about 75% and the DAC runs out during a temperature ramp.
