@@ -2,7 +2,7 @@ CORES ?= $(shell nproc)
 CONFIG = signoff/kosphase.toml
 SIM = signoff sim $(CONFIG)
 
-.PHONY: test unit signoff pending loop results clean
+.PHONY: test unit signoff pending loop results crossings clean
 
 test: unit signoff pending
 
@@ -24,6 +24,16 @@ loop:
 
 results:
 	python3 doc/results.py build/signoff/kosphase README.md
+
+# each block's bench once at the crossings of the specification's ranges
+CROSSING_BENCHES = tuning ring pfd divider tdc reference
+
+crossings:
+	status=0; \
+	$(SIM) $(CROSSING_BENCHES) --corner ss --at temp=-40 -j $(CORES) --out build/crossings/ss_cold || status=1; \
+	$(SIM) $(CROSSING_BENCHES) --corner ff --at temp=125 --at vdd=1.71 -j $(CORES) --out build/crossings/ff_hot_low_supply || status=1; \
+	python3 benches/crossings.py -j $(CORES) || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build
