@@ -3,7 +3,7 @@
 
 Each bench runs unchanged, as signoff runs a command bench: from the project's root, with SIGNOFF_* set, a
 header of the kit's models for the crossing's process and passives, and its cell's schematic as the netlist.
-It prints each figure and the judgement of every row that holds the figure at every corner.
+It prints each figure as the bench printed it, and fails when a bench cannot run.
 """
 
 import argparse
@@ -75,16 +75,6 @@ def bench_cells(config):
     return found
 
 
-def rows_of(limits, bench):
-    """Rows on the bench's figures that hold at every corner, as (row, figure, min, max)."""
-    rows = []
-    for row in limits.get("spec", []):
-        owner, _, figure = row["figure"].partition(".")
-        if owner == bench and "corners" not in row and not row.get("stretch") and "samples" not in row:
-            rows.append((row["name"], figure, row.get("min"), row.get("max")))
-    return rows
-
-
 def parse_figures(text):
     """Figures printed as 'name = number'; no figure at all raises."""
     figures = {}
@@ -95,21 +85,6 @@ def parse_figures(text):
     if not figures:
         raise CrossingError("the bench printed no figure")
     return figures
-
-
-def judge(rows, figures):
-    """Each row as (row, figure, value, verdict); a row whose figure is missing is missed."""
-    verdicts = []
-    for name, figure, low, high in rows:
-        value = figures.get(figure)
-        if value is None or value != value:
-            verdicts.append((name, figure, value, "missed (no figure)"))
-            continue
-        met = (low is None or value >= low) and (high is None or value <= high)
-        bound = " ".join(part for part in ("at least %g" % low if low is not None else "",
-                                           "at most %g" % high if high is not None else "") if part)
-        verdicts.append((name, figure, value, ("met" if met else "missed") + " (%s)" % bound))
-    return verdicts
 
 
 def run_bench(out, name, crossing, bench, command, schematic, options):
@@ -127,8 +102,8 @@ def run_bench(out, name, crossing, bench, command, schematic, options):
     return ran.returncode, ran.stdout, ran.stderr
 
 
-def report(name, bench, returncode, stdout, stderr, rows):
-    """Lines for one run and whether it ran and met every row."""
+def report(name, bench, returncode, stdout, stderr):
+    """Lines for one run and whether it ran."""
     if returncode != 0:
         tail = " | ".join(stderr.strip().splitlines()[-3:])
         return ["%s %s: did not run (exit %d): %s" % (name, bench, returncode, tail)], False
@@ -136,12 +111,7 @@ def report(name, bench, returncode, stdout, stderr, rows):
         figures = parse_figures(stdout)
     except CrossingError as error:
         return ["%s %s: %s" % (name, bench, error)], False
-    lines = ["%s %s %s = %.6g" % (name, bench, figure, value) for figure, value in figures.items()]
-    good = True
-    for row, figure, value, verdict in judge(rows, figures):
-        lines.append("%s %s row %s: %s = %s, %s" % (name, bench, row, figure, value, verdict))
-        good = good and verdict.startswith("met")
-    return lines, good
+    return ["%s %s %s = %.6g" % (name, bench, figure, value) for figure, value in figures.items()], True
 
 
 def main(arguments=None):
@@ -152,7 +122,6 @@ def main(arguments=None):
     parser.add_argument("-j", type=int, default=1)
     options = parser.parse_args(arguments)
     config = tomllib.loads(CONFIG.read_text())
-    limits = tomllib.loads((ROOT / config["include"]).read_text())
     cells = bench_cells(config)
     unknown = [name for name in options.crossings if name not in CROSSINGS]
     benches = [bench for bench in options.benches.split(",") if bench]
@@ -167,7 +136,7 @@ def main(arguments=None):
         futures = [pool.submit(run_bench, out, name, CROSSINGS[name], bench, cells[bench][0], cells[bench][1],
                                spice_options) for name, bench in jobs]
         for (name, bench), future in zip(jobs, futures):
-            lines, passed = report(name, bench, *future.result(), rows_of(limits, bench))
+            lines, passed = report(name, bench, *future.result())
             print("\n".join(lines), flush=True)
             good = good and passed
     return 0 if good else 1

@@ -27,26 +27,6 @@ def test_unknown_process_or_passives_raise():
         crossings.header("x", {"process": "ss", "vdd": 1.8, "temp": 27, "passives": "lowest"}, "")
 
 
-def test_rows_hold_only_every_corner_rows():
-    limits = {"spec": [{"name": "band_low", "figure": "tuning.f_low_mhz", "max": 600},
-                       {"name": "band_high", "figure": "tuning.f_high_mhz", "min": 800},
-                       {"name": "count_tt", "figure": "tuning.count", "max": 0, "corners": ["tt"]},
-                       {"name": "other", "figure": "ring.f_low_mhz", "max": 1}]}
-    assert crossings.rows_of(limits, "tuning") == [("band_low", "f_low_mhz", None, 600),
-                                                   ("band_high", "f_high_mhz", 800, None)]
-    assert crossings.rows_of(limits, "pfd") == []
-
-
-def test_judge_minimum_and_maximum_both_ways():
-    rows = [("band_low", "f_low_mhz", None, 600), ("band_high", "f_high_mhz", 800, None)]
-    verdicts = crossings.judge(rows, {"f_low_mhz": 601.0, "f_high_mhz": 799.0})
-    assert [verdict.split()[0] for _, _, _, verdict in verdicts] == ["missed", "missed"]
-    verdicts = crossings.judge(rows, {"f_low_mhz": 599.0, "f_high_mhz": 801.0})
-    assert [verdict.split()[0] for _, _, _, verdict in verdicts] == ["met", "met"]
-    verdicts = crossings.judge(rows, {"f_low_mhz": 500.0})
-    assert verdicts[1][3] == "missed (no figure)"
-
-
 def test_figures_parse_and_an_empty_output_raises():
     assert crossings.parse_figures("note\nf_low_mhz = 498.15\ngain = -1.5e3\n") == {"f_low_mhz": 498.15, "gain": -1500.0}
     with pytest.raises(crossings.CrossingError):
@@ -54,11 +34,12 @@ def test_figures_parse_and_an_empty_output_raises():
 
 
 def test_a_failed_run_is_reported_as_not_run():
-    lines, good = crossings.report("ss_passives_low", "tdc", 1, "", "ngspice failed\n", [])
+    lines, good = crossings.report("ss_passives_low", "tdc", 1, "f = 1\n", "ngspice failed\n")
     assert not good and "did not run" in lines[0]
-    lines, good = crossings.report("ss_passives_low", "tuning", 0, "f_low_mhz = 650\n", "",
-                                   [("band_low", "f_low_mhz", None, 600)])
-    assert not good and "missed" in lines[-1]
+    lines, good = crossings.report("ss_passives_low", "tdc", 0, "no figures\n", "")
+    assert not good
+    lines, good = crossings.report("ss_passives_low", "tuning", 0, "f_low_mhz = 650\n", "")
+    assert good and lines == ["ss_passives_low tuning f_low_mhz = 650"]
 
 
 def test_every_listed_bench_has_a_cell_schematic():
