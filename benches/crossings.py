@@ -1,10 +1,5 @@
 #!/usr/bin/env python3
-"""Block benches at the crossings of passives against transistors, which signoff's corners and --at cannot set.
-
-Each bench runs unchanged, as signoff runs a command bench: from the project's root, with SIGNOFF_* set, a
-header of the kit's models for the crossing's process and passives, and its cell's schematic as the netlist.
-It prints each figure as the bench printed it, and fails when a bench cannot run.
-"""
+"""Block benches, unchanged, at the crossings of passives against transistors that signoff's corners cannot set."""
 
 import argparse
 import concurrent.futures
