@@ -85,6 +85,25 @@ band_high (at least 800 MHz) and band_overlap (at least 1%).
      - ss_cold
      - none: the ring does not run steadily at a 1.000 V tail
      - did not run
+   * - pfd, arbiter, charge pump
+     - pfd
+     - ff_hot_low_supply
+     - I_cp 345 uA up and 362 uA down (mismatch 4.8%), code 0 to 7 from 90 to 705 uA, 800 MHz at band 0
+       code 2070 (0.961 V tail), reset pulse 386 and 395 ps, zero charge at -5.9 ps (-21.6 and +26.1 ps at
+       the range ends), gain 0.389 fC/ps, arbiter offset 12.0 ps
+     - ran
+   * - pfd, arbiter, charge pump
+     - pfd
+     - ss_passives_low
+     - I_cp 399 uA up and 414 uA down (mismatch 3.8%), code 0 to 7 from 104 to 810 uA, 800 MHz at band 0
+       code 1721 (1.112 V tail), reset pulse 589 and 599 ps, zero charge at +22.9 ps (+9.1 and +100.5 ps
+       at the range ends), gain 0.429 fC/ps, arbiter offset -15.2 ps
+     - ran
+   * - pfd, arbiter, charge pump
+     - pfd
+     - ff_passives_high
+     - none: the ring does not run steadily at a 1.000 V tail
+     - did not run
    * - divider
      - divider
      - ss_cold
@@ -153,10 +172,15 @@ band_high (at least 800 MHz) and band_overlap (at least 1%).
 What we found
 -------------
 
-* The pfd bench does not run at ss -40 C. Its search for the tail voltage of 800 MHz starts at 1.0 V, and
-  there the ring does not oscillate steadily (the ring bench puts 600 MHz at a 1.223 V tail at this
-  crossing). The pump, PFD and arbiter are not judged there.
+* The pfd bench does not run at either cold crossing. Its search for the tail voltage of 800 MHz starts
+  at 1.0 V, and there the ring does not oscillate steadily (the ring bench puts 600 MHz at a 1.223 V tail
+  at ss -40 C and at a 1.083 V tail at ff -40 C with high passives). The pump, PFD and arbiter are not
+  judged at those two crossings.
+* At ss 125 C with low passives the pump's charge is zero 22.9 ps from aligned edges, and 100.5 ps at the
+  top of the range, against -5.9 and +26.1 ps at ff 125 C 1.71 V.
 * The ring draws 10.3 uA in standby at ff 125 C 1.71 V, against 0.18 uA or less at the other crossings.
 * band_low is nearest its limit with slow transistors and low passives (583.6 MHz), because the bias
   current rises as its resistors fall.
-* The TDC bench reports single hold, bubble, tracking, monotonic and coarse errors at the slow crossings.
+* The TDC bench reports no error of any kind at tt. At the crossings it reports one to three errors of
+  each of these kinds: hold at all four, bubble and tracking at ss -40 C, monotonic and coarse (600 MHz)
+  at ss 125 C with low passives.
