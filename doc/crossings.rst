@@ -185,6 +185,6 @@ What we found
   each of these kinds: hold at all four, bubble and tracking at ss -40 C, monotonic and coarse (600 MHz)
   at ss 125 C with low passives.
 * The TDC and its bench hold no resistor or capacitor of the kit, so the passives do not reach it. Its
-  run at ss 125 C with low passives printed every figure exactly as ``signoff sim`` at the ss corner
-  did, which also shows that ``benches/crossings.py`` runs a bench as signoff does. The TDC's errors at
-  that crossing are therefore the ss corner's own.
+  runs at the two passives crossings printed every figure exactly as ``signoff sim`` at the ss and ff
+  corners did, which also shows that ``benches/crossings.py`` runs a bench as signoff does. The TDC's
+  errors at those two crossings are therefore the ss and ff corners' own.
