@@ -25,7 +25,11 @@ they run, and their figures are compared with the typical corner by hand.
 Results
 -------
 
-All runs are on the schematics. The tuning rows are the specification's band_low (at most 600 MHz),
+All runs are on the schematics as they stood before the second spacing attempt, with the phase buffer's
+4/0.35 um input pair and no filter on the bias lines. The larger phase-buffer input since then lowers the
+ring's frequency at a given current (top band 913 against 1003 MHz at ss), so the tuning and ring figures
+below are not those of the present design; the runs are to be repeated on it (pending ``crossings``).
+The tuning rows are the specification's band_low (at most 600 MHz),
 band_high (at least 800 MHz) and band_overlap (at least 1%).
 
 .. list-table::
