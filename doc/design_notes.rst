@@ -453,6 +453,40 @@ transistors one at a time, was not done; the failures below were found in the wh
 * With the DAC code not yet loaded at power-up, the behavioural ring's clamped load let the tail fall to
   -0.67 V. The load now goes on as a 100 ohm slope outside its fitted range.
 
+* The settling run at tt (xtrtol 7, integer presets) settled to +69 ps and stayed there from 820 ns on,
+  against its zero-charge point of +20 ps, so lock_tt read 0.074 UI. The TDC read the target (10) over
+  the whole flat part: with whole-step presets the integral path has a dead zone of a fine step around
+  its target, and the pump then holds whatever static error the code left, here at the far edge of the
+  step. The target had come from a held-phase run that read 10 at +34 ps. The benches now write period,
+  table and target with the logic's four fraction bits (P = 1250 / 29.35 = 42.58 rather than 43, LUT[k] =
+  k P / 8), and the target is read at the zero-charge point from a run whose held ring phase walks across
+  three fine steps over nine REF edges: a line fitted to the readings against the measured REF-to-FB
+  error gives 11.51 at tt. With a fractional target the integral path never rests, so the loop dithers
+  around it rather than stopping at a step edge.
+* The same run overshot to +103 ps at 480 ns and fell with a time constant of about 600 ns. The model
+  with the run's gains gives a peak of 74 ps above the lock point at shift 3 (zero near f_c / 4.5, 71
+  degrees with the logic's 2.5-cycle delay) and 42 ps at shift 4 (f_c / 8.9, 78 degrees). The integral
+  zero is now set near f_c / 8; a lower zero also lowers the jitter transfer's peaking, and the cost is a
+  slower return after a frequency step (time constant about 1 / (2 pi f_z), 0.8 us at tt).
+* With both changes the settling run at tt gave lock_tt 0.0206 UI (halves 0.0206 and 0.0206, the
+  static +25 ps at the zero-charge point), target 11.51, shift 4, 990 s of CPU for the run and 1619 s
+  for the bench (signoff sim, schematic, the buffers of the first spacing attempt). The model's response
+  to the same step differs from the run's by 10.8% rms (step_mismatch_pct, computed afterwards from that
+  run's record).
+* Cycles run: the ring started 2% fast in the whole deck because the standing ring at the operating
+  point draws less than the running one, so the tail started high. The tail now starts at the ring
+  bench's voltage for 800 MHz (.ic), and the ring runs at 800.0 MHz from 4 ns at tt. At ff the tuning
+  bench's code still gave 822.7 MHz in the whole deck, and FB drifted 1.5 ns in 12 cycles (ref_spur
+  -11.6 dBc). A first prerun now reads the ring's frequency at the tuning bench's code and moves the code
+  by the error over the DAC gain, and a second prerun at that code gives the first FB edge. At tt with
+  the second spacing attempt's buffers: 803.8 MHz at the tuning code, 46 codes down, 800.7 MHz at the
+  start; count 0, wrong_sign 0, ref_spur -43.2 dBc, 24.1 mW, 383 s of CPU for the 12 cycles and 1274 s
+  for the bench (signoff sim, schematic).
+* In the cycles run at tt before the code correction (first spacing attempt's buffers), the loop settled
+  near -26 ps from the PFD bench's zero-charge point: the pump's net charge in the whole deck crosses
+  zero there, so REF and FB reach the PFD through different edges in the whole deck than in the PFD
+  bench's kit buffers. Cycles with errors between -26 and -5 ps then read as wrong (wrong_sign 6).
+
 Cost of the closed-loop runs
 ----------------------------
 
