@@ -76,25 +76,46 @@ How each closed-loop figure is made:
 - The **settling run** (loop bench) has a behavioural ring and divider, fitted by the same script to the
   transistor ring and divider benches at that corner. These two are the only stand-ins. Every other block
   is on transistors and the logic runs in Icarus through ngspice's d_cosim. It starts in tracking from
-  preset codes with a 0.3 UI phase error and runs 1 us. The lock rows take the worst error of the last
-  20 reference cycles; the bench also prints the worst of each half of those cycles, so a tail still
-  falling shows.
+  preset codes with a 0.3 UI phase error and runs 1 us past the ring's release. The lock rows take the
+  worst error of the last 20 reference cycles; the bench also prints the worst of each half of those
+  cycles, so a tail still falling shows, and `step_mismatch_pct`, the phase-domain model's response to
+  the same step against the run's.
 - The **cycles run** has every block on transistors with all 32 lane loads, the logic in d_cosim, and runs
-  12 reference cycles started in lock. Its TDC target is the wrapped mean of its own transistor loop's
-  readings with REF placed at the pump's zero-charge point, and it counts ring cycles at lane 0.
+  12 reference cycles started in lock. Its DAC code is corrected by the ring's frequency in a first
+  prerun of the whole deck, its TDC target is the wrapped mean of its own transistor loop's readings with
+  REF placed at the pump's zero-charge point, and it counts ring cycles at lane 0.
 - Both runs start from their presets with no standing ring: the logic writes its presets at time zero,
-  and the deck holds the logic's lines at the preset levels through ngspice's operating point, so the bias
-  lines of the pump, DAC and band bank start settled.
+  the deck holds the logic's lines at the preset levels through ngspice's operating point, so the bias
+  lines of the pump, DAC and band bank start settled, and the cycles run's tail starts at the ring bench's
+  voltage for 800 MHz.
 - Presets (band, DAC code, table, target, I_cp code, integral gain) come from block benches run by the same
-  script at the same corner, side by side. Benches share no results and keep no cache.
-- Both runs use a 50 ps step cap and a charge tolerance of 1e-13 C with device bypass off, chosen by A/B
-  runs against a deck at a tenth of the relative tolerance. That deck ends eight cycles 56 ps away from
-  the default one, a difference that the closed-loop figures carry (design notes, listed as open).
+  script at the same corner, side by side. Period, table and target carry the logic's four fraction bits;
+  the settling run's target is read at the zero-charge point from a run whose held ring phase walks
+  across three fine steps. Benches share no results and keep no cache.
+- ngspice lowers its truncation tolerance from 7 to 1 for a whole deck once it holds an XSPICE device;
+  both runs set it back to 7 (`set xtrtol=7`), with a 50 ps step cap, a charge tolerance of 1e-13 C and
+  device bypass off, chosen by A/B runs against a deck at a tenth of the relative tolerance (design
+  notes): the chosen deck stays within 3.2 ps of that reference over eight cycles at half the CPU of
+  the run before.
+
+Other benches:
+
+- The **model bench** (`benches/phase_model.py`) measures the ring, tail, pump, DAC, TDC, bias and
+  reference buffer at its corner and prints the phase-domain model's crossover, phase margin, bandwidth
+  and jitter by source. Jitter and phase noise are estimates from device noise (`.noise`) and simulated
+  sensitivities (charge kicks), never from a noisy transient. `doc/phase_noise.png` draws them.
+- The **logic bench** runs the Icarus reset test and a self-checking cocotb bench that closes the loop
+  around the phase-domain plant (`model/plant.py`), one REF cycle at a time, through the RTL itself.
+- The **spacing bench** runs the ring, phase buffers and lane buffers with their loads, 30 mismatch
+  samples a corner.
+- Two faults (`tests/faults/`) are planted by `signoff` in copies: a sequencer register left out of
+  its reset (row logic_reset) and band switches driven by the wrong polarity (row band_low).
 
 ## Commands
 
-    make test     # what CI runs: unit tests, the whole signoff run, then the pending list
-    make loop     # tuning, loop and cycles benches at tt, then doc/tuning_tt.png and doc/lock_tt.png
+    make test       # what CI runs: unit tests, the whole signoff run, then the pending list
+    make loop       # tuning, loop and cycles benches at tt, then doc/tuning_tt.png and doc/lock_tt.png
+    make crossings  # each block's bench once at the crossings of the specification's ranges (doc/crossings.rst)
 
 `make test` took about 110 minutes on eight cores in the last whole run, over the 60 that CI aims at
 (listed as `ci-time`). One bench at one corner:
@@ -103,6 +124,6 @@ How each closed-loop figure is made:
 ## Tools
 
 The project needs ngspice 45 with d_cosim, Icarus Verilog, Yosys, Python 3 with NumPy, SciPy,
-matplotlib and pytest, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the sign-off command installed on
+matplotlib, pytest and cocotb 2.1.0, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the sign-off command installed on
 the machine. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off; today it ends
 `SIGNOFF OPEN` because of the rows in `signoff/pending`.
