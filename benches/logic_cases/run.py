@@ -1,4 +1,4 @@
-"""Builds the logic for cocotb and runs the cases in Icarus: run.py BUILD_FOLDER RESULT_JSON [CASE,CASE...]."""
+"""Builds the logic for cocotb and runs the cases in Icarus: run.py BUILD_FOLDER RESULT_JSON [CASE,CASE...] [RTL] [MODULE]."""
 
 import sys
 from pathlib import Path
@@ -9,11 +9,11 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
 
 
-def main(build, result, wanted="", rtl=str(ROOT / "rtl")):
+def main(build, result, wanted="", rtl=str(ROOT / "rtl"), module="cases"):
     runner = get_runner("icarus")
     runner.build(sources=sorted(Path(rtl).glob("*.sv")), hdl_toplevel="kosphase_ctrl", build_dir=build,
                  timescale=("1ns", "1ps"), always=True, build_args=["-g2012"])
-    runner.test(hdl_toplevel="kosphase_ctrl", test_module="cases", build_dir=build, test_dir=str(HERE),
+    runner.test(hdl_toplevel="kosphase_ctrl", test_module=module, build_dir=build, test_dir=str(HERE),
                 results_xml=str(Path(build) / "results.xml"),
                 extra_env={"PYTHONPATH": "%s:%s" % (HERE, ROOT), "LOGIC_CASES": wanted,
                            "LOGIC_CASES_RESULT": str(result), "COCOTB_RANDOM_SEED": "1"})

@@ -1,0 +1,104 @@
+import json
+import os
+import time
+
+import cocotb
+import numpy
+
+from harness import FAILED, FLAGS, Loop, control_word
+from model import plant
+
+COLD_LIMIT = 30000
+SETTLE_CYCLES = 64
+STANDBY_CYCLES = 50
+RELOCK_LIMIT = 5000
+COLD, HOT = -40.0, 125.0
+# 10 C/ms at one REF cycle of 20 ns
+DEGREES_PER_CYCLE = 10.0 / 1e-3 * 20e-9
+SHIFT = 20.0
+
+
+def corner(kind):
+    return plant.typical() if kind == "tt" else plant.spread(kind)
+
+
+class Record:
+    def __init__(self):
+        self.error_s, self.lock, self.standby, self.state, self.temperature = [], [], [], [], []
+
+    def add(self, loop):
+        self.error_s.append(loop.samples["phase_error_s"])
+        self.lock.append(loop.outputs["lock"])
+        self.standby.append(loop.outputs["standby"])
+        self.state.append(loop.state())
+        self.temperature.append(loop.plant.temperature)
+
+    def save(self, path):
+        numpy.savez(path, error_s=numpy.array(self.error_s), lock=numpy.array(self.lock, dtype=numpy.int8),
+                    standby=numpy.array(self.standby, dtype=numpy.int8), state=numpy.array(self.state, dtype=numpy.int8),
+                    temperature=numpy.array(self.temperature))
+
+
+async def run_direction(dut, kind, start, end, cycles, folder, ratio=16):
+    """Cold start at start, lock, ramp toward end at 10 C/ms, standby, 20 C back toward start, relock."""
+    loop = Loop(dut, corner(kind), start)
+    await loop.reset()
+    await loop.write(1, ratio)
+    await loop.write(0, control_word(start=1))
+    taken = await loop.until(lambda: loop.outputs["lock"] or loop.state() == FAILED, COLD_LIMIT)
+    summary = {"start_c": start, "end_c": end, "cold_cycles": taken, "cold_flags": await loop.read(FLAGS),
+               "band": loop.outputs["band"], "code": loop.outputs["dac"]}
+    if taken is None or not loop.outputs["lock"]:
+        summary["failed"] = "no lock after cold start (state %d)" % loop.state()
+        return summary
+    await loop.cycle(SETTLE_CYCLES)
+    sign = 1.0 if end > start else -1.0
+    total = int(round(abs(end - start) / DEGREES_PER_CYCLE))
+    cycles = total if cycles is None else min(cycles, total)
+    ramp = Record()
+    began = time.process_time()
+    for index in range(1, cycles + 1):
+        loop.plant.set_temperature(start + sign * DEGREES_PER_CYCLE * index)
+        await loop.cycle()
+        ramp.add(loop)
+    summary.update(ramp_cycles=cycles, ramp_cycles_full=total, ramp_cpu_s=time.process_time() - began,
+                   reached_c=loop.plant.temperature, end_band=loop.outputs["band"], end_code=loop.outputs["dac"],
+                   ramp_flags=await loop.read(FLAGS))
+    ramp.save(os.path.join(folder, "ramp_%s_%s.npz" % (kind, "up" if sign > 0 else "down")))
+    await loop.cycle(SETTLE_CYCLES)
+    relock = Record()
+    icp = loop.outputs["icp"]
+    await loop.write(0, control_word(icp=icp, standby=1))
+    relock.add(loop)
+    await loop.cycle(4)
+    loop.plant.set_temperature(loop.plant.temperature - sign * SHIFT)
+    for _ in range(STANDBY_CYCLES):
+        await loop.cycle()
+        relock.add(loop)
+    await loop.write(0, control_word(icp=icp, standby=0))
+    relock.add(loop)
+    for _ in range(RELOCK_LIMIT):
+        if loop.outputs["lock"]:
+            break
+        await loop.cycle()
+        relock.add(loop)
+    for _ in range(SETTLE_CYCLES):
+        await loop.cycle()
+        relock.add(loop)
+    summary.update(shift_c=-sign * SHIFT, relock_flags=await loop.read(FLAGS))
+    relock.save(os.path.join(folder, "relock_%s_%s.npz" % (kind, "down" if sign > 0 else "up")))
+    return summary
+
+
+@cocotb.test()
+async def ramp_cases(dut):
+    kind = os.environ["RAMP_CORNER"]
+    folder = os.environ["RAMP_FOLDER"]
+    cycles = os.environ.get("RAMP_CYCLES")
+    cycles = int(cycles) if cycles else None
+    results = []
+    for start, end in ((COLD, HOT), (HOT, COLD)):
+        results.append(await run_direction(dut, kind, start, end, cycles, folder))
+        dut._log.info("ramp %s", results[-1])
+    with open(os.path.join(folder, "ramp_%s.json" % kind), "w") as handle:
+        json.dump(results, handle, indent=1)

@@ -1,0 +1,164 @@
+#!/usr/bin/env python3
+"""Temperature ramps and relock from standby, through the logic in Icarus (cocotb) around model/plant.py.
+
+Per corner, two runs, one REF cycle a step with the logic clocked every cycle: a cold start at -40 C, lock,
+a ramp at 10 C/ms to 125 C, standby, 20 C down, relock; and the same from 125 C down to -40 C, with 20 C up.
+Temperature moves the ring's frequency by the plant's temperature_per_c; the TDC's step, the pump, the
+DAC step and the band ladder are held. Prints ramp_peak_ui (the largest |FB - REF| at the PFD through both
+ramps, in 1.25 ns UI), ramp_unlocks (falls of the lock output through both ramps), relock_us (the longer of
+the two, from the last REF edge in standby to the first with lock high) and the ramp's cycles a second.
+python3 benches/ramp.py CORNER [CYCLES] runs a ramp cut to CYCLES, whose figures are named partial.
+"""
+
+import json
+import math
+import os
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+import numpy
+
+ROOT = Path(__file__).resolve().parent.parent
+RUNNER = ROOT / "benches/logic_cases/run.py"
+OUTPUT_PERIOD = 1.25e-9
+REFERENCE_HZ = 50e6
+CORNERS = ("tt", "ss", "ff")
+DIRECTIONS = (("up", "down"), ("down", "up"))
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def peak_ui(error_s, period=OUTPUT_PERIOD):
+    """Largest |phase error| of a record, in UI of period."""
+    values = numpy.asarray(error_s, dtype=float)
+    if values.ndim != 1 or values.size == 0 or not numpy.all(numpy.isfinite(values)):
+        raise BenchError("phase error record empty, not a list, or not finite")
+    return float(numpy.max(numpy.abs(values))) / period
+
+
+def bits(values, name):
+    values = numpy.asarray(values)
+    if values.ndim != 1 or values.size == 0 or not numpy.all((values == 0) | (values == 1)):
+        raise BenchError("%s record empty or not of 0 and 1" % name)
+    return values.astype(int)
+
+
+def unlock_count(lock):
+    """Falls of the lock output in a record that starts from lock; a first sample low counts as a fall."""
+    lock = bits(lock, "lock")
+    return int(numpy.sum(numpy.diff(numpy.concatenate([[1], lock])) == -1))
+
+
+def relock_cycles(standby, lock):
+    """REF cycles from the last sample in standby to the first with lock high after it; None if lock never
+    rises. The record must hold one standby stretch that ends, with lock low when it ends."""
+    standby, lock = bits(standby, "standby"), bits(lock, "lock")
+    if standby.size != lock.size:
+        raise BenchError("standby and lock records of %d and %d samples" % (standby.size, lock.size))
+    falls = numpy.flatnonzero(numpy.diff(standby) == -1)
+    rises = numpy.flatnonzero(numpy.diff(standby) == 1)
+    if falls.size != 1 or rises.size > 1 or (rises.size and rises[0] > falls[0]):
+        raise BenchError("the standby record holds no single stretch that ends")
+    last = int(falls[0])
+    if lock[last + 1]:
+        raise BenchError("lock high on leaving standby")
+    after = numpy.flatnonzero(lock[last + 1:])
+    return None if after.size == 0 else int(after[0]) + 1
+
+
+def load(path, keys):
+    try:
+        with numpy.load(path) as record:
+            return {key: record[key] for key in keys}
+    except (OSError, KeyError, ValueError) as error:
+        raise BenchError("record %s unreadable: %s" % (path, error))
+
+
+def simulate(corner, folder, cycles=None):
+    """Both runs at a corner; returns the runs' summaries. The simulator's log goes to ramp.log."""
+    if corner not in CORNERS:
+        raise BenchError("no plant set for corner %r" % corner)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    summary = folder / ("ramp_%s.json" % corner)
+    if summary.exists():
+        summary.unlink()
+    environment = dict(os.environ, RAMP_CORNER=corner, RAMP_FOLDER=str(folder), RAMP_CYCLES=str(cycles or ""))
+    with open(folder / "ramp.log", "w") as log:
+        ran = subprocess.run([sys.executable, str(RUNNER), str(folder / "cocotb"), str(folder / "unused.json"), "",
+                              str(ROOT / "rtl"), "ramp_cases"], stdout=log, stderr=subprocess.STDOUT, cwd=folder,
+                             env=environment)
+    if ran.returncode != 0:
+        raise BenchError("the ramp runs did not run (%d); see %s" % (ran.returncode, folder / "ramp.log"))
+    try:
+        runs = json.loads(summary.read_text())
+    except (OSError, ValueError) as error:
+        raise BenchError("the ramp runs wrote no readable summary: %s" % error)
+    if not isinstance(runs, list) or len(runs) != 2:
+        raise BenchError("the ramp runs wrote %r" % (runs,))
+    return runs
+
+
+def figures(corner, folder, runs):
+    """The rows' figures and notes from the runs' summaries and records."""
+    folder = Path(folder)
+    found = {"peak": [], "unlocks": 0, "relock": [], "cycles": 0, "cpu": 0.0, "partial": False}
+    notes = []
+    for run, (ramp, shift) in zip(runs, DIRECTIONS):
+        if "failed" in run:
+            raise BenchError("%s ramp at %s: %s" % (ramp, corner, run["failed"]))
+        record = load(folder / ("ramp_%s_%s.npz" % (corner, ramp)), ("error_s", "lock"))
+        if record["error_s"].size != run["ramp_cycles"]:
+            raise BenchError("%s ramp record of %d cycles, summary %d" % (ramp, record["error_s"].size,
+                                                                          run["ramp_cycles"]))
+        found["peak"].append(peak_ui(record["error_s"]))
+        found["unlocks"] += unlock_count(record["lock"])
+        found["cycles"] += run["ramp_cycles"]
+        found["cpu"] += run["ramp_cpu_s"]
+        found["partial"] = found["partial"] or run["ramp_cycles"] < run["ramp_cycles_full"]
+        notes.append("%s ramp %g to %g C: cold lock in %d cycles at band %d code %d, %d ramp cycles of %d, "
+                     "band %d code %d at the end, peak %.4f UI, %d unlocks"
+                     % (ramp, run["start_c"], run["reached_c"], run["cold_cycles"], run["band"], run["code"],
+                        run["ramp_cycles"], run["ramp_cycles_full"], run["end_band"], run["end_code"],
+                        found["peak"][-1], unlock_count(record["lock"])))
+        record = load(folder / ("relock_%s_%s.npz" % (corner, shift)), ("standby", "lock"))
+        cycles = relock_cycles(record["standby"], record["lock"])
+        if cycles is None:
+            cycles = record["lock"].size
+            notes.append("%s shift of 20 C: no relock within %d cycles" % (shift, cycles))
+        else:
+            notes.append("%s shift of 20 C: relock in %d REF cycles" % (shift, cycles))
+        found["relock"].append(cycles / REFERENCE_HZ * 1e6)
+    suffix = "_partial" if found["partial"] else ""
+    values = {"ramp_peak%s_ui" % suffix: max(found["peak"]), "ramp_unlocks%s" % suffix: found["unlocks"],
+              "relock_us": max(found["relock"]), "ramp_cycles_per_s": found["cycles"] / found["cpu"]}
+    return values, notes
+
+
+def measure(corner, folder, cycles=None):
+    return figures(corner, folder, simulate(corner, folder, cycles))
+
+
+def main(arguments):
+    if not 1 <= len(arguments) <= 2:
+        print("usage: ramp.py CORNER [CYCLES]", file=sys.stderr)
+        return 2
+    cycles = int(arguments[1]) if len(arguments) == 2 else None
+    try:
+        with tempfile.TemporaryDirectory() as scratch:
+            values, notes = measure(arguments[0], os.environ.get("SIGNOFF_DIR") or scratch, cycles)
+    except BenchError as error:
+        print(error, file=sys.stderr)
+        return 1
+    print("\n".join(notes))
+    for name, value in values.items():
+        print("%s = %.6g" % (name, value))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
