@@ -11,6 +11,7 @@ from pathlib import Path
 import numpy
 
 import loop as loop_bench
+import ramp as ramp_bench
 import ring as ring_bench
 import spice
 import tuning as tuning_bench
@@ -631,11 +632,26 @@ def main():
     print("jitter figures are estimates from device noise (.noise) and simulated sensitivities (charge kicks, "
           "block fits) at corner %s, not from a noisy transient" % corner.name)
     spice.print_figures(figures)
+    return temperature_runs(corner)
+
+
+def temperature_runs(corner):
+    """The ramp and relock runs through the logic at this corner (benches/ramp.py), after the model's figures."""
+    start = cpu_seconds()
+    try:
+        values, notes = ramp_bench.measure(corner.name, corner.folder / "ramp")
+    except ramp_bench.BenchError as error:
+        print("ramp runs: %s" % error, file=sys.stderr)
+        return 1
+    print("\n".join(notes))
+    values["ramp_cpu_s"] = cpu_seconds() - start
+    spice.print_figures(values)
+    return 0
 
 
 if __name__ == "__main__":
     try:
-        main()
+        sys.exit(main())
     except (spice.SimulationError, ValueError) as error:
         print(error, file=sys.stderr)
         sys.exit(1)

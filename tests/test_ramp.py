@@ -95,3 +95,29 @@ def test_figures_garbled_raise(tmp_path):
         ramp.figures("tt", tmp_path, runs)
     with pytest.raises(ramp.BenchError):
         ramp.simulate("nokit", tmp_path)
+
+
+class Corner:
+    name = "tt"
+
+    def __init__(self, folder):
+        self.folder = folder
+
+
+def test_model_bench_prints_ramp_figures(tmp_path, monkeypatch, capsys):
+    import phase_model
+    monkeypatch.setattr(phase_model.ramp_bench, "measure",
+                        lambda corner, folder: ({"ramp_peak_ui": 0.02, "ramp_unlocks": 0, "relock_us": 2.6}, ["note"]))
+    assert phase_model.temperature_runs(Corner(tmp_path)) == 0
+    printed = capsys.readouterr().out
+    assert "ramp_peak_ui = 0.02\n" in printed and "ramp_unlocks = 0\n" in printed and "relock_us = 2.6\n" in printed
+
+
+def test_model_bench_fails_when_the_ramp_cannot_run(tmp_path, monkeypatch, capsys):
+    import phase_model
+
+    def broken(corner, folder):
+        raise ramp.BenchError("no plant set")
+    monkeypatch.setattr(phase_model.ramp_bench, "measure", broken)
+    assert phase_model.temperature_runs(Corner(tmp_path)) == 1
+    assert "ramp_peak_ui" not in capsys.readouterr().out
