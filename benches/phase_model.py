@@ -632,14 +632,25 @@ def main():
     print("jitter figures are estimates from device noise (.noise) and simulated sensitivities (charge kicks, "
           "block fits) at corner %s, not from a noisy transient" % corner.name)
     spice.print_figures(figures)
-    return temperature_runs(corner)
+    return temperature_runs(corner, figures)
 
 
-def temperature_runs(corner):
-    """The ramp and relock runs through the logic at this corner (benches/ramp.py), after the model's figures."""
+def measured_plant(figures):
+    """The plant's DAC step, ring gain and pump unit from this bench's figures at N = 16."""
+    unit = (figures["pump_up_n16_ua"] + figures["pump_down_n16_ua"]) / 2e6 / (figures["icp_code_n16"] + 1)
+    return {"dac_hz_per_code": figures["dac_step_n16_khz"] * 1e3,
+            "ring_hz_per_amp": figures["ring_gain_n16_mhz_per_ma"] * 1e9, "pump_unit_amp": unit}
+
+
+def temperature_runs(corner, figures):
+    """The ramp and relock runs through the logic at this corner (benches/ramp.py), after the model's figures,
+    with the plant's set for the corner and this bench's DAC step, ring gain and pump unit."""
     start = cpu_seconds()
+    measured = measured_plant(figures)
+    print("ramp plant: DAC step %.1f kHz, ring gain %.1f MHz/mA, pump unit %.1f uA (model bench, N = 16)"
+          % (measured["dac_hz_per_code"] / 1e3, measured["ring_hz_per_amp"] / 1e9, measured["pump_unit_amp"] * 1e6))
     try:
-        values, notes = ramp_bench.measure(corner.name, corner.folder / "ramp")
+        values, notes = ramp_bench.measure(corner.name, corner.folder / "ramp", measured=measured)
     except ramp_bench.BenchError as error:
         print("ramp runs: %s" % error, file=sys.stderr)
         return 1

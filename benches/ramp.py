@@ -26,6 +26,7 @@ OUTPUT_PERIOD = 1.25e-9
 REFERENCE_HZ = 50e6
 CORNERS = ("tt", "ss", "ff")
 DIRECTIONS = (("up", "down"), ("down", "up"))
+MEASURED = ("dac_hz_per_code", "ring_hz_per_amp", "pump_unit_amp")
 
 
 class BenchError(RuntimeError):
@@ -78,16 +79,21 @@ def load(path, keys):
         raise BenchError("record %s unreadable: %s" % (path, error))
 
 
-def simulate(corner, folder, cycles=None):
-    """Both runs at a corner; returns the runs' summaries. The simulator's log goes to ramp.log."""
+def simulate(corner, folder, cycles=None, measured=None):
+    """Both runs at a corner, with the plant's set for it and the measured figures in place of its own;
+    returns the runs' summaries. The simulator's log goes to ramp.log."""
     if corner not in CORNERS:
         raise BenchError("no plant set for corner %r" % corner)
+    measured = dict(measured or {})
+    if set(measured) - set(MEASURED) or not all(math.isfinite(value) and value > 0 for value in measured.values()):
+        raise BenchError("measured plant figures %r not of %s" % (measured, ", ".join(MEASURED)))
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     summary = folder / ("ramp_%s.json" % corner)
     if summary.exists():
         summary.unlink()
-    environment = dict(os.environ, RAMP_CORNER=corner, RAMP_FOLDER=str(folder), RAMP_CYCLES=str(cycles or ""))
+    environment = dict(os.environ, RAMP_CORNER=corner, RAMP_FOLDER=str(folder), RAMP_CYCLES=str(cycles or ""),
+                       RAMP_PARAMETERS=json.dumps(measured))
     with open(folder / "ramp.log", "w") as log:
         ran = subprocess.run([sys.executable, str(RUNNER), str(folder / "cocotb"), str(folder / "unused.json"), "",
                               str(ROOT / "rtl"), "ramp_cases"], stdout=log, stderr=subprocess.STDOUT, cwd=folder,
@@ -139,8 +145,8 @@ def figures(corner, folder, runs):
     return values, notes
 
 
-def measure(corner, folder, cycles=None):
-    return figures(corner, folder, simulate(corner, folder, cycles))
+def measure(corner, folder, cycles=None, measured=None):
+    return figures(corner, folder, simulate(corner, folder, cycles, measured))
 
 
 def main(arguments):

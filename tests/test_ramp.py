@@ -97,6 +97,24 @@ def test_figures_garbled_raise(tmp_path):
         ramp.simulate("nokit", tmp_path)
 
 
+FIGURES = {"pump_up_n16_ua": 290.0, "pump_down_n16_ua": 310.0, "icp_code_n16": 3, "dac_step_n16_khz": 113.0,
+           "ring_gain_n16_mhz_per_ma": 452.0}
+
+
+def test_measured_plant_units():
+    import phase_model
+    measured = phase_model.measured_plant(FIGURES)
+    assert measured["pump_unit_amp"] == pytest.approx(75e-6)
+    assert measured["dac_hz_per_code"] == pytest.approx(113e3)
+    assert measured["ring_hz_per_amp"] == pytest.approx(113e3 / 0.25e-6)
+
+
+@pytest.mark.parametrize("measured", [{"band_hz": 1.0}, {"dac_hz_per_code": -1.0}, {"pump_unit_amp": float("nan")}])
+def test_garbled_measured_figures_raise(tmp_path, measured):
+    with pytest.raises(ramp.BenchError):
+        ramp.simulate("tt", tmp_path, measured=measured)
+
+
 class Corner:
     name = "tt"
 
@@ -107,8 +125,8 @@ class Corner:
 def test_model_bench_prints_ramp_figures(tmp_path, monkeypatch, capsys):
     import phase_model
     monkeypatch.setattr(phase_model.ramp_bench, "measure",
-                        lambda corner, folder: ({"ramp_peak_ui": 0.02, "ramp_unlocks": 0, "relock_us": 2.6}, ["note"]))
-    assert phase_model.temperature_runs(Corner(tmp_path)) == 0
+                        lambda corner, folder, measured: ({"ramp_peak_ui": 0.02, "ramp_unlocks": 0, "relock_us": 2.6}, ["note"]))
+    assert phase_model.temperature_runs(Corner(tmp_path), FIGURES) == 0
     printed = capsys.readouterr().out
     assert "ramp_peak_ui = 0.02\n" in printed and "ramp_unlocks = 0\n" in printed and "relock_us = 2.6\n" in printed
 
@@ -116,8 +134,8 @@ def test_model_bench_prints_ramp_figures(tmp_path, monkeypatch, capsys):
 def test_model_bench_fails_when_the_ramp_cannot_run(tmp_path, monkeypatch, capsys):
     import phase_model
 
-    def broken(corner, folder):
+    def broken(corner, folder, measured):
         raise ramp.BenchError("no plant set")
     monkeypatch.setattr(phase_model.ramp_bench, "measure", broken)
-    assert phase_model.temperature_runs(Corner(tmp_path)) == 1
+    assert phase_model.temperature_runs(Corner(tmp_path), FIGURES) == 1
     assert "ramp_peak_ui" not in capsys.readouterr().out

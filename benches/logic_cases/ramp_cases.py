@@ -19,7 +19,9 @@ SHIFT = 20.0
 
 
 def corner(kind):
-    return plant.typical() if kind == "tt" else plant.spread(kind)
+    parameters = plant.typical() if kind == "tt" else plant.spread(kind)
+    parameters.update(json.loads(os.environ.get("RAMP_PARAMETERS") or "{}"))
+    return parameters
 
 
 class Record:
