@@ -367,6 +367,15 @@ Phase-domain model
   copied about 85 times by the band bank's unfiltered mirror, give 43 to 65 ps alone. Without the bias
   and mirror-diode noise it is 2.6 to 3.5 ps.
 
+* The temperature ramps and the relock run through the logic itself in cocotb, around the plant, one REF
+  cycle at a time: a cold start at each temperature end, lock, the 10 C/ms ramp to the other end
+  (825,000 REF cycles), then standby, a 20 C shift back and the relock. Temperature moves only the ring's
+  frequency, by the tuning bench's drift at tt (11.1% over 165 C) at every corner; the TDC step, pump,
+  DAC step and ring gain are held. At tt the model bench gave a peak error of 0.0176 UI, no loss of lock
+  and a relock in 2.70 us; the band never changed during a ramp. The plant restarts the ring at once at
+  the held codes on leaving standby, so the transistor ring's fast start (``ring-standby-relock``) is not
+  in the relock figure. The harness runs about 3,300 REF cycles a second, about 490 s of CPU a corner.
+
 Closed loop
 -----------
 
@@ -486,6 +495,16 @@ transistors one at a time, was not done; the failures below were found in the wh
   near -26 ps from the PFD bench's zero-charge point: the pump's net charge in the whole deck crosses
   zero there, so REF and FB reach the PFD through different edges in the whole deck than in the PFD
   bench's kit buffers. Cycles with errors between -26 and -5 ps then read as wrong (wrong_sign 6).
+
+* With the second spacing attempt's buffers the settling run at tt gave lock_tt 0.028 UI, step_mismatch_pct
+  7.5, target 9.79, shift 4, pump code 6, 1321 s of CPU for the run and 2177 s for the bench (signoff sim,
+  schematic, eight other runs on the machine). The worst of the last ten cycles (0.028 UI) is larger than
+  that of the ten before (0.022 UI): with a fractional target the integral path never rests, and the
+  error dithers by about a fine step around the lock point, so the halves no longer fall one after the
+  other once the loop has settled. Both halves are under 0.03 UI.
+* Cycles run at ss with the same buffers: 797.8 MHz at the tuning code, 34 codes up, 800.2 MHz at the
+  start; count 0, wrong_sign 0, ref_spur -41.7 dBc, 21.7 mW, 350 s of CPU for the 12 cycles (signoff
+  sim, schematic).
 
 Cost of the closed-loop runs
 ----------------------------

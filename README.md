@@ -103,7 +103,8 @@ Other benches:
 - The **model bench** (`benches/phase_model.py`) measures the ring, tail, pump, DAC, TDC, bias and
   reference buffer at its corner and prints the phase-domain model's crossover, phase margin, bandwidth
   and jitter by source. Jitter and phase noise are estimates from device noise (`.noise`) and simulated
-  sensitivities (charge kicks), never from a noisy transient. `doc/phase_noise.png` draws them.
+  sensitivities (charge kicks), never from a noisy transient. `doc/phase_noise.png` draws them. It then
+  runs the temperature ramps and the relock from standby through the logic in cocotb around the plant.
 - The **logic bench** runs the Icarus reset test and a self-checking cocotb bench that closes the loop
   around the phase-domain plant (`model/plant.py`), one REF cycle at a time, through the RTL itself.
 - The **spacing bench** runs the ring, phase buffers and lane buffers with their loads, 30 mismatch
