@@ -8,10 +8,10 @@ BASE = int(sys.argv[1]) if len(sys.argv) > 1 else 190
 STEP = int(sys.argv[2]) if len(sys.argv) > 2 else 11
 DAC_DIODE = int(sys.argv[3]) if len(sys.argv) > 3 else 80
 # GATE LINE FILTERS
-# About 15 kHz, far below the loop's 2 MHz, with 0.1% settling in about 100 us.
-BAND_FILTER_LENGTH = 240      # res_high_po_0p35, about 230 kOhm
+# About 15 kHz, far below the loop's 2 MHz, with 0.1% settling in about 120 us.
+BAND_FILTER_LENGTH = 240      # res_high_po_0p35, 240 kOhm
 BAND_FILTER_CAPACITOR = 48    # w=10 l=10 PMOS gate units, about 40 pF
-DAC_FILTER_LENGTH = 120       # res_high_po_0p35, about 115 kOhm, on the array's own 95 pF
+DAC_FILTER_LENGTH = 120       # res_high_po_0p35, 120 kOhm, on the array's own gates
 
 
 def fingers(m):
@@ -40,7 +40,7 @@ def band_bank():
              "* The mirror copies the bias block's reference about 85 times, so the gate line is low-passed near",
              "* 15 kHz. The resistor is res_high_po because its body noise is in .noise. The capacitor returns to",
              "* vdd, the mirror's source, so that a supply step leaves the gates' V_sg alone.",
-             "Xfilter_resistor ib gate vdd sky130_fd_pr__res_high_po_0p35 l=%d $ about 230 kOhm, over an n-well at vdd" % BAND_FILTER_LENGTH,
+             "Xfilter_resistor ib gate vdd sky130_fd_pr__res_high_po_0p35 l=%d $ 240 kOhm, over an n-well at vdd" % BAND_FILTER_LENGTH,
              "Xfilter_capacitor vdd gate vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 %s %s $ about 40 pF of inverted gate, 4800 um2" % (fingers(BAND_FILTER_CAPACITOR), junction(10)),
              "Cwire_gate gate vss 20f $ 200 um of met2 gate line",
              "",
@@ -73,14 +73,14 @@ def dac():
              "* No cascode: the tail reaches 1.3 V at ss, which leaves about 0.4 V for source and switch.",
              "* An off cell steers its current to vss through a PMOS, which holds its drain near |Vtp|. A cell",
              "* whose source fell into triode when off kicked the shared gate line by 40 mV at each code change,",
-             "* and the line recovers only with the diode's gm, in about a microsecond.",
+             "* and behind the gate filter the line would take about 100 us to recover.",
              "Xdiode ib ib vdd vdd sky130_fd_pr__pfet_01v8 %s %s %s $ %d units, mirror reference" % (unit, fingers(DAC_DIODE), junction(1), DAC_DIODE),
              "Cwire_ib ib vss 5f $ 50 um of met2 to the filter",
              "",
              "* GATE FILTER",
              "* The array's own gate capacitance, about 95 pF, is the filter's capacitor. Every cell steers its",
              "* current between tail and dump, so code steps leave the gate line's charge alone.",
-             "Xfilter_resistor ib gate vdd sky130_fd_pr__res_high_po_0p35 l=%d $ about 115 kOhm, over an n-well at vdd" % DAC_FILTER_LENGTH,
+             "Xfilter_resistor ib gate vdd sky130_fd_pr__res_high_po_0p35 l=%d $ 120 kOhm, over an n-well at vdd" % DAC_FILTER_LENGTH,
              "Cwire_gate gate vss 50f $ 500 um of met2 gate line over the array",
              ""]
     lines.append("* BINARY LSB CELLS")
