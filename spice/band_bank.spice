@@ -6,10 +6,11 @@ Xdiode ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=4 mult=4 as=1.16 ad=1.16 
 Cwire_ib ib vss 5f $ 50 um of met2 to the filter
 
 * GATE FILTER
-* The mirror copies the bias block's reference about 85 times, so the gate line is low-passed near
-* 15 kHz. The resistor is res_high_po because its body noise is in .noise. The capacitor returns to
-* vdd, the mirror's source, so that a supply step leaves the gates' V_sg alone.
-Xfilter_resistor ib gate vdd sky130_fd_pr__res_high_po_0p35 l=240 $ 240 kOhm, over an n-well at vdd
+* The mirror copies its diode about 85 times, so the gate line is low-passed near 500 kHz, a
+* quarter of the loop bandwidth. A longer time constant would hold the gate kick from the drains'
+* swing at wake past the relock. The capacitor returns to vdd, the mirror's source, so that a supply
+* step leaves the gates' V_sg alone.
+Xfilter_resistor ib gate vdd sky130_fd_pr__res_high_po_0p35 l=6 $ about 7 kOhm, over an n-well at vdd
 Xfilter_capacitor vdd gate vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 m=48 mult=48 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ about 40 pF of inverted gate, 4800 um2
 Cwire_gate gate vss 20f $ 200 um of met2 gate line
 

@@ -35,11 +35,23 @@ Xrising_subtract rising threshold vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=12 m
 Xrising_diode rising rising vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=4 mult=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ about 6.3 uA, output reference
 Cwire_rising rising vss 3f $ 30 um of met1
 
+* OUTPUT FILTERS
+* The band bank copies ib_band about 85 times into the ring's tail, so the reference devices' noise is
+* low-passed near 15 kHz, far below the loop's 2 MHz. The filter sits here, where the outputs' drains
+* stay on the mirror diodes, and not on the band bank's gate line, whose drains swing at each wake.
+* res_high_po, because its body noise is in .noise; gate capacitors return to vss, the outputs' source.
+Xfalling_resistor falling falling_filtered vss sky130_fd_pr__res_high_po_0p35 l=240 $ about 240 kOhm
+Xfalling_capacitor vss falling_filtered vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 m=48 mult=48 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ about 40 pF of gate, 4800 um2
+Xrising_resistor rising rising_filtered vss sky130_fd_pr__res_high_po_0p35 l=240 $ about 240 kOhm
+Xrising_capacitor vss rising_filtered vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 m=48 mult=48 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ about 40 pF of gate, 4800 um2
+Cwire_falling_filtered falling_filtered vss 2f $ 20 um of met1
+Cwire_rising_filtered rising_filtered vss 3f $ 30 um of met1 to two outputs
+
 * OUTPUTS
 * Each output sinks about 20 uA at 27 C tt from the diode PMOS in the block it biases.
-Xout_band ib_band falling vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=15 mult=15 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 15/4 of falling, long for output resistance
-Xout_dac ib_dac rising vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=13 mult=13 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 13/4 of rising
-Xout_cp ib_cp rising vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=13 mult=13 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 13/4 of rising
+Xout_band ib_band falling_filtered vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=15 mult=15 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 15/4 of falling, long for output resistance
+Xout_dac ib_dac rising_filtered vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=13 mult=13 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 13/4 of rising
+Xout_cp ib_cp rising_filtered vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=13 mult=13 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 13/4 of rising
 
 * START-UP
 * start is pulled high while core_n sits below threshold, and the kick then draws current out of
@@ -59,5 +71,7 @@ Xpower_core_n core_n pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.
 Xpower_threshold threshold pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ parks NMOS gates at vss
 Xpower_falling falling pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ band output off
 Xpower_rising rising pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ DAC and pump outputs off
+Xpower_falling_filtered falling_filtered pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ band output off at once
+Xpower_rising_filtered rising_filtered pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ DAC and pump outputs off at once
 Cwire_power_b power_b vss 1f $ 10 um of met1
 .ends bias

@@ -7,11 +7,11 @@ BAND_DIODE = 4        # band units in the ib diode (20 uA)
 BASE = int(sys.argv[1]) if len(sys.argv) > 1 else 190
 STEP = int(sys.argv[2]) if len(sys.argv) > 2 else 11
 DAC_DIODE = int(sys.argv[3]) if len(sys.argv) > 3 else 80
-# GATE LINE FILTERS
-# About 15 kHz, far below the loop's 2 MHz, with 0.1% settling in about 120 us.
-BAND_FILTER_LENGTH = 240      # res_high_po_0p35, 240 kOhm
+# GATE LINE FILTER
+# The bias block filters its own outputs near 15 kHz. The band bank's line keeps a short time constant,
+# because waking from standby swings every output drain and the line must recover within the relock.
+BAND_FILTER_LENGTH = 6        # res_high_po_0p35, about 7 kOhm
 BAND_FILTER_CAPACITOR = 48    # w=10 l=10 PMOS gate units, about 40 pF
-DAC_FILTER_LENGTH = 120       # res_high_po_0p35, 120 kOhm, on the array's own gates
 
 
 def fingers(m):
@@ -37,10 +37,11 @@ def band_bank():
              "Cwire_ib ib vss 5f $ 50 um of met2 to the filter",
              "",
              "* GATE FILTER",
-             "* The mirror copies the bias block's reference about 85 times, so the gate line is low-passed near",
-             "* 15 kHz. The resistor is res_high_po because its body noise is in .noise. The capacitor returns to",
-             "* vdd, the mirror's source, so that a supply step leaves the gates' V_sg alone.",
-             "Xfilter_resistor ib gate vdd sky130_fd_pr__res_high_po_0p35 l=%d $ 240 kOhm, over an n-well at vdd" % BAND_FILTER_LENGTH,
+             "* The mirror copies its diode about 85 times, so the gate line is low-passed near 500 kHz, a",
+             "* quarter of the loop bandwidth. A longer time constant would hold the gate kick from the drains'",
+             "* swing at wake past the relock. The capacitor returns to vdd, the mirror's source, so that a supply",
+             "* step leaves the gates' V_sg alone.",
+             "Xfilter_resistor ib gate vdd sky130_fd_pr__res_high_po_0p35 l=%d $ about 7 kOhm, over an n-well at vdd" % BAND_FILTER_LENGTH,
              "Xfilter_capacitor vdd gate vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 %s %s $ about 40 pF of inverted gate, 4800 um2" % (fingers(BAND_FILTER_CAPACITOR), junction(10)),
              "Cwire_gate gate vss 20f $ 200 um of met2 gate line",
              "",
@@ -73,21 +74,15 @@ def dac():
              "* No cascode: the tail reaches 1.3 V at ss, which leaves about 0.4 V for source and switch.",
              "* An off cell steers its current to vss through a PMOS, which holds its drain near |Vtp|. A cell",
              "* whose source fell into triode when off kicked the shared gate line by 40 mV at each code change,",
-             "* and behind the gate filter the line would take about 100 us to recover.",
+             "* and the line recovers only with the diode's gm, in about a microsecond.",
              "Xdiode ib ib vdd vdd sky130_fd_pr__pfet_01v8 %s %s %s $ %d units, mirror reference" % (unit, fingers(DAC_DIODE), junction(1), DAC_DIODE),
-             "Cwire_ib ib vss 5f $ 50 um of met2 to the filter",
-             "",
-             "* GATE FILTER",
-             "* The array's own gate capacitance, about 95 pF, is the filter's capacitor. Every cell steers its",
-             "* current between tail and dump, so code steps leave the gate line's charge alone.",
-             "Xfilter_resistor ib gate vdd sky130_fd_pr__res_high_po_0p35 l=%d $ 120 kOhm, over an n-well at vdd" % DAC_FILTER_LENGTH,
-             "Cwire_gate gate vss 50f $ 500 um of met2 gate line over the array",
+             "Cwire_ib ib vss 50f $ 500 um of met2 gate line over the array",
              ""]
     lines.append("* BINARY LSB CELLS")
     for bit in range(6):
         units = 1 << bit
         lines += inverter("bin%d" % bit, "bin%d" % bit, "bin%d_b" % bit)
-        lines.append("Xbin%d_source binary%d gate vdd vdd sky130_fd_pr__pfet_01v8 %s %s %s $ %d LSB" % (bit, bit, unit, fingers(units), junction(1), units))
+        lines.append("Xbin%d_source binary%d ib vdd vdd sky130_fd_pr__pfet_01v8 %s %s %s $ %d LSB" % (bit, bit, unit, fingers(units), junction(1), units))
         width = max(0.42, 2.0 * units / 64)
         note = "same drop per LSB as the unary switch" if width > 0.42 else "minimum, drop under the unary cell's"
         lines.append("Xbin%d_switch tail bin%d_b binary%d vdd sky130_fd_pr__pfet_01v8 w=%g l=0.15 %s $ %s" % (bit, bit, bit, width, junction(width), note))
@@ -98,7 +93,7 @@ def dac():
     lines.append("* UNARY MSB CELLS")
     for k in range(1, 64):
         lines += inverter("therm%d" % k, "therm%d" % k, "therm%d_b" % k)
-        lines.append("Xtherm%d_source unary%d gate vdd vdd sky130_fd_pr__pfet_01v8 %s %s %s $ 64 LSB" % (k, k, unit, fingers(64), junction(1)))
+        lines.append("Xtherm%d_source unary%d ib vdd vdd sky130_fd_pr__pfet_01v8 %s %s %s $ 64 LSB" % (k, k, unit, fingers(64), junction(1)))
         lines.append("Xtherm%d_switch tail therm%d_b unary%d vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 %s $ about 20 mV drop" % (k, k, k, junction(2)))
         lines.append("Xtherm%d_dump vss therm%d unary%d vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 %s $ same as the switch" % (k, k, k, junction(2)))
         lines.append("Cwire_unary%d unary%d vss 1f $ 10 um of met1" % (k, k))
