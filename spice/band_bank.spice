@@ -10,8 +10,8 @@ Cwire_ib ib vss 5f $ 50 um of met2 to the filter
 * quarter of the loop bandwidth. A longer time constant would hold the gate kick from the drains'
 * swing at wake past the relock. The capacitor returns to vdd, the mirror's source, so that a supply
 * step leaves the gates' V_sg alone.
-Xfilter_resistor ib gate vdd sky130_fd_pr__res_high_po_0p35 l=6 $ about 7 kOhm, over an n-well at vdd
-Xfilter_capacitor vdd gate vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 m=48 mult=48 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ about 40 pF of inverted gate, 4800 um2
+Xfilter_resistor ib gate vdd sky130_fd_pr__res_high_po_0p35 l=3 $ about 4 kOhm, over an n-well at vdd
+Xfilter_capacitor vdd gate vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 m=96 mult=96 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ about 80 pF of inverted gate, 9600 um2
 Cwire_gate gate vss 20f $ 200 um of met2 gate line
 
 * BASE

@@ -23,7 +23,7 @@ Cwire_threshold threshold vss 3f $ 30 um of met1
 * 125 C and cancels most of the ring's own rise at a fixed tail current.
 Xfalling_copy falling core_p vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 m=2 mult=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ copy of the core current
 Xfalling_subtract falling threshold vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=16 mult=16 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 16 of 16 units
-Xfalling_diode falling falling vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=4 mult=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ about 5.3 uA, output reference
+Xfalling_diode falling falling vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 m=4 mult=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ about 5.3 uA, output reference, long as the output
 Cwire_falling falling vss 3f $ 30 um of met1
 
 * RISING REFERENCE, FOR THE DAC AND CHARGE PUMP
@@ -32,7 +32,7 @@ Cwire_falling falling vss 3f $ 30 um of met1
 * cold fast corner, where each code moves the ring the most.
 Xrising_copy rising core_p vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 m=2 mult=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ copy of the core current
 Xrising_subtract rising threshold vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=12 mult=12 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 12 of 16 units
-Xrising_diode rising rising vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=4 mult=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ about 6.3 uA, output reference
+Xrising_diode rising rising vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 m=4 mult=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ about 6.3 uA, output reference, long as the outputs
 Cwire_rising rising vss 3f $ 30 um of met1
 
 * OUTPUT FILTERS
@@ -40,18 +40,19 @@ Cwire_rising rising vss 3f $ 30 um of met1
 * low-passed near 15 kHz, far below the loop's 2 MHz. The filter sits here, where the outputs' drains
 * stay on the mirror diodes, and not on the band bank's gate line, whose drains swing at each wake.
 * res_high_po, because its body noise is in .noise; gate capacitors return to vss, the outputs' source.
-Xfalling_resistor falling falling_filtered vss sky130_fd_pr__res_high_po_0p35 l=240 $ about 240 kOhm
-Xfalling_capacitor vss falling_filtered vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 m=48 mult=48 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ about 40 pF of gate, 4800 um2
-Xrising_resistor rising rising_filtered vss sky130_fd_pr__res_high_po_0p35 l=240 $ about 240 kOhm
-Xrising_capacitor vss rising_filtered vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 m=48 mult=48 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ about 40 pF of gate, 4800 um2
+* A lower resistor on a larger capacitor keeps the time constant and lowers the resistor's own noise.
+Xfalling_resistor falling falling_filtered vss sky130_fd_pr__res_high_po_0p35 l=120 $ about 120 kOhm
+Xfalling_capacitor vss falling_filtered vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 m=96 mult=96 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ about 80 pF of gate, 9600 um2
+Xrising_resistor rising rising_filtered vss sky130_fd_pr__res_high_po_0p35 l=120 $ about 120 kOhm
+Xrising_capacitor vss rising_filtered vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 m=96 mult=96 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ about 80 pF of gate, 9600 um2
 Cwire_falling_filtered falling_filtered vss 2f $ 20 um of met1
 Cwire_rising_filtered rising_filtered vss 3f $ 30 um of met1 to two outputs
 
 * OUTPUTS
 * Each output sinks about 20 uA at 27 C tt from the diode PMOS in the block it biases.
-Xout_band ib_band falling_filtered vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=15 mult=15 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 15/4 of falling, long for output resistance
-Xout_dac ib_dac rising_filtered vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=13 mult=13 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 13/4 of rising
-Xout_cp ib_cp rising_filtered vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=13 mult=13 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 13/4 of rising
+Xout_band ib_band falling_filtered vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 m=15 mult=15 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 15/4 of falling, l=8 for low flicker and gm after the filter
+Xout_dac ib_dac rising_filtered vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 m=13 mult=13 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 13/4 of rising, l=8 for low noise after the filter
+Xout_cp ib_cp rising_filtered vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 m=13 mult=13 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 13/4 of rising, as the DAC's output
 
 * START-UP
 * start is pulled high while core_n sits below threshold, and the kick then draws current out of

@@ -10,8 +10,8 @@ DAC_DIODE = int(sys.argv[3]) if len(sys.argv) > 3 else 80
 # GATE LINE FILTER
 # The bias block filters its own outputs near 15 kHz. The band bank's line keeps a short time constant,
 # because waking from standby swings every output drain and the line must recover within the relock.
-BAND_FILTER_LENGTH = 6        # res_high_po_0p35, about 7 kOhm
-BAND_FILTER_CAPACITOR = 48    # w=10 l=10 PMOS gate units, about 40 pF
+BAND_FILTER_LENGTH = 3        # res_high_po_0p35, about 4 kOhm
+BAND_FILTER_CAPACITOR = 96    # w=10 l=10 PMOS gate units, about 80 pF
 
 
 def fingers(m):
@@ -41,8 +41,8 @@ def band_bank():
              "* quarter of the loop bandwidth. A longer time constant would hold the gate kick from the drains'",
              "* swing at wake past the relock. The capacitor returns to vdd, the mirror's source, so that a supply",
              "* step leaves the gates' V_sg alone.",
-             "Xfilter_resistor ib gate vdd sky130_fd_pr__res_high_po_0p35 l=%d $ about 7 kOhm, over an n-well at vdd" % BAND_FILTER_LENGTH,
-             "Xfilter_capacitor vdd gate vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 %s %s $ about 40 pF of inverted gate, 4800 um2" % (fingers(BAND_FILTER_CAPACITOR), junction(10)),
+             "Xfilter_resistor ib gate vdd sky130_fd_pr__res_high_po_0p35 l=%d $ about 4 kOhm, over an n-well at vdd" % BAND_FILTER_LENGTH,
+             "Xfilter_capacitor vdd gate vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 %s %s $ about 80 pF of inverted gate, 9600 um2" % (fingers(BAND_FILTER_CAPACITOR), junction(10)),
              "Cwire_gate gate vss 20f $ 200 um of met2 gate line",
              "",
              "* BASE",
