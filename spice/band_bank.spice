@@ -6,8 +6,8 @@ Xdiode ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=4 mult=4 as=1.16 ad=1.16 
 Cwire_ib ib vss 5f $ 50 um of met2 to the filter
 
 * GATE FILTER
-* The mirror copies its diode about 85 times, so the gate line is low-passed near 500 kHz, a
-* quarter of the loop bandwidth. A longer time constant would hold the gate kick from the drains'
+* The mirror copies its diode about 85 times, so the gate line is low-passed near 250 kHz, an
+* eighth of the loop bandwidth. A longer time constant would hold the gate kick from the drains'
 * swing at wake past the relock. The capacitor returns to vdd, the mirror's source, so that a supply
 * step leaves the gates' V_sg alone.
 Xfilter_resistor ib gate vdd sky130_fd_pr__res_high_po_0p35 l=3 $ about 4 kOhm, over an n-well at vdd

@@ -37,7 +37,7 @@ Cwire_rising rising vss 3f $ 30 um of met1
 
 * OUTPUT FILTERS
 * The band bank copies ib_band about 85 times into the ring's tail, so the reference devices' noise is
-* low-passed near 15 kHz, far below the loop's 2 MHz. The filter sits here, where the outputs' drains
+* low-passed near 17 kHz, far below the loop's 2 MHz. The filter sits here, where the outputs' drains
 * stay on the mirror diodes, and not on the band bank's gate line, whose drains swing at each wake.
 * res_high_po, because its body noise is in .noise; gate capacitors return to vss, the outputs' source.
 * A lower resistor on a larger capacitor keeps the time constant and lowers the resistor's own noise.

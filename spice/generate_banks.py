@@ -8,7 +8,7 @@ BASE = int(sys.argv[1]) if len(sys.argv) > 1 else 190
 STEP = int(sys.argv[2]) if len(sys.argv) > 2 else 11
 DAC_DIODE = int(sys.argv[3]) if len(sys.argv) > 3 else 80
 # GATE LINE FILTER
-# The bias block filters its own outputs near 15 kHz. The band bank's line keeps a short time constant,
+# The bias block filters its own outputs near 17 kHz. The band bank's line keeps a short time constant,
 # because waking from standby swings every output drain and the line must recover within the relock.
 BAND_FILTER_LENGTH = 3        # res_high_po_0p35, about 4 kOhm
 BAND_FILTER_CAPACITOR = 96    # w=10 l=10 PMOS gate units, about 80 pF
@@ -37,8 +37,8 @@ def band_bank():
              "Cwire_ib ib vss 5f $ 50 um of met2 to the filter",
              "",
              "* GATE FILTER",
-             "* The mirror copies its diode about 85 times, so the gate line is low-passed near 500 kHz, a",
-             "* quarter of the loop bandwidth. A longer time constant would hold the gate kick from the drains'",
+             "* The mirror copies its diode about 85 times, so the gate line is low-passed near 250 kHz, an",
+             "* eighth of the loop bandwidth. A longer time constant would hold the gate kick from the drains'",
              "* swing at wake past the relock. The capacitor returns to vdd, the mirror's source, so that a supply",
              "* step leaves the gates' V_sg alone.",
              "Xfilter_resistor ib gate vdd sky130_fd_pr__res_high_po_0p35 l=%d $ about 4 kOhm, over an n-well at vdd" % BAND_FILTER_LENGTH,
