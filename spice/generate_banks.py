@@ -7,6 +7,11 @@ BAND_DIODE = 4        # band units in the ib diode (20 uA)
 BASE = int(sys.argv[1]) if len(sys.argv) > 1 else 190
 STEP = int(sys.argv[2]) if len(sys.argv) > 2 else 11
 DAC_DIODE = int(sys.argv[3]) if len(sys.argv) > 3 else 80
+# GATE LINE FILTER
+# The bias block filters its own outputs near 17 kHz. The band bank's line keeps a short time constant,
+# because waking from standby swings every output drain and the line must recover within the relock.
+BAND_FILTER_LENGTH = 3        # res_high_po_0p35, about 4 kOhm
+BAND_FILTER_CAPACITOR = 96    # w=10 l=10 PMOS gate units, about 80 pF
 
 
 def fingers(m):
@@ -29,11 +34,20 @@ def band_bank():
              "* MIRROR",
              "* One unit is w=4 l=1, 5 uA at 27 C tt; the bias block sinks about 20 uA from the diode.",
              "Xdiode ib ib vdd vdd sky130_fd_pr__pfet_01v8 %s %s %s $ %d units, mirror reference" % (unit, fingers(BAND_DIODE), junction(4), BAND_DIODE),
-             "Cwire_ib ib vss 20f $ 200 um of met2 gate line",
+             "Cwire_ib ib vss 5f $ 50 um of met2 to the filter",
+             "",
+             "* GATE FILTER",
+             "* The mirror copies its diode about 85 times, so the gate line is low-passed near 250 kHz, an",
+             "* eighth of the loop bandwidth. A longer time constant would hold the gate kick from the drains'",
+             "* swing at wake past the relock. The capacitor returns to vdd, the mirror's source, so that a supply",
+             "* step leaves the gates' V_sg alone.",
+             "Xfilter_resistor ib gate vdd sky130_fd_pr__res_high_po_0p35 l=%d $ about 4 kOhm, over an n-well at vdd" % BAND_FILTER_LENGTH,
+             "Xfilter_capacitor vdd gate vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 %s %s $ about 80 pF of inverted gate, 9600 um2" % (fingers(BAND_FILTER_CAPACITOR), junction(10)),
+             "Cwire_gate gate vss 20f $ 200 um of met2 gate line",
              "",
              "* BASE",
              "* Always on. Its switch is held on so that its drain sees the same drop as the band cells.",
-             "Xbase_source base ib vdd vdd sky130_fd_pr__pfet_01v8 %s %s %s $ %d units, band 0 current" % (unit, fingers(BASE), junction(4), BASE),
+             "Xbase_source base gate vdd vdd sky130_fd_pr__pfet_01v8 %s %s %s $ %d units, band 0 current" % (unit, fingers(BASE), junction(4), BASE),
              "Xbase_switch tail vss base vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 %s %s $ same drop per unit as the band switches" % (fingers(max(1, round(BASE / STEP))), junction(8)),
              "Cwire_base base vss 5f $ 50 um of met2",
              ""]
@@ -42,7 +56,7 @@ def band_bank():
     for bit in range(4):
         units = STEP * (1 << bit)
         lines += inverter("band%d" % bit, "band%d" % bit, "band%d_b" % bit)
-        lines.append("Xband%d_source cell%d ib vdd vdd sky130_fd_pr__pfet_01v8 %s %s %s $ %d units" % (bit, bit, unit, fingers(units), junction(4), units))
+        lines.append("Xband%d_source cell%d gate vdd vdd sky130_fd_pr__pfet_01v8 %s %s %s $ %d units" % (bit, bit, unit, fingers(units), junction(4), units))
         lines.append("Xband%d_switch tail band%d_b cell%d vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 %s %s $ one finger per band step" % (bit, bit, bit, fingers(1 << bit), junction(8)))
         lines.append("Cwire_cell%d cell%d vss 2f $ 20 um of met2" % (bit, bit))
         lines.append("Cwire_band%d_b band%d_b vss 1f $ 10 um of met1" % (bit, bit))
