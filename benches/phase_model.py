@@ -99,14 +99,15 @@ def read_raw(path):
 def contributions(plot, groups):
     """One-sided current noise densities (A^2/Hz, the output sensed at 1 V/A) of each device, summed over
     the groups of instance prefixes (xbias. for every device inside xbias). A device's own parts
-    (.1overf, .id, ...) are left out, since its total is listed beside them."""
-    names = set(name for name in plot if name.startswith("onoise.") and name != "onoise_spectrum")
+    (.1overf, .id, ...) are left out, since its total is listed beside them. ngspice lists a resistor
+    as onoise_r.PATH with its parts as PATH_thermal and PATH_1overf beside the total."""
+    names = set(name for name in plot if re.match(r"onoise(_r)?\.", name))
     sums = {group: numpy.zeros_like(plot["frequency"]) for group in groups}
     matched = {group: 0 for group in groups}
     for name in names:
-        if name.rsplit(".", 1)[0] in names:
+        if name.rsplit(".", 1)[0] in names or re.sub(r"_(thermal|1overf)$", "", name) in names - {name}:
             continue
-        path = re.sub(r"^onoise\.(?:[a-z]\.)?", "", name)
+        path = re.sub(r"^onoise(?:_r)?\.(?:[a-z]\.)?", "", name)
         for group, prefixes in groups.items():
             if any(path.startswith(prefix) for prefix in prefixes):
                 sums[group] += plot[name] ** 2

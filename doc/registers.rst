@@ -163,7 +163,8 @@ Sequencer states
 State  Name         What it does, and how it ends
 =====  ===========  ===========================================================================================
 0      idle         Holds every code; pump off. A start write goes to bias.
-4      bias         Waits 50 REF cycles (1 us) for the bias, then band search.
+4      bias         Waits 5000 REF cycles (100 us) for the bias lines, whose filters settle to 0.1% in
+                    79 us at tt, then band search.
 5      search       DAC at mid code (2048), pump off. fb_slow is counted over 1024 REF cycles for each of four
                     band bits, a band whose count is at or below 256 (FB at REF) keeping its bit, then once more
                     at the band chosen. Fails (flag, state 13) when that count is more than a quarter off 256.

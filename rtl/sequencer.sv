@@ -1,6 +1,6 @@
 // Sequencer: cold start, band search and gain, acquisition, re-centering, table calibration, target capture, tracking, loss of lock, standby and relock.
 module sequencer #(
-    parameter int BIAS_CYCLES = 50,
+    parameter int BIAS_CYCLES = 5000,  // bias filters settle to 0.1% in 79 us at tt
     parameter int BANG_LIMIT = 8191,
     parameter int CAPTURE_LIMIT = 255,
     parameter int DRIFT_LIMIT = 63,

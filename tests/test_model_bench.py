@@ -20,7 +20,7 @@ Variables:
 	1	inoise_spectrum	voltage-density
 	2	onoise.m.xbias.xcore.msky130_fd_pr__nfet_01v8	voltage-density
 	3	onoise.m.xbias.xcore.msky130_fd_pr__nfet_01v8.1overf	voltage-density
-	4	onoise.r.xbias.xresistor.r0	voltage-density
+	4	onoise_r.xbias.xresistor.x0.rbody	voltage-density
 	5	onoise.m.xdac.xcell1.msky130_fd_pr__pfet_01v8	voltage-density
 	6	onoise_spectrum	voltage-density
 Values:
@@ -52,7 +52,7 @@ def write_raw(tmp_path, text=RAW):
 def test_raw_file_reads_every_vector(tmp_path):
     plot = bench.read_raw(write_raw(tmp_path))[0]
     assert plot["frequency"] == pytest.approx([1e3, 1e4])
-    assert plot["onoise.r.xbias.xresistor.r0"] == pytest.approx([4e-12, 2e-12])
+    assert plot["onoise_r.xbias.xresistor.x0.rbody"] == pytest.approx([4e-12, 2e-12])
 
 
 def test_contributions_sum_device_totals_by_block(tmp_path):
@@ -224,3 +224,32 @@ def test_edge_noise_known_answer():
     assert flicker == pytest.approx((2 * 2 * 3.0 * 10e-12) ** 2)
     found["xmpout"] = (numpy.full(4, 6.0), numpy.zeros(4))
     assert bench.edge_noise(sensitivity, found, offsets)[0] == pytest.approx(variance)
+
+
+RESISTOR_RAW = """Title: * noise
+Date: Mon Dec 21 08:40:00  2026
+Plotname: Noise Spectral Density Curves
+Flags: real
+No. Variables: 6
+No. Points: 1
+Variables:
+	0	frequency	frequency grid=3
+	1	onoise.m.xband.xdiode.msky130_fd_pr__pfet_01v8	voltage-density
+	2	onoise_r.xband.xfilter_resistor.x0.rbody	voltage-density
+	3	onoise_r.xband.xfilter_resistor.x0.rbody_thermal	voltage-density
+	4	onoise_r.xband.xfilter_resistor.x0.rbody_1overf	voltage-density
+	5	onoise_spectrum	voltage-density
+Values:
+ 0	1.000000e+03
+	3.0e-12
+	4.0e-12
+	3.9e-12
+	1.0e-12
+	5.0e-12
+"""
+
+
+def test_contributions_count_a_kit_resistor_once_by_its_total(tmp_path):
+    plot = bench.read_raw(write_raw(tmp_path, RESISTOR_RAW))[0]
+    sums = bench.contributions(plot, {"band": ["xband."]})
+    assert sums["band"] == pytest.approx([9e-24 + 16e-24])
