@@ -191,6 +191,31 @@ Bias, band bank and DAC
 * Band 15 at full scale reaches 1082 MHz at ss on the schematic, short of the plan's 1.1 GHz margin for
   extraction. Raising the base current would cost the ff corner's margin under 600 MHz (564 MHz now).
 
+* The model bench put 43 to 65 ps of the jitter estimate on the bias block. The noise of its
+  falling-reference devices reached the ring's tail about 85 times larger through the band bank's
+  unfiltered mirror, and the band bank's own diode came next. We now low-pass the bias block's output
+  gate lines near 17 kHz (120 kohm res_high_po on 80 pF of NMOS gate), the outputs and their diodes are
+  l=8, and the band bank's gate line has a 250 kHz filter (4 kohm on 80 pF of PMOS gate). The estimate at
+  N = 12 is 6.55, 7.01 and 6.85 ps at tt, ss and ff, from 61.9, 66.0 and 55.0 ps (model bench,
+  schematic, with the first spacing attempt's buffers). Those runs left out resistor thermal noise,
+  because ngspice names a resistor's noise onoise_r. where the bench read onoise. only; adding it by hand
+  gave 6.97, 7.37 and 7.42 ps, and the bench now counts it.
+* A 15 kHz filter on the band bank's and DAC's gate lines gave 3.8 ps at tt, but it fails at wake. When
+  the ring stops, the tail rises and every output drain swings, so the gate line takes a charge kick. It
+  left the tail current 16.8% high at wake and 0.8% high 30 us later (scratch deck, tail stepped, tt).
+  With the filter in the bias block, the error is 1.6% at 1 us and 0.07% at 3 us, against 0.75% and
+  0.03% before. The relock figure of the model does not include this (the plant restarts at once).
+* We use res_high_po for the filters because ngspice gives no noise for the xhigh_po body, whose
+  resistance depends on its own voltage. No DC current flows through the filter resistors. The models
+  have no gate leakage; we estimate about 1 pA per capacitor. The three capacitors take 28,800 um^2 of
+  gate.
+* From power-up the tail current reaches 0.1% in 79 us (scratch deck, tt). The sequencer's bias wait
+  was 1 us, which did not cover the 4.4 us before the filters either; it is now 5000 REF cycles (100 us).
+  Power-up, wake and band switching were checked at tt only: the scratch decks stop with a BSIM4 fatal
+  (Pclm < 0) on the bias block's start-up pull device at ss.
+* The l=8 outputs lower the tail current by 1.2% and the pump current by 1 to 2%. A band change leaves
+  a 0.18% error that clears in about 10 us; a DAC code step leaves 0.012%.
+
 TDC
 ---
 
