@@ -531,6 +531,17 @@ transistors one at a time, was not done; the failures below were found in the wh
   start; count 0, wrong_sign 0, ref_spur -41.7 dBc, 21.7 mW, 350 s of CPU for the 12 cycles (signoff
   sim, schematic).
 
+* Settling runs at ss and ff with the second spacing attempt's buffers, before the bias-line filters
+  (signoff sim, schematic): ss lock 0.032 UI (halves 0.0322 and 0.0323), step_mismatch_pct 20.4, pump code
+  7, shift 3, 978 s of CPU for the run; ff lock 0.024 UI (halves 0.0237 and 0.0209), step_mismatch_pct
+  13.8, pump code 6, shift 4, 1948 s for the run and 3221 s for the bench. At ss the pump gives about 8%
+  less than its nominal unit (model bench), which the model's step response does not take, so the
+  mismatch row is missed there by 0.4 points.
+* Cycles run at ff with the same buffers: 798.6 MHz at the tuning code, 16 codes up, 800.4 MHz at the
+  start; count 0, wrong_sign 0, ref_spur -33.5 dBc, 27.8 mW, 884 s of CPU for the 12 cycles. FB drifted
+  from +36 to +111 ps over the 12 cycles, so the spur figure has 1.5 dB of margin there; the drift's
+  cause is not found.
+
 Cost of the closed-loop runs
 ----------------------------
 
