@@ -11,11 +11,12 @@ STOP = "<!-- results stop -->"
 # which run makes each row's figure, and what it simulates
 SOURCES = {
     "tuning": "tuning bench, schematic",
-    "loop": "settling run: 1 us from a 0.3 UI error, behavioural ring and divider, every other block schematic",
-    "cycles": "cycles run: 12 REF cycles started in lock, every block schematic, target from its own transistor run",
+    "loop": "settling run: 1 us after a 0.3 UI step, behavioural ring and divider, every other block schematic",
+    "cycles": "cycles run: 12 REF cycles started in lock, every block schematic, DAC code and target from its own runs",
     "spacing": "spacing bench: ring and all buffers with lane loads, schematic, 30 mismatch samples",
-    "model": "phase-domain model",
-    "logic": "logic bench",
+    "model": "model bench: phase-domain model from block benches at the corner (jitter an estimate from device "
+             "noise and simulated sensitivities; ramps and relock through the logic in cocotb)",
+    "logic": "logic bench: Icarus reset test and cocotb bench around the plant",
     "flow": "logic flow",
 }
 
