@@ -542,6 +542,14 @@ transistors one at a time, was not done; the failures below were found in the wh
   from +36 to +111 ps over the 12 cycles, so the spur figure has 1.5 dB of margin there; the drift's
   cause is not found.
 
+* Whole CI run of the commit with the bias-line filters (clean clone, eight cores): the settling run
+  gave lock 0.016 UI at tt and 0.032 at ss, but step_mismatch_pct rose to 23.0 and 63.6 (7.5 and 20.4
+  before the filters). At ss the error now overshoots to +99 ps at 380 ns and swings back to -40 ps at
+  850 ns; at tt it creeps from -20 ps at 400 ns to +17 ps. The cycles run gave one wrong move at tt and
+  at ss (none before the filters) and ref_spur -29.2 dBc at ff (-33.5 before). The filters also
+  low-pass the pump's bias line, and the pump needs no filter for its own noise (about 1 ps); taking
+  the pump's bias from ahead of the filter is the next step. Not yet run.
+
 Cost of the closed-loop runs
 ----------------------------
 

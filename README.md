@@ -56,20 +56,14 @@ the schematic: transistors with junction areas and estimated wire loads. Nothing
 | flow_route | at most 0 |   |  | not measured | logic flow |
 <!-- results stop -->
 
-The table comes from the last whole run made here: `.ci/run` in a clean clone of commit 15251de, which
-ended `SIGNOFF FAIL` after 107 minutes on eight cores. That run's settling run was 1.1 us, not the 1 us
-that the table's run column names. At ss it finished: lock_error_ui 0.060 (earlier half 0.060, later
-half 0.035, so still falling), after an overshoot from -346 to +123 ps and a slow tail toward +37 ps, in
-4432 s of CPU. At tt it had reached about 0.95 us when the loop bench's 95 minutes ran out, so lock_tt
-has no figure; at ff it ran about 8 s of CPU a simulated ns and was stopped by hand at 70 ns. The cycles runs still started the ring from open stage feet with the tail at the supply: count
-0 and 19.4 mW at tt, but FB 6.5 ns away after 12 cycles, and at ff the operating point did not converge
-(stopped by hand). The cycles bench was then changed (ring_en high from the start, no kick) and run alone
-at tt (`signoff sim signoff/kosphase.toml cycles --corner tt`, schematic): count_error 0, wrong_sign 1,
-ref_spur -21.3 dBc, power 19.3 mW, FB 385 ps early after 12 cycles, 3219 s of CPU; and at ff (the same
-command with `--corner ff`): count_error 0, wrong_sign 1, ref_spur -25.7 dBc, 21.9 mW, 4112 s of CPU. A
-whole run of the present commit has not been made. Rows not met, and parts not built, are listed with their reasons in
-`signoff/pending`, which CI prints. `doc/tuning_tt.png` and `doc/lock_tt.png` were drawn by
-`doc/plots.py` from the run before this one and are not redrawn.
+The table comes from the last whole run made here: `.ci/run` in a clean clone of commit a0cfad7 (HOME
+empty), started at 09:00 on eight cores. That commit's pending list left out three rows that the run
+missed (correction at tt and ss, ref_spur at ff, model_agreement at tt and ss, where the bias-line
+filters had moved them since the bench runs that set the list), so the list was mended afterwards from
+the run's figures; the commits after a0cfad7 change only the pending list, docs, plots and this table.
+Rows not met, and parts not built, are listed with their reasons in `signoff/pending`, which CI prints.
+`doc/tuning_tt.png`, `doc/lock_tt.png` and `doc/phase_noise.png` were drawn from that run's tt benches by
+`doc/plots.py` and `doc/plot_phase_noise.py`.
 
 How each closed-loop figure is made:
 
