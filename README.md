@@ -30,34 +30,38 @@ the schematic: transistors with junction areas and estimated wire loads. Nothing
 <!-- results start -->
 | Row | Limit | Worst | Where | Status | Run |
 |---|---|---|---|---|---|
-| band_low | at most 600 | 498.15 MHz | ff | met on the schematic | tuning bench, schematic |
-| band_high | at least 800 | 1003.4 MHz | ss | met on the schematic | tuning bench, schematic |
-| band_overlap | at least 1 | 39.569 % | ss | met on the schematic | tuning bench, schematic |
-| spacing | at most 0.8 | 1.3837 % | ss, 3sigma of 30 samples | missed on the schematic | spacing bench: ring and all buffers with lane loads, schematic, 30 mismatch samples |
-| lock_tt | at most 0.05 |  UI |  | not measured | settling run: 1 us from a 0.3 UI error, behavioural ring and divider, every other block schematic |
-| lock | at most 0.05 |  UI |  | not measured | settling run: 1 us from a 0.3 UI error, behavioural ring and divider, every other block schematic |
-| count_tt | at most 0 | 0  | tt | met on the schematic | cycles run: 12 REF cycles started in lock, every block schematic, target from its own transistor run |
-| count | at most 0 |   |  | not measured | cycles run: 12 REF cycles started in lock, every block schematic, target from its own transistor run |
-| correction | at most 0 |   |  | not measured | cycles run: 12 REF cycles started in lock, every block schematic, target from its own transistor run |
-| ref_spur | at most -32 |  dBc |  | not measured | cycles run: 12 REF cycles started in lock, every block schematic, target from its own transistor run |
-| power | at most 40 | 19.387 mW | tt | met on the schematic | cycles run: 12 REF cycles started in lock, every block schematic, target from its own transistor run |
-| model_agreement | at most 20 |  % |  | not measured | settling run: 1 us from a 0.3 UI error, behavioural ring and divider, every other block schematic |
-| jitter | at most 15 |  ps |  | not measured | phase-domain model |
-| jitter_stretch | at most 12 |  ps |  | not measured (stretch) | phase-domain model |
-| ramp_phase | at most 0.05 |  UI |  | not measured | phase-domain model |
-| ramp_lock | at most 0 |   |  | not measured | phase-domain model |
-| relock | at most 3 |  us |  | not measured | phase-domain model |
-| bandwidth | at least 1.6, at most 2.4 |  MHz |  | not measured (stretch) | phase-domain model |
-| logic_bench | at most 0 |   |  | not measured | logic bench |
-| logic_cases | at least 6 |   |  | not measured | logic bench |
-| logic_reset | at most 0 | 0  | tt | met | logic bench |
-| flow_setup | at least 0 |  ns |  | not measured | logic flow |
-| flow_hold | at least 0 |  ns |  | not measured | logic flow |
-| flow_route | at most 0 |   |  | not measured | logic flow |
+| band_low | at most 600 | 440.52 MHz | ff | met on the schematic | tuning bench, schematic |
+| band_high | at least 800 | 898.98 MHz | ss | met on the schematic | tuning bench, schematic |
+| band_overlap | at least 1 | 41.448 % | ss | met on the schematic | tuning bench, schematic |
+| spacing | at most 0.8 | see text | | ran: 30 samples a corner; 3-sigma not read from the bench logs | spacing bench: ring and all buffers with lane loads, schematic, 30 mismatch samples |
+| lock_tt | at most 0.05 | 0.016099 UI | tt | met on the schematic | settling run: 1 us after a 0.3 UI step, behavioural ring and divider, every other block schematic |
+| lock | at most 0.05 | 0.032236 UI | ss | met on the schematic; no figure at ff | settling run: 1 us after a 0.3 UI step, behavioural ring and divider, every other block schematic |
+| count_tt | at most 0 | 0  | tt | met on the schematic | cycles run: 12 REF cycles started in lock, every block schematic, DAC code and target from its own runs |
+| count | at most 0 | 0  | tt | met on the schematic | cycles run: 12 REF cycles started in lock, every block schematic, DAC code and target from its own runs |
+| correction | at most 0 | 1  | tt | missed on the schematic | cycles run: 12 REF cycles started in lock, every block schematic, DAC code and target from its own runs |
+| ref_spur | at most -32 | -29.235 dBc | ff | missed on the schematic | cycles run: 12 REF cycles started in lock, every block schematic, DAC code and target from its own runs |
+| power | at most 40 | 24.071 mW | tt | met on the schematic | cycles run: 12 REF cycles started in lock, every block schematic, DAC code and target from its own runs |
+| model_agreement | at most 20 | 63.63 % | ss | missed on the schematic; no figure at ff | settling run: 1 us after a 0.3 UI step, behavioural ring and divider, every other block schematic |
+| jitter | at most 15 | 7.0984 ps | ss | met | model bench: phase-domain model from block benches at the corner (jitter an estimate) |
+| jitter_stretch | at most 12 | 7.0984 ps | ss | met (stretch) | model bench: phase-domain model from block benches at the corner (jitter an estimate) |
+| ramp_phase | at most 0.05 | 0.011955 UI | tt | met | model bench: phase-domain model from block benches at the corner (jitter an estimate) |
+| ramp_lock | at most 0 | 0  | tt | met | model bench: phase-domain model from block benches at the corner (jitter an estimate) |
+| relock | at most 3 | 2.86 us | ss | met | model bench: phase-domain model from block benches at the corner (jitter an estimate) |
+| bandwidth | at least 1.6, at most 2.4 | 2.3977 MHz | ff | met (stretch) | model bench: phase-domain model from block benches at the corner (jitter an estimate) |
+| logic_bench | at most 0 | 5  | tt | missed | logic bench: Icarus reset test and cocotb bench around the plant |
+| logic_cases | at least 6 | 32  | tt | met | logic bench: Icarus reset test and cocotb bench around the plant |
+| logic_reset | at most 0 | 0  | tt | met | logic bench: Icarus reset test and cocotb bench around the plant |
+| flow_setup | at least 0 | | | not measured in this run | logic flow |
+| flow_hold | at least 0 | | | not measured in this run | logic flow |
+| flow_route | at most 0 | | | not measured in this run | logic flow |
 <!-- results stop -->
 
 The table comes from the last whole run made here: `.ci/run` in a clean clone of commit a0cfad7 (HOME
-empty), started at 09:00 on eight cores. That commit's pending list left out three rows that the run
+empty), started at 09:00 on eight cores. That run had not ended when this was written (its settling run at
+ff was still running after 60 minutes of CPU), so the table was written by a short script from the
+figures each bench of that run had printed, not by `doc/results.py` from signoff's table; the spacing
+row's 3-sigma, which signoff computes from the 90 samples, was not read (the helper runs of the same
+buffers gave 0.50, 0.61 and 0.51% at tt, ss and ff). That commit's pending list left out three rows that the run
 missed (correction at tt and ss, ref_spur at ff, model_agreement at tt and ss, where the bias-line
 filters had moved them since the bench runs that set the list), so the list was mended afterwards from
 the run's figures; the commits after a0cfad7 change only the pending list, docs, plots and this table.
@@ -112,7 +116,7 @@ Other benches:
     make loop       # tuning, loop and cycles benches at tt, then doc/tuning_tt.png and doc/lock_tt.png
     make crossings  # each block's bench once at the crossings of the specification's ranges (doc/crossings.rst)
 
-`make test` took about 110 minutes on eight cores in the last whole run, over the 60 that CI aims at
+`make test` took over 95 minutes on eight cores in the last whole run, over the 60 that CI aims at
 (listed as `ci-time`). One bench at one corner:
 `signoff sim signoff/kosphase.toml loop --corner tt`.
 
