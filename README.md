@@ -61,10 +61,10 @@ empty), started at 09:00 on eight cores. That run had not ended when this was wr
 ff was still running after 60 minutes of CPU), so the table was written by a short script from the
 figures each bench of that run had printed, not by `doc/results.py` from signoff's table; the spacing
 row's 3-sigma, which signoff computes from the 90 samples, was not read (the helper runs of the same
-buffers gave 0.50, 0.61 and 0.51% at tt, ss and ff). That commit's pending list left out three rows that the run
-missed (correction at tt and ss, ref_spur at ff, model_agreement at tt and ss, where the bias-line
-filters had moved them since the bench runs that set the list), so the list was mended afterwards from
-the run's figures; the commits after a0cfad7 change only the pending list, docs, plots and this table.
+buffers gave 0.50, 0.61 and 0.51% at tt, ss and ff). That commit's pending list left out rows that the run missed or could not finish (correction at tt and
+ss, ref_spur at ff, where the bias-line filters had moved them since the bench runs that set the list,
+and lock at ff), so the list was mended afterwards from the run's figures; the commits after a0cfad7
+change only the pending list, docs, plots and this table.
 Rows not met, and parts not built, are listed with their reasons in `signoff/pending`, which CI prints.
 `doc/tuning_tt.png`, `doc/lock_tt.png` and `doc/phase_noise.png` were drawn from that run's tt benches by
 `doc/plots.py` and `doc/plot_phase_noise.py`.
