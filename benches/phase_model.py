@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-import copy
 import math
 import re
 import resource
@@ -51,13 +50,6 @@ SIGMA_DELTA_ORDER = 1
 def cpu_seconds():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
-
-
-def in_folder(corner, name):
-    own = copy.copy(corner)
-    own.folder = corner.folder / name
-    own.folder.mkdir(parents=True, exist_ok=True)
-    return own
 
 
 # RAW FILES
@@ -560,7 +552,7 @@ def side_by_side(jobs):
 
 
 def ring_chain(corner, ratio, sweep):
-    own = in_folder(corner, "ring%d" % ratio)
+    own = loop_bench.in_folder(corner, "ring%d" % ratio)
     ring = operating_point(*sweep, ratio * REFERENCE)
     ring["tail_capacitance"] = tail_capacitance(own, ring["current"], ring["tail_resistance"], 1 / ring["frequency"])
     ring["kicks"] = ring_kicks(own, ring)
@@ -576,15 +568,15 @@ def main():
     start = cpu_seconds()
     figures = {}
     found = side_by_side({
-        "sweep": lambda: ring_sweep(in_folder(corner, "ring")),
-        "step": lambda: loop_bench.fine_step(in_folder(corner, "tdc")),
-        "reference": lambda: reference_kicks(in_folder(corner, "reference"))})
+        "sweep": lambda: ring_sweep(loop_bench.in_folder(corner, "ring")),
+        "step": lambda: loop_bench.fine_step(loop_bench.in_folder(corner, "tdc")),
+        "reference": lambda: reference_kicks(loop_bench.in_folder(corner, "reference"))})
     step = found["step"]
     found.update(side_by_side({"ring%d" % ratio: (lambda ratio=ratio: ring_chain(corner, ratio, found["sweep"]))
                                for ratio in RATIOS}))
     rings = {ratio: found["ring%d" % ratio] for ratio in RATIOS}
     codes = {ratio: phase_loop.pump_code(rings[ratio]["ring_hz_per_amp"], ratio) for ratio in RATIOS}
-    supplies = side_by_side({ratio: (lambda ratio=ratio: feed(in_folder(corner, "feed%d" % ratio),
+    supplies = side_by_side({ratio: (lambda ratio=ratio: feed(loop_bench.in_folder(corner, "feed%d" % ratio),
                                                                 rings[ratio]["tail_volts"], rings[ratio]["current"],
                                                                 codes[ratio])) for ratio in RATIOS})
 
