@@ -95,7 +95,10 @@ def start_conditions(writes, vdd):
     """.ic lines that hold the logic's lines at their preset levels through ngspice's operating point."""
     levels = start_levels(writes)
     pairs = ["v(%s)=%g" % (name, vdd * level) for name, level in levels.items()]
-    return [".ic " + " ".join(pairs[start:start + 8]) for start in range(0, len(pairs), 8)]
+    lines = [".ic " + " ".join(pairs[start:start + 8]) for start in range(0, len(pairs), 8)]
+    # PFD cleared: with its flip-flops free, the settling deck's operating point at ff took 12 rounds of
+    # failed gmin and source stepping, over half of the run's CPU
+    return lines + [".ic v(xtop.xpfd.reset_b)=0"]
 
 
 def write_presets(folder, writes):

@@ -65,11 +65,10 @@ def whole_deck(corner, folder, writes, first_edge, stop, tail_volts, extra_vecto
                "tran 5p %g 0 %g" % (stop, loop.STEP_CAP),
                "wrdata cycles.txt %s" % " ".join(vectors)]
     # No kick on the ring and no ring_en step: at ff the operating point did not converge with a kick
-    # held on two ring nodes, nor with the stage feet open (design notes). The PFD starts cleared, its
-    # flip-flops held in reset at the operating point, because a power-up UP or DN would drive the pump
-    # before the first comparison.
+    # held on two ring nodes, nor with the stage feet open (design notes). The PFD starts cleared
+    # (start_conditions), because a power-up UP or DN would drive the pump before the first comparison.
     extra = closed_loop.reference_source(first_edge) + closed_loop.start_conditions(writes, corner.vdd)
-    extra += [".ic v(xtop.xpfd.reset_b)=0", ".options bypass=%d %s" % (loop.BYPASS, loop.TOLERANCE)]
+    extra.append(".options bypass=%d %s" % (loop.BYPASS, loop.TOLERANCE))
     # the standing ring at the operating point draws less than the running one, so its tail would start high
     extra.append(".ic v(xtop.tail)=%.6f" % tail_volts)
     return closed_loop.deck("kosphase cycles run", corner, spice.block_includes(corner, BLOCKS), models, extra, control)

@@ -102,9 +102,30 @@ def fit_ring(corner, operating_current):
     return fit, float(numpy.mean(delays))
 
 
+PROBE_BANDS = (0, 8, 14)
+MIDDLE_CODE = 2048
+
+
+def bracketing_bands(bands, frequencies, target):
+    """The two even bands on either side of the band whose mid-code frequency is target, from mid-code
+    frequencies at a few probe bands; the band that holds target nearest its middle is one of them."""
+    bands = numpy.asarray(bands, dtype=float)
+    frequencies = numpy.asarray(frequencies, dtype=float)
+    if bands.size < 2 or bands.shape != frequencies.shape or not numpy.all(numpy.isfinite(frequencies)):
+        raise spice.SimulationError("probe frequencies missing or garbled: %s at bands %s" % (frequencies, bands))
+    if numpy.any(numpy.diff(frequencies) <= 0):
+        raise spice.SimulationError("frequency does not rise with the band: %s" % frequencies)
+    where = float(numpy.interp(target, frequencies, bands))
+    lower = min(max(2 * int(where // 2), 0), 12)
+    return [lower, lower + 2]
+
+
 def operating_point(corner):
-    """Band and code for 800 MHz from the transistor bias, band bank and DAC, and the DAC gain there."""
-    bands = list(range(0, 16, 2))
+    """Band and code for 800 MHz from the transistor bias, band bank and DAC, and the DAC gain there.
+    Mid-code probes place the target among the bands; both ends of the two even bands around it follow."""
+    probes = tuning_bench.simulate(corner, "probes", [(band, MIDDLE_CODE, corner.temp, tuning_bench.STOP,
+                                                       tuning_bench.BAND_MAX_STEP) for band in PROBE_BANDS])
+    bands = bracketing_bands(PROBE_BANDS, probes, TARGET)
     ends = [(band, code, corner.temp, tuning_bench.STOP, tuning_bench.BAND_MAX_STEP) for band in bands for code in (0, 4095)]
     found = tuning_bench.simulate(corner, "bands", ends)
     low = numpy.array(found[0::2])

@@ -9,6 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import behavioural  # noqa: E402
 import closed_loop  # noqa: E402
 import loop  # noqa: E402
+import spice  # noqa: E402
 
 
 # WRAPPED MEAN
@@ -140,7 +141,8 @@ def test_start_conditions_give_every_line_its_level():
     text = " ".join(closed_loop.start_conditions(writes, 1.71))
     assert "v(therm31)=1.71" in text and "v(therm32)=0 " in text + " "
     assert "v(cp_en)=1.71" in text and "v(band1)=0" in text
-    assert text.count("v(") == len(closed_loop.start_levels(writes))
+    assert text.count("v(") == len(closed_loop.start_levels(writes)) + 1
+    assert "v(xtop.xpfd.reset_b)=0" in text
 
 
 # SETTLING HALVES
@@ -241,3 +243,21 @@ def test_step_mismatch_of_the_model_against_itself_is_nil_and_against_a_slower_l
 def test_step_mismatch_refuses_errors_without_their_edges():
     with pytest.raises(ValueError):
         loop.step_mismatch_pct(ring_setup(), numpy.arange(10) * 20e-9, numpy.zeros(9))
+
+
+# BAND PROBES
+
+def test_bracketing_bands_place_the_target_between_probes():
+    assert loop.bracketing_bands([0, 8, 14], [560e6, 760e6, 910e6], 800e6) == [8, 10]
+    assert loop.bracketing_bands([0, 8, 14], [560e6, 760e6, 910e6], 700e6) == [4, 6]
+    assert loop.bracketing_bands([0, 8, 14], [600e6, 700e6, 790e6], 800e6) == [12, 14]
+    assert loop.bracketing_bands([0, 8, 14], [810e6, 900e6, 1000e6], 800e6) == [0, 2]
+
+
+def test_bracketing_bands_refuse_garbled_probes():
+    with pytest.raises(spice.SimulationError):
+        loop.bracketing_bands([0, 8, 14], [760e6, 560e6, 910e6], 800e6)
+    with pytest.raises(spice.SimulationError):
+        loop.bracketing_bands([0, 8, 14], [560e6, float("nan"), 910e6], 800e6)
+    with pytest.raises(spice.SimulationError):
+        loop.bracketing_bands([0, 8], [560e6, 760e6, 910e6], 800e6)
