@@ -13,8 +13,10 @@ import spice
 REFERENCE_CYCLES = 12
 START_ERROR = 40e-12
 DEAD_BAND = 5e-12
-PRERUN_STOP = 48e-9
-START_WINDOW = (5e-9, 18e-9)
+# the ring leaves its operating point 4% fast (834 MHz over its first 5 ns at tt), so the preruns run with the
+# pump off and read the frequency well after that
+PRERUN_STOP = 100e-9
+START_WINDOW = (60e-9, 98e-9)
 TARGET_CYCLES = 4
 # integral shift of the target run: its integral path moves the code by less than a step in the run
 TARGET_SHIFT = 15
@@ -91,17 +93,20 @@ def main():
 
     # The divider starts when the ring does, so its first FB edge does not depend on REF. A run
     # without REF finds that edge.
-    def writes_for(target, shift, code):
-        return closed_loop.presets(setup["band"], code, setup["lut"], setup["period"], target, setup["icp"], shift)
+    def writes_for(target, shift, code, state=closed_loop.STATE_TRACK):
+        return closed_loop.presets(setup["band"], code, setup["lut"], setup["period"], target, setup["icp"], shift,
+                                   state=state)
 
     tail_volts = float(numpy.interp(loop.TARGET, setup["fit"].frequency, setup["fit"].tail_volts))
-    # The ring's own frequency before the first FB edge, where the pump starts to act, sets the DAC code
-    # of the runs after it, since the tuning bench's code need not give 800 MHz in the whole deck. A
-    # second prerun at that code gives the first FB edge and the frequency that the main run starts at.
-    table = run_whole(corner, "prerun", writes_for(0, TARGET_SHIFT, setup["code"]), 1.0, PRERUN_STOP, tail_volts)
+    # The ring's settled frequency with the pump off sets the DAC code of the runs after it, since the
+    # tuning bench's code need not give 800 MHz in the whole deck. A second prerun at that code gives the
+    # first FB edge and the frequency that the main run settles to.
+    idle = closed_loop.STATE_IDLE
+    table = run_whole(corner, "prerun", writes_for(0, TARGET_SHIFT, setup["code"], idle), 1.0, PRERUN_STOP, tail_volts)
     first = start_frequency(table, corner.vdd)
     code = corrected_code(setup["code"], first, loop.TARGET, setup["dac_gain"])
-    table = run_whole(corner, "prerun_corrected", writes_for(0, TARGET_SHIFT, code), 1.0, PRERUN_STOP, tail_volts)
+    table = run_whole(corner, "prerun_corrected", writes_for(0, TARGET_SHIFT, code, idle), 1.0, PRERUN_STOP,
+                      tail_volts)
     figures["tuning_code_frequency_mhz"] = first / 1e6
     figures["code_correction"] = code - setup["code"]
     figures["start_frequency_mhz"] = start_frequency(table, corner.vdd) / 1e6

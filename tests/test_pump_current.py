@@ -74,7 +74,7 @@ def test_corrected_code_refuses_a_garbled_frequency_or_gain(frequency, gain):
         cycles.corrected_code(2000, frequency, 8e8, gain)
 
 
-def tap_table(frequency, stop=20e-9):
+def tap_table(frequency, stop=100e-9):
     time = numpy.arange(0, stop, 5e-12)
     return {"time": time, "v(xtop.tap0)": 0.9 + 0.9 * numpy.sin(2 * numpy.pi * frequency * time)}
 
@@ -86,4 +86,11 @@ def test_start_frequency_reads_the_ring_at_tap0():
 
 def test_start_frequency_fails_without_edges_in_its_window():
     with pytest.raises(spice.SimulationError):
-        cycles.start_frequency(tap_table(800e6, stop=5.5e-9), 1.8)
+        cycles.start_frequency(tap_table(800e6, stop=cycles.START_WINDOW[0] + 0.5e-9), 1.8)
+
+
+def test_start_frequency_leaves_out_the_start():
+    table = tap_table(800e6)
+    early = table["time"] < cycles.START_WINDOW[0] - 2e-9
+    table["v(xtop.tap0)"] = numpy.where(early, 0.9 + 0.9 * numpy.sin(2 * numpy.pi * 900e6 * table["time"]), table["v(xtop.tap0)"])
+    assert cycles.start_frequency(table, 1.8) == pytest.approx(800e6, rel=2e-3)
