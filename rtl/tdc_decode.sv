@@ -43,6 +43,7 @@ module tdc_decode #(
     logic [3:0]            edges;
     logic                  valid;
     logic [2:0]            ahead;
+    logic                  reach;
     logic                  follow;
     logic [14:0]           sum;
     logic [13:0]           reading_next;
@@ -66,7 +67,8 @@ module tdc_decode #(
 
         // sel holds while k is one or two phases past it; both fit the line (period check in regs)
         ahead = candidate - sel;
-        follow = ahead != 3'd1 && ahead != 3'd2;
+        reach = ahead == 3'd1 || ahead == 3'd2;
+        follow = !reach;
 
         sum = 15'(lut[sel_used]) + (15'(count) << 4);
         reading_next = (sum >= 15'(period)) ? 14'(sum - 15'(period)) : 14'(sum);
@@ -97,7 +99,8 @@ module tdc_decode #(
             sel_sampled <= sel_used;
             reading <= reading_next;
             error <= 15'(wrapped);
-            invalid <= !valid;
+            // a reading with k outside the line's reach from sel measured the wrong edge
+            invalid <= !valid || !reach;
             if (valid) begin
                 index <= candidate;
                 // during calibration sel sits on the even phase below k, so each index keeps its
