@@ -99,8 +99,8 @@ module tdc_decode #(
             sel_sampled <= sel_used;
             reading <= reading_next;
             error <= 15'(wrapped);
-            // a reading with k outside the line's reach from sel measured the wrong edge
-            invalid <= !valid || !reach;
+            // in tracking, a reading with k outside the line's reach from sel measured the wrong edge
+            invalid <= !valid || (!paired && !reach);
             if (valid) begin
                 index <= candidate;
                 // during calibration sel sits on the even phase below k, so each index keeps its
