@@ -78,6 +78,7 @@ module kosphase_ctrl #(
     logic               search_failed;
     logic               calibration_start;
     logic               calibration_busy;
+    logic               calibration_lower;
     logic               calibration_done;
     logic               calibration_failed;
     logic [3:0]         calibration_reasons;
@@ -253,6 +254,7 @@ module kosphase_ctrl #(
         .code_load(calibration_code_load),
         .code_value(calibration_code),
         .busy(calibration_busy),
+        .lower(calibration_lower),
         .done(calibration_done),
         .failed(calibration_failed),
         .reasons(calibration_reasons),
@@ -269,6 +271,7 @@ module kosphase_ctrl #(
         .period(period),
         .target(target),
         .paired(calibration_busy),
+        .lower(calibration_lower),
         .sel(sel),
         .index(index),
         .fine_count(fine_count),

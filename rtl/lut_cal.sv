@@ -21,6 +21,7 @@ module lut_cal #(
     output logic                  code_load,
     output logic [11:0]           code_value,
     output logic                  busy,
+    output logic                  lower,
     output logic                  done,
     output logic                  failed,
     output logic [3:0]            reasons,
@@ -33,7 +34,7 @@ module lut_cal #(
     } phase_t;
 
     localparam int REASON_SEEK = 0;     // no drift of 8 to 16 cycles a phase found
-    localparam int REASON_LINE = 1;     // a spacing reached the end of the line
+    localparam int REASON_LINE = 1;     // a reading ran off either end of the line
     localparam int REASON_PERIOD = 2;   // period outside what the line measures, or a phase never seen
     localparam int REASON_TIMEOUT = 3;  // revolutions not complete within the limit
 
@@ -53,7 +54,7 @@ module lut_cal #(
     logic               last_valid;
     logic [7:0][12:0]   histogram;
     logic [12:0]        total;
-    // sums and samples at [{two phases ahead, index}]
+    // sums and samples at [{upper class, index}]
     logic [15:0][17:0]  count_sum;   // fine counts from the third sample at each index on
     logic [15:0][12:0]  count_samples;
     logic [15:0][17:0]  window_sum;  // the same, third and fourth samples only
@@ -69,6 +70,8 @@ module lut_cal #(
     logic               alternating; // indices one and two phases ahead take turns
     logic signed [17:0] mean_sum;
     logic [2:0]         ahead;
+    logic [2:0]         relative;  // the index's distance past the lower class's distance from sel
+    logic               overrun;
     logic [2:0]         seen;
     logic [2:0]         seen_now;
     logic [12:0]        first_cycles;  // cycles at the indices one phase ahead of their sel
@@ -102,11 +105,17 @@ module lut_cal #(
     // those may read against the old sel; both classes lose them alike. With sel two phases behind, late
     // samples can run off the line (600 MHz); then the means take the third and fourth samples only, the
     // same positions in both classes, and each difference is one whole spacing.
+    // Where even the third and fourth samples two phases behind run off the line (ff, 600 MHz), the
+    // measurement starts again with sel on the even phase at or below k, so the classes sit zero and one
+    // phase behind and no reading is more than two spacings past sel.
     assign ahead = index - sel_sampled;
+    assign relative = lower ? ahead : ahead - 3'd1;
     assign seen_now = (valid && last_valid && index == last_index) ? (seen == 3'd7 ? 3'd7 : seen + 3'd1) : 3'd0;
-    assign counted = valid && seen_now >= 3'd2 && (ahead == 3'd1 || ahead == 3'd2)
+    assign counted = valid && seen_now >= 3'd2 && (relative == 3'd0 || relative == 3'd1)
                      && fine_count != '0 && int'(fine_count) < FINE_STAGES;
     assign windowed = counted && seen_now <= 3'd3;
+    assign overrun = valid && !lower && seen_now >= 3'd2 && seen_now <= 3'd3 && ahead == 3'd2
+                     && int'(fine_count) == FINE_STAGES;
 
     // each index takes the class of most of its samples; noise at a boundary can move sel for a visit
     always_comb begin
@@ -126,7 +135,7 @@ module lut_cal #(
                 alternating = 1'b0;
     end
 
-    assign slot = {ahead == 3'd2, index};
+    assign slot = {relative == 3'd1, index};
 
     // one multiplier for the period and every entry
     always_comb begin
@@ -158,6 +167,7 @@ module lut_cal #(
             seek_step <= 10'sd4;
             bracketed <= 1'b0;
             downward <= 1'b0;
+            lower <= 1'b0;
             tries <= '0;
             cycles <= '0;
             changes <= '0;
@@ -211,6 +221,7 @@ module lut_cal #(
                         seek_step <= 10'sd4;
                         bracketed <= 1'b0;
                         downward <= 1'b0;
+                        lower <= 1'b0;
                         tries <= '0;
                         cycles <= '0;
                         failed <= 1'b0;
@@ -269,7 +280,7 @@ module lut_cal #(
                     window_sum <= '0;
                     window_samples <= '0;
                     clipped <= 1'b0;
-                            mean_sum <= '0;
+                    mean_sum <= '0;
                     first_cycles <= '0;
                     wraps <= '0;
                     if (wrapped) begin
@@ -284,7 +295,11 @@ module lut_cal #(
                 end
 
                 MEASURING: begin
-                    if (wrapped && wraps == 4'(REVOLUTIONS - 1)) begin
+                    if (overrun) begin
+                        phase <= WAITING;
+                        lower <= 1'b1;
+                        cycles <= '0;
+                    end else if (wrapped && wraps == 4'(REVOLUTIONS - 1)) begin
                         phase <= AVERAGING;
                         entry <= '0;
                         divide_start <= 1'b1;
@@ -298,12 +313,17 @@ module lut_cal #(
                         if (valid) begin
                             histogram[index] <= histogram[index] + 1'b1;
                             total <= total + 1'b1;
-                            if (index - sel_sampled == 3'd1 && int'(fine_count) == FINE_STAGES) begin
+                            if (ahead == 3'd1 && int'(fine_count) == FINE_STAGES) begin
+                                failed <= 1'b1;
+                                reasons[REASON_LINE] <= 1'b1;
+                            end
+                            // the line starting after sel rose
+                            if (lower && seen_now >= 3'd2 && ahead == 3'd0 && fine_count == '0) begin
                                 failed <= 1'b1;
                                 reasons[REASON_LINE] <= 1'b1;
                             end
                         end
-                        if (valid && seen_now >= 3'd2 && ahead == 3'd2 && int'(fine_count) == FINE_STAGES)
+                        if (valid && !lower && seen_now >= 3'd2 && ahead == 3'd2 && int'(fine_count) == FINE_STAGES)
                             clipped <= 1'b1;
                         if (windowed) begin
                             window_sum[slot] <= window_sum[slot] + 18'(fine_count);

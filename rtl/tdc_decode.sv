@@ -11,6 +11,7 @@ module tdc_decode #(
     input  logic [13:0]            period,
     input  logic [13:0]            target,
     input  logic                   paired,
+    input  logic                   lower,
     output logic [2:0]             sel,
     output logic [2:0]             index,
     output logic [COUNT_BITS-1:0]  fine_count,
@@ -43,6 +44,7 @@ module tdc_decode #(
     logic [3:0]            edges;
     logic                  valid;
     logic [2:0]            ahead;
+    logic                  ran_off;
     logic                  follow;
     logic [14:0]           sum;
     logic [13:0]           reading_next;
@@ -64,9 +66,11 @@ module tdc_decode #(
             end
         valid = edges == 4'd1;
 
-        // sel holds while k is one or two phases past it; both fit the line (period check in regs)
+        // sel holds while k is one or two phases past it, unless two past has run to the line's end
+        // (ff, 600 MHz: 24 stages span under three spacings)
         ahead = candidate - sel;
-        follow = ahead != 3'd1 && ahead != 3'd2;
+        ran_off = sel_used == sel && int'(count) == FINE_STAGES;
+        follow = ahead != 3'd1 && !(ahead == 3'd2 && !ran_off);
 
         sum = 15'(lut[sel_used]) + (15'(count) << 4);
         reading_next = (sum >= 15'(period)) ? 14'(sum - 15'(period)) : 14'(sum);
@@ -100,10 +104,10 @@ module tdc_decode #(
             invalid <= !valid;
             if (valid) begin
                 index <= candidate;
-                // during calibration sel sits on the even phase below k, so each index keeps its
-                // distance from sel whatever noise does at a boundary
+                // during calibration sel sits on the even phase below k (or at or below k, with lower), so
+                // each index keeps its distance from sel whatever noise does at a boundary
                 if (paired)
-                    sel <= (candidate - 3'd1) & 3'b110;
+                    sel <= (lower ? candidate : candidate - 3'd1) & 3'b110;
                 else if (follow)
                     sel <= candidate - 3'd1;
             end

@@ -58,6 +58,14 @@ def test_sel_follows_backward_excursion():
     result("tdc_decode_bench", "follow_backward")
 
 
+def test_sel_follows_forward_excursion_past_line_end():
+    result("tdc_decode_bench", "follow_forward_long_period")
+
+
+def test_sel_follows_backward_excursion_long_period():
+    result("tdc_decode_bench", "follow_backward_long_period")
+
+
 def test_code_sign():
     result("integral_filter_bench", "sign")
 

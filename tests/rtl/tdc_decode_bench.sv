@@ -32,7 +32,7 @@ module tdc_decode_bench;
     assign error = 11'(error_fixed >>> 4);
 
     tdc_decode decoder (.reference, .reset_n, .coarse, .fine, .lut(lut_fixed), .period({period, 4'd0}),
-                        .target({target, 4'd0}), .paired(1'b0), .sel, .index, .fine_count, .sel_sampled,
+                        .target({target, 4'd0}), .paired(1'b0), .lower(1'b0), .sel, .index, .fine_count, .sel_sampled,
                         .reading(reading_fixed), .error(error_fixed), .invalid);
 
     task automatic check(input string name, input logic condition, input string detail);
@@ -64,34 +64,42 @@ module tdc_decode_bench;
     // A ring whose phase j rises at PC4's ff table (P = 54); the line starts d' = 3 steps after the
     // selected phase rises, is cleared while that phase is low, and holds 24 stages. Every reading must
     // be the ring's phase less d', so sel never leaves the line's range.
-    localparam int RING_PERIOD = 54;
-    localparam int INSERTION = 3;
-    int ring_table [8] = '{0, 7, 14, 20, 27, 34, 41, 48};
+    int short_table [8] = '{0, 7, 14, 20, 27, 34, 41, 48};
+    // ff at 600 MHz: P = 72 and the line reads 5 steps at the selected phase's rise, so two spacings
+    // past sel fit (23 steps) and three do not (32)
+    int long_table [8] = '{0, 9, 18, 27, 36, 45, 54, 63};
 
-    task automatic excursion(input int direction);
+    task automatic excursion(input int direction, input int ring_period, input int insertion,
+                             input logic long_ring, input int tolerance);
         int phase;
         int since;
         int count;
         int expected [2];
-        period = 10'(RING_PERIOD);
+        int difference;
+        int ring_table [8];
+        for (int entry = 0; entry < 8; entry++)
+            ring_table[entry] = long_ring ? long_table[entry] : short_table[entry];
+        period = 10'(ring_period);
         target = '0;
         for (int entry = 0; entry < 8; entry++)
             lut[entry] = 10'(ring_table[entry]);
         phase = 30;
-        for (int cycle = 0; cycle < 2 * RING_PERIOD + 10; cycle++) begin
+        for (int cycle = 0; cycle < 2 * ring_period + 10; cycle++) begin
             @(posedge reference);
+            difference = (int'(reading) - expected[cycle % 2] + ring_period + ring_period / 2) % ring_period
+                         - ring_period / 2;
             if (cycle > 8)
-                check("follow", reading == 10'(expected[cycle % 2]),
+                check("follow", difference <= tolerance && difference >= -tolerance,
                       $sformatf("cycle %0d: reading %0d, expected %0d (sel %0d index %0d)",
                                 cycle, reading, expected[cycle % 2], sel, index));
             for (int position = 0; position < 8; position++)
-                coarse[position] = ((phase - ring_table[position] + RING_PERIOD) % RING_PERIOD) < RING_PERIOD / 2;
-            since = (phase - ring_table[sel] + RING_PERIOD) % RING_PERIOD;
-            count = since >= RING_PERIOD / 2 ? 0 : since - INSERTION;
+                coarse[position] = ((phase - ring_table[position] + ring_period) % ring_period) < ring_period / 2;
+            since = (phase - ring_table[sel] + ring_period) % ring_period;
+            count = since >= ring_period / 2 ? 0 : since - insertion;
             count = count < 0 ? 0 : (count > 24 ? 24 : count);
             fine = 24'((25'd1 << count) - 25'd1);
-            expected[cycle % 2] = (phase - INSERTION + RING_PERIOD) % RING_PERIOD;
-            phase = (phase + direction + RING_PERIOD) % RING_PERIOD;
+            expected[cycle % 2] = (phase - insertion + ring_period) % ring_period;
+            phase = (phase + direction + ring_period) % ring_period;
         end
     endtask
 
@@ -135,7 +143,7 @@ module tdc_decode_bench;
         check("hold one ahead", sel == 3'd0 && index == 3'd1, $sformatf("sel %0d index %0d", sel, index));
         apply(8'b1000_0111, 3, 4);
         check("hold two ahead", sel == 3'd0 && index == 3'd2, $sformatf("sel %0d index %0d", sel, index));
-        apply(8'b1000_0111, 24, 4);
+        apply(8'b1100_0011, 24, 4);
         check("hold at full line", sel == 3'd0, $sformatf("sel %0d", sel));
         apply(8'b1000_0111, 0, 4);
         check("hold at empty line", sel == 3'd0, $sformatf("sel %0d", sel));
@@ -167,15 +175,27 @@ module tdc_decode_bench;
         check("invalid two runs", invalid && sel == 3'd7, $sformatf("invalid %b sel %0d", invalid, sel));
         apply(8'b0011_1000, 0, 4);
         check("valid three", !invalid && sel == 3'd4 && index == 3'd5, $sformatf("invalid %b sel %0d", invalid, sel));
+        // two ahead moves sel only once the line has run to its end
+        apply(8'b0111_0000, 23, 4);
+        check("hold two ahead short of the end", sel == 3'd4 && index == 3'd6, $sformatf("sel %0d index %0d", sel, index));
+        apply(8'b0111_0000, 24, 4);
+        check("move two ahead at the end", sel == 3'd5 && index == 3'd6, $sformatf("sel %0d index %0d", sel, index));
         $display("RESULT hysteresis %s %0d", failures == 0 ? "PASS" : "FAIL", failures);
 
         // forward and backward excursions over two periods, one fine step a cycle each way
         failures = 0;
-        excursion(1);
+        excursion(1, 54, 3, 1'b0, 0);
         $display("RESULT follow_forward %s %0d", failures == 0 ? "PASS" : "FAIL", failures);
         failures = 0;
-        excursion(-1);
+        excursion(-1, 54, 3, 1'b0, 0);
         $display("RESULT follow_backward %s %0d", failures == 0 ? "PASS" : "FAIL", failures);
+        // a step a cycle: the sample after the line's end is read one step short
+        failures = 0;
+        excursion(1, 72, -5, 1'b1, 1);
+        $display("RESULT follow_forward_long_period %s %0d", failures == 0 ? "PASS" : "FAIL", failures);
+        failures = 0;
+        excursion(-1, 72, -5, 1'b1, 0);
+        $display("RESULT follow_backward_long_period %s %0d", failures == 0 ? "PASS" : "FAIL", failures);
         $finish;
     end
 
