@@ -67,11 +67,13 @@ module lut_cal #(
     logic [26:0]        product;
     logic [12:0]        first_histogram;
     logic [12:0]        entry_histogram;
-    logic               alternating; // indices one and two phases ahead take turns
+    logic               alternating; // the two classes take turns
     logic signed [17:0] mean_sum;
     logic [2:0]         ahead;
     logic [2:0]         relative;  // the index's distance past the lower class's distance from sel
-    logic               overrun;
+    logic               top_clip;     // two phases behind, at the line's end
+    logic               bottom_clip;  // on sel's own index, before the line's start
+    logic               lower_tried;
     logic [2:0]         seen;
     logic [2:0]         seen_now;
     logic [12:0]        first_cycles;  // cycles at the indices one phase ahead of their sel
@@ -102,20 +104,20 @@ module lut_cal #(
     // last one, so noise at that boundary cannot count it twice
     assign wrapped = valid && last_valid && last_index == 3'd7 && index == 3'd0 && armed;
     // The means leave out the first two samples at each index, because sel follows two samples late and
-    // those may read against the old sel; both classes lose them alike. With sel two phases behind, late
-    // samples can run off the line (600 MHz); then the means take the third and fourth samples only, the
-    // same positions in both classes, and each difference is one whole spacing.
-    // Where even the third and fourth samples two phases behind run off the line (ff, 600 MHz), the
-    // measurement starts again with sel on the even phase at or below k, so the classes sit zero and one
-    // phase behind and no reading is more than two spacings past sel.
+    // those may read against the old sel; both classes lose them alike. Where samples two phases behind run
+    // off the line (600 MHz, and 750 MHz at ff), the measurement starts again with sel on the even phase at
+    // or below k, so the classes sit zero and one phase behind and no reading lies over two spacings past
+    // sel. Should the line then start after sel rises, it goes back to two phases behind and the means take
+    // the third and fourth samples only, the same positions in both classes, so each difference is one
+    // whole spacing; should those run off too, calibration fails.
     assign ahead = index - sel_sampled;
     assign relative = lower ? ahead : ahead - 3'd1;
     assign seen_now = (valid && last_valid && index == last_index) ? (seen == 3'd7 ? 3'd7 : seen + 3'd1) : 3'd0;
     assign counted = valid && seen_now >= 3'd2 && (relative == 3'd0 || relative == 3'd1)
                      && fine_count != '0 && int'(fine_count) < FINE_STAGES;
     assign windowed = counted && seen_now <= 3'd3;
-    assign overrun = valid && !lower && seen_now >= 3'd2 && seen_now <= 3'd3 && ahead == 3'd2
-                     && int'(fine_count) == FINE_STAGES;
+    assign top_clip = valid && !lower && seen_now >= 3'd2 && ahead == 3'd2 && int'(fine_count) == FINE_STAGES;
+    assign bottom_clip = valid && lower && seen_now >= 3'd2 && ahead == 3'd0 && fine_count == '0;
 
     // each index takes the class of most of its samples; noise at a boundary can move sel for a visit
     always_comb begin
@@ -168,6 +170,7 @@ module lut_cal #(
             bracketed <= 1'b0;
             downward <= 1'b0;
             lower <= 1'b0;
+            lower_tried <= 1'b0;
             tries <= '0;
             cycles <= '0;
             changes <= '0;
@@ -222,6 +225,7 @@ module lut_cal #(
                         bracketed <= 1'b0;
                         downward <= 1'b0;
                         lower <= 1'b0;
+                        lower_tried <= 1'b0;
                         tries <= '0;
                         cycles <= '0;
                         failed <= 1'b0;
@@ -295,9 +299,14 @@ module lut_cal #(
                 end
 
                 MEASURING: begin
-                    if (overrun) begin
+                    if (top_clip && !lower_tried) begin
                         phase <= WAITING;
                         lower <= 1'b1;
+                        cycles <= '0;
+                    end else if (bottom_clip) begin
+                        phase <= WAITING;
+                        lower <= 1'b0;
+                        lower_tried <= 1'b1;
                         cycles <= '0;
                     end else if (wrapped && wraps == 4'(REVOLUTIONS - 1)) begin
                         phase <= AVERAGING;
@@ -317,14 +326,13 @@ module lut_cal #(
                                 failed <= 1'b1;
                                 reasons[REASON_LINE] <= 1'b1;
                             end
-                            // the line starting after sel rose
-                            if (lower && seen_now >= 3'd2 && ahead == 3'd0 && fine_count == '0) begin
-                                failed <= 1'b1;
-                                reasons[REASON_LINE] <= 1'b1;
-                            end
                         end
-                        if (valid && !lower && seen_now >= 3'd2 && ahead == 3'd2 && int'(fine_count) == FINE_STAGES)
+                        if (top_clip)
                             clipped <= 1'b1;
+                        if (top_clip && seen_now <= 3'd3) begin
+                            failed <= 1'b1;
+                            reasons[REASON_LINE] <= 1'b1;
+                        end
                         if (windowed) begin
                             window_sum[slot] <= window_sum[slot] + 18'(fine_count);
                             window_samples[slot] <= window_samples[slot] + 1'b1;

@@ -97,6 +97,9 @@ def cold_case(kind, ratio):
 for corner_kind in ("tt", "ss", "ff"):
     for corner_ratio in (12, 14, 16):
         cold_case(corner_kind, corner_ratio)
+for corner_kind in ("tt", "ss", "ff"):
+    for corner_ratio in (13, 15):
+        cold_case(corner_kind, corner_ratio)
 
 
 # I_CP FROM THE MEASURED GAIN
@@ -267,6 +270,77 @@ def impossible_case(name, fine_step_s):
 
 impossible_case("calibration_impossible_long_step", 100e-12)
 impossible_case("calibration_impossible_short_line", 8e-12)
+
+
+# SHORT LINE AT 600 MHZ
+# At ff the 24-stage line spans 552 ps and reads 4.7 steps as the selected phase rises, so at 600 MHz it
+# covers two spacings past sel (417 ps) but not three (625 ps).
+@case("calibration_line_starts_late_ff_n12")
+async def line_starts_late(dut, check):
+    # The line starts 60 ps after the selected phase rises, so a reading on sel's own index falls before the
+    # line and one three spacings past it still runs off the end; calibration must still find the table.
+    parameters = dict(plant.spread("ff"), line_offset_s=60e-12)
+    loop = Loop(dut, parameters)
+    await loop.reset()
+    await loop.presets(ratio=12)
+    taken = await calibrate_from_tracking(loop, check)
+    flags = await loop.flags()
+    check(taken is not None and loop.outputs["lock"] and not bad_flags(flags),
+          "no lock after calibration (state %d, flags %04x)" % (loop.state(), flags))
+    await table_checks(loop, check, 600e6)
+    worst, held = await settled_error(loop)
+    check(worst < LOCK_ROW, "worst error %.1f ps after lock" % (worst * 1e12))
+
+
+@case("calibration_uneven_ff_n12")
+async def uneven_short_line(dut, check):
+    parameters = plant.spread("ff")
+    parameters["spacing_s"] = [s * 1e-12 for s in (166.25, 146.25, 156.25, 156.25, 166.25, 146.25, 156.25, 156.25)]
+    loop = Loop(dut, parameters)
+    await loop.reset()
+    await loop.presets(ratio=12)
+    taken = await calibrate_from_tracking(loop, check)
+    flags = await loop.flags()
+    check(taken is not None and loop.outputs["lock"] and not bad_flags(flags),
+          "no lock after calibration (state %d, flags %04x)" % (loop.state(), flags))
+    found = await table_checks(loop, check, 600e6)
+    step = loop.plant.fine_step() / 16
+    first, second = (found[1] - found[0]) * step, (found[2] - found[1]) * step
+    # the spacings scale with the period: 20 ps apart at 800 MHz, 26.7 ps at 600 MHz
+    check(abs(first - second - 26.7e-12) < 8e-12,
+          "spacings 0 and 1 read %.1f and %.1f ps, 26.7 ps apart in the ring" % (first * 1e12, second * 1e12))
+    worst, held = await settled_error(loop)
+    check(worst < LOCK_ROW, "worst error %.1f ps after lock" % (worst * 1e12))
+
+
+@case("tracking_ff_n12_two_phases_past_sel")
+async def two_phases_past_sel(dut, check):
+    # The lock point sits 0.35 of a spacing into its index, 2.35 spacings past the phase two below it, where
+    # the line has run off its end. The ring starts a spacing behind, so sel follows the index below, and
+    # the loop pulls the ring into the lock point's index with sel two phases behind it. A reading at the
+    # line's end must move sel on (two such readings pass before the move takes effect).
+    parameters = plant.spread("ff")
+    spacing = 1 / 600e6 / 8
+    parameters["reference_delay_s"] = (1.35 - 1.33488) * spacing
+    loop = Loop(dut, parameters)
+    await loop.reset()
+    band, code = await loop.presets(ratio=12)
+    loop.plant.start(dict(loop.outputs, band=band, dac=code), parameters["zero_charge_s"] + spacing)
+    loop.samples = loop.plant.samples
+    behind, run, longest = 0, 0, 0
+    for _ in range(200):
+        await loop.cycle()
+        sel, index = int(dut.decoder.sel_sampled.value), int(dut.decoder.index.value)
+        ended = (index - sel) % 8 == 2 and int(dut.decoder.fine_count.value) == 24
+        behind += (index - sel) % 8 == 2
+        run = run + 1 if ended else 0
+        longest = max(longest, run)
+    check(behind > 0, "sel never two phases behind the index")
+    check(longest <= 2, "%d readings in a row at the line's end with sel two phases behind" % longest)
+    taken = await loop.until(lambda: loop.outputs["lock"], 2000)
+    check(taken is not None, "no lock within 2200 cycles (state %d)" % loop.state())
+    worst, held = await settled_error(loop)
+    check(worst < LOCK_ROW and held, "worst error %.1f ps after lock, lock held %s" % (worst * 1e12, held))
 
 
 def wrap_edge(parameters, frequency):
