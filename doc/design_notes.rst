@@ -331,7 +331,17 @@ Logic
 * At 600 MHz, samples two phases behind sel run off the 24-stage line (tt: up to 739 ps of 705 ps), which
   put P 8% low. The means take only the third and fourth samples of each index visit, and P comes from
   those spacings over their share of the cycles. At ff and 600 MHz even that is short: the logic bench's
-  cold start at ff, N = 12 fails calibration (listed, ``tdc-range-600-ff``).
+  cold start at ff, N = 12 failed calibration (next bullet).
+* At ff the line spans 552 ps and reads 4.7 steps as sel rises, so at 600 MHz it holds two spacings past
+  sel (417 ps) but not three (625 ps): calibration read P = 40 steps of 72.5 and failed, and in tracking a
+  sel held two phases below the index left the reading at the line's end (24 for 12 cycles in a row in the
+  logic bench). The line stays. When a sample two phases past sel runs off, calibration measures again
+  with sel on the even phase at or below the index (classes zero and one phase past sel, still summing to
+  P / 2), and goes back to the third and fourth samples only if the line starts after sel rises. In
+  tracking, sel moves to k - 1 once a reading two phases past it reaches the line's end. ff, N = 12 now
+  reads P = 1158 sixteenths of 1159.4. The added cold start at tt, N = 13, on the unchanged path, reads 846
+  of 837.3 (0.54 step): the noiseless plant repeats its sub-step positions each revolution; with 3 ps rms
+  of TDC noise it reads 840 (scratch run).
 * The seek compounded the DAC code because its base was the live code. The base is now latched. A step
   that kept doubling oscillated around the target drift when a pump offset was present, so it now only
   halves once the drift has been seen on both sides.

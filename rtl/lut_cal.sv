@@ -34,7 +34,7 @@ module lut_cal #(
     } phase_t;
 
     localparam int REASON_SEEK = 0;     // no drift of 8 to 16 cycles a phase found
-    localparam int REASON_LINE = 1;     // a reading ran off either end of the line
+    localparam int REASON_LINE = 1;     // a reading ran off the end of the line
     localparam int REASON_PERIOD = 2;   // period outside what the line measures, or a phase never seen
     localparam int REASON_TIMEOUT = 3;  // revolutions not complete within the limit
 
