@@ -104,7 +104,9 @@ positive error means the ring's phase is ahead, so tracking lowers the DAC code.
 sel follows the coarse index k: it holds while (k - sel) mod 8 is 1 or 2, and otherwise becomes k - 1.
 During table calibration it is the even phase below k instead.
 It changes on REF's falling edge, half a REF cycle before the next sample, and a reading uses the sel of
-its own sample. An invalid coarse code leaves k and sel as they were.
+its own sample. An invalid coarse code leaves k and sel as they were. In tracking, a reading taken with k
+outside sel's reach (not one or two phases past it, or two past with a full line) measured the wrong edge:
+it is marked invalid, like a coarse bubble, and the integral path and target capture skip it.
 
 Period, target and table
 ------------------------
@@ -123,7 +125,8 @@ Why those bounds on P:
   (23.0, 29.5 and 39.1 ps at ff, tt and ss, TDC bench, schematic), so a calibrated P lies between
   1250 / 50 = 25 and 1667 / 20 = 84.
 * 25 is also above the line's 24 stages, so LUT[sel] + fine count, both below P, wraps with one subtraction.
-* sel holds while k is one or two phases past it, so the line must hold two spacings, P / 4 steps:
+* sel holds while k is one or two phases past it (it moves to k - 1 once a reading two phases past it
+  fills the line), so the line must hold two spacings, P / 4 steps:
   P at most 4 x 24 = 96. That leaves room above 84 for a step down to 17.4 ps at 600 MHz.
 
 Examples: at ff, P = 54 with the table 0 7 14 20 27 34 41 48 is taken over the reset table (40,
@@ -203,16 +206,20 @@ index advances one phase every 8 to 16 REF cycles. It steps the code down when t
 when it moves slower, stalls or runs backward (counting net phases, so that noise at a boundary cancels),
 doubling the step until the drift has been seen on both sides and halving it after that, for at most 24
 tries. It then counts REF cycles at each coarse index over 16 whole revolutions, each ended where the index
-steps from 7 to 0 after having reached 4. Through calibration sel sits on the even phase below the index,
-so odd indices read one phase past sel and even indices two, whatever noise does at a boundary.
+steps from 7 to 0 after having reached 4. Through calibration sel sits on the even phase below the index
+(at or below it in a second measurement, see below), so odd indices read one phase past sel and even
+indices two, whatever noise does at a boundary.
 
 The mean fine count at each index leaves out the first two samples after each index change, since sel
 follows two samples late; each index takes the class (one or two phases past sel) of most of its samples.
 The mean two phases past less the mean one phase past, for each pair of indices that share a sel, is half
 the two spacings that the pair covers, with the line's insertion delay and floor bias cancelled, and the
-four pairs sum to P / 2. When a sample two phases past sel runs off the line (at 600 MHz), both means take
-only the third and fourth samples of each index visit; each difference is then the pair's first spacing,
-and P is those spacings over their share of the cycles. Each LUT[k] is P times the share of cycles at the
+four pairs sum to P / 2. When a sample two phases past sel runs off the line (600 MHz, and up to 750 MHz
+at ff), the measurement starts again with sel on the even phase at or below the index, so the classes sit
+zero and one phase past sel and the same sum gives P / 2. Only if a reading on sel's own index then falls
+before the line does it go back to sel below the index, where both means take only the third and fourth
+samples of each index visit; each difference is then the pair's first spacing, and P is those spacings
+over their share of the cycles. Calibration fails, bit 13, if those run off the line too. Each LUT[k] is P times the share of cycles at the
 indices below k, with four fraction bits. Calibration fails, and says why at 0x0A, when no drift is found,
 when a spacing reaches the end of the line, when P is outside 25 to 96 steps, an index is never seen or the
 classes do not alternate, or when the revolutions take over 4000 cycles.

@@ -4,6 +4,7 @@ module integral_filter (
     input  logic               reset_n,
     input  logic [1:0]         mode,
     input  logic signed [14:0] error,
+    input  logic               valid,
     input  logic               early,
     input  logic [3:0]         integral_shift,
     input  logic [11:0]        bang_step,
@@ -32,7 +33,7 @@ module integral_filter (
         scaled = scaled >>> integral_shift;
         step = $signed({10'd0, bang_step});
         case (mode)
-            MODE_TRACK: change = -scaled;
+            MODE_TRACK: change = valid ? -scaled : '0;
             MODE_BANG: change = early ? step : -step;
             default: change = '0;
         endcase

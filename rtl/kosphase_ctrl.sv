@@ -61,6 +61,7 @@ module kosphase_ctrl #(
     logic [13:0]        reading;
     logic signed [14:0] error;
     logic               invalid;
+    logic               bubble;
     logic [19:0]        accumulator;
     logic [11:0]        code;
     logic               early_captured;
@@ -152,7 +153,7 @@ module kosphase_ctrl #(
         .set_refused(set_refused),
         .flags_clear(flags_clear),
         .gain_write(gain_write),
-        .invalid(invalid),
+        .invalid(bubble),
         .lock(lock),
         .run(run),
         .feedback_slow(feedback_synchroniser[1]),
@@ -278,7 +279,8 @@ module kosphase_ctrl #(
         .sel_sampled(sel_sampled),
         .reading(reading),
         .error(error),
-        .invalid(invalid)
+        .invalid(invalid),
+        .bubble(bubble)
     );
 
     integral_filter filter (
@@ -286,6 +288,7 @@ module kosphase_ctrl #(
         .reset_n(reset_n),
         .mode(mode),
         .error(error),
+        .valid(!invalid),
         .early(early_captured),
         .integral_shift(integral_shift),
         .bang_step(bang_step),

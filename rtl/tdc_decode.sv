@@ -18,7 +18,8 @@ module tdc_decode #(
     output logic [2:0]             sel_sampled,
     output logic [13:0]            reading,
     output logic signed [14:0]     error,
-    output logic                   invalid
+    output logic                   invalid,
+    output logic                   bubble
 );
 
     // capture
@@ -97,6 +98,7 @@ module tdc_decode #(
             reading <= '0;
             error <= '0;
             invalid <= 1'b0;
+            bubble <= 1'b0;
             sel_sampled <= '0;
         end else begin
             fine_count <= count;
@@ -105,6 +107,7 @@ module tdc_decode #(
             error <= 15'(wrapped);
             // in tracking, a reading with k outside the line's reach from sel measured the wrong edge
             invalid <= !valid || (!paired && !reach);
+            bubble <= !valid;
             if (valid) begin
                 index <= candidate;
                 // during calibration sel sits on the even phase below k (or at or below k, with lower), so

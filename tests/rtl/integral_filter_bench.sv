@@ -1,4 +1,4 @@
-// Bench for integral_filter: sign of the code change, sigma-delta average, thermometer decode and saturation.
+// Bench for integral_filter: sign of the code change, invalid readings, sigma-delta average, thermometer decode and saturation.
 `timescale 1ns / 1ps
 
 module integral_filter_bench;
@@ -7,6 +7,7 @@ module integral_filter_bench;
     logic               reset_n = 1'b0;
     logic [1:0]         mode = 2'd0;
     logic signed [10:0] error = '0;
+    logic               valid = 1'b1;
     logic               early = 1'b0;
     logic [3:0]         integral_shift = 4'd4;
     logic [3:0]         bang_shift = 4'd0;
@@ -23,7 +24,7 @@ module integral_filter_bench;
     always #10 reference = ~reference;
 
     // the filter takes the error with four fraction bits and the bang step in 1/256 code
-    integral_filter filter (.reference, .reset_n, .mode, .error(15'(error) <<< 4), .early, .integral_shift,
+    integral_filter filter (.reference, .reset_n, .mode, .error(15'(error) <<< 4), .valid, .early, .integral_shift,
                             .bang_step(12'(256 >> bang_shift)), .load, .load_code, .accumulator, .code, .therm, .bin);
 
     task automatic check(input string name, input logic condition, input string detail);
@@ -67,6 +68,11 @@ module integral_filter_bench;
         run(2'd2, 16);
         check("negative", accumulator == 20'(2000 * 256 + 8 * 80) && code > 12'd2000,
               $sformatf("accumulator %h code %0d", accumulator, code));
+        error = 11'sd50;
+        valid = 1'b0;
+        run(2'd2, 8);
+        check("invalid holds", accumulator == 20'(2000 * 256 + 8 * 80), $sformatf("accumulator %h", accumulator));
+        valid = 1'b1;
         error = -11'sd1;
         integral_shift = 4'd15;
         preset(2000);
