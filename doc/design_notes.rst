@@ -355,6 +355,18 @@ Logic
   (logic bench, plant at tt).
 * With the presets of the closed-loop benches, the co-simulation wrapper's 87 output bits match the
   logic before the sequencer bit for bit for 216 REF cycles of driven inputs.
+* In the settling run at tt (whole CI run of a0cfad7) the DAC code rose from 2086 to 2088 in the first
+  cycles after the release, while FB was 339 ps early and the code should have fallen. The first two
+  readings were taken with sel still at its reset value, six and seven phases behind the coarse index, so
+  the fine line measured the wrong edge; the integral filter took them as they came, since only the lock
+  detector, the target capture and calibration looked at the invalid flag. In tracking the decoder now
+  marks a reading whose index is not one or two phases past sel (or two past with a full line) as out of
+  reach, and the integral filter holds on it as on a coarse bubble. A first version also made such
+  readings invalid for the sequencer and the lock detector: the relock's drift measurement, which runs
+  while the phase sweeps through the indices, then timed out, and the 20 C relock cases of the logic
+  bench took 171 and 176 REF cycles against 128 and 133. So only the integral filter looks at the new
+  flag. The logic bench's forward-excursion case, whose 0.35 UI lead puts the first reading out of reach,
+  then moves the code by 2 where the case asks for more than 2 (listed with the logic bench).
 
 Measurement
 -----------
@@ -377,6 +389,11 @@ Measurement
   the tt figure from 32.3 to 38.5%.
 * The count row counted the tap buffer that also clocks the divider, so a dropped edge there left the count
   right (FL9). The cycles bench counts at lane 0, phase 0.
+
+* The planted band-switch fault was written as a patch against the band bank before the bias-line filters
+  moved its lines; once the filters were in, the patch no longer applied, and the whole CI run failed its
+  faults check on that (the other checks were as listed). The patch is remade against the present band bank
+  and its generator, and a unit test now applies every fault patch with ``patch --dry-run``.
 
 Phase-domain model
 ------------------
@@ -560,6 +577,14 @@ transistors one at a time, was not done; the failures below were found in the wh
   low-pass the pump's bias line, and the pump needs no filter for its own noise (about 1 ps); taking
   the pump's bias from ahead of the filter is the next step. Not yet run.
 
+* The cycles run read the ring's frequency over 5 to 18 ns of a prerun, before the first FB edge, to
+  correct the DAC code. That window held the ring's start from its operating point: at tt it ran 834 MHz
+  over its first 5 ns, 804 MHz over the window and fell after it under the pump's DN. The corrected code
+  then started the main run at 802.3 MHz, and FB drifted from +42 to -108 ps over the 12 cycles (whole
+  CI run of a0cfad7, tt), where one DAC move against the error counted as wrong; at ff the same drift set
+  the spur at -29.2 dBc. The preruns now run 100 ns with the pump off (the logic in its idle state) and
+  read the frequency from 60 ns on.
+
 Cost of the closed-loop runs
 ----------------------------
 
@@ -630,6 +655,17 @@ Both closed-loop runs now start from their presets with no standing ring (FL14, 
   seen before is gone in this deck: the run before differed from this reference by 6 to 7 ps.
 * The settling run at tt with xtrtol=7 (1 us, the circuits of the run before) took 1135 s of CPU for its
   settling run and 1783 s for the whole bench, against about 4000 s for the settling run before.
+* The settling run at ff took over 60 minutes of CPU in the whole CI run of a0cfad7, against 32 before.
+  Its log shows twelve rounds of failed gmin and source stepping at the operating point, each ended by
+  ngspice's transient operating point: with the PFD's flip-flops free, the two latched states at time zero
+  kept Newton from converging at ff (the same deck ran 0 rounds at tt and ss). The closed-loop decks now
+  hold the PFD in reset through the operating point, as the PFD bench did: a scratch copy of the ff deck
+  then converged at the first dynamic gmin step, where the copy without it was still in true gmin
+  stepping after 10 minutes.
+* The loop bench found its band from both DAC ends of the eight even bands, 16 ring runs in one deck that
+  took 9 of the 14 minutes of its presets at tt. It now runs three bands at mid code, places 800 MHz
+  between them and runs both ends of the two even bands around it: 7 ring runs. The band that holds
+  800 MHz nearest its middle is one of the two, as the mid-code frequency rises with the band.
 
 * The cycles run first released ``ring_en`` 1 ns into the run, with the ring's feet open at the operating
   point. The tail then sat at the supply (1.71 V at ss), the ring started with 0.74 ns periods, and the

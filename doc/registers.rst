@@ -105,8 +105,9 @@ sel follows the coarse index k: it holds while (k - sel) mod 8 is 1 or 2, and ot
 During table calibration it is the even phase below k instead.
 It changes on REF's falling edge, half a REF cycle before the next sample, and a reading uses the sel of
 its own sample. An invalid coarse code leaves k and sel as they were. In tracking, a reading taken with k
-outside sel's reach (not one or two phases past it, or two past with a full line) measured the wrong edge:
-it is marked invalid, like a coarse bubble, and the integral path and target capture skip it.
+outside sel's reach (not one or two phases past it, or two past with a full line) measured the wrong edge,
+and the integral filter holds for that cycle; the lock detector and the relock's drift measurement take it
+as before.
 
 Period, target and table
 ------------------------

@@ -61,7 +61,7 @@ module kosphase_ctrl #(
     logic [13:0]        reading;
     logic signed [14:0] error;
     logic               invalid;
-    logic               bubble;
+    logic               out_of_reach;
     logic [19:0]        accumulator;
     logic [11:0]        code;
     logic               early_captured;
@@ -153,7 +153,7 @@ module kosphase_ctrl #(
         .set_refused(set_refused),
         .flags_clear(flags_clear),
         .gain_write(gain_write),
-        .invalid(bubble),
+        .invalid(invalid),
         .lock(lock),
         .run(run),
         .feedback_slow(feedback_synchroniser[1]),
@@ -280,7 +280,7 @@ module kosphase_ctrl #(
         .reading(reading),
         .error(error),
         .invalid(invalid),
-        .bubble(bubble)
+        .out_of_reach(out_of_reach)
     );
 
     integral_filter filter (
@@ -288,7 +288,7 @@ module kosphase_ctrl #(
         .reset_n(reset_n),
         .mode(mode),
         .error(error),
-        .valid(!invalid),
+        .valid(!invalid && !out_of_reach),
         .early(early_captured),
         .integral_shift(integral_shift),
         .bang_step(bang_step),

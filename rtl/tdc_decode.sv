@@ -19,7 +19,7 @@ module tdc_decode #(
     output logic [13:0]            reading,
     output logic signed [14:0]     error,
     output logic                   invalid,
-    output logic                   bubble
+    output logic                   out_of_reach
 );
 
     // capture
@@ -98,16 +98,16 @@ module tdc_decode #(
             reading <= '0;
             error <= '0;
             invalid <= 1'b0;
-            bubble <= 1'b0;
+            out_of_reach <= 1'b0;
             sel_sampled <= '0;
         end else begin
             fine_count <= count;
             sel_sampled <= sel_used;
             reading <= reading_next;
             error <= 15'(wrapped);
+            invalid <= !valid;
             // in tracking, a reading with k outside the line's reach from sel measured the wrong edge
-            invalid <= !valid || (!paired && !reach);
-            bubble <= !valid;
+            out_of_reach <= !paired && !reach;
             if (valid) begin
                 index <= candidate;
                 // during calibration sel sits on the even phase below k (or at or below k, with lower), so

@@ -16,7 +16,7 @@ module tdc_decode_bench;
     logic [9:0]         reading;
     logic signed [10:0] error;
     logic               invalid;
-    logic               bubble;
+    logic               out_of_reach;
     int                 failures;
 
     always #10 reference = ~reference;
@@ -34,7 +34,7 @@ module tdc_decode_bench;
 
     tdc_decode decoder (.reference, .reset_n, .coarse, .fine, .lut(lut_fixed), .period({period, 4'd0}),
                         .target({target, 4'd0}), .paired(1'b0), .lower(1'b0), .sel, .index, .fine_count, .sel_sampled,
-                        .reading(reading_fixed), .error(error_fixed), .invalid, .bubble);
+                        .reading(reading_fixed), .error(error_fixed), .invalid, .out_of_reach);
 
     task automatic check(input string name, input logic condition, input string detail);
         if (!condition) begin
@@ -169,22 +169,25 @@ module tdc_decode_bench;
         check("move from five", sel == 3'd7 && index == 3'd0, $sformatf("sel %0d index %0d", sel, index));
         // invalid patterns hold k and sel and are flagged
         apply(8'b0000_0000, 0, 4);
-        check("invalid none", invalid && bubble && sel == 3'd7 && index == 3'd0, $sformatf("invalid %b sel %0d", invalid, sel));
+        check("invalid none", invalid && sel == 3'd7 && index == 3'd0, $sformatf("invalid %b sel %0d", invalid, sel));
         apply(8'b1111_1111, 0, 4);
         check("invalid all", invalid && sel == 3'd7, $sformatf("invalid %b sel %0d", invalid, sel));
         apply(8'b0011_0011, 0, 4);
         check("invalid two runs", invalid && sel == 3'd7, $sformatf("invalid %b sel %0d", invalid, sel));
-        // one coarse edge, but six phases past sel: out of the line's reach, so the reading is invalid
+        // one coarse edge, but six phases past sel: out of the line's reach, so the reading is not used
         apply(8'b0011_1000, 0, 2);
-        check("out of reach", invalid && !bubble && sel == 3'd4 && index == 3'd5,
-              $sformatf("invalid %b bubble %b sel %0d", invalid, bubble, sel));
+        check("out of reach", !invalid && out_of_reach && sel == 3'd4 && index == 3'd5,
+              $sformatf("invalid %b out of reach %b sel %0d", invalid, out_of_reach, sel));
         apply(8'b0011_1000, 0, 2);
-        check("valid three", !invalid && sel == 3'd4 && index == 3'd5, $sformatf("invalid %b sel %0d", invalid, sel));
+        check("valid three", !invalid && !out_of_reach && sel == 3'd4 && index == 3'd5,
+              $sformatf("invalid %b out of reach %b sel %0d", invalid, out_of_reach, sel));
         // two ahead moves sel only once the line has run to its end
         apply(8'b0111_0000, 23, 4);
-        check("hold two ahead short of the end", sel == 3'd4 && index == 3'd6 && !invalid,
-              $sformatf("sel %0d index %0d invalid %b", sel, index, invalid));
-        apply(8'b0111_0000, 24, 4);
+        check("hold two ahead short of the end", sel == 3'd4 && index == 3'd6 && !out_of_reach,
+              $sformatf("sel %0d index %0d out of reach %b", sel, index, out_of_reach));
+        apply(8'b0111_0000, 24, 2);
+        check("two ahead at the end is out of reach", sel == 3'd5 && out_of_reach, $sformatf("sel %0d out of reach %b", sel, out_of_reach));
+        apply(8'b0111_0000, 24, 2);
         check("move two ahead at the end", sel == 3'd5 && index == 3'd6, $sformatf("sel %0d index %0d", sel, index));
         $display("RESULT hysteresis %s %0d", failures == 0 ? "PASS" : "FAIL", failures);
 
