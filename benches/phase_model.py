@@ -13,6 +13,7 @@ import loop as loop_bench
 import ramp as ramp_bench
 import ring as ring_bench
 import spice
+import tdc as tdc_bench
 import tuning as tuning_bench
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -26,15 +27,22 @@ mismatch_pct = phase_loop.mismatch_pct
 REFERENCE = 50e6
 RATIOS = (12, 16)
 BAND = (10e3, 25e6)
-WORKERS = 2
+WORKERS = 3
 # ring currents for the sweep: 600 and 800 MHz lie inside at every corner (ring bench)
 SWEEP_CURRENTS = numpy.geomspace(0.7e-3, 3.0e-3, 9)
+# 10 ns past the ring bench's 10 ns settling: 6 to 8 periods at 600 to 800 MHz
+SWEEP_STOP = 20e-9
+# TDC samples for the fine step, spread over the TDC bench's span at 800 MHz
+STEP_FREQUENCY = 800e6
+STEP_SAMPLES = (2, 6, 10, 14)
 # IMPULSE SENSITIVITY: small charges on ph0 at spread phases, then on the tail
 NODE_KICKS = 24
 NODE_KICK_CYCLES = 3
 NODE_CHARGE = 2e-15
 TAIL_KICKS = 4
-TAIL_KICK_CYCLES = 10
+# a tail kick's shift is within 0.1% of its final value 2 cycles after it (tt, 800 MHz)
+TAIL_KICK_CYCLES = 5
+TAIL_SETTLE_CYCLES = 3
 TAIL_CHARGE = 20e-15
 KICK_WIDTH = 10e-12
 WARM_CYCLES = 8
@@ -115,7 +123,7 @@ def contributions(plot, groups):
 def ring_sweep(corner):
     """Frequency and tail voltage of the loaded ring against its tail current."""
     folder = corner.folder / "sweep"
-    spice.run(folder, "sweep", ring_bench.deck(corner, SWEEP_CURRENTS, False))
+    spice.run(folder, "sweep", ring_bench.deck(corner, SWEEP_CURRENTS, False, stop=SWEEP_STOP))
     rows = []
     for index, current in enumerate(SWEEP_CURRENTS):
         point = ring_bench.ring_frequency(spice.read_table(folder / ("point%d.txt" % index)))
@@ -218,7 +226,7 @@ def sensitivity(table, nodes, tails, period):
     split = nodes[-1] + (NODE_KICK_CYCLES + 1) * period
     node_shifts, node_phases, measured, node_residual = noise.kick_shifts(edges[edges < split], nodes, period)
     tail_shifts, tail_phases, _, tail_residual = noise.kick_shifts(edges[edges > split], tails, period,
-                                                                   settle_cycles=6)
+                                                                   settle_cycles=TAIL_SETTLE_CYCLES)
 
     # a quiet cycle: the last one before the first kick
     quiet = edges[edges < nodes[0] - 0.5 * period][-2:]
@@ -325,7 +333,7 @@ def ring_growth(kicks, device_noise):
 
 REFERENCE_PERIOD = 5e-9
 REFERENCE_EDGE = 200e-12
-REFERENCE_OFFSETS = numpy.linspace(-150e-12, 250e-12, 17)
+REFERENCE_OFFSETS = numpy.linspace(-150e-12, 250e-12, 9)
 REFERENCE_CHARGE = 1e-15
 REFERENCE_CELLS = ["sky130_fd_sc_hd__dfrtp_1", "sky130_fd_sc_hd__clkbuf_4"]
 # each device's drain, gate, source, bulk; squared is the buffer's inner node
@@ -413,6 +421,27 @@ def edge_noise(sensitivity, device_noise, offsets):
         variance += float(numpy.sum(weight ** 2 * white / 2) * step)
         flicker += float(numpy.sum(weight * numpy.sqrt(flicker_density)) * step) ** 2
     return variance, flicker
+
+
+# TDC FINE STEP
+
+def fine_step(corner):
+    """The TDC line's mean delay a stage, from the TDC bench's deck at four of its samples across the span;
+    samples whose guessed sel missed k - 1 are run again at k - 1, as that bench does."""
+    tdc_bench.check_netlist(corner)
+    indices = list(STEP_SAMPLES)
+    selections = tdc_bench.guess_selections(STEP_FREQUENCY, indices)
+    schedule = tdc_bench.Schedule(STEP_FREQUENCY, indices[:1] + indices, selections[:1] + selections)
+    rows = tdc_bench.samples(corner, schedule, tdc_bench.simulate(corner, schedule, "tdc_step"))[1:]
+    missed = [row for row in rows if row["coarse"] is not None and row["selection"] != (row["coarse"] - 1) % 8]
+    if missed:
+        indices = [row["index"] for row in missed]
+        selections = [(row["coarse"] - 1) % 8 for row in missed]
+        retry = tdc_bench.Schedule(STEP_FREQUENCY, indices[:1] + indices, selections[:1] + selections)
+        replaced = {row["index"]: row for row in
+                    tdc_bench.samples(corner, retry, tdc_bench.simulate(corner, retry, "tdc_step_retry"))[1:]}
+        rows = [replaced.get(row["index"], row) for row in rows]
+    return tdc_bench.fine_step(rows)
 
 
 # TAIL FEED AND PUMP
@@ -569,7 +598,7 @@ def main():
     figures = {}
     found = side_by_side({
         "sweep": lambda: ring_sweep(loop_bench.in_folder(corner, "ring")),
-        "step": lambda: loop_bench.fine_step(loop_bench.in_folder(corner, "tdc")),
+        "step": lambda: fine_step(loop_bench.in_folder(corner, "tdc")),
         "reference": lambda: reference_kicks(loop_bench.in_folder(corner, "reference"))})
     step = found["step"]
     found.update(side_by_side({"ring%d" % ratio: (lambda ratio=ratio: ring_chain(corner, ratio, found["sweep"]))

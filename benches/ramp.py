@@ -1,8 +1,10 @@
 #!/usr/bin/env python3
-"""Temperature ramps and relock from standby, through the logic in Icarus (cocotb) around model/plant.py.
+"""Temperature ramps and relock from standby, through the logic in Verilator or Icarus (cocotb) around
+model/plant.py.
 
-Per corner, two runs, one REF cycle a step with the logic clocked every cycle: a cold start at -40 C, lock,
-a ramp at 10 C/ms to 125 C, standby, 20 C down, relock; and the same from 125 C down to -40 C, with 20 C up.
+Per corner, two runs side by side, one REF cycle a step with the logic clocked every cycle: a cold start at
+-40 C, lock, a ramp at 10 C/ms to 125 C, standby, 20 C down, relock; and the same from 125 C down to -40 C,
+with 20 C up.
 Temperature moves the ring's frequency by the plant's temperature_per_c; the TDC's step, the pump, the
 DAC step and the band ladder are held. Prints ramp_peak_ui (the largest |FB - REF| at the PFD through both
 ramps, in 1.25 ns UI), ramp_unlocks (falls of the lock output through both ramps), relock_us (the longer of
@@ -13,6 +15,7 @@ python3 benches/ramp.py CORNER [CYCLES] runs a ramp cut to CYCLES, whose figures
 import json
 import math
 import os
+import shutil
 import subprocess
 import sys
 import tempfile
@@ -21,7 +24,8 @@ from pathlib import Path
 import numpy
 
 ROOT = Path(__file__).resolve().parent.parent
-RUNNER = ROOT / "benches/logic_cases/run.py"
+CASES = ROOT / "benches/logic_cases"
+TOP = "kosphase_ctrl"
 OUTPUT_PERIOD = 1.25e-9
 REFERENCE_HZ = 50e6
 CORNERS = ("tt", "ss", "ff")
@@ -79,9 +83,38 @@ def load(path, keys):
         raise BenchError("record %s unreadable: %s" % (path, error))
 
 
+def simulator():
+    """Verilator where it is installed, else Icarus: the same logic, and the same records, six times faster."""
+    return "verilator" if shutil.which("verilator") else "icarus"
+
+
+def build(name, folder):
+    """Compile the logic for cocotb with the named simulator."""
+    from cocotb_tools.runner import get_runner
+    # Verilator stops at its lint warnings by default; linting the logic is the flow's job
+    arguments = ["-g2012"] if name == "icarus" else ["-Wno-fatal"]
+    get_runner(name).build(sources=sorted((ROOT / "rtl").glob("*.sv")), hdl_toplevel=TOP, build_dir=folder,
+                           timescale=("1ns", "1ps"), always=True, build_args=arguments)
+
+
+def run(name, folder, result):
+    """One ramp run (ramp_cases) on a compiled logic; its settings come in the environment."""
+    from cocotb_tools.runner import get_runner
+    get_runner(name).test(hdl_toplevel=TOP, hdl_toplevel_lang="verilog", test_module="ramp_cases", build_dir=folder,
+                          test_dir=str(CASES), results_xml=str(result),
+                          extra_env={"PYTHONPATH": "%s:%s" % (CASES, ROOT), "COCOTB_RANDOM_SEED": "1"})
+
+
+def child(arguments, log_path, environment=None):
+    log = open(log_path, "w")
+    return log, subprocess.Popen([sys.executable, str(Path(__file__).resolve())] + arguments, stdout=log,
+                                 stderr=subprocess.STDOUT, env=environment)
+
+
 def simulate(corner, folder, cycles=None, measured=None):
-    """Both runs at a corner, with the plant's set for it and the measured figures in place of its own;
-    returns the runs' summaries. The simulator's log goes to ramp.log."""
+    """Both runs at a corner, side by side as two simulations of one build, with the plant's set for it and
+    the measured figures in place of its own; returns the runs' summaries and the simulator's name. The logs
+    are build.log and ramp_DIRECTION.log."""
     if corner not in CORNERS:
         raise BenchError("no plant set for corner %r" % corner)
     measured = dict(measured or {})
@@ -89,24 +122,37 @@ def simulate(corner, folder, cycles=None, measured=None):
         raise BenchError("measured plant figures %r not of %s" % (measured, ", ".join(MEASURED)))
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    summary = folder / ("ramp_%s.json" % corner)
-    if summary.exists():
-        summary.unlink()
-    environment = dict(os.environ, RAMP_CORNER=corner, RAMP_FOLDER=str(folder), RAMP_CYCLES=str(cycles or ""),
-                       RAMP_PARAMETERS=json.dumps(measured))
-    with open(folder / "ramp.log", "w") as log:
-        ran = subprocess.run([sys.executable, str(RUNNER), str(folder / "cocotb"), str(folder / "unused.json"), "",
-                              str(ROOT / "rtl"), "ramp_cases"], stdout=log, stderr=subprocess.STDOUT, cwd=folder,
-                             env=environment)
-    if ran.returncode != 0:
-        raise BenchError("the ramp runs did not run (%d); see %s" % (ran.returncode, folder / "ramp.log"))
-    try:
-        runs = json.loads(summary.read_text())
-    except (OSError, ValueError) as error:
-        raise BenchError("the ramp runs wrote no readable summary: %s" % error)
-    if not isinstance(runs, list) or len(runs) != 2:
-        raise BenchError("the ramp runs wrote %r" % (runs,))
-    return runs
+    name = simulator()
+    compiled = folder / ("logic_%s" % name)
+    log, process = child(["--build", name, str(compiled)], folder / "build.log")
+    code = process.wait()
+    log.close()
+    if code != 0:
+        raise BenchError("the logic did not build in %s (%d); see %s" % (name, code, folder / "build.log"))
+
+    started = []
+    for ramp, _ in DIRECTIONS:
+        summary = folder / ("ramp_%s_%s.json" % (corner, ramp))
+        summary.unlink(missing_ok=True)
+        environment = dict(os.environ, RAMP_CORNER=corner, RAMP_FOLDER=str(folder), RAMP_DIRECTION=ramp,
+                           RAMP_CYCLES=str(cycles or ""), RAMP_PARAMETERS=json.dumps(measured))
+        log, process = child(["--run", name, str(compiled), str(folder / ("results_%s.xml" % ramp))],
+                             folder / ("ramp_%s.log" % ramp), environment)
+        started.append((ramp, summary, log, process))
+    codes = [process.wait() for _, _, _, process in started]
+    runs = []
+    for (ramp, summary, log, _), code in zip(started, codes):
+        log.close()
+        if code != 0:
+            raise BenchError("the %s ramp did not run (%d); see %s" % (ramp, code, folder / ("ramp_%s.log" % ramp)))
+        try:
+            run_summary = json.loads(summary.read_text())
+        except (OSError, ValueError) as error:
+            raise BenchError("the %s ramp wrote no readable summary: %s" % (ramp, error))
+        if not isinstance(run_summary, dict):
+            raise BenchError("the %s ramp wrote %r" % (ramp, run_summary))
+        runs.append(run_summary)
+    return runs, name
 
 
 def figures(corner, folder, runs):
@@ -146,10 +192,18 @@ def figures(corner, folder, runs):
 
 
 def measure(corner, folder, cycles=None, measured=None):
-    return figures(corner, folder, simulate(corner, folder, cycles, measured))
+    runs, name = simulate(corner, folder, cycles, measured)
+    values, notes = figures(corner, folder, runs)
+    return values, ["logic simulated in %s" % name] + notes
 
 
 def main(arguments):
+    if len(arguments) == 3 and arguments[0] == "--build":
+        build(*arguments[1:])
+        return 0
+    if len(arguments) == 4 and arguments[0] == "--run":
+        run(*arguments[1:])
+        return 0
     if not 1 <= len(arguments) <= 2:
         print("usage: ramp.py CORNER [CYCLES]", file=sys.stderr)
         return 2

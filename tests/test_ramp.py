@@ -139,3 +139,19 @@ def test_model_bench_fails_when_the_ramp_cannot_run(tmp_path, monkeypatch, capsy
     monkeypatch.setattr(phase_model.ramp_bench, "measure", broken)
     assert phase_model.temperature_runs(Corner(tmp_path), FIGURES) == 1
     assert "ramp_peak_ui" not in capsys.readouterr().out
+
+
+def test_simulator_is_verilator_where_installed_else_icarus(monkeypatch):
+    monkeypatch.setattr(ramp.shutil, "which", lambda name: "/usr/bin/" + name)
+    assert ramp.simulator() == "verilator"
+    monkeypatch.setattr(ramp.shutil, "which", lambda name: None)
+    assert ramp.simulator() == "icarus"
+
+
+def test_simulate_refuses_an_unknown_corner_or_garbled_plant(tmp_path):
+    with pytest.raises(ramp.BenchError):
+        ramp.simulate("nokit", tmp_path)
+    with pytest.raises(ramp.BenchError):
+        ramp.simulate("tt", tmp_path, measured={"pump_unit_amp": float("nan")})
+    with pytest.raises(ramp.BenchError):
+        ramp.simulate("tt", tmp_path, measured={"pump_amp": 75e-6})

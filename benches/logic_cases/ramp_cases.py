@@ -4,8 +4,11 @@ import time
 
 import cocotb
 import numpy
+from cocotb.clock import Clock
+from cocotb.handle import Immediate
+from cocotb.triggers import Timer
 
-from harness import FAILED, FLAGS, Loop, control_word
+from harness import FAILED, FLAGS, HALF, SETTLE, Loop, control_word
 from model import plant
 
 COLD_LIMIT = 30000
@@ -22,6 +25,59 @@ def corner(kind):
     parameters = plant.typical() if kind == "tt" else plant.spread(kind)
     parameters.update(json.loads(os.environ.get("RAMP_PARAMETERS") or "{}"))
     return parameters
+
+
+INPUTS = ("coarse", "fine", "early", "far", "fb_slow")
+NUMBERS = ("band", "bin", "sel", "icp", "n", "cp_en", "run", "standby", "lock")
+
+
+class SteadyLoop(Loop):
+    """The harness's loop with REF from a clock in the simulator, one wait a cycle and its handles looked up
+    once. Every flip-flop of the logic takes the falling edge, so the logic sees the same inputs at the same
+    edges as with the harness's own cycle: inputs for an edge are written after the one before it."""
+
+    def __init__(self, dut, parameters, temperature=27.0):
+        super().__init__(dut, parameters, temperature)
+        self.handles = {name: getattr(dut, name) for name in INPUTS}
+        # Raw bit strings rather than .value, because these are read on every one of about 1.7 million
+        # cycles and a LogicArray a read costs more than the logic's own cycle; int(text, 2) still refuses x and z.
+        self.raw = {name: getattr(dut, name)._handle for name in NUMBERS + ("therm",)}
+        self.raw_state = dut.control.state._handle
+        self.written = {}
+        self.wait = self.period = None
+
+    async def reset(self):
+        await super().reset()
+        # the first falling edge comes HALF after the clock starts, as in the harness's first cycle
+        Clock(self.dut.reference, 2 * HALF, unit="ns", impl="gpi").start(start_high=True)
+        self.wait = Timer(HALF + SETTLE, unit="ns")
+        self.period = Timer(2 * HALF, unit="ns")
+
+    def read_outputs(self):
+        raw = self.raw
+        outputs = {name: int(raw[name].get_signal_val_binstr(), 2) for name in NUMBERS}
+        outputs["dac"] = int(raw["therm"].get_signal_val_binstr(), 2).bit_count() * 64 + outputs.pop("bin")
+        outputs["n"] += 1
+        self.outputs = outputs
+        return outputs
+
+    async def cycle(self, count=1):
+        handles, written = self.handles, self.written
+        for _ in range(count):
+            samples = self.samples
+            for name in INPUTS:
+                value = samples[name]
+                if written.get(name) != value:
+                    handles[name].value = Immediate(value)
+                    written[name] = value
+            await self.wait
+            self.wait = self.period
+            outputs = self.read_outputs()
+            self.samples = self.plant.stopped() if self.frozen else self.plant.step(outputs)
+            self.cycles += 1
+
+    def state(self):
+        return int(self.raw_state.get_signal_val_binstr(), 2)
 
 
 class Record:
@@ -43,7 +99,7 @@ class Record:
 
 async def run_direction(dut, kind, start, end, cycles, folder, ratio=16):
     """Cold start at start, lock, ramp toward end at 10 C/ms, standby, 20 C back toward start, relock."""
-    loop = Loop(dut, corner(kind), start)
+    loop = SteadyLoop(dut, corner(kind), start)
     await loop.reset()
     await loop.write(1, ratio)
     await loop.write(0, control_word(start=1))
@@ -96,11 +152,11 @@ async def run_direction(dut, kind, start, end, cycles, folder, ratio=16):
 async def ramp_cases(dut):
     kind = os.environ["RAMP_CORNER"]
     folder = os.environ["RAMP_FOLDER"]
+    direction = os.environ["RAMP_DIRECTION"]
     cycles = os.environ.get("RAMP_CYCLES")
     cycles = int(cycles) if cycles else None
-    results = []
-    for start, end in ((COLD, HOT), (HOT, COLD)):
-        results.append(await run_direction(dut, kind, start, end, cycles, folder))
-        dut._log.info("ramp %s", results[-1])
-    with open(os.path.join(folder, "ramp_%s.json" % kind), "w") as handle:
-        json.dump(results, handle, indent=1)
+    start, end = {"up": (COLD, HOT), "down": (HOT, COLD)}[direction]
+    result = await run_direction(dut, kind, start, end, cycles, folder)
+    dut._log.info("ramp %s", result)
+    with open(os.path.join(folder, "ramp_%s_%s.json" % (kind, direction)), "w") as handle:
+        json.dump(result, handle, indent=1)
