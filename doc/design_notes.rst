@@ -399,7 +399,53 @@ Phase-domain model
   DAC step and ring gain are held. At tt the model bench gave a peak error of 0.0176 UI, no loss of lock
   and a relock in 2.70 us; the band never changed during a ramp. The plant restarts the ring at once at
   the held codes on leaving standby, so the transistor ring's fast start (``ring-standby-relock``) is not
-  in the relock figure. The harness runs about 3,300 REF cycles a second, about 490 s of CPU a corner.
+  in the relock figure. The logic bench's harness ran about 2,900 REF cycles a second, 592 s of CPU a
+  corner (tt).
+* The model bench took 1145 s of CPU at tt (552.7 for the block simulations and the model, 591.8 for the
+  ramps), against 10 minutes a corner. A REF cycle of the ramp cost about 350 us of CPU: 94 us in
+  Icarus for the logic alone (a test that only clocked it), the rest in Python for three waits, ten
+  output reads through LogicArray, five writes held to the next ReadWrite phase and the plant. The ramps
+  now run in Verilator where it is installed (Icarus otherwise), with REF from a clock inside the
+  simulator, one wait a cycle, raw output reads and inputs written at once and only when they change. Every flip-flop of the logic takes REF's falling edge, so
+  the logic sees the same inputs at the same edges. Over 20,000 ramp cycles of each direction and both
+  relocks at tt, the records (error, lock, standby, state, temperature) were bit for bit those of the
+  harness, in Verilator and in Icarus. The two directions run side by side on one build.
+* In the block simulations the TDC bench's 17-sample deck and its retry (153 s) gave only the fine step.
+  Four of its samples spread over the span now give it; the 16 samples' steps lie within 29.27 to 29.48
+  ps. The ring sweep stops at 20 ns, 10 ns past the ring bench's settling: from the same 30 ns tables cut
+  at 20 ns, K_I moved by 0.002% and the tail resistance by 0.04% at 600 and 800 MHz. Tail kicks are 5
+  cycles apart instead of 10 and their first 3 cycles are left out instead of 6: in the 10-cycle run at
+  tt, 800 MHz, leaving out 2 or 3 cycles moved each shift by at most 0.25%. The closer spacing itself
+  was run only in the whole bench, where tail_kick_ratio moved by 0.1% (N = 16) and 0.3% (N = 12). The
+  reference buffer is kicked at 9 offsets across its edge instead of 17.
+* Model bench at tt (``signoff sim``, the machine shared with other runs), before and after:
+
+  ==============================  ========  ========
+  Figure                          Before    After
+  ==============================  ========  ========
+  model_cpu_s                      552.7     358.1
+  ramp_cpu_s                       591.8     174.1
+  ramp_cycles_per_s               2864     11412
+  wall time (min:s)               15:23      4:34
+  jitter_ps (N = 16)               6.9193    6.9221
+  jitter_n12_ps                    6.4017    6.4044
+  crossover_mhz                    1.6710    1.6711
+  phase_margin_deg                78.728    78.739
+  bandwidth_mhz                    2.0349    2.0347
+  fine_step_ps                    29.353    29.411
+  tail_kick_ratio_n16              0.8568    0.8560
+  reference_edge_fs               50.11     49.13
+  ramp_peak_ui                     0.0120    0.0208
+  ramp_unlocks                     0         0
+  relock_us                        2.74      2.70
+  ==============================  ========  ========
+
+* The ramp figures move with the plant's figures far below their printed precision. The new ramps with
+  the run before's DAC step, ring gain and pump unit as printed gave 0.0119 UI and 2.76 us. With the new
+  run's (ring gain 330.916 against 330.921 MHz/mA, DAC step 83.2767 against 83.278 kHz) the cold start
+  declared lock 9 cycles earlier, and the up ramp began on the tail of the cold start's settling, 64
+  cycles after lock: its peak, 0.0208 UI, is at the ramp's first cycle. The harness's own loop in Icarus
+  gave the same records with those figures over the first 20,000 ramp cycles.
 
 Closed loop
 -----------
