@@ -406,10 +406,11 @@ Phase-domain model
   Icarus for the logic alone (a test that only clocked it), the rest in Python for three waits, ten
   output reads through LogicArray, five writes held to the next ReadWrite phase and the plant. The ramps
   now run in Verilator where it is installed (Icarus otherwise), with REF from a clock inside the
-  simulator, one wait a cycle, raw output reads and inputs written at once and only when they change. Every flip-flop of the logic takes REF's falling edge, so
-  the logic sees the same inputs at the same edges. Over 20,000 ramp cycles of each direction and both
-  relocks at tt, the records (error, lock, standby, state, temperature) were bit for bit those of the
-  harness, in Verilator and in Icarus. The two directions run side by side on one build.
+  simulator, one wait a cycle, raw output reads and inputs written at once and only when they change.
+  Every flip-flop of the logic takes REF's falling edge, so the logic sees the same inputs at the same
+  edges. Over 20,000 ramp cycles of each direction and both relocks at tt, the records (error, lock,
+  standby, state, temperature) were bit for bit those of the harness, in Verilator and in Icarus. The two
+  directions run side by side on one build.
 * In the block simulations the TDC bench's 17-sample deck and its retry (153 s) gave only the fine step.
   Four of its samples spread over the span now give it; the 16 samples' steps lie within 29.27 to 29.48
   ps. The ring sweep stops at 20 ns, 10 ns past the ring bench's settling: from the same 30 ns tables cut
