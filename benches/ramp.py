@@ -26,6 +26,8 @@ import numpy
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "benches/logic_cases"
 TOP = "kosphase_ctrl"
+# the model bench's own limit of side-by-side runs
+BUILD_JOBS = 3
 OUTPUT_PERIOD = 1.25e-9
 REFERENCE_HZ = 50e6
 CORNERS = ("tt", "ss", "ff")
@@ -89,8 +91,10 @@ def simulator():
 
 
 def build(name, folder):
-    """Compile the logic for cocotb with the named simulator."""
+    """Compile the logic for cocotb with the named simulator, at most BUILD_JOBS compilers at once."""
+    import cocotb_tools.runner
     from cocotb_tools.runner import get_runner
+    cocotb_tools.runner.MAX_PARALLEL_BUILD_JOBS = BUILD_JOBS
     # Verilator stops at its lint warnings by default; linting the logic is the flow's job
     arguments = ["-g2012"] if name == "icarus" else ["-Wno-fatal"]
     get_runner(name).build(sources=sorted((ROOT / "rtl").glob("*.sv")), hdl_toplevel=TOP, build_dir=folder,
