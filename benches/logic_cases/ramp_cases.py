@@ -31,6 +31,24 @@ INPUTS = ("coarse", "fine", "early", "far", "fb_slow")
 NUMBERS = ("band", "bin", "sel", "icp", "n", "cp_en", "run", "standby", "lock")
 
 
+class QuickPlant(plant.Plant):
+    """The plant with its ring edges in floats from sums taken once: the same operations as Plant.edges, so
+    the same values, at a fifth of its cost on each of about 1.7 million cycles."""
+
+    def __init__(self, parameters, temperature=27.0):
+        super().__init__(parameters, temperature)
+        spacing = numpy.asarray(self.parameters["spacing_s"], dtype=float)
+        self.starts = numpy.concatenate([[0.0], numpy.cumsum(spacing)[:-1]]).tolist()
+        self.total = float(spacing.sum())
+        for period in (1.25e-9, 1 / 0.7e9, 1 / 1.1e9):
+            if not numpy.array_equal(super().edges(period), self.edges(period)):
+                raise RuntimeError("the plant's edges are no longer what QuickPlant.edges computes")
+
+    def edges(self, period):
+        total = self.total
+        return [start * period / total for start in self.starts]
+
+
 class SteadyLoop(Loop):
     """The harness's loop with REF from a clock in the simulator, one wait a cycle and its handles looked up
     once. Every flip-flop of the logic takes the falling edge, so the logic sees the same inputs at the same
@@ -38,6 +56,8 @@ class SteadyLoop(Loop):
 
     def __init__(self, dut, parameters, temperature=27.0):
         super().__init__(dut, parameters, temperature)
+        self.plant = QuickPlant(parameters, temperature)
+        self.samples = self.plant.stopped()
         self.handles = {name: getattr(dut, name) for name in INPUTS}
         # Raw bit strings rather than .value, because these are read on every one of about 1.7 million
         # cycles and a LogicArray a read costs more than the logic's own cycle; int(text, 2) still refuses x and z.
