@@ -32,16 +32,17 @@ WORKERS = 3
 SWEEP_CURRENTS = numpy.geomspace(0.7e-3, 3.0e-3, 9)
 # 10 ns past the ring bench's 10 ns settling: 6 to 8 periods at 600 to 800 MHz
 SWEEP_STOP = 20e-9
-# TDC samples for the fine step, spread over the TDC bench's span at 800 MHz
+# TDC samples for the fine step, inside the TDC bench's span at 800 MHz where its guessed sel held at tt and ff
 STEP_FREQUENCY = 800e6
-STEP_SAMPLES = (2, 6, 10, 14)
+STEP_SAMPLES = (4, 6, 8, 10)
 # IMPULSE SENSITIVITY: small charges on ph0 at spread phases, then on the tail
 NODE_KICKS = 24
-NODE_KICK_CYCLES = 3
+# a cycle past the 1.5 left out after each kick, so every kick has a settled edge before the next
+NODE_KICK_CYCLES = 2.5
 NODE_CHARGE = 2e-15
 TAIL_KICKS = 4
-# a tail kick's shift is within 0.1% of its final value 2 cycles after it (tt, 800 MHz)
-TAIL_KICK_CYCLES = 5
+# a tail kick's shift is within 0.25% of its final value 2 cycles after it (tt, 800 MHz)
+TAIL_KICK_CYCLES = 4
 TAIL_SETTLE_CYCLES = 3
 TAIL_CHARGE = 20e-15
 KICK_WIDTH = 10e-12
