@@ -411,36 +411,48 @@ Phase-domain model
   edges. Over 20,000 ramp cycles of each direction and both relocks at tt, the records (error, lock,
   standby, state, temperature) were bit for bit those of the harness, in Verilator and in Icarus. The two
   directions run side by side on one build.
-* In the block simulations the TDC bench's 17-sample deck and its retry (153 s) gave only the fine step.
-  Four of its samples spread over the span now give it; the 16 samples' steps lie within 29.27 to 29.48
-  ps. The ring sweep stops at 20 ns, 10 ns past the ring bench's settling: from the same 30 ns tables cut
-  at 20 ns, K_I moved by 0.002% and the tail resistance by 0.04% at 600 and 800 MHz. Tail kicks are 5
-  cycles apart instead of 10 and their first 3 cycles are left out instead of 6: in the 10-cycle run at
-  tt, 800 MHz, leaving out 2 or 3 cycles moved each shift by at most 0.25%. The closer spacing itself
-  was run only in the whole bench, where tail_kick_ratio moved by 0.1% (N = 16) and 0.3% (N = 12). The
-  reference buffer is kicked at 9 offsets across its edge instead of 17.
+* In the block simulations the TDC bench's 17-sample deck and its retry (153 s at tt) gave only the fine
+  step. Four of its samples in the middle of the span now give it (29.377 against 29.353 ps at tt); the
+  16 samples' steps lie within 29.27 to 29.48 ps, and in the middle of the span the guessed sel held at
+  tt and ff, so no retry ran there. The ring sweep stops at 20 ns, 10 ns past the ring bench's settling:
+  from the same 30 ns tables cut at 20 ns, K_I moved by 0.002% and the tail resistance by 0.04% at 600
+  and 800 MHz. Node kicks are 2.5 cycles apart instead of 3, which leaves every kick one settled edge
+  before the next; the ring's jitter moved by 1.4% at both N. Tail kicks are 4 cycles apart instead of 10
+  and their first 3 cycles are left out instead of 6: in the 10-cycle run at tt, 800 MHz, leaving out 2
+  or 3 cycles moved each shift by at most 0.25%, and tail_kick_ratio moved by at most 0.5% in the whole
+  bench. The reference buffer is kicked at 9 offsets across its edge instead of 17. The 24 node kicks
+  stay: taking every second or third of them from the tt run moved the ring's flicker coefficient by a
+  factor of 0.6 to 2.7.
+* The ramp's plant takes its ring edges from the spacing's sums taken once, in the same floating-point
+  operations as the plant's own, checked against it at three periods on every start. The logic's build
+  runs at most three compilers at once.
 * Model bench at tt (``signoff sim``, the machine shared with other runs), before and after:
 
   ==============================  ========  ========
   Figure                          Before    After
   ==============================  ========  ========
-  model_cpu_s                      552.7     358.1
-  ramp_cpu_s                       591.8     174.1
-  ramp_cycles_per_s               2864     11412
-  wall time (min:s)               15:23      4:34
-  jitter_ps (N = 16)               6.9193    6.9221
-  jitter_n12_ps                    6.4017    6.4044
-  crossover_mhz                    1.6710    1.6711
-  phase_margin_deg                78.728    78.739
-  bandwidth_mhz                    2.0349    2.0347
-  fine_step_ps                    29.353    29.411
-  tail_kick_ratio_n16              0.8568    0.8560
+  model_cpu_s                      552.7     376.6
+  ramp_cpu_s                       591.8     112.5
+  ramp_cycles_per_s               2864     20732
+  wall time (min:s)               15:23      4:13
+  jitter_ps (N = 16)               6.9193    6.9172
+  jitter_n12_ps                    6.4017    6.3965
+  jitter_n16_ring_ps               1.2488    1.2308
+  crossover_mhz                    1.6710    1.6710
+  phase_margin_deg                78.728    78.732
+  bandwidth_mhz                    2.0349    2.0348
+  fine_step_ps                    29.353    29.377
+  tail_kick_ratio_n16              0.8568    0.8565
   reference_edge_fs               50.11     49.13
   ramp_peak_ui                     0.0120    0.0208
   ramp_unlocks                     0         0
   relock_us                        2.74      2.70
   ==============================  ========  ========
 
+  At ff the bench now takes 423.1 s for the block simulations and the model and 124.8 s for the ramps
+  (548 s), with jitter 6.658 ps, ramp 0.0157 UI and relock 2.72 us. At ss, before the last two changes
+  (node kicks 3 cycles apart, tail kicks 5, TDC samples across the span with a retry, the plant's own
+  edges), it took 381.5 and 181.7 s, with jitter 7.098 ps, ramp 0.0082 UI and relock 2.86 us.
 * The ramp figures move with the plant's figures far below their printed precision. The new ramps with
   the run before's DAC step, ring gain and pump unit as printed gave 0.0119 UI and 2.76 us. With the new
   run's (ring gain 330.916 against 330.921 MHz/mA, DAC step 83.2767 against 83.278 kHz) the cold start
