@@ -427,7 +427,7 @@ def edge_noise(sensitivity, device_noise, offsets):
 # TDC FINE STEP
 
 def fine_step(corner):
-    """The TDC line's mean delay a stage, from the TDC bench's deck at four of its samples across the span;
+    """The TDC line's mean delay a stage, from the TDC bench's deck at four samples in the middle of its span;
     samples whose guessed sel missed k - 1 are run again at k - 1, as that bench does."""
     tdc_bench.check_netlist(corner)
     indices = list(STEP_SAMPLES)

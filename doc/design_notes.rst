@@ -414,13 +414,13 @@ Phase-domain model
 * In the block simulations the TDC bench's 17-sample deck and its retry (153 s at tt) gave only the fine
   step. Four of its samples in the middle of the span now give it (29.377 against 29.353 ps at tt); the
   16 samples' steps lie within 29.27 to 29.48 ps, and in the middle of the span the guessed sel held at
-  tt and ff, so no retry ran there. The ring sweep stops at 20 ns, 10 ns past the ring bench's settling:
+  tt and ff, so no retry ran there (one sample was rerun at ss). The ring sweep stops at 20 ns, 10 ns past the ring bench's settling:
   from the same 30 ns tables cut at 20 ns, K_I moved by 0.002% and the tail resistance by 0.04% at 600
   and 800 MHz. Node kicks are 2.5 cycles apart instead of 3, which leaves every kick one settled edge
-  before the next; the ring's jitter moved by 1.4% at both N. Tail kicks are 4 cycles apart instead of 10
+  before the next; the ring's jitter moved by 1.4% at tt and by 3.6% at ss (N = 12). Tail kicks are 4 cycles apart instead of 10
   and their first 3 cycles are left out instead of 6: in the 10-cycle run at tt, 800 MHz, leaving out 2
-  or 3 cycles moved each shift by at most 0.25%, and tail_kick_ratio moved by at most 0.5% in the whole
-  bench. The reference buffer is kicked at 9 offsets across its edge instead of 17. The 24 node kicks
+  or 3 cycles moved each shift by at most 0.25%, and in the whole bench tail_kick_ratio moved by at most
+  0.5% at tt and 1.5% at ss. The reference buffer is kicked at 9 offsets across its edge instead of 17. The 24 node kicks
   stay: taking every second or third of them from the tt run moved the ring's flicker coefficient by a
   factor of 0.6 to 2.7.
 * The ramp's plant takes its ring edges from the spacing's sums taken once, in the same floating-point
@@ -450,9 +450,12 @@ Phase-domain model
   ==============================  ========  ========
 
   At ff the bench now takes 423.1 s for the block simulations and the model and 124.8 s for the ramps
-  (548 s), with jitter 6.658 ps, ramp 0.0157 UI and relock 2.72 us. At ss, before the last two changes
-  (node kicks 3 cycles apart, tail kicks 5, TDC samples across the span with a retry, the plant's own
-  edges), it took 381.5 and 181.7 s, with jitter 7.098 ps, ramp 0.0082 UI and relock 2.86 us.
+  (548 s), with jitter 6.658 ps, ramp 0.0157 UI and relock 2.72 us, and at ss 326.1 and 117.3 s (443
+  s), with jitter 7.089 ps (7.098 in the whole CI run), ramp 0.0082 UI and relock 2.86 us.
+* The circuit fault for the model (``pump_reference_fingers``) draws the pump's reference diode with eight
+  fingers instead of four, so every pump unit carries about half its current (260.7 against 517.5 uA at
+  code 6, N = 16). At tt the model bench then gave a relock in 3.54 us against 2.70 us, jitter 11.15 ps,
+  ramp 0.0248 UI and bandwidth 1.17 MHz, in 4:04 of wall time and 463 s of CPU.
 * The ramp figures move with the plant's figures far below their printed precision. The new ramps with
   the run before's DAC step, ring gain and pump unit as printed gave 0.0119 UI and 2.76 us. With the new
   run's (ring gain 330.916 against 330.921 MHz/mA, DAC step 83.2767 against 83.278 kHz) the cold start
