@@ -412,17 +412,17 @@ Phase-domain model
   standby, state, temperature) were bit for bit those of the harness, in Verilator and in Icarus. The two
   directions run side by side on one build.
 * In the block simulations the TDC bench's 17-sample deck and its retry (153 s at tt) gave only the fine
-  step. Four of its samples in the middle of the span now give it (29.377 against 29.353 ps at tt); the
-  16 samples' steps lie within 29.27 to 29.48 ps, and in the middle of the span the guessed sel held at
-  tt and ff, so no retry ran there (one sample was rerun at ss). The ring sweep stops at 20 ns, 10 ns past the ring bench's settling:
-  from the same 30 ns tables cut at 20 ns, K_I moved by 0.002% and the tail resistance by 0.04% at 600
-  and 800 MHz. Node kicks are 2.5 cycles apart instead of 3, which leaves every kick one settled edge
-  before the next; the ring's jitter moved by 1.4% at tt and by 3.6% at ss (N = 12). Tail kicks are 4 cycles apart instead of 10
-  and their first 3 cycles are left out instead of 6: in the 10-cycle run at tt, 800 MHz, leaving out 2
-  or 3 cycles moved each shift by at most 0.25%, and in the whole bench tail_kick_ratio moved by at most
-  0.5% at tt and 1.5% at ss. The reference buffer is kicked at 9 offsets across its edge instead of 17. The 24 node kicks
-  stay: taking every second or third of them from the tt run moved the ring's flicker coefficient by a
-  factor of 0.6 to 2.7.
+  step. Four of its samples in the middle of the span now give it (29.377 against 29.353 ps at tt); the 16
+  samples' steps lie within 29.27 to 29.48 ps, and in the middle of the span the guessed sel held at tt and
+  ff, so no retry ran there (one sample was rerun at ss). The ring sweep stops at 20 ns, 10 ns past the ring
+  bench's settling: from the same 30 ns tables cut at 20 ns, K_I moved by 0.002% and the tail resistance by
+  0.04% at 600 and 800 MHz. Node kicks are 2.5 cycles apart instead of 3, which leaves every kick one
+  settled edge before the next; the ring's jitter moved by 1.4% at tt and by 3.6% at ss (N = 12). Tail kicks
+  are 4 cycles apart instead of 10 and their first 3 cycles are left out instead of 6: in the 10-cycle run
+  at tt, 800 MHz, leaving out 2 or 3 cycles moved each shift by at most 0.25%, and in the whole bench
+  tail_kick_ratio moved by at most 0.5% at tt and 1.5% at ss. The reference buffer is kicked at 9 offsets
+  across its edge instead of 17. The 24 node kicks stay: taking every second or third of them from the tt
+  run moved the ring's flicker coefficient by a factor of 0.6 to 2.7.
 * The ramp's plant takes its ring edges from the spacing's sums taken once, in the same floating-point
   operations as the plant's own, checked against it at three periods on every start. The logic's build
   runs at most three compilers at once.
