@@ -426,7 +426,69 @@ Phase-domain model
   DAC step and ring gain are held. At tt the model bench gave a peak error of 0.0176 UI, no loss of lock
   and a relock in 2.70 us; the band never changed during a ramp. The plant restarts the ring at once at
   the held codes on leaving standby, so the transistor ring's fast start (``ring-standby-relock``) is not
-  in the relock figure. The harness runs about 3,300 REF cycles a second, about 490 s of CPU a corner.
+  in the relock figure. The logic bench's harness ran about 2,900 REF cycles a second, 592 s of CPU a
+  corner (tt).
+* The model bench took 1145 s of CPU at tt (552.7 for the block simulations and the model, 591.8 for the
+  ramps), against 10 minutes a corner. A REF cycle of the ramp cost about 350 us of CPU: 94 us in
+  Icarus for the logic alone (a test that only clocked it), the rest in Python for three waits, ten
+  output reads through LogicArray, five writes held to the next ReadWrite phase and the plant. The ramps
+  now run in Verilator where it is installed (Icarus otherwise), with REF from a clock inside the
+  simulator, one wait a cycle, raw output reads and inputs written at once and only when they change.
+  Every flip-flop of the logic takes REF's falling edge, so the logic sees the same inputs at the same
+  edges. Over 20,000 ramp cycles of each direction and both relocks at tt, the records (error, lock,
+  standby, state, temperature) were bit for bit those of the harness, in Verilator and in Icarus. The two
+  directions run side by side on one build.
+* In the block simulations the TDC bench's 17-sample deck and its retry (153 s at tt) gave only the fine
+  step. Four of its samples in the middle of the span now give it (29.377 against 29.353 ps at tt); the 16
+  samples' steps lie within 29.27 to 29.48 ps, and in the middle of the span the guessed sel held at tt and
+  ff, so no retry ran there (one sample was rerun at ss). The ring sweep stops at 20 ns, 10 ns past the ring
+  bench's settling: from the same 30 ns tables cut at 20 ns, K_I moved by 0.002% and the tail resistance by
+  0.04% at 600 and 800 MHz. Node kicks are 2.5 cycles apart instead of 3, which leaves every kick one
+  settled edge before the next; the ring's jitter moved by 1.4% at tt and by 3.6% at ss (N = 12). Tail kicks
+  are 4 cycles apart instead of 10 and their first 3 cycles are left out instead of 6: in the 10-cycle run
+  at tt, 800 MHz, leaving out 2 or 3 cycles moved each shift by at most 0.25%, and in the whole bench
+  tail_kick_ratio moved by at most 0.5% at tt and 1.5% at ss. The reference buffer is kicked at 9 offsets
+  across its edge instead of 17. The 24 node kicks stay: taking every second or third of them from the tt
+  run moved the ring's flicker coefficient by a factor of 0.6 to 2.7.
+* The ramp's plant takes its ring edges from the spacing's sums taken once, in the same floating-point
+  operations as the plant's own, checked against it at three periods on every start. The logic's build
+  runs at most three compilers at once.
+* Model bench at tt (``signoff sim``, the machine shared with other runs), before and after:
+
+  ==============================  ========  ========
+  Figure                          Before    After
+  ==============================  ========  ========
+  model_cpu_s                      552.7     376.6
+  ramp_cpu_s                       591.8     112.5
+  ramp_cycles_per_s               2864     20732
+  wall time (min:s)               15:23      4:13
+  jitter_ps (N = 16)               6.9193    6.9172
+  jitter_n12_ps                    6.4017    6.3965
+  jitter_n16_ring_ps               1.2488    1.2308
+  crossover_mhz                    1.6710    1.6710
+  phase_margin_deg                78.728    78.732
+  bandwidth_mhz                    2.0349    2.0348
+  fine_step_ps                    29.353    29.377
+  tail_kick_ratio_n16              0.8568    0.8565
+  reference_edge_fs               50.11     49.13
+  ramp_peak_ui                     0.0120    0.0208
+  ramp_unlocks                     0         0
+  relock_us                        2.74      2.70
+  ==============================  ========  ========
+
+  At ff the bench now takes 423.1 s for the block simulations and the model and 124.8 s for the ramps
+  (548 s), with jitter 6.658 ps, ramp 0.0157 UI and relock 2.72 us, and at ss 326.1 and 117.3 s (443
+  s), with jitter 7.089 ps (7.098 in the whole CI run), ramp 0.0082 UI and relock 2.86 us.
+* The circuit fault for the model (``pump_reference_fingers``) draws the pump's reference diode with eight
+  fingers instead of four, so every pump unit carries about half its current (260.7 against 517.5 uA at
+  code 6, N = 16). At tt the model bench then gave a relock in 3.54 us against 2.70 us, jitter 11.15 ps,
+  ramp 0.0248 UI and bandwidth 1.17 MHz, in 4:04 of wall time and 463 s of CPU.
+* The ramp figures move with the plant's figures far below their printed precision. The new ramps with
+  the run before's DAC step, ring gain and pump unit as printed gave 0.0119 UI and 2.76 us. With the new
+  run's (ring gain 330.916 against 330.921 MHz/mA, DAC step 83.2767 against 83.278 kHz) the cold start
+  declared lock 9 cycles earlier, and the up ramp began on the tail of the cold start's settling, 64
+  cycles after lock: its peak, 0.0208 UI, is at the ramp's first cycle. The harness's own loop in Icarus
+  gave the same records with those figures over the first 20,000 ramp cycles.
 
 Closed loop
 -----------
