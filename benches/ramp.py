@@ -15,6 +15,7 @@ python3 benches/ramp.py CORNER [CYCLES] runs a ramp cut to CYCLES, whose figures
 import json
 import math
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -85,9 +86,25 @@ def load(path, keys):
         raise BenchError("record %s unreadable: %s" % (path, error))
 
 
+# cocotb 2.1 runs Verilator 5.036 or later
+VERILATOR_LEAST = (5, 36)
+
+
+def verilator_version(text):
+    """(major, minor) from ``verilator --version``, or None where the text is not one."""
+    match = re.match(r"Verilator (\d+)\.(\d+)", text.strip())
+    return (int(match.group(1)), int(match.group(2))) if match else None
+
+
 def simulator():
-    """Verilator where it is installed, else Icarus: the same logic, and the same records, six times faster."""
-    return "verilator" if shutil.which("verilator") else "icarus"
+    """Verilator where a version that cocotb runs is installed, else Icarus: the same logic, and the same
+    records, six times faster."""
+    path = shutil.which("verilator")
+    if not path:
+        return "icarus"
+    result = subprocess.run([path, "--version"], capture_output=True, text=True)
+    version = verilator_version(result.stdout) if result.returncode == 0 else None
+    return "verilator" if version and version >= VERILATOR_LEAST else "icarus"
 
 
 def build(name, folder):

@@ -142,10 +142,25 @@ def test_model_bench_fails_when_the_ramp_cannot_run(tmp_path, monkeypatch, capsy
 
 
 def test_simulator_is_verilator_where_installed_else_icarus(monkeypatch):
+    class Done:
+        def __init__(self, text):
+            self.returncode, self.stdout = 0, text
+
     monkeypatch.setattr(ramp.shutil, "which", lambda name: "/usr/bin/" + name)
+    monkeypatch.setattr(ramp.subprocess, "run", lambda *arguments, **options: Done("Verilator 5.046 2026-02-28 rev x"))
     assert ramp.simulator() == "verilator"
+    monkeypatch.setattr(ramp.subprocess, "run", lambda *arguments, **options: Done("Verilator 4.038 2020-07-11"))
+    assert ramp.simulator() == "icarus"
+    monkeypatch.setattr(ramp.subprocess, "run", lambda *arguments, **options: Done("garbled"))
+    assert ramp.simulator() == "icarus"
     monkeypatch.setattr(ramp.shutil, "which", lambda name: None)
     assert ramp.simulator() == "icarus"
+
+
+def test_verilator_version_reads_major_and_minor():
+    assert ramp.verilator_version("Verilator 5.036 2025-04-27 rev v5.036") == (5, 36)
+    assert ramp.verilator_version("Verilator 4.038 2020-07-11") == (4, 38)
+    assert ramp.verilator_version("") is None
 
 
 def test_simulate_refuses_an_unknown_corner_or_garbled_plant(tmp_path):
