@@ -79,12 +79,12 @@ How each closed-loop figure is made:
   cycles, so a tail still falling shows, and `step_mismatch_pct`, the phase-domain model's response to
   the same step against the run's.
 - The **cycles run** has every block on transistors with all 32 lane loads, the logic in d_cosim, and runs
-  12 reference cycles started in lock. Its DAC code is corrected by the ring's frequency in a first
-  prerun of the whole deck, its TDC target is the wrapped mean of its own transistor loop's readings with
+  12 reference cycles started in lock. Its DAC code is corrected by the ring's settled frequency in a
+  first 100 ns prerun of the whole deck with the pump off, read from 60 ns on, its TDC target is the wrapped mean of its own transistor loop's readings with
   REF placed at the pump's zero-charge point, and it counts ring cycles at lane 0.
 - Both runs start from their presets with no standing ring: the logic writes its presets at time zero,
-  the deck holds the logic's lines at the preset levels through ngspice's operating point, so the bias
-  lines of the pump, DAC and band bank start settled, and the cycles run's tail starts at the ring bench's
+  the deck holds the logic's lines at the preset levels and the PFD in reset through ngspice's operating
+  point, so the bias lines of the pump, DAC and band bank start settled, and the cycles run's tail starts at the ring bench's
   voltage for 800 MHz.
 - Presets (band, DAC code, table, target, I_cp code, integral gain) come from block benches run by the same
   script at the same corner, side by side. Period, table and target carry the logic's four fraction bits;
@@ -107,8 +107,11 @@ Other benches:
   around the phase-domain plant (`model/plant.py`), one REF cycle at a time, through the RTL itself.
 - The **spacing bench** runs the ring, phase buffers and lane buffers with their loads, 30 mismatch
   samples a corner.
-- Two faults (`tests/faults/`) are planted by `signoff` in copies: a sequencer register left out of
-  its reset (row logic_reset) and band switches driven by the wrong polarity (row band_low).
+- Three faults (`tests/faults/`) are planted by `signoff` in copies: a sequencer register left out of
+  its reset (row logic_reset), band switches driven by the wrong polarity (row band_low), and the charge
+  pump's reference diode drawn with eight fingers, so every pump unit carries half its current (row
+  relock). A unit test applies each patch with `patch --dry-run`, so a patch that no longer fits the
+  product fails before the whole run.
 
 ## Commands
 
@@ -124,5 +127,7 @@ Other benches:
 
 The project needs ngspice 45 with d_cosim, Icarus Verilog, Yosys, Python 3 with NumPy, SciPy,
 matplotlib, pytest and cocotb 2.1.0, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the sign-off command installed on
-the machine. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off; today it ends
+the machine. Verilator 5.036 or later (5.046 here) runs the model bench's ramps where it is installed, and
+Icarus otherwise: the records are the same, but with Icarus the model bench takes about 400 s more CPU a
+corner, over its budget of 10 minutes. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off; today it ends
 `SIGNOFF OPEN` because of the rows in `signoff/pending`.
