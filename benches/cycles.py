@@ -17,7 +17,7 @@ DEAD_BAND = 5e-12
 # pump off and read the frequency well after that
 PRERUN_STOP = 100e-9
 START_WINDOW = (60e-9, 98e-9)
-TARGET_CYCLES = 4
+TARGET_CYCLES = 5
 # integral shift of the target run: its integral path moves the code by less than a step in the run
 TARGET_SHIFT = 15
 SPUR_CYCLES = 8
@@ -43,6 +43,19 @@ def start_frequency(table, vdd):
     if taps.size < 3:
         raise spice.SimulationError("tap0 has %d edges from %g to %g s" % ((taps.size,) + START_WINDOW))
     return (taps.size - 1) / (taps[-1] - taps[0])
+
+
+def in_situ_zero(errors, charges, slope):
+    """Error (s) at which the pump's net charge is zero in this deck, from errors[k] and the net charge of
+    the comparison at edge k, with the pump's slope (A) from the PFD bench: the mean error less the mean
+    charge over the slope."""
+    errors = numpy.asarray(errors, dtype=float)
+    charges = numpy.asarray(charges, dtype=float)
+    if errors.size < 2 or errors.shape != charges.shape or not numpy.all(numpy.isfinite(errors + charges)):
+        raise spice.SimulationError("errors and charges missing or garbled: %s s, %s C" % (errors, charges))
+    if not (numpy.isfinite(slope) and slope > 0):
+        raise ValueError("pump slope %r must be positive" % slope)
+    return float(numpy.mean(errors) - numpy.mean(charges) / slope)
 
 
 def corrected_code(code, frequency, target, gain):
@@ -120,13 +133,27 @@ def main():
     sampled = ["v(%s)" % name for name in closed_loop.SEL + closed_loop.FINE]
     table = run_whole(corner, "target", writes_for(0, TARGET_SHIFT, code), zero_edge,
                       zero_edge + TARGET_CYCLES * closed_loop.REFERENCE_PERIOD - 2e-9, tail_volts, sampled)
-    _, values = loop.readings(table, corner.vdd, setup["lut"], setup["period"])
+    edges, values = loop.readings(table, corner.vdd, setup["lut"], setup["period"])
     if values.size < 3:
         raise spice.SimulationError("the target run gave %d readings" % values.size)
-    setup["target"] = loop.wrapped_mean(values[1:], setup["period"])
+    # The pump's zero-charge point in this deck differs from the PFD bench's, whose REF and FB come through
+    # kit buffers: the target run's charges place it, and the target and the errors are taken from there.
+    time = table["time"]
+    feedback = measure.crossings(time, table["v(xtop.fb)"], corner.vdd / 2)
+    paired, errors = measure.paired_errors(edges, feedback)
+    errors = errors - setup["zero_charge"]
+    charges = measure.charge_per_cycle(time, pump_current(table[UP_SWITCH], table[DOWN_SWITCH]),
+                                       edges - closed_loop.REFERENCE_PERIOD / 2)
+    count = min(len(charges), len(errors), len(values))
+    if count < 3 or not numpy.allclose(paired[:count], edges[:count]):
+        raise spice.SimulationError("the target run's REF edges do not pair with FB")
+    offset = in_situ_zero(errors[1:count], charges[1:count], setup["pump_slope"])
+    shift = (numpy.mean(errors[1:count]) - offset) / setup["step"]
+    setup["target"] = float((loop.wrapped_mean(values[1:count], setup["period"]) + shift) % setup["period"])
+    figures["in_situ_zero_ps"] = offset * 1e12
 
-    # main run: REF's first edge START_ERROR ahead of the zero-charge point, so FB starts that much late
-    first_edge = zero_edge - START_ERROR
+    # main run: REF's first edge START_ERROR ahead of the in-situ zero-charge point, so FB starts that much late
+    first_edge = zero_edge - offset - START_ERROR
     writes = writes_for(setup["target"], setup["shift"], code)
     stop = first_edge + REFERENCE_CYCLES * closed_loop.REFERENCE_PERIOD + 2e-9
     before = loop.cpu_seconds()
@@ -137,8 +164,8 @@ def main():
     feedback = measure.crossings(time, table["v(xtop.fb)"], corner.vdd / 2)
     lane = measure.crossings(time, table["v(lane0_0)"], corner.vdd / 2)
 
-    # error against the zero-charge point: positive is FB late, the ring slow
-    errors = measure.lock_errors(reference, feedback) - setup["zero_charge"]
+    # error against the in-situ zero-charge point: positive is FB late, the ring slow
+    errors = measure.lock_errors(reference, feedback) - setup["zero_charge"] - offset
     into_tail = pump_current(table[UP_SWITCH], table[DOWN_SWITCH])
     # each window is centred on its comparison, because a DN pulse that starts before its REF edge
     # belongs to that edge's comparison

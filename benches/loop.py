@@ -299,13 +299,14 @@ def block_presets(corner):
     icp = int(min(max(round(pump / PUMP_UNIT) - 1, 0), 7))
     found.update(side_by_side({
         "fitted_code": lambda: fitted_code(in_folder(corner, "presets_code"), band, code, dac_gain, current, tail_volts),
-        "zero_charge": lambda: pfd_bench.zero_charge(in_folder(corner, "presets_pfd"), tail_volts, band=band, code=code,
-                                                  icp=icp)}))
+        "zero_charge": lambda: pfd_bench.zero_charge_and_slope(in_folder(corner, "presets_pfd"), tail_volts, band=band,
+                                                            code=code, icp=icp)}))
     setup = {"band": band, "code": code, "dac_gain": dac_gain, "fit": fit, "ring_gain": ring_gain,
              "fitted_code": found["fitted_code"],
              "feedback_delay": node_to_tap + found["divider"],
              "reference_delay": found["reference"],
-             "zero_charge": found["zero_charge"],
+             "zero_charge": found["zero_charge"][0],
+             "pump_slope": found["zero_charge"][1],
              "step": found["step"],
              "icp": icp}
 

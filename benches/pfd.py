@@ -387,11 +387,30 @@ def zero_charge(corner, tail_volts, band=None, code=None, icp=CODE):
     The tail is fed by the band bank and DAC at band and code, found for tail_volts when not given;
     icp is the pump's I_cp code.
     """
+    return zero_charge_and_slope(corner, tail_volts, band, code, icp)[0]
+
+
+def zero_charge_and_slope(corner, tail_volts, band=None, code=None, icp=CODE):
+    """The zero-charge offset (s) as zero_charge gives it, and the net charge's slope against the offset
+    (C/s, the pump's effective current), from a line fit over the same sweep."""
     if band is None or code is None:
         band, code, _ = tail_codes(corner, tail_volts)
     offsets = numpy.array(SIDE_OFFSETS_PS, dtype=float)
     _, _, charges, _, tail = charge_sweep(corner, band, code, "pfd_zero", SIDE_OFFSETS_PS, icp)
-    return zero_crossing(offsets, charges, "tail %.3f V" % tail) * 1e-12
+    zero = zero_crossing(offsets, charges, "tail %.3f V" % tail) * 1e-12
+    return zero, charge_slope(offsets * 1e-12, charges)
+
+
+def charge_slope(offsets_s, charges_c):
+    """Net charge's slope against the REF to FB offset (C/s), from a line fit; positive, or it raises."""
+    offsets_s = numpy.asarray(offsets_s, dtype=float)
+    charges_c = numpy.asarray(charges_c, dtype=float)
+    if offsets_s.size < 2 or offsets_s.shape != charges_c.shape or not numpy.all(numpy.isfinite(offsets_s + charges_c)):
+        raise spice.SimulationError("charges missing or garbled: %s at %s s" % (charges_c, offsets_s))
+    slope = float(numpy.polyfit(offsets_s, charges_c, 1)[0])
+    if not slope > 0:
+        raise spice.SimulationError("net charge does not rise as FB comes later (slope %g A)" % slope)
+    return slope
 
 
 def main():

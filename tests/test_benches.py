@@ -408,3 +408,17 @@ class TestBandFigures:
     def test_garbled_table_raises(self, table):
         with pytest.raises(ValueError):
             tuning.band_figures(table)
+
+
+def test_charge_slope_reads_the_pump_current():
+    import pfd
+    offsets = numpy.array([-120, -60, 0, 60, 120]) * 1e-12
+    charges = 539e-6 * (offsets - 23e-12)
+    assert pfd.charge_slope(offsets, charges) == pytest.approx(539e-6, rel=1e-9)
+    assert pfd.charge_slope(offsets[::-1], charges[::-1]) == pytest.approx(539e-6, rel=1e-9)
+    with pytest.raises(spice.SimulationError):
+        pfd.charge_slope(offsets, -charges)
+    with pytest.raises(spice.SimulationError):
+        pfd.charge_slope(offsets, charges[:3])
+    with pytest.raises(spice.SimulationError):
+        pfd.charge_slope(offsets, numpy.where(offsets > 0, numpy.nan, charges))

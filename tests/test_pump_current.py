@@ -94,3 +94,27 @@ def test_start_frequency_leaves_out_the_start():
     early = table["time"] < cycles.START_WINDOW[0] - 2e-9
     table["v(xtop.tap0)"] = numpy.where(early, 0.9 + 0.9 * numpy.sin(2 * numpy.pi * 900e6 * table["time"]), table["v(xtop.tap0)"])
     assert cycles.start_frequency(table, 1.8) == pytest.approx(800e6, rel=2e-3)
+
+
+def test_in_situ_zero_from_errors_and_charges():
+    slope = 600e-6
+    errors = numpy.array([-20e-12, -25e-12, -30e-12])
+    charges = slope * (errors + 34e-12)
+    assert cycles.in_situ_zero(errors, charges, slope) == pytest.approx(-34e-12, abs=1e-15)
+    # positive charge at these errors puts the zero below them, negative charge above
+    assert cycles.in_situ_zero(errors, charges, slope) < errors.min()
+    assert cycles.in_situ_zero(errors, -charges, slope) > errors.max()
+    # half the slope doubles the distance from the mean error
+    far = cycles.in_situ_zero(errors, charges, slope / 2)
+    assert far - errors.mean() == pytest.approx(2 * (-34e-12 - errors.mean()), rel=1e-9)
+
+
+def test_in_situ_zero_refuses_garbled_input():
+    with pytest.raises(spice.SimulationError):
+        cycles.in_situ_zero([1e-12], [1e-15], 600e-6)
+    with pytest.raises(spice.SimulationError):
+        cycles.in_situ_zero([1e-12, float("nan")], [1e-15, 2e-15], 600e-6)
+    with pytest.raises(spice.SimulationError):
+        cycles.in_situ_zero([1e-12, 2e-12], [1e-15], 600e-6)
+    with pytest.raises(ValueError):
+        cycles.in_situ_zero([1e-12, 2e-12], [1e-15, 2e-15], -600e-6)
