@@ -398,7 +398,7 @@ def zero_charge_and_slope(corner, tail_volts, band=None, code=None, icp=CODE):
     offsets = numpy.array(SIDE_OFFSETS_PS, dtype=float)
     _, _, charges, _, tail = charge_sweep(corner, band, code, "pfd_zero", SIDE_OFFSETS_PS, icp)
     zero = zero_crossing(offsets, charges, "tail %.3f V" % tail) * 1e-12
-    return zero, charge_slope(offsets * 1e-12, charges)
+    return zero, charge_slope(offsets * 1e-12, charges * 1e-15)
 
 
 def charge_slope(offsets_s, charges_c):
