@@ -410,6 +410,8 @@ def charge_slope(offsets_s, charges_c):
     slope = float(numpy.polyfit(offsets_s, charges_c, 1)[0])
     if not slope > 0:
         raise spice.SimulationError("net charge does not rise as FB comes later (slope %g A)" % slope)
+    if not 1e-6 < slope < 10e-3:
+        raise spice.SimulationError("a pump current of %g A: charges or offsets in the wrong unit" % slope)
     return slope
 
 

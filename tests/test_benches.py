@@ -419,6 +419,8 @@ def test_charge_slope_reads_the_pump_current():
     with pytest.raises(spice.SimulationError):
         pfd.charge_slope(offsets, -charges)
     with pytest.raises(spice.SimulationError):
+        pfd.charge_slope(offsets, charges * 1e15)
+    with pytest.raises(spice.SimulationError):
         pfd.charge_slope(offsets, charges[:3])
     with pytest.raises(spice.SimulationError):
         pfd.charge_slope(offsets, numpy.where(offsets > 0, numpy.nan, charges))
