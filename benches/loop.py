@@ -5,6 +5,7 @@ import copy
 import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import replace
 
 import numpy
 
@@ -254,7 +255,9 @@ def settling_halves(errors, last):
 def step_mismatch_pct(setup, edges, errors):
     """The model's response to the same step against the settling run's, over a microsecond from the first
     REF edge; the ring's phase is held until its release, as in the run."""
-    parameters = phase_model.setup_parameters(setup, ratio=closed_loop.RATIO, pump_unit=PUMP_UNIT)
+    # the pump's current as the PFD bench's charge sweep gives it at this corner, not its nominal unit
+    parameters = replace(phase_model.setup_parameters(setup, ratio=closed_loop.RATIO, pump_unit=PUMP_UNIT),
+                         pump_amp=setup["pump_slope"])
     mismatch, _, _ = phase_model.phase_loop.compare_with_run(parameters, edges, errors, step_edge_s=FIRST_EDGE,
                                                               window_s=1e-6, held_s=RELEASE - FIRST_EDGE)
     return mismatch

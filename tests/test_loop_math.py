@@ -223,7 +223,8 @@ def ring_setup():
     current = 1.5e-3 + 8e-3 * (volts - 1.13)
     frequency = 8e8 + 380e9 * (current - 1.5e-3)
     fit = behavioural.RingFit(volts, current, frequency, 420e-15, 60e-12)
-    return {"fit": fit, "ring_gain": 380e9, "icp": 5, "dac_gain": 95e3, "step": 29.35e-12, "shift": 4}
+    return {"fit": fit, "ring_gain": 380e9, "icp": 5, "dac_gain": 95e3, "step": 29.35e-12, "shift": 4,
+            "pump_slope": 6 * loop.PUMP_UNIT}
 
 
 def test_step_mismatch_of_the_model_against_itself_is_nil_and_against_a_slower_loop_is_large():
@@ -233,11 +234,21 @@ def test_step_mismatch_of_the_model_against_itself_is_nil_and_against_a_slower_l
     own = loop.phase_model.phase_loop.step_response(parameters, edges - edges[0], 0.3, loop.RELEASE - loop.FIRST_EDGE)
     unit = parameters.unit_interval_s
     assert loop.step_mismatch_pct(setup, edges, own * unit) < 1
-    slower = dict(setup, icp=2)
+    slower = dict(setup, icp=2, pump_slope=3 * loop.PUMP_UNIT)
     weaker = loop.phase_model.setup_parameters(slower, ratio=16, pump_unit=loop.PUMP_UNIT)
     other = loop.phase_model.phase_loop.step_response(weaker, edges - edges[0], 0.3, loop.RELEASE - loop.FIRST_EDGE)
     assert loop.step_mismatch_pct(setup, edges, other * unit) > 20
     assert loop.step_mismatch_pct(slower, edges, own * unit) > 20
+
+
+def test_step_mismatch_takes_the_measured_pump_current_not_the_code():
+    setup = ring_setup()
+    edges = loop.FIRST_EDGE + 20e-9 * numpy.arange(53)
+    parameters = loop.phase_model.setup_parameters(setup, ratio=16, pump_unit=loop.PUMP_UNIT)
+    own = loop.phase_model.phase_loop.step_response(parameters, edges - edges[0], 0.3, loop.RELEASE - loop.FIRST_EDGE)
+    unit = parameters.unit_interval_s
+    # the same code with half the measured current is another loop
+    assert loop.step_mismatch_pct(dict(setup, pump_slope=3 * loop.PUMP_UNIT), edges, own * unit) > 20
 
 
 def test_step_mismatch_refuses_errors_without_their_edges():
