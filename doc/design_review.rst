@@ -270,7 +270,9 @@ of its runs. Each row gives the fix taken and the test or run that covers it.
      - serious
      - sel follows the coarse index.
      - ``tests/test_rtl.py`` cases ``follow_forward`` and ``follow_backward`` (Icarus); logic bench case
-       forward_excursion (0.35 UI lead read with the right sign, no loss of lock, model).
+       forward_excursion (0.35 UI lead read with the right sign, no loss of lock, model). Since the
+       integral filter holds on a reading out of the line's reach, that case moves the code by 2 after
+       the lead where it asks for more than 2, a listed miss of the logic bench.
    * - FL12
      - The coarse-invalid flag is set after reset and while the ring is stopped.
      - moderate
@@ -324,8 +326,9 @@ Review of the changes after the first loop
      - serious
      - Read the frequency error from the TDC's phase drift and jump the DAC code before bang-bang.
      - Logic bench cases standby_warmer_by_20_c and standby_colder_by_20_c relock in 128 and 133 REF
-       cycles, 2.56 and 2.66 us (plant at tt, cocotb). The row relock is not yet run at each corner
-       (pending).
+       cycles (plant at tt, cocotb); row relock from the model bench at each corner: 2.70, 2.86 and 2.72
+       us at tt, ss and ff (model; signoff sim runs of the model bench after its CPU work). The fault
+       pump_reference_fingers (every pump unit at half its current) moves relock to 3.54 us at tt.
    * - PC2
      - The top band was judged only at ss 125 C.
      - serious
