@@ -647,6 +647,25 @@ transistors one at a time, was not done; the failures below were found in the wh
   the spur at -29.2 dBc. The preruns now run 100 ns with the pump off (the logic in its idle state) and
   read the frequency from 60 ns on.
 
+* The cycles run judged its errors against the PFD bench's zero-charge point, whose REF and FB come
+  through kit buffers. In the whole deck the pump's net charge crosses zero elsewhere: a cycles run at ss
+  judged against the PFD bench's point counted 10 wrong signs, and in the later run below the charges of
+  cycles 3 to 12 against their errors lie on a line that crosses zero about 34 ps before that point
+  (FB early; signoff sim, schematic). The run now places that
+  point from its own target run: the mean error less the mean charge over the pump's slope from the PFD
+  bench's sweep; the target, REF's first edge and the judged errors are taken from it. At tt it gave
+  -45.0 ps and wrong_sign 0; at ss -63.9 ps and wrong_sign 6. The estimate is off at ss because the pump
+  does not start in its steady state: in the target run, with FB 2 ps from the zero point, the first
+  comparison put +112 fC into the tail where the pump's slope gives about 1 fC, and the second +31 fC;
+  its DN side takes about two cycles to deliver its share. The loop then swings by some 40 ps and is
+  still moving when the target run ends. Not fixed: the cycles run does not start in the pump's periodic
+  state, and the correction row at ss is judged on that start.
+* The settling run's model comparison took the pump's nominal unit times the code. The PFD bench's
+  sweep at the corner gives the pump's effective current (538.7 uA at tt, 538.9 uA at ss against 520.1
+  and 594.4 uA nominal), and the model now takes that. With the integral filter's fix, the mismatch at ss
+  is 19.0% with the measured current and 22.5% with the nominal one (same settling run, the model
+  recomputed from its printed figures); at tt 12.8% and 11.6%.
+
 Cost of the closed-loop runs
 ----------------------------
 
