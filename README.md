@@ -79,9 +79,15 @@ How each closed-loop figure is made:
   cycles, so a tail still falling shows, and `step_mismatch_pct`, the phase-domain model's response to
   the same step against the run's.
 - The **cycles run** has every block on transistors with all 32 lane loads, the logic in d_cosim, and runs
-  12 reference cycles started in lock. Its DAC code is corrected by the ring's settled frequency in a
-  first 100 ns prerun of the whole deck with the pump off, read from 60 ns on, its TDC target is the wrapped mean of its own transistor loop's readings with
-  REF placed at the pump's zero-charge point, and it counts ring cycles at lane 0.
+  12 reference cycles from near lock. Its DAC code is corrected by the ring's settled frequency in a
+  first 100 ns prerun of the whole deck with the pump off, read from 60 ns on. A target run with REF at
+  the PFD bench's zero-charge point places the pump's zero-charge point in the whole deck (mean error less
+  mean charge over the pump's slope); the TDC target, REF's first edge (40 ps before that point) and the
+  judged errors are taken from it. It counts ring cycles at lane 0. The pump does not start in its
+  periodic state: its first comparison puts about 110 fC more into the tail than its slope gives (design
+  notes), so the run is near lock, not in it, for its first cycles.
+- The settling run's `step_mismatch_pct` takes the model with the pump current that the PFD bench's
+  charge sweep measures at the corner.
 - Both runs start from their presets with no standing ring: the logic writes its presets at time zero,
   the deck holds the logic's lines at the preset levels and the PFD in reset through ngspice's operating
   point, so the bias lines of the pump, DAC and band bank start settled, and the cycles run's tail starts at the ring bench's
