@@ -743,6 +743,11 @@ Both closed-loop runs now start from their presets with no standing ring (FL14, 
   hold the PFD in reset through the operating point, as the PFD bench did: a scratch copy of the ff deck
   then converged at the first dynamic gmin step, where the copy without it was still in true gmin
   stepping after 10 minutes.
+* Whole ``.ci/run`` of 73cf220 (clean clone, empty HOME, eight cores, nothing else on the machine): 71
+  minutes, of which the spec check 3500 s and the three faults 746 s. CPU of each closed-loop bench, tt,
+  ss and ff: loop 1927, 1562 and 3102 s (settling runs 1135, 913 and 1687 s), cycles 1382, 1161 and 2600 s
+  (main runs 361, 305 and 800 s), model 342, 313 and 345 s. The loop bench at ff is the long pole; its
+  presets and target run cost as much CPU as its settling run.
 * The loop bench found its band from both DAC ends of the eight even bands, 16 ring runs in one deck that
   took 9 of the 14 minutes of its presets at tt. It now runs three bands at mid code, places 800 MHz
   between them and runs both ends of the two even bands around it: 7 ring runs. The band that holds

@@ -59,34 +59,38 @@ Plan review
      - serious
      - 12-bit DAC, 6 unary and 6 binary bits, step at most 150 kHz at the highest-gain corner, span at
        least 40% at the lowest.
-     - Tuning bench prints ``dac_step_khz`` and ``dac_span_pct`` (schematic). With the second spacing attempt's
-       larger phase-buffer input the span is 42.3, 34.0 and 48.1% at tt, ss and ff, under the plan's 40%
-       at ss (pending ``dac-span``). Rows ramp_phase and ramp_lock, which judge whether the span holds the
-       ring through the temperature range, are not run yet (model).
+     - Tuning bench prints ``dac_step_khz`` and ``dac_span_pct`` (schematic, whole run of 73cf220): span
+       41.5, 33.6 and 47.8% at tt, ss and ff, under the plan's 40% at ss since the second spacing
+       attempt's larger phase-buffer input (pending ``dac-span``). Rows ramp_phase and ramp_lock, which
+       judge whether the span holds the ring through the temperature range, are met at every corner
+       (model bench: worst 0.021 UI, no unlock).
    * - DR6
      - A beta multiplier's current rises 2.2 times from -40 to 125 C, so the ring at fixed codes
        drifts about 75% and the DAC runs out during a temperature ramp.
      - serious
      - Bias resistor type, and a CTAT share if needed, chosen for at most 15% fixed-code drift; the DAC
        span is sized from the measured drift.
-     - Tuning bench prints ``drift_pct``: 11.1, 11.1 and 7.6% at tt, ss and ff (schematic). Rows
-       ramp_phase, ramp_lock and relock are not built yet (model).
+     - Tuning bench prints ``drift_pct``: 4.0, 4.5 and 3.6% at tt, ss and ff (schematic, whole run of
+       73cf220). Rows ramp_phase, ramp_lock and relock are met at every corner (model bench).
    * - DR7
      - Extraction slows the ring to 0.45 to 0.8 of the schematic, and five buffer inputs on each ring
        node slow it further.
      - serious
      - One pre-buffer per phase is the only ring-node load, wire estimates from a folded floorplan, and
        a schematic top band of at least 1.1 GHz at ss.
-     - Row band_high on the schematic; tuning bench prints ``f_top_mhz``: 1237, 1082 and 1393 MHz at tt,
-       ss and ff, so the schematic misses the plan's 1.1 GHz at ss by 18 MHz. The extracted ring is not
-       drawn yet.
+     - Row band_high on the schematic; tuning bench prints ``f_top_mhz``: 1028, 899 and 1140 MHz at tt,
+       ss and ff (whole run of 73cf220), so the schematic misses the plan's 1.1 GHz at ss (pending
+       ``top-band-ss``; the cold crossing is pending ``top-band-cold``). The extracted ring is not drawn
+       yet.
    * - DR8
      - A 250 ps step's response has an rms of only 29 ps over 3 us, so any unfitted static delay fails
        the model's agreement; a 0.2 UI step also trips a 0.1 UI loss-of-lock test.
      - serious
      - Compare the first microsecond, each response less its own final mean; 0.3 UI step; static
        delays fitted from block benches; loss of lock only in tracking, above the step.
-     - Not built yet: row model_agreement (model).
+     - Row model_agreement (loop bench, ``step_mismatch_pct``): 12.8, 19.0 and 10.1% at tt, ss and ff
+       (settling runs against the model with the pump current that the PFD bench measures at the corner;
+       whole run of 73cf220).
    * - DR9
      - Presets cannot reach tracking: reset walks through band search inside a short bench, standby
        exit walks into calibration, and loss of lock fires during calibration.
@@ -290,8 +294,10 @@ of its runs. Each row gives the fix taken and the test or run that covers it.
      - Preset start with no stand-still (logic writes its presets at time zero, the deck holds the logic's
        lines at the preset levels through the operating point), bypass, step cap and tolerances from A/B
        runs, preset block benches side by side, a 24-stage TDC.
-     - CPU figures printed by both loop benches; the A/B runs in the design notes. The whole CI still
-       takes over 60 minutes (pending ``ci-time``).
+     - CPU figures printed by both closed-loop benches; the A/B runs in the design notes. The whole
+       ``.ci/run`` of 73cf220 took 71 minutes on eight cores (104 for the run before): the ff settling
+       deck's operating point, which had taken over half its CPU, converges with the PFD held in reset,
+       and the loop presets probe three bands first. Still over 60 minutes (pending ``ci-time``).
    * - FL15
      - The stopped ring draws 1.52 mA, and the stopped buffers hold floating levels.
      - moderate
@@ -307,7 +313,10 @@ of its runs. Each row gives the fix taken and the test or run that covers it.
      - No second mode was found: from eight start states at 600 and 800 MHz the period settles within
        0.031% of the steady ring at every corner. A pump held on by the PFD's power-up DN reproduces
        the slow periods, so the cause is taken to be that start state, which the cycles bench clears.
-     - Ring bench start-up cases (``start_period_error_pct``); row count at ff.
+     - Ring bench start-up cases (``start_period_error_pct``); row count at ff. The cycles run now reads
+       the ring's frequency from 60 ns of a prerun with the pump off (the ring leaves its operating
+       point 4% fast at tt) and places the pump's zero-charge point from its own target run; the pump's
+       first comparison is still unbalanced by about 110 fC (design notes), so the run starts near lock.
 
 Review of the changes after the first loop
 ------------------------------------------

@@ -33,41 +33,36 @@ the schematic: transistors with junction areas and estimated wire loads. Nothing
 | band_low | at most 600 | 440.52 MHz | ff | met on the schematic | tuning bench, schematic |
 | band_high | at least 800 | 898.98 MHz | ss | met on the schematic | tuning bench, schematic |
 | band_overlap | at least 1 | 41.448 % | ss | met on the schematic | tuning bench, schematic |
-| spacing | at most 0.8 | see text | | ran: 30 samples a corner; 3-sigma not read from the bench logs | spacing bench: ring and all buffers with lane loads, schematic, 30 mismatch samples |
-| lock_tt | at most 0.05 | 0.016099 UI | tt | met on the schematic | settling run: 1 us after a 0.3 UI step, behavioural ring and divider, every other block schematic |
-| lock | at most 0.05 | 0.032236 UI | ss | met on the schematic; no figure at ff | settling run: 1 us after a 0.3 UI step, behavioural ring and divider, every other block schematic |
-| count_tt | at most 0 | 0  | tt | met on the schematic | cycles run: 12 REF cycles started in lock, every block schematic, DAC code and target from its own runs |
-| count | at most 0 | 0  | tt | met on the schematic | cycles run: 12 REF cycles started in lock, every block schematic, DAC code and target from its own runs |
-| correction | at most 0 | 1  | tt | missed on the schematic | cycles run: 12 REF cycles started in lock, every block schematic, DAC code and target from its own runs |
-| ref_spur | at most -32 | -29.235 dBc | ff | missed on the schematic | cycles run: 12 REF cycles started in lock, every block schematic, DAC code and target from its own runs |
-| power | at most 40 | 24.071 mW | tt | met on the schematic | cycles run: 12 REF cycles started in lock, every block schematic, DAC code and target from its own runs |
-| model_agreement | at most 20 | 63.63 % | ss | missed on the schematic; no figure at ff | settling run: 1 us after a 0.3 UI step, behavioural ring and divider, every other block schematic |
-| jitter | at most 15 | 7.0984 ps | ss | met | model bench: phase-domain model from block benches at the corner (jitter an estimate) |
-| jitter_stretch | at most 12 | 7.0984 ps | ss | met (stretch) | model bench: phase-domain model from block benches at the corner (jitter an estimate) |
-| ramp_phase | at most 0.05 | 0.011955 UI | tt | met | model bench: phase-domain model from block benches at the corner (jitter an estimate) |
-| ramp_lock | at most 0 | 0  | tt | met | model bench: phase-domain model from block benches at the corner (jitter an estimate) |
-| relock | at most 3 | 2.86 us | ss | met | model bench: phase-domain model from block benches at the corner (jitter an estimate) |
-| bandwidth | at least 1.6, at most 2.4 | 2.3977 MHz | ff | met (stretch) | model bench: phase-domain model from block benches at the corner (jitter an estimate) |
-| logic_bench | at most 0 | 5  | tt | missed | logic bench: Icarus reset test and cocotb bench around the plant |
-| logic_cases | at least 6 | 32  | tt | met | logic bench: Icarus reset test and cocotb bench around the plant |
+| spacing | at most 0.8 | 0.63474 % | ss, 3sigma of 30 samples | met on the schematic | spacing bench: ring and all buffers with lane loads, schematic, 30 mismatch samples |
+| lock_tt | at most 0.05 | 0.019692 UI | tt | met on the schematic | settling run: 1 us after a 0.3 UI step, behavioural ring and divider, every other block schematic |
+| lock | at most 0.05 | 0.031119 UI | ff | met on the schematic | settling run: 1 us after a 0.3 UI step, behavioural ring and divider, every other block schematic |
+| count_tt | at most 0 | 0  | tt | met on the schematic | cycles run: 12 REF cycles from near lock, every block schematic, DAC code, target and zero-charge point from its own runs |
+| count | at most 0 | 0  | tt | met on the schematic | cycles run: 12 REF cycles from near lock, every block schematic, DAC code, target and zero-charge point from its own runs |
+| correction | at most 0 | 6  | ss | missed on the schematic | cycles run: 12 REF cycles from near lock, every block schematic, DAC code, target and zero-charge point from its own runs |
+| ref_spur | at most -32 | -34.215 dBc | ff | met on the schematic | cycles run: 12 REF cycles from near lock, every block schematic, DAC code, target and zero-charge point from its own runs |
+| power | at most 40 | 24.074 mW | tt | met on the schematic | cycles run: 12 REF cycles from near lock, every block schematic, DAC code, target and zero-charge point from its own runs |
+| model_agreement | at most 20 | 18.958 % | ss | met on the schematic | settling run: 1 us after a 0.3 UI step, behavioural ring and divider, every other block schematic |
+| jitter | at most 15 | 7.0892 ps | ss | met on the schematic | model bench: phase-domain model from block benches at the corner (jitter an estimate from device noise and simulated sensitivities; ramps and relock through the logic in cocotb) |
+| jitter_stretch | at most 12 | 7.0892 ps | ss | met on the schematic (stretch) | model bench: phase-domain model from block benches at the corner (jitter an estimate from device noise and simulated sensitivities; ramps and relock through the logic in cocotb) |
+| ramp_phase | at most 0.05 | 0.020767 UI | tt | met on the schematic | model bench: phase-domain model from block benches at the corner (jitter an estimate from device noise and simulated sensitivities; ramps and relock through the logic in cocotb) |
+| ramp_lock | at most 0 | 0  | tt | met on the schematic | model bench: phase-domain model from block benches at the corner (jitter an estimate from device noise and simulated sensitivities; ramps and relock through the logic in cocotb) |
+| relock | at most 3 | 2.86 us | ss | met on the schematic | model bench: phase-domain model from block benches at the corner (jitter an estimate from device noise and simulated sensitivities; ramps and relock through the logic in cocotb) |
+| bandwidth | at least 1.6, at most 2.4 | 2.3974 MHz | ff | met on the schematic (stretch) | model bench: phase-domain model from block benches at the corner (jitter an estimate from device noise and simulated sensitivities; ramps and relock through the logic in cocotb) |
+| logic_bench | at most 0 | 2  | tt | missed | logic bench: Icarus reset test and cocotb bench around the plant |
+| logic_cases | at least 6 | 41  | tt | met | logic bench: Icarus reset test and cocotb bench around the plant |
 | logic_reset | at most 0 | 0  | tt | met | logic bench: Icarus reset test and cocotb bench around the plant |
-| flow_setup | at least 0 | | | not measured in this run | logic flow |
-| flow_hold | at least 0 | | | not measured in this run | logic flow |
-| flow_route | at most 0 | | | not measured in this run | logic flow |
+| flow_setup | at least 0 |  ns |  | not measured | logic flow |
+| flow_hold | at least 0 |  ns |  | not measured | logic flow |
+| flow_route | at most 0 |   |  | not measured | logic flow |
 <!-- results stop -->
 
-The table comes from the last whole run made here: `.ci/run` in a clean clone of commit a0cfad7 (HOME
-empty), started at 09:00 on eight cores. That run had not ended when this was written (its settling run at
-ff was still running after 60 minutes of CPU), so the table was written by a short script from the
-figures each bench of that run had printed, not by `doc/results.py` from signoff's table; the spacing
-row's 3-sigma, which signoff computes from the 90 samples, was not read (the helper runs of the same
-buffers gave 0.50, 0.61 and 0.51% at tt, ss and ff). That commit's pending list left out rows that the run missed or could not finish (correction at tt and
-ss, ref_spur at ff, where the bias-line filters had moved them since the bench runs that set the list,
-and lock at ff), so the list was mended afterwards from the run's figures; the commits after a0cfad7
-change only the pending list, docs, plots and this table.
-Rows not met, and parts not built, are listed with their reasons in `signoff/pending`, which CI prints.
-`doc/tuning_tt.png`, `doc/lock_tt.png` and `doc/phase_noise.png` were drawn from that run's tt benches by
-`doc/plots.py` and `doc/plot_phase_noise.py`.
+The table was written by `doc/results.py` from signoff's own table of the last whole run made here:
+`.ci/run` in a clean clone of commit 73cf220 with an empty HOME, started at 14:55 on eight cores. Its spec
+check ended OPEN (17 of 22 items passed, every failing row listed) after 3500 s; the rows correction,
+logic_bench and the three flow rows are missed or not built, as `signoff/pending` says. The commits after
+73cf220 change only this README, the docs and the plots. Rows not met, and parts not built, are listed
+with their reasons in `signoff/pending`, which CI prints. `doc/tuning_tt.png`, `doc/lock_tt.png` and
+`doc/phase_noise.png` were drawn from that run's tt benches by `doc/plots.py` and `doc/plot_phase_noise.py`.
 
 How each closed-loop figure is made:
 
@@ -125,7 +120,7 @@ Other benches:
     make loop       # tuning, loop and cycles benches at tt, then doc/tuning_tt.png and doc/lock_tt.png
     make crossings  # each block's bench once at the crossings of the specification's ranges (doc/crossings.rst)
 
-`make test` took over 95 minutes on eight cores in the last whole run, over the 60 that CI aims at
+`make test` took 71 minutes on eight cores in the last whole run, over the 60 that CI aims at
 (listed as `ci-time`). One bench at one corner:
 `signoff sim signoff/kosphase.toml loop --corner tt`.
 
