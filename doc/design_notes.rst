@@ -660,6 +660,12 @@ transistors one at a time, was not done; the failures below were found in the wh
   its DN side takes about two cycles to deliver its share. The loop then swings by some 40 ps and is
   still moving when the target run ends. Not fixed: the cycles run does not start in the pump's periodic
   state, and the correction row at ss is judged on that start.
+* The same start split by switch (target runs of the whole CI run of 73cf220, charge through the UP and DN
+  switches per REF cycle): at ss UP gave 358, 311, 305 and 305 fC and DN 245, 281, 310 and 319 fC; at tt
+  UP 258, 221, 218, 210 and DN 168, 218, 226, 256 fC. Both sides move over the first cycles, the DN side
+  most, although the pump steers its currents into a replica held at the tail voltage when its switches
+  are off. The cause is not found yet; the switch drivers' start from the cleared PFD and the replica
+  follower's settling are the first suspects.
 * The settling run's model comparison took the pump's nominal unit times the code. The PFD bench's
   sweep at the corner gives the pump's effective current (538.7 uA at tt, 538.9 uA at ss against 520.1
   and 594.4 uA nominal), and the model now takes that. With the integral filter's fix, the mismatch at ss
