@@ -381,18 +381,13 @@ def pump_currents(corner):
     return up, down, codes
 
 
-def zero_charge(corner, tail_volts, band=None, code=None, icp=CODE):
-    """REF to FB offset, in seconds, at which the pump's net charge into the ring's tail is zero.
+def zero_charge_and_slope(corner, tail_volts, band=None, code=None, icp=CODE):
+    """REF to FB offset, in seconds, at which the pump's net charge into the ring's tail is zero, and the net
+    charge's slope against the offset (C/s, the pump's effective current) from a line fit over the same sweep.
 
     The tail is fed by the band bank and DAC at band and code, found for tail_volts when not given;
     icp is the pump's I_cp code.
     """
-    return zero_charge_and_slope(corner, tail_volts, band, code, icp)[0]
-
-
-def zero_charge_and_slope(corner, tail_volts, band=None, code=None, icp=CODE):
-    """The zero-charge offset (s) as zero_charge gives it, and the net charge's slope against the offset
-    (C/s, the pump's effective current), from a line fit over the same sweep."""
     if band is None or code is None:
         band, code, _ = tail_codes(corner, tail_volts)
     offsets = numpy.array(SIDE_OFFSETS_PS, dtype=float)

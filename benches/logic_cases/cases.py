@@ -204,26 +204,42 @@ async def calibrate_from_tracking(loop, check, limit=12000):
     return taken
 
 
+UNEVEN_SPACINGS = [s * 1e-12 for s in (166.25, 146.25, 156.25, 156.25, 166.25, 146.25, 156.25, 156.25)]
+
+
+async def calibrated(loop, check, frequency):
+    """Calibration from tracking ends in lock with no failure flag, and the table it found is checked."""
+    taken = await calibrate_from_tracking(loop, check)
+    flags = await loop.flags()
+    check(taken is not None and loop.outputs["lock"] and not bad_flags(flags),
+          "no lock after calibration (state %d, flags %04x)" % (loop.state(), flags))
+    return await table_checks(loop, check, frequency)
+
+
+def check_first_spacings(loop, check, found, apart):
+    step = loop.plant.fine_step() / 16
+    first, second = (found[1] - found[0]) * step, (found[2] - found[1]) * step
+    check(abs(first - second - apart) < 8e-12, "spacings 0 and 1 read %.1f and %.1f ps, %.1f ps apart in the ring"
+          % (first * 1e12, second * 1e12, apart * 1e12))
+
+
+async def check_held(loop, check):
+    worst, held = await settled_error(loop)
+    check(worst < LOCK_ROW, "worst error %.1f ps after lock" % (worst * 1e12))
+
+
 def uneven_case(name, offset_s):
     @case(name)
     async def run(dut, check):
         parameters = plant.typical()
-        parameters["spacing_s"] = [s * 1e-12 for s in (166.25, 146.25, 156.25, 156.25, 166.25, 146.25, 156.25, 156.25)]
+        parameters["spacing_s"] = UNEVEN_SPACINGS
         parameters["line_offset_s"] = offset_s
         loop = Loop(dut, parameters)
         await loop.reset()
         await loop.presets()
-        taken = await calibrate_from_tracking(loop, check)
-        flags = await loop.flags()
-        check(taken is not None and loop.outputs["lock"] and not bad_flags(flags),
-              "no lock after calibration (state %d, flags %04x)" % (loop.state(), flags))
-        found = await table_checks(loop, check, 800e6)
-        step = loop.plant.fine_step() / 16
-        first, second = (found[1] - found[0]) * step, (found[2] - found[1]) * step
-        check(abs(first - second - 20e-12) < 8e-12,
-              "spacings 0 and 1 read %.1f and %.1f ps, 20 ps apart in the ring" % (first * 1e12, second * 1e12))
-        worst, held = await settled_error(loop)
-        check(worst < LOCK_ROW, "worst error %.1f ps after lock" % (worst * 1e12))
+        found = await calibrated(loop, check, 800e6)
+        check_first_spacings(loop, check, found, 20e-12)
+        await check_held(loop, check)
 
 
 uneven_case("calibration_uneven_offset_positive", 60e-12)
@@ -238,13 +254,8 @@ async def pump_offset(dut, check):
     loop = Loop(dut, parameters)
     await loop.reset()
     await loop.presets(target_shift=-29)
-    taken = await calibrate_from_tracking(loop, check)
-    flags = await loop.flags()
-    check(taken is not None and loop.outputs["lock"] and not bad_flags(flags),
-          "no lock after calibration (state %d, flags %04x)" % (loop.state(), flags))
-    await table_checks(loop, check, 800e6)
-    worst, held = await settled_error(loop)
-    check(worst < LOCK_ROW, "worst error %.1f ps after lock" % (worst * 1e12))
+    await calibrated(loop, check, 800e6)
+    await check_held(loop, check)
 
 
 def impossible_case(name, fine_step_s):
@@ -283,34 +294,21 @@ async def line_starts_late(dut, check):
     loop = Loop(dut, parameters)
     await loop.reset()
     await loop.presets(ratio=12)
-    taken = await calibrate_from_tracking(loop, check)
-    flags = await loop.flags()
-    check(taken is not None and loop.outputs["lock"] and not bad_flags(flags),
-          "no lock after calibration (state %d, flags %04x)" % (loop.state(), flags))
-    await table_checks(loop, check, 600e6)
-    worst, held = await settled_error(loop)
-    check(worst < LOCK_ROW, "worst error %.1f ps after lock" % (worst * 1e12))
+    await calibrated(loop, check, 600e6)
+    await check_held(loop, check)
 
 
 @case("calibration_uneven_ff_n12")
 async def uneven_short_line(dut, check):
     parameters = plant.spread("ff")
-    parameters["spacing_s"] = [s * 1e-12 for s in (166.25, 146.25, 156.25, 156.25, 166.25, 146.25, 156.25, 156.25)]
+    parameters["spacing_s"] = UNEVEN_SPACINGS
     loop = Loop(dut, parameters)
     await loop.reset()
     await loop.presets(ratio=12)
-    taken = await calibrate_from_tracking(loop, check)
-    flags = await loop.flags()
-    check(taken is not None and loop.outputs["lock"] and not bad_flags(flags),
-          "no lock after calibration (state %d, flags %04x)" % (loop.state(), flags))
-    found = await table_checks(loop, check, 600e6)
-    step = loop.plant.fine_step() / 16
-    first, second = (found[1] - found[0]) * step, (found[2] - found[1]) * step
+    found = await calibrated(loop, check, 600e6)
     # the spacings scale with the period: 20 ps apart at 800 MHz, 26.7 ps at 600 MHz
-    check(abs(first - second - 26.7e-12) < 8e-12,
-          "spacings 0 and 1 read %.1f and %.1f ps, 26.7 ps apart in the ring" % (first * 1e12, second * 1e12))
-    worst, held = await settled_error(loop)
-    check(worst < LOCK_ROW, "worst error %.1f ps after lock" % (worst * 1e12))
+    check_first_spacings(loop, check, found, 26.7e-12)
+    await check_held(loop, check)
 
 
 @case("tracking_ff_n12_two_phases_past_sel")
