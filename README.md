@@ -60,7 +60,8 @@ The table was written by `doc/results.py` from signoff's own table of the last w
 `.ci/run` in a clean clone of commit 73cf220 with an empty HOME, started at 14:55 on eight cores. Its spec
 check ended OPEN (17 of 22 items passed, every failing row listed) after 3500 s; the rows correction,
 logic_bench and the three flow rows are missed or not built, as `signoff/pending` says. The commits after
-73cf220 change only this README, the docs and the plots. Rows not met, and parts not built, are listed
+73cf220 change this README, the docs and the plots, and gather repeated checks of the logic cases into
+helpers and drop an unused wrapper in the PFD bench (the logic bench gave the same checks and failures after it). Rows not met, and parts not built, are listed
 with their reasons in `signoff/pending`, which CI prints. `doc/tuning_tt.png`, `doc/lock_tt.png` and
 `doc/phase_noise.png` were drawn from that run's tt benches by `doc/plots.py` and `doc/plot_phase_noise.py`.
 
@@ -79,8 +80,8 @@ How each closed-loop figure is made:
   the PFD bench's zero-charge point places the pump's zero-charge point in the whole deck (mean error less
   mean charge over the pump's slope); the TDC target, REF's first edge (40 ps before that point) and the
   judged errors are taken from it. It counts ring cycles at lane 0. The pump does not start in its
-  periodic state: its first comparison puts about 110 fC more into the tail than its slope gives (design
-  notes), so the run is near lock, not in it, for its first cycles.
+  periodic state: its first comparison puts about 110 fC more into the tail than its slope gives (target
+  runs of the cycles bench, schematic, whole run of 73cf220; design notes), so the run is near lock, not in it, for its first cycles.
 - The settling run's `step_mismatch_pct` takes the model with the pump current that the PFD bench's
   charge sweep measures at the corner.
 - Both runs start from their presets with no standing ring: the logic writes its presets at time zero,
@@ -94,7 +95,7 @@ How each closed-loop figure is made:
 - ngspice lowers its truncation tolerance from 7 to 1 for a whole deck once it holds an XSPICE device;
   both runs set it back to 7 (`set xtrtol=7`), with a 50 ps step cap, a charge tolerance of 1e-13 C and
   device bypass off, chosen by A/B runs against a deck at a tenth of the relative tolerance (design
-  notes): the chosen deck stays within 3.2 ps of that reference over eight cycles at half the CPU of
+  notes): the chosen deck (settling deck, schematic, tt) stays within 3.2 ps of that reference over eight cycles at half the CPU of
   the run before.
 
 Other benches:
@@ -129,6 +130,6 @@ Other benches:
 The project needs ngspice 45 with d_cosim, Icarus Verilog, Yosys, Python 3 with NumPy, SciPy,
 matplotlib, pytest and cocotb 2.1.0, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the sign-off command installed on
 the machine. Verilator 5.036 or later (5.046 here) runs the model bench's ramps where it is installed, and
-Icarus otherwise: the records are the same, but with Icarus the model bench takes about 400 s more CPU a
-corner, over its budget of 10 minutes. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off; today it ends
+Icarus otherwise: the records are the same, but Icarus steps the ramps at about 4,400 REF cycles a second
+against 20,700 (model bench at tt), about 400 s more CPU a corner, over its budget of 10 minutes. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off; today it ends
 `SIGNOFF OPEN` because of the rows in `signoff/pending`.
