@@ -108,3 +108,11 @@ def test_coarse_flag_only_while_running():
 
 def test_set_checked_on_commit():
     result("kosphase_ctrl_bench", "commit")
+
+
+def test_coarse_error_beyond_reach():
+    result("tdc_decode_bench", "coarse")
+
+
+def test_beyond_reach_through_top():
+    result("kosphase_ctrl_bench", "reach")
