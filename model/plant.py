@@ -9,15 +9,17 @@ KEYS = ("reference_hz", "band_hz", "dac_hz_per_code", "ring_hz_per_amp", "pump_u
         "fine_step_s", "spacing_s", "line_offset_s", "feedback_delay_s", "reference_delay_s", "temperature_per_c")
 
 DEFAULTS = {"arbiter_offset_s": 0.0, "fine_step_per_c": 0.0, "fine_stages": FINE_STAGES, "pump_mismatch": 0.0,
-            "divider_latency": 3, "tdc_noise_s": 0.0, "seed": 1}
+            "divider_latency": 3, "tdc_noise_s": 0.0, "ring_jitter_s": 0.0, "seed": 1}
 
 
 def typical():
     """tt figures: DAC step 113 kHz (tuning bench), pump code 7 at 590 uA, so a unit of 74 uA with code c giving
     c + 1 units (PFD bench), a DAC unit of about 0.25 uA (DC sweep in the design notes), so K_I = 113 kHz / 0.25 uA,
     fine step 29.4 ps and insertion -115 ps (TDC bench), pump zero 21.9 ps and arbiter zero 14.9 ps early of it
-    (PFD bench), fixed-code drift 11.1% over -40..125 C (tuning bench). The bands are a geometric ladder of 4.5%
-    steps whose top reaches 1237 MHz at full code; divider and REF skew are assumed round figures."""
+    (PFD bench), fixed-code drift 11.1% over -40..125 C (tuning bench), the free-running ring's -106 dBc/Hz at
+    1 MHz (model bench, 800 MHz) taken as white frequency noise over a REF cycle, 0.89 ps. The bands are a
+    geometric ladder of 4.5% steps whose top reaches 1237 MHz at full code; divider and REF skew are assumed
+    round figures."""
     top = 1237e6 - 4095 * 113e3
     return {
         "reference_hz": 50e6,
@@ -33,7 +35,13 @@ def typical():
         "reference_delay_s": 0.0,
         "temperature_per_c": 0.111 / 165,
         "arbiter_offset_s": -14.9e-12,
+        "ring_jitter_s": ring_jitter(-106.0, 1e6, 800e6, 50e6),
     }
+
+
+def ring_jitter(noise_dbc, offset_hz, carrier_hz, reference_hz):
+    """rms excess time a ring with L(offset) = noise_dbc of white frequency noise gathers over one REF cycle."""
+    return offset_hz / carrier_hz * math.sqrt(10 ** (noise_dbc / 10) / reference_hz)
 
 
 def spread(kind):
@@ -60,7 +68,8 @@ class Plant:
     per degree at fixed codes. Optional: arbiter_offset_s (the arbiter's zero less the pump's zero),
     fine_step_per_c (fractional), fine_stages, pump_mismatch (DN current over UP current less 1),
     divider_latency (ring cycles past N from run to the first FB threshold), tdc_noise_s (rms of a white
-    timing noise on the TDC's samples, drawn from a generator seeded with seed).
+    timing noise on the TDC's samples), ring_jitter_s (rms of the ring's excess time gathered over each REF
+    cycle, a random walk), each drawn from its own generator seeded with seed.
 
     step() takes what the logic drives for the coming cycle: band, dac (or therm and bin), icp, cp_en, sel,
     n (12..16), run, and optionally standby and ring_enable. It returns what the logic samples at the next
@@ -96,6 +105,9 @@ class Plant:
         self.divider = False
         self.last_error = 0.0
         self.random = numpy.random.default_rng(int(self.parameters["seed"]))
+        self.ring_random = numpy.random.default_rng([int(self.parameters["seed"]), 1])
+        if self.parameters["ring_jitter_s"] < 0 or self.parameters["tdc_noise_s"] < 0:
+            raise ValueError("noise rms must not be negative")
         self.samples = self.stopped()
 
     def set_temperature(self, temperature):
@@ -217,6 +229,8 @@ class Plant:
 
         frequency = self.frequency(band, code)
         ring_period = 1 / frequency
+        if p["ring_jitter_s"] > 0:
+            self.phase -= frequency * self.ring_random.normal(0.0, p["ring_jitter_s"])
         pumping = bool(outputs.get("cp_en", 0))
         gain = p["ring_hz_per_amp"] * (int(outputs.get("icp", 0)) + 1) * p["pump_unit_amp"]
         time, phase = start, self.phase

@@ -11,6 +11,11 @@ from model import plant  # noqa: E402
 CODES = {"band": 8, "icp": 4, "cp_en": 0, "sel": 0, "n": 16, "run": 1}
 
 
+def quiet():
+    """The typical plant without its ring noise, for exact answers."""
+    return dict(plant.typical(), ring_jitter_s=0.0)
+
+
 def code_for(parameters, frequency, band=8):
     return int(round((frequency - parameters["band_hz"][band]) / parameters["dac_hz_per_code"]))
 
@@ -51,7 +56,7 @@ def test_garbled_codes_refused():
 
 
 def test_frequency_offset_drifts_by_known_amount():
-    parameters = plant.typical()
+    parameters = quiet()
     model, outputs = started(parameters, 0.0)
     outputs["dac"] += 10
     model.step(outputs)
@@ -103,7 +108,7 @@ def test_tdc_follows_uneven_spacing():
 
 
 def test_proportional_correction_sign_and_size():
-    parameters = plant.typical()
+    parameters = quiet()
     for error in (100e-12, -100e-12):
         model, outputs = started(parameters, error, cp_en=1)
         frequency = model.frequency(outputs["band"], outputs["dac"])
@@ -117,7 +122,7 @@ def test_proportional_correction_sign_and_size():
 
 
 def test_pump_off_gives_no_correction():
-    parameters = plant.typical()
+    parameters = quiet()
     model, outputs = started(parameters, 100e-12)
     first = model.step(outputs)["phase_error_s"]
     second = model.step(outputs)["phase_error_s"]
@@ -125,7 +130,7 @@ def test_pump_off_gives_no_correction():
 
 
 def test_arbiter_and_far_flag():
-    parameters = plant.typical()
+    parameters = quiet()
     late = started(parameters, 100e-12)[0].samples
     assert late["early"] == 1 and late["far"] == 0
     early = started(parameters, -100e-12)[0].samples
@@ -163,7 +168,7 @@ def test_standby_stops_and_restarts():
 
 def test_divider_counts_whole_ring_cycles():
     # FB sits on a phase-0 edge, so the ring phase at REF is f (feedback delay - error), modulo one cycle
-    parameters = plant.typical()
+    parameters = quiet()
     for error in (0.0, 40e-12, -300e-12):
         model, outputs = started(parameters, error)
         frequency = model.frequency(outputs["band"], outputs["dac"])
@@ -172,7 +177,7 @@ def test_divider_counts_whole_ring_cycles():
 
 
 def test_tdc_noise_has_its_rms_and_seed():
-    parameters = dict(plant.typical(), tdc_noise_s=5e-12, seed=3)
+    parameters = dict(quiet(), tdc_noise_s=5e-12, seed=3)
     spreads = []
     for _ in range(2):
         model, outputs = started(parameters, 0.0)
@@ -184,5 +189,32 @@ def test_tdc_noise_has_its_rms_and_seed():
     # white noise on each sample: successive differences carry twice its variance
     rms = numpy.std(drift) / math.sqrt(2) / frequency
     assert rms == pytest.approx(5e-12, rel=0.1)
-    quiet, outputs = started(plant.typical(), 0.0)
-    assert numpy.std(numpy.diff([quiet.step(outputs)["ring_phase"] for _ in range(50)])) < 1e-9
+    still, outputs = started(quiet(), 0.0)
+    assert numpy.std(numpy.diff([still.step(outputs)["ring_phase"] for _ in range(50)])) < 1e-9
+
+
+def test_ring_jitter_from_phase_noise():
+    assert plant.ring_jitter(-106.0, 1e6, 800e6, 50e6) == pytest.approx(0.886e-12, rel=0.005)
+    assert plant.ring_jitter(-100.0, 1e6, 800e6, 50e6) == pytest.approx(2 * 0.886e-12, rel=0.005)
+    assert plant.ring_jitter(-106.0, 1e6, 800e6, 12.5e6) == pytest.approx(2 * 0.886e-12, rel=0.005)
+    assert plant.typical()["ring_jitter_s"] == plant.ring_jitter(-106.0, 1e6, 800e6, 50e6)
+    with pytest.raises(ValueError):
+        plant.Plant(dict(quiet(), ring_jitter_s=-1e-12))
+
+
+def test_ring_jitter_walks_with_its_rms_and_seed():
+    parameters = dict(quiet(), ring_jitter_s=2e-12, seed=5)
+    walks = []
+    for _ in range(2):
+        model, outputs = started(parameters, 0.0)
+        walks.append([model.step(outputs)["ring_phase"] for _ in range(4000)])
+    assert walks[0] == walks[1]
+    frequency = model.frequency(outputs["band"], outputs["dac"])
+    phase = numpy.unwrap(numpy.array(walks[0]) * 2 * math.pi) / (2 * math.pi) / frequency
+    # a walk: one cycle's step carries the rms once, and a hundred cycles' steps ten times
+    single = numpy.std(numpy.diff(phase))
+    hundred = numpy.std(phase[100:] - phase[:-100])
+    assert single == pytest.approx(2e-12, rel=0.1)
+    assert 7 < hundred / single < 13
+    other, outputs = started(dict(parameters, seed=6), 0.0)
+    assert [other.step(outputs)["ring_phase"] for _ in range(10)] != walks[0][:10]
