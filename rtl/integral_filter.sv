@@ -1,4 +1,4 @@
-// Integral path: a saturating 12.8 accumulator with a sigma-delta on its top fraction bits and the DAC decode.
+// Integral path: a saturating 12.8 accumulator with a sigma-delta on its top fraction bits and the DAC decode; standby holds the code.
 module integral_filter (
     input  logic               reference,
     input  logic               reset_n,
@@ -9,6 +9,7 @@ module integral_filter (
     input  logic [3:0]         integral_shift,
     input  logic [11:0]        bang_step,
     input  logic               load,
+    input  logic               standby,
     input  logic [11:0]        load_code,
     output logic [19:0]        accumulator,
     output logic [11:0]        code,
@@ -66,7 +67,7 @@ module integral_filter (
             code <= 12'd2048;
             therm <= {31'd0, 32'hffffffff};
             bin <= '0;
-        end else begin
+        end else if (!standby || load) begin
             accumulator <= accumulator_next;
             modulator <= modulator_sum[1:0];
             code <= code_next;

@@ -298,6 +298,7 @@ module kosphase_ctrl #(
         .integral_shift(integral_shift),
         .bang_step(bang_step),
         .load(load),
+        .standby(enable && stopped),
         .load_code(load_code),
         .accumulator(accumulator),
         .code(code),

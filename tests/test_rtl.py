@@ -116,3 +116,7 @@ def test_coarse_error_beyond_reach():
 
 def test_beyond_reach_through_top():
     result("kosphase_ctrl_bench", "reach")
+
+
+def test_standby_holds_code():
+    result("integral_filter_bench", "standby")

@@ -1,4 +1,4 @@
-// Bench for integral_filter: sign of the code change, invalid readings, sigma-delta average, thermometer decode and saturation.
+// Bench for integral_filter: sign of the code change, invalid readings, sigma-delta average, thermometer decode, saturation and the code held in standby.
 `timescale 1ns / 1ps
 
 module integral_filter_bench;
@@ -12,6 +12,7 @@ module integral_filter_bench;
     logic [3:0]         integral_shift = 4'd4;
     logic [3:0]         bang_shift = 4'd0;
     logic               load = 1'b0;
+    logic               standby = 1'b0;
     logic [11:0]        load_code = '0;
     logic [19:0]        accumulator;
     logic [11:0]        code;
@@ -25,7 +26,8 @@ module integral_filter_bench;
 
     // the filter takes the error with four fraction bits and the bang step in 1/256 code
     integral_filter filter (.reference, .reset_n, .mode, .error(15'(error) <<< 4), .valid, .early, .integral_shift,
-                            .bang_step(12'(256 >> bang_shift)), .load, .load_code, .accumulator, .code, .therm, .bin);
+                            .bang_step(12'(256 >> bang_shift)), .load, .standby, .load_code, .accumulator, .code, .therm,
+                            .bin);
 
     task automatic check(input string name, input logic condition, input string detail);
         if (!condition) begin
@@ -160,6 +162,37 @@ module integral_filter_bench;
         run(2'd1, 5);
         check("bottom reached", accumulator == 20'd0, $sformatf("accumulator %h", accumulator));
         $display("RESULT saturation %s %0d", failures == 0 ? "PASS" : "FAIL", failures);
+
+        // standby holds the code with a fraction in the accumulator; a load still takes
+        failures = 0;
+        preset(1000);
+        early = 1'b1;
+        bang_shift = 4'd2;
+        run(2'd1, 1);
+        @(posedge reference);
+        standby = 1'b1;
+        @(posedge reference);
+        total = code;
+        repeat (16) begin
+            @(posedge reference);
+            check("held", code == 12'(total) && accumulator == 20'(1000 * 256 + 64),
+                  $sformatf("code %0d from %0d, accumulator %h", code, total, accumulator));
+        end
+        load = 1'b1;
+        load_code = 12'd1200;
+        @(posedge reference);
+        load = 1'b0;
+        repeat (4) @(posedge reference);
+        check("load in standby", code == 12'd1200 && accumulator == 20'(1200 * 256), $sformatf("code %0d", code));
+        standby = 1'b0;
+        run(2'd1, 1);
+        total = 0;
+        repeat (16) begin
+            @(posedge reference);
+            total += code;
+        end
+        check("dither after standby", total == 16 * 1200 + 4, $sformatf("total %0d", total));
+        $display("RESULT standby %s %0d", failures == 0 ? "PASS" : "FAIL", failures);
         $finish;
     end
 
