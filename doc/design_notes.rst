@@ -367,6 +367,26 @@ Logic
   bench took 171 and 176 REF cycles against 128 and 133. So only the integral filter looks at the new
   flag. The logic bench's forward-excursion case, whose 0.35 UI lead puts the first reading out of reach,
   then moves the code by 2 where the case asks for more than 2 (listed with the logic bench).
+* That case found the check itself wrong. After the 0.35 UI lead the first reading's index lay three
+  phases past sel, and the second, taken with the old sel before the follow took effect, was judged
+  against the new sel and taken as measured, so only the first was held. The same check let the second
+  reading after reset through in the settling run. Reach is now judged from the sel that the sample was
+  taken with. Until a reading in reach follows a reset, a stopped ring or calibration, a reading beyond
+  reach is held. After that it gives the integral filter the coarse error: the middle of the index's
+  spacing plus the fine path's insertion (4 steps; 3.5 to 4.7 at the three corners, TDC bench), less the
+  target, wrapped. In the settling run at tt (loop bench of 99f69ac, signoff sim, schematic blocks with
+  the behavioural ring and divider) the code held at 2086 over the first readings and then fell to 2080,
+  with lock_error 0.0227 UI and step_mismatch 11.9%.
+* The N = 13 cold start read P = 846 sixteenths of 837.3 on the noiseless plant. The plant's ring now
+  takes a random step in its excess time of 0.89 ps rms a REF cycle from a seeded generator: the model
+  bench's free-running ring at tt (-106 dBc/Hz at 1 MHz, 800 MHz) taken as white frequency noise. The TDC
+  has no noise estimate and stays noiseless. P then reads 844 (0.42 step, scratch run), inside the half
+  step with little margin; averaging over a count that spans the repeat pattern was not tried.
+* With that noise the two standby cases found the code moving in standby: the accumulator kept a
+  fraction, and the sigma-delta went on flipping the kept code by one step one cycle in four while the
+  ring was stopped. Standby now holds the filter's registers, and a DAC write still loads. The 20 C
+  relocks take 128 and 133 REF cycles (logic bench of f64a58a, signoff sim), and the model bench at tt
+  gave a 2.72 us relock, ramp peak 0.0146 UI and no loss of lock.
 
 Measurement
 -----------
