@@ -11,14 +11,18 @@ import spice
 BANDS = 16
 TOP_CODE = 4095
 TARGET = 800e6
+LOWEST = 12 * 50e6
 LANES = 4
 STOP = 13e-9
 SETTLE = 4e-9
 LONG_STOP = 20e-9
+# a point with too few edges in its window (the slowest bands at cold crossings, near 320 MHz) runs once more
+RETRY_STOP = 30e-9
 MAX_STEP = 20e-12
 BAND_MAX_STEP = 30e-12
 SLOPE_SPAN = 256
 TEMPERATURES = (-40.0, 27.0, 125.0)
+RANGE_ENDS = ((0, 0), (BANDS - 1, TOP_CODE))
 
 
 def bits(band, code):
@@ -112,10 +116,30 @@ def band_figures(table):
             "band_step_max_pct": measure.band_step_max_pct(*columns)}
 
 
+def edges_short(table, vdd):
+    """True when some lane phase has fewer than three rising edges after SETTLE, so a longer run can tell."""
+    time = table["time"]
+    for k in range(8):
+        edges = measure.crossings(time, table["v(lane%d_0)" % k], vdd / 2, "rise")
+        if numpy.count_nonzero(edges >= SETTLE) < 3:
+            return True
+    return False
+
+
 def simulate(corner, name, points):
+    """Frequency at each (band, code, temperature, stop, step) point; a point whose window held too few
+    edges runs once more with RETRY_STOP."""
     folder = corner.folder / name
     spice.run(folder, name, deck(corner, points))
-    return [frequency(spice.read_table(folder / ("point%d.txt" % index)), corner.vdd) for index in range(len(points))]
+    tables = [spice.read_table(folder / ("point%d.txt" % index)) for index in range(len(points))]
+    short = [index for index, table in enumerate(tables) if edges_short(table, corner.vdd)]
+    if short:
+        retry = [points[index][:3] + (max(RETRY_STOP, points[index][3]),) + points[index][4:] for index in short]
+        folder = corner.folder / (name + "_retry")
+        spice.run(folder, name + "_retry", deck(corner, retry))
+        for position, index in enumerate(short):
+            tables[index] = spice.read_table(folder / ("point%d.txt" % position))
+    return [frequency(table, corner.vdd) for table in tables]
 
 
 def main():
@@ -147,12 +171,21 @@ def main():
     points += [(band, c, corner.temp, LONG_STOP, MAX_STEP) for carry in carries for c in (carry - 1, carry)]
     others = [temp for temp in TEMPERATURES if temp != corner.temp]
     points += [(band, code, temp, STOP, MAX_STEP) for temp in others]
+    # fixed-code drift at both ends of the range too: band 0 at code 0 and the top band at full code
+    points += [(end_band, end_code, temp, STOP, BAND_MAX_STEP) for end_band, end_code in RANGE_ENDS for temp in others]
     found = simulate(corner, "codes", points)
     slope_found = numpy.array(found[:len(slope_codes)])
     carry_found = found[len(slope_codes):len(slope_codes) + 2 * len(carries)]
-    at_temp = dict(zip(others, found[len(slope_codes) + 2 * len(carries):]))
+    drift_start = len(slope_codes) + 2 * len(carries)
+    at_temp = dict(zip(others, found[drift_start:drift_start + len(others)]))
     at_temp[corner.temp] = slope_found[1]
     drift_found = numpy.array([at_temp[temp] for temp in TEMPERATURES])
+    range_drift = {}
+    for position, (end_band, end_code) in enumerate(RANGE_ENDS):
+        first = drift_start + len(others) * (position + 1)
+        at_end = dict(zip(others, found[first:first + len(others)]))
+        at_end[corner.temp] = table[(end_band, end_code)]
+        range_drift[(end_band, end_code)] = [at_end[temp] for temp in TEMPERATURES]
     for (b, c, _, _, _), f in zip(points[:len(slope_codes)], slope_found):
         table[(b, c)] = f
 
@@ -173,11 +206,18 @@ def main():
         output.write("drift_code %d\n" % code)
         for temp, f in zip(TEMPERATURES, drift_found):
             output.write("drift_%g_hz %.6e\n" % (temp, f))
+        for (end_band, end_code), found_at in range_drift.items():
+            for temp, f in zip(TEMPERATURES, found_at):
+                output.write("band%d_code%d_%g_hz %.6e\n" % (end_band, end_code, temp, f))
         for carry, step, error in zip(carries, carry_steps, dnl):
             output.write("carry_%d_step_hz %.1f dnl_lsb %.2f\n" % (carry, step, error))
 
     figures = band_figures(table)
     figures["drift_pct"] = measure.drift_pct(*drift_found)
+    figures["drift_band0_code0_pct"] = measure.drift_pct(*range_drift[RANGE_ENDS[0]])
+    figures["drift_top_pct"] = measure.drift_pct(*range_drift[RANGE_ENDS[1]])
+    # band 0 at code 0 at the corner, with room for that drift: under 600 MHz less it, it still reaches 600 MHz
+    figures["f_low_room_pct"] = 100 * (1 - figures["f_low_mhz"] * 1e6 / LOWEST / (1 - figures["drift_band0_code0_pct"] / 100))
     figures["dac_step_khz"] = largest_step / 1e3
     figures["dac_span_pct"] = 100 * (high[band] - low[band]) / slope_found[1]
     figures["gain_hz_per_code"] = gain

@@ -387,6 +387,22 @@ class TestTuningFrequency:
             tuning.frequency(table, VDD)
 
 
+class TestEdgesShort:
+    def test_slow_band_in_a_short_window(self):
+        # 320 MHz holds two rising edges a lane in the 9 ns after SETTLE, 800 MHz seven
+        assert tuning.edges_short(smooth_lanes(320e6), VDD)
+        assert not tuning.edges_short(smooth_lanes(800e6), VDD)
+
+    def test_longer_window_is_enough(self):
+        assert not tuning.edges_short(smooth_lanes(320e6, stop=30e-9), VDD)
+
+    def test_missing_lane_raises(self):
+        table = smooth_lanes(800e6)
+        del table["v(lane6_0)"]
+        with pytest.raises(KeyError):
+            tuning.edges_short(table, VDD)
+
+
 class TestBandFigures:
     def test_lowest_point_of_the_lowest_band(self):
         table = {(0, 0): 580e6, (0, 4095): 560e6, (1, 0): 620e6, (1, 4095): 700e6, (1, 2000): 660e6}
