@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Twelve reference cycles with every block on transistors and lane loads, the logic in d_cosim, started in lock."""
+"""Reference cycles with every block on transistors and lane loads, the logic in d_cosim, started in lock:
+five warm-up cycles, then twelve judged."""
 
 import sys
 
@@ -10,14 +11,21 @@ import loop
 import measure
 import spice
 
-REFERENCE_CYCLES = 12
+# The logic's lines sit at zero for about 150 ps from the start, until d_cosim's first output event and
+# its bridges' edges: cp_en and icp low park the pump's gate lines, the follower's bias sags with the sink
+# gate line, and the replica rises to 0.1 V above the tail by the first comparison. The first comparisons
+# then carry extra charge, about +93, +31, +12, +5, +2 and +1 fC at ss, which decays with the gate lines
+# (design notes). The warm-up cycles run the loop closed and are not judged.
+WARM_UP_CYCLES = 5
+JUDGED_CYCLES = 12
+REFERENCE_CYCLES = WARM_UP_CYCLES + JUDGED_CYCLES
 START_ERROR = 40e-12
 DEAD_BAND = 5e-12
 # the ring leaves its operating point 4% fast (834 MHz over its first 5 ns at tt), so the preruns run with the
 # pump off and read the frequency well after that
 PRERUN_STOP = 100e-9
 START_WINDOW = (60e-9, 98e-9)
-TARGET_CYCLES = 5
+TARGET_CYCLES = WARM_UP_CYCLES + 5
 # integral shift of the target run: its integral path moves the code by less than a step in the run
 TARGET_SHIFT = 15
 SPUR_CYCLES = 8
@@ -25,6 +33,9 @@ BLOCKS = ["bias", "band_bank", "dac", "cp", "pfd", "arbiter", "ring", "phase_buf
           "ref_buffer"]
 UP_SWITCH = "@m.xtop.xpump.xup_switch.msky130_fd_pr__pfet_01v8[id]"
 DOWN_SWITCH = "@m.xtop.xpump.xdown_switch.msky130_fd_pr__nfet_01v8[id]"
+REPLICA = "v(xtop.xpump.replica)"
+# the replica is read this long before each REF edge, out of the pump's pulses
+REPLICA_LEAD = 1e-9
 
 
 def pump_current(up_switch, down_switch):
@@ -58,6 +69,30 @@ def in_situ_zero(errors, charges, slope):
     return float(numpy.mean(errors) - numpy.mean(charges) / slope)
 
 
+def replica_offsets(time, replica, tail, edges, lead=REPLICA_LEAD):
+    """The pump's replica less the tail (V), lead before each REF edge: the voltage the dump side holds the
+    switch nodes at, against the tail they switch onto."""
+    time = numpy.asarray(time, dtype=float)
+    replica = numpy.asarray(replica, dtype=float)
+    tail = numpy.asarray(tail, dtype=float)
+    moments = numpy.asarray(edges, dtype=float) - lead
+    if time.size < 2 or replica.shape != time.shape or tail.shape != time.shape \
+            or not numpy.all(numpy.isfinite(replica + tail)) or numpy.any(numpy.diff(time) <= 0):
+        raise spice.SimulationError("replica and tail missing or garbled")
+    if moments.size < 1 or numpy.any(moments < time[0]) or numpy.any(moments > time[-1]):
+        raise spice.SimulationError("REF edges %s s lie outside the record" % numpy.asarray(edges))
+    return numpy.interp(moments, time, replica) - numpy.interp(moments, time, tail)
+
+
+def warm_up_drift(offsets, warm_up):
+    """How far the replica offset at the first judged edge (after warm_up edges) lies from the offset at
+    the last edge (V): what is left of the start transient when judging begins."""
+    offsets = numpy.asarray(offsets, dtype=float)
+    if not 0 <= warm_up < offsets.size - 1 or not numpy.all(numpy.isfinite(offsets)):
+        raise spice.SimulationError("%d warm-up edges of %d replica offsets %s" % (warm_up, offsets.size, offsets))
+    return float(offsets[warm_up] - offsets[-1])
+
+
 def corrected_code(code, frequency, target, gain):
     """DAC code that moves the ring from frequency to target at gain Hz a code, within the DAC's range."""
     if not (numpy.isfinite(frequency) and frequency > 0 and numpy.isfinite(gain) and gain > 0):
@@ -72,7 +107,8 @@ def whole_deck(corner, folder, writes, first_edge, stop, tail_volts, extra_vecto
     within about a nanosecond by itself."""
     texts = [(spice.BLOCKS / (block + ".spice")).read_text() for block in BLOCKS]
     models = [spice.standard_cells(folder, closed_loop.used_standard_cells(texts))]
-    vectors = ["v(ref)", "v(xtop.fb)", "v(xtop.tap0)", "v(lane0_0)", "v(xtop.tail)", "i(vsupply)", UP_SWITCH, DOWN_SWITCH]
+    vectors = ["v(ref)", "v(xtop.fb)", "v(xtop.tap0)", "v(lane0_0)", "v(xtop.tail)", "i(vsupply)", UP_SWITCH, DOWN_SWITCH,
+               REPLICA]
     vectors += ["v(%s)" % name for name in closed_loop.THERM + closed_loop.BIN]
     vectors += list(extra_vectors)
     control = ["option klu", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
@@ -134,25 +170,33 @@ def main():
     table = run_whole(corner, "target", writes_for(0, TARGET_SHIFT, code), zero_edge,
                       zero_edge + TARGET_CYCLES * closed_loop.REFERENCE_PERIOD - 2e-9, tail_volts, sampled)
     edges, values = loop.readings(table, corner.vdd, setup["lut"], setup["period"])
-    if values.size < 3:
-        raise spice.SimulationError("the target run gave %d readings" % values.size)
     # The pump's zero-charge point in this deck differs from the PFD bench's, whose REF and FB come through
-    # kit buffers: the target run's charges place it, and the target and the errors are taken from there.
+    # kit buffers: the target run's charges after the warm-up place it, and the target and the errors are
+    # taken from there.
     time = table["time"]
     feedback = measure.crossings(time, table["v(xtop.fb)"], corner.vdd / 2)
     paired, errors = measure.paired_errors(edges, feedback)
     errors = errors - setup["zero_charge"]
-    charges = measure.charge_per_cycle(time, pump_current(table[UP_SWITCH], table[DOWN_SWITCH]),
-                                       edges - closed_loop.REFERENCE_PERIOD / 2)
+    windows = edges - closed_loop.REFERENCE_PERIOD / 2
+    charges = measure.charge_per_cycle(time, pump_current(table[UP_SWITCH], table[DOWN_SWITCH]), windows)
     count = min(len(charges), len(errors), len(values))
-    if count < 3 or not numpy.allclose(paired[:count], edges[:count]):
-        raise spice.SimulationError("the target run's REF edges do not pair with FB")
-    offset = in_situ_zero(errors[1:count], charges[1:count], setup["pump_slope"])
-    shift = (numpy.mean(errors[1:count]) - offset) / setup["step"]
-    setup["target"] = float((loop.wrapped_mean(values[1:count], setup["period"]) + shift) % setup["period"])
+    if count < WARM_UP_CYCLES + 3 or not numpy.allclose(paired[:count], edges[:count]):
+        raise spice.SimulationError("the target run gives %d paired REF edges after %d warm-up cycles"
+                                    % (count, WARM_UP_CYCLES))
+    settled = slice(WARM_UP_CYCLES, count)
+    offset = in_situ_zero(errors[settled], charges[settled], setup["pump_slope"])
+    shift = (numpy.mean(errors[settled]) - offset) / setup["step"]
+    setup["target"] = float((loop.wrapped_mean(values[settled], setup["period"]) + shift) % setup["period"])
     figures["in_situ_zero_ps"] = offset * 1e12
+    replica = replica_offsets(time, table[REPLICA], table["v(xtop.tail)"], edges[:count])
+    figures["target_replica_drift_mv"] = warm_up_drift(replica, WARM_UP_CYCLES) * 1e3
+    switched = [measure.charge_per_cycle(time, table[name], windows)[:count] for name in (UP_SWITCH, DOWN_SWITCH)]
+    numpy.savetxt(corner.folder / "target_cycles.txt",
+                  numpy.column_stack([edges[:count], errors[:count], charges[:count]] + switched + [replica]),
+                  header="reference_edge_s error_s charge_c up_c down_c replica_less_tail_v")
 
-    # main run: REF's first edge START_ERROR ahead of the in-situ zero-charge point, so FB starts that much late
+    # main run: REF's first edge START_ERROR ahead of the in-situ zero-charge point, so FB starts that much
+    # late; the loop runs closed through the warm-up and the cycles after it are judged
     first_edge = zero_edge - offset - START_ERROR
     writes = writes_for(setup["target"], setup["shift"], code)
     stop = first_edge + REFERENCE_CYCLES * closed_loop.REFERENCE_PERIOD + 2e-9
@@ -163,33 +207,45 @@ def main():
     reference = measure.crossings(time, table["v(ref)"], corner.vdd / 2)
     feedback = measure.crossings(time, table["v(xtop.fb)"], corner.vdd / 2)
     lane = measure.crossings(time, table["v(lane0_0)"], corner.vdd / 2)
+    if reference.size != REFERENCE_CYCLES + 1:
+        raise spice.SimulationError("the main run has %d REF edges for %d cycles" % (reference.size, REFERENCE_CYCLES))
 
     # error against the in-situ zero-charge point: positive is FB late, the ring slow
     errors = measure.lock_errors(reference, feedback) - setup["zero_charge"] - offset
-    into_tail = pump_current(table[UP_SWITCH], table[DOWN_SWITCH])
     # each window is centred on its comparison, because a DN pulse that starts before its REF edge
     # belongs to that edge's comparison
-    charges = measure.charge_per_cycle(time, into_tail, reference - closed_loop.REFERENCE_PERIOD / 2)
+    windows = reference - closed_loop.REFERENCE_PERIOD / 2
+    charges = measure.charge_per_cycle(time, pump_current(table[UP_SWITCH], table[DOWN_SWITCH]), windows)
     codes = loop.code_of(table, corner.vdd)
     cycle_codes = numpy.array([codes[numpy.searchsorted(time, edge)] for edge in reference[:-1]])
     count = len(charges)
+    judged = slice(WARM_UP_CYCLES, count)
+    replica = replica_offsets(time, table[REPLICA], table["v(xtop.tail)"], reference[:count])
     figures["count_error"] = measure.count_error(lane, feedback, closed_loop.RATIO)
-    figures["wrong_sign"] = measure.wrong_sign(errors[:count], charges, cycle_codes, dead=DEAD_BAND)
+    figures["wrong_sign"] = measure.wrong_sign(errors[judged], charges[judged], cycle_codes[judged], dead=DEAD_BAND)
+    figures["warm_up_wrong_sign"] = measure.wrong_sign(errors[:WARM_UP_CYCLES], charges[:WARM_UP_CYCLES],
+                                                       dead=DEAD_BAND)
+    figures["judged_cycles"] = count - WARM_UP_CYCLES
+    figures["replica_drift_mv"] = warm_up_drift(replica, WARM_UP_CYCLES) * 1e3
 
     window = (reference[-SPUR_CYCLES - 1], reference[-1])
     edges = lane[(lane >= window[0]) & (lane <= window[1])]
     figures["ref_spur_dbc"] = measure.ref_spur_dbc(edges, closed_loop.REFERENCE)
     figures["power_mw"] = measure.power_mw(time, table["i(vsupply)"], corner.vdd, window[0], window[1], ngspice_sign=True)
-    figures["start_error_ps"] = errors[0] * 1e12
+    figures["first_error_ps"] = errors[0] * 1e12
+    figures["start_error_ps"] = errors[WARM_UP_CYCLES] * 1e12
     figures["end_error_ps"] = errors[-1] * 1e12
-    figures["code_start"] = cycle_codes[0]
+    figures["code_start"] = cycle_codes[WARM_UP_CYCLES]
     figures["code_end"] = cycle_codes[-1]
     figures["target_steps"] = setup["target"]
     figures["tail_start_v"] = tail_volts
     figures["cycles_cpu_s"] = cycles_cpu
     figures["bench_cpu_s"] = loop.cpu_seconds() - start
-    numpy.savetxt(corner.folder / "cycles_errors.txt", numpy.column_stack([reference[:count], errors[:count], charges]),
-                  header="reference_edge_s error_s charge_c")
+    switched = [measure.charge_per_cycle(time, table[name], windows) for name in (UP_SWITCH, DOWN_SWITCH)]
+    numpy.savetxt(corner.folder / "cycles_errors.txt",
+                  numpy.column_stack([reference[:count], errors[:count], charges] + switched
+                                     + [replica, cycle_codes, numpy.arange(count) >= WARM_UP_CYCLES]),
+                  header="reference_edge_s error_s charge_c up_c down_c replica_less_tail_v code judged")
     spice.print_figures(figures)
 
 

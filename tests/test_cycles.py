@@ -1,0 +1,71 @@
+import sys
+from pathlib import Path
+
+import numpy
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+import cycles  # noqa: E402
+import spice  # noqa: E402
+
+
+def settling_replica(time, start, tau, final):
+    return 1.15 + final + start * numpy.exp(-time / tau)
+
+
+def test_replica_offsets_read_replica_less_tail_before_each_edge():
+    time = numpy.linspace(0, 100e-9, 10001)
+    tail = numpy.full_like(time, 1.15)
+    replica = settling_replica(time, 0.1, 20e-9, -0.03)
+    edges = numpy.array([21e-9, 41e-9, 81e-9])
+    found = cycles.replica_offsets(time, replica, tail, edges)
+    assert found == pytest.approx(-0.03 + 0.1 * numpy.exp(-(edges - 1e-9) / 20e-9), abs=1e-6)
+    # replica above the tail is positive, below it negative
+    assert cycles.replica_offsets(time, tail + 0.02, tail, edges) == pytest.approx([0.02] * 3)
+    assert cycles.replica_offsets(time, tail, tail + 0.02, edges) == pytest.approx([-0.02] * 3)
+
+
+def test_replica_offsets_read_before_the_edge_not_at_it():
+    time = numpy.linspace(0, 40e-9, 4001)
+    tail = numpy.full_like(time, 1.0)
+    # a pulse on the replica from the edge on is not seen
+    replica = numpy.where(time >= 20e-9, 1.5, 1.0)
+    assert cycles.replica_offsets(time, replica, tail, [20e-9]) == pytest.approx([0.0])
+
+
+@pytest.mark.parametrize("garble", ["nan", "short", "edge_late", "edge_early", "no_edges", "time_back"])
+def test_replica_offsets_refuse_garbled_input(garble):
+    time = numpy.linspace(0, 40e-9, 401)
+    replica = numpy.full_like(time, 1.1)
+    tail = numpy.full_like(time, 1.15)
+    edges = [20e-9]
+    if garble == "nan":
+        replica[5] = numpy.nan
+    elif garble == "short":
+        tail = tail[:-1]
+    elif garble == "edge_late":
+        edges = [20e-9, 45e-9]
+    elif garble == "edge_early":
+        edges = [0.5e-9]
+    elif garble == "no_edges":
+        edges = []
+    elif garble == "time_back":
+        time[10] = time[8]
+    with pytest.raises(spice.SimulationError):
+        cycles.replica_offsets(time, replica, tail, edges)
+
+
+def test_warm_up_drift_is_the_offset_left_at_the_first_judged_edge():
+    offsets = numpy.array([0.104, 0.009, -0.018, -0.026, -0.029, -0.0306, -0.031])
+    assert cycles.warm_up_drift(offsets, 4) == pytest.approx(0.002, abs=1e-12)
+    assert cycles.warm_up_drift(offsets, 0) == pytest.approx(0.135, abs=1e-12)
+    # a replica that settles from below gives a negative drift
+    assert cycles.warm_up_drift(-offsets, 4) == pytest.approx(-0.002, abs=1e-12)
+
+
+@pytest.mark.parametrize("offsets, warm_up", [([0.1, 0.0], 1), ([0.1, 0.0, 0.0], -1), ([0.1, numpy.nan, 0.0], 0),
+                                              ([0.1], 0)])
+def test_warm_up_drift_refuses_a_warm_up_without_judged_edges_or_garbled_offsets(offsets, warm_up):
+    with pytest.raises(spice.SimulationError):
+        cycles.warm_up_drift(offsets, warm_up)
