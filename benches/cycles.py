@@ -93,6 +93,17 @@ def warm_up_drift(offsets, warm_up):
     return float(offsets[warm_up] - offsets[-1])
 
 
+def held_code(code, charges, period, dac_gain, ring_gain):
+    """DAC code that carries the mean current the pump gave over the given cycles (charges in C, one each
+    period s), at dac_gain Hz a code and ring_gain Hz/A, within the DAC's range."""
+    charges = numpy.asarray(charges, dtype=float)
+    if charges.size < 1 or not numpy.all(numpy.isfinite(charges)):
+        raise spice.SimulationError("pump charges missing or garbled: %s C" % charges)
+    if not all(numpy.isfinite(value) and value > 0 for value in (period, dac_gain, ring_gain)):
+        raise ValueError("period %r, DAC gain %r and ring gain %r must be positive" % (period, dac_gain, ring_gain))
+    return int(min(max(round(code + numpy.mean(charges) / period * ring_gain / dac_gain), 0), 4095))
+
+
 def corrected_code(code, frequency, target, gain):
     """DAC code that moves the ring from frequency to target at gain Hz a code, within the DAC's range."""
     if not (numpy.isfinite(frequency) and frequency > 0 and numpy.isfinite(gain) and gain > 0):
@@ -158,11 +169,13 @@ def main():
                       tail_volts)
     figures["tuning_code_frequency_mhz"] = first / 1e6
     figures["code_correction"] = code - setup["code"]
-    figures["start_frequency_mhz"] = start_frequency(table, corner.vdd) / 1e6
+    started = start_frequency(table, corner.vdd)
+    figures["start_frequency_mhz"] = started / 1e6
     feedback = measure.crossings(table["time"], table["v(xtop.fb)"], corner.vdd / 2)
     if feedback.size < 1:
         raise spice.SimulationError("no FB edge within %g s of the start" % PRERUN_STOP)
-    zero_edge = feedback[0] - setup["zero_charge"] - setup["reference_delay"]
+    first_feedback = feedback[0]
+    zero_edge = first_feedback - setup["zero_charge"] - setup["reference_delay"]
 
     # target: the wrapped mean of this transistor loop's own readings with REF at the zero-charge point and
     # the integral path all but still
@@ -195,10 +208,19 @@ def main():
                   numpy.column_stack([edges[:count], errors[:count], charges[:count]] + switched + [replica]),
                   header="reference_edge_s error_s charge_c up_c down_c replica_less_tail_v")
 
+    # The target run's cycles after the warm-up show the mean pump current that holds the ring at 800 MHz
+    # at this code: at tt a code 1 MHz fast held FB 100 ps early with -55 fC a cycle through the main run.
+    # The main run's DAC code carries that current, as the integral path does once settled, and its first
+    # FB edge comes earlier in proportion to the ring's faster start.
+    held = held_code(code, charges[settled], closed_loop.REFERENCE_PERIOD, setup["dac_gain"], setup["ring_gain"])
+    figures["held_code_correction"] = held - code
+    faster = (held - code) * setup["dac_gain"]
+    zero_edge -= first_feedback * faster / (started + faster)
+
     # main run: REF's first edge START_ERROR ahead of the in-situ zero-charge point, so FB starts that much
     # late; the loop runs closed through the warm-up and the cycles after it are judged
     first_edge = zero_edge - offset - START_ERROR
-    writes = writes_for(setup["target"], setup["shift"], code)
+    writes = writes_for(setup["target"], setup["shift"], held)
     stop = first_edge + REFERENCE_CYCLES * closed_loop.REFERENCE_PERIOD + 2e-9
     before = loop.cpu_seconds()
     table = run_whole(corner, "main", writes, first_edge, stop, tail_volts)

@@ -69,3 +69,30 @@ def test_warm_up_drift_is_the_offset_left_at_the_first_judged_edge():
 def test_warm_up_drift_refuses_a_warm_up_without_judged_edges_or_garbled_offsets(offsets, warm_up):
     with pytest.raises(spice.SimulationError):
         cycles.warm_up_drift(offsets, warm_up)
+
+
+def test_held_code_moves_the_code_by_the_mean_pump_current_over_the_dac_step():
+    # -55 fC a 20 ns cycle is -2.75 uA; at 320 MHz/mA that is -880 kHz, or -11 codes of 80 kHz
+    charges = numpy.array([-50e-15, -60e-15, -55e-15])
+    assert cycles.held_code(2118, charges, 20e-9, 80e3, 3.2e11) == 2118 - 11
+    # positive charge speeds the ring, so the code rises by as much
+    assert cycles.held_code(2118, -charges, 20e-9, 80e3, 3.2e11) == 2118 + 11
+    # half the DAC step doubles the move, twice the ring gain too
+    assert cycles.held_code(2118, charges, 20e-9, 40e3, 3.2e11) == 2118 - 22
+    assert cycles.held_code(2118, charges, 20e-9, 80e3, 6.4e11) == 2118 - 22
+    assert cycles.held_code(2118, numpy.zeros(3), 20e-9, 80e3, 3.2e11) == 2118
+
+
+def test_held_code_stays_inside_the_dac():
+    assert cycles.held_code(10, [-100e-15], 20e-9, 10e3, 3.2e11) == 0
+    assert cycles.held_code(4090, [100e-15], 20e-9, 10e3, 3.2e11) == 4095
+
+
+def test_held_code_refuses_garbled_input():
+    with pytest.raises(spice.SimulationError):
+        cycles.held_code(2000, [], 20e-9, 80e3, 1.6e9)
+    with pytest.raises(spice.SimulationError):
+        cycles.held_code(2000, [1e-15, numpy.nan], 20e-9, 80e3, 1.6e9)
+    for period, dac_gain, ring_gain in [(0.0, 80e3, 1.6e9), (20e-9, -80e3, 1.6e9), (20e-9, 80e3, numpy.nan)]:
+        with pytest.raises(ValueError):
+            cycles.held_code(2000, [1e-15], period, dac_gain, ring_gain)
