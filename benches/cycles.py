@@ -13,9 +13,9 @@ import spice
 
 # The logic's lines sit at zero for about 150 ps from the start, until d_cosim's first output event and
 # its bridges' edges: cp_en and icp low park the pump's gate lines, the follower's bias sags with the sink
-# gate line, and the replica rises to 0.1 V above the tail by the first comparison. The first comparisons
-# then carry extra charge, about +93, +31, +12, +5, +2 and +1 fC at ss, which decays with the gate lines
-# (design notes). The warm-up cycles run the loop closed and are not judged.
+# gate line, and the replica stands 0.1 V (ss) to 0.34 V (ff) above the tail at the first comparison. The
+# first comparisons then carry extra charge, +93, +31, +12, +5, +2 and +1 fC in a scratch run at ss, which
+# decays with the gate lines (design notes). The warm-up cycles run the loop closed and are not judged.
 WARM_UP_CYCLES = 5
 JUDGED_CYCLES = 12
 REFERENCE_CYCLES = WARM_UP_CYCLES + JUDGED_CYCLES
@@ -209,9 +209,9 @@ def main():
                   header="reference_edge_s error_s charge_c up_c down_c replica_less_tail_v")
 
     # The target run's cycles after the warm-up show the mean pump current that holds the ring at 800 MHz
-    # at this code: at tt a code 1 MHz fast held FB 100 ps early with -55 fC a cycle through the main run.
-    # The main run's DAC code carries that current, as the integral path does once settled, and its first
-    # FB edge comes earlier in proportion to the ring's faster start.
+    # at this code; at tt the prerun's code ran 1 MHz fast and held FB 100 ps early with -55 fC a cycle
+    # through the whole main run. The main run's DAC code carries that current, as the integral path does
+    # once settled, and its first FB edge moves in proportion to the ring's change of frequency.
     held = held_code(code, charges[settled], closed_loop.REFERENCE_PERIOD, setup["dac_gain"], setup["ring_gain"])
     figures["held_code_correction"] = held - code
     faster = (held - code) * setup["dac_gain"]
