@@ -686,6 +686,29 @@ transistors one at a time, was not done; the failures below were found in the wh
   most, although the pump steers its currents into a replica held at the tail voltage when its switches
   are off. The cause is not found yet; the switch drivers' start from the cleared PFD and the replica
   follower's settling are the first suspects.
+* The cause is the deck's start, not the pump. The logic's lines sit at zero for about 150 ps from time
+  zero, until d_cosim's first output event at its 100 ps delay and the bridges' edges. With cp_en and
+  icp low the pump parks its code lines, and on reconnecting, charge sharing leaves the sink gate line
+  44 mV low and the source gate line 13 mV high (ss). The follower, whose tail is mirrored from the sink
+  gate line, loses most of its bias, and the replica stands 104 mV (ss) to 343 mV (ff) above the tail at
+  the first comparison: +104, +9, -18, -26, -29 mV over the first REF edges against -31 mV settled
+  (target run, ss, signoff sim, schematic). A scratch deck of the pump on its bias, banks and loaded ring,
+  with the PFD and REF and FB through kit buffers, is periodic from its first cycle (UP 302.6 then 303.0
+  fC, DN 315.9 then 316.8 fC, gate lines within 0.1 mV). The same deck with cp_en and icp held low for
+  200 ps gives the replica 1.259 V at the first REF edge, as in the whole deck, and excess charges of +92,
+  +31, +12, +5, +2 and +1 fC (scratch runs, ss, schematic).
+* The cycles run now leaves five warm-up cycles unjudged before twelve judged ones, takes the in-situ zero
+  from the target run's cycles after the same warm-up (ss: -33.3 ps, against -63.9 ps before), and sets
+  the main run's DAC code to carry the mean pump current of those cycles, as the integral path does in
+  lock. Without that code, at tt the corrected code still ran the ring at 801.03 MHz and held the judged
+  window at -104 to -112 ps with about -55 fC a cycle. wrong_sign is 0 at ss, tt and ff, ref_spur
+  -48.7, -43.7 and -42.0 dBc (cycles bench of 5814842, signoff sim, schematic). The held code is only
+  roughly right (at tt it left -27 fC a cycle, at ss it turned -15 into +21 fC), and at ff the judged
+  charges scatter by about 15 fC around their line, cause not found.
+* The same disturbance follows any icp load or cp_en rise in the product, since the follower's tail hangs
+  on the code-switched sink gate line: the sequencer loads icp once after its gain step, so the first
+  tracking cycles may carry up to about 100 fC of extra charge. Not fixed (own pending key
+  ``pump-follower-bias``); the follower's tail from its own diode is the first candidate.
 * The settling run's model comparison took the pump's nominal unit times the code. The PFD bench's
   sweep at the corner gives the pump's effective current (538.7 uA at tt, 538.9 uA at ss against 520.1
   and 594.4 uA nominal), and the model now takes that. With the integral filter's fix, the mismatch at ss

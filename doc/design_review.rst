@@ -228,8 +228,12 @@ of its runs. Each row gives the fix taken and the test or run that covers it.
      - Band 0 at code 0 runs at 626 MHz at ff 125 C 1.71 V, so 600 MHz is out of reach there, with no
        band below for the drift at N = 12.
      - serious
-     - Extend the range downward.
-     - Not built yet (pending ``range-downward``); the crossings run is not built either.
+     - Extend the range downward (lower base current, done with the bias rework before the second
+       spacing attempt).
+     - Crossings run (make crossings of aac7c25, schematic): band 0 at code 0 runs 492.2 MHz at ff 125 C
+       1.71 V, and at every crossing it stays under 600 MHz less its own fixed-code drift by 6.3% or more
+       (tuning bench figures f_low_room_pct and drift_band0_code0_pct, ff -40 C 1.89 V with high passives
+       rerun after the bench's longer window). The model's ramp rows at N = 12 are met at every corner.
    * - FL4
      - The pump's crossover at code 7 is 1.39 MHz at ss for N = 16.
      - moderate
@@ -342,8 +346,8 @@ Review of the changes after the first loop
      - The top band was judged only at ss 125 C.
      - serious
      - Judge it at ss -40 C 1.71 V too, at least 1.1 GHz on the schematic.
-     - Not in a bench yet (pending ``top-band-cold``): 1095.7 MHz in a scratch deck before the larger
-       phase-buffer input.
+     - Tuning bench at ss -40 C 1.71 V (signoff sim with --at, schematic): f_top 935.8 MHz, under the
+       1.1 GHz; at ff -40 C 1.89 V with high passives 853.8 MHz. Not met (pending ``top-band-cold``).
    * - PC3
      - The settling run's CPU rate makes a run long enough to settle cost about 90 minutes at ff.
      - serious
