@@ -228,8 +228,8 @@ of its runs. Each row gives the fix taken and the test or run that covers it.
      - Band 0 at code 0 runs at 626 MHz at ff 125 C 1.71 V, so 600 MHz is out of reach there, with no
        band below for the drift at N = 12.
      - serious
-     - Extend the range downward (lower base current, done with the bias rework before the second
-       spacing attempt).
+     - Extend the range downward. The band bank and DAC references of the present bias block put band 0
+       at code 0 well under 600 MHz at every corner (440.5 MHz at ff, whole CI run of 73cf220).
      - Crossings run (make crossings of aac7c25, schematic): band 0 at code 0 runs 492.2 MHz at ff 125 C
        1.71 V, and at every crossing it stays under 600 MHz less its own fixed-code drift by 6.3% or more
        (tuning bench figures f_low_room_pct and drift_band0_code0_pct, ff -40 C 1.89 V with high passives
