@@ -138,6 +138,28 @@ def clock_to_feedback(corner):
     return float(numpy.mean(judge(table, 16, corner)["delay"]))
 
 
+def rise_time(table, node, corner):
+    """Mean 20 to 80% rise of a node's rising edges, each 20% crossing paired with the next 80% one."""
+    lows = edges_at(table, node, 0.2 * corner.vdd)
+    highs = edges_at(table, node, 0.8 * corner.vdd)
+    rises = [highs[highs > low][0] - low for low in lows if numpy.any(highs > low)]
+    if not rises or max(rises) > 1e-9:
+        raise spice.SimulationError("%s has no clean rising edge: %s" % (node, rises))
+    return float(numpy.mean(rises))
+
+
+def edges_at(table, node, level):
+    return measure.crossings(table["time"], table["v(%s)" % node], level, "rise")
+
+
+def feedback_timing(corner):
+    """clk rising to fb rising at N = 16 and 800 MHz, and the 20 to 80% rise of fb and of window, in seconds,
+    each into the bench's load: a kit flop's clock and 10 fF on fb, a kit gate and the divider's wire on window."""
+    table = simulate(corner, "delay", [("n16", 16, 800, 0.35, 2)])[0]
+    return (float(numpy.mean(judge(table, 16, corner)["delay"])), rise_time(table, "fb", corner),
+            rise_time(table, "window", corner))
+
+
 def main():
     corner = spice.Corner()
     rated = [("n%d" % ratio, ratio, 800, 0.25 + 0.1 * index, 2) for index, ratio in enumerate(RATIOS)]

@@ -35,8 +35,9 @@ FIRST_EDGE = 21e-9
 RELEASE = 43e-9
 # a microsecond of response after the release, the model comparison's window
 STOP = RELEASE + 1.0e-6 + 10e-9
-# the target run reads TARGET_EDGES REF edges, the first TARGET_SKIPPED left out while sel settles
-TARGET_EDGES = 11
+# the target run reads TARGET_EDGES REF edges, the first TARGET_SKIPPED left out while sel settles; five
+# readings gave the target of nine to 0.004 steps (scratch run, tt)
+TARGET_EDGES = 7
 TARGET_SKIPPED = 2
 TARGET_SPAN = 3.0
 # worst error over the last LAST_CYCLES is the lock row; its two halves show whether it still falls
@@ -57,10 +58,12 @@ def cpu_seconds():
 
 def fit_ring(corner, operating_current):
     """Frequency and tail current against tail voltage near the operating point, the tail's capacitance
-    from a current step, and the ring node's transition time."""
+    from a current step, the ring node's transition time and source resistance, with the top netlist's
+    buffers and loads on every phase."""
     currents = operating_current * numpy.geomspace(0.8, 1.25, 7)
     folder = corner.folder / "ring_fit"
-    spice.run(folder, "sweep", ring_bench.deck(corner, currents, False, extra_vectors=" v(tap0)"))
+    spice.run(folder, "sweep", ring_bench.deck(corner, currents, False, extra_vectors=" v(tap0)", stop=FIT_STOP,
+                                               loads=ring_bench.top_loads))
     rows = []
     for index, current in enumerate(currents):
         table = spice.read_table(folder / ("point%d.txt" % index))
@@ -82,27 +85,31 @@ def fit_ring(corner, operating_current):
     rise_low = measure.crossings(time[late], node[late], low + 0.2 * (high - low))
     rise_high = measure.crossings(time[late], node[late], low + 0.8 * (high - low))
     rise = numpy.mean([rise_high[rise_high > edge][0] - edge for edge in rise_low[:-2]])
+    resistance = behavioural.source_resistance(rise, current[3], frequency[3], high - low)
 
     # tail step of 10% at the operating point
     step = 0.1 * operating_current
     source = ["Itail 0 tail pwl(0 %g 8n %g 8.05n %g)" % (operating_current, operating_current, operating_current + step)]
     spice.run(folder, "step", ring_bench.deck(corner, [operating_current], False, source=source, stop=16e-9,
-                                              altered=None))
+                                              altered=None, loads=ring_bench.top_loads))
     table = spice.read_table(folder / "point0.txt")
     time, volts = table["time"], table["v(tail)"]
     cycle = 1 / numpy.interp(operating_current, current, frequency)
     before = numpy.mean(volts[(time > 8e-9 - 3 * cycle) & (time < 8e-9)])
     after = numpy.mean(volts[time > 16e-9 - 3 * cycle])
-    resistance = (after - before) / step
+    tail_resistance = (after - before) / step
     # the tail voltage's first-order settling: area between the final value and the response
     window = time > 8.05e-9
     area = numpy.trapezoid(after - volts[window], time[window])
     tau = max(area / (after - before), 1e-12)
-    capacitance = tau / resistance
-    fit = behavioural.RingFit(tail, current, frequency, capacitance, rise)
+    capacitance = tau / tail_resistance
+    fit = behavioural.RingFit(tail, current, frequency, capacitance, rise, source_resistance=resistance)
     return fit, float(numpy.mean(delays))
 
 
+# frequency and tail voltage from 10 to 20 ns of the ring bench's 10 to 30 ns: 0.001% and 0.08 mV apart
+# (scratch run, tt)
+FIT_STOP = 20e-9
 PROBE_BANDS = (0, 8, 14)
 MIDDLE_CODE = 2048
 
@@ -173,11 +180,100 @@ def fitted_code(corner, band, code, gain, current, tail_volts):
     return int(min(max(round(codes[0] + (current - found[0]) / slope), 0), 4095))
 
 
+# the step of each sample varies by 0.06 ps rms (TDC bench, tt): six give the mean to about 0.03 ps
+STEP_SAMPLES = 6
+EDGE_FIT_STOP = 9e-9
+# fb of the edge fit rises this long into the run, after its window has opened
+EDGE_FIT_FEEDBACK = 5e-9
+
+
+def edge_fit_deck(corner, folder, fit, current, tail_volts, feedback_edge, window_edge):
+    """The behavioural ring into the top netlist's phase buffers, lanes and taps, and the behavioural divider
+    into the divider bench's loads: a kit flop's clock and 10 fF on fb, a kit gate on window."""
+    lines = ["* behavioural ring and divider into the transistor loads",
+             ".include %s" % corner.header,
+             spice.block_includes(corner, ["phase_buffer", "lane_buffer"], replaced=("ring", "divider")),
+             spice.standard_cells(folder, ["sky130_fd_sc_hd__dfrtp_1", "sky130_fd_sc_hd__inv_1"]),
+             behavioural.ring_subcircuit(fit, closed_loop.RATIO, 0.0, 0.0),
+             behavioural.divider_subcircuit(closed_loop.RATIO, EDGE_FIT_FEEDBACK, feedback_edge, 0.0,
+                                            window_edge=window_edge),
+             "vdd vdd 0 {vdd}", "vss vss 0 0",
+             "Itail 0 tail dc %.6e" % current,
+             "Xring tail vss vdd ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ring"]
+    for k in range(8):
+        lines.append("Xphase%d vdd vss ph%d ph%d buffered%d phase_buffer" % (k, k, (k + 4) % 8, k))
+        lines += ring_bench.top_loads(k)
+    lines += ["Xdivider vdd vss tap0 vss vss vss vss vdd fb fb_slow window divider",
+              "Xfeedback_load fb vdd vdd vss vss vdd vdd feedback_q sky130_fd_sc_hd__dfrtp_1",
+              "Cwire_fb fb vss 10f",
+              "Xwindow_load window vss vss vdd vdd window_b sky130_fd_sc_hd__inv_1",
+              ".ic v(tail)=%.6f" % tail_volts]
+    vectors = "v(xring.source0) v(ph0) v(tap0) v(xdivider.fb_source) v(fb) v(xdivider.window_source) v(window)"
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
+              "tran 1p %g 0 2p" % EDGE_FIT_STOP, "wrdata edges.txt %s" % vectors, ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def rise_and_lag(time, node, source, low, high, start=0.0):
+    """Mean 20 to 80% rise of a node swinging from low to high after start, and the mean delay of its
+    mid-swing crossings after its source's."""
+    keep = time >= start
+    time, node, source = time[keep], node[keep], source[keep]
+    span = high - low
+    lows = measure.crossings(time, node, low + 0.2 * span)
+    highs = measure.crossings(time, node, low + 0.8 * span)
+    rises = [highs[highs > edge][0] - edge for edge in lows if numpy.any(highs > edge)]
+    middles = measure.crossings(time, node, low + 0.5 * span)
+    sources = measure.crossings(time, source, low + 0.5 * span)
+    lags = [edge - sources[sources < edge][-1] for edge in middles if numpy.any(sources < edge)]
+    if not rises or not lags:
+        raise spice.SimulationError("no rising edge to fit after %g s" % start)
+    return float(numpy.mean(rises)), float(numpy.mean(lags))
+
+
+def edge_fit_errors(table, vdd, tail_volts, edges, node_to_tap):
+    """Rises and lags of the ring node, fb and window in the edge fit's run, and each rise's error against
+    the transistor's; the ring node's also the node to tap delay's error."""
+    time = table["time"]
+    ring_rise, ring_lag = rise_and_lag(time, table["v(ph0)"], table["v(xring.source0)"], 0.0, tail_volts, 3e-9)
+    tap = measure.crossings(time, table["v(tap0)"], vdd / 2)
+    middles = measure.crossings(time[time > 3e-9], table["v(ph0)"][time > 3e-9], tail_volts / 2)
+    delays = [tap[tap > edge][0] - edge for edge in middles if numpy.any(tap > edge)]
+    if not delays:
+        raise spice.SimulationError("no tap edge after a ring node edge in the edge fit")
+    feedback_rise, feedback_lag = rise_and_lag(time, table["v(fb)"], table["v(xdivider.fb_source)"], 0.0, vdd)
+    window_rise, _ = rise_and_lag(time, table["v(window)"], table["v(xdivider.window_source)"], 0.0, vdd)
+    found = {"ring": ring_rise, "feedback": feedback_rise, "window": window_rise}
+    errors = {name: found[name] / edges[name] - 1 for name in found}
+    errors["node_to_tap"] = float(numpy.mean(delays)) - node_to_tap
+    lags = {"ring": ring_lag, "feedback": feedback_lag, "node_to_tap": float(numpy.mean(delays))}
+    return found, lags, errors
+
+
+def fit_edges(corner, fit, current, tail_volts, feedback_edge, window_edge, node_to_tap):
+    """Source edges of the behavioural ring and divider for the transistor rises into the same loads: one
+    run at the transistor rises, each source edge corrected in quadrature for what its load added, and a
+    second run whose errors are the fit's. Returns the source edges, the lags of ring node and fb after
+    their sources with the behavioural ring's node to tap delay, and the errors."""
+    targets = {"ring": fit.transition, "feedback": feedback_edge, "window": window_edge}
+    sources = dict(targets)
+    for attempt in ("first", "fitted"):
+        folder = corner.folder / "edge_fit" / attempt
+        folder.mkdir(parents=True, exist_ok=True)
+        fit.edge = sources["ring"]
+        spice.run(folder, "edges", edge_fit_deck(corner, folder, fit, current, tail_volts, sources["feedback"],
+                                                 sources["window"]))
+        found, lags, errors = edge_fit_errors(spice.read_table(folder / "edges.txt"), corner.vdd, tail_volts,
+                                              targets, node_to_tap)
+        if attempt == "first":
+            sources = {name: float(numpy.sqrt(max(targets[name] ** 2 - (found[name] ** 2 - sources[name] ** 2),
+                                                  (targets[name] / 4) ** 2))) for name in targets}
+    return sources, lags, errors
+
+
 def fine_step(corner):
-    table_lines = []
-    figures = {}
-    tdc_bench.measure(corner, TARGET, "loop", figures, table_lines)
-    return figures["fine_step_ps"] * 1e-12
+    """The line's mean step at 800 MHz from STEP_SAMPLES samples."""
+    return tdc_bench.line_step(corner, TARGET, STEP_SAMPLES, "tdc_loop")
 
 
 # SETTLING RUN
@@ -192,8 +288,9 @@ def settling_deck(corner, folder, setup, writes, theta_start, stop, walk=None, s
     # with a walk the ring's phase is never released and moves at that rate through the run
     release = RELEASE if walk is None else stop + 1
     models.append(behavioural.ring_subcircuit(fit, closed_loop.RATIO, theta_start, release, walk=walk or 0.0))
-    models.append(behavioural.divider_subcircuit(closed_loop.RATIO, setup["feedback_delay"], fit.transition,
-                                                 FIRST_EDGE - 1e-9))
+    models.append(behavioural.divider_subcircuit(closed_loop.RATIO, setup["divider_delay"],
+                                                 setup["feedback_source_edge"], FIRST_EDGE - 1e-9,
+                                                 window_edge=setup["window_source_edge"]))
     vectors = ["v(ref)", "v(xtop.fb)", "v(xtop.tail)", "v(ring_phase)", "v(xtop.up)", "v(xtop.dn)", "i(vsupply)"]
     vectors += ["v(%s)" % name for name in closed_loop.THERM + closed_loop.BIN + closed_loop.SEL
                 + closed_loop.COARSE + closed_loop.FINE]
@@ -284,7 +381,7 @@ def block_presets(corner):
         "operating_point": lambda: operating_point(in_folder(corner, "presets_tuning")),
         "ring": lambda: fit_ring(in_folder(corner, "presets_ring"), OPERATING_CURRENT),
         "step": lambda: fine_step(in_folder(corner, "presets_tdc")),
-        "divider": lambda: divider_bench.clock_to_feedback(in_folder(corner, "presets_divider")),
+        "divider": lambda: divider_bench.feedback_timing(in_folder(corner, "presets_divider")),
         "reference": lambda: reference_bench.delay(in_folder(corner, "presets_reference"))})
     band, code, dac_gain = found["operating_point"]
     fit, node_to_tap = found["ring"]
@@ -303,10 +400,15 @@ def block_presets(corner):
     found.update(side_by_side({
         "fitted_code": lambda: fitted_code(in_folder(corner, "presets_code"), band, code, dac_gain, current, tail_volts),
         "zero_charge": lambda: pfd_bench.zero_charge_and_slope(in_folder(corner, "presets_pfd"), tail_volts, band=band,
-                                                            code=code, icp=icp)}))
+                                                            code=code, icp=icp, loads=ring_bench.top_loads)}))
     setup = {"band": band, "code": code, "dac_gain": dac_gain, "fit": fit, "ring_gain": ring_gain,
              "fitted_code": found["fitted_code"],
-             "feedback_delay": node_to_tap + found["divider"],
+             "feedback_delay": node_to_tap + found["divider"][0],
+             "node_to_tap": node_to_tap,
+             "feedback_edge": found["divider"][1],
+             "window_edge": found["divider"][2],
+             "tail_volts": tail_volts,
+             "current": current,
              "reference_delay": found["reference"],
              "zero_charge": found["zero_charge"][0],
              "pump_slope": found["zero_charge"][1],
@@ -324,17 +426,16 @@ def block_presets(corner):
     return setup
 
 
-def presets_at_corner(corner):
-    """Block presets, then the target: the reading at the zero-charge point, from a run whose held ring
-    phase walks across TARGET_SPAN fine steps around it."""
-    setup = block_presets(corner)
-    folder = corner.folder / "target"
+def target_run(corner, setup, count=TARGET_EDGES, name="target"):
+    """The reading at the zero-charge point, from a run whose held ring phase walks across TARGET_SPAN fine
+    steps around it over count REF edges."""
+    folder = corner.folder / name
     folder.mkdir(parents=True, exist_ok=True)
     closed_loop.build_logic(folder)
     writes = closed_loop.presets(setup["band"], setup["code"], setup["lut"], setup["period"], 0, setup["icp"], 15,
                                  state=closed_loop.STATE_IDLE)
     closed_loop.write_presets(folder, writes)
-    edges = FIRST_EDGE + closed_loop.REFERENCE_PERIOD * numpy.arange(TARGET_EDGES)
+    edges = FIRST_EDGE + closed_loop.REFERENCE_PERIOD * numpy.arange(count)
     span = TARGET_SPAN * setup["step"] * closed_loop.RATIO * closed_loop.REFERENCE
     walk = span / (edges[-1] - edges[TARGET_SKIPPED])
     middle = 0.5 * (edges[-1] + edges[TARGET_SKIPPED])
@@ -346,9 +447,26 @@ def presets_at_corner(corner):
     errors = measure.lock_errors(reference, measure.crossings(table["time"], table["v(xtop.fb)"], corner.vdd / 2))
     if errors.size != values.size:
         raise spice.SimulationError("the target run paired %d of %d REF edges with FB" % (errors.size, values.size))
-    setup["target"] = target_at(errors[TARGET_SKIPPED:], values[TARGET_SKIPPED:], setup["zero_charge"],
-                                setup["period"], setup["step"])
-    return setup
+    return target_at(errors[TARGET_SKIPPED:], values[TARGET_SKIPPED:], setup["zero_charge"], setup["period"],
+                     setup["step"])
+
+
+def fit_behavioural_edges(corner, setup):
+    """Source edges of the behavioural ring and divider, the divider's delay for their lags, and the lock
+    phase for the fb node's timing."""
+    edges, lags, errors = fit_edges(corner, setup["fit"], setup["current"], setup["tail_volts"],
+                                    setup["feedback_edge"], setup["window_edge"], setup["node_to_tap"])
+    setup["fit"].edge = edges["ring"]
+    setup["feedback_source_edge"] = edges["feedback"]
+    setup["window_source_edge"] = edges["window"]
+    setup["edge_errors"] = errors
+    # fb follows the run's own tap 0 by the divider's clock to fb, as the TDC sees the taps; its source
+    # leads its node by fb's lag
+    clock_to_feedback = setup["feedback_delay"] - setup["node_to_tap"]
+    phase_to_feedback = lags["ring"] + lags["node_to_tap"] + clock_to_feedback
+    setup["divider_delay"] = phase_to_feedback - lags["feedback"]
+    setup["theta_lock"] = behavioural.lock_theta(closed_loop.RATIO, FIRST_EDGE + setup["reference_delay"],
+                                                 phase_to_feedback, setup["zero_charge"])
 
 
 def target_at(errors, values, zero_charge, period, step):
@@ -373,7 +491,11 @@ def main():
     corner = spice.Corner()
     figures = {}
     start = cpu_seconds()
-    setup = presets_at_corner(corner)
+    setup = block_presets(corner)
+    fit_behavioural_edges(corner, setup)
+    presets_cpu = cpu_seconds() - start
+    setup["target"] = target_run(corner, setup)
+    target_cpu = cpu_seconds() - start - presets_cpu
 
     folder = corner.folder / "settle"
     folder.mkdir(parents=True, exist_ok=True)
@@ -413,7 +535,19 @@ def main():
     figures["target_steps"] = setup["target"]
     figures["tail_capacitance_ff"] = setup["fit"].tail_capacitance * 1e15
     figures["feedback_delay_ps"] = setup["feedback_delay"] * 1e12
+    current_error, frequency_error = setup["fit"].worst_fit_error()
+    figures["ring_fit_current_pct"] = 100 * current_error
+    figures["ring_fit_frequency_pct"] = 100 * frequency_error
+    figures["ring_source_ohm"] = setup["fit"].source_resistance
+    figures["ring_edge_ps"] = setup["fit"].transition * 1e12
+    figures["ring_edge_fit_pct"] = 100 * setup["edge_errors"]["ring"]
+    figures["node_to_tap_fit_ps"] = setup["edge_errors"]["node_to_tap"] * 1e12
+    figures["feedback_edge_ps"] = setup["feedback_edge"] * 1e12
+    figures["feedback_edge_fit_pct"] = 100 * setup["edge_errors"]["feedback"]
+    figures["window_edge_fit_pct"] = 100 * setup["edge_errors"]["window"]
     figures["step_mismatch_pct"] = step_mismatch_pct(setup, paired, errors)
+    figures["presets_cpu_s"] = presets_cpu
+    figures["target_cpu_s"] = target_cpu
     figures["settle_cpu_s"] = settle_cpu
     figures["bench_cpu_s"] = cpu_seconds() - start
     numpy.savetxt(corner.folder / "lock_transient.txt", numpy.column_stack([paired, errors]),

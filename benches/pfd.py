@@ -53,11 +53,17 @@ def bank_lines():
             "Cwire_tail tail 0 20f $ 200 um of met3 bus from the current banks"]
 
 
-def ring_lines():
-    """The ring with the ring bench's buffers and loads, so its tail is the one the ring fit measures."""
+def ring_lines(loads=None):
+    """The ring with the ring bench's buffers and loads, or with the given loads of each phase (ring bench's
+    top_loads for the top netlist's), so its tail is the one the ring fit measures."""
     lines = ["Xring tail 0 vdd ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ring"]
+    if loads is not None:
+        lines.append("vvss vss 0 0")
     for k in range(8):
         lines.append("Xphase%d vdd 0 ph%d ph%d buffered%d phase_buffer" % (k, k, (k + 4) % 8, k))
+        if loads is not None:
+            lines += loads(k)
+            continue
         lines.append("Cwire_buffered%d buffered%d 0 %g $ 80 um of met2 to the lanes and tap"
                      % (k, k, ring_bench.PHASE_WIRE))
         for lane in range(ring_bench.LANES):
@@ -200,7 +206,7 @@ def tail_codes(corner, tail_volts, current=None):
 
 # PFD AND PUMP INTO THE TAIL
 
-def loop_deck(corner, offsets_ps, band, code, name, icp=CODE):
+def loop_deck(corner, offsets_ps, band, code, name, icp=CODE, loads=None):
     """REF and FB through 50 ohm into kit buffers, one REF cycle an offset; FB later for a positive offset.
 
     Returns the REF edges and the table; the pump's current into the tail is
@@ -237,7 +243,7 @@ def loop_deck(corner, offsets_ps, band, code, name, icp=CODE):
         "* the PFD starts cleared: a power-up UP or DN would drive the pump until the first REF edge",
         ".ic v(xpfd.reset_b)=0",
     ]
-    lines += bank_lines() + level_sources(band, code) + ring_lines()
+    lines += bank_lines() + level_sources(band, code) + ring_lines(loads)
     lines += [
         ".control",
         "set wr_singlescale",
@@ -279,8 +285,8 @@ def decisions(time, early, starts, vdd):
     return [bool(level > vdd / 2) for level in numpy.interp(moments, time, early)]
 
 
-def charge_sweep(corner, band, code, name, offsets_ps=OFFSETS_PS, icp=CODE):
-    starts, table = loop_deck(corner, offsets_ps, band, code, name, icp)
+def charge_sweep(corner, band, code, name, offsets_ps=OFFSETS_PS, icp=CODE, loads=None):
+    starts, table = loop_deck(corner, offsets_ps, band, code, name, icp, loads)
     charges = charges_at(table["time"], pump_into_tail(table), starts)
     early = decisions(table["time"], table["v(early)"], starts, corner.vdd)
     tail = mean_tail(table, starts)
@@ -381,17 +387,17 @@ def pump_currents(corner):
     return up, down, codes
 
 
-def zero_charge_and_slope(corner, tail_volts, band=None, code=None, icp=CODE):
+def zero_charge_and_slope(corner, tail_volts, band=None, code=None, icp=CODE, loads=None):
     """REF to FB offset, in seconds, at which the pump's net charge into the ring's tail is zero, and the net
     charge's slope against the offset (C/s, the pump's effective current) from a line fit over the same sweep.
 
     The tail is fed by the band bank and DAC at band and code, found for tail_volts when not given;
-    icp is the pump's I_cp code.
+    icp is the pump's I_cp code; loads are the ring's, as ring_lines takes them.
     """
     if band is None or code is None:
         band, code, _ = tail_codes(corner, tail_volts)
     offsets = numpy.array(SIDE_OFFSETS_PS, dtype=float)
-    _, _, charges, _, tail = charge_sweep(corner, band, code, "pfd_zero", SIDE_OFFSETS_PS, icp)
+    _, _, charges, _, tail = charge_sweep(corner, band, code, "pfd_zero", SIDE_OFFSETS_PS, icp, loads)
     zero = zero_crossing(offsets, charges, "tail %.3f V" % tail) * 1e-12
     return zero, charge_slope(offsets * 1e-12, charges * 1e-15)
 

@@ -55,8 +55,35 @@ def enable_source(start):
             "Renable enable_source en 50"]
 
 
+def bench_loads(k):
+    """Phase k's buffer, lanes and tap with the ring bench's wire and lane loads."""
+    lines = ["Cwire_buffered%d buffered%d 0 %g $ 80 um of met2 to the lanes and tap" % (k, k, PHASE_WIRE)]
+    for lane in range(LANES):
+        name = "lane%d_%d" % (k, lane)
+        lines.append("Xbuffer%d_%d vdd vss buffered%d %s lane_buffer" % (k, lane, k, name))
+        lines.append("Xload%d_%d %s 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5" % (k, lane, name))
+        lines.append("Cwire_%s %s 0 %g $ 150 um of met3 lane route" % (name, name, LANE_WIRE))
+    lines.append("Xtap%d vdd vss buffered%d tap%d lane_buffer" % (k, k, k))
+    lines.append("Xtap_load%d tap%d 0 sky130_fd_pr__cap_mim_m3_1 %s" % (k, k, TAP_LOAD))
+    return lines
+
+
+def top_loads(k):
+    """Phase k's buffer, lanes and tap with the top netlist's wire and lane loads; the tap's load stands for
+    the TDC and divider inputs, as in the tuning bench."""
+    lines = ["Cwire_buffered%d buffered%d vss 15f $ 150 um of met2 to five buffers" % (k, k)]
+    for lane in range(LANES):
+        name = "lane%d_%d" % (k, lane)
+        lines.append("Xbuffer%d_%d vdd vss buffered%d %s lane_buffer" % (k, lane, k, name))
+        lines.append("Xload%d_%d %s vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ 50 fF lane load" % (k, lane, name))
+    lines.append("Xtap%d vdd vss buffered%d tap%d lane_buffer" % (k, k, k))
+    lines.append("Cwire_tap%d tap%d vss 10f $ 100 um of met2 to the TDC" % (k, k))
+    lines.append("Xtap_load%d tap%d vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ TDC and divider inputs" % (k, k))
+    return lines
+
+
 def deck(corner, currents, record_all, extra_vectors="", source=None, stop=STOP, start=BENCH_START, enable=None,
-         altered="Itail", control=None):
+         altered="Itail", control=None, loads=bench_loads):
     if isinstance(source, str):
         raise TypeError("the tail source is a list of deck lines, not one string")
     lines = ["* ring with eight phase buffers, 32 lane loads and 8 tap loads",
@@ -69,14 +96,7 @@ def deck(corner, currents, record_all, extra_vectors="", source=None, stop=STOP,
     lines.append("Xring tail vss en ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ring")
     for k in range(8):
         lines.append("Xphase%d vdd vss ph%d ph%d buffered%d phase_buffer" % (k, k, (k + 4) % 8, k))
-        lines.append("Cwire_buffered%d buffered%d 0 %g $ 80 um of met2 to the lanes and tap" % (k, k, PHASE_WIRE))
-        for lane in range(LANES):
-            name = "lane%d_%d" % (k, lane)
-            lines.append("Xbuffer%d_%d vdd vss buffered%d %s lane_buffer" % (k, lane, k, name))
-            lines.append("Xload%d_%d %s 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5" % (k, lane, name))
-            lines.append("Cwire_%s %s 0 %g $ 150 um of met3 lane route" % (name, name, LANE_WIRE))
-        lines.append("Xtap%d vdd vss buffered%d tap%d lane_buffer" % (k, k, k))
-        lines.append("Xtap_load%d tap%d 0 sky130_fd_pr__cap_mim_m3_1 %s" % (k, k, TAP_LOAD))
+        lines += loads(k)
     if start:
         lines.append(".ic " + " ".join("v(%s)=%g" % item for item in start.items()))
     vectors = "v(tail) i(vdd) v(ph0)" + "".join(" v(lane%d_0)" % k for k in range(8)) + extra_vectors

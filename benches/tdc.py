@@ -429,6 +429,23 @@ def measure(corner, frequency, label, figures, table_lines):
         figures["phase_load_ff"] = load_farads(corner, table, "i(vphase_meter0)", rises[-2]) * 1e15
 
 
+def spread_indices(points, count):
+    """count sample indices spread evenly over a sweep of points, both ends included."""
+    if not 2 <= count <= points:
+        raise ValueError("%d samples of a %d point sweep" % (count, points))
+    return [int(round(index)) for index in numpy.linspace(0, points - 1, count)]
+
+
+def line_step(corner, frequency, count, name="tdc_step"):
+    """Mean fine step at frequency from count samples spread over the sweep, with sel guessed from the sources
+    alone and no rerun: the step is timed along the line whichever phase the line measures."""
+    check_netlist(corner)
+    indices = spread_indices(POINTS[frequency], count)
+    selections = guess_selections(frequency, indices)
+    schedule = Schedule(frequency, indices[:1] + indices, selections[:1] + selections)
+    return fine_step(samples(corner, schedule, simulate(corner, schedule, name))[1:])
+
+
 def main():
     corner = spice.Corner()
     figures = {}

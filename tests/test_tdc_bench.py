@@ -260,3 +260,16 @@ def test_every_multi_finger_device_carries_mult():
     for line in fingered:
         assert re.search(r"\smult=(\d+)", line), line
         assert re.search(r"\sm=(\d+)", line).group(1) == re.search(r"\smult=(\d+)", line).group(1), line
+
+
+def test_spread_indices_span_the_sweep_evenly():
+    assert tdc.spread_indices(16, 6) == [0, 3, 6, 9, 12, 15]
+    assert tdc.spread_indices(16, 2) == [0, 15]
+    assert tdc.spread_indices(6, 6) == [0, 1, 2, 3, 4, 5]
+
+
+def test_spread_indices_refuses_more_samples_than_points_or_fewer_than_two():
+    with pytest.raises(ValueError):
+        tdc.spread_indices(16, 17)
+    with pytest.raises(ValueError):
+        tdc.spread_indices(16, 1)
