@@ -46,6 +46,10 @@ LAST_CYCLES = 20
 STEP_CAP = 50e-12
 BYPASS = 0
 TOLERANCE = "chgtol=1e-13"
+# the settling and target runs' tolerances, from the A/B runs of the settling deck at tt and ff against a
+# twentieth of the relative tolerance: 9 and 21% less CPU, the error after eight cycles as near the
+# reference as with TOLERANCE (design notes)
+SETTLE_TOLERANCE = "chgtol=1e-12 vntol=1e-5 abstol=1e-11 reltol=2e-3"
 BLOCKS = ["bias", "band_bank", "dac", "cp", "pfd", "arbiter", "phase_buffer", "lane_buffer", "tdc", "ref_buffer"]
 
 
@@ -279,7 +283,7 @@ def fine_step(corner):
 # SETTLING RUN
 
 def settling_deck(corner, folder, setup, writes, theta_start, stop, walk=None, step_cap=STEP_CAP, bypass=BYPASS,
-                  tolerance=TOLERANCE):
+                  tolerance=SETTLE_TOLERANCE):
     """The settling run's deck. The logic's lines start at their preset levels, so the bias lines of the
     pump, DAC and band bank are at their settled voltages from the operating point on."""
     fit = setup["fit"]
