@@ -47,7 +47,7 @@ STEP_CAP = 50e-12
 BYPASS = 0
 TOLERANCE = "chgtol=1e-13"
 # the settling and target runs' tolerances, from the A/B runs of the settling deck at tt and ff against a
-# twentieth of the relative tolerance: 9 and 21% less CPU, the error after eight cycles as near the
+# twentieth of the relative tolerance: 5 and 21% less CPU, the error after eight cycles as near the
 # reference as with TOLERANCE (design notes)
 SETTLE_TOLERANCE = "chgtol=1e-12 vntol=1e-5 abstol=1e-11 reltol=2e-3"
 BLOCKS = ["bias", "band_bank", "dac", "cp", "pfd", "arbiter", "phase_buffer", "lane_buffer", "tdc", "ref_buffer"]
