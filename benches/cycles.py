@@ -25,6 +25,8 @@ DEAD_BAND = 5e-12
 # pump off and read the frequency well after that
 PRERUN_STOP = 100e-9
 START_WINDOW = (60e-9, 98e-9)
+# the second prerun only times the first FB edge, which comes after 16 ring cycles and the divider's delay
+FEEDBACK_STOP = 40e-9
 TARGET_CYCLES = WARM_UP_CYCLES + 5
 # integral shift of the target run: its integral path moves the code by less than a step in the run
 TARGET_SHIFT = 15
@@ -159,21 +161,20 @@ def main():
 
     tail_volts = float(numpy.interp(loop.TARGET, setup["fit"].frequency, setup["fit"].tail_volts))
     # The ring's settled frequency with the pump off sets the DAC code of the runs after it, since the
-    # tuning bench's code need not give 800 MHz in the whole deck. A second prerun at that code gives the
-    # first FB edge and the frequency that the main run settles to.
+    # tuning bench's code need not give 800 MHz in the whole deck. A second prerun at that code, up to the
+    # first FB edge, times that edge.
     idle = closed_loop.STATE_IDLE
     table = run_whole(corner, "prerun", writes_for(0, TARGET_SHIFT, setup["code"], idle), 1.0, PRERUN_STOP, tail_volts)
     first = start_frequency(table, corner.vdd)
     code = corrected_code(setup["code"], first, loop.TARGET, setup["dac_gain"])
-    table = run_whole(corner, "prerun_corrected", writes_for(0, TARGET_SHIFT, code, idle), 1.0, PRERUN_STOP,
+    table = run_whole(corner, "prerun_corrected", writes_for(0, TARGET_SHIFT, code, idle), 1.0, FEEDBACK_STOP,
                       tail_volts)
     figures["tuning_code_frequency_mhz"] = first / 1e6
     figures["code_correction"] = code - setup["code"]
-    started = start_frequency(table, corner.vdd)
-    figures["start_frequency_mhz"] = started / 1e6
+    started = first + (code - setup["code"]) * setup["dac_gain"]
     feedback = measure.crossings(table["time"], table["v(xtop.fb)"], corner.vdd / 2)
     if feedback.size < 1:
-        raise spice.SimulationError("no FB edge within %g s of the start" % PRERUN_STOP)
+        raise spice.SimulationError("no FB edge within %g s of the start" % FEEDBACK_STOP)
     first_feedback = feedback[0]
     zero_edge = first_feedback - setup["zero_charge"] - setup["reference_delay"]
 
