@@ -113,8 +113,11 @@ def ring_point(corner, tail_volts):
     return mean_over_periods(table["time"], -table["i(Vtail)"], table["v(ph0)"], ring_bench.SETTLE), point[0]
 
 
-def target_tail(corner, first=1.0, second=1.2, steps=4):
-    """Tail voltage at which the loaded ring runs at TARGET, by the secant method, and the ring's current there."""
+def target_tail(corner, first=1.2, second=1.3, steps=6):
+    """Tail voltage at which the loaded ring runs at TARGET, by the secant method, and the ring's current there.
+
+    The search starts above the target's tail at every corner and crossing (1.01 to 1.31 V, ring bench),
+    where the ring runs fast and steadily; at ss -40 C a 1.0 V tail does not start the ring."""
     volts = [first, second]
     points = [ring_point(corner, first), ring_point(corner, second)]
     found = [point[1] for point in points]

@@ -801,6 +801,66 @@ Both closed-loop runs now start from their presets with no standing ring (FL14, 
   took 9 of the 14 minutes of its presets at tt. It now runs three bands at mid code, places 800 MHz
   between them and runs both ends of the two even bands around it: 7 ring runs. The band that holds
   800 MHz nearest its middle is one of the two, as the mid-code frequency rises with the band.
+* The loop bench's CPU by part (tt, scratch runs of aac7c25 against the present bench, other runs on the
+  machine): ring fit 35 to 21 s (its sweep stops at 20 ns instead of 30; frequency within 0.001% and tail
+  voltage within 0.08 mV on the 30 ns runs), fine step 43 to 11 s (six samples of the TDC bench's sixteen,
+  with no rerun for missed selections: 29.368 against 29.353 ps), target run 105 to 70 s (7 REF edges
+  instead of 11: the target moved from 10.057 to 10.053 steps), a new edge fit for the stand-ins 15 s;
+  operating point 44 s, divider 13 s and PFD zero-charge sweep 35 to 44 s unchanged. The whole bench at ff
+  went from 1418 to 1079 s of CPU (presets and target 512 to 337 s, settling run 907 to 742 s), one run
+  after the other on the same machine.
+* The settling run's cost is set by Newton iterations, 6.0 an accepted point at tt and 9.9 at ff (first
+  60 ns of the target deck, ngspice's rusage), not by the step cap: a 100 ps cap cost more than 50 ps.
+  A/B runs of the settling deck (205 ns from a 0.3 UI error) against a reference at reltol 1e-4 and a
+  25 ps cap:
+
+  ==============================================  ======  ===========  =========================  ===============
+  Variant                                         CPU s   Time points  Error after 8 cycles (ps)  Off reference
+  ==============================================  ======  ===========  =========================  ===============
+  tt reference                                      618     31793       -51.3
+  tt as before (chgtol 1e-13, cap 50 ps)            113      4421       -59.1                      -7.8 (10.6)
+  tt cap 100 ps                                     133      4041       -62.6                      -11.3 (18.9)
+  tt chgtol 1e-12, vntol 1e-5, abstol 1e-11,        107      4251       -50.4                      +0.9 (4.3)
+  reltol 2e-3 (taken)
+  ff reference                                      783     39616       -30.4
+  ff as before                                      189      4717       -43.2                      -12.8 (12.8)
+  ff taken                                          150      4305       -42.7                      -12.3 (14.6)
+  ==============================================  ======  ===========  =========================  ===============
+
+  The last column is the difference at the end, with the worst over all edges in brackets. The taken set
+  is closer to the reference at tt and no farther at ff, for 5% and 21% less CPU. Over the whole settling
+  run at ss the two settings gave lock 0.0391 and 0.0382 UI and differed by at most 4.4 ps. The cycles
+  run keeps the tighter set until its own A/B run.
+* The loop bench's figures with both changes and FL10 below (loop bench of 106f2bd, signoff sim,
+  schematic blocks, behavioural ring and divider): lock 0.0217, 0.0382 and 0.0070 UI, step mismatch 11.1,
+  15.0 and 10.3%, settling run 480, 439 and 742 s and the whole bench 743, 653 and 1080 s of CPU at tt,
+  ss and ff. At ss the error peaks near +48 ps around 700 ns and falls slowly to 43 ps, against a 29 ps
+  zero-charge point. At ff the run sits flat within 4.4 ps of the zero-charge point, where the run before
+  was still falling (later half 0.027 UI).
+* The ring fit takes the tail's capacitance from the area of a 10% current-step response. The tail
+  settles within a ring cycle, so the ring's ripple dominates that area: the same ff deck shape gave 9 fF
+  before and 362 fF now, and other averaging windows on the saved responses give 0.2 to 1.9 pF. That
+  capacitance sets the behavioural ring's tail pole and the model's tail time constant. Not mended (own
+  pending key ``tail-capacitance-fit``); it needs a measurement over whole ring periods.
+
+Stand-ins
+---------
+
+* FL10: the behavioural ring's phases and the behavioural divider's fb and window were ideal voltage
+  sources on transistor inputs, and the ring fit ran with the ring bench's loads (8 fF phase wire,
+  5 x 5 um lane capacitors, 15 fF lane wires) where the top netlist has 15 fF phase wires, 4.85 x 4.85 um
+  lane capacitors and no lane wire. The ring fit, its tail step and the loop benches' zero-charge deck now
+  carry the top netlist's loads, the taps 10 fF and a 3 x 3 um capacitor for the TDC and divider inputs.
+* Each behavioural phase drives its node through R = t_r / (ln 4 C), with t_r the transistor node's 20 to
+  80% rise and C = I_tail / (8 f V_swing) the capacitance the tail charges at each node once a cycle:
+  351, 335 and 364 ohm at tt, ss and ff. fb and window drive through 1 kohm, a kit gate's drive, and
+  window carries the transistor divider's 10 fF wire. Each source's edge is fitted in two short runs into
+  the real loads (the ring into the top netlist's phase buffers, lanes and taps, the divider into the
+  divider bench's loads), and the second run's errors are printed: every rise within 0.08% (loop bench
+  of 106f2bd).
+* The behavioural node-to-tap delay came out 21, 3 and 35 ps longer than the transistor ring's at tt, ss
+  and ff, from the behavioural waveform's shape, so fb now follows the run's own tap 0 by the divider's
+  clock-to-fb delay, as in the transistor top.
 
 * The cycles run first released ``ring_en`` 1 ns into the run, with the ring's feet open at the operating
   point. The tail then sat at the supply (1.71 V at ss), the ring started with 0.74 ns periods, and the

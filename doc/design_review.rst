@@ -271,8 +271,9 @@ of its runs. Each row gives the fix taken and the test or run that covers it.
    * - FL10
      - The behavioural ring, fb and window drive transistor inputs with no source impedance.
      - moderate
-     - A fitted source impedance and edge.
-     - Not built yet (pending ``stand-in-impedance``).
+     - A fitted source impedance and edge; the fit with the top netlist's loads.
+     - Loop bench: ring_source_ohm 351, 335 and 364 ohm, every fitted rise within 0.08% of the transistor
+       rise (printed fit errors), ring fit within 0.05% (loop bench of 106f2bd, signoff sim).
    * - FL11
      - sel never moves forward, so a forward excursion reads backward.
      - serious
