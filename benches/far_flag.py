@@ -25,6 +25,8 @@ PERIOD = 4.618 * RING_PERIOD
 # REF and FB stay high long enough that REF's falling edge, where the logic reads the flag, comes after
 # the slowest flag
 HIGH = 3.5e-9
+# FB high for less, so it falls well before the next FB edge when a late FB is followed by an early one
+FB_HIGH = 2e-9
 EDGE = 100e-12
 TAP_EDGE = 150e-12
 FIRST_EDGE = 3e-9
@@ -78,7 +80,7 @@ def deck(corner, folder, gaps):
         "vdd vdd 0 {vdd}",
         "vref_source ref_source 0 %s" % clock(corner.vdd, starts, stop + 1e-9),
         "vfb_source fb_source 0 %s" % clock(corner.vdd, [start + gap * RING_PERIOD for start, gap
-                                                          in zip(starts, gaps)], stop + 1e-9),
+                                                          in zip(starts, gaps)], stop + 1e-9, FB_HIGH),
         "Rref ref_source ref_in 50",
         "Rfb fb_source fb_in 50",
         "Xref_buffer ref_in 0 0 vdd vdd ref sky130_fd_sc_hd__buf_4",
