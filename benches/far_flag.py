@@ -22,15 +22,16 @@ RING_PERIOD = 1.25e-9
 # 4.618 ring periods: each cycle meets the taps 0.618 of a period later than the one before, so
 # the cycles' tap phases spread evenly
 PERIOD = 4.618 * RING_PERIOD
-# REF and FB stay high long enough that REF's falling edge, where the logic reads the flag, comes after
-# the slowest flag
+# REF stays high long enough that its falling edge, where the logic reads the flag, comes after the
+# slowest flag
 HIGH = 3.5e-9
 # FB high for less, so it falls well before the next FB edge when a late FB is followed by an early one
 FB_HIGH = 2e-9
 EDGE = 100e-12
 TAP_EDGE = 150e-12
 FIRST_EDGE = 3e-9
-# gaps in ring periods, FB later for a positive gap; a set gap is followed by a clear one
+# gaps in ring periods, FB later for a positive gap; set and clear gaps mostly alternate, so the
+# flag is seen to change both ways
 GAPS = [0.0, 1.0, 0.25, -1.0, -0.25, 0.6, 0.4, -0.6, -0.4, 0.8, 0.5, -0.8, -0.5, 0.7, -0.7]
 # designed ambiguity band: a pair needs a tap edge and the one half a period later inside one output
 # pulse, so no gap under 0.5 period sets it and every gap over 0.75 does; 0.1 period each side for the

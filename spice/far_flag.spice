@@ -3,8 +3,8 @@
 * A pair of flip-flops sets when an output is high at one tap's edge and still high at the edge
 * of the tap half a period later; pairs start at taps 0, 2, 4 and 6, so any output high over
 * three quarters of a period is caught. Pairs are cleared while their output is low. The OR of
-* the pairs is captured at the later output's rise, delayed, before the PFD resets, and held
-* through the REF cycle.
+* the pairs is captured a delay after the later output's rise, before the PFD's reset has come
+* through to clear the pairs, and held through the REF cycle.
 Xup_buffer up vss vss vdd vdd up_local sky130_fd_sc_hd__buf_2 $ one small pin on UP; drives 12 flop pins
 Xdown_buffer dn vss vss vdd vdd down_local sky130_fd_sc_hd__buf_2 $ twin, DN side
 Xup_first0 tap0 up_local up_local vss vss vdd vdd up_early0 sky130_fd_sc_hd__dfrtp_1 $ UP high at tap0's edge; cleared while low
@@ -28,7 +28,7 @@ Xdown_any down_set0 down_set2 down_set4 down_set6 vss vss vdd vdd down_far sky13
 Xeither up_far down_far vss vss vdd vdd far_next sky130_fd_sc_hd__or2_1 $ either side
 Xboth up_local down_local vss vss vdd vdd both sky130_fd_sc_hd__and2_1 $ rises with the later output
 Xcapture_delay both vss vss vdd vdd capture sky130_fd_sc_hd__clkdlybuf4s50_1 $ covers the second flop's clock to Q and the OR
-Xcapture capture far_next vdd vss vss vdd vdd far_held sky130_fd_sc_hd__dfrtp_1 $ captured before the PFD resets the pairs
+Xcapture capture far_next vdd vss vss vdd vdd far_held sky130_fd_sc_hd__dfrtp_1 $ clocked before the PFD's reset clears the pairs
 Xoutput far_held vss vss vdd vdd far sky130_fd_sc_hd__buf_2 $ drives the route to the logic
 * taps 1, 3, 5 and 7 carry a dummy of the four flop clock inputs on taps 0, 2, 4 and 6: the kit
 * flop's first clock inverter, so the load tracks the flops' gates at every corner
