@@ -843,6 +843,31 @@ Both closed-loop runs now start from their presets with no standing ring (FL14, 
   capacitance sets the behavioural ring's tail pole and the model's tail time constant. Not mended (own
   pending key ``tail-capacitance-fit``); it needs a measurement over whole ring periods.
 
+Far flag
+--------
+
+* The far flag times half a ring period with the taps: for each of UP and DN, four pairs of kit
+  flip-flops, the first clocked by tap k (k = 0, 2, 4, 6) and the second by tap k + 4, held in reset
+  while that output is low, so a pair sets only when the output stays high across a tap edge and the
+  edge half a period later. Two taps would catch a whole period only at exactly one period; four catch
+  anything over 0.75 of a period. The pairs' OR is captured at the later output's rise (AND of UP and DN
+  through a kit delay cell), ahead of the PFD's reset by 321 ps at ff, 481 ps at tt and 776 ps at ss.
+* The bench's first ss run found no DN rise within 1.5 ring periods of the comparison's start for a
+  +1.0 period gap: the buffer and PFD delay put it later. The window is now 2.5 periods. With gaps of
+  +0.9 then -0.9 periods, an FB held high 3.5 ns was low for only 22 ps before its next rise and the PFD
+  missed that edge; FB now stays high 2 ns (scratch runs).
+* The first dummy loads on taps 1, 3, 5 and 7 were MIM capacitors. At 7.2 fF (four clock pins' Liberty
+  capacitance) the loaded and dummy taps' spacings differed by 5.2 ps at tt; at 3.9 fF by 0.0 ps at tt
+  but -2.2 ps at ss and +1.5 ps at ff, because a MIM capacitor does not follow gate capacitance over the
+  corners. Each dummy tap now carries four copies of the kit flip-flop's clock inverter: 0.09, 0.14 and
+  -0.02 ps at tt, ss and ff, for 41 uW at tt.
+* far_flag bench (c576550, signoff sim, schematic; taps from 800 MHz sources through 300 ohm into the
+  lane buffers, not the ring): no wrong flag at tt, ss or ff; every gap of 0.8 and 1.0 period sets it and
+  every gap of 0.4 or less leaves it clear. A denser scratch run (0.40 to 0.90 of a period in 0.05 steps
+  at three phases each) never set at 0.45 or less (0.55 at ss) and always set at 0.65 and more (0.70 at
+  ss). The block draws 340 to 412 uW. The flag is not yet wired into the top netlist; the PFD bench has
+  not been rerun with its 1.7 fF on each of UP and DN.
+
 Stand-ins
 ---------
 
