@@ -60,10 +60,8 @@ module kosphase_ctrl #(
     logic [2:0]         sel_sampled;
     logic [13:0]        reading;
     logic signed [14:0] error;
-    logic signed [14:0] coarse_error;
     logic               invalid;
     logic               out_of_reach;
-    logic               settled;
     logic [19:0]        accumulator;
     logic [11:0]        code;
     logic               early_captured;
@@ -281,19 +279,16 @@ module kosphase_ctrl #(
         .sel_sampled(sel_sampled),
         .reading(reading),
         .error(error),
-        .coarse_error(coarse_error),
         .invalid(invalid),
-        .out_of_reach(out_of_reach),
-        .settled(settled)
+        .out_of_reach(out_of_reach)
     );
 
     integral_filter filter (
         .reference(reference),
         .reset_n(reset_n),
         .mode(mode),
-        // once sel has settled, a reading out of reach still gives the coarse index's error
-        .error(out_of_reach ? coarse_error : error),
-        .valid(!invalid && (settled || !out_of_reach)),
+        .error(error),
+        .valid(!invalid && !out_of_reach),
         .early(early_captured),
         .integral_shift(integral_shift),
         .bang_step(bang_step),

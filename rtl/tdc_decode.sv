@@ -1,8 +1,6 @@
 // Decodes the two-step TDC into a wrapped phase error, in fine steps with four fraction bits, and keeps the fine line's phase selection.
 module tdc_decode #(
     parameter int FINE_STAGES = 24,
-    // the fine path's insertion, 3.5 to 4.7 steps at the three corners (TDC bench)
-    parameter int INSERTION = 4,
     localparam int COUNT_BITS = $clog2(FINE_STAGES + 1)
 ) (
     input  logic                   reference,
@@ -20,25 +18,9 @@ module tdc_decode #(
     output logic [2:0]             sel_sampled,
     output logic [13:0]            reading,
     output logic signed [14:0]     error,
-    output logic signed [14:0]     coarse_error,
     output logic                   invalid,
-    output logic                   out_of_reach,
-    output logic                   settled
+    output logic                   out_of_reach
 );
-
-    function automatic logic signed [14:0] wrap(input logic [13:0] value, input logic [13:0] goal,
-                                                input logic [13:0] size);
-        logic signed [15:0] difference;
-        logic signed [16:0] doubled;
-        difference = $signed({2'b00, value}) - $signed({2'b00, goal});
-        doubled = 17'(difference) <<< 1;
-        if (doubled >= $signed({3'b000, size}))
-            return 15'(difference - $signed({2'b00, size}));
-        else if (doubled < -$signed({3'b000, size}))
-            return 15'(difference + $signed({2'b00, size}));
-        else
-            return 15'(difference);
-    endfunction
 
     // capture
     logic [7:0]             coarse_captured;
@@ -66,14 +48,11 @@ module tdc_decode #(
     logic                  ran_off;
     logic                  reach;
     logic                  follow;
-    logic [2:0]            ahead_sampled;
-    logic                  measured;
     logic [14:0]           sum;
     logic [13:0]           reading_next;
-    logic [14:0]           window_end;
-    logic [15:0]           middle_sum;
-    logic [14:0]           middle;
-    logic [13:0]           middle_reading;
+    logic signed [15:0]    difference;
+    logic signed [16:0]    doubled;
+    logic signed [15:0]    wrapped;
 
     always_comb begin
         count = '0;
@@ -96,18 +75,17 @@ module tdc_decode #(
         reach = ahead == 3'd1 || (ahead == 3'd2 && !ran_off);
         follow = !reach;
 
-        // the reading measured k's edge only if k was one or two phases past the sel it was taken with
-        ahead_sampled = candidate - sel_used;
-        measured = ahead_sampled == 3'd1 || (ahead_sampled == 3'd2 && int'(count) != FINE_STAGES);
-
         sum = 15'(lut[sel_used]) + (15'(count) << 4);
         reading_next = (sum >= 15'(period)) ? 14'(sum - 15'(period)) : 14'(sum);
 
-        // coarse reading: the middle of k's spacing, on the fine path's side of the insertion
-        window_end = 15'(lut[candidate + 3'd1]) + ((candidate == 3'd7) ? 15'(period) : 15'd0);
-        middle_sum = 16'(lut[candidate]) + 16'(window_end);
-        middle = 15'(middle_sum >> 1) + 15'(INSERTION << 4);
-        middle_reading = (middle >= 15'(period)) ? 14'(middle - 15'(period)) : 14'(middle);
+        difference = $signed({2'b00, reading_next}) - $signed({2'b00, target});
+        doubled = 17'(difference) <<< 1;
+        if (doubled >= $signed({3'b000, period}))
+            wrapped = difference - $signed({2'b00, period});
+        else if (doubled < -$signed({3'b000, period}))
+            wrapped = difference + $signed({2'b00, period});
+        else
+            wrapped = difference;
     end
 
     // outputs and selection
@@ -119,25 +97,17 @@ module tdc_decode #(
             fine_count <= '0;
             reading <= '0;
             error <= '0;
-            coarse_error <= '0;
             invalid <= 1'b0;
             out_of_reach <= 1'b0;
-            settled <= 1'b0;
             sel_sampled <= '0;
         end else begin
             fine_count <= count;
             sel_sampled <= sel_used;
             reading <= reading_next;
-            error <= wrap(reading_next, target, period);
-            coarse_error <= wrap(middle_reading, target, period);
+            error <= 15'(wrapped);
             invalid <= !valid;
-            // in tracking, a reading with k outside the line's reach from its sel measured the wrong edge
-            out_of_reach <= !paired && !measured;
-            // sel has settled once a reading in reach follows a reset, a stop or calibration
-            if (paired || !valid)
-                settled <= 1'b0;
-            else if (measured)
-                settled <= 1'b1;
+            // in tracking, a reading with k outside the line's reach from sel measured the wrong edge
+            out_of_reach <= !paired && !reach;
             if (valid) begin
                 index <= candidate;
                 // during calibration sel sits on the even phase below k (or at or below k, with lower), so

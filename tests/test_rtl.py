@@ -110,13 +110,5 @@ def test_set_checked_on_commit():
     result("kosphase_ctrl_bench", "commit")
 
 
-def test_coarse_error_beyond_reach():
-    result("tdc_decode_bench", "coarse")
-
-
-def test_beyond_reach_through_top():
-    result("kosphase_ctrl_bench", "reach")
-
-
 def test_standby_holds_code():
     result("integral_filter_bench", "standby")

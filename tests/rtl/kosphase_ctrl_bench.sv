@@ -1,5 +1,5 @@
 // Bench for kosphase_ctrl: register presets, refused values, the loop's sign through the top, run, lock,
-// the coarse-invalid flag, the checked commit of period, target and table, and readings beyond the line's reach.
+// the coarse-invalid flag and the checked commit of period, target and table.
 `timescale 1ns / 1ps
 
 module kosphase_ctrl_bench;
@@ -29,7 +29,6 @@ module kosphase_ctrl_bench;
     int          code;
     int          previous;
     int          held;
-    logic [19:0] accumulator_before;
 
     always #10 reference = ~reference;
 
@@ -301,41 +300,6 @@ module kosphase_ctrl_bench;
         repeat (60) @(posedge reference);
         check("code held", code >= 2046 && code <= 2050, $sformatf("code %0d", code));
         $display("RESULT commit %s %0d", failures == 0 ? "PASS" : "FAIL", failures);
-
-        // beyond reach: held before sel settles after a reset, then the coarse index's error
-        failures = 0;
-        coarse = '0;
-        fine = '0;
-        restart();
-        for (int entry = 0; entry < 8; entry++)
-            write(8'h10 + 8'(entry), 16'(5 * entry));
-        write(8'h05, 16'd40);
-        write(8'h06, 16'd35);
-        write(8'h09, 16'd1);
-        write(8'h04, 16'd2048);
-        write(8'h02, 16'd2);
-        write(8'h00, 16'h0441);
-        repeat (2) @(posedge reference);
-        accumulator_before = logic_top.filter.accumulator;
-        // k six past the reset sel; once sel is 5 the reading is lut[5] + 10, the target
-        coarse = 8'b0111_1000;
-        fine = 24'h00_03ff;
-        repeat (8) @(posedge reference);
-        check("unsettled holds", logic_top.filter.accumulator == accumulator_before && sel == 3'd5,
-              $sformatf("accumulator %h from %h, sel %0d", logic_top.filter.accumulator, accumulator_before, sel));
-        // a lead, k four past sel: (7.5 + 4) - 35 wrapped is +16.5 steps, 264 x 16 >> 4
-        coarse = 8'b1100_0011;
-        fine = 24'hff_ffff;
-        held = 0;
-        while (!logic_top.decoder.out_of_reach && held < 4) begin
-            @(posedge reference);
-            held++;
-        end
-        accumulator_before = logic_top.filter.accumulator;
-        @(posedge reference);
-        check("settled lead lowers", held < 4 && accumulator_before - logic_top.filter.accumulator == 20'd264,
-              $sformatf("accumulator %h from %h after %0d cycles", logic_top.filter.accumulator, accumulator_before, held));
-        $display("RESULT reach %s %0d", failures == 0 ? "PASS" : "FAIL", failures);
         $finish;
     end
 

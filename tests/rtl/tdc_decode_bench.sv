@@ -1,4 +1,4 @@
-// Bench for tdc_decode: error wrap at plus and minus half a period, fine count, sel hysteresis, sel following the ring and the coarse error beyond reach.
+// Bench for tdc_decode: error wrap at plus and minus half a period, fine count, sel hysteresis and sel following the ring.
 `timescale 1ns / 1ps
 
 module tdc_decode_bench;
@@ -17,8 +17,6 @@ module tdc_decode_bench;
     logic signed [10:0] error;
     logic               invalid;
     logic               out_of_reach;
-    logic               settled;
-    logic signed [14:0] coarse_error;
     int                 failures;
 
     always #10 reference = ~reference;
@@ -36,7 +34,7 @@ module tdc_decode_bench;
 
     tdc_decode decoder (.reference, .reset_n, .coarse, .fine, .lut(lut_fixed), .period({period, 4'd0}),
                         .target({target, 4'd0}), .paired(1'b0), .lower(1'b0), .sel, .index, .fine_count, .sel_sampled,
-                        .reading(reading_fixed), .error(error_fixed), .coarse_error, .invalid, .out_of_reach, .settled);
+                        .reading(reading_fixed), .error(error_fixed), .invalid, .out_of_reach);
 
     task automatic check(input string name, input logic condition, input string detail);
         if (!condition) begin
@@ -192,51 +190,6 @@ module tdc_decode_bench;
         apply(8'b0111_0000, 24, 2);
         check("move two ahead at the end", sel == 3'd5 && index == 3'd6, $sformatf("sel %0d index %0d", sel, index));
         $display("RESULT hysteresis %s %0d", failures == 0 ? "PASS" : "FAIL", failures);
-
-        // beyond reach: held until a reading in reach follows the reset, then the middle of k's spacing
-        // plus the insertion (4 steps), against a target at the lock's reading, lut[5] + 10
-        failures = 0;
-        period = 10'd40;
-        target = 10'd35;
-        for (int entry = 0; entry < 8; entry++)
-            lut[entry] = 10'(5 * entry);
-        coarse = '0;
-        fine = '0;
-        @(posedge reference);
-        reset_n = 1'b0;
-        @(posedge reference);
-        reset_n = 1'b1;
-        apply(8'b0111_1000, 10, 2);
-        check("reset sel", out_of_reach && !settled && sel == 3'd5,
-              $sformatf("out of reach %b settled %b sel %0d", out_of_reach, settled, sel));
-        @(posedge reference);
-        check("taken with the reset sel", out_of_reach && !settled && sel == 3'd5,
-              $sformatf("out of reach %b settled %b sel %0d", out_of_reach, settled, sel));
-        repeat (2) @(posedge reference);
-        check("settled", !out_of_reach && settled && error == 11'sd0,
-              $sformatf("out of reach %b settled %b error %0d", out_of_reach, settled, error));
-        // a lead: k four past sel, (7.5 + 4) - 35 wrapped to +16.5 steps
-        apply(8'b1100_0011, 24, 2);
-        check("lead", out_of_reach && settled && coarse_error == 15'sd264 && sel == 3'd0,
-              $sformatf("out of reach %b settled %b coarse error %0d sel %0d", out_of_reach, settled, coarse_error, sel));
-        @(posedge reference);
-        check("lead, taken with the old sel", out_of_reach && settled && coarse_error == 15'sd264,
-              $sformatf("out of reach %b settled %b coarse error %0d", out_of_reach, settled, coarse_error));
-        repeat (2) @(posedge reference);
-        check("lead in reach", !out_of_reach && settled, $sformatf("out of reach %b settled %b", out_of_reach, settled));
-        apply(8'b0111_1000, 10, 4);
-        check("back at the lock", !out_of_reach && settled && error == 11'sd0 && sel == 3'd5,
-              $sformatf("out of reach %b settled %b error %0d sel %0d", out_of_reach, settled, error, sel));
-        // a lag: k on sel, (27.5 + 4) - 35 = -3.5 steps
-        apply(8'b0011_1100, 10, 2);
-        check("lag", out_of_reach && settled && coarse_error == -15'sd56 && sel == 3'd4,
-              $sformatf("out of reach %b settled %b coarse error %0d sel %0d", out_of_reach, settled, coarse_error, sel));
-        // a stopped ring unsettles sel
-        apply(8'b0000_0000, 0, 2);
-        check("stopped", invalid && !settled, $sformatf("invalid %b settled %b", invalid, settled));
-        apply(8'b0000_1111, 10, 2);
-        check("restart held", out_of_reach && !settled, $sformatf("out of reach %b settled %b", out_of_reach, settled));
-        $display("RESULT coarse %s %0d", failures == 0 ? "PASS" : "FAIL", failures);
 
         // forward and backward excursions over two periods, one fine step a cycle each way
         failures = 0;
