@@ -369,14 +369,14 @@ Logic
   then moves the code by 2 where the case asks for more than 2 (listed with the logic bench).
 * That case found the check itself wrong. After the 0.35 UI lead the first reading's index lay three
   phases past sel, and the second, taken with the old sel before the follow took effect, was judged
-  against the new sel and taken as measured, so only the first was held. The same check let the second
-  reading after reset through in the settling run. Reach is now judged from the sel that the sample was
-  taken with. Until a reading in reach follows a reset, a stopped ring or calibration, a reading beyond
-  reach is held. After that it gives the integral filter the coarse error: the middle of the index's
-  spacing plus the fine path's insertion (4 steps; 3.5 to 4.7 at the three corners, TDC bench), less the
-  target, wrapped. In the settling run at tt (loop bench of 99f69ac, signoff sim, schematic blocks with
-  the behavioural ring and divider) the code held at 2086 over the first readings and then fell to 2080,
-  with lock_error 0.0227 UI and step_mismatch 11.9%.
+  against the new sel and taken as measured, so only the first was held. A decoder that judged reach from
+  the sel the sample was taken with, and once sel had settled gave the integral filter the coarse error
+  (the middle of the index's spacing plus the fine path's insertion of 4 steps, less the target), passed
+  every logic case and gave lock 0.0227 UI at tt (loop bench of 99f69ac). At ss the settling run with it
+  sat at +83 to +87 ps from 400 ns on, lock 0.070 UI, where the same presets without it sat at +48 ps
+  (0.039 UI). In both runs the TDC read the same fine count 3 on sel 2 at the end, so the loop stops
+  anywhere inside a 39 ps step of the ss line, and the coarse errors of the approach carried the code 5
+  codes lower. The decoder change is reverted; the forward-excursion case is a listed miss again.
 * The N = 13 cold start read P = 846 sixteenths of 837.3 on the noiseless plant. The plant's ring now
   takes a random step in its excess time of 0.89 ps rms a REF cycle from a seeded generator: the model
   bench's free-running ring at tt (-106 dBc/Hz at 1 MHz, 800 MHz) taken as white frequency noise. The TDC

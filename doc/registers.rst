@@ -105,12 +105,9 @@ sel follows the coarse index k: it holds while (k - sel) mod 8 is 1 or 2, and ot
 During table calibration it is the even phase below k instead.
 It changes on REF's falling edge, half a REF cycle before the next sample, and a reading uses the sel of
 its own sample. An invalid coarse code leaves k and sel as they were. In tracking, a reading taken with k
-outside the reach of the sel it was taken with (not one or two phases past it, or two past with a full
-line) measured the wrong edge. Until a reading in reach follows a reset, a stopped ring or calibration,
-the integral filter holds on such a reading. After that it gives the filter the coarse error: the middle
-of k's spacing plus the fine path's insertion (``INSERTION``, 4 steps), less the target, wrapped. The
-error register, the lock detector and the relock's drift measurement take the fine error as before.
-Standby holds the DAC code; a write to the DAC register still loads.
+outside sel's reach (not one or two phases past it, or two past with a full line) measured the wrong edge,
+and the integral filter holds for that cycle; the lock detector and the relock's drift measurement take it
+as before. Standby holds the DAC code; a write to the DAC register still loads.
 
 Period, target and table
 ------------------------
