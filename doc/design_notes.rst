@@ -374,9 +374,9 @@ Logic
   (the middle of the index's spacing plus the fine path's insertion of 4 steps, less the target), passed
   every logic case and gave lock 0.0227 UI at tt (loop bench of 99f69ac). At ss the settling run with it
   sat at +83 to +87 ps from 400 ns on, lock 0.070 UI, where the same presets without it sat at +48 ps
-  (0.039 UI). In both runs the TDC read the same fine count 3 on sel 2 at the end, so the loop stops
-  anywhere inside a 39 ps step of the ss line, and the coarse errors of the approach carried the code 5
-  codes lower. The decoder change is reverted; the forward-excursion case is a listed miss again.
+  (0.039 UI). In both runs the TDC read fine count 3 on sel 2 over the last 600 ns, so at ss the rest
+  point inside the line's 39 ps step depends on the approach; the coarse errors of the approach had
+  carried the code 5 codes lower. Not mended (own pending key ``tdc-rest-point``). The decoder change is reverted; the forward-excursion case is a listed miss again.
 * The N = 13 cold start read P = 846 sixteenths of 837.3 on the noiseless plant. The plant's ring now
   takes a random step in its excess time of 0.89 ps rms a REF cycle from a seeded generator: the model
   bench's free-running ring at tt (-106 dBc/Hz at 1 MHz, 800 MHz) taken as white frequency noise. The TDC
