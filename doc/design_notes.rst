@@ -376,7 +376,10 @@ Logic
   sat at +83 to +87 ps from 400 ns on, lock 0.070 UI, where the same presets without it sat at +48 ps
   (0.039 UI). In both runs the TDC read fine count 3 on sel 2 over the last 600 ns, so at ss the rest
   point inside the line's 39 ps step depends on the approach; the coarse errors of the approach had
-  carried the code 5 codes lower. Not mended (own pending key ``tdc-rest-point``). The decoder change is reverted; the forward-excursion case is a listed miss again.
+  carried the code 5 codes lower. Not mended (own pending key ``tdc-rest-point``). The decoder change is
+  reverted. With the plant's ring noise below and the old decoder, the forward-excursion case passes all
+  five checks (logic bench of 99bfbf2, 41 cases, no failure); on the noiseless plant it moved the code by
+  2, so the case sits near its edge.
 * The N = 13 cold start read P = 846 sixteenths of 837.3 on the noiseless plant. The plant's ring now
   takes a random step in its excess time of 0.89 ps rms a REF cycle from a seeded generator: the model
   bench's free-running ring at tt (-106 dBc/Hz at 1 MHz, 800 MHz) taken as white frequency noise. The TDC
