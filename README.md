@@ -68,35 +68,37 @@ with their reasons in `signoff/pending`, which CI prints. `doc/tuning_tt.png`, `
 How each closed-loop figure is made:
 
 - The **settling run** (loop bench) has a behavioural ring and divider, fitted by the same script to the
-  transistor ring and divider benches at that corner. These two are the only stand-ins. Every other block
-  is on transistors and the logic runs in Icarus through ngspice's d_cosim. It starts in tracking from
-  preset codes with a 0.3 UI phase error and runs 1 us past the ring's release. The lock rows take the
-  worst error of the last 20 reference cycles; the bench also prints the worst of each half of those
-  cycles, so a tail still falling shows, and `step_mismatch_pct`, the phase-domain model's response to
-  the same step against the run's.
-- The **cycles run** has every block on transistors with all 32 lane loads, the logic in d_cosim, and runs
-  12 reference cycles from near lock. Its DAC code is corrected by the ring's settled frequency in a
-  first 100 ns prerun of the whole deck with the pump off, read from 60 ns on. A target run with REF at
-  the PFD bench's zero-charge point places the pump's zero-charge point in the whole deck (mean error less
-  mean charge over the pump's slope); the TDC target, REF's first edge (40 ps before that point) and the
-  judged errors are taken from it. It counts ring cycles at lane 0. The pump does not start in its
-  periodic state: its first comparison puts about 110 fC more into the tail than its slope gives (target
-  runs of the cycles bench, schematic, whole run of 73cf220; design notes), so the run is near lock, not in it, for its first cycles.
-- The settling run's `step_mismatch_pct` takes the model with the pump current that the PFD bench's
-  charge sweep measures at the corner.
+  transistor ring and divider benches at that corner, with the top netlist's loads. These two are the
+  only stand-ins, and they drive the transistor blocks through source resistances and edges fitted to the
+  transistor outputs (351, 335 and 364 ohm for the ring's phases at tt, ss and ff, every fitted rise
+  within 0.08%). Every other block is on transistors and the logic runs in Icarus through ngspice's
+  d_cosim. It starts in tracking from preset codes with a 0.3 UI phase error and runs 1 us past the
+  ring's release. The lock rows take the worst error of the last 20 reference cycles; the bench also
+  prints the worst of each half of those cycles, so a tail still falling shows, and `step_mismatch_pct`,
+  the phase-domain model's response to the same step against the run's, with the pump current that the
+  PFD bench's charge sweep measures at the corner.
+- The **cycles run** has every block on transistors with all 32 lane loads and the logic in d_cosim. A
+  first 100 ns prerun with the pump off reads the ring's settled frequency and corrects the DAC code; a
+  second, up to the first FB edge, times that edge. A target run of ten cycles with REF near the pump's
+  zero-charge point gives, from its last five, the pump's zero-charge point in the whole deck, the TDC
+  target and the DAC code that carries the pump's mean current, as the integral path does in lock. The
+  main run then starts there with REF 40 ps ahead; its first five cycles are a warm-up that is not judged
+  and the next twelve are. The warm-up is there because the logic's lines sit at zero for about 150 ps
+  from time zero, until d_cosim's first output event, and the pump's replica takes about five cycles to
+  recover (design notes). It counts ring cycles at lane 0.
 - Both runs start from their presets with no standing ring: the logic writes its presets at time zero,
   the deck holds the logic's lines at the preset levels and the PFD in reset through ngspice's operating
-  point, so the bias lines of the pump, DAC and band bank start settled, and the cycles run's tail starts at the ring bench's
-  voltage for 800 MHz.
+  point, so the bias lines of the pump, DAC and band bank start settled, and the cycles run's tail starts
+  at the ring bench's voltage for 800 MHz.
 - Presets (band, DAC code, table, target, I_cp code, integral gain) come from block benches run by the same
   script at the same corner, side by side. Period, table and target carry the logic's four fraction bits;
   the settling run's target is read at the zero-charge point from a run whose held ring phase walks
   across three fine steps. Benches share no results and keep no cache.
 - ngspice lowers its truncation tolerance from 7 to 1 for a whole deck once it holds an XSPICE device;
-  both runs set it back to 7 (`set xtrtol=7`), with a 50 ps step cap, a charge tolerance of 1e-13 C and
-  device bypass off, chosen by A/B runs against a deck at a tenth of the relative tolerance (design
-  notes): the chosen deck (settling deck, schematic, tt) stays within 3.2 ps of that reference over eight cycles at half the CPU of
-  the run before.
+  both runs set it back to 7 (`set xtrtol=7`), with a 50 ps step cap and device bypass off. The settling
+  run's tolerances (chgtol 1e-12, vntol 1e-5, abstol 1e-11, reltol 2e-3) and the cycles run's (chgtol
+  1e-13) were chosen by A/B runs against a deck at a twentieth or a tenth of the relative tolerance
+  (design notes).
 
 Other benches:
 
@@ -109,6 +111,9 @@ Other benches:
   around the phase-domain plant (`model/plant.py`), one REF cycle at a time, through the RTL itself.
 - The **spacing bench** runs the ring, phase buffers and lane buffers with their loads, 30 mismatch
   samples a corner.
+- The **far_flag bench** runs the PFD far flag's circuit with the real PFD over REF-to-FB gaps of both
+  signs. The circuit is not yet wired into the top netlist, and the closed-loop decks tie the logic's far
+  input low (listed).
 - Three faults (`tests/faults/`) are planted by `signoff` in copies: a sequencer register left out of
   its reset (row logic_reset), band switches driven by the wrong polarity (row band_low), and the charge
   pump's reference diode drawn with eight fingers, so every pump unit carries half its current (row
