@@ -162,8 +162,9 @@ them. Each is kept here with its rule, and each part it needs stands in ``signof
        and tracking are blocked and the sequencer returns to bang-bang acquisition.
      - Logic bench cases lock_one_period_late and lock_one_period_early: the code starts off by what the
        pump alone holds a ring period away, and no lock is asserted with FB more than half a period off
-       (model). The far flag's circuit at the PFD is not built; the closed-loop decks tie it low
-       (pending ``pfd-far-flag``).
+       (model). The far flag's circuit is built with its block bench (no wrong flag outside 0.4 to 0.85
+       of a period at tt, ss and ff, far_flag bench, schematic) but not yet wired into the top netlist;
+       the closed-loop decks tie it low (pending ``pfd-far-flag``).
    * - DR17
      - At ss a spacing is about 3.1 fine steps, and taking it as the largest minus the smallest integer
        fine code reads 2, 3 or 4 steps (-56 to +44 ps) against a true unevenness of about 10 ps. When
