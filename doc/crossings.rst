@@ -195,6 +195,22 @@ so ``make crossings`` ends in failure (make's exit 2). The make run took 1453 s 
 CPU on two cores; the same runs bench by bench took 2437 s of CPU (tuning 589, pfd 619, ring 553, tdc 403,
 divider 258, reference 14).
 
+After that run
+--------------
+
+* The tuning bench now runs a point whose window held too few edges once more with a 30 ns stop, and
+  prints the drift at band 0 code 0 and at the top band's full code. At ff -40 C 1.89 V with high
+  passives it then runs (benches/crossings.py of a6062cb, tuning only): f_low 323.4 MHz, f_high 853.8 MHz,
+  overlap 45.6%, drift 3.92%, band 0 code 0 drift 18.5%, top band drift 4.5%, f_low_room_pct 33.8, DAC
+  span 34.5%, and the carries to 3264 and 3328 at DNL -1.65 and -2.82 LSB (tuning_summary.txt), as the
+  scratch run below. At ss -40 C 1.71 V (signoff sim --at temp=-40) it gives the figures of the make run
+  and band 0 code 0 drift 15.1%, top band drift 5.6%.
+* The pfd bench's tail search now starts at 1.2 and 1.3 V. At ss -40 C 1.71 V it finds 800 MHz at a
+  1.314 V tail, and then fails on the zero-charge sweep: the net charge runs -53 to -12 fC over -80 to
+  +80 ps and does not cross zero, since the pump's UP side has about 0.4 V under that tail (signoff sim
+  --at temp=-40, scratch run). ff -40 C 1.89 V with high passives was not rerun. At the sign-off corners
+  the new search gives 1.177 V at ff and runs to the end at ss.
+
 What we found
 -------------
 
