@@ -840,6 +840,11 @@ Both closed-loop runs now start from their presets with no standing ring (FL14, 
   ss and ff. At ss the error peaks near +48 ps around 700 ns and falls slowly to 43 ps, against a 29 ps
   zero-charge point. At ff the run sits flat within 4.4 ps of the zero-charge point, where the run before
   was still falling (later half 0.027 UI).
+* Whole ``.ci/run`` of 17e93d3 (clean clone, empty HOME, eight cores, nothing else on the machine): 29
+  minutes, of which the spec check 1336 s and the three faults 380 s. CPU of each closed-loop bench, tt,
+  ss and ff: loop 696, 598 and 943 s (settling runs 469, 401 and 657 s), cycles 600, 472 and 1101 s (main
+  runs 238, 181 and 411 s), model about 300 s; spacing about 13 s a sample. The cycles bench's second
+  prerun now stops at 40 ns, after the first FB edge, which is all it gives.
 * The ring fit takes the tail's capacitance from the area of a 10% current-step response. The tail
   settles within a ring cycle, so the ring's ripple dominates that area: the same ff deck shape gave 9 fF
   before and 362 fF now, and other averaging windows on the saved responses give 0.2 to 1.9 pF. That
