@@ -26,7 +26,7 @@ results:
 	python3 doc/results.py build/signoff/kosphase README.md
 
 # each block's bench once at the crossings of the specification's ranges
-CROSSING_BENCHES = tuning ring pfd divider tdc reference
+CROSSING_BENCHES = tuning ring pfd divider tdc reference far_flag
 
 crossings:
 	status=0; \

@@ -211,6 +211,12 @@ After that run
   --at temp=-40, scratch run). ff -40 C 1.89 V with high passives was not rerun. At the sign-off corners
   the new search gives 1.177 V at ff and runs to the end at ss.
 
+* The far flag's bench, added to the crossing benches with its block, runs at all four crossings with no
+  wrong flag and no held mismatch (signoff sim --at and benches/crossings.py, scratch runs of the present
+  main, schematic): smallest gap that set it 0.606, 0.605, 0.506 and 0.604 of a period and largest that
+  left it clear 0.507, 0.506, 0.606 and 0.505 at ss -40 C, ff 125 C 1.71 V, ss with low passives and ff
+  with high passives; capture margin at least 320 ps (ff with high passives); 325 to 416 uW.
+
 What we found
 -------------
 
