@@ -14,7 +14,7 @@ Crossing               Process  Temp    Supply  Passives (resistors and capacito
 ``ff_passives_high``   ff       -40 C   1.89 V  high
 =====================  =======  ======  ======  ==========================================
 
-``make crossings`` runs the tuning, ring, pfd, divider, tdc and reference benches at each of them. The first
+``make crossings`` runs the tuning, ring, pfd, divider, tdc, reference and far_flag benches at each of them. The first
 two go through ``signoff sim`` with ``--at`` on a sign-off corner. ``signoff sim`` cannot set a corner's
 passives apart from its process, so ``benches/crossings.py`` runs the last two. It writes the model header
 for the crossing from the kit's combined models, takes each bench's cell from its schematic, sets the same
