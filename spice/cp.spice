@@ -95,9 +95,9 @@ Xdown_switch tail dn_on sink vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 as=2.61 ad=2
 Xdown_dump replica dn_dump sink vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 as=2.61 ad=2.61 ps=18.58 pd=18.58 $ twin of down_switch
 * follower: replica tracks tail (five-transistor amplifier in unity feedback)
 Xfollower_tail follower_source sink_gate vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=1 m=30 mult=30 as=0.725 ad=0.725 ps=5.58 pd=5.58 $ 150 uA, two units: gm keeps the dump mismatch offset small
-Xfollower_plus follower_mirror tail follower_source vss sky130_fd_pr__nfet_01v8_lvt w=48 l=1 as=13.92 ad=13.92 ps=96.58 pd=96.58 $ low threshold, input down to 0.7 V; long L for gain, replica within 17 mV of a 1.3 V tail at ss -40 C
-Xfollower_minus replica replica follower_source vss sky130_fd_pr__nfet_01v8_lvt w=48 l=1 as=13.92 ad=13.92 ps=96.58 pd=96.58 $ twin of follower_plus
-Xfollower_load follower_mirror follower_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=0.7 as=10.44 ad=10.44 ps=72.58 pd=72.58 $ low threshold and low V_ov hold follower_plus saturated to a 1.35 V input at ss -40 C
+Xfollower_plus follower_mirror tail follower_source vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 as=6.96 ad=6.96 ps=48.58 pd=48.58 $ low threshold, input down to 0.7 V; W follows the tail current
+Xfollower_minus replica replica follower_source vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 as=6.96 ad=6.96 ps=48.58 pd=48.58 $ twin of follower_plus
+Xfollower_load follower_mirror follower_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=0.7 as=10.44 ad=10.44 ps=72.58 pd=72.58 $ low threshold and low V_ov hold follower_plus saturated to a 1.35 V input at ss -40 C; replica within 18 mV of a 1.3 V tail there
 Xfollower_output replica follower_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=0.7 as=10.44 ad=10.44 ps=72.58 pd=72.58 $ twin of follower_load
 Xreplica_cap replica vss sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ 1.5 pF holds replica during a pulse at 600 uA
 Xsource_gate_cap source_gate vdd sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF, quiet source gates
