@@ -712,6 +712,21 @@ transistors one at a time, was not done; the failures below were found in the wh
   on the code-switched sink gate line: the sequencer loads icp once after its gain step, so the first
   tracking cycles may carry up to about 100 fC of extra charge. Not fixed (own pending key
   ``pump-follower-bias``); the follower's tail from its own diode is the first candidate.
+* At ss -40 C 1.71 V the ring needs a 1.314 V tail, and the pump's follower could not follow it. Its
+  short-channel PMOS loads (V_sg 1.08 V there) held ``follower_mirror`` at 0.62 V, which put
+  ``follower_plus`` in triode, so ``replica`` sat 58 mV below a 1.30 V tail and 79 mV below a 1.35 V
+  tail (scratch DC run, schematic). At each pulse the source node then had to charge through that gap,
+  and UP delivered 107 to 125 fC against DN's 138 to 161 fC, with no zero-charge crossing over +-80 ps
+  (pfd bench at ss -40 C). The UP sources were not the limit: V_dsat 0.112 V against V_sd 0.29 V at
+  1.314 V, and a UP/DN mismatch of -2.6% at 1.30 V and -3.0% at 1.35 V; a wider UP switch and wider
+  sources did not help (scratch runs). The follower loads are now pfet_01v8_lvt w=36 l=0.7 (at l=0.35
+  the gap at 1.3 V is 22 mV). ``replica`` sits within 18 mV of a 1.3 V tail, and the zero-charge point at
+  ss -40 C is +56 ps at the 800 MHz tail and +66 ps at 1.358 V; at tt, ss and ff it is 13.8, 22.3 and
+  2.4 ps (pfd bench of b6cde3f, schematic). A first version that also made the follower pair 48/1 put four
+  times the gate on the tail and missed the cycles bench's correction row at ff with 3 wrong signs
+  (8454a4c); with the pair as before the cycles bench gives wrong_sign 0 and ref_spur -42.6, -49.3 and
+  -46.3 dBc at tt, ss and ff (b6cde3f). At ff the pump's charge still scatters by about 10 fC between
+  cycles of the same error, so the correction row's margin there is thin.
 * The settling run's model comparison took the pump's nominal unit times the code. The PFD bench's
   sweep at the corner gives the pump's effective current (538.7 uA at tt, 538.9 uA at ss against 520.1
   and 594.4 uA nominal), and the model now takes that. With the integral filter's fix, the mismatch at ss
