@@ -856,10 +856,14 @@ Both closed-loop runs now start from their presets with no standing ring (FL14, 
   zero-charge point. At ff the run sits flat within 4.4 ps of the zero-charge point, where the run before
   was still falling (later half 0.027 UI).
 * Whole ``.ci/run`` of 17e93d3 (clean clone, empty HOME, eight cores, nothing else on the machine): 29
-  minutes, of which the spec check 1336 s and the three faults 380 s. CPU of each closed-loop bench, tt,
-  ss and ff: loop 696, 598 and 943 s (settling runs 469, 401 and 657 s), cycles 600, 472 and 1101 s (main
-  runs 238, 181 and 411 s), model about 300 s; spacing about 13 s a sample. The cycles bench's second
-  prerun now stops at 40 ns, after the first FB edge, which is all it gives.
+  minutes, of which the spec check 1336 s and the three faults 380 s. The cycles bench's second prerun
+  now stops at 40 ns, after the first FB edge, which is all it gives.
+* Whole ``.ci/run`` of c5491a3, with the pump's mended follower (same conditions): 29 minutes, spec check
+  1302 s, faults 426 s. CPU of each closed-loop bench, tt, ss and ff: loop 595, 505 and 858 s (settling
+  runs 367, 310 and 560 s), cycles 548, 428 and 1100 s (main runs 175, 130 and 453 s), model about 320 s;
+  spacing about 9 s a sample. Lock 0.0195, 0.0228 and 0.0072 UI, step mismatch 14.3, 15.7 and 13.6%,
+  zero-charge points 10.4, 18.7 and 5.9 ps in the loop bench's top-load deck; cycles run wrong_sign 0,
+  ref_spur -42.6, -49.3 and -46.3 dBc, in-situ zero -30.2, -34.7 and -18.9 ps.
 * The ring fit takes the tail's capacitance from the area of a 10% current-step response. The tail
   settles within a ring cycle, so the ring's ripple dominates that area: the same ff deck shape gave 9 fF
   before and 362 fF now, and other averaging windows on the saved responses give 0.2 to 1.9 pF. That

@@ -247,7 +247,7 @@ of its runs. Each row gives the fix taken and the test or run that covers it.
      - serious
      - Judge the mean code over windows of four cycles.
      - Measurement tests with a dithered rising code and with real wrong moves; row correction: 0 at tt,
-       ss and ff (cycles bench, whole run of 17e93d3, after five unjudged warm-up cycles).
+       ss and ff (cycles bench, whole run of c5491a3, after five unjudged warm-up cycles).
    * - FL6
      - lock_tt was met on a tail still falling through its window.
      - serious
@@ -302,10 +302,10 @@ of its runs. Each row gives the fix taken and the test or run that covers it.
        lines at the preset levels through the operating point), bypass, step cap and tolerances from A/B
        runs, preset block benches side by side, a 24-stage TDC.
      - CPU figures printed by both closed-loop benches; the A/B runs in the design notes. The whole
-       ``.ci/run`` of 17e93d3 took 29 minutes on eight cores (71 for 73cf220, 104 before): the ff
+       ``.ci/run`` of c5491a3 took 29 minutes on eight cores (71 for 73cf220, 104 before): the ff
        settling deck's operating point converges with the PFD held in reset, the loop presets probe three
        bands first, the fine step and ring fit are lighter, the target run shorter and the settling run's
-       tolerances from A/B runs. Loop bench 696, 598 and 943 s and cycles bench 600, 472 and 1101 s of CPU
+       tolerances from A/B runs. Loop bench 595, 505 and 858 s and cycles bench 548, 428 and 1100 s of CPU
        at tt, ss and ff, inside the plan's 30 and 20 minutes.
    * - FL15
      - The stopped ring draws 1.52 mA, and the stopped buffers hold floating levels.

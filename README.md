@@ -34,14 +34,14 @@ the schematic: transistors with junction areas and estimated wire loads. Nothing
 | band_high | at least 800 | 898.98 MHz | ss | met on the schematic | tuning bench, schematic |
 | band_overlap | at least 1 | 41.448 % | ss | met on the schematic | tuning bench, schematic |
 | spacing | at most 0.8 | 0.63474 % | ss, 3sigma of 30 samples | met on the schematic | spacing bench: ring and all buffers with lane loads, schematic, 30 mismatch samples |
-| lock_tt | at most 0.05 | 0.021656 UI | tt | met on the schematic | settling run: 1 us after a 0.3 UI step, behavioural ring and divider through fitted source impedances, every other block schematic |
-| lock | at most 0.05 | 0.038155 UI | ss | met on the schematic | settling run: 1 us after a 0.3 UI step, behavioural ring and divider through fitted source impedances, every other block schematic |
+| lock_tt | at most 0.05 | 0.019508 UI | tt | met on the schematic | settling run: 1 us after a 0.3 UI step, behavioural ring and divider through fitted source impedances, every other block schematic |
+| lock | at most 0.05 | 0.022813 UI | ss | met on the schematic | settling run: 1 us after a 0.3 UI step, behavioural ring and divider through fitted source impedances, every other block schematic |
 | count_tt | at most 0 | 0  | tt | met on the schematic | cycles run: 5 warm-up and 12 judged REF cycles started in lock, every block schematic, DAC code, target and zero-charge point from its own runs |
 | count | at most 0 | 0  | tt | met on the schematic | cycles run: 5 warm-up and 12 judged REF cycles started in lock, every block schematic, DAC code, target and zero-charge point from its own runs |
 | correction | at most 0 | 0  | tt | met on the schematic | cycles run: 5 warm-up and 12 judged REF cycles started in lock, every block schematic, DAC code, target and zero-charge point from its own runs |
-| ref_spur | at most -32 | -34.926 dBc | ff | met on the schematic | cycles run: 5 warm-up and 12 judged REF cycles started in lock, every block schematic, DAC code, target and zero-charge point from its own runs |
-| power | at most 40 | 24.07 mW | tt | met on the schematic | cycles run: 5 warm-up and 12 judged REF cycles started in lock, every block schematic, DAC code, target and zero-charge point from its own runs |
-| model_agreement | at most 20 | 15.016 % | ss | met on the schematic | settling run: 1 us after a 0.3 UI step, behavioural ring and divider through fitted source impedances, every other block schematic |
+| ref_spur | at most -32 | -42.624 dBc | tt | met on the schematic | cycles run: 5 warm-up and 12 judged REF cycles started in lock, every block schematic, DAC code, target and zero-charge point from its own runs |
+| power | at most 40 | 24.071 mW | tt | met on the schematic | cycles run: 5 warm-up and 12 judged REF cycles started in lock, every block schematic, DAC code, target and zero-charge point from its own runs |
+| model_agreement | at most 20 | 15.721 % | ss | met on the schematic | settling run: 1 us after a 0.3 UI step, behavioural ring and divider through fitted source impedances, every other block schematic |
 | jitter | at most 15 | 7.0892 ps | ss | met on the schematic | model bench: phase-domain model from block benches at the corner (jitter an estimate from device noise and simulated sensitivities; ramps and relock through the logic in cocotb) |
 | jitter_stretch | at most 12 | 7.0892 ps | ss | met on the schematic (stretch) | model bench: phase-domain model from block benches at the corner (jitter an estimate from device noise and simulated sensitivities; ramps and relock through the logic in cocotb) |
 | ramp_phase | at most 0.05 | 0.018141 UI | ff | met on the schematic | model bench: phase-domain model from block benches at the corner (jitter an estimate from device noise and simulated sensitivities; ramps and relock through the logic in cocotb) |
@@ -57,14 +57,14 @@ the schematic: transistors with junction areas and estimated wire loads. Nothing
 <!-- results stop -->
 
 The table was written by `doc/results.py` from signoff's own table of the last whole run made here:
-`.ci/run` in a clean clone of commit 17e93d3 with an empty HOME, on eight cores with nothing else on the
+`.ci/run` in a clean clone of commit c5491a3 with an empty HOME, on eight cores with nothing else on the
 machine. It took 29 minutes; its spec check ended OPEN (19 of 22 items passed, the three flow rows not
-built) after 1336 s, and the three faults passed in 380 s. The commits after 17e93d3 change this README,
-the docs and the plots, and the reasons in `signoff/pending`. Rows not met, and parts not built, are listed
-with their reasons in `signoff/pending`, which CI prints. `doc/tuning_tt.png`, `doc/lock_tt.png` and
-`doc/phase_noise.png` were drawn from that run's tt benches by `doc/plots.py` and `doc/plot_phase_noise.py`.
-The CPU of each closed-loop bench in that run (tt, ss, ff): loop 696, 598 and 943 s, cycles 600, 472 and
-1101 s, model about 300 s; the spacing bench about 13 s a sample.
+built) after 1302 s, and the three faults passed in 426 s. The commits after c5491a3 change this README,
+the docs and the plots. Rows not met, and parts not built, are listed with their reasons in
+`signoff/pending`, which CI prints. `doc/tuning_tt.png`, `doc/lock_tt.png` and `doc/phase_noise.png` were
+drawn from that run's tt benches by `doc/plots.py` and `doc/plot_phase_noise.py`. The CPU of each
+closed-loop bench in that run (tt, ss, ff): loop 595, 505 and 858 s, cycles 548, 428 and 1100 s, model
+about 320 s; the spacing bench about 9 s a sample.
 
 How each closed-loop figure is made:
 
