@@ -12,6 +12,7 @@ import sys
 import numpy
 
 import measure
+import pfd as pfd_bench
 import spice
 
 CELLS = ["sky130_fd_sc_hd__dfrtp_1", "sky130_fd_sc_hd__nand2_1", "sky130_fd_sc_hd__clkdlybuf4s15_1",
@@ -27,7 +28,6 @@ PERIOD = 4.618 * RING_PERIOD
 HIGH = 3.5e-9
 # FB high for less, so it falls well before the next FB edge when a late FB is followed by an early one
 FB_HIGH = 2e-9
-EDGE = 100e-12
 TAP_EDGE = 150e-12
 FIRST_EDGE = 3e-9
 # gaps in ring periods, FB later for a positive gap; set and clear gaps mostly alternate, so the
@@ -42,15 +42,6 @@ BAND = (0.4, 0.85)
 READ_LATE = PERIOD - 1.1 * RING_PERIOD - 0.3e-9
 TAP_SETTLE = 2e-9
 TAIL_VOLTS = 1.0
-
-
-def clock(vdd, rising_edges, stop, high=HIGH):
-    points = [(0.0, 0.0)]
-    for time in rising_edges:
-        for edge, low, level in ((time, 0.0, vdd), (time + high, vdd, 0.0)):
-            points += [(edge - EDGE / 2, low), (edge + EDGE / 2, level)]
-    points.append((stop, points[-1][1]))
-    return "PWL(%s)" % " ".join("%.6gp %.6g" % (1e12 * time, value) for time, value in points)
 
 
 def tap_lines():
@@ -79,27 +70,18 @@ def deck(corner, folder, gaps):
         spice.standard_cells(folder, CELLS),
         spice.block_includes(corner, BLOCKS),
         "vdd vdd 0 {vdd}",
-        "vref_source ref_source 0 %s" % clock(corner.vdd, starts, stop + 1e-9),
-        "vfb_source fb_source 0 %s" % clock(corner.vdd, [start + gap * RING_PERIOD for start, gap
-                                                          in zip(starts, gaps)], stop + 1e-9, FB_HIGH),
-        "Rref ref_source ref_in 50",
-        "Rfb fb_source fb_in 50",
-        "Xref_buffer ref_in 0 0 vdd vdd ref sky130_fd_sc_hd__buf_4",
-        "Xfb_buffer fb_in 0 0 vdd vdd fb sky130_fd_sc_hd__buf_4",
-        "Cwire_ref ref 0 5f",
-        "Cwire_fb fb 0 5f",
-        "Xpfd vdd 0 ref fb up up_b dn dn_b pfd",
-        "Xarbiter vdd 0 up dn early arbiter",
+        "vref_source ref_source 0 %s" % pfd_bench.clock(corner.vdd, starts, stop + 1e-9, HIGH),
+        "vfb_source fb_source 0 %s" % pfd_bench.clock(corner.vdd, [start + gap * RING_PERIOD for start, gap
+                                                                    in zip(starts, gaps)], stop + 1e-9, FB_HIGH)]
+    lines += pfd_bench.comparison_lines()
+    lines += [
         "Xbias vdd 0 0 ib_band ib_dac ib_cp bias",
         "Xband_diode ib_band ib_band vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=4 mult=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ band bank's reference diode",
         "Xdac_diode ib_dac ib_dac vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 m=80 mult=80 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ DAC's reference diode",
         "Xcp vdd 0 tail up up_b dn dn_b ib_cp vdd vdd vdd 0 cp",
-        "Vtail tail 0 %g" % TAIL_VOLTS,
-        "Cwire_up up 0 5f",
-        "Cwire_up_b up_b 0 5f",
-        "Cwire_dn dn 0 5f",
-        "Cwire_dn_b dn_b 0 5f",
-        "Cwire_early early 0 10f",
+        "Vtail tail 0 %g" % TAIL_VOLTS]
+    lines += pfd_bench.output_wires()
+    lines += [
         "vfar_supply far_vdd 0 {vdd}",
         "Xfar far_vdd 0 up dn tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 far far_flag",
         "Xlogic_load far 0 0 vdd vdd far_input sky130_fd_sc_hd__buf_2",

@@ -88,11 +88,11 @@ def header(corner, folder, blocks):
     ])
 
 
-def clock(vdd, rising_edges, stop):
+def clock(vdd, rising_edges, stop, high=PERIOD / 2):
     points = [(0.0, 0.0)]
     for time in rising_edges:
-        for edge, low, high in ((time, 0.0, vdd), (time + PERIOD / 2, vdd, 0.0)):
-            points += [(edge - EDGE / 2, low), (edge + EDGE / 2, high)]
+        for edge, low, level in ((time, 0.0, vdd), (time + high, vdd, 0.0)):
+            points += [(edge - EDGE / 2, low), (edge + EDGE / 2, level)]
     points.append((stop, points[-1][1]))
     return "PWL(%s)" % " ".join("%.6gp %.6g" % (1e12 * time, value) for time, value in points)
 
@@ -209,6 +209,27 @@ def tail_codes(corner, tail_volts, current=None):
 
 # PFD AND PUMP INTO THE TAIL
 
+def comparison_lines():
+    """REF and FB from ref_source and fb_source through 50 ohm into kit buffers, the PFD and the arbiter."""
+    return ["Rref ref_source ref_in 50",
+            "Rfb fb_source fb_in 50",
+            "Xref_buffer ref_in 0 0 vdd vdd ref sky130_fd_sc_hd__buf_4",
+            "Xfb_buffer fb_in 0 0 vdd vdd fb sky130_fd_sc_hd__buf_4",
+            "Cwire_ref ref 0 5f",
+            "Cwire_fb fb 0 5f",
+            "Xpfd vdd 0 ref fb up up_b dn dn_b pfd",
+            "Xarbiter vdd 0 up dn early arbiter"]
+
+
+def output_wires():
+    """Wire loads of the PFD's and the arbiter's outputs."""
+    return ["Cwire_up up 0 5f",
+            "Cwire_up_b up_b 0 5f",
+            "Cwire_dn dn 0 5f",
+            "Cwire_dn_b dn_b 0 5f",
+            "Cwire_early early 0 10f"]
+
+
 def loop_deck(corner, offsets_ps, band, code, name, icp=CODE, loads=None):
     """REF and FB through 50 ohm into kit buffers, one REF cycle an offset; FB later for a positive offset.
 
@@ -226,21 +247,11 @@ def loop_deck(corner, offsets_ps, band, code, name, icp=CODE, loads=None):
         header(corner, folder, BLOCKS),
         "vref_source ref_source 0 %s" % clock(corner.vdd, starts, stop + 1e-9),
         "vfb_source fb_source 0 %s" % clock(corner.vdd, [start + 1e-12 * offset for start, offset
-                                                          in zip(starts, offsets_ps)], stop + 1e-9),
-        "Rref ref_source ref_in 50",
-        "Rfb fb_source fb_in 50",
-        "Xref_buffer ref_in 0 0 vdd vdd ref sky130_fd_sc_hd__buf_4",
-        "Xfb_buffer fb_in 0 0 vdd vdd fb sky130_fd_sc_hd__buf_4",
-        "Cwire_ref ref 0 5f",
-        "Cwire_fb fb 0 5f",
-        "Xpfd vdd 0 ref fb up up_b dn dn_b pfd",
-        "Xarbiter vdd 0 up dn early arbiter",
-        "Xcp vdd 0 tail up up_b dn dn_b ib_cp vdd code0 code1 code2 cp",
-        "Cwire_up up 0 5f",
-        "Cwire_up_b up_b 0 5f",
-        "Cwire_dn dn 0 5f",
-        "Cwire_dn_b dn_b 0 5f",
-        "Cwire_early early 0 10f",
+                                                          in zip(starts, offsets_ps)], stop + 1e-9)]
+    lines += comparison_lines()
+    lines.append("Xcp vdd 0 tail up up_b dn dn_b ib_cp vdd code0 code1 code2 cp")
+    lines += output_wires()
+    lines += [
         "Xcapture ref early 0 0 vdd vdd captured sky130_fd_sc_hd__dfxtp_1",
         code_sources(icp),
         "* the PFD starts cleared: a power-up UP or DN would drive the pump until the first REF edge",
