@@ -255,6 +255,13 @@ TDC
   the same number of time points (7989 against 8001), and 9 s with the TDC left out: the ring's edges set
   the time points, and the samplers (420 devices) and decoder (88) are most of what remains.
 
+* At ff -40 C 1.89 V with high passives the tuning bench stopped with "lane 1 has only 2 edges": band 0 at
+  code 0 runs at 323 MHz there, and the band sweep's 9 ns after settling holds two or three of its 3.09 ns
+  periods (make crossings of aac7c25). A point whose window holds fewer than three rising edges on some
+  lane now runs once more with a 30 ns stop. The bench also prints the fixed-code drift at band 0 code 0
+  and at the top band's full code (FL3): 15.3, 15.1 and 11.7% and 5.7, 5.6 and 7.5% at tt, ss and ff
+  (whole run of c5491a3), over the plan's 15% at the range bottom at tt and ss (listed).
+
 Charge pump, PFD and arbiter
 ----------------------------
 
@@ -712,6 +719,12 @@ transistors one at a time, was not done; the failures below were found in the wh
   on the code-switched sink gate line: the sequencer loads icp once after its gain step, so the first
   tracking cycles may carry up to about 100 fC of extra charge. Not fixed (own pending key
   ``pump-follower-bias``); the follower's tail from its own diode is the first candidate.
+* The PFD bench searched the tail voltage for 800 MHz from 1.0 and 1.2 V. At ss -40 C the ring does not
+  start at 1.0 V, and at ff -40 C 1.89 V with high passives it runs there at 307 MHz, too slow for the
+  bench's window, so the bench stopped at both cold crossings (make crossings of aac7c25). The search now
+  starts at 1.2 and 1.3 V, above the target's tail at every corner and crossing (1.01 to 1.31 V, ring
+  bench): 1.177 V at ff and 1.314 V at ss -40 C (scratch runs of the bench). At ss -40 C it then met the
+  follower fault below.
 * At ss -40 C 1.71 V the ring needs a 1.314 V tail, and the pump's follower could not follow it. Its
   short-channel PMOS loads (V_sg 1.08 V there) held ``follower_mirror`` at 0.62 V, which put
   ``follower_plus`` in triode, so ``replica`` sat 58 mV below a 1.30 V tail and 79 mV below a 1.35 V
