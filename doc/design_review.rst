@@ -123,12 +123,14 @@ Plan review
        cold reads a jump when ``sel`` moves hot.
      - moderate
      - Fine stages starved from a mirror of the ring's stage current; ``sel`` moves with hysteresis.
-     - TDC bench prints the fine step at each corner's temperature. Row ramp_phase is not built yet.
+     - TDC bench prints the fine step at each corner's temperature. Row ramp_phase (model bench, whole
+       run of c5491a3) is met, worst 0.018 UI at ff, but its ramps hold the TDC's step, so the jump this
+       row describes is not in that figure.
    * - DR14
      - With the integral zero at f_c / 5 the closed-loop bandwidth already reaches 2.4 MHz.
      - moderate
      - Proportional crossover near 1.7 MHz for a 2 MHz closed-loop bandwidth.
-     - Not built yet: stretch row bandwidth (model).
+     - Stretch row bandwidth (model bench): 1.86 to 2.40 MHz over tt, ss and ff (whole run of c5491a3).
    * - DR15
      - A straight four-stage placement gives one stage the long return wire, about 10 ps of spacing
        error.
