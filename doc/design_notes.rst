@@ -877,6 +877,11 @@ Both closed-loop runs now start from their presets with no standing ring (FL14, 
   spacing about 9 s a sample. Lock 0.0195, 0.0228 and 0.0072 UI, step mismatch 14.3, 15.7 and 13.6%,
   zero-charge points 10.4, 18.7 and 5.9 ps in the loop bench's top-load deck; cycles run wrong_sign 0,
   ref_spur -42.6, -49.3 and -46.3 dBc, in-situ zero -30.2, -34.7 and -18.9 ps.
+* Whole ``.ci/run`` of 85ca109 (same conditions; the far flag bench's decks from the PFD bench's own
+  functions, unchanged byte for byte): 37 minutes, spec check 1707 s, faults 458 s, every figure as in
+  the run of c5491a3, but 15 to 25% more CPU in each closed-loop bench: loop 788, 671 and 1073 s, cycles
+  684, 547 and 1332 s. The cycles bench at ff is then over its 20 minutes (listed as ``ci-time``); the
+  same decks' CPU time moves by that much from run to run on this machine.
 * The ring fit takes the tail's capacitance from the area of a 10% current-step response. The tail
   settles within a ring cycle, so the ring's ripple dominates that area: the same ff deck shape gave 9 fF
   before and 362 fF now, and other averaging windows on the saved responses give 0.2 to 1.9 pF. That

@@ -308,7 +308,8 @@ of its runs. Each row gives the fix taken and the test or run that covers it.
        settling deck's operating point converges with the PFD held in reset, the loop presets probe three
        bands first, the fine step and ring fit are lighter, the target run shorter and the settling run's
        tolerances from A/B runs. Loop bench 595, 505 and 858 s and cycles bench 548, 428 and 1100 s of CPU
-       at tt, ss and ff, inside the plan's 30 and 20 minutes.
+       at tt, ss and ff, inside the plan's 30 and 20 minutes; in the run of 85ca109 (37 minutes, same
+       figures) the cycles bench at ff took 1332 s, over its 20 minutes (pending ``ci-time``).
    * - FL15
      - The stopped ring draws 1.52 mA, and the stopped buffers hold floating levels.
      - moderate

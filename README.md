@@ -57,14 +57,16 @@ the schematic: transistors with junction areas and estimated wire loads. Nothing
 <!-- results stop -->
 
 The table was written by `doc/results.py` from signoff's own table of the last whole run made here:
-`.ci/run` in a clean clone of commit c5491a3 with an empty HOME, on eight cores with nothing else on the
-machine. It took 29 minutes; its spec check ended OPEN (19 of 22 items passed, the three flow rows not
-built) after 1302 s, and the three faults passed in 426 s. The commits after c5491a3 change this README,
-the docs and the plots. Rows not met, and parts not built, are listed with their reasons in
-`signoff/pending`, which CI prints. `doc/tuning_tt.png`, `doc/lock_tt.png` and `doc/phase_noise.png` were
-drawn from that run's tt benches by `doc/plots.py` and `doc/plot_phase_noise.py`. The CPU of each
-closed-loop bench in that run (tt, ss, ff): loop 595, 505 and 858 s, cycles 548, 428 and 1100 s, model
-about 320 s; the spacing bench about 9 s a sample.
+`.ci/run` in a clean clone of commit 85ca109 with an empty HOME, on eight cores with nothing else on the
+machine. It took 37 minutes; its spec check ended OPEN (19 of 22 items passed, the three flow rows not
+built) after 1707 s, and the three faults passed in 458 s. The commits after 85ca109 change this README,
+the docs, the plots and `signoff/pending`. Rows not met, and parts not built, are listed with their
+reasons in `signoff/pending`, which CI prints. `doc/tuning_tt.png`, `doc/lock_tt.png` and
+`doc/phase_noise.png` were drawn from that run's tt benches by `doc/plots.py` and
+`doc/plot_phase_noise.py`. The CPU of each closed-loop bench in that run (tt, ss, ff): loop 788, 671 and
+1073 s, cycles 684, 547 and 1332 s, model about 380 s; the spacing bench about 13 s a sample. The cycles
+bench at ff is over its 20 minutes of CPU there (1100 s in the same benches' run of c5491a3, with the same
+figures), listed as `ci-time`.
 
 How each closed-loop figure is made:
 
@@ -72,7 +74,7 @@ How each closed-loop figure is made:
   transistor ring and divider benches at that corner, with the top netlist's loads. These two are the
   only stand-ins, and they drive the transistor blocks through source resistances and edges fitted to the
   transistor outputs (351, 335 and 364 ohm for the ring's phases at tt, ss and ff, every fitted rise
-  within 0.08%). Every other block is on transistors and the logic runs in Icarus through ngspice's
+  within 0.08%; loop bench of the whole run of 85ca109, schematic). Every other block is on transistors and the logic runs in Icarus through ngspice's
   d_cosim. It starts in tracking from preset codes with a 0.3 UI phase error and runs 1 us past the
   ring's release. The lock rows take the worst error of the last 20 reference cycles; the bench also
   prints the worst of each half of those cycles, so a tail still falling shows, and `step_mismatch_pct`,
@@ -127,7 +129,7 @@ Other benches:
     make loop       # tuning, loop and cycles benches at tt, then doc/tuning_tt.png and doc/lock_tt.png
     make crossings  # each block's bench once at the crossings of the specification's ranges (doc/crossings.rst)
 
-`make test` took 29 minutes on eight cores in the last whole run. One bench at one corner:
+`make test` took 37 minutes on eight cores in the last whole run (29 in the two before). One bench at one corner:
 `signoff sim signoff/kosphase.toml loop --corner tt`.
 
 ## Tools
