@@ -113,13 +113,22 @@ def build_logic(folder):
         raise spice.SimulationError("the logic does not build:\n" + result.stderr)
 
 
-def logic_lines():
+# the lines that start high are held there until RELEASE_HOLD, well after d_cosim's first outputs
+RELEASE_HOLD = 300e-12
+
+
+def logic_lines(levels=None):
     """d_cosim with bridges. The logic's outputs drive the blocks through 1 kohm, a kit gate's drive.
 
     d_cosim's output delay is 100 ps, not its default 1 ns: its outputs are zero at the operating point,
     and with 1 ns the pump's parking devices moved its gate lines far enough that the loop ran the wrong
     way for several cycles. With 1 ps, Icarus met time reversals when ngspice rejected a step just after
-    an output event. 100 ps gave neither (design notes)."""
+    an output event. 100 ps gave neither (design notes).
+
+    Even 100 ps of zero parks the pump's gate lines and unsettles its replica for about five REF cycles.
+    With levels (start_levels), each line that starts high goes through an OR with a hold line that is
+    high until RELEASE_HOLD, so it stays at its preset level from the operating point until d_cosim
+    drives the same level."""
     lines = ["* LOGIC",
              '.model logic d_cosim simulation="ivlng" sim_args=["kosphase_cosim.vvp"] delay=100p',
              ".model to_digital adc_bridge in_low=0.9 in_high=0.9 rise_delay=20p fall_delay=20p",
@@ -129,7 +138,14 @@ def logic_lines():
     lines.append("ainputs [%s] [%s] to_digital" % (" ".join(LOGIC_INPUTS), " ".join(digital_in)))
     lines.append("alogic [%s] [%s] logic" % (" ".join(digital_in), " ".join(digital_out)))
     driven = [name for name in LOGIC_OUTPUTS if name not in ("lock", "loaded")]
-    lines.append("aoutputs [%s] [%s] to_analog" % (" ".join("d_%s" % name for name in LOGIC_OUTPUTS),
+    held = [name for name in driven if (levels or {}).get(name)]
+    bridged = ["d_%s_held" % name if name in held else "d_%s" % name for name in LOGIC_OUTPUTS]
+    if held:
+        lines += [".model preset_hold d_or rise_delay=1e-12 fall_delay=1e-12 input_load=1e-15",
+                  "Vhold hold_source 0 pwl(0 {vdd} %.6e {vdd} %.6e 0)" % (RELEASE_HOLD, RELEASE_HOLD + 100e-12),
+                  "ahold [hold_source] [d_hold] to_digital"]
+        lines += ["ahold_%s [d_%s d_hold] d_%s_held preset_hold" % (name, name, name) for name in held]
+    lines.append("aoutputs [%s] [%s] to_analog" % (" ".join(bridged),
                                                    " ".join("%s_logic" % name for name in LOGIC_OUTPUTS)))
     for name in driven:
         lines.append("Rdrive_%s %s_logic %s 1k" % (name, name, name))
@@ -164,15 +180,16 @@ def top_lines(ring_start=None):
     return lines
 
 
-def deck(title, corner, blocks, models, extra, control, ring_start=None):
-    """A whole deck: header, blocks, the top, logic, reference and the bench's own lines."""
+def deck(title, corner, blocks, models, extra, control, ring_start=None, writes=None):
+    """A whole deck: header, blocks, the top, logic, reference and the bench's own lines. With the preset
+    writes, the lines that start high are held there until d_cosim drives them."""
     lines = ["* " + title,
              ".include %s" % corner.header,
              blocks,
              ".include %s" % (spice.BLOCKS / "kosphase.spice")]
     lines += models
     lines += top_lines(ring_start)
-    lines += logic_lines()
+    lines += logic_lines(start_levels(writes) if writes else None)
     lines += extra
     # ngspice lowers trtol from 7 to 1 for the whole circuit once any XSPICE device is present, which
     # tripled the time points of these decks; xtrtol restores the default (A/B runs in the design notes)

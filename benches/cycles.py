@@ -11,22 +11,22 @@ import loop
 import measure
 import spice
 
-# The logic's lines sit at zero for about 150 ps from the start, until d_cosim's first output event and
-# its bridges' edges: cp_en and icp low park the pump's gate lines, the follower's bias sags with the sink
-# gate line, and the replica stands 0.1 V (ss) to 0.34 V (ff) above the tail at the first comparison. The
-# first comparisons then carry extra charge, +93, +31, +12, +5, +2 and +1 fC in a scratch run at ss, which
-# decays with the gate lines (design notes). The warm-up cycles run the loop closed and are not judged.
-WARM_UP_CYCLES = 5
-JUDGED_CYCLES = 12
+# With the logic's lines at zero for the first 150 ps, until d_cosim's first outputs, the pump's gate lines
+# parked and its replica stood 0.1 V (ss) to 0.34 V (ff) off the tail at the first comparison, so the first
+# five comparisons carried extra charge (design notes). The lines that start high are now held there
+# (closed_loop.logic_lines); the warm-up cycles run the loop closed and are not judged.
+WARM_UP_CYCLES = 2
+# the specification's ten reference cycles
+JUDGED_CYCLES = 10
 REFERENCE_CYCLES = WARM_UP_CYCLES + JUDGED_CYCLES
 START_ERROR = 40e-12
 DEAD_BAND = 5e-12
-# the ring leaves its operating point 4% fast (834 MHz over its first 5 ns at tt), so the preruns run with the
-# pump off and read the frequency well after that
-PRERUN_STOP = 100e-9
-START_WINDOW = (60e-9, 98e-9)
-# the second prerun only times the first FB edge, which comes after 16 ring cycles and the divider's delay
-FEEDBACK_STOP = 40e-9
+# the ring leaves its operating point 4% fast (834 MHz over its first 5 ns at tt), and from 5 ns on its
+# frequency in 10 ns windows stays within 0.3% with no trend up to 100 ns (the whole run of 3dc4038), so the
+# prerun reads it from 10 ns on, with the pump off; the first FB edge, after 16 ring cycles and the
+# divider's delay, falls inside the same run
+PRERUN_STOP = 40e-9
+START_WINDOW = (10e-9, 38e-9)
 TARGET_CYCLES = WARM_UP_CYCLES + 5
 # integral shift of the target run: its integral path moves the code by less than a step in the run
 TARGET_SHIFT = 15
@@ -135,7 +135,8 @@ def whole_deck(corner, folder, writes, first_edge, stop, tail_volts, extra_vecto
     extra.append(".options bypass=%d %s" % (loop.BYPASS, loop.TOLERANCE))
     # the standing ring at the operating point draws less than the running one, so its tail would start high
     extra.append(".ic v(xtop.tail)=%.6f" % tail_volts)
-    return closed_loop.deck("kosphase cycles run", corner, spice.block_includes(corner, BLOCKS), models, extra, control)
+    return closed_loop.deck("kosphase cycles run", corner, spice.block_includes(corner, BLOCKS), models, extra, control,
+                            writes=writes)
 
 
 def run_whole(corner, name, writes, first_edge, stop, tail_volts, extra_vectors=()):
@@ -151,7 +152,8 @@ def main():
     corner = spice.Corner()
     figures = {}
     start = loop.cpu_seconds()
-    setup = loop.block_presets(corner)
+    setup, shared = loop.shared_presets(corner)
+    figures["presets_read"] = int(shared)
 
     # The divider starts when the ring does, so its first FB edge does not depend on REF. A run
     # without REF finds that edge.
@@ -160,23 +162,20 @@ def main():
                                    state=state)
 
     tail_volts = float(numpy.interp(loop.TARGET, setup["fit"].frequency, setup["fit"].tail_volts))
-    # The ring's settled frequency with the pump off sets the DAC code of the runs after it, since the
-    # tuning bench's code need not give 800 MHz in the whole deck. A second prerun at that code, up to the
-    # first FB edge, times that edge.
+    # The ring's frequency with the pump off sets the DAC code of the runs after it, since the tuning
+    # bench's code need not give 800 MHz in the whole deck. The prerun's first FB edge, its ring cycles
+    # taken at the corrected code's frequency, places the target run's first REF edge.
     idle = closed_loop.STATE_IDLE
     table = run_whole(corner, "prerun", writes_for(0, TARGET_SHIFT, setup["code"], idle), 1.0, PRERUN_STOP, tail_volts)
     first = start_frequency(table, corner.vdd)
     code = corrected_code(setup["code"], first, loop.TARGET, setup["dac_gain"])
-    table = run_whole(corner, "prerun_corrected", writes_for(0, TARGET_SHIFT, code, idle), 1.0, FEEDBACK_STOP,
-                      tail_volts)
     figures["tuning_code_frequency_mhz"] = first / 1e6
     figures["code_correction"] = code - setup["code"]
     started = first + (code - setup["code"]) * setup["dac_gain"]
     feedback = measure.crossings(table["time"], table["v(xtop.fb)"], corner.vdd / 2)
     if feedback.size < 1:
-        raise spice.SimulationError("no FB edge within %g s of the start" % FEEDBACK_STOP)
-    first_feedback = feedback[0]
-    zero_edge = first_feedback - setup["zero_charge"] - setup["reference_delay"]
+        raise spice.SimulationError("no FB edge within %g s of the start" % PRERUN_STOP)
+    zero_edge = feedback[0] * first / started - setup["zero_charge"] - setup["reference_delay"]
 
     # target: the wrapped mean of this transistor loop's own readings with REF at the zero-charge point and
     # the integral path all but still
@@ -189,6 +188,14 @@ def main():
     # taken from there.
     time = table["time"]
     feedback = measure.crossings(time, table["v(xtop.fb)"], corner.vdd / 2)
+    if feedback.size < 1:
+        raise spice.SimulationError("the target run has no FB edge")
+    # the target run's first FB edge comes before its first comparison, at the main run's code and start,
+    # so it times the main run
+    first_feedback = feedback[0]
+    figures["feedback_prediction_ps"] = (first_feedback - zero_edge - setup["zero_charge"]
+                                         - setup["reference_delay"]) * 1e12
+    zero_edge = first_feedback - setup["zero_charge"] - setup["reference_delay"]
     paired, errors = measure.paired_errors(edges, feedback)
     errors = errors - setup["zero_charge"]
     windows = edges - closed_loop.REFERENCE_PERIOD / 2

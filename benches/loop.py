@@ -2,10 +2,14 @@
 """Settling run: behavioural ring and divider fitted at this corner, every other block on transistors, the logic in d_cosim."""
 
 import copy
+import fcntl
+import hashlib
+import pickle
 import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import replace
+from pathlib import Path
 
 import numpy
 
@@ -305,7 +309,7 @@ def settling_deck(corner, folder, setup, writes, theta_start, stop, walk=None, s
     extra = closed_loop.reference_source(FIRST_EDGE) + closed_loop.start_conditions(writes, corner.vdd)
     extra.append(".options bypass=%d %s" % (bypass, tolerance))
     blocks = spice.block_includes(corner, BLOCKS, replaced=("ring", "divider"))
-    return closed_loop.deck("kosphase settling run", corner, blocks, models, extra, control)
+    return closed_loop.deck("kosphase settling run", corner, blocks, models, extra, control, writes=writes)
 
 
 def code_of(table, vdd):
@@ -430,6 +434,62 @@ def block_presets(corner):
     return setup
 
 
+def normalised_netlist(text):
+    """A netlist's text without comment lines, inline comments or spacing, for comparing circuits."""
+    lines = []
+    for line in text.splitlines():
+        line = line.split("$", 1)[0].strip()
+        if line and not line.startswith("*"):
+            lines.append(" ".join(line.lower().split()))
+    return "\n".join(lines)
+
+
+def presets_key(corner):
+    """Digest of everything the block presets depend on: the corner, its model header, each block's circuit
+    as the bench's decks include it (from signoff's netlist where that holds the block) and the benches'
+    code. Two benches at one corner whose decks hold the same circuits get the same key."""
+    given = spice.subcircuits(corner.netlist)
+    circuits = {}
+    for path in sorted(spice.BLOCKS.glob("*.spice")):
+        if path.stem.lower() not in given:
+            circuits[path.stem.lower()] = normalised_netlist(path.read_text())
+    netlist = normalised_netlist(corner.netlist.read_text())
+    for name in sorted(given):
+        circuits[name] = netlist
+    digest = hashlib.sha256()
+    for part in [corner.name, corner.process, repr(corner.vdd), repr(corner.temp), corner.seed,
+                 corner.header.read_text()]:
+        digest.update(part.encode() + b"\0")
+    for name, text in sorted(circuits.items()):
+        digest.update(name.encode() + b"\0" + text.encode() + b"\0")
+    for path in sorted(Path(__file__).resolve().parent.glob("*.py")):
+        digest.update(path.read_bytes())
+    return digest.hexdigest()
+
+
+def shared_presets(corner):
+    """block_presets, run once a corner for the loop and cycles benches of one signoff run.
+
+    The first bench to ask runs them in a folder beside both benches' folders and keeps the result; the
+    other waits on the lock and reads it. Returns the setup and whether it was read."""
+    key = presets_key(corner)
+    folder = corner.folder.parent.parent / "presets" / ("%s_%s" % (corner.name, key[:16]))
+    folder.mkdir(parents=True, exist_ok=True)
+    with open(folder / "lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        kept = folder / "setup.pickle"
+        if kept.exists():
+            stored = pickle.loads(kept.read_bytes())
+            if stored["key"] != key:
+                raise spice.SimulationError("presets in %s were made for another circuit" % folder)
+            return stored["setup"], True
+        own = copy.copy(corner)
+        own.folder = folder
+        setup = block_presets(own)
+        kept.write_bytes(pickle.dumps({"key": key, "setup": setup}))
+        return setup, False
+
+
 def target_run(corner, setup, count=TARGET_EDGES, name="target"):
     """The reading at the zero-charge point, from a run whose held ring phase walks across TARGET_SPAN fine
     steps around it over count REF edges."""
@@ -495,7 +555,7 @@ def main():
     corner = spice.Corner()
     figures = {}
     start = cpu_seconds()
-    setup = block_presets(corner)
+    setup, shared = shared_presets(corner)
     fit_behavioural_edges(corner, setup)
     presets_cpu = cpu_seconds() - start
     setup["target"] = target_run(corner, setup)
@@ -550,6 +610,7 @@ def main():
     figures["feedback_edge_fit_pct"] = 100 * setup["edge_errors"]["feedback"]
     figures["window_edge_fit_pct"] = 100 * setup["edge_errors"]["window"]
     figures["step_mismatch_pct"] = step_mismatch_pct(setup, paired, errors)
+    figures["presets_read"] = int(shared)
     figures["presets_cpu_s"] = presets_cpu
     figures["target_cpu_s"] = target_cpu
     figures["settle_cpu_s"] = settle_cpu
