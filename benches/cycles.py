@@ -14,7 +14,7 @@ import spice
 # With the logic's lines at zero for the first 150 ps, until d_cosim's first outputs, the pump's gate lines
 # parked and its replica stood 0.1 V (ss) to 0.34 V (ff) off the tail at the first comparison, so the first
 # five comparisons carried extra charge (design notes). The lines that start high are now held there
-# (closed_loop.logic_lines); the warm-up cycles run the loop closed and are not judged.
+# (closed_loop.logic_lines). The main run's first cycles run the loop closed and are not judged.
 WARM_UP_CYCLES = 2
 # the specification's ten reference cycles
 JUDGED_CYCLES = 10
@@ -27,7 +27,11 @@ DEAD_BAND = 5e-12
 # divider's delay, falls inside the same run
 PRERUN_STOP = 40e-9
 START_WINDOW = (10e-9, 38e-9)
-TARGET_CYCLES = WARM_UP_CYCLES + 5
+# the target run's error takes about four cycles to settle to the offset that holds the ring's frequency;
+# its in-situ zero and target come from the five cycles after that (with two, its errors still fell by 20
+# ps a cycle at its end at tt, and the main run's first judged cycle had the wrong sign)
+TARGET_WARM_UP_CYCLES = 5
+TARGET_CYCLES = TARGET_WARM_UP_CYCLES + 5
 # integral shift of the target run: its integral path moves the code by less than a step in the run
 TARGET_SHIFT = 15
 SPUR_CYCLES = 8
@@ -201,16 +205,16 @@ def main():
     windows = edges - closed_loop.REFERENCE_PERIOD / 2
     charges = measure.charge_per_cycle(time, pump_current(table[UP_SWITCH], table[DOWN_SWITCH]), windows)
     count = min(len(charges), len(errors), len(values))
-    if count < WARM_UP_CYCLES + 3 or not numpy.allclose(paired[:count], edges[:count]):
+    if count < TARGET_WARM_UP_CYCLES + 3 or not numpy.allclose(paired[:count], edges[:count]):
         raise spice.SimulationError("the target run gives %d paired REF edges after %d warm-up cycles"
-                                    % (count, WARM_UP_CYCLES))
-    settled = slice(WARM_UP_CYCLES, count)
+                                    % (count, TARGET_WARM_UP_CYCLES))
+    settled = slice(TARGET_WARM_UP_CYCLES, count)
     offset = in_situ_zero(errors[settled], charges[settled], setup["pump_slope"])
     shift = (numpy.mean(errors[settled]) - offset) / setup["step"]
     setup["target"] = float((loop.wrapped_mean(values[settled], setup["period"]) + shift) % setup["period"])
     figures["in_situ_zero_ps"] = offset * 1e12
     replica = replica_offsets(time, table[REPLICA], table["v(xtop.tail)"], edges[:count])
-    figures["target_replica_drift_mv"] = warm_up_drift(replica, WARM_UP_CYCLES) * 1e3
+    figures["target_replica_drift_mv"] = warm_up_drift(replica, TARGET_WARM_UP_CYCLES) * 1e3
     switched = [measure.charge_per_cycle(time, table[name], windows)[:count] for name in (UP_SWITCH, DOWN_SWITCH)]
     numpy.savetxt(corner.folder / "target_cycles.txt",
                   numpy.column_stack([edges[:count], errors[:count], charges[:count]] + switched + [replica]),

@@ -81,22 +81,27 @@ How each closed-loop figure is made:
   the phase-domain model's response to the same step against the run's, with the pump current that the
   PFD bench's charge sweep measures at the corner.
 - The **cycles run** has every block on transistors with all 32 lane loads and the logic in d_cosim. A
-  first 100 ns prerun with the pump off reads the ring's settled frequency and corrects the DAC code; a
-  second, up to the first FB edge, times that edge. A target run of ten cycles with REF near the pump's
-  zero-charge point gives, from its last five, the pump's zero-charge point in the whole deck, the TDC
-  target and the DAC code that carries the pump's mean current, as the integral path does in lock. The
-  main run then starts there with REF 40 ps ahead; its first five cycles are a warm-up that is not judged
-  and the next twelve are. The warm-up is there because the logic's lines sit at zero for about 150 ps
-  from time zero, until d_cosim's first output event, and the pump's replica takes about five cycles to
-  recover (design notes). It counts ring cycles at lane 0.
+  40 ns prerun with the pump off reads the ring's frequency from 10 ns on, corrects the DAC code by it,
+  and gives the first FB edge, which is scaled to the corrected code's frequency. A target run of seven
+  cycles with REF near the pump's zero-charge point gives, from its last five, the pump's zero-charge
+  point in the whole deck, the TDC target and the DAC code that carries the pump's mean current, as the
+  integral path does in lock; its own first FB edge, which comes before any comparison, times the main
+  run. The main run then starts there with REF 40 ps ahead; its first two cycles are a warm-up that is
+  not judged and the next ten are. It counts ring cycles at lane 0.
 - Both runs start from their presets with no standing ring: the logic writes its presets at time zero,
   the deck holds the logic's lines at the preset levels and the PFD in reset through ngspice's operating
   point, so the bias lines of the pump, DAC and band bank start settled, and the cycles run's tail starts
-  at the ring bench's voltage for 800 MHz.
+  at the ring bench's voltage for 800 MHz. d_cosim's outputs are zero until its first output event,
+  100 ps in, so the lines that start high pass through an OR with a hold line that is high for the
+  first 300 ps. Without the hold they sat at zero for about 150 ps, and the pump's replica took about
+  five cycles to recover (design notes).
 - Presets (band, DAC code, table, target, I_cp code, integral gain) come from block benches run by the same
   script at the same corner, side by side. Period, table and target carry the logic's four fraction bits;
   the settling run's target is read at the zero-charge point from a run whose held ring phase walks
-  across three fine steps. Benches share no results and keep no cache.
+  across three fine steps. The loop and cycles benches of one run share these presets: the first to
+  start runs them in a folder beside both (`spec/presets`), named by a digest of the corner, its model
+  header, every block's circuit as the decks include it and the benches' code, and the other waits and
+  reads them.
 - ngspice lowers its truncation tolerance from 7 to 1 for a whole deck once it holds an XSPICE device;
   both runs set it back to 7 (`set xtrtol=7`), with a 50 ps step cap and device bypass off. The settling
   run's tolerances (chgtol 1e-12, vntol 1e-5, abstol 1e-11, reltol 2e-3) and the cycles run's (chgtol
