@@ -21,16 +21,16 @@ JUDGED_CYCLES = 10
 REFERENCE_CYCLES = WARM_UP_CYCLES + JUDGED_CYCLES
 START_ERROR = 40e-12
 DEAD_BAND = 5e-12
-# the ring leaves its operating point 4% fast (834 MHz over its first 5 ns at tt), and from 5 ns on its
-# frequency in 10 ns windows stays within 0.3% with no trend up to 100 ns (the whole run of 3dc4038), so the
-# prerun reads it from 10 ns on, with the pump off; the first FB edge, after 16 ring cycles and the
-# divider's delay, falls inside the same run
-PRERUN_STOP = 40e-9
-START_WINDOW = (10e-9, 38e-9)
+# the ring leaves its operating point 4% fast (834 MHz over its first 5 ns at tt) and then runs up to 0.15%
+# fast and slow in turn with each half of the divider's period (10 ns windows of the preruns of 3dc4038), so
+# the prerun reads its frequency over whole FB periods after START, with the pump off: 16 ring cycles a
+# period, the first FB edge about 24 ns in
+PRERUN_STOP = 48e-9
+START = 10e-9
 # the target run's error takes about four cycles to settle to the offset that holds the ring's frequency;
 # its in-situ zero and target come from the five cycles after that (with two, its errors still fell by 20
 # ps a cycle at its end at tt, and the main run's first judged cycle had the wrong sign)
-TARGET_WARM_UP_CYCLES = 5
+TARGET_WARM_UP_CYCLES = 2
 TARGET_CYCLES = TARGET_WARM_UP_CYCLES + 5
 # integral shift of the target run: its integral path moves the code by less than a step in the run
 TARGET_SHIFT = 15
@@ -53,13 +53,14 @@ def pump_current(up_switch, down_switch):
     return numpy.asarray(up_switch, dtype=float) - numpy.asarray(down_switch, dtype=float)
 
 
-def start_frequency(table, vdd):
-    """The ring's frequency at tap0 over START_WINDOW of a prerun."""
-    taps = measure.crossings(table["time"], table["v(xtop.tap0)"], vdd / 2)
-    taps = taps[(taps >= START_WINDOW[0]) & (taps <= START_WINDOW[1])]
-    if taps.size < 3:
-        raise spice.SimulationError("tap0 has %d edges from %g to %g s" % ((taps.size,) + START_WINDOW))
-    return (taps.size - 1) / (taps[-1] - taps[0])
+def start_frequency(table, vdd, ratio=closed_loop.RATIO):
+    """The ring's mean frequency over the whole FB periods of a prerun after START: ratio ring cycles a
+    period."""
+    feedback = measure.crossings(table["time"], table["v(xtop.fb)"], vdd / 2)
+    feedback = feedback[feedback >= START]
+    if feedback.size < 2:
+        raise spice.SimulationError("FB has %d rising edges after %g s" % (feedback.size, START))
+    return ratio * (feedback.size - 1) / (feedback[-1] - feedback[0])
 
 
 def in_situ_zero(errors, charges, slope):

@@ -888,6 +888,50 @@ Both closed-loop runs now start from their presets with no standing ring (FL14, 
   capacitance sets the behavioural ring's tail pole and the model's tail time constant. Not mended (own
   pending key ``tail-capacitance-fit``); it needs a measurement over whole ring periods.
 
+CI on fewer cores
+~~~~~~~~~~~~~~~~~
+
+* The post-stop CI of 3dc4038 did not finish in its 120 minutes: it printed the whole spec check and was
+  stopped in the faults. The same commit's whole ``.ci/run`` in a clean clone here (empty HOME, eight
+  cores) took 52 minutes and 230 minutes of CPU (``time``: user 13,617 s, sys 187 s). The same decks
+  took 1.7 to 2.3 times the CPU of the runs of c5491a3 and 85ca109 (loop bench at ff 1864 s against 858
+  and 1073 s), so this machine's speed moves that much from day to day. On a machine with two cores the
+  run's whole CPU, not its longest bench, sets its time, and 13,800 s is over 115 minutes there. The
+  earlier runs fit the same account: 73cf220 took 71 minutes here and 92 in CI, 15251de 107 and 105.
+  ``.ci/run`` now prints the cores it had and its seconds at the end.
+* CPU of that run by bench (tt, ss, ff; s): loop 1387, 1143, 1864 (presets 299, 256, 369; target runs
+  185, 119, 243; settling runs 903, 768, 1252); cycles 1258, 1066, 2322 (presets the same as the loop
+  bench's; preruns 245, 252, 557; target runs 311, 262, 616; main runs 472, 388, 842); model about 310 a
+  corner (about 80 of it the cocotb ramps); tuning 320 at tt; spacing 12 to 20 a sample; logic 126. The
+  faults rerun the model and tuning benches at three corners and the logic bench once, about 2,000 s.
+* Changes:
+
+  - The loop and cycles benches computed the same block presets at each corner. They now share them:
+    the first to ask runs them in ``spec/presets``, in a folder named by a digest of the corner, its model
+    header, every block's circuit as the decks include it (comments dropped, from signoff's netlist where
+    that holds the block) and the benches' code; the other waits on a lock and reads them.
+  - The cycles bench's two preruns (100 ns, then 40 ns at the corrected code) are one 40 ns run. The
+    ring's frequency from 5 ns on stays within 0.3% in 10 ns windows, with no trend to 100 ns (the preruns
+    of 3dc4038 at all three corners); it is read from 10 to 38 ns. The first FB edge is scaled to the
+    corrected code's frequency to place the target run's REF (38 ps early at tt, 7 ps late at ss), and the
+    target run's own first FB edge, which comes before its first comparison, times the main run.
+  - The lines that start high pass through an OR with a hold line that is high for the first 300 ps, so
+    they no longer fall to zero until d_cosim's first output event. At ss the replica stood 14.5 mV under
+    the tail at the target run's first comparison, against 109 mV over it before, and the first
+    comparison carried 31 fC against 111 fC.
+  - The main run judges the specification's ten cycles after two warm-up cycles (five and twelve before).
+    The target run keeps five warm-up cycles: with two, its error at tt still fell by 20 ps a cycle at
+    its end (-30 to -166 ps over seven cycles), and the main run's first judged cycle had the wrong sign
+    (+7.7 ps, -5.2 fC).
+
+* Tried and not kept, on the settling deck at tt: a 100 or 200 ps step cap ran slower than 50 ps (70 ns
+  in five minutes, against 150 ns in two); vntol 1e-4 with abstol 1e-10, reltol 5e-3, or Gear
+  integration left the Newton iterations at 6.1 to 6.3 a time point and the CPU within 13% (60 ns each);
+  the logic's d_cosim and bridges replaced by fixed sources changed neither the time points nor the CPU
+  (150 ns, 3109 points and 124 s with it, 3089 and 124 s without), so the co-simulation no longer costs
+  anything that shows.
+* Runs of the changed benches (signoff sim, schematic blocks, up to nine runs on the machine at once):
+
 Far flag
 --------
 

@@ -82,7 +82,7 @@ How each closed-loop figure is made:
   PFD bench's charge sweep measures at the corner.
 - The **cycles run** has every block on transistors with all 32 lane loads and the logic in d_cosim. A
   40 ns prerun with the pump off reads the ring's frequency from 10 ns on, corrects the DAC code by it,
-  and gives the first FB edge, which is scaled to the corrected code's frequency. A target run of seven
+  and gives the first FB edge, which is scaled to the corrected code's frequency. A target run of ten
   cycles with REF near the pump's zero-charge point gives, from its last five, the pump's zero-charge
   point in the whole deck, the TDC target and the DAC code that carries the pump's mean current, as the
   integral path does in lock; its own first FB edge, which comes before any comparison, times the main
