@@ -17,7 +17,7 @@ pending:
 	@cat signoff/pending
 
 loop:
-	$(SIM) tuning --corner tt
+	$(SIM) dac --corner tt
 	$(SIM) loop --corner tt
 	$(SIM) cycles --corner tt
 	python3 doc/plots.py build/signoff
@@ -26,7 +26,7 @@ results:
 	python3 doc/results.py build/signoff/kosphase README.md
 
 # each block's bench once at the crossings of the specification's ranges
-CROSSING_BENCHES = tuning ring pfd divider tdc reference far_flag
+CROSSING_BENCHES = dac ring pfd divider tdc reference far_flag
 
 crossings:
 	status=0; \

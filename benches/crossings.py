@@ -22,7 +22,7 @@ CROSSINGS = {
     "ss_passives_low": {"process": "ss", "vdd": 1.71, "temp": 125.0, "passives": "low"},
     "ff_passives_high": {"process": "ff", "vdd": 1.89, "temp": -40.0, "passives": "high"},
 }
-BENCHES = ("tuning", "ring", "pfd", "divider", "tdc", "reference", "far_flag")
+BENCHES = ("dac", "ring", "pfd", "divider", "tdc", "reference", "far_flag")
 
 
 class CrossingError(RuntimeError):

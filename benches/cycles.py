@@ -11,27 +11,24 @@ import loop
 import measure
 import spice
 
-# With the logic's lines at zero for the first 150 ps, until d_cosim's first outputs, the pump's gate lines
-# parked and its replica stood 0.1 V (ss) to 0.34 V (ff) off the tail at the first comparison, so the first
-# five comparisons carried extra charge (design notes). The lines that start high are now held there
-# (closed_loop.logic_lines). The main run's first cycles run the loop closed and are not judged.
-WARM_UP_CYCLES = 2
+# The logic's lines sit at zero for about 150 ps from the start, until d_cosim's first output event and
+# its bridges' edges: cp_en and icp low park the pump's gate lines, the follower's bias sags with the sink
+# gate line, and the replica stands 0.1 V (ss) to 0.34 V (ff) above the tail at the first comparison. The
+# first comparisons then carry extra charge, +93, +31, +12, +5, +2 and +1 fC in a scratch run at ss, which
+# decays with the gate lines (design notes). The warm-up cycles run the loop closed and are not judged.
+WARM_UP_CYCLES = 5
 # the specification's ten reference cycles
 JUDGED_CYCLES = 10
 REFERENCE_CYCLES = WARM_UP_CYCLES + JUDGED_CYCLES
 START_ERROR = 40e-12
 DEAD_BAND = 5e-12
-# the ring leaves its operating point 4% fast (834 MHz over its first 5 ns at tt) and then runs up to 0.15%
-# fast and slow in turn with each half of the divider's period (10 ns windows of the preruns of 3dc4038), so
-# the prerun reads its frequency over whole FB periods after START, with the pump off: 16 ring cycles a
-# period, the first FB edge about 24 ns in
-PRERUN_STOP = 48e-9
-START = 10e-9
-# the target run's error takes about four cycles to settle to the offset that holds the ring's frequency;
-# its in-situ zero and target come from the five cycles after that (with two, its errors still fell by 20
-# ps a cycle at its end at tt, and the main run's first judged cycle had the wrong sign)
-TARGET_WARM_UP_CYCLES = 2
-TARGET_CYCLES = TARGET_WARM_UP_CYCLES + 5
+# the ring leaves its operating point 4% fast (834 MHz over its first 5 ns at tt), so the preruns run with the
+# pump off and read the frequency well after that
+PRERUN_STOP = 100e-9
+START_WINDOW = (60e-9, 98e-9)
+# the second prerun only times the first FB edge, which comes after 16 ring cycles and the divider's delay
+FEEDBACK_STOP = 40e-9
+TARGET_CYCLES = WARM_UP_CYCLES + 5
 # integral shift of the target run: its integral path moves the code by less than a step in the run
 TARGET_SHIFT = 15
 SPUR_CYCLES = 8
@@ -53,14 +50,13 @@ def pump_current(up_switch, down_switch):
     return numpy.asarray(up_switch, dtype=float) - numpy.asarray(down_switch, dtype=float)
 
 
-def start_frequency(table, vdd, ratio=closed_loop.RATIO):
-    """The ring's mean frequency over the whole FB periods of a prerun after START: ratio ring cycles a
-    period."""
-    feedback = measure.crossings(table["time"], table["v(xtop.fb)"], vdd / 2)
-    feedback = feedback[feedback >= START]
-    if feedback.size < 2:
-        raise spice.SimulationError("FB has %d rising edges after %g s" % (feedback.size, START))
-    return ratio * (feedback.size - 1) / (feedback[-1] - feedback[0])
+def start_frequency(table, vdd):
+    """The ring's frequency at tap0 over START_WINDOW of a prerun."""
+    taps = measure.crossings(table["time"], table["v(xtop.tap0)"], vdd / 2)
+    taps = taps[(taps >= START_WINDOW[0]) & (taps <= START_WINDOW[1])]
+    if taps.size < 3:
+        raise spice.SimulationError("tap0 has %d edges from %g to %g s" % ((taps.size,) + START_WINDOW))
+    return (taps.size - 1) / (taps[-1] - taps[0])
 
 
 def in_situ_zero(errors, charges, slope):
@@ -140,8 +136,7 @@ def whole_deck(corner, folder, writes, first_edge, stop, tail_volts, extra_vecto
     extra.append(".options bypass=%d %s" % (loop.BYPASS, loop.TOLERANCE))
     # the standing ring at the operating point draws less than the running one, so its tail would start high
     extra.append(".ic v(xtop.tail)=%.6f" % tail_volts)
-    return closed_loop.deck("kosphase cycles run", corner, spice.block_includes(corner, BLOCKS), models, extra, control,
-                            writes=writes)
+    return closed_loop.deck("kosphase cycles run", corner, spice.block_includes(corner, BLOCKS), models, extra, control)
 
 
 def run_whole(corner, name, writes, first_edge, stop, tail_volts, extra_vectors=()):
@@ -167,20 +162,23 @@ def main():
                                    state=state)
 
     tail_volts = float(numpy.interp(loop.TARGET, setup["fit"].frequency, setup["fit"].tail_volts))
-    # The ring's frequency with the pump off sets the DAC code of the runs after it, since the tuning
-    # bench's code need not give 800 MHz in the whole deck. The prerun's first FB edge, its ring cycles
-    # taken at the corrected code's frequency, places the target run's first REF edge.
+    # The ring's settled frequency with the pump off sets the DAC code of the runs after it, since the
+    # tuning bench's code need not give 800 MHz in the whole deck. A second prerun at that code, up to the
+    # first FB edge, times that edge.
     idle = closed_loop.STATE_IDLE
     table = run_whole(corner, "prerun", writes_for(0, TARGET_SHIFT, setup["code"], idle), 1.0, PRERUN_STOP, tail_volts)
     first = start_frequency(table, corner.vdd)
     code = corrected_code(setup["code"], first, loop.TARGET, setup["dac_gain"])
+    table = run_whole(corner, "prerun_corrected", writes_for(0, TARGET_SHIFT, code, idle), 1.0, FEEDBACK_STOP,
+                      tail_volts)
     figures["tuning_code_frequency_mhz"] = first / 1e6
     figures["code_correction"] = code - setup["code"]
     started = first + (code - setup["code"]) * setup["dac_gain"]
     feedback = measure.crossings(table["time"], table["v(xtop.fb)"], corner.vdd / 2)
     if feedback.size < 1:
-        raise spice.SimulationError("no FB edge within %g s of the start" % PRERUN_STOP)
-    zero_edge = feedback[0] * first / started - setup["zero_charge"] - setup["reference_delay"]
+        raise spice.SimulationError("no FB edge within %g s of the start" % FEEDBACK_STOP)
+    first_feedback = feedback[0]
+    zero_edge = first_feedback - setup["zero_charge"] - setup["reference_delay"]
 
     # target: the wrapped mean of this transistor loop's own readings with REF at the zero-charge point and
     # the integral path all but still
@@ -193,29 +191,21 @@ def main():
     # taken from there.
     time = table["time"]
     feedback = measure.crossings(time, table["v(xtop.fb)"], corner.vdd / 2)
-    if feedback.size < 1:
-        raise spice.SimulationError("the target run has no FB edge")
-    # the target run's first FB edge comes before its first comparison, at the main run's code and start,
-    # so it times the main run
-    first_feedback = feedback[0]
-    figures["feedback_prediction_ps"] = (first_feedback - zero_edge - setup["zero_charge"]
-                                         - setup["reference_delay"]) * 1e12
-    zero_edge = first_feedback - setup["zero_charge"] - setup["reference_delay"]
     paired, errors = measure.paired_errors(edges, feedback)
     errors = errors - setup["zero_charge"]
     windows = edges - closed_loop.REFERENCE_PERIOD / 2
     charges = measure.charge_per_cycle(time, pump_current(table[UP_SWITCH], table[DOWN_SWITCH]), windows)
     count = min(len(charges), len(errors), len(values))
-    if count < TARGET_WARM_UP_CYCLES + 3 or not numpy.allclose(paired[:count], edges[:count]):
+    if count < WARM_UP_CYCLES + 3 or not numpy.allclose(paired[:count], edges[:count]):
         raise spice.SimulationError("the target run gives %d paired REF edges after %d warm-up cycles"
-                                    % (count, TARGET_WARM_UP_CYCLES))
-    settled = slice(TARGET_WARM_UP_CYCLES, count)
+                                    % (count, WARM_UP_CYCLES))
+    settled = slice(WARM_UP_CYCLES, count)
     offset = in_situ_zero(errors[settled], charges[settled], setup["pump_slope"])
     shift = (numpy.mean(errors[settled]) - offset) / setup["step"]
     setup["target"] = float((loop.wrapped_mean(values[settled], setup["period"]) + shift) % setup["period"])
     figures["in_situ_zero_ps"] = offset * 1e12
     replica = replica_offsets(time, table[REPLICA], table["v(xtop.tail)"], edges[:count])
-    figures["target_replica_drift_mv"] = warm_up_drift(replica, TARGET_WARM_UP_CYCLES) * 1e3
+    figures["target_replica_drift_mv"] = warm_up_drift(replica, WARM_UP_CYCLES) * 1e3
     switched = [measure.charge_per_cycle(time, table[name], windows)[:count] for name in (UP_SWITCH, DOWN_SWITCH)]
     numpy.savetxt(corner.folder / "target_cycles.txt",
                   numpy.column_stack([edges[:count], errors[:count], charges[:count]] + switched + [replica]),

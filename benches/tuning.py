@@ -142,7 +142,16 @@ def simulate(corner, name, points):
     return [frequency(table, corner.vdd) for table in tables]
 
 
-def main():
+def write_table(corner, table):
+    with open(corner.folder / "tuning_table.txt", "w") as output:
+        output.write("band code frequency_hz\n")
+        for (b, c), f in sorted(table.items()):
+            output.write("%d %d %.6e\n" % (b, c, f))
+
+
+def main(dac=False):
+    """The band rows from both ends of every band; with dac, also the DAC's gain, carries and span and the
+    fixed-code drift over temperature (the dac bench)."""
     corner = spice.Corner()
 
     # BAND SWEEP at both ends of the DAC
@@ -159,6 +168,13 @@ def main():
     band = min(holding, key=lambda b: abs((TARGET - low[b]) / (high[b] - low[b]) - 0.5))
     code = int(round(TOP_CODE * (TARGET - low[band]) / (high[band] - low[band])))
     code = min(max(code, SLOPE_SPAN // 2), TOP_CODE - SLOPE_SPAN // 2)
+
+    if not dac:
+        write_table(corner, table)
+        figures = band_figures(table)
+        figures["band_800"] = band
+        spice.print_figures(figures)
+        return
 
     # DAC GAIN near 800 MHz
     # One LSB moves the ring by about 0.01%, below what a short transient resolves, so the gain is the
@@ -197,10 +213,7 @@ def main():
     dnl = [step / gain - 1 for step in carry_steps]
     code_800 = (TARGET - offset) / gain
 
-    with open(corner.folder / "tuning_table.txt", "w") as output:
-        output.write("band code frequency_hz\n")
-        for (b, c), f in sorted(table.items()):
-            output.write("%d %d %.6e\n" % (b, c, f))
+    write_table(corner, table)
     with open(corner.folder / "tuning_summary.txt", "w") as output:
         output.write("band_800 %d\ncode_800 %.0f\n" % (band, code_800))
         output.write("drift_code %d\n" % code)
@@ -226,7 +239,9 @@ def main():
 
 if __name__ == "__main__":
     try:
-        main()
+        if sys.argv[1:] not in ([], ["--dac"]):
+            raise ValueError("usage: tuning.py [--dac]")
+        main(dac=sys.argv[1:] == ["--dac"])
     except (spice.SimulationError, ValueError) as error:
         print(error, file=sys.stderr)
         sys.exit(1)

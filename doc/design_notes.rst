@@ -904,33 +904,53 @@ CI on fewer cores
   bench's; preruns 245, 252, 557; target runs 311, 262, 616; main runs 472, 388, 842); model about 310 a
   corner (about 80 of it the cocotb ramps); tuning 320 at tt; spacing 12 to 20 a sample; logic 126. The
   faults rerun the model and tuning benches at three corners and the logic bench once, about 2,000 s.
-* Changes:
+* Changes kept:
 
   - The loop and cycles benches computed the same block presets at each corner. They now share them:
     the first to ask runs them in ``spec/presets``, in a folder named by a digest of the corner, its model
     header, every block's circuit as the decks include it (comments dropped, from signoff's netlist where
-    that holds the block) and the benches' code; the other waits on a lock and reads them.
-  - The cycles bench's two preruns (100 ns, then 40 ns at the corrected code) are one 40 ns run. The
-    ring's frequency from 5 ns on stays within 0.3% in 10 ns windows, with no trend to 100 ns (the preruns
-    of 3dc4038 at all three corners); it is read from 10 to 38 ns. The first FB edge is scaled to the
-    corrected code's frequency to place the target run's REF (38 ps early at tt, 7 ps late at ss), and the
-    target run's own first FB edge, which comes before its first comparison, times the main run.
-  - The lines that start high pass through an OR with a hold line that is high for the first 300 ps, so
-    they no longer fall to zero until d_cosim's first output event. At ss the replica stood 14.5 mV under
-    the tail at the target run's first comparison, against 109 mV over it before, and the first
-    comparison carried 31 fC against 111 fC.
-  - The main run judges the specification's ten cycles after two warm-up cycles (five and twelve before).
-    The target run keeps five warm-up cycles: with two, its error at tt still fell by 20 ps a cycle at
-    its end (-30 to -166 ps over seven cycles), and the main run's first judged cycle had the wrong sign
-    (+7.7 ps, -5.2 fC).
+    that holds the block) and the benches' code; the other waits on a lock and reads them. The presets
+    are the same numbers as before, so neither bench's runs change.
+  - The cycles run judges the specification's ten cycles after its five warm-up cycles (twelve before).
+    Its decks are the same as before up to the main run's earlier stop, and in the run of 3dc4038 the
+    first ten judged cycles had no wrong sign at any corner.
+  - The tuning bench gives the band rows alone (32 band ends). The DAC's gain, carries and span and the
+    fixed-code drift over temperature come from the dac bench (``benches/tuning.py --dac``, the bench as
+    it was), which no row of the specification uses, so the whole run does not run it; ``make crossings``
+    and ``signoff sim signoff/kosphase.toml dac`` do. This saves its code deck, about 100 s a corner, in
+    the spec check and again in the band fault.
+  - In the settling run, the lines that start high pass through an OR with a hold line that is high for
+    the first 300 ps, so they no longer fall to zero until d_cosim's first output event.
 
-* Tried and not kept, on the settling deck at tt: a 100 or 200 ps step cap ran slower than 50 ps (70 ns
+* Tried in the cycles run and not kept:
+
+  - The hold line above, with one 40 ns prerun in place of the two (frequency from 10 to 38 ns, the
+    first FB edge scaled to the corrected code's frequency, the target run's own first FB edge timing the
+    main run). At ss the replica stood 14.5 mV under the tail at the target run's first comparison,
+    against 109 mV over it before, and the first comparison carried 31 fC against 111 fC. tt and ss met
+    every row (wrong_sign 0, ref_spur -42.5 and -48.2 dBc). At ff one judged cycle had the wrong sign
+    with two or with five warm-up cycles in the main run (cycle 5: +15.1 ps, -6.6 fC). At ff the charge
+    scatters by about 20 fC either way at one error (cycles at +15 to +17 ps gave -6.6, +2.2 and +32.2
+    fC), so a cycle within about 20 ps of the zero can take either sign, and the run before had passed
+    with its errors farther from zero. Not understood yet (own pending key ``correction-scatter-ff``);
+    the cycles run keeps its start and preruns until then.
+  - Two warm-up cycles in the target run: its error at tt still fell by 20 ps a cycle at its end (-30 to
+    -166 ps over seven cycles), and the main run's first judged cycle had the wrong sign (+7.7 ps,
+    -5.2 fC).
+  - The prerun's frequency over 10 ns windows moves up and down by about 0.15% with each half of the
+    divider's period (the preruns of 3dc4038), so a window of 28 ns read the frequency 0.06% low at tt
+    and left the target run a static error of -166 ps where the 100 ns prerun's left -120 ps. A reading
+    over whole FB periods was written but not run at the three corners before it was set aside.
+
+* Tried on the settling deck at tt and not kept: a 100 or 200 ps step cap ran slower than 50 ps (70 ns
   in five minutes, against 150 ns in two); vntol 1e-4 with abstol 1e-10, reltol 5e-3, or Gear
   integration left the Newton iterations at 6.1 to 6.3 a time point and the CPU within 13% (60 ns each);
   the logic's d_cosim and bridges replaced by fixed sources changed neither the time points nor the CPU
   (150 ns, 3109 points and 124 s with it, 3089 and 124 s without), so the co-simulation no longer costs
   anything that shows.
 * Runs of the changed benches (signoff sim, schematic blocks, up to nine runs on the machine at once):
+  settling run with the hold, lock 0.0195, 0.0220 and 0.0072 UI and step mismatch 14.1, 13.7 and 10.9%
+  at tt, ss and ff, loop bench 920, 773 and 1877 s of CPU (presets read at tt and ss, run at ff).
 
 Far flag
 --------

@@ -46,14 +46,18 @@ def lock(folder):
     figure.savefig(HERE / "lock_tt.png")
 
 
-def typical(runs, bench):
-    whole = runs / "spec" / bench / "tt"
-    return whole if whole.is_dir() else runs / ("kosphase.sim.%s" % bench) / "spec" / bench / "tt"
+def typical(runs, *benches):
+    """The tt folder of the first of benches that ran, in a whole run or in a signoff sim run."""
+    for bench in benches:
+        for folder in (runs / "spec" / bench / "tt", runs / ("kosphase.sim.%s" % bench) / "spec" / bench / "tt"):
+            if folder.is_dir():
+                return folder
+    raise SystemExit("no tt run of %s under %s" % (" or ".join(benches), runs))
 
 
 def main():
     runs = Path(sys.argv[1])
-    tuning(typical(runs, "tuning"))
+    tuning(typical(runs, "tuning", "dac"))
     lock(typical(runs, "loop"))
 
 

@@ -12,7 +12,7 @@ STOP = "<!-- results stop -->"
 SOURCES = {
     "tuning": "tuning bench, schematic",
     "loop": "settling run: 1 us after a 0.3 UI step, behavioural ring and divider through fitted source impedances, every other block schematic",
-    "cycles": "cycles run: 2 warm-up and 10 judged REF cycles started in lock, every block schematic, DAC code, target and zero-charge point from its own runs",
+    "cycles": "cycles run: 5 warm-up and 10 judged REF cycles started in lock, every block schematic, DAC code, target and zero-charge point from its own runs",
     "spacing": "spacing bench: ring and all buffers with lane loads, schematic, 30 mismatch samples",
     "model": "model bench: phase-domain model from block benches at the corner (jitter an estimate from device "
              "noise and simulated sensitivities; ramps and relock through the logic in cocotb)",

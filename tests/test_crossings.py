@@ -48,7 +48,8 @@ def test_every_listed_bench_has_a_cell_schematic():
     cells = crossings.bench_cells(config)
     for bench in crossings.BENCHES:
         command, schematic = cells[bench]
-        assert command == "python3 benches/%s.py" % bench
+        script = {"dac": "tuning.py --dac"}.get(bench, "%s.py" % bench)
+        assert command == "python3 benches/%s" % script
         assert (crossings.ROOT / schematic).exists()
 
 

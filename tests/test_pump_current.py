@@ -74,30 +74,26 @@ def test_corrected_code_refuses_a_garbled_frequency_or_gain(frequency, gain):
         cycles.corrected_code(2000, frequency, 8e8, gain)
 
 
-def feedback_table(frequency, stop=100e-9, early=None):
-    """FB at a sixteenth of the ring's frequency; before early[1] s the ring runs at early[0] Hz."""
+def tap_table(frequency, stop=100e-9):
     time = numpy.arange(0, stop, 5e-12)
-    phase = frequency * time
-    if early is not None:
-        fast, until = early
-        phase = numpy.where(time < until, fast * time, fast * until + frequency * (time - until))
-    return {"time": time, "v(xtop.fb)": 0.9 - 0.9 * numpy.cos(2 * numpy.pi * phase / 16)}
+    return {"time": time, "v(xtop.tap0)": 0.9 + 0.9 * numpy.sin(2 * numpy.pi * frequency * time)}
 
 
-def test_start_frequency_reads_sixteen_ring_cycles_a_feedback_period():
-    assert cycles.start_frequency(feedback_table(822.66e6), 1.8) == pytest.approx(822.66e6, rel=1e-4)
-    assert cycles.start_frequency(feedback_table(400e6), 1.8) == pytest.approx(400e6, rel=1e-4)
-    assert cycles.start_frequency(feedback_table(800e6), 1.8, ratio=12) == pytest.approx(600e6, rel=1e-4)
+def test_start_frequency_reads_the_ring_at_tap0():
+    assert cycles.start_frequency(tap_table(822.66e6), 1.8) == pytest.approx(822.66e6, rel=1e-3)
+    assert cycles.start_frequency(tap_table(400e6), 1.8) == pytest.approx(400e6, rel=1e-3)
 
 
-def test_start_frequency_fails_with_one_feedback_edge_after_the_start():
+def test_start_frequency_fails_without_edges_in_its_window():
     with pytest.raises(spice.SimulationError):
-        cycles.start_frequency(feedback_table(800e6, stop=cycles.START + 20e-9), 1.8)
+        cycles.start_frequency(tap_table(800e6, stop=cycles.START_WINDOW[0] + 0.5e-9), 1.8)
 
 
 def test_start_frequency_leaves_out_the_start():
-    table = feedback_table(800e6, early=(900e6, cycles.START - 2e-9))
-    assert cycles.start_frequency(table, 1.8) == pytest.approx(800e6, rel=1e-4)
+    table = tap_table(800e6)
+    early = table["time"] < cycles.START_WINDOW[0] - 2e-9
+    table["v(xtop.tap0)"] = numpy.where(early, 0.9 + 0.9 * numpy.sin(2 * numpy.pi * 900e6 * table["time"]), table["v(xtop.tap0)"])
+    assert cycles.start_frequency(table, 1.8) == pytest.approx(800e6, rel=2e-3)
 
 
 def test_in_situ_zero_from_errors_and_charges():

@@ -81,20 +81,21 @@ How each closed-loop figure is made:
   the phase-domain model's response to the same step against the run's, with the pump current that the
   PFD bench's charge sweep measures at the corner.
 - The **cycles run** has every block on transistors with all 32 lane loads and the logic in d_cosim. A
-  40 ns prerun with the pump off reads the ring's frequency from 10 ns on, corrects the DAC code by it,
-  and gives the first FB edge, which is scaled to the corrected code's frequency. A target run of ten
-  cycles with REF near the pump's zero-charge point gives, from its last five, the pump's zero-charge
-  point in the whole deck, the TDC target and the DAC code that carries the pump's mean current, as the
-  integral path does in lock; its own first FB edge, which comes before any comparison, times the main
-  run. The main run then starts there with REF 40 ps ahead; its first two cycles are a warm-up that is
-  not judged and the next ten are. It counts ring cycles at lane 0.
+  first 100 ns prerun with the pump off reads the ring's settled frequency and corrects the DAC code; a
+  second, up to the first FB edge, times that edge. A target run of ten cycles with REF near the pump's
+  zero-charge point gives, from its last five, the pump's zero-charge point in the whole deck, the TDC
+  target and the DAC code that carries the pump's mean current, as the integral path does in lock. The
+  main run then starts there with REF 40 ps ahead; its first five cycles are a warm-up that is not judged
+  and the next ten, the specification's ten reference cycles, are. The warm-up is there because the
+  logic's lines sit at zero for about 150 ps from time zero, until d_cosim's first output event, and the
+  pump's replica takes about five cycles to recover (design notes). It counts ring cycles at lane 0.
 - Both runs start from their presets with no standing ring: the logic writes its presets at time zero,
   the deck holds the logic's lines at the preset levels and the PFD in reset through ngspice's operating
   point, so the bias lines of the pump, DAC and band bank start settled, and the cycles run's tail starts
   at the ring bench's voltage for 800 MHz. d_cosim's outputs are zero until its first output event,
-  100 ps in, so the lines that start high pass through an OR with a hold line that is high for the
-  first 300 ps. Without the hold they sat at zero for about 150 ps, and the pump's replica took about
-  five cycles to recover (design notes).
+  100 ps in, so in the settling run the lines that start high pass through an OR with a hold line that
+  is high for the first 300 ps. The cycles run does not hold them yet: with the hold its run at ff
+  counted a wrong sign (design notes, pending `correction-scatter-ff`).
 - Presets (band, DAC code, table, target, I_cp code, integral gain) come from block benches run by the same
   script at the same corner, side by side. Period, table and target carry the logic's four fraction bits;
   the settling run's target is read at the zero-charge point from a run whose held ring phase walks
@@ -119,6 +120,10 @@ Other benches:
   around the phase-domain plant (`model/plant.py`), one REF cycle at a time, through the RTL itself.
 - The **spacing bench** runs the ring, phase buffers and lane buffers with their loads, 30 mismatch
   samples a corner.
+- The **tuning bench** runs both ends of every band (the band rows). The **dac bench**
+  (`benches/tuning.py --dac`) runs the same and then the DAC's gain, carries and span and the ring's
+  drift over temperature at fixed codes; no row of the specification uses it, so the whole run leaves it
+  out, and `make crossings` and `make loop` run it.
 - The **far_flag bench** runs the PFD far flag's circuit with the real PFD over REF-to-FB gaps of both
   signs. The circuit is not yet wired into the top netlist, and the closed-loop decks tie the logic's far
   input low (listed).
@@ -131,7 +136,7 @@ Other benches:
 ## Commands
 
     make test       # what CI runs: unit tests, the whole signoff run, then the pending list
-    make loop       # tuning, loop and cycles benches at tt, then doc/tuning_tt.png and doc/lock_tt.png
+    make loop       # dac, loop and cycles benches at tt, then doc/tuning_tt.png and doc/lock_tt.png
     make crossings  # each block's bench once at the crossings of the specification's ranges (doc/crossings.rst)
 
 `make test` took 37 minutes on eight cores in the last whole run (29 in the two before). One bench at one corner:
