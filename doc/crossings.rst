@@ -14,12 +14,13 @@ Crossing               Process  Temp    Supply  Passives (resistors and capacito
 ``ff_passives_high``   ff       -40 C   1.89 V  high
 =====================  =======  ======  ======  ==========================================
 
-``make crossings`` runs the tuning, ring, pfd, divider, tdc, reference and far_flag benches at each of them. The first
+``make crossings`` runs the dac, ring, pfd, divider, tdc, reference and far_flag benches at each of them (the
+dac bench is the tuning bench with the DAC's and the drift's code deck, as the tuning bench was in the runs below). The first
 two go through ``signoff sim`` with ``--at`` on a sign-off corner. ``signoff sim`` cannot set a corner's
 passives apart from its process, so ``benches/crossings.py`` runs the last two. It writes the model header
 for the crossing from the kit's combined models, takes each bench's cell from its schematic, sets the same
 environment that signoff gives a command bench, and runs the bench unchanged. It prints every figure and
-fails when a bench cannot run. Only the tuning bench has rows, so the other benches are judged on whether
+fails when a bench cannot run. Only the dac bench's band figures are rows, so the other benches are judged on whether
 they run, and their figures are compared with the typical corner by hand.
 
 Results
