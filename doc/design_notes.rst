@@ -933,7 +933,8 @@ CI on fewer cores
     scatters by about 20 fC either way at one error (cycles at +15 to +17 ps gave -6.6, +2.2 and +32.2
     fC), so a cycle within about 20 ps of the zero can take either sign, and the run before had passed
     with its errors farther from zero. The UP charge stays at 190 to 225 fC a cycle while the DN charge
-    falls in two groups, 164 to 180 and 200 to 211 fC, at like errors. Not understood yet (own pending key ``correction-scatter-ff``);
+    falls in two groups, 164 to 180 and 200 to 211 fC, at like errors; the DN switch's peak current
+    moves between 706 and 861 uA from cycle to cycle and its pulse ends 711 to 765 ps after REF. Not understood yet (own pending key ``correction-scatter-ff``);
     the cycles run keeps its start and preruns until then.
   - Two warm-up cycles in the target run: its error at tt still fell by 20 ps a cycle at its end (-30 to
     -166 ps over seven cycles), and the main run's first judged cycle had the wrong sign (+7.7 ps,
