@@ -950,6 +950,11 @@ CI on fewer cores
   the logic's d_cosim and bridges replaced by fixed sources changed neither the time points nor the CPU
   (150 ns, 3109 points and 124 s with it, 3089 and 124 s without), so the co-simulation no longer costs
   anything that shows.
+* Where the settling deck's CPU goes now (tt, first 60 ns, one run at a time beside the whole run): 52.7 s,
+  1244 time points and 6.3 Newton iterations a point as it is; 22.5 s, 1237 points and 5.7 iterations a
+  point with the TDC left out (its outputs tied down through 1 Mohm). The TDC's 734 devices, half the
+  deck's, take 57% of its CPU, 360 of them in the 24 fine samplers (15 devices each). A TDC with cheaper
+  samplers is the lever left for both closed-loop runs.
 * Runs of the changed benches (signoff sim, schematic blocks, up to nine runs on the machine at once):
   settling run with the hold, lock 0.0195, 0.0220 and 0.0072 UI and step mismatch 14.1, 13.7 and 10.9%
   at tt, ss and ff, loop bench 920, 773 and 1877 s of CPU (presets read at tt and ss, run at ff).
