@@ -958,6 +958,13 @@ CI on fewer cores
 * Runs of the changed benches (signoff sim, schematic blocks, up to nine runs on the machine at once):
   settling run with the hold, lock 0.0195, 0.0220 and 0.0072 UI and step mismatch 14.1, 13.7 and 10.9%
   at tt, ss and ff, loop bench 920, 773 and 1877 s of CPU (presets read at tt and ss, run at ff).
+* Whole ``.ci/run`` of c2766ea in a clean clone, empty HOME, held to two cores (``taskset -c 0,1``, so
+  ``nproc`` and the run's ``-j`` were 2): 113 minutes (6801 s), 210 minutes of CPU, exit 0, SIGNOFF
+  OPEN; spec check 5816 s with only the three flow rows failing, faults 971 s, 639 unit tests. The loop
+  bench's figures are those of the runs above to every printed digit; cycles run wrong_sign 0, ref_spur
+  -42.7, -49.3 and -43.8 dBc; CPU loop 1209, 1004 and 1892 s, cycles 771, 724 and 1946 s. The cycles
+  bench at ff ran last and alone for its last 25 minutes, since signoff takes the benches in the order
+  of the specification's rows.
 
 Far flag
 --------

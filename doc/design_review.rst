@@ -309,7 +309,10 @@ of its runs. Each row gives the fix taken and the test or run that covers it.
        bands first, the fine step and ring fit are lighter, the target run shorter and the settling run's
        tolerances from A/B runs. Loop bench 595, 505 and 858 s and cycles bench 548, 428 and 1100 s of CPU
        at tt, ss and ff, inside the plan's 30 and 20 minutes; in the run of 85ca109 (37 minutes, same
-       figures) the cycles bench at ff took 1332 s, over its 20 minutes (pending ``ci-time``).
+       figures) the cycles bench at ff took 1332 s, over its 20 minutes. The post-stop CI of 3dc4038 did not
+       finish in 120 minutes: its whole run here took 230 minutes of CPU, and on fewer cores that sets the
+       time. Presets shared by the loop and cycles benches, ten judged cycles and band rows without the
+       DAC's code deck: the whole run of c2766ea held to two cores took 113 minutes (pending ``ci-time``).
    * - FL15
      - The stopped ring draws 1.52 mA, and the stopped buffers hold floating levels.
      - moderate

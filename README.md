@@ -34,14 +34,14 @@ the schematic: transistors with junction areas and estimated wire loads. Nothing
 | band_high | at least 800 | 898.98 MHz | ss | met on the schematic | tuning bench, schematic |
 | band_overlap | at least 1 | 41.448 % | ss | met on the schematic | tuning bench, schematic |
 | spacing | at most 0.8 | 0.63474 % | ss, 3sigma of 30 samples | met on the schematic | spacing bench: ring and all buffers with lane loads, schematic, 30 mismatch samples |
-| lock_tt | at most 0.05 | 0.019508 UI | tt | met on the schematic | settling run: 1 us after a 0.3 UI step, behavioural ring and divider through fitted source impedances, every other block schematic |
-| lock | at most 0.05 | 0.022813 UI | ss | met on the schematic | settling run: 1 us after a 0.3 UI step, behavioural ring and divider through fitted source impedances, every other block schematic |
-| count_tt | at most 0 | 0  | tt | met on the schematic | cycles run: 5 warm-up and 12 judged REF cycles started in lock, every block schematic, DAC code, target and zero-charge point from its own runs |
-| count | at most 0 | 0  | tt | met on the schematic | cycles run: 5 warm-up and 12 judged REF cycles started in lock, every block schematic, DAC code, target and zero-charge point from its own runs |
-| correction | at most 0 | 0  | tt | met on the schematic | cycles run: 5 warm-up and 12 judged REF cycles started in lock, every block schematic, DAC code, target and zero-charge point from its own runs |
-| ref_spur | at most -32 | -42.624 dBc | tt | met on the schematic | cycles run: 5 warm-up and 12 judged REF cycles started in lock, every block schematic, DAC code, target and zero-charge point from its own runs |
-| power | at most 40 | 24.071 mW | tt | met on the schematic | cycles run: 5 warm-up and 12 judged REF cycles started in lock, every block schematic, DAC code, target and zero-charge point from its own runs |
-| model_agreement | at most 20 | 15.721 % | ss | met on the schematic | settling run: 1 us after a 0.3 UI step, behavioural ring and divider through fitted source impedances, every other block schematic |
+| lock_tt | at most 0.05 | 0.019515 UI | tt | met on the schematic | settling run: 1 us after a 0.3 UI step, behavioural ring and divider through fitted source impedances, every other block schematic |
+| lock | at most 0.05 | 0.022045 UI | ss | met on the schematic | settling run: 1 us after a 0.3 UI step, behavioural ring and divider through fitted source impedances, every other block schematic |
+| count_tt | at most 0 | 0  | tt | met on the schematic | cycles run: 5 warm-up and 10 judged REF cycles started in lock, every block schematic, DAC code, target and zero-charge point from its own runs |
+| count | at most 0 | 0  | tt | met on the schematic | cycles run: 5 warm-up and 10 judged REF cycles started in lock, every block schematic, DAC code, target and zero-charge point from its own runs |
+| correction | at most 0 | 0  | tt | met on the schematic | cycles run: 5 warm-up and 10 judged REF cycles started in lock, every block schematic, DAC code, target and zero-charge point from its own runs |
+| ref_spur | at most -32 | -42.736 dBc | tt | met on the schematic | cycles run: 5 warm-up and 10 judged REF cycles started in lock, every block schematic, DAC code, target and zero-charge point from its own runs |
+| power | at most 40 | 24.072 mW | tt | met on the schematic | cycles run: 5 warm-up and 10 judged REF cycles started in lock, every block schematic, DAC code, target and zero-charge point from its own runs |
+| model_agreement | at most 20 | 14.058 % | tt | met on the schematic | settling run: 1 us after a 0.3 UI step, behavioural ring and divider through fitted source impedances, every other block schematic |
 | jitter | at most 15 | 7.0892 ps | ss | met on the schematic | model bench: phase-domain model from block benches at the corner (jitter an estimate from device noise and simulated sensitivities; ramps and relock through the logic in cocotb) |
 | jitter_stretch | at most 12 | 7.0892 ps | ss | met on the schematic (stretch) | model bench: phase-domain model from block benches at the corner (jitter an estimate from device noise and simulated sensitivities; ramps and relock through the logic in cocotb) |
 | ramp_phase | at most 0.05 | 0.018141 UI | ff | met on the schematic | model bench: phase-domain model from block benches at the corner (jitter an estimate from device noise and simulated sensitivities; ramps and relock through the logic in cocotb) |
@@ -57,16 +57,17 @@ the schematic: transistors with junction areas and estimated wire loads. Nothing
 <!-- results stop -->
 
 The table was written by `doc/results.py` from signoff's own table of the last whole run made here:
-`.ci/run` in a clean clone of commit 85ca109 with an empty HOME, on eight cores with nothing else on the
-machine. It took 37 minutes; its spec check ended OPEN (19 of 22 items passed, the three flow rows not
-built) after 1707 s, and the three faults passed in 458 s. The commits after 85ca109 change this README,
-the docs, the plots and `signoff/pending`. Rows not met, and parts not built, are listed with their
-reasons in `signoff/pending`, which CI prints. `doc/tuning_tt.png`, `doc/lock_tt.png` and
-`doc/phase_noise.png` were drawn from that run's tt benches by `doc/plots.py` and
-`doc/plot_phase_noise.py`. The CPU of each closed-loop bench in that run (tt, ss, ff): loop 788, 671 and
-1073 s, cycles 684, 547 and 1332 s, model about 380 s; the spacing bench about 13 s a sample. The cycles
-bench at ff is over its 20 minutes of CPU there (1100 s in the same benches' run of c5491a3, with the same
-figures), listed as `ci-time`.
+`.ci/run` in a clean clone of commit c2766ea with an empty HOME, held to two of this machine's eight
+cores (`taskset -c 0,1`, so `nproc` gave 2), since CI's machine may have fewer cores than eight. Its spec
+check ended OPEN (19 of 22 items passed, the three flow rows not built) after 5816 s; the three faults passed in 971 s; 639 unit tests passed; the whole run took 113 minutes
+(6801 s) and 210 minutes of CPU, exit 0. The commits
+after c2766ea change this README, the docs, the plots and `signoff/pending`. Rows not met, and parts not
+built, are listed with their reasons in `signoff/pending`, which CI prints. `doc/tuning_tt.png`,
+`doc/lock_tt.png` and `doc/phase_noise.png` were drawn from that run's tt benches by `doc/plots.py` and
+`doc/plot_phase_noise.py`. CPU of each closed-loop bench in that run (tt, ss, ff): loop 1209, 1004 and
+1892 s (each with the corner's shared presets), cycles 771, 724 and 1946 s; model about 350 s a corner.
+The whole run of the commit before (3dc4038) on eight cores took 52 minutes and 230 minutes of CPU; on
+fewer cores the whole CPU sets the time (`ci-time` in `signoff/pending`).
 
 How each closed-loop figure is made:
 
@@ -139,7 +140,8 @@ Other benches:
     make loop       # dac, loop and cycles benches at tt, then doc/tuning_tt.png and doc/lock_tt.png
     make crossings  # each block's bench once at the crossings of the specification's ranges (doc/crossings.rst)
 
-`make test` took 37 minutes on eight cores in the last whole run (29 in the two before). One bench at one corner:
+`make test` took 113 minutes on two cores in the last whole run (52 minutes on eight cores for the commit
+before). One bench at one corner:
 `signoff sim signoff/kosphase.toml loop --corner tt`.
 
 ## Tools
