@@ -1,16 +1,25 @@
 CORES ?= $(shell nproc)
 CONFIG = signoff/kosphase.toml
+CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM = signoff sim $(CONFIG)
 
 .PHONY: test unit signoff pending loop results crossings clean
 
-test: unit signoff pending
+# every step runs, and the pending list is printed, whatever failed before it
+test:
+	status=0; \
+	$(MAKE) --no-print-directory unit || status=1; \
+	$(MAKE) --no-print-directory signoff || status=1; \
+	$(MAKE) --no-print-directory pending; \
+	exit $$status
 
 unit:
 	python3 -m pytest -q tests
 
 signoff:
-	signoff run $(CONFIG) -j $(CORES)
+	status=0; \
+	for config in $(CONFIGS); do signoff run $$config -j $(CORES) || status=1; done; \
+	exit $$status
 
 pending:
 	@echo "signoff/pending:"

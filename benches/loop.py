@@ -37,8 +37,10 @@ OPERATING_CURRENT = 2.0e-3
 # the ring phase is held until after the second REF edge
 FIRST_EDGE = 21e-9
 RELEASE = 43e-9
-# a microsecond of response after the release, the model comparison's window
-STOP = RELEASE + 1.0e-6 + 10e-9
+# the model comparison's window, a microsecond from the step's first REF edge
+COMPARISON_WINDOW = 1.0e-6
+# count limit of the settling run, 75 REF cycles from the first edge
+STOP = FIRST_EDGE + 75 * closed_loop.REFERENCE_PERIOD
 # the target run reads TARGET_EDGES REF edges, the first TARGET_SKIPPED left out while sel settles; five
 # readings gave the target of nine to 0.004 steps (scratch run, tt)
 TARGET_EDGES = 7
@@ -46,6 +48,15 @@ TARGET_SKIPPED = 2
 TARGET_SPAN = 3.0
 # worst error over the last LAST_CYCLES is the lock row; its two halves show whether it still falls
 LAST_CYCLES = 20
+# Once the lock row's window holds LAST_CYCLES released cycles and the model comparison's window is whole,
+# the settling run pauses every PAUSE_CYCLES REF cycles and ends at the first pause where it has settled, or
+# at STOP. The later half no larger than the earlier holds all along a falling tail, so the tail must also
+# have stopped falling: its halves within SETTLED_DROP. At rest the error repeats a pattern of a few cycles
+# whose worst differs by a fraction of a picosecond from window to window, so the later half may exceed the
+# earlier by SETTLED_RISE.
+PAUSE_CYCLES = 5
+SETTLED_DROP = 0.01 * closed_loop.UNIT_INTERVAL
+SETTLED_RISE = 1e-12
 # step cap, device bypass and charge tolerance from the A/B runs against a tenth of the tolerance (design notes)
 STEP_CAP = 50e-12
 BYPASS = 0
@@ -287,9 +298,11 @@ def fine_step(corner):
 # SETTLING RUN
 
 def settling_deck(corner, folder, setup, writes, theta_start, stop, walk=None, step_cap=STEP_CAP, bypass=BYPASS,
-                  tolerance=SETTLE_TOLERANCE):
+                  tolerance=SETTLE_TOLERANCE, pause=None):
     """The settling run's deck. The logic's lines start at their preset levels, so the bias lines of the
-    pump, DAC and band bank are at their settled voltages from the operating point on."""
+    pump, DAC and band bank are at their settled voltages from the operating point on. With pause, the
+    transient pauses there and writes the REF and FB record (spice.run_paused), and the whole record is
+    left to the run's final lines (settling_record)."""
     fit = setup["fit"]
     texts = [(spice.BLOCKS / (block + ".spice")).read_text() for block in BLOCKS]
     models = [spice.standard_cells(folder, closed_loop.used_standard_cells(texts))]
@@ -299,17 +312,57 @@ def settling_deck(corner, folder, setup, writes, theta_start, stop, walk=None, s
     models.append(behavioural.divider_subcircuit(closed_loop.RATIO, setup["divider_delay"],
                                                  setup["feedback_source_edge"], FIRST_EDGE - 1e-9,
                                                  window_edge=setup["window_source_edge"]))
-    vectors = ["v(ref)", "v(xtop.fb)", "v(xtop.tail)", "v(ring_phase)", "v(xtop.up)", "v(xtop.dn)", "i(vsupply)"]
-    vectors += ["v(%s)" % name for name in closed_loop.THERM + closed_loop.BIN + closed_loop.SEL
-                + closed_loop.COARSE + closed_loop.FINE]
+    vectors = settling_record().split()[2:]
     control = ["option klu", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
-               "save %s" % " ".join(vectors),
-               "tran 5p %g 0 %g" % (stop, step_cap),
-               "wrdata settle.txt %s" % " ".join(vectors)]
+               "save %s" % " ".join(vectors)]
+    if pause is None:
+        control += ["tran 5p %g 0 %g" % (stop, step_cap), settling_record()]
+    else:
+        control += spice.first_pause(pause) + ["tran 5p %g 0 %g" % (stop, step_cap)] + spice.after_pause(0, PAUSE_WRITE)
     extra = closed_loop.reference_source(FIRST_EDGE) + closed_loop.start_conditions(writes, corner.vdd)
     extra.append(".options bypass=%d %s" % (bypass, tolerance))
     blocks = spice.block_includes(corner, BLOCKS, replaced=("ring", "divider"))
     return closed_loop.deck("kosphase settling run", corner, blocks, models, extra, control, writes=writes)
+
+
+SETTLING_VECTORS = ["v(ref)", "v(xtop.fb)", "v(xtop.tail)", "v(ring_phase)", "v(xtop.up)", "v(xtop.dn)", "i(vsupply)"]
+PAUSE_WRITE = ["wrdata edges.txt v(ref) v(xtop.fb)"]
+
+
+def settling_record():
+    return "wrdata settle.txt %s" % " ".join(SETTLING_VECTORS + ["v(%s)" % name for name in closed_loop.THERM
+                                                                  + closed_loop.BIN + closed_loop.SEL
+                                                                  + closed_loop.COARSE + closed_loop.FINE])
+
+
+def settling_pauses(first_edge, release, stop, window=COMPARISON_WINDOW, period=closed_loop.REFERENCE_PERIOD,
+                    last=LAST_CYCLES, every=PAUSE_CYCLES):
+    """Pause moments: half a REF period after the later of the edge that completes `last` edges after the
+    release and the last edge inside the comparison window from first_edge, then every `every` REF periods,
+    and the run's stop as the last."""
+    if not first_edge < release < stop or period <= 0 or window < 0 or last < 1 or every < 1:
+        raise ValueError("pauses need first_edge < release < stop, a window and a positive period, last and every")
+    released = int(numpy.floor((release - first_edge) / period)) + 1
+    compared = int(numpy.ceil(window / period - 1e-9)) - 1
+    first = first_edge + max(released + last - 1, compared) * period + period / 2
+    if first >= stop:
+        raise ValueError("the first pause at %g s is past the stop at %g s" % (first, stop))
+    moments = [float(moment) for moment in numpy.arange(first, stop - period / 4, every * period)]
+    return moments + [stop]
+
+
+def has_settled(edges, errors, release, last=LAST_CYCLES, drop=SETTLED_DROP, rise=SETTLED_RISE):
+    """True once the last `last` errors after the release exist and the worst of their later half is at most
+    rise above the earlier half's and at most drop below it."""
+    edges = numpy.asarray(edges, dtype=float)
+    errors = numpy.asarray(errors, dtype=float)
+    if edges.shape != errors.shape or edges.ndim != 1:
+        raise ValueError("edges and errors must be rows of one length")
+    released = errors[edges > release]
+    if released.size < last:
+        return False
+    earlier, later = settling_halves(released, last)
+    return later <= earlier + rise and earlier - later <= drop
 
 
 def code_of(table, vdd):
@@ -568,7 +621,16 @@ def main():
                                  setup["icp"], setup["shift"])
     closed_loop.write_presets(folder, writes)
     before = cpu_seconds()
-    spice.run(folder, "settle", settling_deck(corner, folder, setup, writes, setup["theta_lock"] + STEP_UI, STOP))
+    pauses = settling_pauses(FIRST_EDGE, RELEASE, STOP)
+
+    def settled(index):
+        record = spice.read_table(folder / "edges.txt")
+        edges, errors = measure.paired_errors(measure.crossings(record["time"], record["v(ref)"], corner.vdd / 2),
+                                              measure.crossings(record["time"], record["v(xtop.fb)"], corner.vdd / 2))
+        return has_settled(edges, errors, RELEASE)
+
+    deck = settling_deck(corner, folder, setup, writes, setup["theta_lock"] + STEP_UI, STOP, pause=pauses[0])
+    ended = spice.run_paused(folder, "settle", deck, pauses, PAUSE_WRITE, settled, final=[settling_record()])
     settle_cpu = cpu_seconds() - before
     table = spice.read_table(folder / "settle.txt")
     time = table["time"]
@@ -610,6 +672,8 @@ def main():
     figures["feedback_edge_fit_pct"] = 100 * setup["edge_errors"]["feedback"]
     figures["window_edge_fit_pct"] = 100 * setup["edge_errors"]["window"]
     figures["step_mismatch_pct"] = step_mismatch_pct(setup, paired, errors)
+    figures["settle_stop_ns"] = 1e9 * min(pauses[ended], STOP)
+    figures["settled"] = int(has_settled(paired, errors, RELEASE))
     figures["presets_read"] = int(shared)
     figures["presets_cpu_s"] = presets_cpu
     figures["target_cpu_s"] = target_cpu

@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import time
 from pathlib import Path
 
 import numpy
@@ -75,25 +76,99 @@ def standard_cells(folder, names):
     return ".include %s" % path
 
 
-def run(folder, name, deck, timeout_steps=None):
-    """Run one deck in batch mode in its own folder; raise on any ngspice error."""
+def prepare(folder, name, deck):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
     deck_path = folder / ("%s.sp" % name)
     deck_path.write_text(deck)
-    log_path = folder / ("%s.log" % name)
+    return folder, deck_path, folder / ("%s.log" % name)
+
+
+def problems_in(log):
+    return [line for line in log.splitlines()
+            if re.search(r"\berror\b|singular matrix|timestep too small|could not find|no such vector"
+                         r"|measure.*failed|fatal", line, re.IGNORECASE)
+            and "simulation interrupted" not in line.lower()]
+
+
+def check_log(deck_path, log_path, returncode):
+    log = log_path.read_text(errors="replace")
+    problems = problems_in(log)
+    if returncode != 0 or problems:
+        tail = "\n".join(problems[:10] or log.splitlines()[-20:])
+        raise SimulationError("ngspice failed on %s (exit %d):\n%s" % (deck_path, returncode, tail))
+    return log
+
+
+def run(folder, name, deck, timeout_steps=None):
+    """Run one deck in batch mode in its own folder; raise on any ngspice error."""
+    folder, deck_path, log_path = prepare(folder, name, deck)
     with open(log_path, "w") as log:
         result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    log = log_path.read_text(errors="replace")
-    problems = [line for line in log.splitlines()
-                if re.search(r"\berror\b|singular matrix|timestep too small|could not find|no such vector"
-                             r"|measure.*failed|fatal", line, re.IGNORECASE)
-                and "simulation interrupted" not in line.lower()]
-    if result.returncode != 0 or problems:
-        tail = "\n".join(problems[:10] or log.splitlines()[-20:])
-        raise SimulationError("ngspice failed on %s (exit %d):\n%s" % (deck_path, result.returncode, tail))
-    return log
+    return check_log(deck_path, log_path, result.returncode)
+
+
+# PAUSED TRANSIENT
+
+def pause_mark(index):
+    return "paused%d" % index
+
+
+def first_pause(moment):
+    """Control lines that go before the deck's tran command, so that it pauses at moment."""
+    return ["stop when time > %.6e" % moment]
+
+
+def after_pause(index, write):
+    """Control lines that go after the deck's tran command: write the record, then mark the pause."""
+    return list(write) + ["shell touch %s" % pause_mark(index)]
+
+
+def run_paused(folder, name, deck, pauses, write, done, final=()):
+    """Run a deck whose transient pauses at each of pauses in turn, and stop at the first pause after which
+    done(index) is true, or at the last; then run the final control lines.
+
+    The deck's control block holds first_pause(pauses[0]) before its tran command and after_pause(0, write)
+    after it; the later pauses are sent to ngspice in pipe mode, each once the one before is marked. A pause
+    at or past the tran's stop time is its end. Returns the index of the pause that ended the run."""
+    if not pauses or list(pauses) != sorted(pauses):
+        raise ValueError("pauses must be a rising list, got %s" % (pauses,))
+    folder, deck_path, log_path = prepare(folder, name, deck)
+    for index in range(len(pauses)):
+        (folder / pause_mark(index)).unlink(missing_ok=True)
+    with open(log_path, "w") as log:
+        process = subprocess.Popen(["ngspice", "-p", deck_path.name], cwd=folder, stdin=subprocess.PIPE,
+                                   stdout=log, stderr=subprocess.STDOUT, text=True)
+        try:
+            for index in range(len(pauses)):
+                # ngspice waits on its input after a pause or an error, so the log is read while polling
+                while True:
+                    marked = (folder / pause_mark(index)).exists()
+                    problems = problems_in(log_path.read_text(errors="replace"))
+                    if problems:
+                        raise SimulationError("ngspice failed on %s before pause %d:\n%s"
+                                              % (deck_path, index, "\n".join(problems[:10])))
+                    if marked:
+                        break
+                    if process.poll() is not None:
+                        check_log(deck_path, log_path, process.returncode or 1)
+                        raise SimulationError("ngspice ended before pause %d of %s" % (index, deck_path))
+                    time.sleep(1.0)
+                if done(index) or index == len(pauses) - 1:
+                    break
+                commands = ["delete all"] + first_pause(pauses[index + 1]) + ["resume"] + after_pause(index + 1, write)
+                process.stdin.write("\n".join(commands) + "\n")
+                process.stdin.flush()
+            process.stdin.write("\n".join(list(final) + ["quit"]) + "\n")
+            process.stdin.close()
+            process.wait()
+        finally:
+            if process.poll() is None:
+                process.kill()
+                process.wait()
+    check_log(deck_path, log_path, process.returncode)
+    return index
 
 
 def read_figures(path):

@@ -2,6 +2,7 @@
 """Ring tuning range: bias, band bank and DAC into the loaded ring, swept over band, code and temperature."""
 
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy
 
@@ -21,6 +22,8 @@ RETRY_STOP = 30e-9
 MAX_STEP = 20e-12
 BAND_MAX_STEP = 30e-12
 SLOPE_SPAN = 256
+# decks run side by side; the bands' first points are the slowest, so points are dealt in turn
+GROUPS = 4
 TEMPERATURES = (-40.0, 27.0, 125.0)
 RANGE_ENDS = ((0, 0), (BANDS - 1, TOP_CODE))
 
@@ -126,19 +129,32 @@ def edges_short(table, vdd):
     return False
 
 
+def run_points(corner, name, points):
+    """The points' tables from GROUPS decks side by side, one ngspice thread each, points dealt in turn."""
+    groups = [list(range(first, len(points), GROUPS)) for first in range(min(GROUPS, len(points)))]
+
+    def run_group(number):
+        folder = corner.folder / ("%s_%d" % (name, number))
+        spice.run(folder, name, deck(corner, [points[index] for index in groups[number]]))
+        return [spice.read_table(folder / ("point%d.txt" % position)) for position in range(len(groups[number]))]
+
+    tables = [None] * len(points)
+    with ThreadPoolExecutor(max_workers=len(groups)) as pool:
+        for indices, found in zip(groups, pool.map(run_group, range(len(groups)))):
+            for index, table in zip(indices, found):
+                tables[index] = table
+    return tables
+
+
 def simulate(corner, name, points):
     """Frequency at each (band, code, temperature, stop, step) point; a point whose window held too few
     edges runs once more with RETRY_STOP."""
-    folder = corner.folder / name
-    spice.run(folder, name, deck(corner, points))
-    tables = [spice.read_table(folder / ("point%d.txt" % index)) for index in range(len(points))]
+    tables = run_points(corner, name, points)
     short = [index for index, table in enumerate(tables) if edges_short(table, corner.vdd)]
     if short:
         retry = [points[index][:3] + (max(RETRY_STOP, points[index][3]),) + points[index][4:] for index in short]
-        folder = corner.folder / (name + "_retry")
-        spice.run(folder, name + "_retry", deck(corner, retry))
-        for position, index in enumerate(short):
-            tables[index] = spice.read_table(folder / ("point%d.txt" % position))
+        for index, table in zip(short, run_points(corner, name + "_retry", retry)):
+            tables[index] = table
     return [frequency(table, corner.vdd) for table in tables]
 
 

@@ -375,3 +375,52 @@ Review of the changes after the first loop
      - moderate
      - Part of the pump and DAC references from the falling reference.
      - Not built yet (pending ``flat-references``).
+
+Review of the corners
+---------------------
+
+The design with its logic, model and three corners (19 of 22 rows met on the schematics) was read again as
+a PLL design review, with hand arithmetic on the recorded figures and waveforms.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R2-1
+     - The top band reaches 899 MHz at full code at ss on the schematic, 935.8 MHz at ss -40 C 1.71 V and
+       853.8 MHz at ff -40 C 1.89 V with high passives. A drawn ring at 0.45 to 0.8 of its schematic
+       cannot reach 800 MHz from there.
+     - serious
+     - TOP_BAND_FIX
+     - TOP_BAND_RUN
+   * - R2-2
+     - Relock leaves out the wake: the ring restarts up to 1.7 times fast, the bias filters leave the tail
+       1.6% off 1 us after a wake, and the sequencer's 16-cycle drift reading can alias. The bias
+       start-up stops with a BSIM4 fatal at ss.
+     - serious
+     - Relock taken with the wake in it, or the tail kept loaded through standby.
+     - Not built yet (pending ``relock-wake``, ``bias-start-ss``).
+   * - R2-3
+     - At ff the pump's DN charge falls in two groups about 33 fC apart at like errors, so the correction
+       row is decided by charge scatter; the cycles deck's tolerances were never checked on that deck, and
+       the judged cycles' error jumps more from cycle to cycle than the pump's charge explains.
+     - serious
+     - A/B of the cycles decks at a 10 ps step cap and a tenth of the tolerance; starts of both signs.
+     - Not built yet (pending ``correction-scatter-ff``).
+   * - R2-4
+     - The ramp and relock rows take the band ladder, drift, offsets, spacings and delays from typed-in
+       sets; only the DAC step, ring gain and pump unit are measured at the corner, and the DAC is linear.
+     - serious
+     - Every plant parameter measured by the model bench at its corner, the DAC as a table of carries.
+     - Not built yet (pending ``model-plant-typed``).
+   * - R2-5
+     - The far flag is not in the product: an error past half a ring period in tracking lets the loop
+       settle one ring period off with lock asserted and the pump fighting the DAC.
+     - serious
+     - FAR_FIX
+     - FAR_RUN
