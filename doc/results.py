@@ -11,7 +11,7 @@ STOP = "<!-- results stop -->"
 # which run makes each row's figure, and what it simulates
 SOURCES = {
     "tuning": "tuning bench, schematic",
-    "loop": "settling run: 1 us after a 0.3 UI step, behavioural ring and divider through fitted source impedances, every other block schematic",
+    "loop": "settling run: 1 us or more after a 0.3 UI step, until settled, behavioural ring and divider through fitted source impedances, every other block schematic",
     "cycles": "cycles run: 5 warm-up and 10 judged REF cycles started in lock, every block schematic, DAC code, target and zero-charge point from its own runs",
     "spacing": "spacing bench: ring and all buffers with lane loads, schematic, 30 mismatch samples",
     "model": "model bench: phase-domain model from block benches at the corner (jitter an estimate from device "

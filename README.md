@@ -76,9 +76,12 @@ How each closed-loop figure is made:
   only stand-ins, and they drive the transistor blocks through source resistances and edges fitted to the
   transistor outputs (351, 335 and 364 ohm for the ring's phases at tt, ss and ff, every fitted rise
   within 0.08%; loop bench of the whole run of 85ca109, schematic). Every other block is on transistors and the logic runs in Icarus through ngspice's
-  d_cosim. It starts in tracking from preset codes with a 0.3 UI phase error and runs 1 us past the
-  ring's release. The lock rows take the worst error of the last 20 reference cycles; the bench also
-  prints the worst of each half of those cycles, so a tail still falling shows, and `step_mismatch_pct`,
+  d_cosim. It starts in tracking from preset codes with a 0.3 UI phase error. It runs the model
+  comparison's microsecond from the step and then goes on five reference cycles at a time, to at most 75
+  cycles (1.5 us), until it has settled: the worst error of the later 10 of its last 20 cycles no more
+  than 1 ps above that of the earlier 10 and no more than 0.01 UI below it (`settled`, `settle_stop_ns`).
+  The lock rows take the worst error of the last 20 reference cycles; the bench also
+  prints the worst of each half of those cycles, and `step_mismatch_pct`,
   the phase-domain model's response to the same step against the run's, with the pump current that the
   PFD bench's charge sweep measures at the corner.
 - The **cycles run** has every block on transistors with all 32 lane loads and the logic in d_cosim. A
