@@ -23,6 +23,9 @@ BAND_MAX_STEP = 30e-12
 SLOPE_SPAN = 256
 TEMPERATURES = (-40.0, 27.0, 125.0)
 RANGE_ENDS = ((0, 0), (BANDS - 1, TOP_CODE))
+# sources whose headroom the top band's full code tests: every band unit and the DAC's largest cells
+HEADROOM_SOURCES = {"band": ["xband.xbase_source"] + ["xband.xband%d_source" % bit for bit in range(4)],
+                    "dac": ["xdac.xtherm63_source", "xdac.xbin5_source"]}
 
 
 def bits(band, code):
@@ -45,15 +48,28 @@ def tail_feed():
             "Cwire_tail tail vss 20f $ 200 um of met3 bus from the current banks"]
 
 
+def source_probe(instance, quantity):
+    return "@m.%s.msky130_fd_pr__pfet_01v8[%s]" % (instance, quantity)
+
+
+def top_probes():
+    """Tail voltage and current, and V_sd and V_dsat of each headroom source."""
+    return ["v(tail)", "i(vtail_meter)"] + [source_probe(instance, quantity)
+                                            for sources in HEADROOM_SOURCES.values() for instance in sources
+                                            for quantity in ("vds", "vdsat")]
+
+
 def deck(corner, points):
-    """One deck that runs every (band, code, temperature, stop, step) point in turn and writes pointN.txt."""
+    """One deck that runs every (band, code, temperature, stop, step) point in turn and writes pointN.txt, and
+    probeN.txt at the top band's full code."""
     names = list(bits(0, 0))
     lines = ["* ring fed by bias, band bank and DAC, with its full buffer load",
              ".include %s" % corner.header,
              spice.block_includes(corner, ["ring", "bias", "band_bank", "dac", "phase_buffer", "lane_buffer"]),
              "vdd vdd 0 {vdd}",
              "vss vss 0 0"] + tail_feed() + [
-             "Xring tail vss vdd ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ring"]
+             "Vtail_meter tail ring_tail 0",
+             "Xring ring_tail vss vdd ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ring"]
     # static control levels: each input sits on its own source at vss or vdd, moved between points
     lines += ["V%s %s vss dc 0" % (name, name) for name in names]
     for k in range(8):
@@ -67,6 +83,8 @@ def deck(corner, points):
         lines.append("Xtap_load%d tap%d vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ TDC and divider inputs" % (k, k))
     lines.append(".ic v(ph0)=0 v(ph4)=0.8")
     lines += [".control", "option klu", "set wr_singlescale", "set wr_vecnames", "option numdgt=9"]
+    if any((band, code) == RANGE_ENDS[1] for band, code, _, _, _ in points):
+        lines.append("save all " + " ".join(top_probes()[2:]))
     previous = None
     for index, (band, code, temp, stop, step) in enumerate(points):
         levels = bits(band, code)
@@ -76,8 +94,10 @@ def deck(corner, points):
         previous = levels
         lines += ["set temp = %g" % temp,
                   "tran 5p %g 0 %g" % (stop, step),
-                  "wrdata point%d.txt %s" % (index, " ".join("v(lane%d_0)" % k for k in range(8))),
-                  "destroy all"]
+                  "wrdata point%d.txt %s" % (index, " ".join("v(lane%d_0)" % k for k in range(8)))]
+        if (band, code) == RANGE_ENDS[1]:
+            lines.append("wrdata probe%d.txt %s" % (index, " ".join(top_probes())))
+        lines.append("destroy all")
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -101,6 +121,30 @@ def frequency(table, vdd):
                 raise spice.SimulationError("lane %d period not steady: %s" % (k, periods))
             estimates.append(measure.frequency(edges))
     return float(numpy.mean(estimates))
+
+
+def headroom(table):
+    """Tail voltage and current, and the least V_sd - V_dsat of the band units and of the DAC's largest cells,
+    each a mean over the run after SETTLE."""
+    time = table["time"]
+    keep = time >= SETTLE
+    if numpy.count_nonzero(keep) < 2:
+        raise spice.SimulationError("the probe run ends before %g s" % SETTLE)
+
+    def mean(name):
+        if name not in table:
+            raise spice.SimulationError("the probe run has no %s" % name)
+        values = table[name][keep]
+        if not numpy.all(numpy.isfinite(values)):
+            raise spice.SimulationError("%s holds NaN or infinity" % name)
+        return numpy.trapezoid(values, time[keep]) / numpy.ptp(time[keep])
+
+    figures = {"tail_top_volts": mean("v(tail)"), "tail_top_ma": 1e3 * mean("i(vtail_meter)")}
+    for group, sources in HEADROOM_SOURCES.items():
+        figures["%s_headroom_top_mv" % group] = 1e3 * min(mean(source_probe(instance, "vds"))
+                                                          - mean(source_probe(instance, "vdsat"))
+                                                          for instance in sources)
+    return figures
 
 
 def band_figures(table):
@@ -157,6 +201,8 @@ def main(dac=False):
     # BAND SWEEP at both ends of the DAC
     ends = [(band, code, corner.temp, STOP, BAND_MAX_STEP) for band in range(BANDS) for code in (0, TOP_CODE)]
     found = simulate(corner, "bands", ends)
+    top = [point[:2] for point in ends].index(RANGE_ENDS[1])
+    probed = headroom(spice.read_table(corner.folder / "bands" / ("probe%d.txt" % top)))
     low = numpy.array(found[0::2])
     high = numpy.array(found[1::2])
     table = {(band, code): f for (band, code, _, _, _), f in zip(ends, found)}
@@ -173,6 +219,7 @@ def main(dac=False):
         write_table(corner, table)
         figures = band_figures(table)
         figures["band_800"] = band
+        figures.update(probed)
         spice.print_figures(figures)
         return
 
@@ -234,6 +281,7 @@ def main(dac=False):
     figures["dac_step_khz"] = largest_step / 1e3
     figures["dac_span_pct"] = 100 * (high[band] - low[band]) / slope_found[1]
     figures["gain_hz_per_code"] = gain
+    figures.update(probed)
     spice.print_figures(figures)
 
 

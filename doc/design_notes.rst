@@ -157,6 +157,15 @@ Ring and buffers
   at code 7 and DN held on, as in that run before its PFD was held in reset, the ring ran 1.736 ns at a
   1.062 V tail (scratch deck, ff), which covers the periods seen; the reported 1.115 V tail was not
   reproduced, so the cause is likely but not proven.
+* The stop device (4/0.15 um, four fingers) and its seven dummies loaded every ring node with about 12 fF.
+  They were sized when the stop device alone had to halt the ring; since each stage has its own foot
+  switch it only holds ph0 low for a defined start. Both are now one 1/0.15 um finger. The top band at full
+  code rose from 899.0 to 948.6 MHz at ss, from 935.8 to 989.1 MHz at ss -40 C 1.71 V and from 853.7 to
+  890.6 MHz at ff -40 C 1.89 V with high passives (scratch runs of the tuning bench's deck with the old band
+  bank and DAC); with neither it gave 952.0, 990.3 and 893.3 MHz, so the defined start costs 0.4%. Ring
+  bench at tt, ss and ff: one mode from every start case (at most 0.013% off the steady period, settled
+  within 4.9 ns of ``en``), 0.009, 0.195 and 0.003 uA stopped, 800 MHz at 1848, 1735 and 2028 uA (1.96 mA
+  at tt before), the ring's own spacing 0.003, 0.002 and 0.050%.
 
 Bias, band bank and DAC
 -----------------------
@@ -215,6 +224,46 @@ Bias, band bank and DAC
   (Pclm < 0) on the bias block's start-up pull device at ss.
 * The l=8 outputs lower the tail current by 1.2% and the pump current by 1 to 2%. A band change leaves
   a 0.18% error that clears in about 10 us; a DAC code step leaves 0.012%.
+
+* What limits the top band: the tuning bench now prints, at band 15 and full code, the tail's mean voltage
+  and current and the least V_sd - V_dsat of the band units and of the DAC's largest cells (means after
+  settling, from the model's vds and vdsat). Before the changes below it read 1.210 V, 2.245 mA, 268 and
+  258 mV at ss; 1.358 V, 2.568 mA, 148 and 157 mV at ss -40 C 1.71 V; 1.195 V, 2.332 mA, 496 and 512 mV at
+  ff -40 C 1.89 V with high passives (scratch runs of the bench's deck). Every source kept 148 mV or more
+  above saturation, so the band current, not the tail's headroom, set the top band. The ring bench at ss
+  needs 2782 uA at a 1.289 V tail for 1.1 GHz (ring with the 1 um stop device).
+* The band bank's base went from 190 to 215 units, its step from 11 to 12 units, and the DAC's diode from
+  80 to 64 units (full scale 1.25 times larger). Three bounds meet there. Band 0 at code 0 at ss 125 C
+  1.71 V with low passives is 591.0 MHz (dac bench through the crossings; 511.6 MHz before, scratch run),
+  so the base cannot grow. A 13-unit step on 215 gave a 6.08% band step at ss -40 C 1.71 V (tuning bench),
+  12 units give 5.62%. The DAC step at ff is 136.3 kHz with a 64-unit diode; a 60-unit diode read 155.3 kHz
+  at a carry and a 50-unit one a 158 kHz gain (dac bench, ff). Tried on the way: base 229, step 14, diode
+  60 (1097 MHz at ff high passives, band 0 at 618.7 MHz at ss low passives); base 215, step 13, diode 52
+  (1127.0 MHz at ss, 6.08% step at ss -40 C, 141.6 kHz DAC step at tt, 221 kHz at ff with a 50-unit
+  diode).
+* As landed (schematic), top band at full code: 1207.8, 1051.0 and 1345.2 MHz at tt, ss and ff (dac
+  bench), 1135.2 MHz at ss -40 C 1.71 V (tuning bench), 1306.8 MHz at ss 125 C 1.71 V with low passives and
+  1014.9 MHz at ff -40 C 1.89 V with high passives (dac bench through the crossings). Band 0 at code 0:
+  479.1, 455.7 and 514.5 MHz at tt, ss and ff, 591.0 MHz at ss with low passives. Least overlap 47.5, 45.7
+  and 48.5%; largest band step 5.26, 4.21 and 5.01%; DAC step 114.0, 88.1 and 136.3 kHz; DAC span 55.1,
+  44.5 and 62.5% at tt, ss and ff (so the span meets the plan's 40%); drift of band 0 at code 0 12.4, 12.1
+  and 8.9%, 6.2% at ss with low passives and 15.1% at ff with high passives. At the top band's full code the
+  tail reaches 1.404 V at ss -40 C (105 mV left on the band units, 89 mV on the DAC) and 1.405 V at ss
+  with low passives, where the DAC's largest cells sit 11 mV inside triode. The cycles run at tt draws
+  24.1 mW.
+* The top band stays short of 1.1 GHz at ss and at ff with high passives. A band unit gives 3.78 uA at ss
+  and 5.92 uA at ff (band 0 currents of the scratch runs), and the DAC's full scale differs 1.28 times
+  between them. The DAC step at ff caps the DAC's full scale, band 0 at ss with low passives caps the base,
+  and sixteen equal steps of at most 6% cover at most about 1.84 times the base; the top band at ss then
+  gets about 2.62 mA against the 2.78 mA that 1.1 GHz needs. Closing it needs less spread between ss and
+  ff in the references (a DAC reference that rises more with temperature, as planned for the flat
+  references, or band units from a reference with less passives spread), not more band current alone.
+* The dac bench reads a carry step from two 20 ns runs at a 20 ps step cap. At ff that reading scatters by
+  about 0.3 LSB: with a 50-unit diode it read 167.6 and 221.2 kHz at the carries to 1792 and 1856, where a
+  5 ps cap gives 175.8 and 175.2 kHz; at ff with high passives it read 164.5 kHz (1.00 LSB) at the carry
+  to 2048 and 87.8 kHz at 1984, where a 5 ps cap gives 99.4 and 98.9 kHz against an 86.7 kHz gain (+0.14
+  LSB; scratch runs of the bench's deck). The bench is unchanged; its carry reading should be taken at a
+  finer step.
 
 TDC
 ---

@@ -426,6 +426,57 @@ class TestBandFigures:
             tuning.band_figures(table)
 
 
+class TestHeadroom:
+    @staticmethod
+    def probe_table(tail=1.3, current=2.5e-3, vds=0.35, vdsat=0.15, worst=None):
+        """A probe run with the tail rippling about its mean and every source at vds and vdsat; the source
+        worst, if given, 0.1 V nearer its vdsat."""
+        time = numpy.arange(0, 13e-9, 5e-12)
+        ripple = 0.05 * numpy.sin(2 * numpy.pi * 1e9 * time)
+        table = {"time": time, "v(tail)": tail + ripple, "i(vtail_meter)": current * (1 + ripple)}
+        for sources in tuning.HEADROOM_SOURCES.values():
+            for instance in sources:
+                table[tuning.source_probe(instance, "vds")] = vds - ripple - (0.1 if instance == worst else 0)
+                table[tuning.source_probe(instance, "vdsat")] = numpy.full_like(time, vdsat)
+        # the first nanoseconds are start-up, left out
+        table["v(tail)"][time < 2e-9] = 0
+        return table
+
+    def test_known_headroom(self):
+        figures = tuning.headroom(self.probe_table(worst="xband.xband3_source"))
+        assert figures["tail_top_volts"] == pytest.approx(1.3, abs=2e-3)
+        assert figures["tail_top_ma"] == pytest.approx(2.5, abs=5e-3)
+        assert figures["band_headroom_top_mv"] == pytest.approx(100, abs=2)
+        assert figures["dac_headroom_top_mv"] == pytest.approx(200, abs=2)
+
+    def test_triode_reads_negative(self):
+        figures = tuning.headroom(self.probe_table(vds=0.1, vdsat=0.15))
+        assert figures["band_headroom_top_mv"] == pytest.approx(-50, abs=2)
+
+    def test_missing_or_garbled_probe_raises(self):
+        table = self.probe_table()
+        del table[tuning.source_probe("xdac.xtherm63_source", "vdsat")]
+        with pytest.raises(spice.SimulationError):
+            tuning.headroom(table)
+        table = self.probe_table()
+        table["v(tail)"][-10] = numpy.nan
+        with pytest.raises(spice.SimulationError):
+            tuning.headroom(table)
+        table = self.probe_table()
+        short = {name: values[table["time"] < 3e-9] for name, values in table.items()}
+        with pytest.raises(spice.SimulationError):
+            tuning.headroom(short)
+
+    def test_probes_follow_the_top_point(self):
+        corner = SimpleNamespace(vdd=VDD, header="header.spice", netlist=Path(__file__))
+        points = [(0, 0, 27.0, 13e-9, 3e-11), (15, 4095, 27.0, 13e-9, 3e-11)]
+        text = tuning.deck(corner, points)
+        assert "wrdata probe1.txt v(tail) i(vtail_meter)" in text
+        assert "probe0.txt" not in text
+        assert "save all @m.xband.xbase_source.msky130_fd_pr__pfet_01v8[vds]" in text
+        assert "save all" not in tuning.deck(corner, points[:1])
+
+
 def test_charge_slope_reads_the_pump_current():
     import pfd
     offsets = numpy.array([-120, -60, 0, 60, 120]) * 1e-12
