@@ -264,6 +264,10 @@ Bias, band bank and DAC
   to 2048 and 87.8 kHz at 1984, where a 5 ps cap gives 99.4 and 98.9 kHz against an 86.7 kHz gain (+0.14
   LSB; scratch runs of the bench's deck). The bench is unchanged; its carry reading should be taken at a
   finer step.
+* With the 1 um stop device and the new band bank and DAC: spacing bench, 30 samples a corner, 3-sigma
+  0.58, 0.65 and 0.51% at tt, ss and ff (0.50, 0.61 and 0.51% before), the ring's crossings alone 0.07 to
+  0.25%. Settling run at tt: lock error 0.039 UI, model agreement 2.9% (loop bench, 903 s of CPU). Cycles
+  run at tt: no count error, no wrong sign, spur -45.1 dBc, 24.1 mW (cycles bench, 757 s of CPU).
 
 TDC
 ---
