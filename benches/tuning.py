@@ -173,14 +173,18 @@ def edges_short(table, vdd):
     return False
 
 
+def point_file(corner, name, index, stem="point"):
+    """Where run_points leaves a file of point index: deck index mod GROUPS, its place in that deck."""
+    return corner.folder / ("%s_%d" % (name, index % GROUPS)) / ("%s%d.txt" % (stem, index // GROUPS))
+
+
 def run_points(corner, name, points):
     """The points' tables from GROUPS decks side by side, one ngspice thread each, points dealt in turn."""
     groups = [list(range(first, len(points), GROUPS)) for first in range(min(GROUPS, len(points)))]
 
     def run_group(number):
-        folder = corner.folder / ("%s_%d" % (name, number))
-        spice.run(folder, name, deck(corner, [points[index] for index in groups[number]]))
-        return [spice.read_table(folder / ("point%d.txt" % position)) for position in range(len(groups[number]))]
+        spice.run(corner.folder / ("%s_%d" % (name, number)), name, deck(corner, [points[index] for index in groups[number]]))
+        return [spice.read_table(point_file(corner, name, index)) for index in groups[number]]
 
     tables = [None] * len(points)
     with ThreadPoolExecutor(max_workers=len(groups)) as pool:
@@ -218,7 +222,7 @@ def main(dac=False):
     ends = [(band, code, corner.temp, STOP, BAND_MAX_STEP) for band in range(BANDS) for code in (0, TOP_CODE)]
     found = simulate(corner, "bands", ends)
     top = [point[:2] for point in ends].index(RANGE_ENDS[1])
-    probed = headroom(spice.read_table(corner.folder / "bands" / ("probe%d.txt" % top)))
+    probed = headroom(spice.read_table(point_file(corner, "bands", top, stem="probe")))
     low = numpy.array(found[0::2])
     high = numpy.array(found[1::2])
     table = {(band, code): f for (band, code, _, _, _), f in zip(ends, found)}

@@ -491,3 +491,18 @@ def test_charge_slope_reads_the_pump_current():
         pfd.charge_slope(offsets, charges[:3])
     with pytest.raises(spice.SimulationError):
         pfd.charge_slope(offsets, numpy.where(offsets > 0, numpy.nan, charges))
+
+
+class TestTuningPointFiles:
+    def test_points_are_dealt_in_turn(self, tmp_path):
+        import tuning
+
+        class Here:
+            folder = tmp_path
+        assert tuning.point_file(Here, "bands", 0) == tmp_path / "bands_0" / "point0.txt"
+        assert tuning.point_file(Here, "bands", 5) == tmp_path / "bands_1" / "point1.txt"
+        assert tuning.point_file(Here, "bands", 31, stem="probe") == tmp_path / "bands_3" / "probe7.txt"
+        groups = [list(range(first, 32, tuning.GROUPS)) for first in range(tuning.GROUPS)]
+        for number, indices in enumerate(groups):
+            for position, index in enumerate(indices):
+                assert tuning.point_file(Here, "bands", index) == tmp_path / ("bands_%d" % number) / ("point%d.txt" % position)
