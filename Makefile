@@ -2,7 +2,7 @@ CORES ?= $(shell nproc)
 CONFIG = signoff/kosphase.toml
 SIM = signoff sim $(CONFIG)
 
-.PHONY: test unit signoff pending loop results crossings clean
+.PHONY: test unit signoff pending loop false-lock results crossings clean
 
 test: unit signoff pending
 
@@ -21,6 +21,10 @@ loop:
 	$(SIM) loop --corner tt
 	$(SIM) cycles --corner tt
 	python3 doc/plots.py build/signoff
+
+# settling run started one ring period plus 0.3 UI from lock
+false-lock:
+	$(SIM) false_lock --corner tt
 
 results:
 	python3 doc/results.py build/signoff/kosphase README.md

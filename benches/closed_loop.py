@@ -29,15 +29,10 @@ COARSE = ["coarse%d" % bit for bit in range(8)]
 FINE = ["fine%d" % bit for bit in range(24)]
 LANES = ["lane%d_%d" % (lane, phase) for lane in range(4) for phase in range(8)]
 
-LOGIC_INPUTS = ["ref", "early", "fb_slow"] + COARSE + FINE
+LOGIC_INPUTS = ["ref", "early", "fb_slow"] + COARSE + FINE + ["far"]
 LOGIC_OUTPUTS = THERM + BIN + BAND + SEL + ICP + DIVIDE + ["cp_en", "run", "lock", "loaded"]
 TOP_PORTS = (["vdd", "vss", "ref_in", "ref", "pd", "ring_en", "cp_en", "run"] + BAND + DIVIDE + ICP + SEL + THERM + BIN
-             + ["early", "fb_slow"] + COARSE + FINE + LANES)
-
-# STANDARD CELLS USED BY THE BLOCKS
-STANDARD_CELLS = ["sky130_fd_sc_hd__dfrtp_1", "sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__inv_1",
-                  "sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__clkbuf_4",
-                  "sky130_fd_sc_hd__nand2_1", "sky130_fd_sc_hd__nor2_1"]
+             + ["early", "far", "fb_slow"] + COARSE + FINE + LANES)
 
 
 def used_standard_cells(texts):

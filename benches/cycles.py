@@ -33,7 +33,7 @@ TARGET_CYCLES = WARM_UP_CYCLES + 5
 TARGET_SHIFT = 15
 SPUR_CYCLES = 8
 BLOCKS = ["bias", "band_bank", "dac", "cp", "pfd", "arbiter", "ring", "phase_buffer", "lane_buffer", "divider", "tdc",
-          "ref_buffer"]
+          "ref_buffer", "far_flag"]
 UP_SWITCH = "@m.xtop.xpump.xup_switch.msky130_fd_pr__pfet_01v8[id]"
 DOWN_SWITCH = "@m.xtop.xpump.xdown_switch.msky130_fd_pr__nfet_01v8[id]"
 REPLICA = "v(xtop.xpump.replica)"

@@ -84,6 +84,7 @@ def deck(corner, folder, gaps):
     lines += [
         "vfar_supply far_vdd 0 {vdd}",
         "Xfar far_vdd 0 up dn tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 far far_flag",
+        "Cwire_far far 0 20f $ 200 um of met2 to the logic",
         "Xlogic_load far 0 0 vdd vdd far_input sky130_fd_sc_hd__buf_2",
         ".ic v(xpfd.reset_b)=0",
     ]

@@ -54,7 +54,8 @@ TOLERANCE = "chgtol=1e-13"
 # twentieth of the relative tolerance: 5 and 21% less CPU, the error after eight cycles as near the
 # reference as with TOLERANCE (design notes)
 SETTLE_TOLERANCE = "chgtol=1e-12 vntol=1e-5 abstol=1e-11 reltol=2e-3"
-BLOCKS = ["bias", "band_bank", "dac", "cp", "pfd", "arbiter", "phase_buffer", "lane_buffer", "tdc", "ref_buffer"]
+BLOCKS = ["bias", "band_bank", "dac", "cp", "pfd", "arbiter", "phase_buffer", "lane_buffer", "tdc", "ref_buffer",
+          "far_flag"]
 
 
 def cpu_seconds():
@@ -287,7 +288,7 @@ def fine_step(corner):
 # SETTLING RUN
 
 def settling_deck(corner, folder, setup, writes, theta_start, stop, walk=None, step_cap=STEP_CAP, bypass=BYPASS,
-                  tolerance=SETTLE_TOLERANCE):
+                  tolerance=SETTLE_TOLERANCE, extra_vectors=()):
     """The settling run's deck. The logic's lines start at their preset levels, so the bias lines of the
     pump, DAC and band bank are at their settled voltages from the operating point on."""
     fit = setup["fit"]
@@ -302,6 +303,7 @@ def settling_deck(corner, folder, setup, writes, theta_start, stop, walk=None, s
     vectors = ["v(ref)", "v(xtop.fb)", "v(xtop.tail)", "v(ring_phase)", "v(xtop.up)", "v(xtop.dn)", "i(vsupply)"]
     vectors += ["v(%s)" % name for name in closed_loop.THERM + closed_loop.BIN + closed_loop.SEL
                 + closed_loop.COARSE + closed_loop.FINE]
+    vectors += list(extra_vectors)
     control = ["option klu", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
                "save %s" % " ".join(vectors),
                "tran 5p %g 0 %g" % (stop, step_cap),
@@ -551,6 +553,75 @@ def target_at(errors, values, zero_charge, period, step):
     return float((intercept + slope * zero_charge) % period)
 
 
+# FALSE LOCK
+
+# one ring period plus the settling run's step from lock
+FALSE_LOCK_START_UI = 1.0 + STEP_UI
+# REF cycles of the false-lock run, 3 us: the relock budget from bang-bang to a held lock is 2.44 us
+FALSE_LOCK_CYCLES = 150
+# lock must hold through the run's last cycles
+FALSE_LOCK_HELD_CYCLES = 10
+
+
+def false_lock():
+    """Settling run started one ring period plus STEP_UI from lock: lock must never be high while FB is more
+    than half a ring period from REF, and the loop must end on the right edge."""
+    corner = spice.Corner()
+    figures = {}
+    start = cpu_seconds()
+    setup, shared = shared_presets(corner)
+    fit_behavioural_edges(corner, setup)
+    setup["target"] = target_run(corner, setup)
+    folder = corner.folder / "false_lock"
+    folder.mkdir(parents=True, exist_ok=True)
+    closed_loop.build_logic(folder)
+    writes = closed_loop.presets(setup["band"], setup["fitted_code"], setup["lut"], setup["period"], setup["target"],
+                                 setup["icp"], setup["shift"])
+    closed_loop.write_presets(folder, writes)
+    stop = FIRST_EDGE + FALSE_LOCK_CYCLES * closed_loop.REFERENCE_PERIOD
+    before = cpu_seconds()
+    spice.run(folder, "settle", settling_deck(corner, folder, setup, writes, setup["theta_lock"] + FALSE_LOCK_START_UI,
+                                              stop, extra_vectors=("v(lock_logic)", "v(far)")))
+    settle_cpu = cpu_seconds() - before
+    table = spice.read_table(folder / "settle.txt")
+    time = table["time"]
+    reference_edges = measure.crossings(time, table["v(ref)"], corner.vdd / 2)
+    feedback_edges = measure.crossings(time, table["v(xtop.fb)"], corner.vdd / 2)
+    paired, errors = measure.paired_errors(reference_edges, feedback_edges)
+    lock = table["v(lock_logic)"]
+    first_lock = measure.first_rise(time, lock, corner.vdd / 2)
+    held = [lock[numpy.searchsorted(time, edge)] > corner.vdd / 2 for edge in paired[-FALSE_LOCK_HELD_CYCLES:]]
+    figures["false_lock_cycles"] = measure.false_lock_cycles(paired, errors, time, lock, corner.vdd / 2,
+                                                             closed_loop.UNIT_INTERVAL / 2,
+                                                             closed_loop.REFERENCE_PERIOD)
+    figures["start_error_ui"] = errors[0] / closed_loop.UNIT_INTERVAL
+    figures["final_error_ui"] = measure.lock_error_ui(reference_edges, feedback_edges, closed_loop.UNIT_INTERVAL,
+                                                      LAST_CYCLES)
+    figures["final_error_signed_ui"] = measure.signed_lock_error_ui(reference_edges, feedback_edges,
+                                                                    closed_loop.UNIT_INTERVAL, LAST_CYCLES)
+    figures["first_lock_us"] = first_lock * 1e6 if first_lock is not None else -1
+    figures["lock_held_end"] = int(all(held))
+    far = measure.crossings(time, table["v(far)"], corner.vdd / 2, "fall")
+    figures["far_last_clear_us"] = far[-1] * 1e6 if far.size else -1
+    figures["far_cycles"] = int(sum(table["v(far)"][numpy.searchsorted(time, edge)] > corner.vdd / 2 for edge in paired))
+    figures["cycles"] = len(paired)
+    figures["presets_read"] = int(shared)
+    figures["settle_cpu_s"] = settle_cpu
+    figures["bench_cpu_s"] = cpu_seconds() - start
+    numpy.savetxt(corner.folder / "false_lock_transient.txt", numpy.column_stack([paired, errors]),
+                  header="reference_edge_s error_s")
+    spice.print_figures(figures)
+    problems = []
+    if figures["false_lock_cycles"]:
+        problems.append("lock high in %d cycles with FB over half a ring period off" % figures["false_lock_cycles"])
+    if figures["final_error_ui"] > 0.05:
+        problems.append("final error %.3f UI" % figures["final_error_ui"])
+    if not figures["lock_held_end"]:
+        problems.append("lock not held through the last %d cycles" % FALSE_LOCK_HELD_CYCLES)
+    if problems:
+        raise spice.SimulationError("false-lock run: " + "; ".join(problems))
+
+
 def main():
     corner = spice.Corner()
     figures = {}
@@ -622,7 +693,7 @@ def main():
 
 if __name__ == "__main__":
     try:
-        main()
+        false_lock() if "--false-lock" in sys.argv[1:] else main()
     except (spice.SimulationError, ValueError) as error:
         print(error, file=sys.stderr)
         sys.exit(1)

@@ -131,6 +131,34 @@ def signed_lock_error_ui(ref_edges, fb_edges, unit=UNIT_INTERVAL, last=20):
     return float(errors[numpy.argmax(numpy.abs(errors))]) / unit
 
 
+def false_lock_cycles(ref_edges, errors, time, lock, level, limit, period):
+    """REF cycles whose |error| is over limit while lock is above level at any sample from that REF edge
+    to period after it: lock shown while FB is on a wrong edge."""
+    ref = _edges(ref_edges, "reference edges", 1)
+    errors = _vector(errors, "errors", 1)
+    _same_length(ref, errors, ("reference edges", "errors"))
+    time = _time(time)
+    lock = _vector(lock, "lock", 2)
+    _same_length(time, lock, ("time", "lock"))
+    if not (numpy.isfinite(level) and limit > 0 and period > 0):
+        raise ValueError("level %r, limit %r and period %r must be finite and positive" % (level, limit, period))
+    if ref[0] < time[0] or ref[-1] > time[-1]:
+        raise ValueError("reference edges lie outside the record of lock")
+    high = lock > level
+    count = 0
+    for edge, error in zip(ref, errors):
+        inside = (time >= edge) & (time < edge + period)
+        if abs(error) > limit and numpy.any(high[inside]):
+            count += 1
+    return count
+
+
+def first_rise(time, wave, level):
+    """Time of the wave's first rise through level, or None where it never rises."""
+    edges = crossings(time, wave, level, "rise")
+    return float(edges[0]) if edges.size else None
+
+
 def count_error(clock_edges, fb_edges, ratio):
     """Largest |clock rising edges in one feedback period - ratio| over every complete feedback period.
 

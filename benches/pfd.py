@@ -11,8 +11,9 @@ import spice
 import tuning as tuning_bench
 
 CELLS = ["sky130_fd_sc_hd__dfrtp_1", "sky130_fd_sc_hd__nand2_1", "sky130_fd_sc_hd__clkdlybuf4s15_1",
-         "sky130_fd_sc_hd__buf_4", "sky130_fd_sc_hd__dfxtp_1"]
-BLOCKS = ["pfd", "arbiter", "cp", "bias", "band_bank", "dac", "ring", "phase_buffer", "lane_buffer"]
+         "sky130_fd_sc_hd__buf_4", "sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__or4_1",
+         "sky130_fd_sc_hd__or2_1", "sky130_fd_sc_hd__and2_1", "sky130_fd_sc_hd__clkdlybuf4s50_1"]
+BLOCKS = ["pfd", "arbiter", "cp", "bias", "band_bank", "dac", "ring", "phase_buffer", "lane_buffer", "far_flag"]
 PERIOD = 20e-9
 EDGE = 100e-12
 # the ring starts from a kick and its tail settles within about 5 ns (ring bench)
@@ -230,8 +231,18 @@ def output_wires():
             "Cwire_early early 0 10f"]
 
 
+def far_flag_lines():
+    """The far flag on UP, DN and the ring's taps, with the top netlist's wires and a logic input on its output."""
+    return ["Xfar vdd 0 up dn tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 far far_flag",
+            "Cwire_up_flag up 0 2f $ 20 um of met1 to the far flag",
+            "Cwire_dn_flag dn 0 2f $ 20 um of met1 to the far flag",
+            "Cwire_far far 0 20f $ 200 um of met2 to the logic",
+            "Xlogic_load far 0 0 vdd vdd far_input sky130_fd_sc_hd__buf_2"]
+
+
 def loop_deck(corner, offsets_ps, band, code, name, icp=CODE, loads=None):
     """REF and FB through 50 ohm into kit buffers, one REF cycle an offset; FB later for a positive offset.
+    The far flag loads UP and DN as in the top netlist.
 
     Returns the REF edges and the table; the pump's current into the tail is
     UP's drain current less DN's.
@@ -250,7 +261,7 @@ def loop_deck(corner, offsets_ps, band, code, name, icp=CODE, loads=None):
                                                           in zip(starts, offsets_ps)], stop + 1e-9)]
     lines += comparison_lines()
     lines.append("Xcp vdd 0 tail up up_b dn dn_b ib_cp vdd code0 code1 code2 cp")
-    lines += output_wires()
+    lines += output_wires() + far_flag_lines()
     lines += [
         "Xcapture ref early 0 0 vdd vdd captured sky130_fd_sc_hd__dfxtp_1",
         code_sources(icp),

@@ -9,7 +9,8 @@ KEYS = ("reference_hz", "band_hz", "dac_hz_per_code", "ring_hz_per_amp", "pump_u
         "fine_step_s", "spacing_s", "line_offset_s", "feedback_delay_s", "reference_delay_s", "temperature_per_c")
 
 DEFAULTS = {"arbiter_offset_s": 0.0, "fine_step_per_c": 0.0, "fine_stages": FINE_STAGES, "pump_mismatch": 0.0,
-            "divider_latency": 3, "tdc_noise_s": 0.0, "ring_jitter_s": 0.0, "seed": 1}
+            "divider_latency": 3, "tdc_noise_s": 0.0, "ring_jitter_s": 0.0, "seed": 1,
+            "far_threshold_periods": 0.5}
 
 
 def typical():
@@ -69,7 +70,9 @@ class Plant:
     fine_step_per_c (fractional), fine_stages, pump_mismatch (DN current over UP current less 1),
     divider_latency (ring cycles past N from run to the first FB threshold), tdc_noise_s (rms of a white
     timing noise on the TDC's samples), ring_jitter_s (rms of the ring's excess time gathered over each REF
-    cycle, a random walk), each drawn from its own generator seeded with seed.
+    cycle, a random walk), each drawn from its own generator seeded with seed; far_threshold_periods, the
+    gap between UP's and DN's rises, in ring periods, over which the far flag sets (the circuit decides
+    between 0.45 and 0.70 over the corners, far_flag bench).
 
     step() takes what the logic drives for the coming cycle: band, dac (or therm and bin), icp, cp_en, sel,
     n (12..16), run, and optionally standby and ring_enable. It returns what the logic samples at the next
@@ -78,8 +81,8 @@ class Plant:
 
     The phase error is FB's time less REF's at the PFD, positive when FB is late. Each comparison's pump
     pulse acts as a phase kick when it ends, also a pulse held over lost REF edges. early is the arbiter's
-    output, high when UP rose first (REF before FB). far is high when UP and DN rise more than half a ring
-    period apart. fb_slow is FB / 4. The divider counts phase 0's edges. A stopped ring reads zero on every
+    output, high when UP rose first (REF before FB). far is high when UP and DN rise more than
+    far_threshold_periods of a ring period apart. fb_slow is FB / 4. The divider counts phase 0's edges. A stopped ring reads zero on every
     coarse and fine sampler.
     """
 
@@ -93,6 +96,8 @@ class Plant:
             raise ValueError("band_hz needs 16 entries and spacing_s 8")
         if min(self.parameters["spacing_s"]) <= 0:
             raise ValueError("spacings must be positive")
+        if not 0 < self.parameters["far_threshold_periods"] < 1:
+            raise ValueError("far threshold %r is not inside one ring period" % self.parameters["far_threshold_periods"])
         self.temperature = float(temperature)
         self.time = 0.0
         self.phase = 0.0
@@ -268,7 +273,8 @@ class Plant:
                 error = self.last_error
                 held = 0.0
             early = int(error > p["zero_charge_s"] + p["arbiter_offset_s"])
-            far = int(abs(error) > ring_period / 2 or held > ring_period / 2)
+            limit = p["far_threshold_periods"] * ring_period
+            far = int(abs(error) > limit or held > limit)
         else:
             error, early, far = 0.0, 0, 0
 

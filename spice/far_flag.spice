@@ -76,5 +76,4 @@ Cwire_far_next far_next vss 0.5f $ 5 um of met1
 Cwire_both both vss 0.5f $ 5 um of met1
 Cwire_capture capture vss 0.5f $ 5 um of met1
 Cwire_far_held far_held vss 0.5f $ 5 um of met1
-Cwire_far far vss 20f $ 200 um of met2 to the logic
 .ends far_flag

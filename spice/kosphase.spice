@@ -2,7 +2,7 @@
 + band0 band1 band2 band3 n0 n1 n2 n3 icp0 icp1 icp2 sel0 sel1 sel2
 + therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8 therm9 therm10 therm11 therm12 therm13 therm14 therm15 therm16 therm17 therm18 therm19 therm20 therm21 therm22 therm23 therm24 therm25 therm26 therm27 therm28 therm29 therm30 therm31 therm32 therm33 therm34 therm35 therm36 therm37 therm38 therm39 therm40 therm41 therm42 therm43 therm44 therm45 therm46 therm47 therm48 therm49 therm50 therm51 therm52 therm53 therm54 therm55 therm56 therm57 therm58 therm59 therm60 therm61 therm62 therm63
 + bin0 bin1 bin2 bin3 bin4 bin5
-+ early fb_slow coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 coarse6 coarse7
++ early far fb_slow coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 coarse6 coarse7
 + fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10 fine11 fine12 fine13 fine14 fine15 fine16 fine17 fine18 fine19 fine20 fine21 fine22 fine23
 + lane0_0 lane0_1 lane0_2 lane0_3 lane0_4 lane0_5 lane0_6 lane0_7 lane1_0 lane1_1 lane1_2 lane1_3 lane1_4 lane1_5 lane1_6 lane1_7 lane2_0 lane2_1 lane2_2 lane2_3 lane2_4 lane2_5 lane2_6 lane2_7 lane3_0 lane3_1 lane3_2 lane3_3 lane3_4 lane3_5 lane3_6 lane3_7
 
@@ -20,6 +20,10 @@ Cwire_tail tail vss 20f $ 200 um of met3 bus from the current banks
 * PROPORTIONAL PATH
 xpfd vdd vss ref fb up up_b dn dn_b pfd
 xarbiter vdd vss up dn early arbiter
+xfar vdd vss up dn tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 far far_flag
+Cwire_up_flag up vss 2f $ 20 um of met1 to the far flag
+Cwire_dn_flag dn vss 2f $ 20 um of met1 to the far flag
+Cwire_far far vss 20f $ 200 um of met2 to the logic
 
 * RING AND BUFFERS
 xring tail vss ring_en ring0 ring1 ring2 ring3 ring4 ring5 ring6 ring7 ring

@@ -657,3 +657,58 @@ class TestTuning:
     def test_drift_bad_input_raises(self, cold, room, hot):
         with pytest.raises(ValueError):
             measure.drift_pct(cold, room, hot)
+
+
+# FALSE LOCK
+
+def false_lock_record():
+    """Ten REF cycles: errors of 1.3 UI falling to zero, lock high from the sixth edge plus 12 ns on."""
+    edges = 5e-9 + REF_PERIOD * numpy.arange(10)
+    errors = CLOCK_PERIOD * numpy.array([1.3, 1.1, 0.9, 0.7, -0.55, 0.4, 0.2, 0.1, 0.0, 0.0])
+    time = uneven_time(edges[-1] + REF_PERIOD, 0.1e-9)
+    lock = numpy.where(time > edges[5] + 12e-9, 1.8, 0.0)
+    return edges, errors, time, lock
+
+
+def test_false_lock_cycles_known_answer():
+    edges, errors, time, lock = false_lock_record()
+    limit = CLOCK_PERIOD / 2
+    assert measure.false_lock_cycles(edges, errors, time, lock, 0.9, limit, REF_PERIOD) == 0
+    # lock from the second edge on: the cycles of 1.1, 0.9, 0.7 and -0.55 UI are false
+    early_lock = numpy.where(time > edges[1] + 1e-9, 1.8, 0.0)
+    assert measure.false_lock_cycles(edges, errors, time, early_lock, 0.9, limit, REF_PERIOD) == 4
+    # a lock that rises late in a far cycle counts it; the sign of the error does not matter
+    late_in_cycle = numpy.where(time > edges[4] + 19e-9, 1.8, 0.0)
+    assert measure.false_lock_cycles(edges, errors, time, late_in_cycle, 0.9, limit, REF_PERIOD) == 1
+    assert measure.false_lock_cycles(edges, -errors, time, late_in_cycle, 0.9, limit, REF_PERIOD) == 1
+    # at twice the limit only the 1.1 UI cycle, the one locked cycle over 1 UI, counts
+    assert measure.false_lock_cycles(edges, errors, time, early_lock, 0.9, 2 * limit, REF_PERIOD) == 1
+
+
+def test_false_lock_cycles_refuses_missing_or_garbled_input():
+    edges, errors, time, lock = false_lock_record()
+    limit = CLOCK_PERIOD / 2
+    with pytest.raises(ValueError):
+        measure.false_lock_cycles(edges, errors[:-1], time, lock, 0.9, limit, REF_PERIOD)
+    with pytest.raises(ValueError):
+        measure.false_lock_cycles(edges, errors, time, lock[:-1], 0.9, limit, REF_PERIOD)
+    with pytest.raises(ValueError):
+        measure.false_lock_cycles([], [], time, lock, 0.9, limit, REF_PERIOD)
+    garbled = errors.copy()
+    garbled[3] = numpy.nan
+    with pytest.raises(ValueError):
+        measure.false_lock_cycles(edges, garbled, time, lock, 0.9, limit, REF_PERIOD)
+    with pytest.raises(ValueError):
+        measure.false_lock_cycles(edges[::-1], errors, time, lock, 0.9, limit, REF_PERIOD)
+    with pytest.raises(ValueError):
+        measure.false_lock_cycles(edges + 1e-6, errors, time, lock, 0.9, limit, REF_PERIOD)
+    with pytest.raises(ValueError):
+        measure.false_lock_cycles(edges, errors, time, lock, 0.9, 0.0, REF_PERIOD)
+
+
+def test_first_rise():
+    edges, _, time, lock = false_lock_record()
+    assert measure.first_rise(time, lock, 0.9) == pytest.approx(edges[5] + 12e-9, abs=0.2e-9)
+    assert measure.first_rise(time, numpy.zeros_like(time), 0.9) is None
+    with pytest.raises(ValueError):
+        measure.first_rise(time, lock[:-2], 0.9)

@@ -144,6 +144,21 @@ def test_arbiter_and_far_flag():
     assert started(parameters, zero - 2e-12)[0].samples["early"] == 0
 
 
+def test_far_flag_threshold_in_ring_periods():
+    ring_period = 1 / 800e6
+    for threshold, clear, flagged in ((0.45, 0.43, 0.47), (0.70, 0.68, 0.72)):
+        parameters = dict(quiet(), far_threshold_periods=threshold)
+        for sign in (1, -1):
+            assert started(parameters, sign * clear * ring_period)[0].samples["far"] == 0
+            assert started(parameters, sign * flagged * ring_period)[0].samples["far"] == 1
+    # 0.6 of a period sets the flag at the low end and not at the high end
+    assert started(dict(quiet(), far_threshold_periods=0.45), 0.6 * ring_period)[0].samples["far"] == 1
+    assert started(dict(quiet(), far_threshold_periods=0.70), 0.6 * ring_period)[0].samples["far"] == 0
+    for threshold in (0.0, 1.0, -0.5):
+        with pytest.raises(ValueError):
+            plant.Plant(dict(quiet(), far_threshold_periods=threshold))
+
+
 def test_fb_slow_counts_quarter_feedback():
     parameters = plant.typical()
     model, outputs = started(parameters, 0.0)

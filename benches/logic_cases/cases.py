@@ -396,12 +396,21 @@ async def wrap_point(dut, check):
 
 
 # PFD FAR FLAG
-def period_off_case(name, sign):
+# ends of the far flag's threshold over the corners, in ring periods: the circuit never set at 0.45 of a
+# period or less and always set at 0.70 or more (far_flag bench, design notes)
+FAR_THRESHOLDS = {"far_low": 0.45, "far_high": 0.70}
+
+
+def with_threshold(parameters, threshold):
+    return parameters if threshold is None else dict(parameters, far_threshold_periods=threshold)
+
+
+def period_off_case(name, sign, threshold=None):
     @case(name)
     async def run(dut, check):
         # The ring is off frequency by what the pump alone holds with FB a whole ring period away, so the
         # TDC reads its target and only the far flag shows the error.
-        parameters = plant.typical()
+        parameters = with_threshold(plant.typical(), threshold)
         loop = Loop(dut, parameters)
         loop.keep = True
         await loop.reset()
@@ -427,6 +436,9 @@ def period_off_case(name, sign):
 
 period_off_case("lock_one_period_late", 1)
 period_off_case("lock_one_period_early", -1)
+for end, threshold in FAR_THRESHOLDS.items():
+    period_off_case("lock_one_period_late_%s" % end, 1, threshold)
+    period_off_case("lock_one_period_early_%s" % end, -1, threshold)
 
 
 # EXCURSIONS AND LOSS OF LOCK
@@ -457,10 +469,10 @@ async def forward_excursion(dut, check):
     check(worst < LOCK_ROW, "worst error %.1f ps after relock" % (worst * 1e12))
 
 
-def half_step_case(name, step, loss):
+def half_step_case(name, step, loss, threshold=None):
     @case(name)
     async def run(dut, check):
-        loop = Loop(dut, plant.typical())
+        loop = Loop(dut, with_threshold(plant.typical(), threshold))
         await loop.reset()
         await loop.presets()
         await loop.cycle(100)
@@ -483,6 +495,9 @@ def half_step_case(name, step, loss):
 # period early, which the pump pulls inside 0.4 UI within two cycles, so it is no loss.
 half_step_case("loss_on_half_period_lag", -0.5, True)
 half_step_case("half_period_lead_recovers", 0.5, False)
+for end, threshold in FAR_THRESHOLDS.items():
+    half_step_case("loss_on_half_period_lag_%s" % end, -0.5, True, threshold)
+    half_step_case("half_period_lead_recovers_%s" % end, 0.5, False, threshold)
 
 
 @case("loss_on_frequency_jump_to_search")

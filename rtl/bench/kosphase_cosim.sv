@@ -3,23 +3,23 @@
 // Bit orders
 // The ranges ascend, so node j of the d_cosim input list is input bit j and node j of the output list is
 // output bit j. Each port is at most 32 bits wide, the widest that ngspice's Icarus shim carries.
-// inputs   0 reference, 1 early, 2 fb_slow, 3..10 coarse[0..7], 11..34 fine[0..23]
+// inputs   0 reference, 1 early, 2 fb_slow, 3..10 coarse[0..7], 11..34 fine[0..23], 35 far
 // outputs  0..62 therm[1..63], 63..68 bin[0..5], 69..72 band[0..3], 73..75 sel[0..2], 76..78 icp[0..2],
 //          79..82 n[0..3], 83 cp_en, 84 run, 85 lock, 86 loaded (all presets written)
-// The PFD's far flag is not bridged and is tied low; standby is not bridged.
+// The standby output is not bridged.
 // presets.hex: one register write a line, address and data as one hex word, e.g. 04_0800 writes 0x0800 to 0x04.
 
 `timescale 1ps / 1ps
 
 module kosphase_cosim (
     input  logic [0:31]  inputs_low,
-    input  logic [32:34] inputs_high,
+    input  logic [32:35] inputs_high,
     output logic [0:31]  outputs_low,
     output logic [32:63] outputs_middle,
     output logic [64:86] outputs_high
 );
 
-    logic [0:34] inputs;
+    logic [0:35] inputs;
     logic [0:86] outputs;
     logic        reference;
     logic        reset_n;
@@ -77,7 +77,7 @@ module kosphase_cosim (
         .coarse(coarse),
         .fine(fine),
         .early(inputs[1]),
-        .far(1'b0),
+        .far(inputs[35]),
         .fb_slow(inputs[2]),
         .address(address),
         .write_data(write_data),
