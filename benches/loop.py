@@ -594,7 +594,8 @@ def false_lock():
     figures["false_lock_cycles"] = measure.false_lock_cycles(paired, errors, time, lock, corner.vdd / 2,
                                                              closed_loop.UNIT_INTERVAL / 2,
                                                              closed_loop.REFERENCE_PERIOD)
-    figures["start_error_ui"] = errors[0] / closed_loop.UNIT_INTERVAL
+    # the first FB edge waits for the divider's start, 1 ns before REF; the second has the held start error
+    figures["start_error_ui"] = errors[1] / closed_loop.UNIT_INTERVAL
     figures["final_error_ui"] = measure.lock_error_ui(reference_edges, feedback_edges, closed_loop.UNIT_INTERVAL,
                                                       LAST_CYCLES)
     figures["final_error_signed_ui"] = measure.signed_lock_error_ui(reference_edges, feedback_edges,

@@ -22,7 +22,7 @@ dac            vdd vss tail therm1..therm63 bin0..bin5 ib                       
 cp             vdd vss tail up up_b dn dn_b ib en icp0 icp1 icp2                            I_cp code of three bits
 pfd            vdd vss ref fb up up_b dn dn_b                                               kit flip-flops, delayed reset
 arbiter        vdd vss up dn early                                                          ``early`` high when UP rose first
-far_flag       vdd vss up dn tap0..tap7 far                                                 ``far`` high for a cycle after UP and DN rose over half a period apart; not yet in the top netlist
+far_flag       vdd vss up dn tap0..tap7 far                                                 ``far`` high for a cycle after UP and DN rose over half a period apart                            
 ring           tail vss en ph0..ph7                                                         ph(k) rises k/8 of a period after ph0; ``en`` low opens each stage's foot (under 0.2 uA) and holds ph0 low
 phase_buffer   vdd vss in in_b out                                                          decides at the crossing of ``in`` and ``in_b``; low when they are equal
 lane_buffer    vdd vss in out                                                               one lane or tap load, non-inverting

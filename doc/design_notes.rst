@@ -988,8 +988,53 @@ Far flag
   lane buffers, not the ring): no wrong flag at tt, ss or ff; every gap of 0.8 and 1.0 period sets it and
   every gap of 0.4 or less leaves it clear. A denser scratch run (0.40 to 0.90 of a period in 0.05 steps
   at three phases each) never set at 0.45 or less (0.55 at ss) and always set at 0.65 and more (0.70 at
-  ss). The block draws 340 to 412 uW. The flag is not yet wired into the top netlist; the PFD bench has
-  not been rerun with its 1.7 fF on each of UP and DN.
+  ss). The block draws 340 to 412 uW.
+* The flag is in the top netlist: ``xfar`` on the PFD's ``up`` and ``dn`` (20 um of met1 each, 2 fF) and
+  on the eight tap lines, and a ``far`` port with 200 um of met2 (20 fF) to the logic, a wire that was
+  inside the block before and is now in the top and in the far_flag bench's deck. The closed-loop decks
+  bridge ``far`` through one more adc_bridge as the logic's input bit 35 (``inputs_high`` is 4 bits), and
+  every deck that instantiates the top includes the block and its kit cells (loop and cycles benches).
+  The PFD bench carries the flag on its own UP, DN and taps, so the loop benches' zero-charge decks do too.
+* PFD bench before and after the flag's load (signoff sim, schematic; before on the commit before the
+  wiring), zero-charge point, arbiter zero and arbiter offset in ps:
+
+  ======  ===========================  ===========================
+  Corner  Before                       With the flag on UP and DN
+  ======  ===========================  ===========================
+  tt      13.8, 4.8, -9.0              8.5, 7.0, -1.5
+  ss      22.3, 7.7, -14.6             15.6, 7.7, -7.9
+  ff      2.4, 4.5, +2.2               4.1, 4.8, +0.8
+  ======  ===========================  ===========================
+
+  The flag's input buffers on UP and DN move the pump's zero toward the arbiter's at every corner (5.3
+  and 6.7 ps down at tt and ss, 1.7 ps up at ff), so the arbiter's offset shrinks to 1.5, 7.9 and 0.8 ps.
+  At the tuning range's ends the zero-charge point is -2.4 and 20.3 ps at tt (5.6 and 25.0 before), -5.7
+  and 25.2 ps at ss (2.3 and 32.1 before), -2.5 and 13.6 ps at ff (-0.7 and 16.9 before). Pump currents
+  and mismatch are unchanged; the reset pulse moves by at most 3 ps (ff, 306.6 ps); the charge slope near
+  zero is unchanged at tt and ss and 5.5% lower at ff (0.378 against 0.401 fC a ps).
+* The logic bench's plant sets far above ``far_threshold_periods`` of a ring period (0.5 unless set). The
+  false-lock cases (``lock_one_period_late`` and ``_early``) and the half-period cases
+  (``loss_on_half_period_lag``, ``half_period_lead_recovers``) run as before and again at the ends of the
+  circuit's threshold over the corners, 0.45 and 0.70 of a period (the denser far_flag run above), as
+  ``..._far_low`` and ``..._far_high``. Logic bench (signoff sim, no corners): 49 cases, 1 failure. At
+  0.70 a 0.5-period lag raises no far flag, and the pump pulls the error inside 0.4 UI before four
+  readings past it, so no loss of lock is flagged (``loss_on_half_period_lag_far_high``, flags 0100); the
+  loop relocks on the right edge within the case's 2000 cycles with its error under the lock row. Listed.
+* False-lock run (``make false-lock``: loop bench with ``--false-lock``, tt, signoff sim, schematic blocks,
+  behavioural ring and divider as in the settling run, 150 REF cycles): the ring's phase held 1.3 UI
+  ahead of lock until the release gives -1.284 UI at the second REF edge (the first FB edge waits for the
+  behavioural divider's start, so the run printed -0.880 UI at the first; the bench now prints the
+  second). The pump pulls the error in monotonically: -0.600 UI at 0.141 us, the flag high for 6 cycles
+  and clear from 0.143 us on, zero crossed at 0.29 us, +0.134 UI at 0.46 us, then back to -0.02 UI.
+  Lock first asserts at 1.611 us with the error at -0.024 UI and holds to the end; false_lock_cycles 0
+  (REF cycles with lock high while the error is over half a ring period), final error 0.0090 UI (worst
+  of the last 20 cycles). CPU: 2450 s for the 3 us settling deck, 2818 s for the bench with its presets.
+* Loop and cycles benches at tt with the flag in (signoff sim, one run for both with shared presets,
+  beside the false-lock run): lock_tt 0.0159 UI (0.0195 before), step_mismatch 16.8% (14.1%), loop bench
+  899 s of CPU with presets read, 746 s of it the settling deck (920 s before, presets read); cycles
+  count_error 0, wrong_sign 0, ref_spur -39.6 dBc (-42.7), power 24.58 mW (24.07), 759 s of CPU with
+  presets read (771 s before in the whole run of c2766ea). The ref_spur figure moved with the deck's
+  zero-charge point (in_situ_zero -32.3 ps); the rows hold.
 
 Stand-ins
 ---------

@@ -126,8 +126,11 @@ Other benches:
   drift over temperature at fixed codes; no row of the specification uses it, so the whole run leaves it
   out, and `make crossings` and `make loop` run it.
 - The **far_flag bench** runs the PFD far flag's circuit with the real PFD over REF-to-FB gaps of both
-  signs. The circuit is not yet wired into the top netlist, and the closed-loop decks tie the logic's far
-  input low (listed).
+  signs. The flag sits in the top netlist on the PFD's UP and DN and the tap lines, and the closed-loop
+  decks bridge it to the logic like the other analog outputs. The **false_lock bench**
+  (`benches/loop.py --false-lock`, `make false-lock`) is the settling run at tt started one ring period
+  plus 0.3 UI from lock: lock must never assert while FB is more than half a ring period from REF, and the
+  loop must end on the right edge. No row uses it, so the whole run leaves it out.
 - Three faults (`tests/faults/`) are planted by `signoff` in copies: a sequencer register left out of
   its reset (row logic_reset), band switches driven by the wrong polarity (row band_low), and the charge
   pump's reference diode drawn with eight fingers, so every pump unit carries half its current (row
@@ -138,6 +141,7 @@ Other benches:
 
     make test       # what CI runs: unit tests, the whole signoff run, then the pending list
     make loop       # dac, loop and cycles benches at tt, then doc/tuning_tt.png and doc/lock_tt.png
+    make false-lock # settling run at tt started one ring period plus 0.3 UI from lock
     make crossings  # each block's bench once at the crossings of the specification's ranges (doc/crossings.rst)
 
 `make test` took 113 minutes on two cores in the last whole run (52 minutes on eight cores for the commit
