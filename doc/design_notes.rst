@@ -1016,7 +1016,10 @@ Far flag
   false-lock cases (``lock_one_period_late`` and ``_early``) and the half-period cases
   (``loss_on_half_period_lag``, ``half_period_lead_recovers``) run as before and again at the ends of the
   circuit's threshold over the corners, 0.45 and 0.70 of a period (the denser far_flag run above), as
-  ``..._far_low`` and ``..._far_high``. Logic bench (signoff sim, no corners): 49 cases, 1 failure. At
+  ``..._far_low`` and ``..._far_high``. The far_flag bench rerun after the wiring (its deck now carries the
+  20 fF route, signoff sim, schematic) gives smallest set and largest clear gaps of 0.604 and 0.505 of a
+  period at tt, 0.506 and 0.606 at ss, 0.504 and 0.505 at ff, with no wrong flag, all inside those ends.
+  Logic bench (signoff sim, no corners): 49 cases, 1 failure. At
   0.70 a 0.5-period lag raises no far flag, and the pump pulls the error inside 0.4 UI before four
   readings past it, so no loss of lock is flagged (``loss_on_half_period_lag_far_high``, flags 0100); the
   loop relocks on the right edge within the case's 2000 cycles with its error under the lock row. Listed.
