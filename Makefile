@@ -3,7 +3,7 @@ CONFIG = signoff/kosphase.toml
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM = signoff sim $(CONFIG)
 
-.PHONY: test unit signoff pending loop results crossings clean
+.PHONY: test unit signoff pending loop false-lock results crossings clean
 
 # every step runs, and the pending list is printed, whatever failed before it
 test:
@@ -30,6 +30,10 @@ loop:
 	$(SIM) loop --corner tt
 	$(SIM) cycles --corner tt
 	python3 doc/plots.py build/signoff
+
+# settling run started one ring period plus 0.3 UI from lock
+false-lock:
+	$(SIM) false_lock --corner tt
 
 results:
 	python3 doc/results.py build/signoff/kosphase README.md
