@@ -60,8 +60,8 @@ Plan review
      - 12-bit DAC, 6 unary and 6 binary bits, step at most 150 kHz at the highest-gain corner, span at
        least 40% at the lowest.
      - Tuning bench prints ``dac_step_khz`` and ``dac_span_pct`` (schematic, whole run of 73cf220): span
-       41.5, 33.6 and 47.8% at tt, ss and ff, under the plan's 40% at ss since the second spacing
-       attempt's larger phase-buffer input (pending ``dac-span``). Rows ramp_phase and ramp_lock, which
+       41.5, 33.6 and 47.8% at tt, ss and ff (whole run of 73cf220), under the plan's 40% at ss; with the
+       resized band bank and DAC, 55.1, 44.5 and 62.5% (dac bench runs, schematic). Rows ramp_phase and ramp_lock, which
        judge whether the span holds the ring through the temperature range, are met at every corner
        (model bench: worst 0.021 UI, no unlock).
    * - DR6
@@ -79,9 +79,9 @@ Plan review
      - One pre-buffer per phase is the only ring-node load, wire estimates from a folded floorplan, and
        a schematic top band of at least 1.1 GHz at ss.
      - Row band_high on the schematic; tuning bench prints ``f_top_mhz``: 1028, 899 and 1140 MHz at tt,
-       ss and ff (whole run of 73cf220), so the schematic misses the plan's 1.1 GHz at ss (pending
-       ``top-band-ss``; the cold crossing is pending ``top-band-cold``). The extracted ring is not drawn
-       yet.
+       ss and ff (whole run of 73cf220), so the schematic misses the plan's 1.1 GHz at ss. See R2-1 for
+       the repair and what is still short (pending ``top-band-ss``, ``top-band-cold``). The extracted ring
+       is not drawn yet.
    * - DR8
      - A 250 ps step's response has an rms of only 29 ps over 3 us, so any unfitted static delay fails
        the model's agreement; a 0.2 UI step also trips a 0.1 UI loss-of-lock test.
@@ -165,8 +165,8 @@ them. Each is kept here with its rule, and each part it needs stands in ``signof
      - Logic bench cases lock_one_period_late and lock_one_period_early: the code starts off by what the
        pump alone holds a ring period away, and no lock is asserted with FB more than half a period off
        (model). The far flag's circuit is built with its block bench (no wrong flag outside 0.4 to 0.85
-       of a period at tt, ss and ff, far_flag bench, schematic) but not yet wired into the top netlist;
-       the closed-loop decks tie it low (pending ``pfd-far-flag``).
+       of a period at tt, ss and ff, far_flag bench, schematic), and is now wired into the top netlist
+       and every closed-loop deck (R2-5).
    * - DR17
      - At ss a spacing is about 3.1 fine steps, and taking it as the largest minus the smallest integer
        fine code reads 2, 3 or 4 steps (-56 to +44 ps) against a true unevenness of about 10 ps. When
@@ -396,8 +396,16 @@ a PLL design review, with hand arithmetic on the recorded figures and waveforms.
        853.8 MHz at ff -40 C 1.89 V with high passives. A drawn ring at 0.45 to 0.8 of its schematic
        cannot reach 800 MHz from there.
      - serious
-     - TOP_BAND_FIX
-     - TOP_BAND_RUN
+     - The band current, not the tail's headroom, limited the top band (at least 148 mV left on every
+       source at band 15, full code). The stop device and its dummies shrank to one 1/0.15 um finger, the
+       band base and step grew from 190 and 11 to 215 and 12 units, and the DAC's full scale grew 1.25
+       times. Band 0 at ss with low passives (591 MHz), the 6% band step at ss -40 C and the DAC step at
+       ff bound any further current, so the top band still misses 1.1 GHz at ss and at ff with high
+       passives.
+     - Tuning and dac benches (schematic, design notes): top band at full code 1051.0 MHz at ss, 1135.2
+       MHz at ss -40 C 1.71 V, 1306.8 MHz at ss with low passives, 1014.9 MHz at ff -40 C 1.89 V with
+       high passives. Spacing 3 sigma 0.58, 0.65 and 0.51% at tt, ss and ff (30 samples). Pending
+       ``top-band-ss`` and ``top-band-cold``.
    * - R2-2
      - Relock leaves out the wake: the ring restarts up to 1.7 times fast, the bias filters leave the tail
        1.6% off 1 us after a wake, and the sequencer's 16-cycle drift reading can alias. The bias
@@ -422,5 +430,11 @@ a PLL design review, with hand arithmetic on the recorded figures and waveforms.
      - The far flag is not in the product: an error past half a ring period in tracking lets the loop
        settle one ring period off with lock asserted and the pump fighting the DAC.
      - serious
-     - FAR_FIX
-     - FAR_RUN
+     - The far flag is wired into the top netlist and bridged to the logic in every closed-loop deck; the
+       PFD bench carries its load on UP and DN. The logic bench's plant flags at a threshold in ring
+       periods, and its false-lock and half-period cases run at both ends measured by the far_flag bench
+       (0.45 and 0.70 of a period).
+     - ``make false-lock``: settling run at tt started 1.28 UI off; lock never high while FB was over half
+       a ring period away, first lock at 1.61 us, final error 0.009 UI (schematic blocks, behavioural ring
+       and divider). Logic bench cases ``lock_one_period_*_far_low`` and ``_far_high`` (model); the case
+       ``loss_on_half_period_lag_far_high`` fails and is listed.
