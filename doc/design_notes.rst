@@ -1019,6 +1019,31 @@ CI on fewer cores
   bench at ff ran last and alone for its last 25 minutes, since signoff takes the benches in the order
   of the specification's rows.
 
+Settling run's stop
+~~~~~~~~~~~~~~~~~~~
+
+* The settling run now pauses and judges itself. ngspice runs it in pipe mode. Its transient stops at each
+  pause (``stop when time > t``), writes REF and FB, and marks the pause. The bench then judges the record
+  and either sends the next pause with ``resume`` or writes the whole record and quits. The run settles
+  when the worst error of the later 10 of its last 20 released cycles is at most 1 ps above the earlier
+  10's and at most 0.01 UI below it. It runs on five REF cycles at a time while that fails, to at most 75
+  cycles (1.52 us), and prints ``settled`` and ``settle_stop_ns``.
+* A first version paused from 451 ns on, once the lock row's 20 cycles were all after the release. In the
+  loop bench at tt (signoff sim, schematic blocks, 1.05 us run) the halves read 351 and 23 ps at 451 ns,
+  113 and 24 at 551, 23 and 24.4 at 651, and 23.9 and 24.4 at 751 ns. The literal test (later no larger
+  than earlier) never held: at rest the error repeats 22.5, 22.6, 24.4, 24.4 ps, and the worst of two
+  windows differs by a fraction of a picosecond. Hence the 1 ps allowance. It would have stopped at
+  751 ns.
+* Stopping there shortens the model comparison, which the model_agreement row takes over the first
+  microsecond from the step. On that run's record the step mismatch is 10.5% over 708 ns, 11.9% over
+  808 ns and 14.2% over the microsecond. The model overshoots to +35 ps and falls slowly, while the run
+  rests at +24 ps from 500 ns, so a shorter run would ease that row. The first pause is therefore half a
+  REF period after the comparison's last edge (1011 ns), and the early stop saves nothing on a run that
+  has settled by then. It only keeps a run that has not settled from printing a figure from a tail still
+  moving.
+* CPU of that tt run: presets 201 s, target run 88 s, settling run 523 s, bench 813 s. The settling run
+  dominates; the presets ran side by side in about 100 s.
+
 Far flag
 --------
 
