@@ -28,6 +28,8 @@ PRERUN_STOP = 100e-9
 START_WINDOW = (60e-9, 98e-9)
 # the second prerun only times the first FB edge, which comes after 16 ring cycles and the divider's delay
 FEEDBACK_STOP = 40e-9
+# a REF edge at least half a period and the start error's room into the run, for its charge window
+EARLIEST_REFERENCE = 10e-9 + 1e-9
 TARGET_CYCLES = WARM_UP_CYCLES + 5
 # integral shift of the target run: its integral path moves the code by less than a step in the run
 TARGET_SHIFT = 15
@@ -57,6 +59,18 @@ def start_frequency(table, vdd):
     if taps.size < 3:
         raise spice.SimulationError("tap0 has %d edges from %g to %g s" % ((taps.size,) + START_WINDOW))
     return (taps.size - 1) / (taps[-1] - taps[0])
+
+
+def first_usable_feedback(feedback, lead, earliest=EARLIEST_REFERENCE):
+    """The first FB edge whose REF edge, lead ahead of it, comes at least earliest into the run.
+
+    The divider starts from whatever count the operating point leaves it, so its first FB edge can come
+    within a few ns of the start (4.4 ns at ss); a REF edge there has no whole charge window before it."""
+    feedback = numpy.asarray(feedback, dtype=float)
+    usable = feedback[feedback - lead >= earliest]
+    if usable.size < 1:
+        raise spice.SimulationError("no FB edge leaves REF %g s into the run: %s" % (earliest, feedback))
+    return float(usable[0])
 
 
 def in_situ_zero(errors, charges, slope):
@@ -175,9 +189,7 @@ def main():
     figures["code_correction"] = code - setup["code"]
     started = first + (code - setup["code"]) * setup["dac_gain"]
     feedback = measure.crossings(table["time"], table["v(xtop.fb)"], corner.vdd / 2)
-    if feedback.size < 1:
-        raise spice.SimulationError("no FB edge within %g s of the start" % FEEDBACK_STOP)
-    first_feedback = feedback[0]
+    first_feedback = first_usable_feedback(feedback, setup["zero_charge"] + setup["reference_delay"])
     zero_edge = first_feedback - setup["zero_charge"] - setup["reference_delay"]
 
     # target: the wrapped mean of this transistor loop's own readings with REF at the zero-charge point and

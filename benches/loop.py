@@ -480,8 +480,7 @@ def block_presets(corner):
 
     # integral gain for the zero, table from the fine step
     pump = (icp + 1) * PUMP_UNIT
-    per_step = 2 * numpy.pi * ZERO * ring_gain * pump * setup["step"]
-    setup["shift"] = int(min(max(round(numpy.log2(abs(dac_gain) / per_step)), 0), 15))
+    setup["shift"] = phase_model.phase_loop.integral_shift(ring_gain, pump, abs(dac_gain), setup["step"], ZERO)
     setup["period"] = closed_loop.UNIT_INTERVAL / setup["step"]
     setup["lut"] = [k * setup["period"] / 8 for k in range(8)]
     setup["theta_lock"] = behavioural.lock_theta(closed_loop.RATIO, FIRST_EDGE + setup["reference_delay"],

@@ -96,3 +96,21 @@ def test_held_code_refuses_garbled_input():
     for period, dac_gain, ring_gain in [(0.0, 80e3, 1.6e9), (20e-9, -80e3, 1.6e9), (20e-9, 80e3, numpy.nan)]:
         with pytest.raises(ValueError):
             cycles.held_code(2000, [1e-15], period, dac_gain, ring_gain)
+
+
+# FIRST FB EDGE
+def test_an_early_first_feedback_edge_is_passed_over():
+    assert cycles.first_usable_feedback([4.4e-9, 24.4e-9], 0.4e-9) == pytest.approx(24.4e-9)
+    assert cycles.first_usable_feedback([21.4e-9, 41.4e-9], 0.4e-9) == pytest.approx(21.4e-9)
+
+
+def test_the_lead_moves_the_bound():
+    assert cycles.first_usable_feedback([11.5e-9, 31.5e-9], 0.4e-9) == pytest.approx(11.5e-9)
+    assert cycles.first_usable_feedback([11.5e-9, 31.5e-9], 0.6e-9) == pytest.approx(31.5e-9)
+
+
+def test_no_usable_feedback_edge_fails():
+    with pytest.raises(spice.SimulationError):
+        cycles.first_usable_feedback([4.4e-9], 0.4e-9)
+    with pytest.raises(spice.SimulationError):
+        cycles.first_usable_feedback([], 0.4e-9)
