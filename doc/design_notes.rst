@@ -1044,6 +1044,22 @@ Settling run's stop
 * CPU of that tt run: presets 201 s, target run 88 s, settling run 523 s, bench 813 s. The settling run
   dominates; the presets ran side by side in about 100 s.
 
+Integral zero and the cycles run's start after the band bank's resizing
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+* With the resized band bank and DAC and the far flag wired in, the settling run at ss missed two rows
+  (signoff sim of the loop bench, schematic blocks). Lock was 0.0565 UI (halves 0.0565 and 0.0514) and
+  step mismatch 20.2%. The error overshot to +72 ps at 500 ns and was still falling by about 1 ps a cycle
+  at 1 us. The DAC's 1.25 times larger step had moved the integral path's gain, over the step the zero
+  needs, from 8.05 to 10.07. Rounded in log2 that gives a shift of 3, so the zero went from f_c / 8.05
+  to f_c / 6.4. The shift is now the least that puts the zero at or below f_c / 8 (f_c / 12.7 at ss). The
+  model chooses it by the same rule, since its loop is the settling run's. The same run at ff met every
+  row (lock 0.0043 UI, shift 5); at tt the helper's run before this change gave 0.039 UI.
+* The cycles run at ss stopped with "reference edges lie outside the recorded time". The divider starts
+  from whatever count the operating point leaves it, and its first FB edge came 4.4 ns after the start.
+  The target run's first REF edge then had no whole charge window before it. The run now takes the
+  first FB edge whose REF edge comes at least 11 ns into the run, which here is the second, 20 ns later.
+
 Far flag
 --------
 
