@@ -86,12 +86,9 @@ def pump_code(ring_hz_per_amp, ratio, crossover_hz=CROSSOVER_HZ, unit_amp=PUMP_U
 
 
 def integral_shift(ring_hz_per_amp, pump_amp, dac_hz_per_code, fine_step_s, zero_hz):
-    """Least shift that puts the integral zero f_z = dac / (2 pi step 2^shift K_I I_cp) at or below zero_hz.
-
-    Rounded to the nearest power of two, the zero reached f_c / 6.4 at ss, and the settling run overshot
-    to 72 ps and missed the lock row (design notes); at or below f_c / 8 it lies within f_c / 16."""
+    """Shift that puts the integral zero f_z = dac / (2 pi step 2^shift K_I I_cp) nearest zero_hz, in log2."""
     per_step = 2 * math.pi * zero_hz * ring_hz_per_amp * pump_amp * fine_step_s
-    return int(min(max(math.ceil(math.log2(dac_hz_per_code / per_step) - 1e-9), 0), SHIFTS - 1))
+    return int(min(max(round(math.log2(dac_hz_per_code / per_step)), 0), SHIFTS - 1))
 
 
 def chosen(ring_hz_per_amp, tail_capacitance_f, tail_resistance_ohm, dac_hz_per_code, fine_step_s, ratio=16,

@@ -4,9 +4,9 @@ import sys
 from pathlib import Path
 
 BAND_DIODE = 4        # band units in the ib diode (20 uA)
-BASE = int(sys.argv[1]) if len(sys.argv) > 1 else 215
-STEP = int(sys.argv[2]) if len(sys.argv) > 2 else 12
-DAC_DIODE = int(sys.argv[3]) if len(sys.argv) > 3 else 64
+BASE = int(sys.argv[1]) if len(sys.argv) > 1 else 190
+STEP = int(sys.argv[2]) if len(sys.argv) > 2 else 11
+DAC_DIODE = int(sys.argv[3]) if len(sys.argv) > 3 else 80
 # GATE LINE FILTER
 # The bias block filters its own outputs near 17 kHz. The band bank's line keeps a short time constant,
 # because waking from standby swings every output drain and the line must recover within the relock.
@@ -37,7 +37,7 @@ def band_bank():
              "Cwire_ib ib vss 5f $ 50 um of met2 to the filter",
              "",
              "* GATE FILTER",
-             "* The mirror copies its diode up to about 100 times, so the gate line is low-passed near 250 kHz, an",
+             "* The mirror copies its diode about 85 times, so the gate line is low-passed near 250 kHz, an",
              "* eighth of the loop bandwidth. A longer time constant would hold the gate kick from the drains'",
              "* swing at wake past the relock. The capacitor returns to vdd, the mirror's source, so that a supply",
              "* step leaves the gates' V_sg alone.",
@@ -56,7 +56,7 @@ def band_bank():
     for bit in range(4):
         units = STEP * (1 << bit)
         lines += inverter("band%d" % bit, "band%d" % bit, "band%d_b" % bit)
-        lines.append("Xband%d_source cell%d gate vdd vdd sky130_fd_pr__pfet_01v8 %s %s %s $ %d units, band step" % (bit, bit, unit, fingers(units), junction(4), units))
+        lines.append("Xband%d_source cell%d gate vdd vdd sky130_fd_pr__pfet_01v8 %s %s %s $ %d units" % (bit, bit, unit, fingers(units), junction(4), units))
         lines.append("Xband%d_switch tail band%d_b cell%d vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 %s %s $ one finger per band step" % (bit, bit, bit, fingers(1 << bit), junction(8)))
         lines.append("Cwire_cell%d cell%d vss 2f $ 20 um of met2" % (bit, bit))
         lines.append("Cwire_band%d_b band%d_b vss 1f $ 10 um of met1" % (bit, bit))
@@ -71,12 +71,11 @@ def dac():
     lines = [".subckt dac vdd vss tail %s ib" % ports,
              "* MIRROR",
              "* One LSB is a w=1 l=4 unit, long for matching; the bias block sinks about 20 uA from the diode.",
-             "* No cascode: at the top band's full code the tail reaches 1.40 V at ss -40 C, which leaves about 0.3 V",
-             "* for source and switch.",
+             "* No cascode: the tail reaches 1.3 V at ss, which leaves about 0.4 V for source and switch.",
              "* An off cell steers its current to vss through a PMOS, which holds its drain near |Vtp|. A cell",
              "* whose source fell into triode when off kicked the shared gate line by 40 mV at each code change,",
              "* and the line recovers only with the diode's gm, in about a microsecond.",
-             "Xdiode ib ib vdd vdd sky130_fd_pr__pfet_01v8 %s %s %s $ %d units, full scale for the top band" % (unit, fingers(DAC_DIODE), junction(1), DAC_DIODE),
+             "Xdiode ib ib vdd vdd sky130_fd_pr__pfet_01v8 %s %s %s $ %d units, mirror reference" % (unit, fingers(DAC_DIODE), junction(1), DAC_DIODE),
              "Cwire_ib ib vss 50f $ 500 um of met2 gate line over the array",
              ""]
     lines.append("* BINARY LSB CELLS")

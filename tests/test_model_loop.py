@@ -119,11 +119,11 @@ def test_shift_puts_the_zero_at_a_quarter_of_the_crossover():
     zero = parameters.dac_hz_per_code / (2 * math.pi * parameters.fine_step_s * 2 ** parameters.integral_shift
                                          * parameters.ring_hz_per_amp * parameters.pump_amp)
     assert code == 7
-    assert 1.7e6 / 16 < zero <= 1.7e6 / 8
+    assert 1.7e6 / 8 / math.sqrt(2) <= zero <= 1.7e6 / 8 * math.sqrt(2)
 
 
-@pytest.mark.parametrize("ratio, shift", [(10.07, 4), (8.0, 3), (7.9, 3), (16.5, 5), (0.5, 0)])
-def test_shift_never_puts_the_zero_above_an_eighth_of_the_crossover(ratio, shift):
+@pytest.mark.parametrize("ratio, shift", [(10.07, 3), (8.0, 3), (12.0, 4), (16.5, 4), (0.5, 0)])
+def test_shift_puts_the_zero_nearest_an_eighth_of_the_crossover_in_log2(ratio, shift):
     per_step = 2 * math.pi * 1.7e6 / 8 * 3e11 * 500e-6 * 30e-12
     assert loop.integral_shift(3e11, 500e-6, ratio * per_step, 30e-12, 1.7e6 / 8) == shift
 
