@@ -159,8 +159,8 @@ Ring and buffers
   reproduced, so the cause is likely but not proven.
 * The stop device (4/0.15 um, four fingers) and its seven dummies loaded every ring node with about 12 fF.
   They were sized when the stop device alone had to halt the ring; since each stage has its own foot
-  switch it only holds ph0 low for a defined start. Both are now one 1/0.15 um finger. The top band at full
-  code rose from 899.0 to 948.6 MHz at ss, from 935.8 to 989.1 MHz at ss -40 C 1.71 V and from 853.7 to
+  switch it only holds ph0 low for a defined start. As one 1/0.15 um finger each (tried, not kept; see the
+  top band's attempts under the band bank) the top band at full code rose from 899.0 to 948.6 MHz at ss, from 935.8 to 989.1 MHz at ss -40 C 1.71 V and from 853.7 to
   890.6 MHz at ff -40 C 1.89 V with high passives (scratch runs of the tuning bench's deck with the old band
   bank and DAC); with neither it gave 952.0, 990.3 and 893.3 MHz, so the defined start costs 0.4%. Ring
   bench at tt, ss and ff: one mode from every start case (at most 0.013% off the steady period, settled
@@ -225,6 +225,13 @@ Bias, band bank and DAC
 * The l=8 outputs lower the tail current by 1.2% and the pump current by 1 to 2%. A band change leaves
   a 0.18% error that clears in about 10 us; a DAC code step leaves 0.012%.
 
+Top band's room
+~~~~~~~~~~~~~~~
+
+The three attempts below were made to give the extracted ring room, and none is kept. The ring, band
+bank and DAC are as before them, because with the first the settling run at ss missed the lock row, and
+the third was not run closed-loop at ss or ff.
+
 * What limits the top band: the tuning bench now prints, at band 15 and full code, the tail's mean voltage
   and current and the least V_sd - V_dsat of the band units and of the DAC's largest cells (means after
   settling, from the model's vds and vdsat). Before the changes below it read 1.210 V, 2.245 mA, 268 and
@@ -232,8 +239,8 @@ Bias, band bank and DAC
   ff -40 C 1.89 V with high passives (scratch runs of the bench's deck). Every source kept 148 mV or more
   above saturation, so the band current, not the tail's headroom, set the top band. The ring bench at ss
   needs 2782 uA at a 1.289 V tail for 1.1 GHz (ring with the 1 um stop device).
-* The band bank's base went from 190 to 215 units, its step from 11 to 12 units, and the DAC's diode from
-  80 to 64 units (full scale 1.25 times larger). Three bounds meet there. Band 0 at code 0 at ss 125 C
+* Attempt with the 1 um stop device above: the band bank's base from 190 to 215 units, its step from 11 to
+  12 units, and the DAC's diode from 80 to 64 units (full scale 1.25 times larger). Three bounds meet there. Band 0 at code 0 at ss 125 C
   1.71 V with low passives is 591.0 MHz (dac bench through the crossings; 511.6 MHz before, scratch run),
   so the base cannot grow. A 13-unit step on 215 gave a 6.08% band step at ss -40 C 1.71 V (tuning bench),
   12 units give 5.62%. The DAC step at ff is 136.3 kHz with a 64-unit diode; a 60-unit diode read 155.3 kHz
@@ -241,7 +248,7 @@ Bias, band bank and DAC
   60 (1097 MHz at ff high passives, band 0 at 618.7 MHz at ss low passives); base 215, step 13, diode 52
   (1127.0 MHz at ss, 6.08% step at ss -40 C, 141.6 kHz DAC step at tt, 221 kHz at ff with a 50-unit
   diode).
-* As landed (schematic), top band at full code: 1207.8, 1051.0 and 1345.2 MHz at tt, ss and ff (dac
+* That attempt's figures (schematic), top band at full code: 1207.8, 1051.0 and 1345.2 MHz at tt, ss and ff (dac
   bench), 1135.2 MHz at ss -40 C 1.71 V (tuning bench), 1306.8 MHz at ss 125 C 1.71 V with low passives and
   1014.9 MHz at ff -40 C 1.89 V with high passives (dac bench through the crossings). Band 0 at code 0:
   479.1, 455.7 and 514.5 MHz at tt, ss and ff, 591.0 MHz at ss with low passives. Least overlap 47.5, 45.7
@@ -268,6 +275,29 @@ Bias, band bank and DAC
   0.58, 0.65 and 0.51% at tt, ss and ff (0.50, 0.61 and 0.51% before), the ring's crossings alone 0.07 to
   0.25%. Settling run at tt: lock error 0.039 UI, model agreement 2.9% (loop bench, 903 s of CPU). Cycles
   run at tt: no count error, no wrong sign, spur -45.1 dBc, 24.1 mW (cycles bench, 757 s of CPU).
+* The same attempt with the far flag wired in, at ss (signoff sim, schematic blocks): the settling run
+  missed the lock row at 0.0565 UI and model agreement at 20.2%. Its error rested near +70 ps from
+  500 ns to 1 us, against the pump's zero-charge point at +10 ps. With the integral zero moved below
+  f_c / 8 (shift 4 for 3) it still rested at +68 to +78 ps (0.0587 UI), so the zero was not the cause.
+  The cycles run at ss read its in-situ zero 475 ps off. At tt the settling run gave 0.0198 UI and at ff
+  0.0043 UI with every cycles row met. The rest point at ss is not explained. The attempt was taken out,
+  and the settling run's rest point with these sizes is still open (pending ``top-band-ss``).
+* Attempt with a geometric band ladder, on the sizes above. Band 0 at ss with low passives caps the base
+  and the band step at ss -40 C caps each step, so sixteen equal current steps could not reach 1.1 GHz.
+  The band bits drove a static thermometer decoder (t_k = band >= k, 128 minimum devices as NAND, NOR and
+  inverters), and cell k, on from band k, had its own source and switch. Each band carried 5.3% more
+  units than the one below: cells of 11, 12, 13, 13, 14, 15, 16, 16, 17, 18, 19, 21, 21, 22 and 24 units
+  on the 215-unit base, 467 units at band 15 against 395. The mirror copied its diode up to 117 times.
+* Ladder figures, schematic, tuning bench at tt, ss, ss -40 C 1.71 V and ff: top band at full code 1302.4,
+  1114.8, 1244.3 and 1454.4 MHz; band 0 at code 0 479.0, 455.6, 403.6 and 514.4 MHz; least overlap 37.5,
+  37.0, 40.6 and 37.2%; largest band step 4.85, 4.05, 5.67 and 5.55%. Through benches/crossings.py (dac
+  bench): 1363.1 MHz at ss 125 C 1.71 V with low passives (band 0 591.0 MHz, the DAC's largest cells 39 mV
+  inside triode at full code), 1112.5 MHz at ff -40 C 1.89 V with high passives, where the dac bench read
+  +2.73 and +4.33 LSB at two carries (not checked at a finer step). So the ladder met 1.1 GHz at every
+  point on the schematic. Spacing at ss 0.71% (30 samples); settling run at tt 0.025 UI, model agreement
+  13.9%; cycles run at tt met every row (spur -45.3 dBc, 24.1 mW). Not run: the closed-loop benches at ss
+  and ff, the model bench, the faults. It stands on the second attempt's sizes, whose settling run at ss
+  missed the lock row, so it was not taken in before that is understood.
 
 TDC
 ---
@@ -1044,21 +1074,23 @@ Settling run's stop
 * CPU of that tt run: presets 201 s, target run 88 s, settling run 523 s, bench 813 s. The settling run
   dominates; the presets ran side by side in about 100 s.
 
-Integral zero and the cycles run's start after the band bank's resizing
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Integral zero and the cycles run's start with the resized band bank
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-* With the resized band bank and DAC and the far flag wired in, the settling run at ss missed two rows
-  (signoff sim of the loop bench, schematic blocks). Lock was 0.0565 UI (halves 0.0565 and 0.0514) and
-  step mismatch 20.2%. The error overshot to +72 ps at 500 ns and was still falling by about 1 ps a cycle
-  at 1 us. The DAC's 1.25 times larger step had moved the integral path's gain, over the step the zero
-  needs, from 8.05 to 10.07. Rounded in log2 that gives a shift of 3, so the zero went from f_c / 8.05
-  to f_c / 6.4. The shift is now the least that puts the zero at or below f_c / 8 (f_c / 12.7 at ss). The
-  model chooses it by the same rule, since its loop is the settling run's. The same run at ff met every
-  row (lock 0.0043 UI, shift 5); at tt the helper's run before this change gave 0.039 UI.
+* With the resized band bank and DAC (top band's second attempt) and the far flag wired in, the settling
+  run at ss missed lock (0.0565 UI) and model agreement (20.2%). The DAC's 1.25 times larger step had
+  moved the integral path's gain over the zero's from 8.05 to 10.07, still a shift of 3 when rounded in
+  log2 (zero at f_c / 6.4 against f_c / 8.05). A shift that puts the zero at or below f_c / 8 (4 at ss)
+  was tried: the run still rested at +68 to +78 ps (0.0587 UI), and the model bench's relock at ff rose
+  to 3.06 us, over its row. The shift is back to the nearest power of two, and the resized banks were
+  taken out (top band's room, under the band bank).
 * The cycles run at ss stopped with "reference edges lie outside the recorded time". The divider starts
   from whatever count the operating point leaves it, and its first FB edge came 4.4 ns after the start.
   The target run's first REF edge then had no whole charge window before it. The run now takes the
   first FB edge whose REF edge comes at least 11 ns into the run, which here is the second, 20 ns later.
+  With that the run went through at ss but read its in-situ zero 475 ps off (the resized banks, above).
+  With the present banks the first FB edge comes later than 11 ns, so the choice leaves those runs as
+  they were.
 
 Far flag
 --------

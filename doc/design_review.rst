@@ -60,8 +60,8 @@ Plan review
      - 12-bit DAC, 6 unary and 6 binary bits, step at most 150 kHz at the highest-gain corner, span at
        least 40% at the lowest.
      - Tuning bench prints ``dac_step_khz`` and ``dac_span_pct`` (schematic, whole run of 73cf220): span
-       41.5, 33.6 and 47.8% at tt, ss and ff (whole run of 73cf220), under the plan's 40% at ss; with the
-       resized band bank and DAC, 55.1, 44.5 and 62.5% (dac bench runs, schematic). Rows ramp_phase and ramp_lock, which
+       41.5, 33.6 and 47.8% at tt, ss and ff (whole run of 73cf220), under the plan's 40% at ss (pending
+       ``dac-span``). Rows ramp_phase and ramp_lock, which
        judge whether the span holds the ring through the temperature range, are met at every corner
        (model bench: worst 0.021 UI, no unlock).
    * - DR6
@@ -396,16 +396,14 @@ a PLL design review, with hand arithmetic on the recorded figures and waveforms.
        853.8 MHz at ff -40 C 1.89 V with high passives. A drawn ring at 0.45 to 0.8 of its schematic
        cannot reach 800 MHz from there.
      - serious
-     - The band current, not the tail's headroom, limited the top band (at least 148 mV left on every
-       source at band 15, full code). The stop device and its dummies shrank to one 1/0.15 um finger, the
-       band base and step grew from 190 and 11 to 215 and 12 units, and the DAC's full scale grew 1.25
-       times. Band 0 at ss with low passives (591 MHz), the 6% band step at ss -40 C and the DAC step at
-       ff bound any further current, so the top band still misses 1.1 GHz at ss and at ff with high
-       passives.
-     - Tuning and dac benches (schematic, design notes): top band at full code 1051.0 MHz at ss, 1135.2
-       MHz at ss -40 C 1.71 V, 1306.8 MHz at ss with low passives, 1014.9 MHz at ff -40 C 1.89 V with
-       high passives. Spacing 3 sigma 0.58, 0.65 and 0.51% at tt, ss and ff (30 samples). Pending
-       ``top-band-ss`` and ``top-band-cold``.
+     - The band current, not the tail's headroom, limits the top band (at least 148 mV left on every source
+       at band 15, full code). Three attempts are recorded: a 1 um stop device and dummies (948.6 MHz at
+       ss), larger band and DAC currents on top (1051.0 MHz), and a geometric band ladder behind a
+       thermometer decoder (1114.8 MHz at ss, at least 1.1 GHz at every point). None is kept. With the
+       second the settling run at ss rested near +70 ps and missed the lock row (0.0565 UI), and the
+       third stands on the second.
+     - Tuning bench prints the tail and the sources' headroom at band 15, full code; figures of each
+       attempt in the design notes. Not met (pending ``top-band-ss``, ``top-band-cold``).
    * - R2-2
      - Relock leaves out the wake: the ring restarts up to 1.7 times fast, the bias filters leave the tail
        1.6% off 1 us after a wake, and the sequencer's 16-cycle drift reading can alias. The bias
