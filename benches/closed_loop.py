@@ -92,8 +92,10 @@ def start_conditions(writes, vdd):
     pairs = ["v(%s)=%g" % (name, vdd * level) for name, level in levels.items()]
     lines = [".ic " + " ".join(pairs[start:start + 8]) for start in range(0, len(pairs), 8)]
     # PFD cleared: with its flip-flops free, the settling deck's operating point at ff took 12 rounds of
-    # failed gmin and source stepping, over half of the run's CPU
-    return lines + [".ic v(xtop.xpfd.reset_b)=0"]
+    # failed gmin and source stepping, over half of the run's CPU. The far flag's capture flop has no
+    # reset and its slave latch is left free at the operating point; with it free the ff settling deck
+    # failed gmin and source stepping at every one of the logic's time-zero events.
+    return lines + [".ic v(xtop.xpfd.reset_b)=0 v(xtop.xfar.far_held)=0"]
 
 
 def write_presets(folder, writes):

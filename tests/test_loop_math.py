@@ -141,8 +141,8 @@ def test_start_conditions_give_every_line_its_level():
     text = " ".join(closed_loop.start_conditions(writes, 1.71))
     assert "v(therm31)=1.71" in text and "v(therm32)=0 " in text + " "
     assert "v(cp_en)=1.71" in text and "v(band1)=0" in text
-    assert text.count("v(") == len(closed_loop.start_levels(writes)) + 1
-    assert "v(xtop.xpfd.reset_b)=0" in text
+    assert text.count("v(") == len(closed_loop.start_levels(writes)) + 2
+    assert "v(xtop.xpfd.reset_b)=0" in text and "v(xtop.xfar.far_held)=0" in text
 
 
 # SETTLING HALVES
