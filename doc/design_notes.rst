@@ -1164,6 +1164,13 @@ Far flag
   count_error 0, wrong_sign 0, ref_spur -39.6 dBc (-42.7), power 24.58 mW (24.07), 759 s of CPU with
   presets read (771 s before in the whole run of c2766ea). The ref_spur figure moved with the deck's
   zero-charge point (in_situ_zero -32.3 ps); the rows hold.
+* The whole run with the flag wired in stopped in the ff settling deck's operating point: gmin and source
+  stepping failed and ngspice fell back to a transient operating point at each of the logic's time-zero
+  events, and the target run had not finished after 31 minutes (523 s of CPU before). The flag's capture
+  flip-flop has no reset, so its slave latch is bistable at the operating point while its clock is low.
+  The decks now hold its output low there (.ic on ``far_held``, the intended start with no flag). A copy
+  of that deck then converged at the first dynamic gmin step (0.2 ns run, 125 s of CPU). tt and ss had
+  converged without it, and the cycles deck at ff had too.
 
 Stand-ins
 ---------
