@@ -1091,6 +1091,14 @@ Integral zero and the cycles run's start with the resized band bank
   With that the run went through at ss but read its in-situ zero 475 ps off (the resized banks, above).
   With the present banks the first FB edge comes later than 11 ns, so the choice leaves those runs as
   they were.
+* Whole ``.ci/run`` of 7cbcb36 in a clean clone, empty HOME, eight cores: 48 minutes (2890 s), 206
+  minutes of CPU, exit 0, SIGNOFF OPEN. Spec check 2558 s with 18 of 22 items (three flow rows not built,
+  one logic bench case failing, both listed); faults 314 s (1,282 s in the run of e3cac4e, the tuning
+  bench's decks now side by side); 680 unit tests. CPU by bench (tt, ss, ff; s): loop 1198, 997, 2415
+  (presets 263, 225, 317; target runs 116, 107, 377; settling runs 818, 665, 1721, each ended at its
+  first pause, 1011 ns, settled); cycles 829, 728, 2113; model 175, 175, 210. The ff closed-loop benches
+  are over the plan's 30 and 20 minutes. The run is over the 45 minutes that would leave room for the
+  drawn ring and the flow (pending ``ci-time``).
 
 Far flag
 --------

@@ -34,22 +34,22 @@ the schematic: transistors with junction areas and estimated wire loads. Nothing
 | band_high | at least 800 | 898.98 MHz | ss | met on the schematic | tuning bench, schematic |
 | band_overlap | at least 1 | 41.448 % | ss | met on the schematic | tuning bench, schematic |
 | spacing | at most 0.8 | 0.63474 % | ss, 3sigma of 30 samples | met on the schematic | spacing bench: ring and all buffers with lane loads, schematic, 30 mismatch samples |
-| lock_tt | at most 0.05 | 0.019515 UI | tt | met on the schematic | settling run: 1 us after a 0.3 UI step, behavioural ring and divider through fitted source impedances, every other block schematic |
-| lock | at most 0.05 | 0.022045 UI | ss | met on the schematic | settling run: 1 us after a 0.3 UI step, behavioural ring and divider through fitted source impedances, every other block schematic |
+| lock_tt | at most 0.05 | 0.015909 UI | tt | met on the schematic | settling run: 1 us or more after a 0.3 UI step, until settled, behavioural ring and divider through fitted source impedances, every other block schematic |
+| lock | at most 0.05 | 0.016102 UI | ss | met on the schematic | settling run: 1 us or more after a 0.3 UI step, until settled, behavioural ring and divider through fitted source impedances, every other block schematic |
 | count_tt | at most 0 | 0  | tt | met on the schematic | cycles run: 5 warm-up and 10 judged REF cycles started in lock, every block schematic, DAC code, target and zero-charge point from its own runs |
 | count | at most 0 | 0  | tt | met on the schematic | cycles run: 5 warm-up and 10 judged REF cycles started in lock, every block schematic, DAC code, target and zero-charge point from its own runs |
 | correction | at most 0 | 0  | tt | met on the schematic | cycles run: 5 warm-up and 10 judged REF cycles started in lock, every block schematic, DAC code, target and zero-charge point from its own runs |
-| ref_spur | at most -32 | -42.736 dBc | tt | met on the schematic | cycles run: 5 warm-up and 10 judged REF cycles started in lock, every block schematic, DAC code, target and zero-charge point from its own runs |
-| power | at most 40 | 24.072 mW | tt | met on the schematic | cycles run: 5 warm-up and 10 judged REF cycles started in lock, every block schematic, DAC code, target and zero-charge point from its own runs |
-| model_agreement | at most 20 | 14.058 % | tt | met on the schematic | settling run: 1 us after a 0.3 UI step, behavioural ring and divider through fitted source impedances, every other block schematic |
+| ref_spur | at most -32 | -38.191 dBc | tt | met on the schematic | cycles run: 5 warm-up and 10 judged REF cycles started in lock, every block schematic, DAC code, target and zero-charge point from its own runs |
+| power | at most 40 | 24.579 mW | tt | met on the schematic | cycles run: 5 warm-up and 10 judged REF cycles started in lock, every block schematic, DAC code, target and zero-charge point from its own runs |
+| model_agreement | at most 20 | 16.798 % | tt | met on the schematic | settling run: 1 us or more after a 0.3 UI step, until settled, behavioural ring and divider through fitted source impedances, every other block schematic |
 | jitter | at most 15 | 7.0892 ps | ss | met on the schematic | model bench: phase-domain model from block benches at the corner (jitter an estimate from device noise and simulated sensitivities; ramps and relock through the logic in cocotb) |
 | jitter_stretch | at most 12 | 7.0892 ps | ss | met on the schematic (stretch) | model bench: phase-domain model from block benches at the corner (jitter an estimate from device noise and simulated sensitivities; ramps and relock through the logic in cocotb) |
 | ramp_phase | at most 0.05 | 0.018141 UI | ff | met on the schematic | model bench: phase-domain model from block benches at the corner (jitter an estimate from device noise and simulated sensitivities; ramps and relock through the logic in cocotb) |
 | ramp_lock | at most 0 | 0  | tt | met on the schematic | model bench: phase-domain model from block benches at the corner (jitter an estimate from device noise and simulated sensitivities; ramps and relock through the logic in cocotb) |
 | relock | at most 3 | 2.86 us | ss | met on the schematic | model bench: phase-domain model from block benches at the corner (jitter an estimate from device noise and simulated sensitivities; ramps and relock through the logic in cocotb) |
 | bandwidth | at least 1.6, at most 2.4 | 2.3974 MHz | ff | met on the schematic (stretch) | model bench: phase-domain model from block benches at the corner (jitter an estimate from device noise and simulated sensitivities; ramps and relock through the logic in cocotb) |
-| logic_bench | at most 0 | 0  | tt | met | logic bench: Icarus reset test and cocotb bench around the plant |
-| logic_cases | at least 6 | 41  | tt | met | logic bench: Icarus reset test and cocotb bench around the plant |
+| logic_bench | at most 0 | 1  | tt | missed | logic bench: Icarus reset test and cocotb bench around the plant |
+| logic_cases | at least 6 | 49  | tt | met | logic bench: Icarus reset test and cocotb bench around the plant |
 | logic_reset | at most 0 | 0  | tt | met | logic bench: Icarus reset test and cocotb bench around the plant |
 | flow_setup | at least 0 |  ns |  | not measured | logic flow |
 | flow_hold | at least 0 |  ns |  | not measured | logic flow |
@@ -57,17 +57,16 @@ the schematic: transistors with junction areas and estimated wire loads. Nothing
 <!-- results stop -->
 
 The table was written by `doc/results.py` from signoff's own table of the last whole run made here:
-`.ci/run` in a clean clone of commit c2766ea with an empty HOME, held to two of this machine's eight
-cores (`taskset -c 0,1`, so `nproc` gave 2), since CI's machine may have fewer cores than eight. Its spec
-check ended OPEN (19 of 22 items passed, the three flow rows not built) after 5816 s; the three faults passed in 971 s; 639 unit tests passed; the whole run took 113 minutes
-(6801 s) and 210 minutes of CPU, exit 0. The commits
-after c2766ea change this README, the docs, the plots and `signoff/pending`. Rows not met, and parts not
-built, are listed with their reasons in `signoff/pending`, which CI prints. `doc/tuning_tt.png`,
-`doc/lock_tt.png` and `doc/phase_noise.png` were drawn from that run's tt benches by `doc/plots.py` and
-`doc/plot_phase_noise.py`. CPU of each closed-loop bench in that run (tt, ss, ff): loop 1209, 1004 and
-1892 s (each with the corner's shared presets), cycles 771, 724 and 1946 s; model about 350 s a corner.
-The whole run of the commit before (3dc4038) on eight cores took 52 minutes and 230 minutes of CPU; on
-fewer cores the whole CPU sets the time (`ci-time` in `signoff/pending`).
+`.ci/run` in a clean clone of commit 7cbcb36 with an empty HOME on this machine's eight cores. Its spec
+check ended OPEN (18 of 22 items passed: the three flow rows are not built, and one logic bench case
+fails, both listed) after 2558 s; the three faults passed in 314 s; 680 unit tests passed; the whole run
+took 48 minutes (2890 s) and 206 minutes of CPU, exit 0. The commits after 7cbcb36 change this README,
+the docs and `signoff/pending`. Rows not met, and parts not built, are listed with their reasons in
+`signoff/pending`, which CI prints. `doc/tuning_tt.png`, `doc/lock_tt.png` and `doc/phase_noise.png` are
+still the ones drawn from the tt benches of the earlier whole run of c2766ea (by `doc/plots.py` and
+`doc/plot_phase_noise.py`); the circuits they show are unchanged except for the far flag's load. CPU of
+each closed-loop bench in the run of 7cbcb36 (tt, ss, ff): loop 1198, 997 and 2415 s (each with the
+corner's shared presets), cycles 829, 728 and 2113 s; model 175, 175 and 210 s.
 
 How each closed-loop figure is made:
 
