@@ -605,6 +605,17 @@ def target_at(errors, values, zero_charge, period, step):
     return float((intercept + slope * zero_charge) % period)
 
 
+def tracking_folder(corner, setup, name):
+    """A run folder with the logic built and the presets that start it in tracking at the fitted code."""
+    folder = corner.folder / name
+    folder.mkdir(parents=True, exist_ok=True)
+    closed_loop.build_logic(folder)
+    writes = closed_loop.presets(setup["band"], setup["fitted_code"], setup["lut"], setup["period"], setup["target"],
+                                 setup["icp"], setup["shift"])
+    closed_loop.write_presets(folder, writes)
+    return folder, writes
+
+
 # FALSE LOCK
 
 # one ring period plus the settling run's step from lock
@@ -624,12 +635,7 @@ def false_lock():
     setup, shared = shared_presets(corner)
     fit_behavioural_edges(corner, setup)
     setup["target"] = target_run(corner, setup)
-    folder = corner.folder / "false_lock"
-    folder.mkdir(parents=True, exist_ok=True)
-    closed_loop.build_logic(folder)
-    writes = closed_loop.presets(setup["band"], setup["fitted_code"], setup["lut"], setup["period"], setup["target"],
-                                 setup["icp"], setup["shift"])
-    closed_loop.write_presets(folder, writes)
+    folder, writes = tracking_folder(corner, setup, "false_lock")
     stop = FIRST_EDGE + FALSE_LOCK_CYCLES * closed_loop.REFERENCE_PERIOD
     before = cpu_seconds()
     spice.run(folder, "settle", settling_deck(corner, folder, setup, writes, setup["theta_lock"] + FALSE_LOCK_START_UI,
@@ -685,12 +691,7 @@ def main():
     setup["target"] = target_run(corner, setup)
     target_cpu = cpu_seconds() - start - presets_cpu
 
-    folder = corner.folder / "settle"
-    folder.mkdir(parents=True, exist_ok=True)
-    closed_loop.build_logic(folder)
-    writes = closed_loop.presets(setup["band"], setup["fitted_code"], setup["lut"], setup["period"], setup["target"],
-                                 setup["icp"], setup["shift"])
-    closed_loop.write_presets(folder, writes)
+    folder, writes = tracking_folder(corner, setup, "settle")
     before = cpu_seconds()
     pauses = settling_pauses(FIRST_EDGE, RELEASE, STOP)
 
