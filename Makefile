@@ -3,7 +3,7 @@ CONFIG = signoff/kosphase.toml
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM = signoff sim $(CONFIG)
 
-.PHONY: test unit signoff pending loop false-lock results crossings clean
+.PHONY: test unit signoff pending loop false-lock results crossings layout clean
 
 # every step runs, and the pending list is printed, whatever failed before it
 test:
@@ -48,5 +48,8 @@ crossings:
 	python3 benches/crossings.py -j $(CORES) || status=1; \
 	exit $$status
 
+layout:
+	klayout -zz -r layout/ring.py
+
 clean:
-	rm -rf build
+	rm -rf build build/gds
