@@ -167,6 +167,34 @@ Ring and buffers
   within 4.9 ns of ``en``), 0.009, 0.195 and 0.003 uA stopped, 800 MHz at 1848, 1735 and 2028 uA (1.96 mA
   at tt before), the ring's own spacing 0.003, 0.002 and 0.050%.
 
+Ring layout
+-----------
+
+``layout/ring.py`` draws the ring; ``signoff run signoff/ring.toml`` judges it. The four stages are one
+drawing turned a quarter turn each about the ring's centre, so every stage-to-stage wire has the same shape
+and length; each finger is its own diffusion, so the junction areas are the schematic's.
+
+* The first drawing gave 12 ``nsdm.1`` errors in the kit's KLayout deck (``--only drc``): each transistor
+  had its own nsdm, and the four groups of the pair-and-latch band stood 0.35 um apart, under 0.38 um. We
+  draw one nsdm over the whole band.
+* The same run gave 28 ``via.4a_a`` (KLayout) and 34 ``via.5a - via.4a`` (Magic) errors: two met2 risers of
+  each stage stood beside the end of the met1 strap they land on (the foot riser at 2.2 um against a strap
+  from 2.175 um, the output riser at 6.9 um against one from 7.01 um). We moved them inside the straps, to
+  2.6 and 8.5 um.
+* Met4 lines that ended at the centre of a via3 gave 9 KLayout (``m4.3``, ``m4.3_a``) and 21 Magic errors.
+  Every via3 now has a 0.5 um met4 pad.
+* Magic's ``LU.2`` counted 32 load and dummy fingers (15.4 to 19.4 um up the stage) more than 15 um from the
+  stage's only p-tap at 1.9 um. A p-tap strip above each load pair (20.6 um) fixes it and ties the dummies'
+  gates to vss. The second ``--only drc`` run was clean in both decks.
+* LVS fails on the schematic as it stands: signoff refuses its 14 ``Cwire`` capacitors as ideal elements.
+  Against a scratch copy of ``spice/ring.spice`` without them, 38 devices and 11 ports match.
+* Magic puts 35.4 to 36.0 fF of wiring on each phase node (pex, 430.8 fF in all), against the schematic's
+  estimated 4 fF, and the phase nodes differ by at most 0.6 fF. On the extraction (``signoff run``), 800 MHz
+  needs 2464, 2422 and 2631 uA at tt, ss and ff, and ring_spacing is 0.029, 0.021 and 0.071%. At tt the
+  schematic needs 1958 uA (``signoff sim ... --schematic``); at 1 and 2 mA the extracted ring runs 375.0 and
+  679.4 MHz against 448.3 and 814.3 MHz, 0.84 of the schematic.
+* ``doc/ring_layout.png`` is drawn from the GDS by ``layout/plot.py``.
+
 Bias, band bank and DAC
 -----------------------
 

@@ -11,7 +11,7 @@ METALS = ["met1", "met2", "met3", "met4"]
 CUTS = {"met1": ("via1", 0.15), "met2": ("via2", 0.2), "met3": ("via3", 0.2)}
 PADS = {"met1": 0.32, "met2": 0.37, "met3": 0.5, "met4": 0.5}
 
-# stage cell: width, bands, strap heights
+# stage geometry
 WIDTH = 23.2
 GAP = 3.0
 VSS, EN, TAIL = 1.9, 8.185, 24.7
@@ -175,7 +175,7 @@ def stage(name, swapped, stopped):
         riser(cell, place(9.15), 16.0, TAIL, via1=(16.0, TAIL))
     riser(cell, WIDTH / 2, 7.2, 9.8, via1=(7.2, 9.8))
     riser(cell, WIDTH / 2, VSS, 3.4, via1=(VSS, 3.4))
-    # corners of the supply and enable rings
+    # ring corners
     for height in (VSS, EN, TAIL):
         stack(cell, WIDTH - 1, height, "met1", "met3")
     return cell
@@ -203,7 +203,7 @@ def enable(top):
     stack(top, -1.35, -1.99, "met1", "met4")
     stack(top, -1.0, 0.81, "met1", "met4")
     stack(top, 1.55, -0.6, "met1", "met4")
-    # met4 to the rings and the stop device
+    # met4 routes
     box(top, "met4", -0.035, p_gate - 0.15, GAP + EN, p_gate + 0.15)
     via3(top, GAP + EN, p_gate)
     box(top, "met4", -GAP - VSS, -2.14, -1.35, -1.84)
