@@ -124,9 +124,9 @@ def stage(name, swapped, stopped):
     # foot band
     tap(cell, 0.3, WIDTH - 0.3, VSS, "psdm")
     box(cell, "met1", 0, VSS - 0.16, WIDTH, VSS + 0.16)
-    sources, drains, gate = transistor(cell, 1.735, 2.8, 20, 5, 0.15, "n")
-    strap(cell, sources, 3.4)
-    strap(cell, drains, 7.2)
+    foot = transistor(cell, 1.735, 2.8, 20, 5, 0.15, "n")
+    strap(cell, foot[0], 3.4)
+    strap(cell, foot[1], 7.2)
     box(cell, "met1", 1.735, EN - 0.16, WIDTH, EN + 0.16)
     # pair and latch band
     latch_x = transistor(cell, 0.49, 9.2, 5, 3, 0.15, "n", lvt=True)
