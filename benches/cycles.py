@@ -166,21 +166,26 @@ def main():
     corner = spice.Corner()
     figures = {}
     start = loop.cpu_seconds()
-    setup, shared = loop.shared_presets(corner)
-    figures["presets_read"] = int(shared)
+    blocks, _ = loop.shared_blocks(corner)
 
     # The divider starts when the ring does, so its first FB edge does not depend on REF. A run
     # without REF finds that edge.
     def writes_for(target, shift, code, state=closed_loop.STATE_TRACK):
-        return closed_loop.presets(setup["band"], code, setup["lut"], setup["period"], target, setup["icp"], shift,
+        return closed_loop.presets(blocks["band"], code, blocks["lut"], blocks["period"], target, blocks["icp"], shift,
                                    state=state)
 
-    tail_volts = float(numpy.interp(loop.TARGET, setup["fit"].frequency, setup["fit"].tail_volts))
+    tail_volts = float(numpy.interp(loop.TARGET, blocks["fit"].frequency, blocks["fit"].tail_volts))
     # The ring's settled frequency with the pump off sets the DAC code of the runs after it, since the
     # tuning bench's code need not give 800 MHz in the whole deck. A second prerun at that code, up to the
-    # first FB edge, times that edge.
+    # first FB edge, times that edge. The first needs no zero-charge point and runs beside those presets.
     idle = closed_loop.STATE_IDLE
-    table = run_whole(corner, "prerun", writes_for(0, TARGET_SHIFT, setup["code"], idle), 1.0, PRERUN_STOP, tail_volts)
+    found = loop.side_by_side({
+        "presets": lambda: loop.shared_presets(corner),
+        "prerun": lambda: run_whole(corner, "prerun", writes_for(0, TARGET_SHIFT, blocks["code"], idle), 1.0,
+                                    PRERUN_STOP, tail_volts)})
+    setup, shared = found["presets"]
+    figures["presets_read"] = int(shared)
+    table = found["prerun"]
     first = start_frequency(table, corner.vdd)
     code = corrected_code(setup["code"], first, loop.TARGET, setup["dac_gain"])
     table = run_whole(corner, "prerun_corrected", writes_for(0, TARGET_SHIFT, code, idle), 1.0, FEEDBACK_STOP,

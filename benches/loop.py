@@ -5,6 +5,7 @@ import copy
 import fcntl
 import hashlib
 import pickle
+import re
 import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -82,11 +83,33 @@ def fit_ring(corner, operating_current):
     buffers and loads on every phase."""
     currents = operating_current * numpy.geomspace(0.8, 1.25, 7)
     folder = corner.folder / "ring_fit"
-    spice.run(folder, "sweep", ring_bench.deck(corner, currents, False, extra_vectors=" v(tap0)", stop=FIT_STOP,
-                                               loads=ring_bench.top_loads))
+    step = 0.1 * operating_current
+    step_folder = folder / "step"
+    # each point has its own operating point, so the decks side by side give what one deck of them gave
+    groups = [list(range(first, len(currents), FIT_GROUPS)) for first in range(FIT_GROUPS)]
+
+    def sweep_group(number):
+        own = folder / ("sweep_%d" % number)
+        spice.run(own, "sweep", ring_bench.deck(corner, currents[groups[number]], False, extra_vectors=" v(tap0)",
+                                                stop=FIT_STOP, loads=ring_bench.top_loads))
+        return [spice.read_table(own / ("point%d.txt" % place)) for place in range(len(groups[number]))]
+
+    def step_run():
+        source = ["Itail 0 tail pwl(0 %g 8n %g 8.05n %g)"
+                  % (operating_current, operating_current, operating_current + step)]
+        spice.run(step_folder, "step", ring_bench.deck(corner, [operating_current], False, source=source,
+                                                       stop=16e-9, altered=None, loads=ring_bench.top_loads))
+        return spice.read_table(step_folder / "point0.txt")
+
+    jobs = {number: (lambda number=number: sweep_group(number)) for number in range(FIT_GROUPS)}
+    jobs["step"] = step_run
+    found = side_by_side(jobs)
+    tables = {}
+    for number in range(FIT_GROUPS):
+        tables.update(zip(groups[number], found[number]))
     rows = []
     for index, current in enumerate(currents):
-        table = spice.read_table(folder / ("point%d.txt" % index))
+        table = tables[index]
         point = ring_bench.ring_frequency(table)
         if point is None:
             raise spice.SimulationError("the ring did not settle at %g A" % current)
@@ -94,7 +117,7 @@ def fit_ring(corner, operating_current):
     current, frequency, tail = (numpy.array(column) for column in zip(*rows))
 
     # ring node phase 0 to tap 0, and the node's 20 to 80% rise time, at the operating point
-    table = spice.read_table(folder / ("point%d.txt" % 3))
+    table = tables[3]
     time, node, tap = table["time"], table["v(ph0)"], table["v(tap0)"]
     late = time > time[-1] / 2
     high = numpy.percentile(node[late], 98)
@@ -108,11 +131,7 @@ def fit_ring(corner, operating_current):
     resistance = behavioural.source_resistance(rise, current[3], frequency[3], high - low)
 
     # tail step of 10% at the operating point
-    step = 0.1 * operating_current
-    source = ["Itail 0 tail pwl(0 %g 8n %g 8.05n %g)" % (operating_current, operating_current, operating_current + step)]
-    spice.run(folder, "step", ring_bench.deck(corner, [operating_current], False, source=source, stop=16e-9,
-                                              altered=None, loads=ring_bench.top_loads))
-    table = spice.read_table(folder / "point0.txt")
+    table = found["step"]
     time, volts = table["time"], table["v(tail)"]
     cycle = 1 / numpy.interp(operating_current, current, frequency)
     before = numpy.mean(volts[(time > 8e-9 - 3 * cycle) & (time < 8e-9)])
@@ -130,6 +149,7 @@ def fit_ring(corner, operating_current):
 # frequency and tail voltage from 10 to 20 ns of the ring bench's 10 to 30 ns: 0.001% and 0.08 mV apart
 # (scratch run, tt)
 FIT_STOP = 20e-9
+FIT_GROUPS = 3
 PROBE_BANDS = (0, 8, 14)
 MIDDLE_CODE = 2048
 
@@ -299,11 +319,12 @@ def fine_step(corner):
 # SETTLING RUN
 
 def settling_deck(corner, folder, setup, writes, theta_start, stop, walk=None, step_cap=STEP_CAP, bypass=BYPASS,
-                  tolerance=SETTLE_TOLERANCE, pause=None, extra_vectors=()):
+                  tolerance=SETTLE_TOLERANCE, pause=None, extra_vectors=(), guess=(), operating_point=False):
     """The settling run's deck. The logic's lines start at their preset levels, so the bias lines of the
     pump, DAC and band bank are at their settled voltages from the operating point on. With pause, the
     transient pauses there and writes the REF and FB record (spice.run_paused), and the whole record is
-    left to the run's final lines (settling_record)."""
+    left to the run's final lines (settling_record). guess holds .nodeset lines; with operating_point the
+    deck only writes every node at its transient's operating point (operating_guess)."""
     fit = setup["fit"]
     texts = [(spice.BLOCKS / (block + ".spice")).read_text() for block in BLOCKS]
     models = [spice.standard_cells(folder, closed_loop.used_standard_cells(texts))]
@@ -316,14 +337,62 @@ def settling_deck(corner, folder, setup, writes, theta_start, stop, walk=None, s
     vectors = settling_record(extra_vectors).split()[2:]
     control = ["option klu", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
                "save %s" % " ".join(vectors)]
-    if pause is None:
+    if operating_point:
+        control = control[:4] + ["tran 5p %g" % GUESS_STOP, "wrdata %s all" % GUESS_FILE]
+    elif pause is None:
         control += ["tran 5p %g 0 %g" % (stop, step_cap), settling_record(extra_vectors)]
     else:
         control += spice.first_pause(pause) + ["tran 5p %g 0 %g" % (stop, step_cap)] + spice.after_pause(0, PAUSE_WRITE)
     extra = closed_loop.reference_source(FIRST_EDGE) + closed_loop.start_conditions(writes, corner.vdd)
     extra.append(".options bypass=%d %s" % (bypass, tolerance))
+    extra += list(guess)
     blocks = spice.block_includes(corner, BLOCKS, replaced=("ring", "divider"))
     return closed_loop.deck("kosphase settling run", corner, blocks, models, extra, control, writes=writes)
+
+
+# OPERATING POINT GUESS
+
+# The ff decks' operating point needs gmin stepping (about 120 s): with every node's value from a run of
+# the same deck it takes under 50 Newton iterations (design notes). The transient's operating point is
+# taken, since a plain op ignores the .ic lines.
+GUESS_STOP = 20e-12
+GUESS_FILE = "operating_point.txt"
+# behavioural sources and the logic's bridge outputs, which their own elements set
+GUESS_SKIPPED = re.compile(r"(_logic$|_source$|^vdd$|^vss$|xring\.source)")
+
+
+def read_operating_point(path):
+    """Node voltages at the first time point of a wrdata table of every vector (branch currents left out)."""
+    lines = Path(path).read_text().split("\n")
+    if len(lines) < 2:
+        raise spice.SimulationError("%s has no operating point" % path)
+    names, values = lines[0].split(), lines[1].split()
+    if len(names) != len(values) or not names:
+        raise spice.SimulationError("%s: %d names for %d values" % (path, len(names), len(values)))
+    try:
+        numbers = [float(value) for value in values]
+    except ValueError:
+        raise spice.SimulationError("%s: unreadable first row" % path)
+    return {name: number for name, number in zip(names, numbers) if name != "time" and "#" not in name}
+
+
+def nodeset_lines(nodes, deck, per_line=6):
+    """.nodeset lines for the nodes, less those the deck holds with .ic and those its sources set."""
+    held = set()
+    for line in deck.splitlines():
+        if line.lower().startswith(".ic"):
+            held.update(name.lower() for name in re.findall(r"v\(([^)]+)\)", line))
+    items = ["v(%s)=%.6g" % (name, value) for name, value in nodes.items()
+             if name.lower() not in held and not GUESS_SKIPPED.search(name)]
+    return [".nodeset " + " ".join(items[k:k + per_line]) for k in range(0, len(items), per_line)]
+
+
+def operating_guess(corner, folder, setup, writes, theta_start):
+    """.nodeset lines for a settling deck from its operating point, run in a folder of its own that holds
+    the logic and presets (tracking_folder)."""
+    deck = settling_deck(corner, folder, setup, writes, theta_start, STOP, operating_point=True)
+    spice.run(folder, "guess", deck)
+    return nodeset_lines(read_operating_point(folder / GUESS_FILE), deck)
 
 
 SETTLING_VECTORS = ["v(ref)", "v(xtop.fb)", "v(xtop.tail)", "v(ring_phase)", "v(xtop.up)", "v(xtop.dn)", "i(vsupply)"]
@@ -439,7 +508,7 @@ def side_by_side(jobs):
 
 
 def block_presets(corner):
-    """Block benches at this corner and the presets derived from them, before any target is measured."""
+    """Block benches at this corner and the presets that need no zero-charge point."""
     found = side_by_side({
         "operating_point": lambda: operating_point(in_folder(corner, "presets_tuning")),
         "ring": lambda: fit_ring(in_folder(corner, "presets_ring"), OPERATING_CURRENT),
@@ -455,34 +524,39 @@ def block_presets(corner):
     slope = (numpy.polyval(numpy.polyder(fit.frequency_fit), fit.tail_volts)
              / numpy.polyval(numpy.polyder(fit.current_fit), fit.tail_volts))
     ring_gain = float(numpy.interp(TARGET, fit.frequency, slope))
-    tail_volts = float(numpy.interp(TARGET, fit.frequency, fit.tail_volts))
-    current = float(numpy.interp(TARGET, fit.frequency, fit.current))
     # charge pump for the crossover, at whose code the zero-charge point is measured
     pump = 2 * numpy.pi * closed_loop.RATIO * CROSSOVER / ring_gain
     icp = int(min(max(round(pump / PUMP_UNIT) - 1, 0), 7))
-    found.update(side_by_side({
-        "fitted_code": lambda: fitted_code(in_folder(corner, "presets_code"), band, code, dac_gain, current, tail_volts),
-        "zero_charge": lambda: pfd_bench.zero_charge_and_slope(in_folder(corner, "presets_pfd"), tail_volts, band=band,
-                                                            code=code, icp=icp, loads=ring_bench.top_loads)}))
-    setup = {"band": band, "code": code, "dac_gain": dac_gain, "fit": fit, "ring_gain": ring_gain,
-             "fitted_code": found["fitted_code"],
-             "feedback_delay": node_to_tap + found["divider"][0],
-             "node_to_tap": node_to_tap,
-             "feedback_edge": found["divider"][1],
-             "window_edge": found["divider"][2],
-             "tail_volts": tail_volts,
-             "current": current,
-             "reference_delay": found["reference"],
-             "zero_charge": found["zero_charge"][0],
-             "pump_slope": found["zero_charge"][1],
-             "step": found["step"],
-             "icp": icp}
+    blocks = {"band": band, "code": code, "dac_gain": dac_gain, "fit": fit, "ring_gain": ring_gain,
+              "feedback_delay": node_to_tap + found["divider"][0],
+              "node_to_tap": node_to_tap,
+              "feedback_edge": found["divider"][1],
+              "window_edge": found["divider"][2],
+              "tail_volts": float(numpy.interp(TARGET, fit.frequency, fit.tail_volts)),
+              "current": float(numpy.interp(TARGET, fit.frequency, fit.current)),
+              "reference_delay": found["reference"],
+              "step": found["step"],
+              "icp": icp}
 
     # integral gain for the zero, table from the fine step
     pump = (icp + 1) * PUMP_UNIT
-    setup["shift"] = phase_model.phase_loop.integral_shift(ring_gain, pump, abs(dac_gain), setup["step"], ZERO)
-    setup["period"] = closed_loop.UNIT_INTERVAL / setup["step"]
-    setup["lut"] = [k * setup["period"] / 8 for k in range(8)]
+    blocks["shift"] = phase_model.phase_loop.integral_shift(ring_gain, pump, abs(dac_gain), blocks["step"], ZERO)
+    blocks["period"] = closed_loop.UNIT_INTERVAL / blocks["step"]
+    blocks["lut"] = [k * blocks["period"] / 8 for k in range(8)]
+    return blocks
+
+
+def finish_presets(corner, blocks):
+    """The fitted ring's code and the pump's zero-charge point at the block presets, and the lock phase."""
+    found = side_by_side({
+        "fitted_code": lambda: fitted_code(in_folder(corner, "presets_code"), blocks["band"], blocks["code"],
+                                           blocks["dac_gain"], blocks["current"], blocks["tail_volts"]),
+        "zero_charge": lambda: pfd_bench.zero_charge_and_slope(in_folder(corner, "presets_pfd"), blocks["tail_volts"],
+                                                            band=blocks["band"], code=blocks["code"],
+                                                            icp=blocks["icp"], loads=ring_bench.top_loads)})
+    setup = dict(blocks)
+    setup["fitted_code"] = found["fitted_code"]
+    setup["zero_charge"], setup["pump_slope"] = found["zero_charge"]
     setup["theta_lock"] = behavioural.lock_theta(closed_loop.RATIO, FIRST_EDGE + setup["reference_delay"],
                                                  setup["feedback_delay"], setup["zero_charge"])
     return setup
@@ -521,17 +595,17 @@ def presets_key(corner):
     return digest.hexdigest()
 
 
-def shared_presets(corner):
-    """block_presets, run once a corner for the loop and cycles benches of one signoff run.
+def shared_step(corner, name, make):
+    """make(corner) run once a corner for the loop and cycles benches of one signoff run.
 
-    The first bench to ask runs them in a folder beside both benches' folders and keeps the result; the
-    other waits on the lock and reads it. Returns the setup and whether it was read."""
+    The first bench to ask runs it in a folder beside both benches' folders and keeps the result as
+    name.pickle; the other waits on the lock and reads it. Returns the result and whether it was read."""
     key = presets_key(corner)
     folder = corner.folder.parent.parent / "presets" / ("%s_%s" % (corner.name, key[:16]))
     folder.mkdir(parents=True, exist_ok=True)
-    with open(folder / "lock", "w") as lock:
+    with open(folder / (name + ".lock"), "w") as lock:
         fcntl.flock(lock, fcntl.LOCK_EX)
-        kept = folder / "setup.pickle"
+        kept = folder / (name + ".pickle")
         if kept.exists():
             stored = pickle.loads(kept.read_bytes())
             if stored["key"] != key:
@@ -539,27 +613,55 @@ def shared_presets(corner):
             return stored["setup"], True
         own = copy.copy(corner)
         own.folder = folder
-        setup = block_presets(own)
+        setup = make(own)
         kept.write_bytes(pickle.dumps({"key": key, "setup": setup}))
         return setup, False
 
 
-def target_run(corner, setup, count=TARGET_EDGES, name="target"):
+def shared_blocks(corner):
+    return shared_step(corner, "blocks", block_presets)
+
+
+def shared_presets(corner):
+    """The block presets and then the zero-charge presets, each run once a corner (shared_step)."""
+    blocks, blocks_read = shared_blocks(corner)
+    setup, setup_read = shared_step(corner, "setup", lambda own: finish_presets(own, blocks))
+    return setup, blocks_read and setup_read
+
+
+def target_walk(setup, count=TARGET_EDGES):
+    """The target run's presets, walk rate, start phase and stop."""
+    writes = closed_loop.presets(setup["band"], setup["code"], setup["lut"], setup["period"], 0, setup["icp"], 15,
+                                 state=closed_loop.STATE_IDLE)
+    edges = FIRST_EDGE + closed_loop.REFERENCE_PERIOD * numpy.arange(count)
+    span = TARGET_SPAN * setup["step"] * closed_loop.RATIO * closed_loop.REFERENCE
+    walk = span / (edges[-1] - edges[TARGET_SKIPPED])
+    middle = 0.5 * (edges[-1] + edges[TARGET_SKIPPED])
+    return writes, walk, setup["theta_lock"] - walk * middle, edges[-1] + 6e-9
+
+
+def target_guess(corner, setup):
+    """.nodeset lines for the target run from its deck's operating point, with setup's lock phase."""
+    writes, walk, theta_start, _ = target_walk(setup)
+    folder = corner.folder / "target_guess"
+    folder.mkdir(parents=True, exist_ok=True)
+    closed_loop.build_logic(folder)
+    closed_loop.write_presets(folder, writes)
+    deck = settling_deck(corner, folder, setup, writes, theta_start, STOP, walk=walk, operating_point=True)
+    spice.run(folder, "guess", deck)
+    return nodeset_lines(read_operating_point(folder / GUESS_FILE), deck)
+
+
+def target_run(corner, setup, count=TARGET_EDGES, name="target", guess=()):
     """The reading at the zero-charge point, from a run whose held ring phase walks across TARGET_SPAN fine
     steps around it over count REF edges."""
     folder = corner.folder / name
     folder.mkdir(parents=True, exist_ok=True)
     closed_loop.build_logic(folder)
-    writes = closed_loop.presets(setup["band"], setup["code"], setup["lut"], setup["period"], 0, setup["icp"], 15,
-                                 state=closed_loop.STATE_IDLE)
+    writes, walk, theta_start, stop = target_walk(setup, count)
     closed_loop.write_presets(folder, writes)
-    edges = FIRST_EDGE + closed_loop.REFERENCE_PERIOD * numpy.arange(count)
-    span = TARGET_SPAN * setup["step"] * closed_loop.RATIO * closed_loop.REFERENCE
-    walk = span / (edges[-1] - edges[TARGET_SKIPPED])
-    middle = 0.5 * (edges[-1] + edges[TARGET_SKIPPED])
-    stop = edges[-1] + 6e-9
-    spice.run(folder, "target", settling_deck(corner, folder, setup, writes, setup["theta_lock"] - walk * middle, stop,
-                                              walk=walk))
+    spice.run(folder, "target", settling_deck(corner, folder, setup, writes, theta_start, stop, walk=walk,
+                                              guess=guess))
     table = spice.read_table(folder / "settle.txt")
     reference, values = readings(table, corner.vdd, setup["lut"], setup["period"])
     errors = measure.lock_errors(reference, measure.crossings(table["time"], table["v(xtop.fb)"], corner.vdd / 2))
@@ -569,11 +671,31 @@ def target_run(corner, setup, count=TARGET_EDGES, name="target"):
                      setup["step"])
 
 
-def fit_behavioural_edges(corner, setup):
+def presets_and_edges(corner):
+    """The shared presets, with the behavioural sources' edges fitted beside the zero-charge presets, which
+    they do not need, and then the target run's operating point with the pump's zero taken at 0 ps (it moves
+    the ring's start phase by a few ps, which the node set does not need to match). Returns the setup,
+    whether it was read, and the target run's .nodeset lines."""
+    blocks, _ = shared_blocks(corner)
+
+    def edges_and_guess():
+        edges = fit_edges(corner, blocks["fit"], blocks["current"], blocks["tail_volts"], blocks["feedback_edge"],
+                          blocks["window_edge"], blocks["node_to_tap"])
+        guessed = copy.deepcopy(blocks)
+        guessed["zero_charge"] = 0.0
+        use_edges(guessed, *edges)
+        return edges, target_guess(corner, guessed)
+
+    found = side_by_side({"presets": lambda: shared_presets(corner), "edges": edges_and_guess})
+    setup, shared = found["presets"]
+    edges, guess = found["edges"]
+    use_edges(setup, *edges)
+    return setup, shared, guess
+
+
+def use_edges(setup, edges, lags, errors):
     """Source edges of the behavioural ring and divider, the divider's delay for their lags, and the lock
     phase for the fb node's timing."""
-    edges, lags, errors = fit_edges(corner, setup["fit"], setup["current"], setup["tail_volts"],
-                                    setup["feedback_edge"], setup["window_edge"], setup["node_to_tap"])
     setup["fit"].edge = edges["ring"]
     setup["feedback_source_edge"] = edges["feedback"]
     setup["window_source_edge"] = edges["window"]
@@ -632,9 +754,8 @@ def false_lock():
     corner = spice.Corner()
     figures = {}
     start = cpu_seconds()
-    setup, shared = shared_presets(corner)
-    fit_behavioural_edges(corner, setup)
-    setup["target"] = target_run(corner, setup)
+    setup, shared, target_nodes = presets_and_edges(corner)
+    setup["target"] = target_run(corner, setup, guess=target_nodes)
     folder, writes = tracking_folder(corner, setup, "false_lock")
     stop = FIRST_EDGE + FALSE_LOCK_CYCLES * closed_loop.REFERENCE_PERIOD
     before = cpu_seconds()
@@ -685,10 +806,14 @@ def main():
     corner = spice.Corner()
     figures = {}
     start = cpu_seconds()
-    setup, shared = shared_presets(corner)
-    fit_behavioural_edges(corner, setup)
+    setup, shared, target_nodes = presets_and_edges(corner)
     presets_cpu = cpu_seconds() - start
-    setup["target"] = target_run(corner, setup)
+    # the target is held inside the logic, so the settling deck's operating point does not wait for it
+    guess_folder, guess_writes = tracking_folder(corner, dict(setup, target=0.0), "settle_guess")
+    found = side_by_side({
+        "target": lambda: target_run(corner, setup, guess=target_nodes),
+        "guess": lambda: operating_guess(corner, guess_folder, setup, guess_writes, setup["theta_lock"] + STEP_UI)})
+    setup["target"] = found["target"]
     target_cpu = cpu_seconds() - start - presets_cpu
 
     folder, writes = tracking_folder(corner, setup, "settle")
@@ -701,7 +826,8 @@ def main():
                                               measure.crossings(record["time"], record["v(xtop.fb)"], corner.vdd / 2))
         return has_settled(edges, errors, RELEASE)
 
-    deck = settling_deck(corner, folder, setup, writes, setup["theta_lock"] + STEP_UI, STOP, pause=pauses[0])
+    deck = settling_deck(corner, folder, setup, writes, setup["theta_lock"] + STEP_UI, STOP, pause=pauses[0],
+                         guess=found["guess"])
     ended = spice.run_paused(folder, "settle", deck, pauses, PAUSE_WRITE, settled, final=[settling_record()])
     settle_cpu = cpu_seconds() - before
     table = spice.read_table(folder / "settle.txt")

@@ -32,6 +32,7 @@ WORKERS = 3
 SWEEP_CURRENTS = numpy.geomspace(0.7e-3, 3.0e-3, 9)
 # 10 ns past the ring bench's 10 ns settling: 6 to 8 periods at 600 to 800 MHz
 SWEEP_STOP = 20e-9
+SWEEP_GROUPS = 3
 # TDC samples for the fine step, inside the TDC bench's span at 800 MHz where its guessed sel held at tt and ff
 STEP_FREQUENCY = 800e6
 STEP_SAMPLES = (4, 6, 8, 10)
@@ -122,12 +123,23 @@ def contributions(plot, groups):
 # RING: FIT, IMPULSE SENSITIVITY AND BIAS WAVEFORMS
 
 def ring_sweep(corner):
-    """Frequency and tail voltage of the loaded ring against its tail current."""
-    folder = corner.folder / "sweep"
-    spice.run(folder, "sweep", ring_bench.deck(corner, SWEEP_CURRENTS, False, stop=SWEEP_STOP))
+    """Frequency and tail voltage of the loaded ring against its tail current, the currents dealt in turn to
+    SWEEP_GROUPS decks side by side (each point has its own operating point, so the split changes no figure)."""
+    groups = [list(range(first, len(SWEEP_CURRENTS), SWEEP_GROUPS)) for first in range(SWEEP_GROUPS)]
+
+    def run_group(number):
+        folder = corner.folder / ("sweep_%d" % number)
+        spice.run(folder, "sweep", ring_bench.deck(corner, [SWEEP_CURRENTS[index] for index in groups[number]], False,
+                                                   stop=SWEEP_STOP))
+        return [spice.read_table(folder / ("point%d.txt" % place)) for place in range(len(groups[number]))]
+
+    tables = {}
+    for indices, found in zip(groups, side_by_side({number: (lambda number=number: run_group(number))
+                                                    for number in range(SWEEP_GROUPS)}).values()):
+        tables.update(zip(indices, found))
     rows = []
     for index, current in enumerate(SWEEP_CURRENTS):
-        point = ring_bench.ring_frequency(spice.read_table(folder / ("point%d.txt" % index)))
+        point = ring_bench.ring_frequency(tables[index])
         if point is not None:
             rows.append((current,) + tuple(point))
     if len(rows) < 4:
@@ -535,7 +547,7 @@ def parameters_for(ring, supply, fine_step, ratio):
 
 
 def setup_parameters(setup, ratio=16, pump_unit=phase_loop.PUMP_UNIT_AMP):
-    """The model's loop from a settling run's setup (benches/loop.py block_presets): the ring fit's gain, tail
+    """The model's loop from a settling run's setup (benches/loop.py shared_presets): the ring fit's gain, tail
     resistance and capacitance at 800 MHz, the tuning bench's DAC gain, the TDC's step, the pump code and
     the shift."""
     fit = setup["fit"]
@@ -584,8 +596,11 @@ def side_by_side(jobs):
 def ring_chain(corner, ratio, sweep):
     own = loop_bench.in_folder(corner, "ring%d" % ratio)
     ring = operating_point(*sweep, ratio * REFERENCE)
-    ring["tail_capacitance"] = tail_capacitance(own, ring["current"], ring["tail_resistance"], 1 / ring["frequency"])
-    ring["kicks"] = ring_kicks(own, ring)
+    found = side_by_side({
+        "tail_capacitance": lambda: tail_capacitance(loop_bench.in_folder(own, "step"), ring["current"],
+                                                     ring["tail_resistance"], 1 / ring["frequency"]),
+        "kicks": lambda: ring_kicks(own, ring)})
+    ring.update(found)
     ring["devices"] = ring_device_noise(own, ring["kicks"])
     ring["growth"] = ring_growth(ring["kicks"], ring["devices"])
     return ring

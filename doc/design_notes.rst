@@ -1100,6 +1100,95 @@ Integral zero and the cycles run's start with the resized band bank
   are over the plan's 30 and 20 minutes. The run is over the 45 minutes that would leave room for the
   drawn ring and the flow (pending ``ci-time``).
 
+Run time at ff
+~~~~~~~~~~~~~~
+
+* Whole run of 7cbcb36 (48 minutes): signoff takes the benches in the order of the specification's rows,
+  so the loop and cycles benches start 3.75 minutes in, behind the tuning bench and the 90 spacing
+  samples. At ff the presets took 3.5 minutes (ring fit 70 s, then the PFD's zero-charge deck 131 s),
+  the loop bench's target run 6.4 and its settling run 28.7, the cycles bench's preruns 5.7 and 2.75, its
+  target run 11 and its main run 15.8; the two ran alone for their last 25 minutes. The faults then took
+  5.2 minutes, the pump fault's model bench running two corners and then ff (``-j 2`` each).
+* Profile of the loop bench's target deck (147 ns, ngspice ``rusage``, copies of that run's decks, two
+  at a time): at tt the operating point took 69 Newton iterations and the transient 3037 points with 6.3
+  iterations a point and none rejected (112 s); at ff the operating point took 2776 iterations (dynamic
+  gmin stepping, then true gmin stepping, about 120 s) and the transient 3501 points with 13.7
+  iterations a point and 148 rejected (376 s).
+* Cause of the rejected points (scratch runs on copies of the deck, 10 ns): the far flag's kit
+  flip-flops, clocked by the taps at 800 MHz and held in reset between UP or DN pulses. With the flag
+  replaced by a resistor the ff deck took 1803 iterations, 220 points and none rejected, against 4498,
+  295 and 24. One such flip-flop alone at ff, -40 C, reset low: at each falling clock edge a 50 ps step
+  fails after 100 Newton iterations in the cell's ``special_nfet_01v8`` between two internal nodes near
+  0 V, and ngspice retries at 6.25 ps; steps of 48 ps or less are clean, as are tt, ff at 27 C and reset
+  high. The flag's 16 flip-flops are clocked while idle, which also costs power (340 to 412 uW); gating
+  their clocks would move the threshold that the far_flag bench measured, and is not done here.
+* The operating point at ff has no single cause: from every node's converged value as ``.nodeset`` it
+  took 47 iterations, and leaving out the pump's, TDC's, arbiter's, PFD's or buffers' nodes each brought
+  gmin stepping back. With ``cp_en`` low the pump's replica, source and sink nodes are held by leakage
+  alone (1.157 V at -40 C), and gmin stepping leaves eight TDC fine latches and the arbiter's hold latch
+  near mid-supply (0.83 and 0.85 V) (own pending key ``pump-disabled-nodes``). The target deck's node set
+  did not help the settling deck, whose pump is on: it still went through gmin stepping. So each closed
+  loop bench's deck at every corner now starts its operating point from the node voltages of an
+  operating point of the same deck (a 20 ps transient, since a plain op ignores the .ic lines), run beside
+  a run that does not need it: the settling run's beside the target run (the target is held inside the
+  logic, so no line carries it at time zero), and the target run's beside the PFD's zero-charge deck with
+  the pump's zero taken at 0 ps (a few ps of the ring's start phase). In the loop bench at ff (signoff
+  sim, schematic blocks) neither run then went through gmin stepping, and the target run took 4.3
+  minutes against 6.4. The same for the cycles bench's target deck, whose operating point at ff needed
+  dynamic gmin stepping alone (about 900 iterations), made it worse: from its own operating point's
+  values, written with 6 or with 9 digits, dynamic gmin stepping failed and true gmin stepping followed
+  (scratch runs). The transistor ring stands at a metastable operating point there. The cycles bench
+  has no node sets.
+* Step cap at ff, A/B on copies of the decks (transient Newton iterations, time points, rejected points;
+  ring frequency at tap 0 from 30 to 48 ns of the cycles prerun):
+
+  =========  ============================  ============================  ===========
+  Step cap   Loop target deck, 60 ns       Cycles prerun, 50 ns          Ring (MHz)
+  =========  ============================  ============================  ===========
+  50 ps      21125, 1493, 79               20341, 1680, 345              796.8
+  40 ps      13960, 1556, 3                12552, 1464, 149              803.2
+  35 ps      14991, 1768, 2                13799, 1514, 23               796.3
+  30 ps      15998, 2054, 3                15452, 1758, 27               796.4
+  25 ps      17069, 2452, 1
+  =========  ============================  ============================  ===========
+
+  At tt 35 ps took 27% more iterations than 50 ps (9766 against 7702 in 60 ns). Two trials of a shorter
+  cap at ff in both closed-loop benches (signoff sim, schematic blocks, up to ten runs on the machine)
+  were not kept:
+
+  - 40 ps: the cycles prerun read 803.9 MHz where the run before read 798.1, the target run's FB then
+    drifted later by about 100 ps a cycle, and the main run started 357 ps off and ended 1056 ps off
+    (ref_spur -13.0 dBc). The loop bench gave lock 0.0078 UI and step mismatch 14.1% (0.0008 and 10.4%
+    in the whole run of 7cbcb36) for a settling run of 1373 s of CPU (1721 s).
+  - 35 ps: the loop bench gave lock 0.0118 UI and step mismatch 17.3% for 1539 s, 11% less than at 50 ps
+    over the whole microsecond where the first 60 ns promised 29%. The cycles run's target run held the
+    loop 44 to 83 ps off and its main run -7 to +11 ps from the in-situ zero, and one judged cycle had the
+    wrong sign (+5.3 ps, -5.2 fC), the scatter of ``correction-scatter-ff``: with 50 ps the calibration
+    had left the judged cycles 40 to 56 ps from zero, where the sign is clear.
+
+  At 40 ps the ring runs 0.8% fast against the other caps, and the TDC's samples move with any cap
+  (raw fine and coarse samples differ from 50 ps in REF cycles 3 to 7 at 35, 40 and 45 ps, with the same
+  codes), so the closed-loop figures move by more than the row margins warrant for a tenth of the time.
+  Both benches keep 50 ps.
+* Side by side, same figures: the ring fit's seven currents in three decks with its tail step beside
+  them (17 s against 70 s at ff, the fit the same to every digit); the model bench's ring sweep in three
+  decks and the tail step beside the kicks (model bench at tt 108 s against 150 s of wall time, every
+  figure the same but the CPU ones); and the shared presets in two steps, the block benches, then the
+  PFD's zero-charge deck and the fitted code, beside which the cycles bench's first prerun and the loop
+  bench's edge fit already run.
+* Tried and not kept: the model bench's kick run in three decks side by side, two sharing the 24 node
+  kicks at the phases they have in the one run and one with the four tail kicks, each after the eight
+  warm-up cycles (model bench at tt, signoff sim: 24 s against 46 s for each ring chain). The node
+  sensitivities and the jitter moved by under 2% (6.913 against 6.917 ps at N = 16), but the tail's
+  kick ratio went from 0.84 and 0.86 to 1.10 and 1.05 at N = 12 and 16: in the one run the tail kicks
+  come 74 cycles in, after the node kicks, and here 8 cycles in. Which is right is not known, so the kicks
+  stay in one run.
+* Loop and cycles benches at ff with these changes (signoff sim, schematic blocks, with up to two other
+  runs on the machine): lock 0.000770 UI and step mismatch 10.43%, the same to the printed digits as in
+  the whole run of 7cbcb36; presets 2.8 minutes (3.5), target run 4.3 (6.4), settling run 25.7 minutes
+  and 1524 s of CPU (28.7 minutes, 1721 s). The cycles bench's target run gave that run's cycles to every
+  digit, and its first prerun now overlaps the PFD's zero-charge deck.
+
 Far flag
 --------
 

@@ -60,6 +60,7 @@ def test_presets_run_once_and_the_other_bench_reads_them(tmp_path, monkeypatch):
         return {"band": 9, "folder": str(corner.folder)}
 
     monkeypatch.setattr(loop, "block_presets", block_presets)
+    monkeypatch.setattr(loop, "finish_presets", lambda corner, blocks: dict(blocks))
     first = FakeCorner(tmp_path, "loop", block_text("tdc"))
     second = FakeCorner(tmp_path, "cycles", block_text("ring"))
     setup, read = loop.shared_presets(first)
@@ -80,6 +81,7 @@ def test_a_bench_that_asks_while_the_other_runs_them_waits(tmp_path, monkeypatch
         return {"band": 3}
 
     monkeypatch.setattr(loop, "block_presets", block_presets)
+    monkeypatch.setattr(loop, "finish_presets", lambda corner, blocks: dict(blocks))
     corners = [FakeCorner(tmp_path, "loop", block_text("tdc")), FakeCorner(tmp_path, "cycles", block_text("ring"))]
     found = [None, None]
 
@@ -92,13 +94,15 @@ def test_a_bench_that_asks_while_the_other_runs_them_waits(tmp_path, monkeypatch
     release.set()
     for thread in threads:
         thread.join(10)
+    # each step runs once, in whichever bench reaches it first, so neither bench read both
     assert len(runs) == 1
-    assert sorted(read for _, read in found) == [False, True]
+    assert [read for _, read in found] == [False, False] or sorted(read for _, read in found) == [False, True]
     assert found[0][0] == found[1][0] == {"band": 3}
 
 
 def test_presets_of_another_circuit_in_the_folder_are_refused(tmp_path, monkeypatch):
     monkeypatch.setattr(loop, "block_presets", lambda corner: {"band": 9})
+    monkeypatch.setattr(loop, "finish_presets", lambda corner, blocks: dict(blocks))
     corner = FakeCorner(tmp_path, "loop", block_text("tdc"))
     loop.shared_presets(corner)
     kept = next((tmp_path / "spec" / "presets").glob("tt_*/setup.pickle"))
@@ -112,9 +116,29 @@ def test_presets_of_another_circuit_in_the_folder_are_refused(tmp_path, monkeypa
 
 def test_a_garbled_kept_file_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(loop, "block_presets", lambda corner: {"band": 9})
+    monkeypatch.setattr(loop, "finish_presets", lambda corner, blocks: dict(blocks))
     corner = FakeCorner(tmp_path, "loop", block_text("tdc"))
     loop.shared_presets(corner)
     kept = next((tmp_path / "spec" / "presets").glob("tt_*/setup.pickle"))
     kept.write_bytes(b"not a pickle")
     with pytest.raises(Exception):
         loop.shared_presets(corner)
+
+
+def test_the_second_step_runs_once_on_the_first_steps_result(tmp_path, monkeypatch):
+    runs = []
+
+    def finish_presets(corner, blocks):
+        runs.append(corner.folder)
+        return dict(blocks, zero_charge=5e-12)
+
+    monkeypatch.setattr(loop, "block_presets", lambda corner: {"band": 9})
+    monkeypatch.setattr(loop, "finish_presets", finish_presets)
+    first = FakeCorner(tmp_path, "cycles", block_text("ring"))
+    blocks, blocks_read = loop.shared_blocks(first)
+    setup, read = loop.shared_presets(first)
+    again, read_again = loop.shared_presets(FakeCorner(tmp_path, "loop", block_text("tdc")))
+    assert (blocks, blocks_read) == ({"band": 9}, False)
+    assert (read, read_again) == (False, True)
+    assert setup == again == {"band": 9, "zero_charge": 5e-12}
+    assert len(runs) == 1
