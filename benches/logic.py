@@ -17,6 +17,8 @@ import sys
 import tempfile
 from pathlib import Path
 
+import spice
+
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl"
 SOURCES = ["divide.sv", "band_search.sv", "lut_cal.sv", "sequencer.sv", "tdc_decode.sv", "integral_filter.sv", "lock_detect.sv", "regs.sv", "kosphase_ctrl.sv"]
@@ -144,4 +146,5 @@ def main(rtl=RTL):
 
 
 if __name__ == "__main__":
+    spice.yield_to_closed_loop()
     sys.exit(main())

@@ -232,6 +232,7 @@ def main():
 
 if __name__ == "__main__":
     try:
+        spice.yield_to_closed_loop()
         main()
     except (spice.SimulationError, ValueError) as error:
         print(error, file=sys.stderr)

@@ -101,6 +101,16 @@ def check_log(deck_path, log_path, returncode):
     return log
 
 
+# Block benches yield the cores to the closed-loop benches' long serial decks, which set the whole run's
+# time: at ff their chains ran 2 to 4 minutes longer while block benches filled the cores (design notes).
+# Their figures do not depend on it.
+BLOCK_BENCH_NICENESS = 10
+
+
+def yield_to_closed_loop():
+    os.nice(BLOCK_BENCH_NICENESS)
+
+
 def run(folder, name, deck, timeout_steps=None):
     """Run one deck in batch mode in its own folder; raise on any ngspice error."""
     folder, deck_path, log_path = prepare(folder, name, deck)

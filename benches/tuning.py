@@ -309,6 +309,7 @@ if __name__ == "__main__":
     try:
         if sys.argv[1:] not in ([], ["--dac"]):
             raise ValueError("usage: tuning.py [--dac]")
+        spice.yield_to_closed_loop()
         main(dac=sys.argv[1:] == ["--dac"])
     except (spice.SimulationError, ValueError) as error:
         print(error, file=sys.stderr)

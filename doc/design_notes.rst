@@ -1176,6 +1176,12 @@ Run time at ff
   figure the same but the CPU ones); and the shared presets in two steps, the block benches, then the
   PFD's zero-charge deck and the fitted code, beside which the cycles bench's first prerun and the loop
   bench's edge fit already run.
+* A whole run of 77179a1 (clean clone, eight cores), stopped 22 minutes in: the loop and cycles benches
+  started 3.9 minutes in, and at ff, with the tuning, spacing, model and logic benches and the other
+  corners' runs on the cores, the block presets took 1.5 minutes (0.7 alone), the PFD's zero-charge deck
+  3.5 (2.2) and the cycles bench's first prerun 7.2 (5.1). The tuning, spacing, model and logic benches
+  now run at niceness 10, so that the closed-loop benches' serial decks, which set the run's time, take
+  the cores first; no figure depends on it.
 * Tried and not kept: the model bench's kick run in three decks side by side, two sharing the 24 node
   kicks at the phases they have in the one run and one with the four tail kicks, each after the eight
   warm-up cycles (model bench at tt, signoff sim: 24 s against 46 s for each ring chain). The node
