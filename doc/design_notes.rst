@@ -1176,12 +1176,26 @@ Run time at ff
   figure the same but the CPU ones); and the shared presets in two steps, the block benches, then the
   PFD's zero-charge deck and the fitted code, beside which the cycles bench's first prerun and the loop
   bench's edge fit already run.
-* A whole run of 77179a1 (clean clone, eight cores), stopped 22 minutes in: the loop and cycles benches
+* A whole run of 77179a1 (clean clone, eight cores), stopped 19 minutes in: the loop and cycles benches
   started 3.9 minutes in, and at ff, with the tuning, spacing, model and logic benches and the other
   corners' runs on the cores, the block presets took 1.5 minutes (0.7 alone), the PFD's zero-charge deck
   3.5 (2.2) and the cycles bench's first prerun 7.2 (5.1). The tuning, spacing, model and logic benches
   now run at niceness 10, so that the closed-loop benches' serial decks, which set the run's time, take
   the cores first; no figure depends on it.
+* Whole ``.ci/run`` of 881e802 (clean clone, empty HOME, eight cores, nothing else on the machine): 47
+  minutes (2838 s), 222 minutes of CPU, exit 0, SIGNOFF OPEN; spec check 2519 s (18 of 22, the flow rows
+  and logic_bench failing, all listed), faults 301 s. The loop and cycles benches started 4.3 minutes in;
+  at ff the presets took 3.5 minutes (block step 0.7, zero-charge deck 2.8), the loop bench's target run
+  5.2 and its settling run 27.0, the cycles bench's first prerun 6.1, second 3.2, target run 11.5 and
+  main run 16.2. The cycles bench at ff ended last, 42 minutes in, and the faults took 5 minutes after it.
+  So the cuts above gave one minute of the whole run: the cycles chain at ff, which none of them shortens
+  by much, sets it. Its decks' cost at ff is mostly the far flag's failed steps (``far-flag-idle-clock``).
+  CPU (tt, ss, ff): loop 1309, 1104 and 2361 s, cycles 853, 746 and 2366 s, model 234, 232 and 241 s.
+* In that run the settling run at ss and ff gave the figures of the run of 7cbcb36 to the printed digits
+  (lock 0.0161 and 0.00077 UI, step mismatch 12.3 and 10.4%), but at tt lock 0.0182 UI and step mismatch
+  7.2% against 0.0159 UI and 16.8%. At tt both decks' Newton iterations from the node set failed and
+  dynamic gmin stepping followed, which ngspice starts without the node set, and yet the run differs;
+  the cause is not found (own pending key ``node-set-tt``). Both rows hold.
 * Tried and not kept: the model bench's kick run in three decks side by side, two sharing the 24 node
   kicks at the phases they have in the one run and one with the four tail kicks, each after the eight
   warm-up cycles (model bench at tt, signoff sim: 24 s against 46 s for each ring chain). The node

@@ -34,14 +34,14 @@ the schematic: transistors with junction areas and estimated wire loads. Nothing
 | band_high | at least 800 | 898.98 MHz | ss | met on the schematic | tuning bench, schematic |
 | band_overlap | at least 1 | 41.448 % | ss | met on the schematic | tuning bench, schematic |
 | spacing | at most 0.8 | 0.63474 % | ss, 3sigma of 30 samples | met on the schematic | spacing bench: ring and all buffers with lane loads, schematic, 30 mismatch samples |
-| lock_tt | at most 0.05 | 0.015909 UI | tt | met on the schematic | settling run: 1 us or more after a 0.3 UI step, until settled, behavioural ring and divider through fitted source impedances, every other block schematic |
-| lock | at most 0.05 | 0.016102 UI | ss | met on the schematic | settling run: 1 us or more after a 0.3 UI step, until settled, behavioural ring and divider through fitted source impedances, every other block schematic |
+| lock_tt | at most 0.05 | 0.01822 UI | tt | met on the schematic | settling run: 1 us or more after a 0.3 UI step, until settled, behavioural ring and divider through fitted source impedances, every other block schematic |
+| lock | at most 0.05 | 0.01822 UI | tt | met on the schematic | settling run: 1 us or more after a 0.3 UI step, until settled, behavioural ring and divider through fitted source impedances, every other block schematic |
 | count_tt | at most 0 | 0  | tt | met on the schematic | cycles run: 5 warm-up and 10 judged REF cycles started in lock, every block schematic, DAC code, target and zero-charge point from its own runs |
 | count | at most 0 | 0  | tt | met on the schematic | cycles run: 5 warm-up and 10 judged REF cycles started in lock, every block schematic, DAC code, target and zero-charge point from its own runs |
 | correction | at most 0 | 0  | tt | met on the schematic | cycles run: 5 warm-up and 10 judged REF cycles started in lock, every block schematic, DAC code, target and zero-charge point from its own runs |
 | ref_spur | at most -32 | -38.191 dBc | tt | met on the schematic | cycles run: 5 warm-up and 10 judged REF cycles started in lock, every block schematic, DAC code, target and zero-charge point from its own runs |
 | power | at most 40 | 24.579 mW | tt | met on the schematic | cycles run: 5 warm-up and 10 judged REF cycles started in lock, every block schematic, DAC code, target and zero-charge point from its own runs |
-| model_agreement | at most 20 | 16.798 % | tt | met on the schematic | settling run: 1 us or more after a 0.3 UI step, until settled, behavioural ring and divider through fitted source impedances, every other block schematic |
+| model_agreement | at most 20 | 12.343 % | ss | met on the schematic | settling run: 1 us or more after a 0.3 UI step, until settled, behavioural ring and divider through fitted source impedances, every other block schematic |
 | jitter | at most 15 | 7.0892 ps | ss | met on the schematic | model bench: phase-domain model from block benches at the corner (jitter an estimate from device noise and simulated sensitivities; ramps and relock through the logic in cocotb) |
 | jitter_stretch | at most 12 | 7.0892 ps | ss | met on the schematic (stretch) | model bench: phase-domain model from block benches at the corner (jitter an estimate from device noise and simulated sensitivities; ramps and relock through the logic in cocotb) |
 | ramp_phase | at most 0.05 | 0.018141 UI | ff | met on the schematic | model bench: phase-domain model from block benches at the corner (jitter an estimate from device noise and simulated sensitivities; ramps and relock through the logic in cocotb) |
@@ -57,16 +57,19 @@ the schematic: transistors with junction areas and estimated wire loads. Nothing
 <!-- results stop -->
 
 The table was written by `doc/results.py` from signoff's own table of the last whole run made here:
-`.ci/run` in a clean clone of commit 7cbcb36 with an empty HOME on this machine's eight cores. Its spec
+`.ci/run` in a clean clone of commit 881e802 with an empty HOME on this machine's eight cores. Its spec
 check ended OPEN (18 of 22 items passed: the three flow rows are not built, and one logic bench case
-fails, both listed) after 2558 s; the three faults passed in 314 s; 680 unit tests passed; the whole run
-took 48 minutes (2890 s) and 206 minutes of CPU, exit 0. The commits after 7cbcb36 change this README,
-the docs, `signoff/pending` and, behaviour unchanged, one helper in `benches/loop.py`. Rows not met, and parts not built, are listed with their reasons in
+fails, both listed) after 2519 s; the three faults passed in 301 s; 687 unit tests passed; the whole run
+took 47 minutes (2838 s) and 222 minutes of CPU, exit 0. The commits after 881e802 change this README,
+the docs and `signoff/pending` only. Rows not met, and parts not built, are listed with their reasons in
 `signoff/pending`, which CI prints. `doc/tuning_tt.png`, `doc/lock_tt.png` and `doc/phase_noise.png` are
 still the ones drawn from the tt benches of the earlier whole run of c2766ea (by `doc/plots.py` and
 `doc/plot_phase_noise.py`); the circuits they show are unchanged except for the far flag's load. CPU of
-each closed-loop bench in the run of 7cbcb36 (tt, ss, ff): loop 1198, 997 and 2415 s (each with the
-corner's shared presets), cycles 829, 728 and 2113 s; model 175, 175 and 210 s.
+each closed-loop bench in the run of 881e802 (tt, ss, ff): loop 1309, 1104 and 2361 s (each with the
+corner's shared presets and its operating-point runs), cycles 853, 746 and 2366 s; model 234, 232 and
+241 s. In that run the settling run at tt gave lock 0.0182 UI and step mismatch 7.2%, against 0.0159 UI
+and 16.8% in the run of 7cbcb36 on the same circuits; ss and ff gave the same figures to the printed
+digits (design notes).
 
 How each closed-loop figure is made:
 
