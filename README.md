@@ -113,7 +113,8 @@ How each closed-loop figure is made:
 - ngspice lowers its truncation tolerance from 7 to 1 for a whole deck once it holds an XSPICE device;
   both runs set it back to 7 (`set xtrtol=7`), with a 50 ps step cap and device bypass off. The settling
   run starts its operating point from every node's value in an operating point of the same deck, run
-  beside the target run, which saves gmin stepping at ff. The settling
+  beside the target run, which saves gmin stepping at ff (at tt the node set fails and gmin stepping
+  follows as before). The settling
   run's tolerances (chgtol 1e-12, vntol 1e-5, abstol 1e-11, reltol 2e-3) and the cycles run's (chgtol
   1e-13) were chosen by A/B runs against a deck at a twentieth or a tenth of the relative tolerance
   (design notes).
