@@ -85,14 +85,11 @@ def fit_ring(corner, operating_current):
     folder = corner.folder / "ring_fit"
     step = 0.1 * operating_current
     step_folder = folder / "step"
-    # each point has its own operating point, so the decks side by side give what one deck of them gave
-    groups = [list(range(first, len(currents), FIT_GROUPS)) for first in range(FIT_GROUPS)]
 
-    def sweep_group(number):
-        own = folder / ("sweep_%d" % number)
-        spice.run(own, "sweep", ring_bench.deck(corner, currents[groups[number]], False, extra_vectors=" v(tap0)",
-                                                stop=FIT_STOP, loads=ring_bench.top_loads))
-        return [spice.read_table(own / ("point%d.txt" % place)) for place in range(len(groups[number]))]
+    def sweep():
+        return spice.run_dealt(folder, "sweep", currents, FIT_GROUPS,
+                               lambda chosen: ring_bench.deck(corner, chosen, False, extra_vectors=" v(tap0)",
+                                                              stop=FIT_STOP, loads=ring_bench.top_loads))
 
     def step_run():
         source = ["Itail 0 tail pwl(0 %g 8n %g 8.05n %g)"
@@ -101,12 +98,8 @@ def fit_ring(corner, operating_current):
                                                        stop=16e-9, altered=None, loads=ring_bench.top_loads))
         return spice.read_table(step_folder / "point0.txt")
 
-    jobs = {number: (lambda number=number: sweep_group(number)) for number in range(FIT_GROUPS)}
-    jobs["step"] = step_run
-    found = side_by_side(jobs)
-    tables = {}
-    for number in range(FIT_GROUPS):
-        tables.update(zip(groups[number], found[number]))
+    found = side_by_side({"sweep": sweep, "step": step_run})
+    tables = found["sweep"]
     rows = []
     for index, current in enumerate(currents):
         table = tables[index]
@@ -335,14 +328,13 @@ def settling_deck(corner, folder, setup, writes, theta_start, stop, walk=None, s
                                                  setup["feedback_source_edge"], FIRST_EDGE - 1e-9,
                                                  window_edge=setup["window_source_edge"]))
     vectors = settling_record(extra_vectors).split()[2:]
-    control = ["option klu", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
-               "save %s" % " ".join(vectors)]
+    control = ["option klu", "set wr_singlescale", "set wr_vecnames", "option numdgt=9"]
     if operating_point:
-        control = control[:4] + ["tran 5p %g" % GUESS_STOP, "wrdata %s all" % GUESS_FILE]
+        control += ["tran 5p %g" % GUESS_STOP, "wrdata %s all" % GUESS_FILE]
     elif pause is None:
-        control += ["tran 5p %g 0 %g" % (stop, step_cap), settling_record(extra_vectors)]
+        control += ["save %s" % " ".join(vectors), "tran 5p %g 0 %g" % (stop, step_cap), settling_record(extra_vectors)]
     else:
-        control += spice.first_pause(pause) + ["tran 5p %g 0 %g" % (stop, step_cap)] + spice.after_pause(0, PAUSE_WRITE)
+        control += ["save %s" % " ".join(vectors)] + spice.first_pause(pause) + ["tran 5p %g 0 %g" % (stop, step_cap)] + spice.after_pause(0, PAUSE_WRITE)
     extra = closed_loop.reference_source(FIRST_EDGE) + closed_loop.start_conditions(writes, corner.vdd)
     extra.append(".options bypass=%d %s" % (bypass, tolerance))
     extra += list(guess)
@@ -387,10 +379,10 @@ def nodeset_lines(nodes, deck, per_line=6):
     return [".nodeset " + " ".join(items[k:k + per_line]) for k in range(0, len(items), per_line)]
 
 
-def operating_guess(corner, folder, setup, writes, theta_start):
+def operating_guess(corner, folder, setup, writes, theta_start, walk=None):
     """.nodeset lines for a settling deck from its operating point, run in a folder of its own that holds
-    the logic and presets (tracking_folder)."""
-    deck = settling_deck(corner, folder, setup, writes, theta_start, STOP, operating_point=True)
+    the logic and presets."""
+    deck = settling_deck(corner, folder, setup, writes, theta_start, STOP, walk=walk, operating_point=True)
     spice.run(folder, "guess", deck)
     return nodeset_lines(read_operating_point(folder / GUESS_FILE), deck)
 
@@ -647,9 +639,7 @@ def target_guess(corner, setup):
     folder.mkdir(parents=True, exist_ok=True)
     closed_loop.build_logic(folder)
     closed_loop.write_presets(folder, writes)
-    deck = settling_deck(corner, folder, setup, writes, theta_start, STOP, walk=walk, operating_point=True)
-    spice.run(folder, "guess", deck)
-    return nodeset_lines(read_operating_point(folder / GUESS_FILE), deck)
+    return operating_guess(corner, folder, setup, writes, theta_start, walk=walk)
 
 
 def target_run(corner, setup, count=TARGET_EDGES, name="target", guess=()):

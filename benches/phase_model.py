@@ -123,20 +123,10 @@ def contributions(plot, groups):
 # RING: FIT, IMPULSE SENSITIVITY AND BIAS WAVEFORMS
 
 def ring_sweep(corner):
-    """Frequency and tail voltage of the loaded ring against its tail current, the currents dealt in turn to
-    SWEEP_GROUPS decks side by side (each point has its own operating point, so the split changes no figure)."""
-    groups = [list(range(first, len(SWEEP_CURRENTS), SWEEP_GROUPS)) for first in range(SWEEP_GROUPS)]
-
-    def run_group(number):
-        folder = corner.folder / ("sweep_%d" % number)
-        spice.run(folder, "sweep", ring_bench.deck(corner, [SWEEP_CURRENTS[index] for index in groups[number]], False,
-                                                   stop=SWEEP_STOP))
-        return [spice.read_table(folder / ("point%d.txt" % place)) for place in range(len(groups[number]))]
-
-    tables = {}
-    for indices, found in zip(groups, side_by_side({number: (lambda number=number: run_group(number))
-                                                    for number in range(SWEEP_GROUPS)}).values()):
-        tables.update(zip(indices, found))
+    """Frequency and tail voltage of the loaded ring against its tail current, in SWEEP_GROUPS decks side by
+    side (spice.run_dealt)."""
+    tables = spice.run_dealt(corner.folder, "sweep", SWEEP_CURRENTS, SWEEP_GROUPS,
+                             lambda chosen: ring_bench.deck(corner, chosen, False, stop=SWEEP_STOP))
     rows = []
     for index, current in enumerate(SWEEP_CURRENTS):
         point = ring_bench.ring_frequency(tables[index])

@@ -4,6 +4,7 @@ import os
 import re
 import subprocess
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy
@@ -117,6 +118,26 @@ def run(folder, name, deck, timeout_steps=None):
     with open(log_path, "w") as log:
         result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     return check_log(deck_path, log_path, result.returncode)
+
+
+def run_dealt(folder, name, items, groups, deck_for):
+    """Items dealt in turn to at most `groups` decks run side by side, one ngspice thread each: deck k in
+    folder/name_k holds items k, k + groups, ... and writes point0.txt, point1.txt, ... for them. Every point
+    has its own operating point, so the split gives what one deck of all of them gave. Returns the tables
+    in the items' order."""
+    dealt = [list(range(first, len(items), groups)) for first in range(min(groups, len(items)))]
+
+    def run_group(number):
+        own = Path(folder) / ("%s_%d" % (name, number))
+        run(own, name, deck_for([items[index] for index in dealt[number]]))
+        return [read_table(own / ("point%d.txt" % place)) for place in range(len(dealt[number]))]
+
+    tables = [None] * len(items)
+    with ThreadPoolExecutor(max_workers=len(dealt)) as pool:
+        for indices, found in zip(dealt, pool.map(run_group, range(len(dealt)))):
+            for index, table in zip(indices, found):
+                tables[index] = table
+    return tables
 
 
 # PAUSED TRANSIENT

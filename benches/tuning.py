@@ -2,7 +2,6 @@
 """Ring tuning range: bias, band bank and DAC into the loaded ring, swept over band, code and temperature."""
 
 import sys
-from concurrent.futures import ThreadPoolExecutor
 
 import numpy
 
@@ -179,19 +178,8 @@ def point_file(corner, name, index, stem="point"):
 
 
 def run_points(corner, name, points):
-    """The points' tables from GROUPS decks side by side, one ngspice thread each, points dealt in turn."""
-    groups = [list(range(first, len(points), GROUPS)) for first in range(min(GROUPS, len(points)))]
-
-    def run_group(number):
-        spice.run(corner.folder / ("%s_%d" % (name, number)), name, deck(corner, [points[index] for index in groups[number]]))
-        return [spice.read_table(point_file(corner, name, index)) for index in groups[number]]
-
-    tables = [None] * len(points)
-    with ThreadPoolExecutor(max_workers=len(groups)) as pool:
-        for indices, found in zip(groups, pool.map(run_group, range(len(groups)))):
-            for index, table in zip(indices, found):
-                tables[index] = table
-    return tables
+    """The points' tables from GROUPS decks side by side, points dealt in turn (point_file)."""
+    return spice.run_dealt(corner.folder, name, points, GROUPS, lambda chosen: deck(corner, chosen))
 
 
 def simulate(corner, name, points):
