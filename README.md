@@ -61,7 +61,7 @@ The table was written by `doc/results.py` from signoff's own table of the last w
 check ended OPEN (18 of 22 items passed: the three flow rows are not built, and one logic bench case
 fails, both listed) after 2519 s; the three faults passed in 301 s; 687 unit tests passed; the whole run
 took 47 minutes (2838 s) and 222 minutes of CPU, exit 0. The commits after 881e802 change this README,
-the docs and `signoff/pending` only. Rows not met, and parts not built, are listed with their reasons in
+the docs, `signoff/pending` and, with figures unchanged, one helper shared by three benches (44d8551). Rows not met, and parts not built, are listed with their reasons in
 `signoff/pending`, which CI prints. `doc/tuning_tt.png`, `doc/lock_tt.png` and `doc/phase_noise.png` are
 still the ones drawn from the tt benches of the earlier whole run of c2766ea (by `doc/plots.py` and
 `doc/plot_phase_noise.py`); the circuits they show are unchanged except for the far flag's load. CPU of
