@@ -1191,7 +1191,11 @@ Run time at ff
   So the cuts above gave one minute of the whole run: the cycles chain at ff, which none of them shortens
   by much, sets it. Its decks' cost at ff is mostly the far flag's failed steps (``far-flag-idle-clock``).
   CPU (tt, ss, ff): loop 1309, 1104 and 2361 s, cycles 853, 746 and 2366 s, model 234, 232 and 241 s.
-* In that run the settling run at ss and ff gave the figures of the run of 7cbcb36 to the printed digits
+* Whole ``.ci/run`` of 8f7a780 (the same benches with one shared helper for decks side by side, figures
+  unchanged; clean clone, empty HOME, eight cores): 46 minutes (2744 s), 215 minutes of CPU, exit 0,
+  SIGNOFF OPEN; spec check 2448 s, faults 278 s; every figure as in the run of 881e802. CPU (tt, ss,
+  ff): loop 1258, 1059 and 2542 s, cycles 809, 742 and 2132 s.
+* In the run of 881e802 the settling run at ss and ff gave the figures of the run of 7cbcb36 to the printed digits
   (lock 0.0161 and 0.00077 UI, step mismatch 12.3 and 10.4%), but at tt lock 0.0182 UI and step mismatch
   7.2% against 0.0159 UI and 16.8%. At tt both decks' Newton iterations from the node set failed and
   dynamic gmin stepping followed, which ngspice starts without the node set, and yet the run differs;

@@ -57,19 +57,18 @@ the schematic: transistors with junction areas and estimated wire loads. Nothing
 <!-- results stop -->
 
 The table was written by `doc/results.py` from signoff's own table of the last whole run made here:
-`.ci/run` in a clean clone of commit 881e802 with an empty HOME on this machine's eight cores. Its spec
+`.ci/run` in a clean clone of commit 8f7a780 with an empty HOME on this machine's eight cores. Its spec
 check ended OPEN (18 of 22 items passed: the three flow rows are not built, and one logic bench case
-fails, both listed) after 2519 s; the three faults passed in 301 s; 687 unit tests passed; the whole run
-took 47 minutes (2838 s) and 222 minutes of CPU, exit 0. The commits after 881e802 change this README,
-the docs, `signoff/pending` and, with figures unchanged, one helper shared by three benches (44d8551). Rows not met, and parts not built, are listed with their reasons in
-`signoff/pending`, which CI prints. `doc/tuning_tt.png`, `doc/lock_tt.png` and `doc/phase_noise.png` are
-still the ones drawn from the tt benches of the earlier whole run of c2766ea (by `doc/plots.py` and
-`doc/plot_phase_noise.py`); the circuits they show are unchanged except for the far flag's load. CPU of
-each closed-loop bench in the run of 881e802 (tt, ss, ff): loop 1309, 1104 and 2361 s (each with the
-corner's shared presets and its operating-point runs), cycles 853, 746 and 2366 s; model 234, 232 and
-241 s. In that run the settling run at tt gave lock 0.0182 UI and step mismatch 7.2%, against 0.0159 UI
-and 16.8% in the run of 7cbcb36 on the same circuits; ss and ff gave the same figures to the printed
-digits (design notes).
+fails, both listed) after 2448 s; the three faults passed in 278 s; 687 unit tests passed; the whole run
+took 46 minutes (2744 s) and 215 minutes of CPU, exit 0. The commits after 8f7a780 change the docs only.
+Rows not met, and parts not built, are listed with their reasons in `signoff/pending`, which CI prints.
+`doc/tuning_tt.png`, `doc/lock_tt.png` and `doc/phase_noise.png` are still the ones drawn from the tt
+benches of the earlier whole run of c2766ea (by `doc/plots.py` and `doc/plot_phase_noise.py`); the
+circuits they show are unchanged except for the far flag's load. CPU of each closed-loop bench in the
+run of 8f7a780 (tt, ss, ff): loop 1258, 1059 and 2542 s (each with the corner's shared presets and its
+operating-point runs), cycles 809, 742 and 2132 s. In that run, as in the run of 881e802, the settling
+run at tt gave lock 0.0182 UI and step mismatch 7.2%, against 0.0159 UI and 16.8% in the run of 7cbcb36
+on the same circuits; ss and ff gave the same figures to the printed digits (design notes).
 
 How each closed-loop figure is made:
 
