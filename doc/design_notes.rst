@@ -1189,7 +1189,8 @@ Run time at ff
   5.2 and its settling run 27.0, the cycles bench's first prerun 6.1, second 3.2, target run 11.5 and
   main run 16.2. The cycles bench at ff ended last, 42 minutes in, and the faults took 5 minutes after it.
   So the cuts above gave one minute of the whole run: the cycles chain at ff, which none of them shortens
-  by much, sets it. Its decks' cost at ff is mostly the far flag's failed steps (``far-flag-idle-clock``).
+  by much, sets it. The far flag's failed steps, which we took for most of its decks' cost at ff, are
+  only about 4% of it over a whole main run (clock gates, under Far flag).
   CPU (tt, ss, ff): loop 1309, 1104 and 2361 s, cycles 853, 746 and 2366 s, model 234, 232 and 241 s.
 * Whole ``.ci/run`` of 8f7a780 (the same benches with one shared helper for decks side by side, figures
   unchanged; clean clone, empty HOME, eight cores): 46 minutes (2744 s), 215 minutes of CPU, exit 0,
@@ -1292,6 +1293,28 @@ Far flag
   The decks now hold its output low there (.ic on ``far_held``, the intended start with no flag). A copy
   of that deck then converged at the first dynamic gmin step (0.2 ns run, 125 s of CPU). tt and ss had
   converged without it, and the cycles deck at ff had too.
+* Clock gates, tried and not kept. Each side's taps reached its flops through kit clock gates
+  (``dlclkp_1``, GATE on UP or DN), so the flops saw no clock while held in reset. Each tap then carried
+  two gates' clock pins, which have the gate area of the four flop clock inverters before, so the dummies
+  stayed. With the gates alone the threshold rose, because the gate's delay comes before the second flop
+  and not before the capture. A denser far_flag run (66 comparisons, 0.40 to 0.90 of a period in 0.05
+  steps, three tap phases and both signs each; signoff sim on a copy, schematic) never set at 0.55 or
+  less and always set at 0.80 or more. An always-open gate of the same cell at the head of the capture's
+  delay chain brought the ends back to 0.45 and 0.75 (smallest set 0.505, 0.556 and 0.553, largest clear
+  0.704, 0.705 and 0.655 at tt, ss and ff). The flag then reached the logic 714 to 971 ps after the PFD's
+  reset (474 to 795 before), the capture margin fell to 213 ps at ff, and the block drew 320, 304 and
+  335 uW (375, 340 and 412). The PFD bench moved by under 1 ps (zero-charge point 7.6, 15.6 and 3.6 ps)
+  and the logic bench gave the same single listed miss at 0.75.
+* What the gates bought at ff (copies of that run's decks, ngspice ``rusage``): the settling deck's first
+  60 ns took 69 s of transient and 11658 iterations against 141 s and 22718, but the cycles bench's
+  whole 326 ns main run took 932 s against 974, with 1945 of 10303 time points rejected against 2175 of
+  10817. So the failed steps of the first 10 and 60 ns, where the flag took about 60% of the iterations,
+  do not stand for the whole run, and most of the ff decks' cost lies elsewhere. The loop bench at ff
+  (signoff sim, schematic blocks, other runs on the machine) gave lock 0.0081 UI and step mismatch
+  16.1% with 1586 s for the settling run. The cycles bench at ff counted 3 wrong signs: the held-line
+  correction came out 0 where it had been 8, so the judged cycles sat 0.5 to 7 ps from the in-situ
+  zero, inside the scatter of ``correction-scatter-ff``, and the correction row was missed. The flag
+  keeps its ungated flops.
 
 Stand-ins
 ---------
