@@ -4,6 +4,7 @@ import os
 import re
 import subprocess
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy
@@ -101,12 +102,53 @@ def check_log(deck_path, log_path, returncode):
     return log
 
 
+# Block benches yield the cores to the closed-loop benches' long serial decks, which set the whole run's
+# time: at ff their chains ran 2 to 4 minutes longer while block benches filled the cores (design notes).
+# Their figures do not depend on it.
+BLOCK_BENCH_NICENESS = 10
+
+
+def yield_to_closed_loop():
+    os.nice(BLOCK_BENCH_NICENESS)
+
+
+# The closed-loop benches at ff take about twice the CPU of tt and ss and end last, so the other corners'
+# closed-loop benches give them the cores first, and still come before the block benches.
+SLOWEST_CORNER = "ff"
+OTHER_CORNER_NICENESS = 5
+
+
+def yield_to_slowest_corner(corner):
+    if corner.name != SLOWEST_CORNER:
+        os.nice(OTHER_CORNER_NICENESS)
+
+
 def run(folder, name, deck, timeout_steps=None):
     """Run one deck in batch mode in its own folder; raise on any ngspice error."""
     folder, deck_path, log_path = prepare(folder, name, deck)
     with open(log_path, "w") as log:
         result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     return check_log(deck_path, log_path, result.returncode)
+
+
+def run_dealt(folder, name, items, groups, deck_for):
+    """Items dealt in turn to at most `groups` decks run side by side, one ngspice thread each: deck k in
+    folder/name_k holds items k, k + groups, ... and writes point0.txt, point1.txt, ... for them. Every point
+    has its own operating point, so the split gives what one deck of all of them gave. Returns the tables
+    in the items' order."""
+    dealt = [list(range(first, len(items), groups)) for first in range(min(groups, len(items)))]
+
+    def run_group(number):
+        own = Path(folder) / ("%s_%d" % (name, number))
+        run(own, name, deck_for([items[index] for index in dealt[number]]))
+        return [read_table(own / ("point%d.txt" % place)) for place in range(len(dealt[number]))]
+
+    tables = [None] * len(items)
+    with ThreadPoolExecutor(max_workers=len(dealt)) as pool:
+        for indices, found in zip(dealt, pool.map(run_group, range(len(dealt)))):
+            for index, table in zip(indices, found):
+                tables[index] = table
+    return tables
 
 
 # PAUSED TRANSIENT

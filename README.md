@@ -34,14 +34,14 @@ the schematic: transistors with junction areas and estimated wire loads. Nothing
 | band_high | at least 800 | 898.98 MHz | ss | met on the schematic | tuning bench, schematic |
 | band_overlap | at least 1 | 41.448 % | ss | met on the schematic | tuning bench, schematic |
 | spacing | at most 0.8 | 0.63474 % | ss, 3sigma of 30 samples | met on the schematic | spacing bench: ring and all buffers with lane loads, schematic, 30 mismatch samples |
-| lock_tt | at most 0.05 | 0.015909 UI | tt | met on the schematic | settling run: 1 us or more after a 0.3 UI step, until settled, behavioural ring and divider through fitted source impedances, every other block schematic |
-| lock | at most 0.05 | 0.016102 UI | ss | met on the schematic | settling run: 1 us or more after a 0.3 UI step, until settled, behavioural ring and divider through fitted source impedances, every other block schematic |
+| lock_tt | at most 0.05 | 0.01822 UI | tt | met on the schematic | settling run: 1 us or more after a 0.3 UI step, until settled, behavioural ring and divider through fitted source impedances, every other block schematic |
+| lock | at most 0.05 | 0.01822 UI | tt | met on the schematic | settling run: 1 us or more after a 0.3 UI step, until settled, behavioural ring and divider through fitted source impedances, every other block schematic |
 | count_tt | at most 0 | 0  | tt | met on the schematic | cycles run: 5 warm-up and 10 judged REF cycles started in lock, every block schematic, DAC code, target and zero-charge point from its own runs |
 | count | at most 0 | 0  | tt | met on the schematic | cycles run: 5 warm-up and 10 judged REF cycles started in lock, every block schematic, DAC code, target and zero-charge point from its own runs |
 | correction | at most 0 | 0  | tt | met on the schematic | cycles run: 5 warm-up and 10 judged REF cycles started in lock, every block schematic, DAC code, target and zero-charge point from its own runs |
 | ref_spur | at most -32 | -38.191 dBc | tt | met on the schematic | cycles run: 5 warm-up and 10 judged REF cycles started in lock, every block schematic, DAC code, target and zero-charge point from its own runs |
 | power | at most 40 | 24.579 mW | tt | met on the schematic | cycles run: 5 warm-up and 10 judged REF cycles started in lock, every block schematic, DAC code, target and zero-charge point from its own runs |
-| model_agreement | at most 20 | 16.798 % | tt | met on the schematic | settling run: 1 us or more after a 0.3 UI step, until settled, behavioural ring and divider through fitted source impedances, every other block schematic |
+| model_agreement | at most 20 | 12.343 % | ss | met on the schematic | settling run: 1 us or more after a 0.3 UI step, until settled, behavioural ring and divider through fitted source impedances, every other block schematic |
 | jitter | at most 15 | 7.0892 ps | ss | met on the schematic | model bench: phase-domain model from block benches at the corner (jitter an estimate from device noise and simulated sensitivities; ramps and relock through the logic in cocotb) |
 | jitter_stretch | at most 12 | 7.0892 ps | ss | met on the schematic (stretch) | model bench: phase-domain model from block benches at the corner (jitter an estimate from device noise and simulated sensitivities; ramps and relock through the logic in cocotb) |
 | ramp_phase | at most 0.05 | 0.018141 UI | ff | met on the schematic | model bench: phase-domain model from block benches at the corner (jitter an estimate from device noise and simulated sensitivities; ramps and relock through the logic in cocotb) |
@@ -57,16 +57,18 @@ the schematic: transistors with junction areas and estimated wire loads. Nothing
 <!-- results stop -->
 
 The table was written by `doc/results.py` from signoff's own table of the last whole run made here:
-`.ci/run` in a clean clone of commit 7cbcb36 with an empty HOME on this machine's eight cores. Its spec
+`.ci/run` in a clean clone of commit 8f7a780 with an empty HOME on this machine's eight cores. Its spec
 check ended OPEN (18 of 22 items passed: the three flow rows are not built, and one logic bench case
-fails, both listed) after 2558 s; the three faults passed in 314 s; 680 unit tests passed; the whole run
-took 48 minutes (2890 s) and 206 minutes of CPU, exit 0. The commits after 7cbcb36 change this README,
-the docs, `signoff/pending` and, behaviour unchanged, one helper in `benches/loop.py`. Rows not met, and parts not built, are listed with their reasons in
-`signoff/pending`, which CI prints. `doc/tuning_tt.png`, `doc/lock_tt.png` and `doc/phase_noise.png` are
-still the ones drawn from the tt benches of the earlier whole run of c2766ea (by `doc/plots.py` and
-`doc/plot_phase_noise.py`); the circuits they show are unchanged except for the far flag's load. CPU of
-each closed-loop bench in the run of 7cbcb36 (tt, ss, ff): loop 1198, 997 and 2415 s (each with the
-corner's shared presets), cycles 829, 728 and 2113 s; model 175, 175 and 210 s.
+fails, both listed) after 2448 s; the three faults passed in 278 s; 687 unit tests passed; the whole run
+took 46 minutes (2744 s) and 215 minutes of CPU, exit 0. The commits after 8f7a780 change the docs only.
+Rows not met, and parts not built, are listed with their reasons in `signoff/pending`, which CI prints.
+`doc/tuning_tt.png`, `doc/lock_tt.png` and `doc/phase_noise.png` are still the ones drawn from the tt
+benches of the earlier whole run of c2766ea (by `doc/plots.py` and `doc/plot_phase_noise.py`); the
+circuits they show are unchanged except for the far flag's load. CPU of each closed-loop bench in the
+run of 8f7a780 (tt, ss, ff): loop 1258, 1059 and 2542 s (each with the corner's shared presets and its
+operating-point runs), cycles 809, 742 and 2132 s. In that run, as in the run of 881e802, the settling
+run at tt gave lock 0.0182 UI and step mismatch 7.2%, against 0.0159 UI and 16.8% in the run of 7cbcb36
+on the same circuits; ss and ff gave the same figures to the printed digits (design notes).
 
 How each closed-loop figure is made:
 
@@ -105,9 +107,13 @@ How each closed-loop figure is made:
   across three fine steps. The loop and cycles benches of one run share these presets: the first to
   start runs them in a folder beside both (`spec/presets`), named by a digest of the corner, its model
   header, every block's circuit as the decks include it and the benches' code, and the other waits and
-  reads them.
+  reads them. They come in two steps: the block benches, then the PFD's zero-charge deck and the fitted
+  code, beside which the cycles bench's first prerun and the loop bench's edge fit already run.
 - ngspice lowers its truncation tolerance from 7 to 1 for a whole deck once it holds an XSPICE device;
   both runs set it back to 7 (`set xtrtol=7`), with a 50 ps step cap and device bypass off. The settling
+  run starts its operating point from every node's value in an operating point of the same deck, run
+  beside the target run, which saves gmin stepping at ff (at tt the node set fails and gmin stepping
+  follows as before). The settling
   run's tolerances (chgtol 1e-12, vntol 1e-5, abstol 1e-11, reltol 2e-3) and the cycles run's (chgtol
   1e-13) were chosen by A/B runs against a deck at a twentieth or a tenth of the relative tolerance
   (design notes).
