@@ -16,7 +16,7 @@ test:
 unit:
 	python3 -m pytest -q tests
 
-signoff:
+signoff: layout
 	status=0; \
 	for config in $(CONFIGS); do signoff run $$config -j $(CORES) || status=1; done; \
 	exit $$status
@@ -52,4 +52,4 @@ layout:
 	klayout -zz -r layout/ring.py
 
 clean:
-	rm -rf build build/gds
+	rm -rf build
