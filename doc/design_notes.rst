@@ -194,6 +194,11 @@ and length; each finger is its own diffusion, so the junction areas are the sche
   schematic needs 1958 uA (``signoff sim ... --schematic``); at 1 and 2 mA the extracted ring runs 375.0 and
   679.4 MHz against 448.3 and 814.3 MHz, 0.84 of the schematic.
 * ``doc/ring_layout.png`` is drawn from the GDS by ``layout/plot.py``.
+* ``signoff run signoff/ring.toml`` (this branch's GDS from ``make layout``, four jobs beside another
+  whole run, 8.4 minutes): DRC, pex and the spec pass, with ring_spacing 0.029, 0.021 and 0.071% at tt,
+  ss and ff on the extraction; LVS fails on the schematic's ``Cwire`` capacitors as above (listed).
+* Layout fault (``tests/faults/via3_pad.patch``): a via3 drawn without its met4 pad, the slip of the
+  third DRC item above. The DRC check catches it in 6 s.
 
 Bias, band bank and DAC
 -----------------------

@@ -136,8 +136,9 @@ Plan review
        error.
      - moderate
      - Draw the ring folded, every stage with the same wire.
-     - Ring bench prints ``spacing_error_pct`` on the schematic with equal wire estimates. Row spacing
-       (mismatch bench, extraction) is not built yet.
+     - The ring is drawn with its four stages turned a quarter turn each about the centre
+       (``layout/ring.py``); row ring_spacing on its extraction, 0.029, 0.021 and 0.071% at tt, ss and ff
+       (``signoff/ring.toml``). The spacing row's mismatch bench still runs the schematic.
 
 Second review
 -------------

@@ -18,14 +18,19 @@ FB <- divider /12../16 (TSPC first stage, retimed by phase 0) <-----------------
 ```
 
 The circuits are hand-written SPICE under `spice/`, one block a file (the TDC, band bank and DAC are
-written by the scripts beside them). The logic is SystemVerilog under `rtl/`. `doc/` holds the port table
+written by the scripts beside them). The logic is SystemVerilog under `rtl/`. The ring is drawn by
+`layout/ring.py` (klayout.db), which `make layout` runs into `build/gds/ring.gds`;
+`doc/ring_layout.png` is drawn from that GDS by `layout/plot.py`. `doc/` holds the port table
 (`blocks.rst`), the registers, the design review and the design notes.
 
 ## Results
 
-The table below is written by `doc/results.py` from the last whole `signoff run`. Every row is judged at
-the corners the specification names (tt 1.8 V 27 C, ss 1.71 V 125 C, ff 1.89 V -40 C). Figures come from
-the schematic: transistors with junction areas and estimated wire loads. Nothing is extracted yet.
+The table below is written by `doc/results.py` from the last whole `signoff run` of
+`signoff/kosphase.toml`. Every row is judged at the corners the specification names (tt 1.8 V 27 C, ss
+1.71 V 125 C, ff 1.89 V -40 C). Its figures come from the schematic: transistors with junction areas and
+estimated wire loads. The drawn ring has its own configuration, `signoff/ring.toml` (DRC, LVS and the
+ring_spacing row on its capacitance extraction); the kosphase benches do not simulate that extraction
+yet.
 
 <!-- results start -->
 | Row | Limit | Worst | Where | Status | Run |
@@ -139,10 +144,10 @@ Other benches:
   (`benches/loop.py --false-lock`, `make false-lock`) is the settling run at tt started one ring period
   plus 0.3 UI from lock: lock must never assert while FB is more than half a ring period from REF, and the
   loop must end on the right edge. No row uses it, so the whole run leaves it out.
-- Three faults (`tests/faults/`) are planted by `signoff` in copies: a sequencer register left out of
-  its reset (row logic_reset), band switches driven by the wrong polarity (row band_low), and the charge
+- Four faults (`tests/faults/`) are planted by `signoff` in copies: a sequencer register left out of
+  its reset (row logic_reset), band switches driven by the wrong polarity (row band_low), the charge
   pump's reference diode drawn with eight fingers, so every pump unit carries half its current (row
-  relock). A unit test applies each patch with `patch --dry-run`, so a patch that no longer fits the
+  relock), and in the ring's layout a via3 without its met4 pad (DRC of `signoff/ring.toml`). A unit test applies each patch with `patch --dry-run`, so a patch that no longer fits the
   product fails before the whole run.
 
 ## Commands
@@ -151,6 +156,7 @@ Other benches:
     make loop       # dac, loop and cycles benches at tt, then doc/tuning_tt.png and doc/lock_tt.png
     make false-lock # settling run at tt started one ring period plus 0.3 UI from lock
     make crossings  # each block's bench once at the crossings of the specification's ranges (doc/crossings.rst)
+    make layout     # the ring's GDS into build/gds (make signoff builds it first)
 
 `make test` took 113 minutes on two cores in the last whole run (52 minutes on eight cores for the commit
 before). One bench at one corner:
@@ -159,7 +165,8 @@ before). One bench at one corner:
 ## Tools
 
 The project needs ngspice 45 with d_cosim, Icarus Verilog, Yosys, Python 3 with NumPy, SciPy,
-matplotlib, pytest and cocotb 2.1.0, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the sign-off command installed on
+matplotlib, pytest and cocotb 2.1.0, KLayout with its Python module, Magic and Netgen for the drawn
+ring, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the sign-off command installed on
 the machine. Verilator 5.036 or later (5.046 here) runs the model bench's ramps where it is installed, and
 Icarus otherwise: the records are the same, but Icarus steps the ramps at about 4,400 REF cycles a second
 against 20,700 (model bench at tt), about 400 s more CPU a corner, over its budget of 10 minutes. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off; today it ends
