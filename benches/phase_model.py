@@ -32,7 +32,7 @@ WORKERS = 3
 SWEEP_CURRENTS = numpy.geomspace(0.7e-3, 3.0e-3, 9)
 # 10 ns past the ring bench's 10 ns settling: 6 to 8 periods at 600 to 800 MHz
 SWEEP_STOP = 20e-9
-SWEEP_GROUPS = len(SWEEP_CURRENTS)
+SWEEP_GROUPS = 3
 # TDC samples for the fine step, inside the TDC bench's span at 800 MHz where its guessed sel held at tt and ff
 STEP_FREQUENCY = 800e6
 STEP_SAMPLES = (4, 6, 8, 10)
@@ -602,8 +602,6 @@ def main():
     corner = spice.Corner()
     start = cpu_seconds()
     figures = {}
-    # the ramp runs' logic compiles while the blocks run
-    built = ramp_bench.start_build(corner.folder / "ramp")
     found = side_by_side({
         "sweep": lambda: ring_sweep(loop_bench.in_folder(corner, "ring")),
         "step": lambda: fine_step(loop_bench.in_folder(corner, "tdc")),
@@ -662,7 +660,7 @@ def main():
     print("jitter figures are estimates from device noise (.noise) and simulated sensitivities (charge kicks, "
           "block fits) at corner %s, not from a noisy transient" % corner.name)
     spice.print_figures(figures)
-    return temperature_runs(corner, figures, built)
+    return temperature_runs(corner, figures)
 
 
 def measured_plant(figures):
@@ -672,7 +670,7 @@ def measured_plant(figures):
             "ring_hz_per_amp": figures["ring_gain_n16_mhz_per_ma"] * 1e9, "pump_unit_amp": unit}
 
 
-def temperature_runs(corner, figures, built=None):
+def temperature_runs(corner, figures):
     """The ramp and relock runs through the logic at this corner (benches/ramp.py), after the model's figures,
     with the plant's set for the corner and this bench's DAC step, ring gain and pump unit."""
     start = cpu_seconds()
@@ -680,7 +678,7 @@ def temperature_runs(corner, figures, built=None):
     print("ramp plant: DAC step %.1f kHz, ring gain %.1f MHz/mA, pump unit %.1f uA (model bench, N = 16)"
           % (measured["dac_hz_per_code"] / 1e3, measured["ring_hz_per_amp"] / 1e9, measured["pump_unit_amp"] * 1e6))
     try:
-        values, notes = ramp_bench.measure(corner.name, corner.folder / "ramp", measured=measured, built=built)
+        values, notes = ramp_bench.measure(corner.name, corner.folder / "ramp", measured=measured)
     except ramp_bench.BenchError as error:
         print("ramp runs: %s" % error, file=sys.stderr)
         return 1

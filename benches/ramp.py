@@ -132,36 +132,24 @@ def child(arguments, log_path, environment=None):
                                  stderr=subprocess.STDOUT, env=environment)
 
 
-def start_build(folder):
-    """Start compiling the logic in folder; simulate takes what this returns as built."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    name = simulator()
-    compiled = folder / ("logic_%s" % name)
-    log, process = child(["--build", name, str(compiled)], folder / "build.log")
-    return name, compiled, log, process
-
-
-def finish_build(built, folder):
-    name, compiled, log, process = built
-    code = process.wait()
-    log.close()
-    if code != 0:
-        raise BenchError("the logic did not build in %s (%d); see %s" % (name, code, Path(folder) / "build.log"))
-    return name, compiled
-
-
-def simulate(corner, folder, cycles=None, measured=None, built=None):
-    """Both runs at a corner, side by side as two simulations of one build (started here unless given as
-    built), with the plant's set for it and the measured figures in place of its own; returns the runs'
-    summaries and the simulator's name. The logs are build.log and ramp_DIRECTION.log."""
+def simulate(corner, folder, cycles=None, measured=None):
+    """Both runs at a corner, side by side as two simulations of one build, with the plant's set for it and
+    the measured figures in place of its own; returns the runs' summaries and the simulator's name. The logs
+    are build.log and ramp_DIRECTION.log."""
     if corner not in CORNERS:
         raise BenchError("no plant set for corner %r" % corner)
     measured = dict(measured or {})
     if set(measured) - set(MEASURED) or not all(math.isfinite(value) and value > 0 for value in measured.values()):
         raise BenchError("measured plant figures %r not of %s" % (measured, ", ".join(MEASURED)))
     folder = Path(folder)
-    name, compiled = finish_build(built or start_build(folder), folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    name = simulator()
+    compiled = folder / ("logic_%s" % name)
+    log, process = child(["--build", name, str(compiled)], folder / "build.log")
+    code = process.wait()
+    log.close()
+    if code != 0:
+        raise BenchError("the logic did not build in %s (%d); see %s" % (name, code, folder / "build.log"))
 
     started = []
     for ramp, _ in DIRECTIONS:
@@ -224,8 +212,8 @@ def figures(corner, folder, runs):
     return values, notes
 
 
-def measure(corner, folder, cycles=None, measured=None, built=None):
-    runs, name = simulate(corner, folder, cycles, measured, built)
+def measure(corner, folder, cycles=None, measured=None):
+    runs, name = simulate(corner, folder, cycles, measured)
     values, notes = figures(corner, folder, runs)
     return values, ["logic simulated in %s" % name] + notes
 

@@ -125,7 +125,7 @@ class Corner:
 def test_model_bench_prints_ramp_figures(tmp_path, monkeypatch, capsys):
     import phase_model
     monkeypatch.setattr(phase_model.ramp_bench, "measure",
-                        lambda corner, folder, measured, built=None: ({"ramp_peak_ui": 0.02, "ramp_unlocks": 0, "relock_us": 2.6}, ["note"]))
+                        lambda corner, folder, measured: ({"ramp_peak_ui": 0.02, "ramp_unlocks": 0, "relock_us": 2.6}, ["note"]))
     assert phase_model.temperature_runs(Corner(tmp_path), FIGURES) == 0
     printed = capsys.readouterr().out
     assert "ramp_peak_ui = 0.02\n" in printed and "ramp_unlocks = 0\n" in printed and "relock_us = 2.6\n" in printed
@@ -134,7 +134,7 @@ def test_model_bench_prints_ramp_figures(tmp_path, monkeypatch, capsys):
 def test_model_bench_fails_when_the_ramp_cannot_run(tmp_path, monkeypatch, capsys):
     import phase_model
 
-    def broken(corner, folder, measured, built=None):
+    def broken(corner, folder, measured):
         raise ramp.BenchError("no plant set")
     monkeypatch.setattr(phase_model.ramp_bench, "measure", broken)
     assert phase_model.temperature_runs(Corner(tmp_path), FIGURES) == 1
@@ -170,11 +170,3 @@ def test_simulate_refuses_an_unknown_corner_or_garbled_plant(tmp_path):
         ramp.simulate("tt", tmp_path, measured={"pump_unit_amp": float("nan")})
     with pytest.raises(ramp.BenchError):
         ramp.simulate("tt", tmp_path, measured={"pump_amp": 75e-6})
-
-
-def test_a_failed_build_stops_the_ramp(tmp_path):
-    import subprocess
-    process = subprocess.Popen([sys.executable, "-c", "raise SystemExit(3)"])
-    log = open(tmp_path / "build.log", "w")
-    with pytest.raises(ramp.BenchError, match="did not build"):
-        ramp.finish_build(("icarus", tmp_path / "logic_icarus", log, process), tmp_path)
