@@ -164,7 +164,6 @@ def run_whole(corner, name, writes, first_edge, stop, tail_volts, extra_vectors=
 
 def main():
     corner = spice.Corner()
-    spice.yield_to_slowest_corner(corner)
     figures = {}
     start = loop.cpu_seconds()
     blocks, _ = loop.shared_blocks(corner)

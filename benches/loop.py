@@ -794,7 +794,6 @@ def false_lock():
 
 def main():
     corner = spice.Corner()
-    spice.yield_to_slowest_corner(corner)
     figures = {}
     start = cpu_seconds()
     setup, shared, target_nodes = presets_and_edges(corner)

@@ -112,17 +112,6 @@ def yield_to_closed_loop():
     os.nice(BLOCK_BENCH_NICENESS)
 
 
-# The closed-loop benches at ff take about twice the CPU of tt and ss and end last, so the other corners'
-# closed-loop benches give them the cores first, and still come before the block benches.
-SLOWEST_CORNER = "ff"
-OTHER_CORNER_NICENESS = 5
-
-
-def yield_to_slowest_corner(corner):
-    if corner.name != SLOWEST_CORNER:
-        os.nice(OTHER_CORNER_NICENESS)
-
-
 def run(folder, name, deck, timeout_steps=None):
     """Run one deck in batch mode in its own folder; raise on any ngspice error."""
     folder, deck_path, log_path = prepare(folder, name, deck)
