@@ -1246,6 +1246,24 @@ Run time at ff
   the whole run of 7cbcb36; presets 2.8 minutes (3.5), target run 4.3 (6.4), settling run 25.7 minutes
   and 1524 s of CPU (28.7 minutes, 1721 s). The cycles bench's target run gave that run's cycles to every
   digit, and its first prerun now overlaps the PFD's zero-charge deck.
+* The cycles bench's main run at ff rejects 19% of its time points (1945 of 10303 over 326 ns, copy of
+  a deck, ngspice ``rusage``), with 11.3 Newton iterations a point; the far flag's share of that is about
+  4% (clock gates, under Far flag). What rejects the rest is not found.
+* After about 24 minutes of a whole run only the ff loop and cycles decks still run, so four to six cores
+  stand idle and the two serial chains set the run's time. Two trials, both taken out again after the
+  whole run of e485b8f below:
+
+  - The closed-loop benches at tt and ss at niceness 5, so that in the first 20 minutes, when every core
+    is taken, the ff chains would get theirs first. No figure depends on it.
+  - Model bench: the ring sweep one current a deck (nine decks side by side), and the logic for the ramp
+    runs compiled while the blocks run. At tt (signoff sim) every figure but the CPU ones came out the
+    same, in 110 s of wall time against 159 s. This bench sets the faults' time: the pump fault's model
+    bench runs two corners and then the third.
+* Whole ``.ci/run`` of 39915da (clean clone, empty HOME, eight cores): 51 minutes (3073 s), exit 0,
+  SIGNOFF OPEN, spec check 2724 s and faults 330 s. It is no measure of the change: we ran the model bench
+  at tt and ``signoff run signoff/ring.toml`` (four jobs) beside its last 20 minutes. Before that the loop
+  and cycles benches at ff had started 4.9 and 5.5 minutes in (4.3 and 4.6 in the run of 8f7a780, with
+  no other change before them), so the dispatch behind the spacing samples varies by about a minute.
 
 Far flag
 --------
