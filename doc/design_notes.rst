@@ -1264,6 +1264,25 @@ Run time at ff
   at tt and ``signoff run signoff/ring.toml`` (four jobs) beside its last 20 minutes. Before that the loop
   and cycles benches at ff had started 4.9 and 5.5 minutes in (4.3 and 4.6 in the run of 8f7a780, with
   no other change before them), so the dispatch behind the spacing samples varies by about a minute.
+* Whole ``.ci/run`` of e485b8f (both trials above and the ring's configuration; clean clone, empty HOME,
+  eight cores, beside it only a one-second LVS run): 63 minutes (3764 s), exit 0. kosphase: SIGNOFF OPEN, spec
+  check 2922 s, faults 301 s, every figure as in the run of 8f7a780 (lock 0.0182, 0.0161 and 0.00077 UI,
+  step mismatch 7.16, 12.34 and 10.43%, ref_spur -38.2, -52.7 and -49.4 dBc, power 24.58 mW). ring:
+  SIGNOFF OPEN (LVS listed), spec 510 s, the ring bench on the extraction taking 384, 368 and 509 s at
+  tt, ss and ff. The loop and cycles benches at ff started 4.6 and 5.1 minutes in and ended 48.4 and
+  48.7 minutes in. Every closed-loop bench took more CPU than in the run of 8f7a780 for the same
+  figures: loop 1636, 1214 and 2880 s (1258, 1059 and 2542), cycles 1018, 1023 and 2803 s (809, 742 and
+  2132), so its decks ran slower per step. With tt and ss niced those benches ran on to about 30
+  minutes, beside the ff decks, where they had ended by 23; the decks are memory-bound (about 1.5 GB
+  each), and we take that longer overlap as the likely cause. Both trials are out again. The ring's
+  configuration runs after the kosphase one and adds its 8.5 minutes.
+* Whole ``.ci/run`` of f133744 (the closed-loop and model benches as in 8f7a780, with the ring's
+  configuration; clean clone, empty HOME, eight cores, beside it only doc/results.py near its end): 55 minutes (3311 s),
+  244 minutes of CPU, exit 0. kosphase: spec check 2550 s, faults 268 s, every figure as before; ring:
+  spec 463 s. The loop and cycles benches at ff started 5.0 and 5.9 minutes in and ended 40.5 and 42.5
+  minutes in. CPU (tt, ss, ff): loop 1389, 1168 and 2551 s, cycles 913, 773 and 2181 s. So the kosphase
+  run alone takes 47 minutes, over the 45 minutes that were to leave room for the ring and the flow, and
+  the ring's configuration brings the whole run to 55 of the budget's 60; the flow is not in it yet.
 
 Far flag
 --------

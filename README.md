@@ -62,18 +62,22 @@ yet.
 <!-- results stop -->
 
 The table was written by `doc/results.py` from signoff's own table of the last whole run made here:
-`.ci/run` in a clean clone of commit 8f7a780 with an empty HOME on this machine's eight cores. Its spec
-check ended OPEN (18 of 22 items passed: the three flow rows are not built, and one logic bench case
-fails, both listed) after 2448 s; the three faults passed in 278 s; 687 unit tests passed; the whole run
-took 46 minutes (2744 s) and 215 minutes of CPU, exit 0. The commits after 8f7a780 change the docs only.
-Rows not met, and parts not built, are listed with their reasons in `signoff/pending`, which CI prints.
+`.ci/run` in a clean clone of commit f133744 with an empty HOME on this machine's eight cores. Its
+kosphase spec check ended OPEN (18 of 22 items passed: the three flow rows are not built, and one logic
+bench case fails, both listed) after 2550 s, and the three faults passed in 268 s. The ring's
+configuration then ended OPEN: DRC, pex, its layout fault and ring_spacing on the extraction (0.029,
+0.021 and 0.071% at tt, ss and ff) passed, and LVS fails on the schematic's wire capacitors (listed).
+688 unit tests passed, and the whole run took 55 minutes (3311 s) and 244 minutes of CPU, exit 0. The
+commits after f133744 change the docs only. Every figure in the table is from the schematic; the
+kosphase benches do not simulate the ring's extraction yet. Rows not met, and parts not built, are
+listed with their reasons in `signoff/pending`, which CI prints.
 `doc/tuning_tt.png`, `doc/lock_tt.png` and `doc/phase_noise.png` are still the ones drawn from the tt
 benches of the earlier whole run of c2766ea (by `doc/plots.py` and `doc/plot_phase_noise.py`); the
 circuits they show are unchanged except for the far flag's load. CPU of each closed-loop bench in the
-run of 8f7a780 (tt, ss, ff): loop 1258, 1059 and 2542 s (each with the corner's shared presets and its
-operating-point runs), cycles 809, 742 and 2132 s. In that run, as in the run of 881e802, the settling
-run at tt gave lock 0.0182 UI and step mismatch 7.2%, against 0.0159 UI and 16.8% in the run of 7cbcb36
-on the same circuits; ss and ff gave the same figures to the printed digits (design notes).
+run of f133744 (tt, ss, ff): loop 1389, 1168 and 2551 s (each with the corner's shared presets and its
+operating-point runs), cycles 913, 773 and 2181 s. The settling run at tt gives lock 0.0182 UI and step
+mismatch 7.2% since the run of 881e802, against 0.0159 UI and 16.8% in the run of 7cbcb36 on the same
+circuits; ss and ff give the same figures to the printed digits (design notes).
 
 How each closed-loop figure is made:
 
@@ -158,8 +162,7 @@ Other benches:
     make crossings  # each block's bench once at the crossings of the specification's ranges (doc/crossings.rst)
     make layout     # the ring's GDS into build/gds (make signoff builds it first)
 
-`make test` took 113 minutes on two cores in the last whole run (52 minutes on eight cores for the commit
-before). One bench at one corner:
+`make test` took 55 minutes on eight cores in the last whole run (f133744). One bench at one corner:
 `signoff sim signoff/kosphase.toml loop --corner tt`.
 
 ## Tools
