@@ -1372,7 +1372,9 @@ Far flag
   less and always set at 0.80 or more. An always-open gate of the same cell at the head of the capture's
   delay chain brought the ends back to 0.45 and 0.75 (smallest set 0.505, 0.556 and 0.553, largest clear
   0.704, 0.705 and 0.655 at tt, ss and ff). The flag then reached the logic 714 to 971 ps after the PFD's
-  reset (474 to 795 before), the capture margin fell to 213 ps at ff, and the block drew 320, 304 and
+  reset (474 to 795 before), so the far_flag bench's first ss run with that gate found the flag between
+  levels at REF's falling edge after a one-period gap; the trial's bench held REF high 3.8 ns instead of
+  3.5 (the loop's REF is high for 10 ns), the capture margin fell to 213 ps at ff, and the block drew 320, 304 and
   335 uW (375, 340 and 412). The PFD bench moved by under 1 ps (zero-charge point 7.6, 15.6 and 3.6 ps)
   and the logic bench gave the same single listed miss at 0.75.
 * What the gates bought at ff (copies of that run's decks, ngspice ``rusage``): the settling deck's first
