@@ -276,6 +276,159 @@ Ring redrawn (design review R3-3, R3-2's phase wire)
   caught (KLayout ``m4.3``, 24 places), and LVS stays open on the ``Cwire`` row of ``signoff/pending``:
   SIGNOFF OPEN.
 
+Extraction in the loop (design review R3-2, R3-3): built on a branch, not in the product yet
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The extraction was put into every kosphase bench on the branch ``ring-extraction`` (commit 0a5224f).
+Every run below is a ``signoff sim`` of one bench at one corner, or ``benches/crossings.py``, in a work
+tree of that branch, on the ring's capacitance extraction. Every row met before was met there at tt, ss
+and ff except correction at tt, which counted one wrong sign (two before the target run was retaken at
+the held code, below). A row once met may not be missed, so the branch is not merged and the product's
+benches still simulate the schematic with its ``Cwire`` estimates; no whole run of the branch was made.
+
+* On the branch ``spice/ring.spice`` has lost its 14 ``Cwire`` estimates, and the ring's cell in
+  ``signoff/kosphase.toml`` has its layout key with capacitance extraction. Every bench that simulates the
+  ring names it in its ``cell`` list (tuning, dac, spacing, pfd, loop, cycles, model, false_lock), so
+  signoff hands each of them the ring's extraction in ``$SIGNOFF_NETLIST`` beside the schematics of the
+  other listed blocks. A deck that brings its own model of a block (the settling run's behavioural ring
+  and divider) includes a copy of that netlist without them. The settling run's behavioural ring is
+  fitted to the extracted ring at its corner, around 2.2 mA (the extraction needs 2.10 to 2.37 mA for
+  800 MHz over the corners, ring bench), where the schematic's fit sat around 2.0 mA.
+* The model bench reads the stage devices' sizes for its noise from the schematic, since the extraction
+  renames its devices; LVS matches the two device for device.
+* ``signoff run signoff/ring.toml --only lvs,drc,pex`` (branch work tree): LVS passes with the ``Cwire``
+  lines gone, so the ring's configuration would no longer need its listed LVS row.
+* ``make crossings`` runs the tuning bench too, and hands every bench the drawn ring's extraction from
+  ``signoff extract``.
+
+Bands on the extraction (tuning bench; ``signoff sim signoff/kosphase.toml tuning`` one corner a run,
+and ``benches/crossings.py`` for the two passives crossings, all in the branch's work tree with the band ladder
+as it is):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - band 0, code 0 (MHz)
+     - band 15, full code (MHz)
+     - least overlap
+     - band for 800 MHz
+     - tail at full code
+   * - tt
+     - 420.7
+     - 1134.8
+     - 37.0%
+     - 9
+     - 1.352 V, 3.507 mA
+   * - ss
+     - 400.7
+     - 981.6
+     - 36.6%
+     - 13
+     - 1.301 V, 2.876 mA
+   * - ss -40 C 1.71 V
+     - 349.6
+     - 1064.5
+     - 41.1%
+     - 12
+     - 1.438 V, 3.324 mA
+   * - ff
+     - 451.4
+     - 1269.4
+     - 37.6%
+     - 6
+     - 1.372 V, 4.203 mA
+   * - ss 125 C 1.71 V, low passives
+     - 519.8
+     - 1192.1
+     - 33.0%
+     - 3
+     - 1.437 V, 3.939 mA
+   * - ff -40 C 1.89 V, high passives
+     - 332.1
+     - 967.8
+     - 38.9%
+     - 14
+     - 1.262 V, 3.009 mA
+
+* band_high is at least 840 MHz at ss, at ss -40 C 1.71 V and at the ff high-passives crossing (981.6,
+  1064.5 and 967.8 MHz). The ladder is kept as it is: band 0 at code 0 reaches 519.8 MHz at the
+  low-passives crossing, so the base could grow by about 15% before band_low fails there, but no point
+  needs it. With low passives at full code the band units and the DAC's largest cells sit 3 and 37 mV
+  inside triode at the top band; 800 MHz there is in band 3.
+* The loop's gains come from the benches at each corner as before: the DAC step and ring gain from the
+  settling run's own fits (tt: 88.3 kHz a code, 287.6 MHz/mA), the I_cp code and the integral shift from
+  the calibration's rule on the measured gains (tt: code 7, shift 4; ss: code 7, shift 3). Nothing in
+  the RTL or the presets changed for the extraction.
+* Spacing bench on the extraction, 30 mismatch samples a corner (``signoff sim ... spacing``, one corner a
+  run): 0.661, 0.780 and 0.582% at tt, ss and ff (3 sigma about the mean), against 0.712% at ss on the
+  schematic in the whole run of 26693bf. ss keeps 0.02 points of margin; every sample found its code in
+  band 8.
+
+Closed loop on the extraction (branch work tree, one bench and one corner a run, several side by side):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - lock (UI)
+     - 0.0077
+     - 0.0239
+     - 0.0090
+   * - step mismatch (model_agreement)
+     - 8.4%
+     - 17.1%
+     - 11.5%
+   * - rest_from_arbiter_ps (settled)
+     - +9.5 (no)
+     - +33.1 (no)
+     - -0.6 (no)
+   * - count / wrong signs
+     - 0 / 1
+     - 0 / 0
+     - 0 / 0
+   * - ref_spur (dBc)
+     - -42.4
+     - -49.0
+     - -45.2
+   * - power (mW)
+     - 25.2
+     - 22.9
+     - 29.0
+   * - loop bench CPU (s)
+     - 3251
+     - 2952
+     - 6452
+   * - cycles bench CPU (s)
+     - 2349
+     - 2091
+     - 4729
+
+* Model bench at tt only: jitter estimate 8.05 ps at N = 12 (device noise and simulated sensitivities),
+  relock 2.90 us, bandwidth 2.03 MHz, ramp_phase 0.0330 UI, ramp_lock 0. ss and ff were not run.
+* Every settling run stopped at its 55-cycle count limit unsettled. At tt the error still walks down about
+  1 ps a cycle through its last 25 cycles (+11.8 to -7.6 ps), crossing the arbiter's zero, so the +9.5 ps
+  is a point on the walk (pending ``tdc-rest-point``).
+* Correction at tt: the one wrong sign is a judged cycle at +6.0 ps with -0.9 fC. In that run the charge
+  runs along one line through the judged cycles near rest (+6.0, +7.2 and +10.4 ps give -0.9, +1.7 and
+  +4.6 fC), which crosses zero about 6.5 ps later than the in-situ zero of the target run. The target run
+  held FB 73 ps early with -24 fC a cycle, a reach of 39 ps at the PFD bench's pump slope (about 0.62 mA by the in-situ zero's arithmetic), and
+  the main run's own charge grows about 1.3 fC a ps near rest at tt but hardly 0.1 fC a ps at ss (13 fC
+  at +11 ps, 15 fC at +34 ps, UP and DN charges both rising with the error). The charge is not one line
+  of the error, so an in-situ zero taken 39 ps away misses the zero where the loop rests.
+* Retaking the target run at the held code when its reach passes 10 ps (on the branch) moved the tt
+  in-situ zero from -34.1 to -27.7 ps and left one wrong sign: the held run did not sit still, its error
+  moving from -58 to +0.5 ps in its last five cycles, so the first run's -24 fC a cycle did not stand for
+  four DAC codes as the held code assumes; the cause is not found. It adds 600 to 700 s of CPU at tt and ff.
+* A 0 V meter in series with the pump's tail port (scratch copy of the branch) gave the same charges as
+  the switches' drain currents to within 0.5 fC in the target run at tt, so the charge is read right.
+* Where it stands: the charge at one error depends on more than the error, which is the pump's scatter of
+  design review R2-3 (pending ``correction-scatter-ff``), now seen at tt on the extraction. The branch
+  waits for that mend, and for the cycles runs of both signs, before it can be merged.
+
 Bias, band bank and DAC
 -----------------------
 

@@ -480,8 +480,10 @@ every REF edge, and the ring bench on the extraction and on the schematic at ss 
        stop device at one 1 um finger: the top band reaches at least 1.1 GHz at full code at every point
        on the schematic, and the extraction's 800 MHz currents are 21 to 69% below the ladder's full code.
      - Tuning and dac benches at tt, ss, ss -40 C 1.71 V and ff, both passives crossings, spacing at ss;
-       ring bench on the extraction (design notes, Top band's room). band_high on the extraction waits
-       for the extraction in the kosphase benches (pending ``ring-layout``).
+       ring bench on the extraction (design notes, Top band's room). On the branch ``ring-extraction``
+       the tuning bench on the extraction gives band_high 981.6, 1064.5 and 967.8 MHz at ss, ss -40 C
+       1.71 V and the ff high-passives crossing (design notes, Extraction in the loop); the branch is not
+       merged (pending ``ring-layout``).
    * - R3-3
      - The drawing turns two stages by 90 degrees, carries 35.7 fF of wire on each phase node, does not
        draw the phase wires to the buffers, and LVS has never passed.
@@ -491,8 +493,10 @@ every REF edge, and the ring bench on the extraction and on the schematic at ss 
        wire on each phase node (design notes, Ring redrawn). The schematic loses its Cwire and the
        kosphase benches simulate the extraction: not built yet.
      - ``signoff run signoff/ring.toml``: DRC and pex pass, ring_spacing on the extraction at tt, ss and
-       ff; LVS against a scratch copy without the Cwire lines (38 devices, 11 ports). LVS in sign-off and
-       the extraction in the kosphase benches wait (pending ``ring-layout``, ``ring:lvs:ring``).
+       ff; LVS against a scratch copy without the Cwire lines (38 devices, 11 ports). On the branch
+       ``ring-extraction`` the ``Cwire`` lines are gone, LVS passes and every kosphase bench simulates the
+       extraction, spacing's 30 samples included; correction misses at tt there by one cycle, so it is
+       not merged (pending ``ring-layout``, ``ring:lvs:ring``).
    * - R3-4
      - ref_spur is judged with REF at the pump's zero-charge point, not where the loop rests.
      - serious
