@@ -4,7 +4,7 @@
 The reset test starts from the simulator's unknown state, once with REF stopped and once with REF running,
 asserts reset, releases it and reads every output bit, every register address among them, at each check
 point after the release. It prints unknown_outputs, the output bits found unknown after reset, summed over
-both. The cases (benches/logic_cases, cocotb in Icarus) close the loop around model/plant.py one REF cycle
+both. The cases (tests/cases/logic, cocotb in Icarus) close the loop around model/plant.py one REF cycle
 at a time; the bench prints failures, the failed checks summed over every case, and cases, the cases run.
 A case that fails is listed by name with its misses; the bench fails only when it cannot run.
 """
@@ -25,7 +25,7 @@ SOURCES = ["divide.sv", "band_search.sv", "lut_cal.sv", "sequencer.sv", "tdc_dec
 TOP = "kosphase_ctrl_reset"
 TEST_TOP = ROOT / "tests/rtl" / ("%s.sv" % TOP)
 CASES = ["stopped", "running"]
-RUNNER = ROOT / "benches/logic_cases/run.py"
+RUNNER = ROOT / "benches/logic_harness/run.py"
 LISTED = ROOT / "tests/cases/logic_listed_misses.txt"
 OUTPUT_BITS = 103
 COUNT = re.compile(r"^unknown_bits (\S+) (\S+)$", re.MULTILINE)

@@ -25,7 +25,8 @@ from pathlib import Path
 import numpy
 
 ROOT = Path(__file__).resolve().parent.parent
-CASES = ROOT / "benches/logic_cases"
+CASES = ROOT / "tests/cases/logic"
+HARNESS = ROOT / "benches/logic_harness"
 TOP = "kosphase_ctrl"
 # the model bench's own limit of side-by-side runs
 BUILD_JOBS = 3
@@ -121,9 +122,11 @@ def build(name, folder):
 def run(name, folder, result):
     """One ramp run (ramp_cases) on a compiled logic; its settings come in the environment."""
     from cocotb_tools.runner import get_runner
+    # the runner hands its own sys.path to the simulator's Python
+    sys.path[:0] = [str(path) for path in (CASES, HARNESS, ROOT) if str(path) not in sys.path]
     get_runner(name).test(hdl_toplevel=TOP, hdl_toplevel_lang="verilog", test_module="ramp_cases", build_dir=folder,
-                          test_dir=str(CASES), results_xml=str(result),
-                          extra_env={"PYTHONPATH": "%s:%s" % (CASES, ROOT), "COCOTB_RANDOM_SEED": "1"})
+                          test_dir=str(folder), results_xml=str(result),
+                          extra_env={"COCOTB_RANDOM_SEED": "1"})
 
 
 def child(arguments, log_path, environment=None):

@@ -7,15 +7,18 @@ from cocotb_tools.runner import get_runner
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
+CASES = ROOT / "tests/cases/logic"
+# the runner hands its own sys.path to the simulator's Python
+sys.path[:0] = [str(CASES), str(HERE), str(ROOT)]
 
 
 def main(build, result, wanted="", rtl=str(ROOT / "rtl"), module="cases"):
     runner = get_runner("icarus")
     runner.build(sources=sorted(Path(rtl).glob("*.sv")), hdl_toplevel="kosphase_ctrl", build_dir=build,
                  timescale=("1ns", "1ps"), always=True, build_args=["-g2012"])
-    runner.test(hdl_toplevel="kosphase_ctrl", test_module=module, build_dir=build, test_dir=str(HERE),
+    runner.test(hdl_toplevel="kosphase_ctrl", test_module=module, build_dir=build, test_dir=build,
                 results_xml=str(Path(build) / "results.xml"),
-                extra_env={"PYTHONPATH": "%s:%s" % (HERE, ROOT), "LOGIC_CASES": wanted,
+                extra_env={"LOGIC_CASES": wanted,
                            "LOGIC_CASES_RESULT": str(result), "COCOTB_RANDOM_SEED": "1"})
 
 
