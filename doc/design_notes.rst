@@ -425,9 +425,130 @@ Closed loop on the extraction (branch work tree, one bench and one corner a run,
   four DAC codes as the held code assumes; the cause is not found. It adds 600 to 700 s of CPU at tt and ff.
 * A 0 V meter in series with the pump's tail port (scratch copy of the branch) gave the same charges as
   the switches' drain currents to within 0.5 fC in the target run at tt, so the charge is read right.
-* Where it stands: the charge at one error depends on more than the error, which is the pump's scatter of
-  design review R2-3 (pending ``correction-scatter-ff``), now seen at tt on the extraction. The branch
-  waits for that mend, and for the cycles runs of both signs, before it can be merged.
+* Where it stands: the charge at one error depended on more than the error, the pump's scatter of design
+  review R2-3, now seen at tt on the extraction. Its cause is the step cap, and a time grid mends it at
+  tt (below, Pump's scatter); at ff the gridded cycles bench overran signoff's 90-minute time-out, so the
+  branch waits for a cheaper ff cycles bench, and for the cycles runs of both signs, before it can be
+  merged.
+
+Pump's scatter (design review R2-3)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+* Cause: the cycles decks' 45 ps step cap is also the step the simulator takes across the comparison's
+  edges. Its truncation-error check lets one 45 ps step cross REF's edge at the PFD's input (0.05 to
+  1.00 V in one step) and the pump switches' edges, so each edge lands where the step grid falls. In the
+  extracted-ring main run at tt the pulses' half-peak starts and ends moved by about one step from cycle
+  to cycle at like errors (DN start 558 to 568 against 601 to 607 ps after REF), about 600 uA times
+  45 ps, 25 to 30 fC; REF's interpolated crossing, which should repeat exactly, spreads by 5.4 ps.
+* Mend: a time grid. A PWL source on a node of its own, not connected to the circuit, puts an ngspice
+  breakpoint every 5 ps from 0.4 ns before to 1.6 ns after each REF edge, which covers REF's and FB's
+  edges and the pump's pulses (up 612 to 1145 ps, down 588 to 1080 ps after REF at tt). Built in the
+  cycles run on the branch ``ring-extraction`` only (commit 77d5b9c); the product's cycles run has no
+  grid yet.
+* A/B on one main deck (the main run of the branch's cycles bench at tt, extracted ring, run again by
+  hand with only its numerics changed; the ten judged cycles; residual of a straight line of charge
+  against error):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Numerics
+     - time points
+     - CPU (s)
+     - charge residual rms / max (fC)
+     - DN charge (fC)
+     - largest error step (ps)
+     - REF crossing spread (ps)
+   * - 45 ps cap, as the bench
+     - 7,578
+     - 737
+     - 5.24 / 10.1
+     - 241.0 to 263.7
+     - 19.7
+     - 5.4
+   * - grid from 0.2 to 1.6 ns after REF
+     - 27,051
+     - 1,681
+     - 0.26 / 0.48
+     - 231.8 to 235.1
+     - 10.5
+     - 5.9
+   * - grid from -0.4 to 1.6 ns
+     - 35,565
+     - 1,992
+     - 0.07 / 0.14
+     - 229.5 to 237.5
+     - 16.1 (the first; then 10.4 at most)
+     - 0.0
+   * - 10 ps cap, reltol 1e-4, chgtol 1e-14
+     - 47,115
+     - 3,700
+     - 0.21 / 0.38
+     - 225.4 to 225.7
+     - 22.7
+     - 0.3
+
+* So the charge groups collapse: with the grid the charge is one line of the error (0.63 fC a ps at tt),
+  and the error moves smoothly from cycle to cycle (this deck's held code came from the ungridded target
+  run, so its ring runs slow and the error climbs 1 to 16 ps a cycle against a net 9 to 46 fC). The wider
+  grid also takes the numerical spread out of the error's own measurement.
+* The whole cycles bench on the branch at tt, with the grid in every run that has a REF edge (``signoff
+  sim ... cycles --corner tt``, extracted ring, one bench at a time beside other decks):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cycles bench at tt
+     - no grid (commit 0a5224f)
+     - grid 0.2 to 1.6 ns (scratch)
+     - grid -0.4 to 1.6 ns (commit 77d5b9c)
+   * - target run's reach (ps)
+     - 38.6, so retaken at the held code
+     - 3.1
+     - 6.0
+   * - wrong_sign (judged)
+     - 1
+     - 0
+     - 0
+   * - charge residual rms / max (fC)
+     - 5.24 / 10.1
+     - 0.84 / 1.90
+     - 0.12 / 0.25
+   * - where the charge line crosses zero, from the in-situ zero (ps)
+     - +1.0
+     - -0.4
+     - -0.3
+   * - ref_spur (dBc)
+     - -42.4
+     - -37.5
+     - -41.9
+   * - power (mW)
+     - 25.2
+     - 25.2
+     - 25.2
+   * - main run / bench CPU (s)
+     - 737 / 3102
+     - 1786 / 4077
+     - 1784 / 4086
+
+* So on the extracted ring at tt the correction row holds with the grid, and the in-situ zero sits
+  within 0.3 ps of where the main run's charge changes sign. The judged errors still walk (-11 to +50 ps
+  with the wide grid): the main run is not at rest, which R2-3's starts of both signs will show. Why the
+  narrow grid's spur was 5 dB higher is not found.
+* With the 10 ps cap and a tenth of the tolerance the charge is one line of the error too, but the ring
+  at this deck's code runs about 0.1% slower than at the 45 ps cap: FB's lag grows from +111 to +306 ps
+  over the fifteen cycles, the pump holding it at +189 fC a cycle by the end. So the 45 ps cap also moves
+  the ring's frequency; the cycles run's prerun sets its code under the same numerics, so its own runs
+  agree, but the step cap's frequency error is not measured against a finer cap at the bench level.
+* At ff the same scatter shows on the branch's main run without the grid: residual 4.84 fC rms, 8.7 fC at
+  most, the DN charge in two groups (208.1 to 218.1 and 231.8 to 234.7 fC), the error jumping by up to
+  39.5 ps between cycles; wrong_sign 0 there, ref_spur -45.2 dBc, bench CPU 6050 s and 89 minutes of
+  wall time beside five other decks, just inside signoff's 90-minute time-out for a bench. The whole
+  cycles bench at ff with the narrow grid did not finish: signoff stopped it at 90 minutes in its main
+  run, 68 ns of 326. So the grid cannot go into the ff bench as it stands: the ff cycles bench must first
+  lose CPU elsewhere (its three timing runs, the held-code rerun, or a grid only where the edges fall).
+* Tried and not kept: ``trtol=1`` on the same main deck (45 ps cap, no grid) ran 11.6 ns in 25 minutes
+  and was stopped.
 
 Bias, band bank and DAC
 -----------------------

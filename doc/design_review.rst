@@ -419,9 +419,12 @@ a PLL design review, with hand arithmetic on the recorded figures and waveforms.
        the judged cycles' error jumps more from cycle to cycle than the pump's charge explains.
      - serious
      - A/B of the cycles decks at a 10 ps step cap and a tenth of the tolerance; starts of both signs.
-     - Not built yet (pending ``correction-scatter-ff``). A cycles run at ff with a 35 ps step cap
-       (design notes, run time at ff) left the judged cycles -7 to +11 ps from the in-situ zero and
-       counted one wrong sign (+5.3 ps, -5.2 fC), the same scatter.
+     - A/B of one main deck at tt (extracted ring): 45 ps cap, a 5 ps time grid over each comparison,
+       and a 10 ps cap with a tenth of the tolerance. The cause is the step cap; the grid and the finer
+       numerics both take the charge's residual from 5.24 to 0.07 to 0.21 fC rms (design notes, Pump's
+       scatter). The grid is in the cycles run on the branch ``ring-extraction`` only, where the tt
+       bench counts no wrong sign; at ff that bench overran signoff's time-out. Starts of both signs:
+       not built yet (pending ``correction-scatter-ff``).
    * - R2-4
      - The ramp and relock rows take the band ladder, drift, offsets, spacings and delays from typed-in
        sets; only the DAC step, ring gain and pump unit are measured at the corner, and the DAC is linear.
