@@ -531,10 +531,18 @@ Pump's scatter (design review R2-3)
      - 1786 / 4077
      - 1784 / 4086
 
-* So on the extracted ring at tt the correction row holds with the grid, and the in-situ zero sits
-  within 0.3 ps of where the main run's charge changes sign. The judged errors still walk (-11 to +50 ps
-  with the wide grid): the main run is not at rest, which R2-3's starts of both signs will show. Why the
-  narrow grid's spur was 5 dB higher is not found.
+* The same bench at ss with the wide grid (commit 77d5b9c): wrong_sign 0 (0 without the grid), charge
+  residual 0.12 / 0.26 fC, the charge line's zero -0.7 ps from the in-situ zero, the error moving at most
+  7.0 ps between cycles; ref_spur -39.4 dBc (-49.0 without the grid), power 22.9 mW; main run 1773 s,
+  bench 5033 s of CPU, 78 minutes of wall time beside two other decks.
+* So on the extracted ring at tt and ss the correction row holds with the grid, and the in-situ zero
+  sits within 0.7 ps of where the main run's charge changes sign. The judged errors still walk (-11 to
+  +50 ps at tt, -10 to +30 ps at ss): the main run is not at rest, which R2-3's starts of both signs will
+  show.
+* ref_spur moves with the numerics, by up to 10 dB (ss). The grid gives the ring short steps over a tenth
+  of each REF cycle, and the 10 ps cap ran the ring about 0.1% slower than the 45 ps cap, so the grid
+  itself may put a REF-periodic phase pattern of up to about 2 ps on the lane edges. Which figure stands
+  for the circuit is not found; a spur judged with one step size through the whole window is not built.
 * With the 10 ps cap and a tenth of the tolerance the charge is one line of the error too, but the ring
   at this deck's code runs about 0.1% slower than at the 45 ps cap: FB's lag grows from +111 to +306 ps
   over the fifteen cycles, the pump holding it at +189 fC a cycle by the end. So the 45 ps cap also moves
@@ -547,6 +555,11 @@ Pump's scatter (design review R2-3)
   cycles bench at ff with the narrow grid did not finish: signoff stopped it at 90 minutes in its main
   run, 68 ns of 326. So the grid cannot go into the ff bench as it stands: the ff cycles bench must first
   lose CPU elsewhere (its three timing runs, the held-code rerun, or a grid only where the edges fall).
+* The ff main deck run again by hand with the wide grid: residual 0.18 / 0.38 fC (4.84 / 8.7 without),
+  the DN charge in one group (193.1 to 202.2 fC after a first cycle of 216.1 at -39 ps), REF's spread
+  0.0 ps, 35,941 time points and 2642 s of CPU against 8,175 and 1481 s. But the error still jumps by up
+  to 35 ps between cycles (-2.2, -15.3, +11.7, +4.3, +18.9 ps) and the charge follows it, so at ff
+  something besides the pump moves the ring's phase from cycle to cycle; not found.
 * Tried and not kept: ``trtol=1`` on the same main deck (45 ps cap, no grid) ran 11.6 ns in 25 minutes
   and was stopped.
 
@@ -2207,6 +2220,14 @@ Run time at ff
   +0.131 ns, no route violation. The step cap moved the tt run's figures (lock 0.0339 UI, rest +42.2 ps
   at 50 ps in the run of 24a4986), so the closed-loop figures still depend on it by more than their
   margins at tt, and model_agreement at ff is within 1.7 points of its limit.
+
+* Whole ``.ci/run`` of 8cbe6bd (clean clone, empty HOME, eight cores; two of our scratch decks, the ff
+  main deck with the time grid and the branch's ss cycles bench, ran beside it for its first 30 minutes):
+  it failed on time-outs. The loop bench at ff passed signoff's 95 minutes and the cycles bench at ff its
+  90, the cycles bench's ff prerun alone running 37 minutes; the logic bench, 134 s on its own, had run
+  50 of its 55 cases when its 30 minutes ran out. Every row that was measured was met; spec check 6370 s.
+  The same circuits and benches passed the project's CI of 71cac50 in 5651 s. The ff closed-loop benches
+  sit within minutes of signoff's time-outs, so a machine shared with anything else fails the run.
 
 Far flag
 --------

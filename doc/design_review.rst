@@ -423,8 +423,9 @@ a PLL design review, with hand arithmetic on the recorded figures and waveforms.
        and a 10 ps cap with a tenth of the tolerance. The cause is the step cap; the grid and the finer
        numerics both take the charge's residual from 5.24 to 0.07 to 0.21 fC rms (design notes, Pump's
        scatter). The grid is in the cycles run on the branch ``ring-extraction`` only, where the tt
-       bench counts no wrong sign; at ff that bench overran signoff's time-out. Starts of both signs:
-       not built yet (pending ``correction-scatter-ff``).
+       and ss benches count no wrong sign; at ff that bench overran signoff's time-out, and the ff
+       main deck rerun with the grid still shows error jumps of up to 35 ps that the charge follows.
+       Starts of both signs: not built yet (pending ``correction-scatter-ff``).
    * - R2-4
      - The ramp and relock rows take the band ladder, drift, offsets, spacings and delays from typed-in
        sets; only the DAC step, ring gain and pump unit are measured at the corner, and the DAC is linear.

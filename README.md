@@ -42,36 +42,35 @@ yet.
 | band_overlap | at least 1 | 36.971 % | ss | met on the schematic | tuning bench, schematic |
 | spacing | at most 0.8 | 0.71189 % | ss, 3sigma of 30 samples | met on the schematic | spacing bench: ring and all buffers with lane loads, schematic, 30 mismatch samples |
 | lock_tt | at most 0.05 | 0.021548 UI | tt | met on the schematic | settling run: 1 us or more after a 0.3 UI step, until settled, behavioural ring and divider through fitted source impedances, every other block schematic |
-| lock | at most 0.05 | 0.023566 UI | ss | met on the schematic | settling run: 1 us or more after a 0.3 UI step, until settled, behavioural ring and divider through fitted source impedances, every other block schematic |
+| lock | at most 0.05 |  UI |  | not measured | settling run: 1 us or more after a 0.3 UI step, until settled, behavioural ring and divider through fitted source impedances, every other block schematic |
 | count_tt | at most 0 | 0  | tt | met on the schematic | cycles run: 5 warm-up and 10 judged REF cycles started in lock, every block schematic, DAC code, target and zero-charge point from its own runs |
-| count | at most 0 | 0  | tt | met on the schematic | cycles run: 5 warm-up and 10 judged REF cycles started in lock, every block schematic, DAC code, target and zero-charge point from its own runs |
-| correction | at most 0 | 0  | tt | met on the schematic | cycles run: 5 warm-up and 10 judged REF cycles started in lock, every block schematic, DAC code, target and zero-charge point from its own runs |
-| ref_spur | at most -32 | -37.868 dBc | ff | met on the schematic | cycles run: 5 warm-up and 10 judged REF cycles started in lock, every block schematic, DAC code, target and zero-charge point from its own runs |
+| count | at most 0 |   |  | not measured | cycles run: 5 warm-up and 10 judged REF cycles started in lock, every block schematic, DAC code, target and zero-charge point from its own runs |
+| correction | at most 0 |   |  | not measured | cycles run: 5 warm-up and 10 judged REF cycles started in lock, every block schematic, DAC code, target and zero-charge point from its own runs |
+| ref_spur | at most -32 |  dBc |  | not measured | cycles run: 5 warm-up and 10 judged REF cycles started in lock, every block schematic, DAC code, target and zero-charge point from its own runs |
 | power | at most 40 | 24.51 mW | tt | met on the schematic | cycles run: 5 warm-up and 10 judged REF cycles started in lock, every block schematic, DAC code, target and zero-charge point from its own runs |
-| model_agreement | at most 20 | 18.264 % | ff | met on the schematic | settling run: 1 us or more after a 0.3 UI step, until settled, behavioural ring and divider through fitted source impedances, every other block schematic |
+| model_agreement | at most 20 |  % |  | not measured | settling run: 1 us or more after a 0.3 UI step, until settled, behavioural ring and divider through fitted source impedances, every other block schematic |
 | jitter | at most 15 | 9.998 ps | tt | met on the schematic | model bench: phase-domain model from block benches at the corner (jitter an estimate from device noise and simulated sensitivities; ramps and relock through the logic in cocotb) |
 | jitter_stretch | at most 12 | 9.998 ps | tt | met on the schematic (stretch) | model bench: phase-domain model from block benches at the corner (jitter an estimate from device noise and simulated sensitivities; ramps and relock through the logic in cocotb) |
 | ramp_phase | at most 0.05 | 0.032909 UI | tt | met on the schematic | model bench: phase-domain model from block benches at the corner (jitter an estimate from device noise and simulated sensitivities; ramps and relock through the logic in cocotb) |
 | ramp_lock | at most 0 | 0  | tt | met on the schematic | model bench: phase-domain model from block benches at the corner (jitter an estimate from device noise and simulated sensitivities; ramps and relock through the logic in cocotb) |
 | relock | at most 3 | 2.9 us | tt | met on the schematic | model bench: phase-domain model from block benches at the corner (jitter an estimate from device noise and simulated sensitivities; ramps and relock through the logic in cocotb) |
 | bandwidth | at least 1.6, at most 2.4 | 1.7407 MHz | ss | met on the schematic (stretch) | model bench: phase-domain model from block benches at the corner (jitter an estimate from device noise and simulated sensitivities; ramps and relock through the logic in cocotb) |
-| logic_bench | at most 0 | 0  | tt | met | logic bench: Icarus reset test and cocotb bench around the plant |
-| logic_cases | at least 6 | 55  | tt | met | logic bench: Icarus reset test and cocotb bench around the plant |
-| logic_reset | at most 0 | 0  | tt | met | logic bench: Icarus reset test and cocotb bench around the plant |
+| logic_bench | at most 0 |   |  | not measured | logic bench: Icarus reset test and cocotb bench around the plant |
+| logic_cases | at least 6 |   |  | not measured | logic bench: Icarus reset test and cocotb bench around the plant |
+| logic_reset | at most 0 |   |  | not measured | logic bench: Icarus reset test and cocotb bench around the plant |
 | flow_setup | at least 0 | 0.5334 ns | tt | met | logic flow |
 | flow_hold | at least 0 | 0.1306 ns | tt | met | logic flow |
 | flow_route | at most 0 | 0  | tt | met | logic flow |
 <!-- results stop -->
 
 The table was written by `doc/results.py` from signoff's own table of the last whole run made here:
-`.ci/run` in a clean clone of commit 26693bf with an empty HOME on this machine's eight cores. Every row
-was met at every corner, the three flow rows included, and the three faults passed (296 s). The run still
-failed, on its time and on one list row: the correction row, listed in `signoff/pending` from the run before, where ff counted two wrong
-signs, was met at ff this time, and signoff fails a pending row under which nothing fails. That row is out
-of the list since; no whole run has checked the list as it now stands. The kosphase spec check took
-6405 s and the whole run 7285 s (121 minutes), past the project CI's 120-minute limit, on a machine shared
-with the flow's trial runs for its first 20 minutes (pending `ci-time`). The ring's configuration ended
-OPEN on LVS (listed), its spec check passing in 546 s.
+`.ci/run` in a clean clone of commit 8cbe6bd with an empty HOME on this machine's eight cores, shared for
+its first 30 minutes with two of our scratch decks. It failed on time-outs: the loop bench at ff passed
+its 95 minutes and the cycles bench at ff its 90, so lock, model_agreement, count, correction and
+ref_spur have no ff figure from it, and the logic bench, whose 55 cases take 134 s alone, had run 50 of
+them when its 30 minutes ran out. Every other row was met; its kosphase spec check took 6370 s (pending
+`ci-time`). The project's CI of the landed commit 71cac50, with the same circuits and benches, passed in
+5651 s. A row without a figure in the table is one this run could not measure.
 
 Every figure in the table is from the schematic; the kosphase benches do not simulate the ring's
 extraction yet. Rows not met, and parts not built, are listed with their reasons in `signoff/pending`,
