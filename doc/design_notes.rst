@@ -2225,7 +2225,8 @@ Run time at ff
   main deck with the time grid and the branch's ss cycles bench, ran beside it for its first 30 minutes):
   it failed on time-outs. The loop bench at ff passed signoff's 95 minutes and the cycles bench at ff its
   90, the cycles bench's ff prerun alone running 37 minutes; the logic bench, 134 s on its own, had run
-  50 of its 55 cases when its 30 minutes ran out. Every row that was measured was met; spec check 6370 s.
+  50 of its 55 cases when its 30 minutes ran out, so the fault judged on logic_reset failed too. Every row
+  that was measured was met; spec check 6370 s, the whole run 7457 s.
   The same circuits and benches passed the project's CI of 71cac50 in 5651 s. The ff closed-loop benches
   sit within minutes of signoff's time-outs, so a machine shared with anything else fails the run.
 

@@ -68,8 +68,9 @@ The table was written by `doc/results.py` from signoff's own table of the last w
 its first 30 minutes with two of our scratch decks. It failed on time-outs: the loop bench at ff passed
 its 95 minutes and the cycles bench at ff its 90, so lock, model_agreement, count, correction and
 ref_spur have no ff figure from it, and the logic bench, whose 55 cases take 134 s alone, had run 50 of
-them when its 30 minutes ran out. Every other row was met; its kosphase spec check took 6370 s (pending
-`ci-time`). The project's CI of the landed commit 71cac50, with the same circuits and benches, passed in
+them when its 30 minutes ran out, so the fault gain_count_unreset, judged on logic_reset, failed too.
+Every other row was met; the kosphase spec check took 6370 s and the whole run 7457 s (pending `ci-time`).
+The ring's configuration ended OPEN on LVS (listed). The project's CI of the landed commit 71cac50, with the same circuits and benches, passed in
 5651 s. A row without a figure in the table is one this run could not measure.
 
 Every figure in the table is from the schematic; the kosphase benches do not simulate the ring's
