@@ -1048,6 +1048,13 @@ Logic
   relocks take 128 and 133 REF cycles (logic bench of f64a58a, signoff sim), and the model bench at tt
   gave a 2.72 us relock, ramp peak 0.0146 UI and no loss of lock.
 
+* The cocotb cases moved to ``tests/cases/logic``. Failure: the model bench's ramp runs then stopped with
+  ``No module named 'harness'`` (model bench at tt, ``signoff sim``). Cause: cocotb's runner sets the
+  simulator's ``PYTHONPATH`` from its caller's ``sys.path`` and drops the one given in ``extra_env``; the
+  cases had been found only because they sat in the test folder. Fix: the runner's caller puts the cases,
+  the harness and the root on its ``sys.path``, and the test folder is the build folder. Logic bench
+  (55 cases, 0 failures) and model bench at tt then ran.
+
 Logic flow
 ----------
 
