@@ -20,10 +20,13 @@ test:
 unit:
 	python3 -m pytest -q tests
 
+# the configurations run side by side, each printed whole when it ends; the ring's took 8 to 11 minutes
+# after the kosphase one (design notes, Run time at ff)
 signoff: layout
-	status=0; \
-	for config in $(CONFIGS); do signoff run $$config -j $(JOBS) || status=1; done; \
-	exit $$status
+	$(MAKE) --no-print-directory -k -j $(words $(CONFIGS)) --output-sync=target $(CONFIGS:signoff/%.toml=signoff-%)
+
+signoff-%:
+	signoff run signoff/$*.toml -j $(JOBS)
 
 pending:
 	@echo "signoff/pending:"

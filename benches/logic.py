@@ -17,7 +17,6 @@ import sys
 import tempfile
 from pathlib import Path
 
-import spice
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl"
@@ -175,6 +174,7 @@ def main(rtl=RTL):
     return 0
 
 
+# Not niced: at niceness 10 beside the closed-loop benches its 134 s of CPU passed its 30 minutes
+# (design notes, Run time at ff).
 if __name__ == "__main__":
-    spice.yield_to_closed_loop()
     sys.exit(main())
