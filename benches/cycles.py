@@ -127,7 +127,7 @@ def corrected_code(code, frequency, target, gain):
     return int(min(max(round(code + (target - frequency) / gain), 0), 4095))
 
 
-def whole_deck(corner, folder, writes, first_edge, stop, tail_volts, extra_vectors=()):
+def whole_deck(corner, folder, writes, first_edge, stop, tail_volts, extra_vectors=(), pump_off=False):
     """Every block on transistors. The logic's lines start at their presets, so the bias lines of the pump,
     DAC and band bank are settled from the operating point on, and the tail starts at the ring bench's
     tail voltage for 800 MHz. ring_en is high from the start and the ring leaves its operating point
@@ -151,17 +151,23 @@ def whole_deck(corner, folder, writes, first_edge, stop, tail_volts, extra_vecto
     # notes, cycles run's start at ss). Cleared, its first FB edge is launched by the (N + 3)th tap edge.
     extra.append(".ic v(xtop.xdivider.armed)=0 v(xtop.xdivider.go)=0")
     extra.append(".options bypass=%d %s" % (loop.BYPASS, loop.TOLERANCE))
+    if pump_off:
+        # With the pump off its source, sink and replica nodes are held by leakage alone (pump-disabled-nodes):
+        # at ff dynamic and then true gmin stepping failed before source stepping found the operating point,
+        # which took the prerun 10 to 44 minutes; source stepping alone takes 4 to 6 (design notes, Run time at
+        # ff). Where plain Newton converges, as at tt and ss, nothing changes.
+        extra.append(".options gminsteps=0")
     # the standing ring at the operating point draws less than the running one, so its tail would start high
     extra.append(".ic v(xtop.tail)=%.6f" % tail_volts)
     return closed_loop.deck("kosphase cycles run", corner, spice.block_includes(corner, BLOCKS), models, extra, control)
 
 
-def run_whole(corner, name, writes, first_edge, stop, tail_volts, extra_vectors=()):
+def run_whole(corner, name, writes, first_edge, stop, tail_volts, extra_vectors=(), pump_off=False):
     folder = corner.folder / name
     folder.mkdir(parents=True, exist_ok=True)
     closed_loop.build_logic(folder)
     closed_loop.write_presets(folder, writes)
-    spice.run(folder, name, whole_deck(corner, folder, writes, first_edge, stop, tail_volts, extra_vectors))
+    spice.run(folder, name, whole_deck(corner, folder, writes, first_edge, stop, tail_volts, extra_vectors, pump_off))
     return spice.read_table(folder / "cycles.txt")
 
 
@@ -197,7 +203,7 @@ def main():
     found = loop.side_by_side({
         "presets": lambda: loop.shared_presets(corner),
         "prerun": lambda: run_whole(corner, "prerun", writes_for(0, TARGET_SHIFT, blocks["code"], idle), 1.0,
-                                    PRERUN_STOP, tail_volts)})
+                                    PRERUN_STOP, tail_volts, pump_off=True)})
     setup, shared = found["presets"]
     figures["presets_read"] = int(shared)
     table = found["prerun"]

@@ -6,6 +6,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
+import closed_loop  # noqa: E402
 import cycles  # noqa: E402
 import spice  # noqa: E402
 
@@ -114,3 +115,20 @@ def test_no_usable_feedback_edge_fails():
         cycles.first_usable_feedback([4.4e-9], 0.4e-9)
     with pytest.raises(spice.SimulationError):
         cycles.first_usable_feedback([], 0.4e-9)
+
+
+def test_only_the_pump_off_prerun_skips_gmin_stepping(tmp_path, monkeypatch):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* none\n")
+    header = tmp_path / "header.spice"
+    header.write_text("* corner\n")
+    for name, value in (("SIGNOFF_HEADER", header), ("SIGNOFF_NETLIST", netlist), ("SIGNOFF_DIR", tmp_path),
+                        ("SIGNOFF_CORNER", "ff"), ("SIGNOFF_VDD", "1.89"), ("SIGNOFF_TEMP", "-40")):
+        monkeypatch.setenv(name, str(value))
+    corner = spice.Corner()
+    writes = closed_loop.presets(5, 2000, [k * 6 for k in range(8)], 48, 10, 3, 6)
+    plain = cycles.whole_deck(corner, tmp_path, writes, 20e-9, 40e-9, 1.16)
+    prerun = cycles.whole_deck(corner, tmp_path, writes, 20e-9, 40e-9, 1.16, pump_off=True)
+    assert "gminsteps" not in plain
+    assert prerun.count(".options gminsteps=0") == 1
+    assert prerun.replace(".options gminsteps=0\n", "") == plain
