@@ -2236,6 +2236,19 @@ Run time at ff
   that was measured was met; spec check 6370 s, the whole run 7457 s.
   The same circuits and benches passed the project's CI of 71cac50 in 5651 s. The ff closed-loop benches
   sit within minutes of signoff's time-outs, so a machine shared with anything else fails the run.
+* The cycles bench's prerun at ff took 44 minutes in the whole run of 8cbe6bd; its operating point went
+  through dynamic and then true gmin stepping, both failing, twice, before source stepping completed.
+  A copy of that deck cut to a 20 ps transient reproduced this only with the benches' ``ngbehavior=hsa``
+  (still in true gmin stepping after 6 minutes when we stopped it); without it dynamic gmin stepping
+  converged, 244 s in all. With ``gminsteps=0`` (source stepping straight after plain Newton fails) the
+  copy took 228 s, and a copy of a prerun deck with a gated far flag (one gate a tap, tried below) 334 s.
+  At tt and ss plain Newton converges (16 and 20 s), so the option changes nothing there. The prerun,
+  the only deck with the pump off (pending ``pump-disabled-nodes``), now carries it; the other cycles
+  decks keep dynamic gmin stepping, which converges for them.
+* The ring's configuration ran after the kosphase one and added 8 to 11 minutes to the whole run; the
+  two configurations now run side by side (``make signoff``, each printed whole when it ends).
+* The logic bench, 134 s of CPU alone, ran past its 30 minutes at niceness 10 in the run of 8cbe6bd;
+  it runs at normal priority now. The tuning and spacing benches stay at niceness 10.
 
 Far flag
 --------
@@ -2420,6 +2433,77 @@ Threshold at half a period and below
 * The logic bench's plant should take the flag's ends as 0.30 and 0.50 of a period (``..._far_low``
   and ``..._far_high``, where 0.45 and 0.70 stand today): no gap of 0.30 or less set it and every gap of
   0.50 or more did, at every corner and crossing.
+
+Clock gates on the taps, tried and not kept
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+* Cause: the sixteen flops stay clocked by the taps at 800 MHz between comparisons, held in reset. In
+  the closed-loop decks at ff their internal nodes take a large share of the Newton iterations, and the
+  loop bench's settling run at ff (4274 s of CPU in the whole run of 26693bf) is the longest serial deck
+  of the whole run, which sits at signoff's 95-minute limit for that bench (pending ``ci-time``).
+* Trial (commit f841e09, branch ``far-gates``): each tap reaches its flop on each side through a kit clock
+  gate (``dlclkp_1``) that the flop's own output opens, so no flop sees a tap edge between comparisons, and
+  an always-open gate of the same cell follows the capture delay, so the capture carries the gates' delay as
+  the flops do. The gate's latch is open while the tap is low, so a gate opened while its tap is high passes
+  only the next rising edge, as the flop alone would have taken it.
+* Three failures on the way (far_flag bench, signoff sim, schematic, or a 30 ns copy of its ff deck):
+
+  - With the always-open gate in front of the ``clkdlybuf4s50`` capture delay, the flag never set at ff:
+    the AND of both outputs came out of the gate 168 ps wide and the delay swallowed it (``capture``
+    peaked at 0.27 V). The gate now follows the delay.
+  - With sixteen gates' enables on them, the ``buf_2`` local buffers of UP and DN drove 25 pins and the
+    AND was 176 ps wide at ff, still swallowed by the delay (its output peaked at 0.69 V). Both buffers
+    are ``buf_4`` now: the AND is 273 ps wide at ff and the capture passes.
+  - One gate a tap for both sides, opened by an ``or2`` of the local outputs, halves the gates. Behind the
+    buffers the ``or2``'s delay put the threshold past half a period (0.504 and 0.554 gaps left clear at
+    tt and ff); with the ``or2`` on UP and DN themselves the flag set between 0.405 and 0.455 at tt and ff
+    for 378 and 402 uW, but at ss a 0.505 gap stayed clear. It would need its capture trimmed again,
+    which we did not do; the gates stay one a flop.
+
+* far_flag bench with the gates (signoff sim, schematic), against the flag without them (design notes
+  above, 8a210d4):
+
+  ===============  ============  =============  ===========  ==========  =============
+  Corner           Smallest set  Largest clear  Capture      Power (uW)  Before: set,
+                                                margin (ps)              clear, power
+  ===============  ============  =============  ===========  ==========  =============
+  tt 27 C 1.8 V    0.355         0.404          179          466         0.404, 0.405, 380
+  ss 125 C 1.71 V  0.355         0.405          313          439         0.405, 0.455, 348
+  ff -40 C 1.89 V  0.354         0.404          113          502         0.354, 0.404, 415
+  ===============  ============  =============  ===========  ==========  =============
+
+  No wrong flag and no held mismatch in 63 comparisons at each corner; the set and clear ends are now
+  the same at the three corners. The flag reaches the logic 740 to 756 ps after the PFD's reset at tt,
+  977 to 1002 at ss and 593 to 606 at ff; the narrowest capture pulse is 171 ps at ff. The crossings
+  (ss -40 C 1.71 V, ff 125 C 1.71 V) were not rerun with the gates.
+* The gates do not save power: each gate's clock inverters switch at 800 MHz as the flop's did, and
+  the block draws 86 to 91 uW more (pending ``far-flag-idle-clock``). What they buy is simulation time at
+  ff. The first 60 ns of copies of the loop bench's settling deck (one ngspice thread each, ``rusage``):
+
+  ======  ====================  ============================  ===========================
+  Corner  Flag                  Newton iterations, points     Transient CPU (s)
+  ======  ====================  ============================  ===========================
+  ff      no gates              20,723, 1,551                 221
+  ff      gates, one a flop     12,531, 1,404                 160
+  ff      gates, one a tap      12,744, 1,407                 198 (machine more loaded)
+  tt      no gates              8,439, 1,387                  104
+  tt      gates, one a flop     8,544, 1,390                  123
+  ======  ====================  ============================  ===========================
+
+  So at ff the gates take 40% of the iterations away and at tt they cost about 20% more time for the
+  added devices; the ff settling run sets the whole run's time and tt does not.
+* Loop and cycles benches at tt with the gates, one a flop (signoff sim, schematic, beside up to eight
+  other runs): lock 0.0240 UI (0.0215 in the whole run of 8cbe6bd), step mismatch 6.9%, rest from the
+  arbiter's zero +31.4 ps (+30.5), settling run 3372 s of CPU (2611 s in that loaded run); count 0,
+  wrong sign 0, ref_spur -43.8 dBc, power 24.54 mW (24.51).
+* Whole ``.ci/run`` of f841e09 (clean clone, empty HOME, eight cores), stopped by us 51 minutes in: the
+  cycles bench at ss counted 7 wrong signs, so the correction row, met before, failed. Its judged cycles
+  sat +4.9 to +9.6 ps from the in-situ zero with -2.6 to -3.9 fC a cycle, and the last one at +14.5 ps
+  with +2.8 fC, so the main run's charge crossed zero about 12 ps later than the target run put it:
+  the scatter of ``correction-scatter-ff``, into which the gated flag moved the ss run's rest. At tt the
+  same run counted none (count 0, ref_spur -43.8 dBc); at ss ref_spur -53.4 dBc and power 22.18 mW. The
+  ff settling run had run 16 minutes and gave no figure. The flag keeps its ungated flops until the
+  cycles run's numerics are mended (pending ``correction-scatter-ff``).
 
 Stand-ins
 ---------
