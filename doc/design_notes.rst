@@ -1134,6 +1134,12 @@ reset test run on the routed netlist with the kit's cell models (``-DFUNCTIONAL 
   slow library and 27.9 mW at the fast one. The flow keeps ``-noabc`` and the 30% margin; no other setting
   was tried for lack of time.
 
+* In the whole run of c092bac, the first with ``make signoff`` running the two configurations under
+  ``make -j 2``, the flow failed at its floorplan: "No rule to make target ... 2_1_floorplan.sdc". The
+  outer make's jobserver reached the flow's make through ``MAKEFLAGS``, which then ran its stages in
+  parallel; run alone, with no ``-j`` above it, it never failed so. ``flow/run.sh`` now clears ``MAKEFLAGS``, ``MFLAGS`` and
+  ``MAKELEVEL``, so the flow's make runs one stage at a time whatever calls it.
+
 Run time and setup margin
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
