@@ -2255,6 +2255,26 @@ Run time at ff
   two configurations now run side by side (``make signoff``, each printed whole when it ends).
 * The logic bench, 134 s of CPU alone, ran past its 30 minutes at niceness 10 in the run of 8cbe6bd;
   it runs at normal priority now. The tuning and spacing benches stay at niceness 10.
+* Whole ``.ci/run`` of e3aa1d2 (the configurations side by side, the logic bench at normal priority, the
+  cycles prerun without gmin stepping, the flow script clearing ``MAKEFLAGS``; clean clone, empty HOME,
+  eight cores, nothing else on the machine): 6654 s, exit 0. kosphase ``SIGNOFF PASS``, spec check 6236
+  s, faults 369 s; the ring's configuration ``SIGNOFF OPEN`` (LVS listed), done 13 minutes in.
+* Its figures are those of the run of 26693bf to the printed digits (lock 0.0215, 0.0236 and 0.0213 UI,
+  step mismatch 5.6, 7.5 and 18.3%, rest from the arbiter's zero +30.5, -3.3 and +2.9 ps, jitter 10.0,
+  8.1 and 7.8 ps, relock 2.90, 2.88 and 2.74 us, flow setup +0.533 and hold +0.131 ns) but the cycles run
+  at ff, whose prerun now finds another operating point: in-situ zero -31.5 ps (-19.0), ref_spur -41.5
+  dBc (-37.9), count 0 and no wrong sign, power 28.2 mW.
+* Its timeline, minutes from the run's start: the loop and cycles benches started 12.0 to 15.4 in,
+  behind the tuning bench, the 90 spacing samples and the ring's configuration. At ff the loop bench's
+  presets took 12.7 minutes, its target run 15.2 and its settling run 63.5 (4486 s of CPU); the bench
+  ended 91.3 minutes after it started, 3.7 inside its time-out, and 104.7 into the run. The cycles bench
+  at ff took 70.7 minutes, the flow 49 (27 of them in detailed routing, on four cores). From 68 minutes in
+  only the two ff benches ran, and from 86 only the loop bench's settling deck.
+* So the run is inside the CI's 120 minutes by 9, and the loop bench at ff inside its 95 by 4: a machine a
+  few percent slower fails it. The presets and the target run at ff ran at a third of their speed alone
+  (12.7 against 2.8 minutes, 15.2 against 4.3) beside the tt and ss closed-loop benches, the model benches
+  and the flow; the settling run at ff, 4486 s of CPU against 1524 s in the run above before the far flag
+  had a flop on every tap, is the lever left (pending ``ci-time``).
 
 Far flag
 --------

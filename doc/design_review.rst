@@ -474,8 +474,8 @@ every REF edge, and the ring bench on the extraction and on the schematic at ss 
      - RTL bench cases ``rounding`` and ``arbiter``; logic bench cases ``rest_from_leftover_code_*``
        (model, tt, ss and ff, both signs); settling run at every corner (``rest_from_arbiter_ps``);
        the model's quantised run with the arbiter (``limit_cycle``) in the jitter estimate. Not yet
-       met: in the whole run of 26693bf no settling run is at rest at its count limit, and tt reads
-       +30.5 ps from the arbiter's zero (pending ``tdc-rest-point``).
+       met: in the whole runs of 26693bf and e3aa1d2 no settling run is at rest at its count limit,
+       and tt reads +30.5 ps from the arbiter's zero (pending ``tdc-rest-point``).
    * - R3-2
      - The extraction needs 2.42 mA for 800 MHz at ss and 2.66 mA at ss -40 C 1.71 V, more than the kept
        band bank gives at full code, so band_high fails on the extraction.

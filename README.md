@@ -42,44 +42,41 @@ yet.
 | band_overlap | at least 1 | 36.971 % | ss | met on the schematic | tuning bench, schematic |
 | spacing | at most 0.8 | 0.71189 % | ss, 3sigma of 30 samples | met on the schematic | spacing bench: ring and all buffers with lane loads, schematic, 30 mismatch samples |
 | lock_tt | at most 0.05 | 0.021548 UI | tt | met on the schematic | settling run: 1 us or more after a 0.3 UI step, until settled, behavioural ring and divider through fitted source impedances, every other block schematic |
-| lock | at most 0.05 |  UI |  | not measured | settling run: 1 us or more after a 0.3 UI step, until settled, behavioural ring and divider through fitted source impedances, every other block schematic |
+| lock | at most 0.05 | 0.023566 UI | ss | met on the schematic | settling run: 1 us or more after a 0.3 UI step, until settled, behavioural ring and divider through fitted source impedances, every other block schematic |
 | count_tt | at most 0 | 0  | tt | met on the schematic | cycles run: 5 warm-up and 10 judged REF cycles started in lock, every block schematic, DAC code, target and zero-charge point from its own runs |
-| count | at most 0 |   |  | not measured | cycles run: 5 warm-up and 10 judged REF cycles started in lock, every block schematic, DAC code, target and zero-charge point from its own runs |
-| correction | at most 0 |   |  | not measured | cycles run: 5 warm-up and 10 judged REF cycles started in lock, every block schematic, DAC code, target and zero-charge point from its own runs |
-| ref_spur | at most -32 |  dBc |  | not measured | cycles run: 5 warm-up and 10 judged REF cycles started in lock, every block schematic, DAC code, target and zero-charge point from its own runs |
+| count | at most 0 | 0  | tt | met on the schematic | cycles run: 5 warm-up and 10 judged REF cycles started in lock, every block schematic, DAC code, target and zero-charge point from its own runs |
+| correction | at most 0 | 0  | tt | met on the schematic | cycles run: 5 warm-up and 10 judged REF cycles started in lock, every block schematic, DAC code, target and zero-charge point from its own runs |
+| ref_spur | at most -32 | -41.25 dBc | tt | met on the schematic | cycles run: 5 warm-up and 10 judged REF cycles started in lock, every block schematic, DAC code, target and zero-charge point from its own runs |
 | power | at most 40 | 24.51 mW | tt | met on the schematic | cycles run: 5 warm-up and 10 judged REF cycles started in lock, every block schematic, DAC code, target and zero-charge point from its own runs |
-| model_agreement | at most 20 |  % |  | not measured | settling run: 1 us or more after a 0.3 UI step, until settled, behavioural ring and divider through fitted source impedances, every other block schematic |
+| model_agreement | at most 20 | 18.264 % | ff | met on the schematic | settling run: 1 us or more after a 0.3 UI step, until settled, behavioural ring and divider through fitted source impedances, every other block schematic |
 | jitter | at most 15 | 9.998 ps | tt | met on the schematic | model bench: phase-domain model from block benches at the corner (jitter an estimate from device noise and simulated sensitivities; ramps and relock through the logic in cocotb) |
 | jitter_stretch | at most 12 | 9.998 ps | tt | met on the schematic (stretch) | model bench: phase-domain model from block benches at the corner (jitter an estimate from device noise and simulated sensitivities; ramps and relock through the logic in cocotb) |
 | ramp_phase | at most 0.05 | 0.032909 UI | tt | met on the schematic | model bench: phase-domain model from block benches at the corner (jitter an estimate from device noise and simulated sensitivities; ramps and relock through the logic in cocotb) |
 | ramp_lock | at most 0 | 0  | tt | met on the schematic | model bench: phase-domain model from block benches at the corner (jitter an estimate from device noise and simulated sensitivities; ramps and relock through the logic in cocotb) |
 | relock | at most 3 | 2.9 us | tt | met on the schematic | model bench: phase-domain model from block benches at the corner (jitter an estimate from device noise and simulated sensitivities; ramps and relock through the logic in cocotb) |
 | bandwidth | at least 1.6, at most 2.4 | 1.7407 MHz | ss | met on the schematic (stretch) | model bench: phase-domain model from block benches at the corner (jitter an estimate from device noise and simulated sensitivities; ramps and relock through the logic in cocotb) |
-| logic_bench | at most 0 |   |  | not measured | logic bench: Icarus reset test and cocotb bench around the plant |
-| logic_cases | at least 6 |   |  | not measured | logic bench: Icarus reset test and cocotb bench around the plant |
-| logic_reset | at most 0 |   |  | not measured | logic bench: Icarus reset test and cocotb bench around the plant |
+| logic_bench | at most 0 | 0  | tt | met | logic bench: Icarus reset test and cocotb bench around the plant |
+| logic_cases | at least 6 | 55  | tt | met | logic bench: Icarus reset test and cocotb bench around the plant |
+| logic_reset | at most 0 | 0  | tt | met | logic bench: Icarus reset test and cocotb bench around the plant |
 | flow_setup | at least 0 | 0.5334 ns | tt | met | logic flow |
 | flow_hold | at least 0 | 0.1306 ns | tt | met | logic flow |
 | flow_route | at most 0 | 0  | tt | met | logic flow |
 <!-- results stop -->
 
 The table was written by `doc/results.py` from signoff's own table of the last whole run made here:
-`.ci/run` in a clean clone of commit 8cbe6bd with an empty HOME on this machine's eight cores, shared for
-its first 30 minutes with two of our scratch decks. It failed on time-outs: the loop bench at ff passed
-its 95 minutes and the cycles bench at ff its 90, so lock, model_agreement, count, correction and
-ref_spur have no ff figure from it, and the logic bench, whose 55 cases take 134 s alone, had run 50 of
-them when its 30 minutes ran out, so the fault gain_count_unreset, judged on logic_reset, failed too.
-Every other row was met; the kosphase spec check took 6370 s and the whole run 7457 s (pending `ci-time`).
-The ring's configuration ended OPEN on LVS (listed). The project's CI of the landed commit 71cac50, with the same circuits and benches, passed in
-5651 s. A row without a figure in the table is one this run could not measure.
+`.ci/run` in a clean clone of commit e3aa1d2 with an empty HOME on this machine's eight cores, nothing
+else running. It passed in 6654 s (111 minutes, pending `ci-time`): kosphase `SIGNOFF PASS`, every row
+met at every corner it names, the three faults caught; the ring's configuration `SIGNOFF OPEN` on LVS
+(listed). The kosphase spec check took 6236 s and the faults 369 s; the loop bench at ff, the last bench
+to end, took 91 of its 95 minutes.
 
 Every figure in the table is from the schematic; the kosphase benches do not simulate the ring's
 extraction yet. Rows not met, and parts not built, are listed with their reasons in `signoff/pending`,
 which CI prints. `doc/tuning_tt.png`, `doc/lock_tt.png` and `doc/phase_noise.png` are still the ones
 drawn from the tt benches of the earlier whole run of c2766ea (by `doc/plots.py` and
 `doc/plot_phase_noise.py`); since then the band ladder, the far flag and the rest point have changed the
-circuits and the logic they show. CPU of each closed-loop bench in the run of 24a4986 (tt, ss, ff): loop
-2988, 2501 and 6218 s, cycles 1384, 975 and 4719 s.
+circuits and the logic they show. CPU of each closed-loop bench in the run of e3aa1d2 (tt, ss, ff): loop
+4185, 3287 and 7050 s, cycles 1530, 1313 and 3388 s.
 
 How each closed-loop figure is made:
 
@@ -175,7 +172,7 @@ Other benches:
     make layout     # the ring's GDS into build/gds (make signoff builds it first)
     make flow       # the logic through OpenROAD into build/flow, with the flow bench's figures
 
-`make test` took 121 minutes on eight cores in the last whole run (26693bf), over its 60-minute budget. One bench at one corner:
+`make test` took 111 minutes on eight cores in the last whole run (e3aa1d2), over its 60-minute budget. One bench at one corner:
 `signoff sim signoff/kosphase.toml loop --corner tt`.
 
 ## Tools
@@ -185,5 +182,7 @@ matplotlib, pytest and cocotb 2.1.0, KLayout with its Python module, Magic and N
 ring, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME` for the logic, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the sign-off command installed on
 the machine. Verilator 5.036 or later (5.046 here) runs the model bench's ramps where it is installed, and
 Icarus otherwise: the records are the same, but Icarus steps the ramps at about 4,400 REF cycles a second
-against 20,700 (model bench at tt), about 400 s more CPU a corner, over its budget of 10 minutes. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off; today it ends
-`SIGNOFF OPEN` because of the rows in `signoff/pending`.
+against 20,700 (model bench at tt), about 400 s more CPU a corner, over its budget of 10 minutes. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. Today
+`signoff/kosphase.toml` ends `SIGNOFF PASS`, but on the ring's schematic, since the kosphase benches do
+not simulate its extraction yet, and `signoff/ring.toml` ends `SIGNOFF OPEN` on LVS; the project's own
+open items in `signoff/pending` (keys without a colon) are not judged by `signoff`.
