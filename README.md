@@ -72,11 +72,12 @@ to end, took 91 of its 95 minutes.
 
 Every figure in the table is from the schematic; the kosphase benches do not simulate the ring's
 extraction yet. Rows not met, and parts not built, are listed with their reasons in `signoff/pending`,
-which CI prints. `doc/tuning_tt.png`, `doc/lock_tt.png` and `doc/phase_noise.png` are still the ones
-drawn from the tt benches of the earlier whole run of c2766ea (by `doc/plots.py` and
-`doc/plot_phase_noise.py`); since then the band ladder, the far flag and the rest point have changed the
-circuits and the logic they show. CPU of each closed-loop bench in the run of e3aa1d2 (tt, ss, ff): loop
-4185, 3287 and 7050 s, cycles 1530, 1313 and 3388 s.
+which CI prints. `doc/tuning_tt.png`, `doc/lock_tt.png` and `doc/phase_noise.png` are drawn from the
+tt benches of the whole run of e3aa1d2 (by `doc/plots.py` and `doc/plot_phase_noise.py`), all on the
+schematic. The phase-noise plot is an estimate from device noise and simulated sensitivities at N = 16
+(6.54 ps rms, 10 kHz to 25 MHz); the jitter row adds the arbiter's limit cycle as a source of its own,
+7.61 ps at N = 16 and 10.0 ps at N = 12 (model bench). CPU of each closed-loop bench in the run of
+e3aa1d2 (tt, ss, ff): loop 4185, 3287 and 7050 s, cycles 1530, 1313 and 3388 s.
 
 How each closed-loop figure is made:
 
