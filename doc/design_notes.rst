@@ -616,8 +616,29 @@ Bias, band bank and DAC
   gate.
 * From power-up the tail current reaches 0.1% in 79 us (scratch deck, tt). The sequencer's bias wait
   was 1 us, which did not cover the 4.4 us before the filters either; it is now 5000 REF cycles (100 us).
-  Power-up, wake and band switching were checked at tt only: the scratch decks stop with a BSIM4 fatal
-  (Pclm < 0) on the bias block's start-up pull device at ss.
+* The bias_start bench (``benches/bias_start.py``) now runs power-up and wake at tt, ss and ff: the bias
+  block on transistors into the band bank, DAC and pump as the top netlist wires them (band 8, code 2048,
+  pump enabled at code 4 with its switches off), the supply ramped from 0 in 1 us through 1 ohm, the tail
+  loaded with the ring bench's tail at 800 MHz as a resistor (625 ohm at tt) in place of the ring. The
+  figures below are from ``signoff sim``, schematic, bench bias_start, commit c99a81d, each corner about
+  2 minutes.
+* The core leaves its zero-current state at power-up at every corner (start_ok 1): its current passes
+  1 uA 0.79, 0.83 and 0.79 us into the ramp at tt, ss and ff.
+* From the start of the supply ramp the tail current comes within 0.1% for good in 79.0, 90.7 and 69.2 us
+  at tt, ss and ff, inside the 100 us bias wait; ss keeps 9 us of it. One ss run at -40 C (``signoff sim --at temp=-40``,
+  schematic, same commit) gives 85.7 us.
+* pd parks the filtered gate lines at vss, so a wake from power-down repeats the filters' whole charge:
+  78.3, 90.0 and 68.5 us from pd's fall at tt, ss and ff. One microsecond after the wake the tail current
+  is still 100% short at every corner, though the core runs again within 50 ns. A wake from pd therefore
+  needs the cold start's bias wait. The 1.6% at 1 us above is the wake of a stopped ring with the bias
+  running, not this case.
+* In power-down the supply draws 0.026, 0.48 and 0.012 uA at tt, ss and ff (bias, band bank, DAC and
+  pump together).
+* The BSIM4 fatal (Pclm < 0) on the start-up pull device that stopped the scratch decks at ss did not
+  appear at tt, ss, ff or ss -40 C, so the start-up device is unchanged. Band switching with the filters
+  is still checked at tt only (scratch deck); the bench does not run it.
+* A copy of the power-up decks at tt and ss with reltol 1e-4 and a 20 ns step cap (the bench: default
+  reltol, 50 ns) moved the settling time by 0.01 and 0.02 us (scratch runs, schematic).
 * The l=8 outputs lower the tail current by 1.2% and the pump current by 1 to 2%. A band change leaves
   a 0.18% error that clears in about 10 us; a DAC code step leaves 0.012%.
 

@@ -158,6 +158,10 @@ Other benches:
   (`benches/loop.py --false-lock`, `make false-lock`) is the settling run at tt started one ring period
   plus 0.3 UI from lock: lock must never assert while FB is more than half a ring period from REF, and the
   loop must end on the right edge. No row uses it, so the whole run leaves it out.
+- The **bias_start bench** (`benches/bias_start.py`) runs the bias block into the band bank, DAC and pump
+  from a supply ramp and from power-down, the tail loaded with the ring bench's tail at 800 MHz, and prints
+  the tail current's settling to 0.1% and the standby current. No row uses it; one corner takes about 2 minutes
+  (`signoff sim signoff/kosphase.toml bias_start --corner ss`).
 - Four faults (`tests/faults/`) are planted by `signoff` in copies: a sequencer register left out of
   its reset (row logic_reset), band switches driven by the wrong polarity (row band_low), the charge
   pump's reference diode drawn with eight fingers, so every pump unit carries half its current (row
