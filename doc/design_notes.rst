@@ -2296,6 +2296,12 @@ Run time at ff
   (12.7 against 2.8 minutes, 15.2 against 4.3) beside the tt and ss closed-loop benches, the model benches
   and the flow; the settling run at ff, 4486 s of CPU against 1524 s in the run above before the far flag
   had a flop on every tap, is the lever left (pending ``ci-time``).
+* Whole ``.ci/run`` of a116ea9 (the same circuits and benches, with the bias_start bench, which no row
+  uses; clean clone, empty HOME, eight cores, nothing else on the machine): 6524 s, exit 0, kosphase
+  ``SIGNOFF PASS`` (spec check 6199 s, faults 295 s), the ring's configuration ``SIGNOFF OPEN`` (LVS
+  listed); every figure as in the run of e3aa1d2 to the printed digits. The loop bench at ff started 11.7
+  minutes in and took 92.1 of its 95 minutes (settling run 4628 s of CPU, started 27.1 minutes into the
+  bench); CPU (tt, ss, ff): loop 4000, 3048 and 6929 s, cycles 1395, 1191 and 3515 s.
 
 Far flag
 --------

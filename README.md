@@ -68,7 +68,9 @@ The table was written by `doc/results.py` from signoff's own table of the last w
 else running. It passed in 6654 s (111 minutes, pending `ci-time`): kosphase `SIGNOFF PASS`, every row
 met at every corner it names, the three faults caught; the ring's configuration `SIGNOFF OPEN` on LVS
 (listed). The kosphase spec check took 6236 s and the faults 369 s; the loop bench at ff, the last bench
-to end, took 91 of its 95 minutes.
+to end, took 91 of its 95 minutes. The whole `.ci/run` of a116ea9 (the same circuits and benches, with
+the bias_start bench, which no row uses) gave every figure again to the printed digits in 6524 s, its loop
+bench at ff taking 92 of its 95 minutes.
 
 Every figure in the table is from the schematic; the kosphase benches do not simulate the ring's
 extraction yet. Rows not met, and parts not built, are listed with their reasons in `signoff/pending`,
@@ -177,7 +179,7 @@ Other benches:
     make layout     # the ring's GDS into build/gds (make signoff builds it first)
     make flow       # the logic through OpenROAD into build/flow, with the flow bench's figures
 
-`make test` took 111 minutes on eight cores in the last whole run (e3aa1d2), over its 60-minute budget. One bench at one corner:
+`make test` took 109 minutes on eight cores in the last whole run (a116ea9), over its 60-minute budget. One bench at one corner:
 `signoff sim signoff/kosphase.toml loop --corner tt`.
 
 ## Tools
