@@ -2285,6 +2285,11 @@ Run time at ff
   8.1 and 7.8 ps, relock 2.90, 2.88 and 2.74 us, flow setup +0.533 and hold +0.131 ns) but the cycles run
   at ff, whose prerun now finds another operating point: in-situ zero -31.5 ps (-19.0), ref_spur -41.5
   dBc (-37.9), count 0 and no wrong sign, power 28.2 mW.
+* The settling runs' last 20 REF edges in the run of a116ea9, whose figures are these (settle.txt: FB's
+  rise less REF's, TDC reading and DAC code at each edge) walk as in the run of 26693bf: tt from +27.4 to
+  +7.2 ps at sel 1, fine 6, the code creeping from 1851 to 1854; ss from -10.7 to -28.2 ps at sel 2, fine
+  5, code 1854 to 1856; ff from +27.2 to -4.8 ps, fine 10 to 12, code 1762 to 1764. None is a rest
+  (pending ``tdc-rest-point``); the lock rows hold on the worst error of those cycles.
 * Its timeline, minutes from the run's start: the loop and cycles benches started 12.0 to 15.4 in,
   behind the tuning bench, the 90 spacing samples and the ring's configuration. At ff the loop bench's
   presets took 12.7 minutes, its target run 15.2 and its settling run 63.5 (4486 s of CPU); the bench
