@@ -413,7 +413,9 @@ a PLL design review, with hand arithmetic on the recorded figures and waveforms.
      - serious
      - Relock taken with the wake in it, or the tail kept loaded through standby.
      - Not built yet (pending ``relock-wake``). The bias start-up and its wake from pd now run at tt, ss
-       and ff without the fatal (bias_start bench, schematic; design notes).
+       and ff without the fatal (bias_start bench, schematic; design notes). The pump's slow return after
+       ``cp_en`` is a further part: with it and the ring's fast restart, the relock from standby fails
+       3 us; the model's 2.9 us leaves both out.
    * - R2-3
      - At ff the pump's DN charge falls in two groups about 33 fC apart at like errors, so the correction
        row is decided by charge scatter; the cycles deck's tolerances were never checked on that deck, and

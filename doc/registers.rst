@@ -179,8 +179,10 @@ State  Name         What it does, and how it ends
                     band bits, a band whose count is at or below 256 (FB at REF) keeping its bit, then once more
                     at the band chosen. Fails (flag, state 13) when that count is more than a quarter off 256.
 6      gain         Pump off. fb_slow counts at codes 1024 and 3072 give the ring's gain over N; the I_cp code
-                    is the nearest to 378 / (count difference) units (code + 1), for a 1.7 MHz crossover at
-                    the design ratio of pump unit to DAC unit. Fails when the counts differ by under 8.
+                    is the nearest to 378 / (count difference) units (code + 1). At the design ratio of pump
+                    unit to DAC unit (240 LSBs), f_c = K_I I_cp / (2 pi N) then gives
+                    378 x 240 f_ref / (2 pi x 256 x 2048) = 1.38 MHz before rounding, whatever the ring's
+                    gain; 1.7 MHz would need about 467. Fails when the counts differ by under 8.
 1      bang-bang    Pump on; the DAC code steps on ``early``. The step starts at 8 codes (2 codes after a loss
                     or a relock), halves at each reversal of ``early`` down to the register's step, and stays at
                     2 codes or more while the far flag is up. It ends after 16 reversals at the smallest step
@@ -192,8 +194,8 @@ State  Name         What it does, and how it ends
 8      calibrate    Pump off. Table calibration (below), then the code it started from, then bang-bang.
 9      capture      Bang-bang goes on; the target is the first reading plus the mean of 64 wrapped differences
                     from it, modulo P. Sets codes-valid. Flags a timeout after 255 cycles without 65 readings.
-2      tracking     Pump on; the integral path follows the TDC error. The arbiter moves a captured target by
-                    1/16 step for every 64 net votes; a preset target stays as written. A loss (error beyond 0.4 P for 4 valid readings, the far flag, or,
+2      tracking     Pump on; the integral path follows the TDC error. The arbiter moves the target, captured or
+                    preset, by 1/16 step for every 64 net votes. A loss (error beyond 0.4 P for 4 valid readings, the far flag, or,
                     when entered from acquisition, a 256-cycle fb_slow count outside 62..66) sets the loss flag
                     and goes to bang-bang, or to band search when the code is within 8 of an end.
 10     standby      ``standby`` high, ``run`` and ``cp_en`` low, codes kept. Leaving it: wake if codes are valid,

@@ -20,10 +20,25 @@ SOURCES = {
     "flow": "logic flow",
 }
 
+# what a row's figure leaves out, or where it departs from the product
+NOTES = {
+    "relock": "leaves out the transistor ring's fast restart out of standby and the pump's slow return after "
+              "cp_en; with both in it, the relock from standby fails 3 us (pending ring-standby-relock, "
+              "relock-wake)",
+    "power": "leaves out the logic, which the decks run in d_cosim; the power row with the logic is not judged "
+             "yet (pending logic-power)",
+    "jitter": "at the pump code of a 1.7 MHz crossover, not the one the GAIN state's rule writes",
+    "jitter_stretch": "at the pump code of a 1.7 MHz crossover, not the one the GAIN state's rule writes",
+    "bandwidth": "at the pump code of a 1.7 MHz crossover, not the one the GAIN state's rule writes",
+}
+
 
 def rows(table_text, limits_text):
     """The run's table lists the rows in the order of the limits file, by their about text."""
     specs = tomllib.loads(limits_text)["spec"]
+    unknown = set(NOTES) - {spec["name"] for spec in specs}
+    if unknown:
+        raise SystemExit("notes for rows the limits do not hold: %s" % ", ".join(sorted(unknown)))
     lines = [line for line in table_text.splitlines() if line.startswith("|")][2:]
     if len(lines) != len(specs):
         raise SystemExit("the run's table has %d rows, the limits %d" % (len(lines), len(specs)))
@@ -34,15 +49,16 @@ def rows(table_text, limits_text):
             raise SystemExit("row %s is out of order in the run's table" % spec["name"])
         _, limit, worst, unit, where, _, _, status = cells
         bench = spec["figure"].split(".")[0]
-        out.append("| %s | %s | %s %s | %s | %s | %s |" % (spec["name"], limit, worst, unit, where, status,
-                                                            SOURCES.get(bench, bench)))
+        out.append("| %s | %s | %s %s | %s | %s | %s | %s |" % (spec["name"], limit, worst, unit, where, status,
+                                                                 SOURCES.get(bench, bench),
+                                                                 NOTES.get(spec["name"], "")))
     return out
 
 
 def main():
     run, readme = Path(sys.argv[1]), Path(sys.argv[2])
     limits = (readme.parent / "signoff/kosphase.limits.toml").read_text()
-    table = ["| Row | Limit | Worst | Where | Status | Run |", "|---|---|---|---|---|---|"]
+    table = ["| Row | Limit | Worst | Where | Status | Run | Note |", "|---|---|---|---|---|---|---|"]
     table += rows((run / "spec/table.md").read_text(), limits)
     text = readme.read_text()
     if START not in text or STOP not in text:
