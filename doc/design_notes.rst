@@ -2307,6 +2307,18 @@ Run time at ff
   listed); every figure as in the run of e3aa1d2 to the printed digits. The loop bench at ff started 11.7
   minutes in and took 92.1 of its 95 minutes (settling run 4628 s of CPU, started 27.1 minutes into the
   bench); CPU (tt, ss, ff): loop 4000, 3048 and 6929 s, cycles 1395, 1191 and 3515 s.
+* Whole ``.ci/run`` of fcde690 (the circuits and benches of a116ea9, documents changed; clean clone, empty
+  HOME, eight cores, nothing else on the machine): 7070 s, exit 2, kosphase ``SIGNOFF FAIL``. The loop
+  bench at ff ran past its 95 minutes and the cycles bench at ff past its 90, so lock, count, correction,
+  ref_spur and model_agreement have no ff value; the ring's configuration ``SIGNOFF OPEN`` (LVS listed),
+  faults 3 of 3. Every figure that was measured is that of a116ea9 to the printed digits.
+* This machine ran slower. CPU (tt, ss): loop 6644 and 5014 s, cycles 2317 and 1932 s, model 427 and 424
+  s, against 4000, 3048, 1395, 1191, 296 to 362 s in the run of a116ea9; the logic bench alone 161 s of
+  CPU against 134. At ff the loop bench's presets took 15.2 minutes and its target run 25.7 (12.7 and
+  15.2 before); its settling deck had run 54 minutes, of the 63.5 it needed before, when the time-out
+  stopped it. At that pace the ff loop bench needs about two and a half hours, past the CI's 120 minutes,
+  so no time-out setting would make this run pass: the settling run's cost at ff is still the lever
+  (pending ``ci-time``).
 
 Far flag
 --------
