@@ -20,6 +20,8 @@ SOURCES = {
     "flow": "logic flow",
 }
 
+PUMP_CODE = "at the pump code of a 1.7 MHz crossover, not the one the GAIN state's rule writes"
+
 # what a row's figure leaves out, or where it departs from the product
 NOTES = {
     "relock": "leaves out the transistor ring's fast restart out of standby and the pump's slow return after "
@@ -27,9 +29,9 @@ NOTES = {
               "relock-wake)",
     "power": "leaves out the logic, which the decks run in d_cosim; the power row with the logic is not judged "
              "yet (pending logic-power)",
-    "jitter": "at the pump code of a 1.7 MHz crossover, not the one the GAIN state's rule writes",
-    "jitter_stretch": "at the pump code of a 1.7 MHz crossover, not the one the GAIN state's rule writes",
-    "bandwidth": "at the pump code of a 1.7 MHz crossover, not the one the GAIN state's rule writes",
+    "jitter": PUMP_CODE,
+    "jitter_stretch": PUMP_CODE,
+    "bandwidth": PUMP_CODE,
 }
 
 
