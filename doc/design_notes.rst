@@ -2319,6 +2319,10 @@ Run time at ff
   stopped it. At that pace the ff loop bench needs about two and a half hours, past the CI's 120 minutes,
   so no time-out setting would make this run pass: the settling run's cost at ff is still the lever
   (pending ``ci-time``).
+* The tt and ss settling runs of that run, read edge by edge over their last 20 REF edges (settle.txt:
+  FB's rise less REF's, TDC reading, DAC code): tt from +26.9 to +6.8 ps at sel 1, fine 6, the code
+  creeping from 1851 to 1854; ss from -9.7 to -26.9 ps at sel 2, fine 5, code 1854 to 1856. Neither is a
+  rest (pending ``tdc-rest-point``). The ff settling run left no waveform.
 
 Far flag
 --------

@@ -25,8 +25,8 @@ PUMP_CODE = "at the pump code of a 1.7 MHz crossover, not the one the GAIN state
 # what a row's figure leaves out, or where it departs from the product
 NOTES = {
     "relock": "leaves out the transistor ring's fast restart out of standby and the pump's slow return after "
-              "cp_en; with both in it, the relock from standby fails 3 us (pending ring-standby-relock, "
-              "relock-wake)",
+              "cp_en; with both in it, the relock from standby fails 3 us, which no bench here runs yet (pending "
+              "ring-standby-relock, relock-wake)",
     "power": "leaves out the logic, which the decks run in d_cosim; the power row with the logic is not judged "
              "yet (pending logic-power)",
     "jitter": PUMP_CODE,

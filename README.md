@@ -53,7 +53,7 @@ yet.
 | jitter_stretch | at most 12 | 9.998 ps | tt | met on the schematic (stretch) | model bench: phase-domain model from block benches at the corner (jitter an estimate from device noise and simulated sensitivities; ramps and relock through the logic in cocotb) | at the pump code of a 1.7 MHz crossover, not the one the GAIN state's rule writes |
 | ramp_phase | at most 0.05 | 0.032909 UI | tt | met on the schematic | model bench: phase-domain model from block benches at the corner (jitter an estimate from device noise and simulated sensitivities; ramps and relock through the logic in cocotb) |  |
 | ramp_lock | at most 0 | 0  | tt | met on the schematic | model bench: phase-domain model from block benches at the corner (jitter an estimate from device noise and simulated sensitivities; ramps and relock through the logic in cocotb) |  |
-| relock | at most 3 | 2.9 us | tt | met on the schematic | model bench: phase-domain model from block benches at the corner (jitter an estimate from device noise and simulated sensitivities; ramps and relock through the logic in cocotb) | leaves out the transistor ring's fast restart out of standby and the pump's slow return after cp_en; with both in it, the relock from standby fails 3 us (pending ring-standby-relock, relock-wake) |
+| relock | at most 3 | 2.9 us | tt | met on the schematic | model bench: phase-domain model from block benches at the corner (jitter an estimate from device noise and simulated sensitivities; ramps and relock through the logic in cocotb) | leaves out the transistor ring's fast restart out of standby and the pump's slow return after cp_en; with both in it, the relock from standby fails 3 us, which no bench here runs yet (pending ring-standby-relock, relock-wake) |
 | bandwidth | at least 1.6, at most 2.4 | 1.7407 MHz | ss | met on the schematic (stretch) | model bench: phase-domain model from block benches at the corner (jitter an estimate from device noise and simulated sensitivities; ramps and relock through the logic in cocotb) | at the pump code of a 1.7 MHz crossover, not the one the GAIN state's rule writes |
 | logic_bench | at most 0 | 0  | tt | met | logic bench: Icarus reset test and cocotb bench around the plant |  |
 | logic_cases | at least 6 | 55  | tt | met | logic bench: Icarus reset test and cocotb bench around the plant |  |
@@ -72,7 +72,7 @@ figures of a116ea9 to the printed digits, and the three faults are caught; the r
 `SIGNOFF OPEN` on LVS (listed). This machine ran the benches slower than the one before (tt loop bench
 6644 s of CPU against 4000). The last whole runs with every row met at every corner are those of e3aa1d2
 and a116ea9 on the same circuits, which passed in 6654 and 6524 s (111 and 109 minutes), the loop bench
-at ff taking 91 and 92 of its 95 minutes; at ff they gave lock 0.0213 UI, step mismatch 18.3%, count 0,
+at ff taking 91 and 92 of its 95 minutes; at ff they gave, on the schematic, lock 0.0213 UI, step mismatch 18.3%, count 0,
 no wrong sign and ref_spur -41.5 dBc (design notes, Run time at ff).
 
 Every figure in the table is from the schematic; the kosphase benches do not simulate the ring's
