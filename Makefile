@@ -1,7 +1,7 @@
 CORES ?= $(shell nproc)
-# benches at once: every closed-loop, model, logic and flow bench starts with the others, since the block
-# benches and the flow yield the cores to the closed-loop decks; with one a core the flow waited for a
-# free slot behind them (design notes, Run time)
+# benches at once: every closed-loop, model, logic and flow bench starts with the others; their ngspice
+# runs share one slot a core (design notes, Run slots), and with one bench a core the flow waited behind
+# them (design notes, Run time)
 JOBS ?= 12
 CONFIG = signoff/kosphase.toml
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))

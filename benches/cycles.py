@@ -9,6 +9,7 @@ import numpy
 import closed_loop
 import loop
 import measure
+import run_slots
 import spice
 
 # The logic's lines sit at zero for about 150 ps from the start, until d_cosim's first output event and
@@ -184,6 +185,7 @@ def first_feedback(corner, name, writes, tail_volts, lead):
 
 def main():
     corner = spice.Corner()
+    run_slots.lead_at(corner.name)
     figures = {}
     start = loop.cpu_seconds()
     blocks, _ = loop.shared_blocks(corner)

@@ -22,6 +22,7 @@ import pfd as pfd_bench
 import phase_model
 import reference as reference_bench
 import ring as ring_bench
+import run_slots
 import spice
 import tdc as tdc_bench
 import tuning as tuning_bench
@@ -815,6 +816,7 @@ def false_lock():
 
 def main():
     corner = spice.Corner()
+    run_slots.lead_at(corner.name)
     figures = {}
     start = cpu_seconds()
     setup, shared, target_nodes = presets_and_edges(corner)

@@ -9,6 +9,8 @@ from pathlib import Path
 
 import numpy
 
+import run_slots
+
 ROOT = Path(__file__).resolve().parent.parent
 BLOCKS = ROOT / "spice"
 STANDARD_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -115,7 +117,7 @@ def yield_to_closed_loop():
 def run(folder, name, deck, timeout_steps=None):
     """Run one deck in batch mode in its own folder; raise on any ngspice error."""
     folder, deck_path, log_path = prepare(folder, name, deck)
-    with open(log_path, "w") as log:
+    with run_slots.slot(), open(log_path, "w") as log:
         result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     return check_log(deck_path, log_path, result.returncode)
 
@@ -168,7 +170,7 @@ def run_paused(folder, name, deck, pauses, write, done, final=()):
     folder, deck_path, log_path = prepare(folder, name, deck)
     for index in range(len(pauses)):
         (folder / pause_mark(index)).unlink(missing_ok=True)
-    with open(log_path, "w") as log:
+    with run_slots.slot(), open(log_path, "w") as log:
         process = subprocess.Popen(["ngspice", "-p", deck_path.name], cwd=folder, stdin=subprocess.PIPE,
                                    stdout=log, stderr=subprocess.STDOUT, text=True)
         try:

@@ -2324,6 +2324,28 @@ Run time at ff
   creeping from 1851 to 1854; ss from -9.7 to -26.9 ps at sel 2, fine 5, code 1854 to 1856. Neither is a
   rest (pending ``tdc-rest-point``). The ff settling run left no waveform.
 
+Run slots
+~~~~~~~~~
+
+* Copies of the settling decks of the run of fcde690 cut to 30 ns (one ngspice thread, ``rusage``, this
+  machine): at tt the transient took 4209 Newton iterations over 693 points (40.7 s), at ff 10,613 over
+  787 points with 30 rejected (96.2 s). perf put 0.01% of the tt run in the logic (Icarus through
+  d_cosim); the device loads take most of the rest. Device loads are what an iteration costs, so the ff
+  deck costs 2.4 times tt's a ns.
+* The same ff copy with the far flag replaced by a resistor took 5865 iterations and 2 rejected points
+  (50.8 s). Not kept, as they did not help: gear integration (order 2 ran past twice trap's time; order 1
+  crashed), ``rshunt=1e12`` (10,513), ``gmin=1e-10`` (10,607) and the flag's flops with their resets tied
+  high (10,481), so the flops' held resets are not the cost.
+* A 5 ns copy of the tt deck took 53 s of CPU alone and 51 to 65 s with eight copies on the eight
+  cores: side by side the decks lose about a tenth. In the whole run the ff loop bench's presets and
+  target run took 15.2 and 25.7 minutes against 2.8 and 4.3 alone, five to six times: the closed-loop,
+  model, tuning and spacing benches ran their decks side by side, about forty at once on eight cores.
+* So every ngspice run now takes one of as many slots as the machine has cores (``benches/run_slots.py``,
+  an flock on a file for each slot, freed by the kernel when its holder ends). A run that waits holds a
+  ticket; the first ticket in order takes the next free slot. The loop and cycles benches at ff, whose
+  serial decks set the run's time, hold tickets that come before every other; the rest wait in the order
+  they came. No figure depends on it. The flow's four threads and the logic bench are not counted.
+
 Far flag
 --------
 
