@@ -185,7 +185,7 @@ def first_feedback(corner, name, writes, tail_volts, lead):
 
 def main():
     corner = spice.Corner()
-    run_slots.lead_at(corner.name)
+    run_slots.closed_loop_at(corner.name)
     figures = {}
     start = loop.cpu_seconds()
     blocks, _ = loop.shared_blocks(corner)

@@ -816,7 +816,7 @@ def false_lock():
 
 def main():
     corner = spice.Corner()
-    run_slots.lead_at(corner.name)
+    run_slots.closed_loop_at(corner.name)
     figures = {}
     start = cpu_seconds()
     setup, shared, target_nodes = presets_and_edges(corner)

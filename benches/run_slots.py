@@ -1,8 +1,9 @@
-"""One slot of the machine's cores for each ngspice run, shared by every bench on the machine."""
+"""Slots for ngspice runs, shared by every bench on the machine."""
 
 import contextlib
 import fcntl
 import os
+import sys
 import tempfile
 import threading
 import time
@@ -11,24 +12,51 @@ from pathlib import Path
 # With about forty decks on eight cores each ran at a fifth of its speed, and the closed-loop decks at ff,
 # the run's longest chain, set the whole run's time (design notes, Run slots). A slot is an flock on a
 # file, so the kernel frees it when its holder dies; a waiting run holds a ticket, and the first ticket in
-# order takes the next free slot.
+# order takes the next free slot: the closed-loop decks at ff, then every bench's short decks, then the
+# closed-loop decks at the other corners, each rank in the order it came.
 FOLDER = Path(os.environ.get("KOSPHASE_RUN_SLOTS", Path(tempfile.gettempdir()) / ("kosphase_run_slots_%d" % os.getuid())))
-COUNT = int(os.environ.get("KOSPHASE_RUN_SLOT_COUNT", len(os.sched_getaffinity(0))))
+CORES = len(os.sched_getaffinity(0))
+# With one slot a core and no cap, the closed-loop decks, each up to an hour long, held every slot for 15
+# minutes, and the ring bench's short decks waited up to three minutes each and ran past its 30 minutes
+# (design notes, Run slots). So the closed-loop decks at the other corners hold at most LONG_COUNT slots.
+COUNT = int(os.environ.get("KOSPHASE_RUN_SLOT_COUNT", CORES * 3 // 2))
+LONG_COUNT = max(1, CORES - 2)
 POLL_S = 0.2
 # the corner whose closed-loop benches run the longest serial decks
 LEAD_CORNER = "ff"
+# Beside the flow's four threads a lead deck at niceness 0 had two thirds of a core (design notes, Run
+# slots). Only root may lower a niceness; elsewhere the lead decks keep their own.
+LEAD_NICENESS = -5
 
 LEAD = 0
-OTHER = 1
-_rank = OTHER
+SHORT = 1
+LONG = 2
+_rank = SHORT
 _serial = 0
+_refused = False
 _serial_lock = threading.Lock()
 
 
-def lead_at(corner_name):
-    """At LEAD_CORNER the runs of this process take free slots before any other's."""
+def closed_loop_at(corner_name):
+    """The runs of a closed-loop bench: first in line at LEAD_CORNER, last elsewhere."""
     global _rank
-    _rank = LEAD if corner_name == LEAD_CORNER else OTHER
+    _rank = LEAD if corner_name == LEAD_CORNER else LONG
+
+
+def started(pid):
+    """Give a run of this process that has just started its rank's niceness. Returns False where the
+    system refused it."""
+    if _rank != LEAD:
+        return True
+    try:
+        os.setpriority(os.PRIO_PROCESS, pid, LEAD_NICENESS)
+    except PermissionError:
+        global _refused
+        if not _refused:
+            print("run slots: niceness %d refused, so the lead decks keep their own" % LEAD_NICENESS, file=sys.stderr)
+            _refused = True
+        return False
+    return True
 
 
 def ticket_name(rank, stamp, pid, serial):
@@ -63,10 +91,10 @@ def waiting(queue):
     return sorted(names)
 
 
-def take_free(folder, count):
-    """The open, locked descriptor of a free slot, or None."""
+def take_free(folder, count, kind="slot"):
+    """The open, locked descriptor of a free slot of the kind, or None."""
     for number in range(count):
-        descriptor = os.open(folder / ("slot%d" % number), os.O_CREAT | os.O_RDWR, 0o666)
+        descriptor = os.open(folder / ("%s%d" % (kind, number)), os.O_CREAT | os.O_RDWR, 0o666)
         try:
             fcntl.flock(descriptor, fcntl.LOCK_EX | fcntl.LOCK_NB)
         except BlockingIOError:
@@ -76,30 +104,49 @@ def take_free(folder, count):
     return None
 
 
+def take(folder, count, long_count, rank):
+    """Descriptors of the slots a run of the rank needs, all locked, or None with none held."""
+    held = []
+    if rank == LONG:
+        descriptor = take_free(folder, long_count, "long")
+        if descriptor is None:
+            return None
+        held.append(descriptor)
+    descriptor = take_free(folder, count)
+    if descriptor is None:
+        for other in held:
+            os.close(other)
+        return None
+    return held + [descriptor]
+
+
 @contextlib.contextmanager
-def slot(folder=None, count=None, rank=None):
+def slot(folder=None, count=None, rank=None, long_count=None):
     """Hold one slot for the length of the block."""
     global _serial
     folder = Path(folder or FOLDER)
     count = count or COUNT
+    long_count = long_count or LONG_COUNT
+    rank = _rank if rank is None else rank
     queue = folder / "queue"
     queue.mkdir(parents=True, exist_ok=True)
     with _serial_lock:
         _serial += 1
         serial = _serial
-    ticket = queue / ticket_name(_rank if rank is None else rank, time.time_ns(), os.getpid(), serial)
+    ticket = queue / ticket_name(rank, time.time_ns(), os.getpid(), serial)
     ticket.touch()
-    descriptor = None
+    held = None
     try:
-        while descriptor is None:
+        while held is None:
             order = waiting(queue)
             if order and order[0] == ticket.name:
-                descriptor = take_free(folder, count)
-            if descriptor is None:
+                held = take(folder, count, long_count, rank)
+            if held is None:
                 time.sleep(POLL_S)
     finally:
         ticket.unlink(missing_ok=True)
     try:
         yield
     finally:
-        os.close(descriptor)
+        for descriptor in held:
+            os.close(descriptor)

@@ -118,8 +118,10 @@ def run(folder, name, deck, timeout_steps=None):
     """Run one deck in batch mode in its own folder; raise on any ngspice error."""
     folder, deck_path, log_path = prepare(folder, name, deck)
     with run_slots.slot(), open(log_path, "w") as log:
-        result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    return check_log(deck_path, log_path, result.returncode)
+        process = subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        run_slots.started(process.pid)
+        process.wait()
+    return check_log(deck_path, log_path, process.returncode)
 
 
 def run_dealt(folder, name, items, groups, deck_for):
@@ -173,6 +175,7 @@ def run_paused(folder, name, deck, pauses, write, done, final=()):
     with run_slots.slot(), open(log_path, "w") as log:
         process = subprocess.Popen(["ngspice", "-p", deck_path.name], cwd=folder, stdin=subprocess.PIPE,
                                    stdout=log, stderr=subprocess.STDOUT, text=True)
+        run_slots.started(process.pid)
         try:
             for index in range(len(pauses)):
                 # ngspice waits on its input after a pause or an error, so the log is read while polling

@@ -2340,11 +2340,30 @@ Run slots
   cores: side by side the decks lose about a tenth. In the whole run the ff loop bench's presets and
   target run took 15.2 and 25.7 minutes against 2.8 and 4.3 alone, five to six times: the closed-loop,
   model, tuning and spacing benches ran their decks side by side, about forty at once on eight cores.
-* So every ngspice run now takes one of as many slots as the machine has cores (``benches/run_slots.py``,
-  an flock on a file for each slot, freed by the kernel when its holder ends). A run that waits holds a
-  ticket; the first ticket in order takes the next free slot. The loop and cycles benches at ff, whose
-  serial decks set the run's time, hold tickets that come before every other; the rest wait in the order
-  they came. No figure depends on it. The flow's four threads and the logic bench are not counted.
+* So every ngspice run now waits for a slot (``benches/run_slots.py``: an flock on a file for each slot,
+  freed by the kernel when its holder ends). A run that waits holds a ticket, and the first ticket in
+  order takes the next free slot. No figure depends on it. The flow's four threads and the logic bench
+  are not counted.
+* Whole ``.ci/run`` of 74b6195 (eight slots, the closed-loop decks at ff first, every other run in the
+  order it came; clean clone beside the project, empty HOME, eight cores, nothing else on the machine):
+  it failed. The ring's configuration ended ``SIGNOFF FAIL``: its ring bench ran past its 30 minutes at
+  every corner. Its 14 short decks run one after another, and each waited 13 to 177 s for a slot (run 17
+  to 211 s), while the closed-loop decks, up to an hour each, held all eight slots from 25 to 50 minutes
+  in.
+* The closed-loop benches ran far cheaper than with every deck at once (CPU against the run of fcde690):
+  loop 2702 and 3524 s at tt and ss (6644 and 5014), cycles 1325, 1548 and 3856 s at tt, ss and ff (2317
+  and 1932 at tt and ss, ff timed out), model 262 to 311 s (424 to 501). The ff loop bench started 9
+  minutes in; its presets took 8 minutes, its target run 14 and its settling run 70 (the deck about 62
+  minutes of CPU, with the arbiter's decks beside it 4652 s); it ended 92.2 minutes after it started, 2.8
+  inside its time-out. The ff target run and the first 30 minutes of the settling run had two thirds of
+  a core, beside seven other decks and the flow's four threads; from 60 minutes in the machine had four
+  to six idle cores.
+* So the slots now come in three ranks, each in the order its tickets came: the closed-loop decks at ff,
+  then every bench's short decks, then the closed-loop decks at tt and ss. There are half again as many
+  slots as cores (12), and the closed-loop decks at tt and ss hold at most the cores less two (6), so a
+  short deck finds a slot within seconds. Where the benches run as root (as CI does here) the decks at ff
+  run at niceness -5, so that they keep a whole core beside the flow's threads; elsewhere the bench says
+  that it was refused and they keep their own.
 
 Far flag
 --------

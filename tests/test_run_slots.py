@@ -1,3 +1,4 @@
+import os
 import subprocess
 import sys
 import threading
@@ -11,14 +12,14 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import run_slots  # noqa: E402
 
 
-def hold(folder, count, rank, events, name, release):
-    with run_slots.slot(folder, count, rank):
+def hold(folder, count, rank, events, name, release, long_count=None):
+    with run_slots.slot(folder, count, rank, long_count):
         events.append(name)
         release.wait(5)
 
 
-def start(folder, count, rank, events, name, release):
-    thread = threading.Thread(target=hold, args=(folder, count, rank, events, name, release))
+def start(folder, count, rank, events, name, release, long_count=None):
+    thread = threading.Thread(target=hold, args=(folder, count, rank, events, name, release, long_count))
     thread.start()
     return thread
 
@@ -29,7 +30,7 @@ def settle():
 
 def test_no_more_runs_than_slots(tmp_path):
     events, release = [], threading.Event()
-    threads = [start(tmp_path, 2, run_slots.OTHER, events, name, release) for name in "abc"]
+    threads = [start(tmp_path, 2, run_slots.SHORT, events, name, release) for name in "abc"]
     settle()
     assert len(events) == 2
     release.set()
@@ -41,9 +42,9 @@ def test_no_more_runs_than_slots(tmp_path):
 def test_lead_run_takes_the_next_slot_before_an_earlier_one(tmp_path):
     events = []
     first, later = threading.Event(), threading.Event()
-    holder = start(tmp_path, 1, run_slots.OTHER, events, "holder", first)
+    holder = start(tmp_path, 1, run_slots.SHORT, events, "holder", first)
     settle()
-    other = start(tmp_path, 1, run_slots.OTHER, events, "other", later)
+    other = start(tmp_path, 1, run_slots.SHORT, events, "other", later)
     settle()
     lead = start(tmp_path, 1, run_slots.LEAD, events, "lead", later)
     settle()
@@ -80,7 +81,7 @@ def test_ticket_of_an_ended_process_is_removed(tmp_path):
     queue = tmp_path / "queue"
     queue.mkdir()
     (queue / run_slots.ticket_name(run_slots.LEAD, 0, pid, 1)).touch()
-    with run_slots.slot(tmp_path, 1, run_slots.OTHER):
+    with run_slots.slot(tmp_path, 1, run_slots.SHORT):
         pass
     assert list(queue.iterdir()) == []
 
@@ -106,11 +107,61 @@ def test_garbled_ticket_fails(tmp_path):
         run_slots.waiting(queue)
 
 
-def test_lead_only_at_the_lead_corner():
+def test_closed_loop_ranks():
     try:
-        run_slots.lead_at("tt")
-        assert run_slots._rank == run_slots.OTHER
-        run_slots.lead_at(run_slots.LEAD_CORNER)
+        run_slots.closed_loop_at("tt")
+        assert run_slots._rank == run_slots.LONG
+        run_slots.closed_loop_at(run_slots.LEAD_CORNER)
         assert run_slots._rank == run_slots.LEAD
     finally:
-        run_slots.lead_at("tt")
+        run_slots._rank = run_slots.SHORT
+
+
+def test_long_runs_leave_slots_to_short_ones(tmp_path):
+    events, release = [], threading.Event()
+    threads = [start(tmp_path, 3, run_slots.LONG, events, name, release, long_count=1) for name in ("long1", "long2")]
+    settle()
+    threads.append(start(tmp_path, 3, run_slots.SHORT, events, "short", release, long_count=1))
+    settle()
+    assert events == ["long1", "short"]
+    release.set()
+    for thread in threads:
+        thread.join(5)
+    assert events == ["long1", "short", "long2"]
+
+
+def test_short_run_takes_the_next_slot_before_an_earlier_long_one(tmp_path):
+    events = []
+    first, later = threading.Event(), threading.Event()
+    holder = start(tmp_path, 1, run_slots.SHORT, events, "holder", first)
+    settle()
+    long_run = start(tmp_path, 1, run_slots.LONG, events, "long", later)
+    settle()
+    short_run = start(tmp_path, 1, run_slots.SHORT, events, "short", later)
+    settle()
+    first.set()
+    holder.join(5)
+    settle()
+    assert events == ["holder", "short"]
+    later.set()
+    for thread in (long_run, short_run):
+        thread.join(5)
+    assert events == ["holder", "short", "long"]
+
+
+def test_lead_run_gets_the_lead_niceness():
+    sleeper = subprocess.Popen([sys.executable, "-c", "import time; time.sleep(30)"])
+    try:
+        run_slots.closed_loop_at(run_slots.LEAD_CORNER)
+        if run_slots.started(sleeper.pid):
+            assert os.getpriority(os.PRIO_PROCESS, sleeper.pid) == run_slots.LEAD_NICENESS
+        else:
+            assert os.geteuid() != 0
+        run_slots.closed_loop_at("tt")
+        before = os.getpriority(os.PRIO_PROCESS, sleeper.pid)
+        assert run_slots.started(sleeper.pid)
+        assert os.getpriority(os.PRIO_PROCESS, sleeper.pid) == before
+    finally:
+        run_slots._rank = run_slots.SHORT
+        sleeper.kill()
+        sleeper.wait()
