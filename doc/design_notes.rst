@@ -2346,7 +2346,8 @@ Run slots
   are not counted.
 * Whole ``.ci/run`` of 74b6195 (eight slots, the closed-loop decks at ff first, every other run in the
   order it came; clean clone beside the project, empty HOME, eight cores, nothing else on the machine):
-  it failed. The ring's configuration ended ``SIGNOFF FAIL``: its ring bench ran past its 30 minutes at
+  it failed in 6439 s. kosphase ended ``SIGNOFF PASS`` (22 of 22 rows, spec check 6041 s, faults 3 of 3
+  in 360 s), but the ring's configuration ended ``SIGNOFF FAIL``: its ring bench ran past its 30 minutes at
   every corner. Its 14 short decks run one after another, and each waited 13 to 177 s for a slot (run 17
   to 211 s), while the closed-loop decks, up to an hour each, held all eight slots from 25 to 50 minutes
   in.
@@ -2364,6 +2365,21 @@ Run slots
   short deck finds a slot within seconds. Where the benches run as root (as CI does here) the decks at ff
   run at niceness -5, so that they keep a whole core beside the flow's threads; elsewhere the bench says
   that it was refused and they keep their own.
+* Whole ``.ci/run`` of 4af2a84 (these slots; clean clone beside the project, empty HOME, eight cores,
+  nothing else on the machine): 6315 s, exit 0. kosphase ``SIGNOFF PASS`` (spec check 5772 s, faults 3 of
+  3 in 497 s), the ring's configuration ``SIGNOFF OPEN`` on LVS (listed; its spec check 1354 s). Every
+  figure is that of the runs of e3aa1d2 and a116ea9 to the printed digits, ff included (lock 0.0213 UI,
+  step mismatch 18.3%, ref_spur -41.5 dBc, in-situ zero -31.5 ps, no wrong sign).
+* Its timeline, minutes from the run's start: the loop and cycles benches started 10.5 to 11.2 in, the
+  flow 12.9 in, and the flow took 59 minutes. At ff the loop bench's target run began 18.7 minutes in, at
+  96% of a core, and its settling run 28.2 in; the settling deck ran 68.7 minutes at a whole core (its
+  bench's CPU 7092 s with the arbiter's decks beside it), and the bench ended 85.9 minutes after it
+  started, 9.1 inside its time-out, 97 minutes into the run. The decks at tt and ss had half a core while
+  the flow ran, and their benches ended by 80 minutes in. CPU (tt, ss, ff): loop 4032, 3079 and 7092 s,
+  cycles 1687, 1449 and 3840 s, model 397, 306 and 327 s.
+* So the ff settling deck alone, 69 minutes of one core, now sets the run; nothing else on the machine
+  can shorten it. It costs 2.4 times the tt deck a ns, most of that in the far flag's clocked flops
+  (above), which is where the run's time is to be cut (pending ``ci-time``).
 
 Far flag
 --------

@@ -39,23 +39,42 @@ def test_no_more_runs_than_slots(tmp_path):
     assert sorted(events) == ["a", "b", "c"]
 
 
-def test_lead_run_takes_the_next_slot_before_an_earlier_one(tmp_path):
+def order_behind_a_holder(folder, earlier_rank, later_rank):
+    """Slots taken, in turn, by a holder, then a run of earlier_rank and a later one of later_rank."""
     events = []
     first, later = threading.Event(), threading.Event()
-    holder = start(tmp_path, 1, run_slots.SHORT, events, "holder", first)
+    holder = start(folder, 1, run_slots.SHORT, events, "holder", first)
     settle()
-    other = start(tmp_path, 1, run_slots.SHORT, events, "other", later)
+    earlier_run = start(folder, 1, earlier_rank, events, "earlier", later)
     settle()
-    lead = start(tmp_path, 1, run_slots.LEAD, events, "lead", later)
+    later_run = start(folder, 1, later_rank, events, "later", later)
     settle()
     first.set()
     holder.join(5)
     settle()
-    assert events == ["holder", "lead"]
+    taken_first = list(events)
     later.set()
-    for thread in (other, lead):
+    for thread in (earlier_run, later_run):
         thread.join(5)
-    assert events == ["holder", "lead", "other"]
+    return taken_first, events
+
+
+def test_lead_run_takes_the_next_slot_before_an_earlier_one(tmp_path):
+    taken_first, events = order_behind_a_holder(tmp_path, run_slots.SHORT, run_slots.LEAD)
+    assert taken_first == ["holder", "later"]
+    assert events == ["holder", "later", "earlier"]
+
+
+def test_short_run_takes_the_next_slot_before_an_earlier_long_one(tmp_path):
+    taken_first, events = order_behind_a_holder(tmp_path, run_slots.LONG, run_slots.SHORT)
+    assert taken_first == ["holder", "later"]
+    assert events == ["holder", "later", "earlier"]
+
+
+def test_long_run_waits_behind_an_earlier_short_one(tmp_path):
+    taken_first, events = order_behind_a_holder(tmp_path, run_slots.SHORT, run_slots.LONG)
+    assert taken_first == ["holder", "earlier"]
+    assert events == ["holder", "earlier", "later"]
 
 
 def test_runs_of_one_rank_take_slots_in_turn(tmp_path):
@@ -128,25 +147,6 @@ def test_long_runs_leave_slots_to_short_ones(tmp_path):
     for thread in threads:
         thread.join(5)
     assert events == ["long1", "short", "long2"]
-
-
-def test_short_run_takes_the_next_slot_before_an_earlier_long_one(tmp_path):
-    events = []
-    first, later = threading.Event(), threading.Event()
-    holder = start(tmp_path, 1, run_slots.SHORT, events, "holder", first)
-    settle()
-    long_run = start(tmp_path, 1, run_slots.LONG, events, "long", later)
-    settle()
-    short_run = start(tmp_path, 1, run_slots.SHORT, events, "short", later)
-    settle()
-    first.set()
-    holder.join(5)
-    settle()
-    assert events == ["holder", "short"]
-    later.set()
-    for thread in (long_run, short_run):
-        thread.join(5)
-    assert events == ["holder", "short", "long"]
 
 
 def test_lead_run_gets_the_lead_niceness():

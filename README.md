@@ -42,13 +42,13 @@ yet.
 | band_overlap | at least 1 | 36.971 % | ss | met on the schematic | tuning bench, schematic |  |
 | spacing | at most 0.8 | 0.71189 % | ss, 3sigma of 30 samples | met on the schematic | spacing bench: ring and all buffers with lane loads, schematic, 30 mismatch samples |  |
 | lock_tt | at most 0.05 | 0.021548 UI | tt | met on the schematic | settling run: 1 us or more after a 0.3 UI step, until settled, behavioural ring and divider through fitted source impedances, every other block schematic |  |
-| lock | at most 0.05 |  UI |  | not measured | settling run: 1 us or more after a 0.3 UI step, until settled, behavioural ring and divider through fitted source impedances, every other block schematic |  |
+| lock | at most 0.05 | 0.023566 UI | ss | met on the schematic | settling run: 1 us or more after a 0.3 UI step, until settled, behavioural ring and divider through fitted source impedances, every other block schematic |  |
 | count_tt | at most 0 | 0  | tt | met on the schematic | cycles run: 5 warm-up and 10 judged REF cycles started in lock, every block schematic, DAC code, target and zero-charge point from its own runs |  |
-| count | at most 0 |   |  | not measured | cycles run: 5 warm-up and 10 judged REF cycles started in lock, every block schematic, DAC code, target and zero-charge point from its own runs |  |
-| correction | at most 0 |   |  | not measured | cycles run: 5 warm-up and 10 judged REF cycles started in lock, every block schematic, DAC code, target and zero-charge point from its own runs |  |
-| ref_spur | at most -32 |  dBc |  | not measured | cycles run: 5 warm-up and 10 judged REF cycles started in lock, every block schematic, DAC code, target and zero-charge point from its own runs |  |
+| count | at most 0 | 0  | tt | met on the schematic | cycles run: 5 warm-up and 10 judged REF cycles started in lock, every block schematic, DAC code, target and zero-charge point from its own runs |  |
+| correction | at most 0 | 0  | tt | met on the schematic | cycles run: 5 warm-up and 10 judged REF cycles started in lock, every block schematic, DAC code, target and zero-charge point from its own runs |  |
+| ref_spur | at most -32 | -41.25 dBc | tt | met on the schematic | cycles run: 5 warm-up and 10 judged REF cycles started in lock, every block schematic, DAC code, target and zero-charge point from its own runs |  |
 | power | at most 40 | 24.51 mW | tt | met on the schematic | cycles run: 5 warm-up and 10 judged REF cycles started in lock, every block schematic, DAC code, target and zero-charge point from its own runs | leaves out the logic, which the decks run in d_cosim; the power row with the logic is not judged yet (pending logic-power) |
-| model_agreement | at most 20 |  % |  | not measured | settling run: 1 us or more after a 0.3 UI step, until settled, behavioural ring and divider through fitted source impedances, every other block schematic |  |
+| model_agreement | at most 20 | 18.264 % | ff | met on the schematic | settling run: 1 us or more after a 0.3 UI step, until settled, behavioural ring and divider through fitted source impedances, every other block schematic |  |
 | jitter | at most 15 | 9.998 ps | tt | met on the schematic | model bench: phase-domain model from block benches at the corner (jitter an estimate from device noise and simulated sensitivities; ramps and relock through the logic in cocotb) | at the pump code of a 1.7 MHz crossover, not the one the GAIN state's rule writes |
 | jitter_stretch | at most 12 | 9.998 ps | tt | met on the schematic (stretch) | model bench: phase-domain model from block benches at the corner (jitter an estimate from device noise and simulated sensitivities; ramps and relock through the logic in cocotb) | at the pump code of a 1.7 MHz crossover, not the one the GAIN state's rule writes |
 | ramp_phase | at most 0.05 | 0.032909 UI | tt | met on the schematic | model bench: phase-domain model from block benches at the corner (jitter an estimate from device noise and simulated sensitivities; ramps and relock through the logic in cocotb) |  |
@@ -64,16 +64,13 @@ yet.
 <!-- results stop -->
 
 The table was written by `doc/results.py` from signoff's own table of the last whole run made here:
-`.ci/run` in a clean clone of commit fcde690 (the circuits and benches of a116ea9) with an empty HOME on
-this machine's eight cores, nothing else running. It failed in 7070 s: kosphase `SIGNOFF FAIL`, because
-the loop and cycles benches at ff ran past their 95- and 90-minute time-outs, so lock, count, correction,
-ref_spur and model_agreement are not measured at ff (pending `ci-time`); every other row is met, at the
-figures of a116ea9 to the printed digits, and the three faults are caught; the ring's configuration
-`SIGNOFF OPEN` on LVS (listed). This machine ran the benches slower than the one before (tt loop bench
-6644 s of CPU against 4000). The last whole runs with every row met at every corner are those of e3aa1d2
-and a116ea9 on the same circuits, which passed in 6654 and 6524 s (111 and 109 minutes), the loop bench
-at ff taking 91 and 92 of its 95 minutes; at ff they gave, on the schematic, lock 0.0213 UI, step mismatch 18.3%, count 0,
-no wrong sign and ref_spur -41.5 dBc (design notes, Run time at ff).
+`.ci/run` in a clean clone of commit 4af2a84 beside the project, with an empty HOME on this machine's
+eight cores, nothing else running. It passed in 6315 s (105 minutes, over the 60-minute budget; pending
+`ci-time`): kosphase `SIGNOFF PASS` with every row met at every corner and the three faults caught, the
+ring's configuration `SIGNOFF OPEN` on LVS (listed). Every figure is that of the runs of e3aa1d2 and
+a116ea9 to the printed digits. The benches' ngspice runs now wait for slots, the closed-loop decks at ff
+first (design notes, Run slots); the loop bench at ff, the longest serial chain, ended 86 minutes after it
+started, inside its 95.
 
 Every figure in the table is from the schematic; the kosphase benches do not simulate the ring's
 extraction yet. Rows not met, and parts not built, are listed with their reasons in `signoff/pending`,
@@ -82,7 +79,7 @@ tt benches of the whole run of e3aa1d2 (by `doc/plots.py` and `doc/plot_phase_no
 schematic. The phase-noise plot is an estimate from device noise and simulated sensitivities at N = 16
 (6.54 ps rms, 10 kHz to 25 MHz); the jitter row adds the arbiter's limit cycle as a source of its own,
 7.61 ps at N = 16 and 10.0 ps at N = 12 (model bench). CPU of each closed-loop bench in the run of
-e3aa1d2 (tt, ss, ff): loop 4185, 3287 and 7050 s, cycles 1530, 1313 and 3388 s.
+4af2a84 (tt, ss, ff): loop 4032, 3079 and 7092 s, cycles 1687, 1449 and 3840 s.
 
 How each closed-loop figure is made:
 
@@ -182,7 +179,7 @@ Other benches:
     make layout     # the ring's GDS into build/gds (make signoff builds it first)
     make flow       # the logic through OpenROAD into build/flow, with the flow bench's figures
 
-`make test` took 118 minutes on eight cores in the last whole run (fcde690) and failed on the ff time-outs; it passed in 109 minutes in the run of a116ea9, over its 60-minute budget. One bench at one corner:
+`make test` took 105 minutes on eight cores in the last whole run (4af2a84) and passed, over its 60-minute budget. One bench at one corner:
 `signoff sim signoff/kosphase.toml loop --corner tt`.
 
 ## Tools
@@ -193,7 +190,7 @@ ring, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME` for the logic, the 
 the machine. Verilator 5.036 or later (5.046 here) runs the model bench's ramps where it is installed, and
 Icarus otherwise: the records are the same, but Icarus steps the ramps at about 4,400 REF cycles a second
 against 20,700 (model bench at tt), about 400 s more CPU a corner, over its budget of 10 minutes. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `signoff/kosphase.toml`
-ended `SIGNOFF PASS` in the runs of e3aa1d2 and a116ea9, on the ring's schematic, since the kosphase
-benches do not simulate its extraction yet, and `SIGNOFF FAIL` in the run of fcde690 on the ff time-outs;
+ended `SIGNOFF PASS` in the runs of e3aa1d2, a116ea9 and 4af2a84, on the ring's schematic, since the
+kosphase benches do not simulate its extraction yet;
 `signoff/ring.toml` ends `SIGNOFF OPEN` on LVS; the project's own
 open items in `signoff/pending` (keys without a colon) are not judged by `signoff`.
