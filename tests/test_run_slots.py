@@ -138,8 +138,10 @@ def test_closed_loop_ranks():
 
 def test_long_runs_leave_slots_to_short_ones(tmp_path):
     events, release = [], threading.Event()
-    threads = [start(tmp_path, 3, run_slots.LONG, events, name, release, long_count=1) for name in ("long1", "long2")]
-    settle()
+    threads = []
+    for name in ("long1", "long2"):
+        threads.append(start(tmp_path, 3, run_slots.LONG, events, name, release, long_count=1))
+        settle()
     threads.append(start(tmp_path, 3, run_slots.SHORT, events, "short", release, long_count=1))
     settle()
     assert events == ["long1", "short"]
