@@ -2352,7 +2352,7 @@ Run slots
   to 211 s), while the closed-loop decks, up to an hour each, held all eight slots from 25 to 50 minutes
   in.
 * The closed-loop benches ran far cheaper than with every deck at once (CPU against the run of fcde690):
-  loop 2702 and 3524 s at tt and ss (6644 and 5014), cycles 1325, 1548 and 3856 s at tt, ss and ff (2317
+  loop 3524 and 2702 s at tt and ss (6644 and 5014), cycles 1548, 1325 and 3856 s at tt, ss and ff (2317
   and 1932 at tt and ss, ff timed out), model 262 to 311 s (424 to 501). The ff loop bench started 9
   minutes in; its presets took 8 minutes, its target run 14 and its settling run 70 (the deck about 62
   minutes of CPU, with the arbiter's decks beside it 4652 s); it ended 92.2 minutes after it started, 2.8
@@ -2376,7 +2376,7 @@ Run slots
   bench's CPU 7092 s with the arbiter's decks beside it), and the bench ended 85.9 minutes after it
   started, 9.1 inside its time-out, 97 minutes into the run. The decks at tt and ss had half a core while
   the flow ran, and their benches ended by 80 minutes in. CPU (tt, ss, ff): loop 4032, 3079 and 7092 s,
-  cycles 1687, 1449 and 3840 s, model 397, 306 and 327 s.
+  cycles 1687, 1449 and 3840 s, model 327, 306 and 397 s.
 * So the ff settling deck alone, 69 minutes of one core, now sets the run; nothing else on the machine
   can shorten it. It costs 2.4 times the tt deck a ns, most of that in the far flag's clocked flops
   (above), which is where the run's time is to be cut (pending ``ci-time``).
