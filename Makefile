@@ -1,6 +1,6 @@
 CORES ?= $(shell nproc)
 # benches at once: every closed-loop, model, logic and flow bench starts with the others; their ngspice
-# runs share one slot a core (design notes, Run slots), and with one bench a core the flow waited behind
+# runs wait for run slots (design notes, Run slots), and with one bench a core the flow waited behind
 # them (design notes, Run time)
 JOBS ?= 12
 CONFIG = signoff/kosphase.toml

@@ -119,8 +119,13 @@ def run(folder, name, deck, timeout_steps=None):
     folder, deck_path, log_path = prepare(folder, name, deck)
     with run_slots.slot(), open(log_path, "w") as log:
         process = subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-        run_slots.started(process.pid)
-        process.wait()
+        try:
+            run_slots.started(process.pid)
+            process.wait()
+        finally:
+            if process.poll() is None:
+                process.kill()
+                process.wait()
     return check_log(deck_path, log_path, process.returncode)
 
 

@@ -2377,6 +2377,11 @@ Run slots
   started, 9.1 inside its time-out, 97 minutes into the run. The decks at tt and ss had half a core while
   the flow ran, and their benches ended by 80 minutes in. CPU (tt, ss, ff): loop 4032, 3079 and 7092 s,
   cycles 1687, 1449 and 3840 s, model 327, 306 and 397 s.
+* Its settling runs' last 20 REF edges (settle.txt: FB's rise less REF's, TDC reading, DAC code) walk as
+  in the runs before: tt from +26.9 to +6.8 ps at sel 1, fine 6, the code creeping from 1851 to 1854; ss
+  from -9.7 to -26.9 ps at sel 2, fine 5, code 1854 to 1856; ff from +25.3 to -6.4 ps, fine 10 to 12,
+  code 1762 to 1764. None is a rest (pending ``tdc-rest-point``); the lock rows hold on the worst error of
+  those cycles.
 * So the ff settling deck alone, 69 minutes of one core, now sets the run; nothing else on the machine
   can shorten it. It costs 2.4 times the tt deck a ns, most of that in the far flag's clocked flops
   (above), which is where the run's time is to be cut (pending ``ci-time``).
