@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy
 
@@ -236,6 +237,13 @@ def worst_difference(periods, steady):
     return worst
 
 
+def side_by_side(jobs):
+    """Run independent decks at once and return their results in order; the first failure is raised."""
+    with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+        futures = [pool.submit(job) for job in jobs]
+        return [future.result() for future in futures]
+
+
 def start_up(corner, currents):
     """Release ring_en from each start state at each current and compare the period with the steady ring's.
 
@@ -263,10 +271,13 @@ def start_up(corner, currents):
             elif abs(delivered / current - 1) > 0.005:
                 raise spice.SimulationError("the tail source gives %.1f uA for %.1f uA"
                                             % (delivered * 1e6, current * 1e6))
+    # the start cases are independent decks, run side by side (one ngspice thread each)
+    side_by_side([lambda name=name, levels=levels, enable=enable: spice.run(
+        folder / name, name, deck(corner, references, False, source=source, stop=START_STOP, start=levels,
+                                  enable=enable, altered="Ireference"))
+        for name, levels, enable in START_CASES])
     rows = []
     for name, levels, enable in START_CASES:
-        spice.run(folder / name, name, deck(corner, references, False, source=source, stop=START_STOP, start=levels,
-                                            enable=enable, altered="Ireference"))
         for index, current in enumerate(currents):
             table = spice.read_table(folder / name / ("point%d.txt" % index))
             try:
@@ -346,7 +357,11 @@ def main():
     figures["f_min_mhz"] = frequency[0] / 1e6
     figures["f_max_mhz"] = frequency[-1] / 1e6
 
-    spice.run(folder / "at800", "at800", deck(corner, [at], True))
+    # START-UP AND STANDBY at the 600 and 800 MHz currents, beside the loaded run at 800 MHz
+    starts = [figures["current_600_ua"] * 1e-6, at]
+    _, (steady, references, worst, settle) = side_by_side([
+        lambda: spice.run(folder / "at800", "at800", deck(corner, [at], True)),
+        lambda: start_up(corner, starts)])
     table = spice.read_table(folder / "at800" / "point0.txt")
     point = measure(table, corner.vdd, at)
     if point is None:
@@ -363,9 +378,6 @@ def main():
     figures["power_mw"] = point["power"] * 1e3
     figures["ring_power_mw"] = at * corner.vdd * 1e3
 
-    # START-UP AND STANDBY at the 600 and 800 MHz currents
-    starts = [figures["current_600_ua"] * 1e-6, at]
-    steady, references, worst, settle = start_up(corner, starts)
     figures["start_steady_600_mhz"] = 1e-6 / steady[0]
     figures["start_steady_800_mhz"] = 1e-6 / steady[1]
     figures["start_period_error_pct"] = abs(worst[1])

@@ -13,7 +13,7 @@ from pathlib import Path
 # the run's longest chain, set the whole run's time (design notes, Run slots). A slot is an flock on a
 # file, so the kernel frees it when its holder dies; a waiting run holds a ticket, and the first ticket in
 # order takes the next free slot: the closed-loop decks at ff, then every bench's short decks, then the
-# closed-loop decks at the other corners, each rank in the order it came.
+# closed-loop decks at the other corners, each rank in the order its benches started.
 FOLDER = Path(os.environ.get("KOSPHASE_RUN_SLOTS", Path(tempfile.gettempdir()) / ("kosphase_run_slots_%d" % os.getuid())))
 CORES = len(os.sched_getaffinity(0))
 # With one slot a core and no cap, the closed-loop decks, each up to an hour long, held every slot for 15
@@ -32,6 +32,10 @@ LEAD = 0
 SHORT = 1
 LONG = 2
 _rank = SHORT
+# A bench's runs keep the place of its start. In the order that runs came, the ring bench's decks, one after
+# another, each queued behind the spacing samples started since the last, and it passed its 30 minutes in
+# the project's CI (design notes, Run slots).
+BENCH_STARTED_NS = time.time_ns()
 _serial = 0
 _refused = False
 _serial_lock = threading.Lock()
@@ -60,7 +64,7 @@ def started(pid):
 
 
 def ticket_name(rank, stamp, pid, serial):
-    return "%d_%020d_%d_%d" % (rank, stamp, pid, serial)
+    return "%d_%020d_%010d_%010d" % (rank, stamp, pid, serial)
 
 
 def ticket_pid(name):
@@ -133,7 +137,7 @@ def slot(folder=None, count=None, rank=None, long_count=None):
     with _serial_lock:
         _serial += 1
         serial = _serial
-    ticket = queue / ticket_name(rank, time.time_ns(), os.getpid(), serial)
+    ticket = queue / ticket_name(rank, BENCH_STARTED_NS, os.getpid(), serial)
     ticket.touch()
     held = None
     try:

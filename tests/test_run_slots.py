@@ -167,3 +167,38 @@ def test_lead_run_gets_the_lead_niceness():
         run_slots._rank = run_slots.SHORT
         sleeper.kill()
         sleeper.wait()
+
+
+def test_run_of_an_earlier_bench_goes_before_a_later_bench(tmp_path):
+    events = []
+    first, ours_done = threading.Event(), threading.Event()
+    holder = start(tmp_path, 1, run_slots.SHORT, events, "holder", first)
+    settle()
+    benches = Path(run_slots.__file__).parent
+    code = ("import sys; sys.path.insert(0, %r); import run_slots\n"
+            "with run_slots.slot(%r, 1, run_slots.SHORT):\n    print('later bench', flush=True)" % (str(benches), str(tmp_path)))
+    later_bench = subprocess.Popen([sys.executable, "-c", code], stdout=subprocess.PIPE, text=True)
+    try:
+        deadline = time.time() + 10
+        while len(list((tmp_path / "queue").iterdir())) < 1 and time.time() < deadline:
+            time.sleep(run_slots.POLL_S)
+        ours = start(tmp_path, 1, run_slots.SHORT, events, "earlier bench", ours_done)
+        settle()
+        first.set()
+        holder.join(5)
+        settle()
+        assert events == ["holder", "earlier bench"]
+        assert later_bench.poll() is None
+        ours_done.set()
+        ours.join(5)
+        assert later_bench.stdout.readline().strip() == "later bench"
+        assert later_bench.wait(10) == 0
+    finally:
+        later_bench.kill()
+        later_bench.wait()
+
+
+def test_runs_of_one_bench_keep_their_order_past_nine():
+    names = [run_slots.ticket_name(run_slots.SHORT, 5, 42, serial) for serial in (9, 10, 100)]
+    assert sorted(names) == names
+    assert run_slots.ticket_pid(names[1]) == 42
