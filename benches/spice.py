@@ -65,17 +65,38 @@ def block_includes(corner, names, replaced=()):
     return "\n".join(lines)
 
 
+# The kit's cell netlists carry no junction areas, so their stacks' inner nodes had only overlap
+# capacitance. Each device gets our own schematics' estimate: 0.29 um of diffusion past the gate on each
+# side (design notes, Junction areas of the kit cells).
+DIFFUSION_UM = 0.29
+CELL_DEVICE = re.compile(r"^(X\S+ \S+ \S+ \S+ \S+ sky130_fd_pr__\S+ w=([0-9.e+-]+)u l=[0-9.e+-]+u)$", re.MULTILINE)
+
+
+def with_junctions(netlist):
+    """A kit cell netlist with area and perimeter on each device's source and drain (widths in um)."""
+    def estimate(match):
+        width = float(match.group(2)) * 1e-6
+        area, perimeter = width * DIFFUSION_UM, 2 * (width + DIFFUSION_UM)
+        return "%s as=%.6g ad=%.6g ps=%.6g pd=%.6g" % (match.group(1), area, area, perimeter, perimeter)
+    return CELL_DEVICE.sub(estimate, netlist)
+
+
 def standard_cells(folder, names):
-    """Copy the kit's netlists of the named standard cells into the run folder and return the include line."""
+    """Copy the kit's netlists of the named standard cells into the run folder, with junction areas, and
+    return the include line."""
     text = STANDARD_CELLS.read_text()
     pieces = []
     for name in names:
         match = re.search(r"^\.subckt %s .*?^\.ends" % re.escape(name), text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
         if not match:
             raise SimulationError("no standard cell %s in the kit" % name)
-        pieces.append(match.group(0))
+        piece = match.group(0)
+        devices = [line for line in piece.splitlines() if line.startswith("X")]
+        if len(CELL_DEVICE.findall(piece)) != len(devices):
+            raise SimulationError("a device line of %s is not in the kit's form" % name)
+        pieces.append(with_junctions(piece))
     path = Path(folder) / "standard_cells.spice"
-    path.write_text("* kit standard cells, copied for this run\n" + "\n".join(pieces) + "\n")
+    path.write_text("* kit standard cells, copied for this run with estimated junction areas\n" + "\n".join(pieces) + "\n")
     return ".include %s" % path
 
 

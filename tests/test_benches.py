@@ -506,3 +506,21 @@ class TestTuningPointFiles:
         for number, indices in enumerate(groups):
             for position, index in enumerate(indices):
                 assert tuning.point_file(Here, "bands", index) == tmp_path / ("bands_%d" % number) / ("point%d.txt" % position)
+
+
+def test_kit_cells_get_junction_areas(tmp_path):
+    line = spice.with_junctions("X3 VGND D a_448_47# VNB sky130_fd_pr__nfet_01v8 w=420000u l=150000u")
+    assert line.endswith(" as=0.1218 ad=0.1218 ps=1.42 pd=1.42")
+    include = spice.standard_cells(tmp_path, ["sky130_fd_sc_hd__dfrtp_1", "sky130_fd_sc_hd__inv_1"])
+    devices = [text for text in (tmp_path / "standard_cells.spice").read_text().splitlines() if text.startswith("X")]
+    assert include.endswith("standard_cells.spice")
+    assert len(devices) == 30 and all(" as=" in text and " pd=" in text for text in devices)
+    wide = [text for text in devices if "w=1e+06u" in text]
+    assert wide and all(" as=0.29 " in text for text in wide)
+
+
+def test_kit_cell_of_another_form_fails(tmp_path):
+    with pytest.raises(spice.SimulationError):
+        spice.standard_cells(tmp_path, ["sky130_fd_sc_hd__conb_1"])
+    with pytest.raises(spice.SimulationError):
+        spice.standard_cells(tmp_path, ["nokit_cell"])
