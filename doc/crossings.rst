@@ -27,7 +27,10 @@ Results
 -------
 
 All figures below are from ``make crossings CORES=2`` on commit aac7c25, on the schematics (no block has a
-layout yet), with the phase buffer's larger input and the bias-line filters. The same commands run bench by
+layout yet), with the phase buffer's larger input and the bias-line filters. They predate the junction
+areas that the benches now give the kit cells (design notes, Junction areas of the kit cells): the pfd,
+divider, tdc, reference and far_flag figures were not rerun with them, except the far flag's at ss -40 C
+and ff 125 C 1.71 V, which the design notes give. The same commands run bench by
 bench, two at a time, gave the same figures to every printed digit. ``ss_cold`` keeps the ss corner's
 1.71 V supply and high passives and sets only the temperature; its model header reads ``.param vdd=1.71``
 and ``.temp -40.0``. These figures replace the figures of the run on

@@ -2385,6 +2385,76 @@ Run slots
 * So the ff settling deck alone, 69 minutes of one core, now sets the run; nothing else on the machine
   can shorten it. It costs 2.4 times the tt deck a ns, most of that in the far flag's clocked flops
   (above), which is where the run's time is to be cut (pending ``ci-time``).
+* The project's CI run of e94858d failed in 6888 s on two time-outs: the loop bench at ff
+  passed its 95 minutes, and in the ring's configuration the ring bench at ff passed its 30. The ring
+  bench runs 14 short decks one after another, and each new deck's ticket queued behind the spacing
+  samples and model decks that had come since its last. Two changes, neither of which moves a figure:
+
+  - A bench's runs now keep the place of its start within their rank (``BENCH_STARTED_NS`` in the
+    ticket, in place of the moment the run asked), so a bench that runs its decks in series does not
+    fall back behind benches started after it.
+  - The ring bench runs its eight start cases side by side, and its start-up chain beside its loaded run
+    at 800 MHz. At ff (``signoff sim signoff/ring.toml ring --corner ff``, beside ten far_flag benches on
+    eight cores) it took 11.2 minutes where the whole run of 4af2a84 took 23, its start cases 3 minutes
+    where they took 12, with every figure the same to the printed digits (spacing error 0.0628488%,
+    start settle 3.5982 ns, standby 0.0025877 uA).
+
+Junction areas of the kit cells
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+* The kit's netlists of its standard cells give each device a width and a length alone, so every deck
+  simulated the kit cells of the PFD, TDC, divider, reference buffer and far flag with no source or
+  drain junction, where our own devices carry 0.29 um of diffusion past the gate. In a flip-flop held in
+  reset, the nodes of a stack between two off devices then had only overlap capacitance; these are the
+  nodes whose 50 ps steps failed at ff (Run time at ff).
+* The benches now copy each kit cell with our schematics' estimate on every device: as = ad = 0.29 um x
+  W and ps = pd = 2 (W + 0.29 um) (``benches/spice.py``). A device line of any other form fails the
+  bench. The kit's layouts share one diffusion between series devices, so the estimate overstates the
+  inner nodes; it is an estimate, as our own devices' areas are.
+* Copies of the settling decks of the run of 4af2a84 (one ngspice thread, ``rusage``, this machine):
+
+  ===================  ======================  ===========  ========  ===============
+  Deck                 Newton iterations       Time points  Rejected  Transient (s)
+  ===================  ======================  ===========  ========  ===============
+  ff, 100 ns, before   34,682                  2552         80        418.6
+  ff, 100 ns, areas    22,469                  2330         9         275.9
+  tt, 20 ns, before    2786                    465          0         40.6
+  tt, 20 ns, areas     2747                    465          0         32.5
+  ===================  ======================  ===========  ========  ===============
+
+  The ff deck costs 35% less a ns over 100 ns as over its first 20 (66.1 against 42.1 s); the tt deck
+  takes the same iterations (its times ran beside the ff copies). The copies with areas kept the node
+  sets of the decks without, so their operating points went through gmin stepping; the benches take
+  their node sets from the same deck.
+* far_flag bench with the areas and the flag as it was (signoff sim, schematic, the bench unchanged):
+
+  ================  ===========  =============  ==========  =========  ============
+  Corner            Smallest     Largest        Wrong       Power      Narrowest
+                    set          clear          flags       (uW)       capture (ps)
+  ================  ===========  =============  ==========  =========  ============
+  tt 27 C 1.8 V     0.403        0.454          0           451        278
+  ss 125 C 1.71 V   0.454        0.554          8           421        465
+  ff -40 C 1.89 V   0.404        0.453          0           482        154
+  ss -40 C 1.71 V   0.455        0.505          3           393        339
+  ff 125 C 1.71 V   0.405        0.405          0           424        219
+  ================  ===========  =============  ==========  =========  ============
+
+  The flops' clock to output slows more than the capture's delay, so the threshold rose by about 0.05
+  of a period at tt and 0.1 at ss: gaps of 0.505 of a period left the flag clear at ss and at ss -40 C,
+  against the design review's 0.50 (pending ``far-flag-junctions``). No gap of 0.30 or less set it.
+* Tried and not kept: more of the kit inverters that load the capture delay's output (three today).
+
+  - Six: ss and ss -40 C still left 0.5045 clear (3 and 2 wrong flags); ff's narrowest capture pulse
+    102 ps.
+  - Seven: ss left 0.5045 clear (2); at ff the capture pulse was lost and the flag never changed.
+  - Eight: tt and ss clean (smallest set 0.354 and 0.404), but the flag never changed at ff and at ff
+    125 C 1.71 V, and sat between levels at ss -40 C.
+  - Nine: ss clean, but a 0.30 gap set the flag at tt (0.3037).
+
+  A load on the delay's output narrows the capture pulse at ff before it moves the ss end far enough, so
+  the capture needs a delay of another form: a stage that keeps the pulse's width, or a capture clock
+  through a replica of the flop and gates (Far flag, threshold at half a period). The flag keeps its
+  three loads.
 
 Far flag
 --------

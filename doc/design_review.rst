@@ -512,8 +512,9 @@ every REF edge, and the ring bench on the extraction and on the schematic at ss 
 
 Lesser points of the same review, and where they stand:
 
-* The far flag's threshold lay between 0.45 and 0.70 of a ring period over the corners. It now sets
-  between 0.30 and 0.50 at tt, ss, ff and both crossings (far_flag bench, design notes), and the logic
+* The far flag's threshold lay between 0.45 and 0.70 of a ring period over the corners. It set between
+  0.30 and 0.50 at tt, ss, ff and both crossings while the kit cells had no junction areas; with them, a
+  0.505 gap leaves it clear at ss and ss -40 C (far_flag bench, pending ``far-flag-junctions``). The logic
   bench's half-period case at the high end, ``loss_on_half_period_lag_far_high``, passes.
 * The logic bench row counted a listed case. Listed misses now sit in one file of test inputs with their
   reasons and print as ``listed_failures``; row logic_bench counts every other case and gates again.
