@@ -153,11 +153,12 @@ def whole_deck(corner, folder, writes, first_edge, stop, tail_volts, extra_vecto
     extra.append(".ic v(xtop.xdivider.armed)=0 v(xtop.xdivider.go)=0")
     extra.append(".options bypass=%d %s" % (loop.BYPASS, loop.TOLERANCE))
     if pump_off:
-        # With the pump off its source, sink and replica nodes are held by leakage alone (pump-disabled-nodes):
-        # at ff dynamic and then true gmin stepping failed before source stepping found the operating point,
-        # which took the prerun 10 to 44 minutes; source stepping alone takes 4 to 6 (design notes, Run time at
-        # ff). Where plain Newton converges, as at tt and ss, nothing changes.
-        extra.append(".options gminsteps=0")
+        # With the pump off its source, sink and replica nodes are held by leakage alone (pump-disabled-nodes).
+        # With the kit cells' junction areas, gmin and source stepping both failed at ff, at each of the logic's
+        # time-zero events, for over 50 minutes, and a transient after a failed Newton start stopped on too
+        # small a step; a 10 ns transient from the start alone converged (design notes, Junction areas of the
+        # kit cells). The prerun only reads the running ring's frequency.
+        control = ["optran 0 0 0 100p 10n 0"] + control
     # the standing ring at the operating point draws less than the running one, so its tail would start high
     extra.append(".ic v(xtop.tail)=%.6f" % tail_volts)
     return closed_loop.deck("kosphase cycles run", corner, spice.block_includes(corner, BLOCKS), models, extra, control)

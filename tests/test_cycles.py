@@ -117,7 +117,7 @@ def test_no_usable_feedback_edge_fails():
         cycles.first_usable_feedback([], 0.4e-9)
 
 
-def test_only_the_pump_off_prerun_skips_gmin_stepping(tmp_path, monkeypatch):
+def test_only_the_pump_off_prerun_starts_from_a_short_transient(tmp_path, monkeypatch):
     netlist = tmp_path / "cells.spice"
     netlist.write_text("* none\n")
     header = tmp_path / "header.spice"
@@ -129,6 +129,7 @@ def test_only_the_pump_off_prerun_skips_gmin_stepping(tmp_path, monkeypatch):
     writes = closed_loop.presets(5, 2000, [k * 6 for k in range(8)], 48, 10, 3, 6)
     plain = cycles.whole_deck(corner, tmp_path, writes, 20e-9, 40e-9, 1.16)
     prerun = cycles.whole_deck(corner, tmp_path, writes, 20e-9, 40e-9, 1.16, pump_off=True)
-    assert "gminsteps" not in plain
-    assert prerun.count(".options gminsteps=0") == 1
-    assert prerun.replace(".options gminsteps=0\n", "") == plain
+    assert "optran" not in plain
+    assert prerun.count("optran 0 0 0 100p 10n 0") == 1
+    assert prerun.index("optran 0 0 0") > prerun.index(".control") and prerun.index("optran 0 0 0") < prerun.index("tran 5p")
+    assert prerun.replace("optran 0 0 0 100p 10n 0\n", "") == plain
