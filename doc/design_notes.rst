@@ -2455,6 +2455,30 @@ Junction areas of the kit cells
   the capture needs a delay of another form: a stage that keeps the pulse's width, or a capture clock
   through a replica of the flop and gates (Far flag, threshold at half a period). The flag keeps its
   three loads.
+* Whole ``.ci/run`` of c11e898 (the areas, the ring bench side by side and the ranks by bench start;
+  clean clone, empty HOME, eight cores), stopped by us 85 minutes in:
+
+  - The ring's configuration ended 10 minutes in (22 in the run of 4af2a84). The loop and cycles
+    benches started 13 minutes in (10.3 before): the spacing samples now wait behind the ring's decks.
+  - Loop bench at ff: presets 8.9 minutes and target run 9.7 (7.7 and 9.5 before). Its settling deck
+    had not reached its first pause at 1011 ns after 52 minutes at a whole core, where the run of 4af2a84
+    reached it after 61; so over the whole run the areas save far less than the 35% of the 100 ns copies.
+  - The cycles bench's prerun at ff, the only deck with the pump off, went through failed source stepping
+    and then ngspice's transient operating point (10 us) at each of the logic's time-zero events: eight
+    of them in 53 minutes of CPU. A scratch command of ours then ended that ngspice by mistake, so the
+    cycles bench at ff could no longer pass, and we stopped the run.
+  - Figures it gave with the areas (schematic): cycles count 0 and wrong sign 0 at tt and ss, ref_spur
+    -57.7 and -47.6 dBc, power 24.57 and 22.21 mW; model jitter 9.999, 8.075 and 7.794 ps, relock 2.90,
+    2.88 and 2.74 us, bandwidth 1.915, 1.742 and 2.204 MHz at tt, ss and ff. The settling runs did not
+    end.
+* Copies of that ff prerun deck cut to 20 ps: without ``gminsteps=0``, dynamic gmin stepping ran over 7
+  minutes; with ``rshunt=1e12`` source stepping ran over 7 minutes; plain Newton and then a 10 ns
+  transient operating point stopped on too small a step; a 10 ns transient from the start alone
+  (``optran 0 0 0 100p 10n 0``) converged, 45 s in all, and so did the tt and ss copies. The prerun only
+  reads the running ring's frequency, so it now takes its operating point that way at every corner; the
+  other closed-loop decks converge by Newton or gmin stepping and are unchanged.
+* The pfd, divider, tdc and reference benches were not run on their own with the areas; the closed-loop
+  benches' presets run their decks at each corner with them.
 
 Far flag
 --------
