@@ -2479,6 +2479,26 @@ Junction areas of the kit cells
   other closed-loop decks converge by Newton or gmin stepping and are unchanged.
 * The pfd, divider, tdc and reference benches were not run on their own with the areas; the closed-loop
   benches' presets run their decks at each corner with them.
+* Whole ``.ci/run`` of 1fbb2e7 (clean clone beside the project, empty HOME, eight cores, nothing else on
+  the machine): 7053 s, exit 0. kosphase ``SIGNOFF PASS``, every row met at every corner; the ring's
+  configuration ``SIGNOFF OPEN`` on LVS (listed), its spec check 1160 s.
+
+  - Figures with the areas (schematic): lock 0.0047, 0.0119 and 0.0212 UI; step mismatch 11.8, 10.9 and
+    7.2%; rest from the arbiter's zero +9.6, +9.3 and -9.0 ps, none settled at 1121 ns; count 0 and no
+    wrong sign at any corner; ref_spur -57.7, -47.6 and -36.1 dBc (in-situ zero -26.6, -47.3 and
+    -22.8 ps); power 24.57 mW at tt; jitter 10.0, 8.1 and 7.8 ps, relock 2.90, 2.88 and 2.74 us (model).
+  - Timeline, minutes from the run's start: the ring benches ended 13 to 20 minutes in; the spacing
+    samples, queued behind the ring's and tuning bench's decks, held signoff's twelve bench places until
+    20.5 minutes in, so the closed-loop benches started ten minutes later than in the run of 4af2a84.
+  - Loop bench at ff: presets 11 minutes, target run 13, settling deck 65.3 at a whole core (59.9 to its
+    first pause); the bench ended 89.4 minutes after it started, 5.6 inside its time-out (86 and 9 in
+    the run of 4af2a84). The tt and ss settling decks had two thirds of a core while the flow ran (it took
+    79 minutes), and those loop benches ended 6.5 and 13 minutes inside their time-outs. The cycles bench
+    at ff ended 87.5 minutes after it started, 2.5 inside its 90.
+  - CPU (tt, ss, ff): loop 4817, 4295 and 8605 s, cycles 2479, 2653 and 5099 s, model 445, 566
+    and 734 s (ramps 143 to 159 s). The ff settling deck took 5574 s with the arbiter's decks beside it, against 5112 s
+    before: the areas' saving in the 100 ns copies does not show over the whole run (pending
+    ``ci-time``).
 
 Far flag
 --------

@@ -29,8 +29,8 @@ written by the scripts beside them). The logic is SystemVerilog under `rtl/`. Th
 
 The table below is written by `doc/results.py` from the last whole `signoff run` of
 `signoff/kosphase.toml`. Every row is judged at the corners the specification names (tt 1.8 V 27 C, ss
-1.71 V 125 C, ff 1.89 V -40 C). Its figures come from the schematic: transistors with junction areas and
-estimated wire loads. The drawn ring has its own configuration, `signoff/ring.toml` (DRC, LVS and the
+1.71 V 125 C, ff 1.89 V -40 C). Its figures come from the schematic: transistors with junction areas (estimated for
+the kit's standard cells) and estimated wire loads. The drawn ring has its own configuration, `signoff/ring.toml` (DRC, LVS and the
 ring_spacing row on its capacitance extraction); the kosphase benches do not simulate that extraction
 yet.
 
@@ -41,20 +41,20 @@ yet.
 | band_high | at least 800 | 1114.7 MHz | ss | met on the schematic | tuning bench, schematic |  |
 | band_overlap | at least 1 | 36.971 % | ss | met on the schematic | tuning bench, schematic |  |
 | spacing | at most 0.8 | 0.71189 % | ss, 3sigma of 30 samples | met on the schematic | spacing bench: ring and all buffers with lane loads, schematic, 30 mismatch samples |  |
-| lock_tt | at most 0.05 | 0.021548 UI | tt | met on the schematic | settling run: 1 us or more after a 0.3 UI step, until settled, behavioural ring and divider through fitted source impedances, every other block schematic |  |
-| lock | at most 0.05 | 0.023566 UI | ss | met on the schematic | settling run: 1 us or more after a 0.3 UI step, until settled, behavioural ring and divider through fitted source impedances, every other block schematic |  |
+| lock_tt | at most 0.05 | 0.0046524 UI | tt | met on the schematic | settling run: 1 us or more after a 0.3 UI step, until settled, behavioural ring and divider through fitted source impedances, every other block schematic |  |
+| lock | at most 0.05 | 0.021206 UI | ff | met on the schematic | settling run: 1 us or more after a 0.3 UI step, until settled, behavioural ring and divider through fitted source impedances, every other block schematic |  |
 | count_tt | at most 0 | 0  | tt | met on the schematic | cycles run: 5 warm-up and 10 judged REF cycles started in lock, every block schematic, DAC code, target and zero-charge point from its own runs |  |
 | count | at most 0 | 0  | tt | met on the schematic | cycles run: 5 warm-up and 10 judged REF cycles started in lock, every block schematic, DAC code, target and zero-charge point from its own runs |  |
 | correction | at most 0 | 0  | tt | met on the schematic | cycles run: 5 warm-up and 10 judged REF cycles started in lock, every block schematic, DAC code, target and zero-charge point from its own runs |  |
-| ref_spur | at most -32 | -41.25 dBc | tt | met on the schematic | cycles run: 5 warm-up and 10 judged REF cycles started in lock, every block schematic, DAC code, target and zero-charge point from its own runs |  |
-| power | at most 40 | 24.51 mW | tt | met on the schematic | cycles run: 5 warm-up and 10 judged REF cycles started in lock, every block schematic, DAC code, target and zero-charge point from its own runs | leaves out the logic, which the decks run in d_cosim; the power row with the logic is not judged yet (pending logic-power) |
-| model_agreement | at most 20 | 18.264 % | ff | met on the schematic | settling run: 1 us or more after a 0.3 UI step, until settled, behavioural ring and divider through fitted source impedances, every other block schematic |  |
-| jitter | at most 15 | 9.998 ps | tt | met on the schematic | model bench: phase-domain model from block benches at the corner (jitter an estimate from device noise and simulated sensitivities; ramps and relock through the logic in cocotb) | at the pump code of a 1.7 MHz crossover, not the one the GAIN state's rule writes |
-| jitter_stretch | at most 12 | 9.998 ps | tt | met on the schematic (stretch) | model bench: phase-domain model from block benches at the corner (jitter an estimate from device noise and simulated sensitivities; ramps and relock through the logic in cocotb) | at the pump code of a 1.7 MHz crossover, not the one the GAIN state's rule writes |
+| ref_spur | at most -32 | -36.059 dBc | ff | met on the schematic | cycles run: 5 warm-up and 10 judged REF cycles started in lock, every block schematic, DAC code, target and zero-charge point from its own runs |  |
+| power | at most 40 | 24.566 mW | tt | met on the schematic | cycles run: 5 warm-up and 10 judged REF cycles started in lock, every block schematic, DAC code, target and zero-charge point from its own runs | leaves out the logic, which the decks run in d_cosim; the power row with the logic is not judged yet (pending logic-power) |
+| model_agreement | at most 20 | 11.818 % | tt | met on the schematic | settling run: 1 us or more after a 0.3 UI step, until settled, behavioural ring and divider through fitted source impedances, every other block schematic |  |
+| jitter | at most 15 | 9.9993 ps | tt | met on the schematic | model bench: phase-domain model from block benches at the corner (jitter an estimate from device noise and simulated sensitivities; ramps and relock through the logic in cocotb) | at the pump code of a 1.7 MHz crossover, not the one the GAIN state's rule writes |
+| jitter_stretch | at most 12 | 9.9993 ps | tt | met on the schematic (stretch) | model bench: phase-domain model from block benches at the corner (jitter an estimate from device noise and simulated sensitivities; ramps and relock through the logic in cocotb) | at the pump code of a 1.7 MHz crossover, not the one the GAIN state's rule writes |
 | ramp_phase | at most 0.05 | 0.032909 UI | tt | met on the schematic | model bench: phase-domain model from block benches at the corner (jitter an estimate from device noise and simulated sensitivities; ramps and relock through the logic in cocotb) |  |
 | ramp_lock | at most 0 | 0  | tt | met on the schematic | model bench: phase-domain model from block benches at the corner (jitter an estimate from device noise and simulated sensitivities; ramps and relock through the logic in cocotb) |  |
 | relock | at most 3 | 2.9 us | tt | met on the schematic | model bench: phase-domain model from block benches at the corner (jitter an estimate from device noise and simulated sensitivities; ramps and relock through the logic in cocotb) | leaves out the transistor ring's fast restart out of standby and the pump's slow return after cp_en; with both in it, the relock from standby fails 3 us, which no bench here runs yet (pending ring-standby-relock, relock-wake) |
-| bandwidth | at least 1.6, at most 2.4 | 1.7407 MHz | ss | met on the schematic (stretch) | model bench: phase-domain model from block benches at the corner (jitter an estimate from device noise and simulated sensitivities; ramps and relock through the logic in cocotb) | at the pump code of a 1.7 MHz crossover, not the one the GAIN state's rule writes |
+| bandwidth | at least 1.6, at most 2.4 | 1.7416 MHz | ss | met on the schematic (stretch) | model bench: phase-domain model from block benches at the corner (jitter an estimate from device noise and simulated sensitivities; ramps and relock through the logic in cocotb) | at the pump code of a 1.7 MHz crossover, not the one the GAIN state's rule writes |
 | logic_bench | at most 0 | 0  | tt | met | logic bench: Icarus reset test and cocotb bench around the plant |  |
 | logic_cases | at least 6 | 55  | tt | met | logic bench: Icarus reset test and cocotb bench around the plant |  |
 | logic_reset | at most 0 | 0  | tt | met | logic bench: Icarus reset test and cocotb bench around the plant |  |
@@ -64,13 +64,13 @@ yet.
 <!-- results stop -->
 
 The table was written by `doc/results.py` from signoff's own table of the last whole run made here:
-`.ci/run` in a clean clone of commit 4af2a84 beside the project, with an empty HOME on this machine's
-eight cores, nothing else running. It passed in 6315 s (105 minutes, over the 60-minute budget; pending
+`.ci/run` in a clean clone of commit 1fbb2e7 beside the project, with an empty HOME on this machine's
+eight cores, nothing else running. It passed in 7053 s (118 minutes, over the 60-minute budget and two minutes inside the CI's 120; pending
 `ci-time`): kosphase `SIGNOFF PASS` with every row met at every corner and the three faults caught, the
-ring's configuration `SIGNOFF OPEN` on LVS (listed). Every figure is that of the runs of e3aa1d2 and
-a116ea9 to the printed digits. The benches' ngspice runs now wait for slots, the closed-loop decks at ff
-first (design notes, Run slots); the loop bench at ff, the longest serial chain, ended 86 minutes after it
-started, inside its 95.
+ring's configuration `SIGNOFF OPEN` on LVS (listed). It is the first whole run with the kit's standard
+cells given estimated junction areas (design notes, Junction areas of the kit cells), so the closed-loop
+figures differ from the runs before. The loop bench at ff, the longest serial chain, ended 89 minutes
+after it started, inside its 95.
 
 Every figure in the table is from the schematic; the kosphase benches do not simulate the ring's
 extraction yet. Rows not met, and parts not built, are listed with their reasons in `signoff/pending`,
@@ -79,7 +79,7 @@ tt benches of the whole run of e3aa1d2 (by `doc/plots.py` and `doc/plot_phase_no
 schematic. The phase-noise plot is an estimate from device noise and simulated sensitivities at N = 16
 (6.54 ps rms, 10 kHz to 25 MHz); the jitter row adds the arbiter's limit cycle as a source of its own,
 7.61 ps at N = 16 and 10.0 ps at N = 12 (model bench). CPU of each closed-loop bench in the run of
-4af2a84 (tt, ss, ff): loop 4032, 3079 and 7092 s, cycles 1687, 1449 and 3840 s.
+1fbb2e7 (tt, ss, ff): loop 4817, 4295 and 8605 s, cycles 2479, 2653 and 5099 s.
 
 How each closed-loop figure is made:
 
