@@ -2499,6 +2499,12 @@ Junction areas of the kit cells
     and 734 s (ramps 143 to 159 s). The ff settling deck took 5574 s with the arbiter's decks beside it, against 5112 s
     before: the areas' saving in the 100 ns copies does not show over the whole run (pending
     ``ci-time``).
+  - Its settling runs' last 20 REF edges (settle.txt and lock_transient.txt: FB's rise less REF's; sel,
+    fine outputs high and DAC code 5 ns after each edge): tt from +4.5 to -5.1 ps, sel 1, fine 7 to 8,
+    the code creeping from 1854 to 1857; ss from -1.2 down to -14.9 and back to -10.5 ps, sel 3, fine 2
+    to 3, code 1853 to 1855; ff from +17.4 down to -26.5 and back to -19.3 ps, sel 1, fine 6 to 8, code
+    1763 to 1765. None is a rest (pending ``tdc-rest-point``); the lock rows hold on the worst error of
+    those cycles.
 
 Far flag
 --------
